@@ -1,0 +1,65 @@
+# ILMA: a second-order switched-capacitor delta-sigma modulator on IHP SG13G2.
+# `make help` lists the targets. Everything generated lands in build/ (ignored).
+
+# The machine exports PDK=sky130A; every tool here must see our kit.
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+# FORM=full (make) or short (make test, CI): 300 or 30 Monte Carlo runs.
+FORM ?= full
+ifeq ($(FORM),short)
+MC_RUNS := 30
+else
+MC_RUNS := 300
+endif
+# the corners of the specification table (spec/spec.tcl)
+CORNERS := tt ss_hot ff_cold
+
+.DEFAULT_GOAL := all
+.PHONY: all help regen flow test report clean
+
+include devices/devices.mk
+include ota/ota.mk
+include ota/layout.mk
+
+help:
+	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
+	@echo "make test       the tests (CI): the short flow from the committed sources, then tests/run.tcl"
+	@echo "make regen      device tables, OTA sizing, schematics and benches from their scripts"
+	@echo "make flow       benches at every corner, Monte Carlo, layout, DRC, LVS, extraction, faults"
+	@echo "make report     spec report (build/report/spec.md) and the not-met list"
+	@echo "make tables     device tables devices/*.csv          make tables-check  their tests"
+	@echo "make ota-size   OTA sizing from the tables           make ota-sch       xschem views and LVS netlist"
+	@echo "make ota-sim    OTA benches (schematic view)         make ota-pexsim    benches on the extraction"
+	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
+	@echo "make ota-datasheet   ota/ota_datasheet.md from the latest results"
+	@echo "make clean      remove build/"
+	@echo "FORM=short      30 Monte Carlo runs instead of 300"
+
+all: regen
+	$(MAKE) flow
+	$(MAKE) ota-datasheet report
+
+# Committed files that scripts write: rebuilt only here, so that the tests can hold the
+# committed copies against a fresh run.
+regen: tables
+	tclsh ota/ota_size.tcl
+	tclsh ota/ota_sch.tcl
+	tclsh ota/ota_tb.tcl
+
+flow: ota-sim ota-signoff ota-pexsim ota-faults-sim ota-faults
+
+report:
+	tclsh spec/check.tcl
+
+# The short flow runs with -k so that one broken step still leaves the others' results
+# for the tests, which fail on whatever is missing.
+test:
+	-$(MAKE) -k FORM=short flow
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+# RC extraction of the OTA layout with Magic.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         ota/ota_pex.tcl </dev/null
+# Environment: ILMA_LAYOUT (folder holding ota.mag, default build/ota),
+#              ILMA_RUN (scratch folder for the .ext/.sim/.res files, default
+#              build/run/layout_pex), ILMA_PEX (output netlist, default build/ota/ota_pex.spice).
+#
+# The cell is flattened in place first: extresist works on one flat cell, and the unit
+# cells then need no port labels of their own. One extract style per Magic process
+# (a second style in the same process is where extresist has been seen to crash).
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
+package require ilma
+ilma::kit
+
+proc pex_env {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
+}
+
+proc pex_main {} {
+    set lay [file normalize [pex_env ILMA_LAYOUT [ilma::root build ota]]]
+    set run [file normalize [pex_env ILMA_RUN [ilma::root build run layout_pex]]]
+    set out [file normalize [pex_env ILMA_PEX [file join $lay ota_pex.spice]]]
+    set mag [file join $lay ota.mag]
+    if {![file exists $mag]} { error "no layout at $mag (make build/ota/ota.gds first)" }
+    file delete -force $run
+    file mkdir $run
+    # work on copies: extraction must never touch the layout folder
+    foreach f [glob -directory $lay *.mag] { file copy $f $run }
+    cd $run
+    # instance names of the unit cells, from the saved top cell
+    set insts {}
+    foreach line [split [ilma::slurp ota.mag] \n] {
+        if {[regexp {^use\s+\S+\s+(\S+)} $line -> i]} { lappend insts $i }
+    }
+    load ota
+    foreach i $insts { flatten -doinplace $i }
+    # the flattened cell is saved under its own name in the scratch folder only
+    save ota
+    select top cell
+    extract style ngspice()
+    extract do capacitance
+    extract do coupling
+    extract do resistance
+    extract do local
+    extract all
+    # extraction warnings come back as feedback areas; list them in the log
+    set nfb [feedback count]
+    puts "extract_warnings $nfb"
+    for {set i 1} {$i <= $nfb} {incr i} {
+        catch {puts "extract_warning: [feedback find $i]"}
+    }
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice subcircuit top on
+    ext2spice -o ota_pex_raw.spice
+    set raw [ilma::slurp ota_pex_raw.spice]
+    file mkdir [file dirname $out]
+    ilma::write $out $raw
+    puts "pex_netlist $out"
+}
+
+if {[catch {pex_main} msg opts]} {
+    puts stderr "ota_pex: $msg"
+    puts stderr [dict get $opts -errorinfo]
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Holds every measured figure against the specification table, writes the report and
+# prints the not-met list. Exit 1 only when the gate says CI must fail (a binding row not
+# met once a release is out); with -release, also when the not-met list holds any row,
+# because no release is cut while it does.
+#
+#   tclsh spec/check.tcl ?-spec FILE? ?-meas DIR? ?-report FILE? ?-release?
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require ilma
+
+set specfile ""; set meas ""; set out ""; set cutting 0
+for {set k 0} {$k < [llength $argv]} {incr k} {
+    set a [lindex $argv $k]
+    switch -- $a {
+        -spec    { set specfile [lindex $argv [incr k]] }
+        -meas    { set meas [lindex $argv [incr k]] }
+        -report  { set out [lindex $argv [incr k]] }
+        -release { set cutting 1 }
+        default  { puts stderr "usage: check.tcl ?-spec FILE? ?-meas DIR? ?-report FILE? ?-release?"; exit 2 }
+    }
+}
+ilma::spec::load $specfile
+if {$meas ne ""} { ilma::spec::measdir $meas }
+set md [ilma::spec::report $out]
+set n [ilma::spec::notmet_print]
+puts "report: $md"
+if {[ilma::spec::gate]} {
+    puts "spec gate: FAIL (release [ilma::spec::release], $n binding rows not met)"
+    exit 1
+}
+if {$cutting && $n} {
+    puts "no release while the not-met list holds $n rows"
+    exit 1
+}
+exit 0

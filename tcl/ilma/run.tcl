@@ -1,0 +1,106 @@
+# Run folders and ngspice.
+# Every run gets its own folder under build/run so that parallel workers never share
+# files, and the kit's .spiceinit beside the deck (ngspice reads it from the deck's
+# folder) with one thread per process: make -j shares the cores, not ngspice.
+
+proc ilma::rundir {name {fresh 1}} {
+    kit
+    set d [root build run $name]
+    if {$fresh} { file delete -force $d }
+    file mkdir $d
+    spiceinit $d
+    return $d
+}
+
+proc ilma::spiceinit {dir {osdi {}}} {
+    set src [kit libs.tech ngspice .spiceinit]
+    set fh [open $src]; set txt [read $fh]; close $fh
+    # the kit's file names $PDK_ROOT/$PDK; resolve them so the deck does not depend
+    # on the caller's environment
+    set txt [string map [list {$PDK_ROOT/$PDK} [kit] {$PDK_ROOT} $::env(PDK_ROOT)] $txt]
+    foreach o $osdi { append txt "osdi '[file normalize $o]'\n" }
+    append txt "set num_threads=1\n"
+    set fh [open [file join $dir .spiceinit] w]; puts -nonewline $fh $txt; close $fh
+}
+
+proc ilma::write {file text} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts -nonewline $fh $text; close $fh
+    return $file
+}
+
+proc ilma::slurp {file} {
+    set fh [open $file]; set t [read $fh]; close $fh; return $t
+}
+
+# Runs ngspice in batch on deck (a file in dir). Raises an error with the log's tail when
+# ngspice fails or reports an error, so a broken deck never yields stale numbers.
+proc ilma::spice {dir deck} {
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b [file tail $deck] >& $log} msg]
+    cd $here
+    set txt [slurp $log]
+    set bad {}
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|could not find|is not defined|singular matrix|timestep too small|no convergence} $line]} {
+            lappend bad $line
+        }
+    }
+    if {$rc || [llength $bad]} {
+        set tail [join [lrange [split $txt \n] end-15 end] \n]
+        error "ngspice failed in $dir/$deck:\n[join [lrange $bad 0 5] \n]\n$tail"
+    }
+    return $log
+}
+
+# Results written by a control script as lines "key value" (echo "key $&v" >> file).
+proc ilma::results {file} {
+    set d [dict create]
+    foreach line [split [slurp $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set d [lindex $line 0] [lindex $line 1]
+    }
+    return $d
+}
+
+# Columns of a wrdata file: ngspice writes x y pairs per vector; keep x once.
+proc ilma::wrdata {file} {
+    set rows {}
+    foreach line [split [slurp $file] \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {![llength $f]} continue
+        set r [list [lindex $f 0]]
+        foreach {x y} $f { lappend r $y }
+        lappend rows $r
+    }
+    return $rows
+}
+
+# Netlists an xschem schematic headless into dir; returns the netlist path.
+# kind: spice (bench or X-card subckt) or lvs (M cards with PININFO, for KLayout LVS).
+# xschem exits 0 when a symbol is missing, so the netlist is searched for that.
+proc ilma::xschem {sch dir {kind spice}} {
+    set kitrc [kit libs.tech xschem xschemrc]
+    file mkdir $dir
+    # the schematic's own folder first, so a variant cell in a run folder wins
+    set ::env(XSCHEM_USER_LIBRARY_PATH) [join [list [file dirname [file normalize $sch]] [root ota] [root]] :]
+    # a cell is netlisted as a subcircuit, a bench as a top level
+    set tcl [dict get {spice "set top_is_subckt 1" lvs "set top_is_subckt 1; set lvs_netlist 1"
+                       bench "set top_is_subckt 0"} $kind]
+    if {![info exists ::env(HOME)] || ![file isdirectory $::env(HOME)]} {
+        error "xschem needs HOME to be an existing folder"
+    }
+    set base [file rootname [file tail $sch]]
+    set out [file join $dir $base.spice]
+    file delete $out
+    if {[catch {exec xschem -n -s -q -x -r --rcfile $kitrc --tcl $tcl -o $dir $sch 2>@1} msg]} {
+        error "xschem failed on $sch: $msg"
+    }
+    if {![file exists $out]} { error "xschem wrote no netlist for $sch: $msg" }
+    set t [slurp $out]
+    if {[string match -nocase "*IS MISSING*" $t]} { error "xschem: a symbol is missing in $sch" }
+    return $out
+}

@@ -1,0 +1,391 @@
+# The specification checker: the table in spec/spec.tcl, measured figures under
+# build/meas, the not-met list and the CI gate.
+#
+# Measured figures are one small file each (ROW@CORNER@VIEW.txt holding the Tcl list
+# "row corner view value source"), so parallel benches never write the same file and a
+# figure re-measured simply replaces its own file.
+namespace eval ilma::spec {
+    variable table {}      ;# dict: release, corners, views, rows, order, file
+    variable measdir {}    ;# empty: build/meas under the repo root
+    variable rowkeys {quantity unit sense brief limit kind block corners views rev reason}
+}
+
+# ---------------------------------------------------------------- the table
+
+# Reads and validates the table; returns it as a dict (release corners views rows order
+# file) and makes it the table in force. A refused table leaves the previous one intact.
+proc ilma::spec::load {{file {}}} {
+    variable table
+    if {$file eq ""} { set file [ilma::root spec spec.tcl] }
+    set file [file normalize $file]
+    if {![file readable $file]} { error "spec: cannot read $file" }
+    set t [dict create file $file corners {} views {} rows {} order {}]
+
+    # The table is data: evaluate it where nothing but the table's own commands exists,
+    # so a stray [..] or $ in it is an error rather than code run on the CI machine.
+    set i [interp create -safe]
+    set cmds [$i eval {info commands}]
+    $i eval {foreach ns [namespace children ::] {namespace delete $ns}}
+    foreach c $cmds { catch {interp hide $i $c} }
+    foreach c {release corner view row} {
+        interp alias $i $c {} ::ilma::spec::Decl_$c ::ilma::spec::Loading
+    }
+    variable Loading $t
+    set rc [catch {$i eval [ilma::slurp $file]} msg]
+    interp delete $i
+    set t $Loading
+    unset Loading
+    if {$rc} { error "spec: $file: $msg" }
+
+    if {![dict exists $t release]} { error "spec: $file: no release line (write `release none` before the first release)" }
+    if {![dict size [dict get $t corners]]} { error "spec: $file: no corner" }
+    if {![llength [dict get $t order]]} { error "spec: $file: no row" }
+    # Without view lines the views are those the rows name.
+    if {![dict size [dict get $t views]]} {
+        foreach id [dict get $t order] {
+            foreach v [dict get $t rows $id views] { dict set t views $v "" }
+        }
+    }
+    foreach id [dict get $t order] { Validate $t $id }
+    set table $t
+    return $t
+}
+
+proc ilma::spec::Name {what name} {
+    # names become parts of record file names: keep them to one safe token
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} { error "$what name \"$name\" must be letters, digits and _" }
+}
+
+proc ilma::spec::Decl_release {var args} {
+    upvar #0 $var t
+    if {[llength $args] != 1} { error "usage: release NAME (or none)" }
+    if {[dict exists $t release]} { error "release given twice" }
+    set r [lindex $args 0]
+    if {$r eq ""} { error "release name empty (write none)" }
+    dict set t release $r
+}
+
+proc ilma::spec::Decl_corner {var name args} {
+    upvar #0 $var t
+    Name corner $name
+    if {[dict exists $t corners $name]} { error "corner $name given twice" }
+    if {[llength $args] % 2} { error "corner $name: odd key/value list" }
+    set c [dict create {*}$args]
+    foreach k {mos cap temp vdd} {
+        if {![dict exists $c $k]} { error "corner $name: no $k" }
+    }
+    foreach k [dict keys $c] {
+        if {$k ni {mos cap temp vdd}} { error "corner $name: unknown key $k" }
+    }
+    foreach k {temp vdd} {
+        if {![Finite [dict get $c $k]]} { error "corner $name: $k is not a number" }
+    }
+    dict set t corners $name $c
+}
+
+proc ilma::spec::Decl_view {var name {what ""}} {
+    upvar #0 $var t
+    Name view $name
+    if {[dict exists $t views $name]} { error "view $name given twice" }
+    dict set t views $name $what
+}
+
+proc ilma::spec::Decl_row {var id body} {
+    upvar #0 $var t
+    variable rowkeys
+    Name row $id
+    if {[dict exists $t rows $id]} { error "row $id given twice" }
+    if {[catch {dict size $body}]} { error "row $id: body is not a key/value list" }
+    foreach k [dict keys $body] {
+        if {$k ni $rowkeys} { error "row $id: unknown key $k" }
+    }
+    foreach k $rowkeys {
+        if {![dict exists $body $k]} { error "row $id: no $k" }
+    }
+    dict set t rows $id $body
+    dict lappend t order $id
+}
+
+proc ilma::spec::Finite {v} {
+    expr {[string is double -strict $v] && $v == $v && abs($v) < inf}
+}
+
+# Largest loosening a one-time revision may make: 6 dB, 10 degrees, or a factor 2.
+proc ilma::spec::Scale {unit} {
+    if {[string match dB* $unit]} { return dB }
+    if {$unit eq "deg"} { return deg }
+    return linear
+}
+
+proc ilma::spec::Validate {t id} {
+    set r [dict get $t rows $id]
+    dict with r {}
+    set where "spec: row $id"
+    if {$sense ni {min max}} { error "$where: sense \"$sense\" is neither min nor max" }
+    if {$kind ni {binding stretch}} { error "$where: kind \"$kind\" is neither binding nor stretch" }
+    if {[string trim $quantity] eq ""} { error "$where: no quantity" }
+    if {![llength $corners]} { error "$where: no corner" }
+    if {![llength $views]} { error "$where: no view" }
+    foreach c $corners {
+        if {![dict exists $t corners $c]} { error "$where: corner $c is not declared" }
+    }
+    foreach v $views {
+        if {![dict exists $t views $v]} { error "$where: view $v is not declared" }
+    }
+    if {![string is integer -strict $rev] || $rev < 0} { error "$where: rev \"$rev\" is not a count" }
+    if {$rev > 1} { error "$where: rev $rev: a limit changes once" }
+    if {$kind eq "binding"} {
+        if {![Finite $brief]} { error "$where: binding row without the brief's figure" }
+        if {![Finite $limit]} { error "$where: binding row without a numeric limit" }
+    }
+    if {$brief eq "" && $limit eq ""} {
+        # a row the brief names without a figure: printed only, nothing to revise
+        if {$rev != 0} { error "$where: no figure, nothing to revise" }
+        return
+    }
+    if {![Finite $brief] || ![Finite $limit]} { error "$where: brief \"$brief\" and limit \"$limit\" must both be numbers (or both empty)" }
+    if {$limit == $brief} {
+        if {$rev != 0} { error "$where: rev $rev but the limit is the brief's figure" }
+        return
+    }
+    if {$rev != 1} { error "$where: limit $limit differs from the brief's $brief without rev 1" }
+    if {[string trim $reason] eq ""} { error "$where: limit revised without a written reason" }
+    # loosening: a min row's limit lowered, a max row's raised; tightening is free
+    set loose [expr {$sense eq "min" ? $limit < $brief : $limit > $brief}]
+    if {!$loose} return
+    set eps 1e-9
+    switch [Scale $unit] {
+        dB  { set ok [expr {abs($limit - $brief) <= 6 + $eps}]; set rule "6 dB" }
+        deg { set ok [expr {abs($limit - $brief) <= 10 + $eps}]; set rule "10 degrees" }
+        linear {
+            set rule "a factor 2"
+            if {$brief <= 0 || $limit <= 0} {
+                set ok 0; append rule " (undefined for a figure <= 0)"
+            } else {
+                set q [expr {double($limit) / $brief}]
+                set ok [expr {$q >= 0.5 - $eps && $q <= 2 + $eps}]
+            }
+        }
+    }
+    if {!$ok} { error "$where: limit $limit loosens the brief's $brief by more than $rule" }
+}
+
+proc ilma::spec::Table {} {
+    variable table
+    if {$table eq ""} { load }
+    return $table
+}
+
+# Read access for benches and tests.
+proc ilma::spec::rows {} { dict get [Table] order }
+proc ilma::spec::row {id} {
+    if {![dict exists [Table] rows $id]} { error "spec: unknown row $id" }
+    dict get [Table] rows $id
+}
+proc ilma::spec::corners {} { dict keys [dict get [Table] corners] }
+proc ilma::spec::corner {name} {
+    if {![dict exists [Table] corners $name]} { error "spec: unknown corner $name" }
+    dict get [Table] corners $name
+}
+proc ilma::spec::views {} { dict keys [dict get [Table] views] }
+proc ilma::spec::release {} { dict get [Table] release }
+
+# ---------------------------------------------------------------- judging
+
+# pass | fail by the row's sense and limit in force; "info" for a number on a row the
+# brief gives no figure. Anything not a finite number fails: a bench that returned NaN
+# has not shown the figure.
+proc ilma::spec::check {id value} {
+    set r [row $id]
+    if {![Finite $value]} { return fail }
+    set lim [dict get $r limit]
+    if {$lim eq ""} { return info }
+    if {[dict get $r sense] eq "min"} {
+        return [expr {$value >= $lim ? "pass" : "fail"}]
+    }
+    return [expr {$value <= $lim ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- records
+
+# Folder of the records; tests point it at a temporary folder.
+proc ilma::spec::measdir {args} {
+    variable measdir
+    if {[llength $args] > 1} { error "usage: measdir ?dir?" }
+    if {[llength $args]} { set measdir [lindex $args 0] }
+    if {$measdir eq ""} { return [ilma::root build meas] }
+    return $measdir
+}
+
+proc ilma::spec::Known {id corner view} {
+    row $id
+    corner $corner
+    if {$view ni [views]} { error "spec: unknown view $view" }
+}
+
+# Stores one measured figure; returns the record file. Written beside and renamed into
+# place so that a reader never sees half a record.
+proc ilma::spec::record {id corner view value {source ""} {dir ""}} {
+    Known $id $corner $view
+    if {$dir eq ""} { set dir [measdir] }
+    file mkdir $dir
+    set f [file join $dir $id@$corner@$view.txt]
+    set tmp $f.[pid].tmp
+    ilma::write $tmp "[list $id $corner $view $value $source]\n"
+    file rename -force $tmp $f
+    return $f
+}
+
+# Every record held against its row, plus an "unmeasured" entry for each required
+# (corner, view) without a record, in table order. Each result is a dict: row corner
+# view value source status (pass fail info unmeasured) required (0/1).
+# A record that cannot be read, or names what the table does not know, is an error:
+# CI must not drop a figure silently.
+proc ilma::spec::evaluate {{dir ""}} {
+    if {$dir eq ""} { set dir [measdir] }
+    set got [dict create]
+    foreach f [lsort [glob -nocomplain -directory $dir *.txt]] {
+        set rec [string trim [ilma::slurp $f]]
+        if {[catch {llength $rec} n] || $n != 5} { error "spec: $f is not a record (row corner view value source)" }
+        lassign $rec id corner view value source
+        if {[catch {Known $id $corner $view} msg]} { error "spec: $f: $msg" }
+        if {[file tail $f] ne "$id@$corner@$view.txt"} { error "spec: $f holds $id@$corner@$view" }
+        dict set got $id $corner $view [list $value $source]
+    }
+    set out {}
+    foreach id [rows] {
+        set r [row $id]
+        foreach c [corners] {
+            foreach v [views] {
+                set req [expr {$c in [dict get $r corners] && $v in [dict get $r views]}]
+                if {[dict exists $got $id $c $v]} {
+                    lassign [dict get $got $id $c $v] value source
+                    set st [check $id $value]
+                } elseif {$req} {
+                    lassign {} value source
+                    set st unmeasured
+                } else continue
+                lappend out [dict create row $id corner $c view $v value $value \
+                    source $source status $st required $req]
+            }
+        }
+    }
+    return $out
+}
+
+# Binding rows not met, in table order: a list of {row whys}, each why "missed at C/V:
+# value unit" or "not measured at C/V".
+proc ilma::spec::notmet {{dir ""}} {
+    set res [evaluate $dir]
+    set out {}
+    foreach id [rows] {
+        set r [row $id]
+        if {[dict get $r kind] ne "binding"} continue
+        set why {}
+        foreach x $res {
+            if {[dict get $x row] ne $id} continue
+            set at [dict get $x corner]/[dict get $x view]
+            switch [dict get $x status] {
+                fail       { lappend why "missed at $at: [Show [dict get $x value]] [dict get $r unit]" }
+                unmeasured { lappend why "not measured at $at" }
+            }
+        }
+        if {[llength $why]} { lappend out [list $id $why] }
+    }
+    return $out
+}
+
+# not through expr: expr refuses to return a NaN
+proc ilma::spec::Show {v} { if {$v eq ""} { return "(empty)" }; return $v }
+
+# ">= 65 dB (brief 70 dB)"
+proc ilma::spec::Limit {id} {
+    set r [row $id]
+    dict with r {}
+    set op [expr {$sense eq "min" ? ">=" : "<="}]
+    if {$limit eq ""} { return "no figure (measured and printed)" }
+    return "$op $limit $unit (brief $brief $unit)"
+}
+
+# Prints the not-met list and the stretch figures; returns the not-met count.
+proc ilma::spec::notmet_print {{dir ""}} {
+    set nm [notmet $dir]
+    puts "not-met list ([llength $nm] binding rows):"
+    foreach x $nm {
+        lassign $x id why
+        puts "  $id  [dict get [row $id] quantity]  [Limit $id]  why: [Why $why]"
+    }
+    puts "stretch (never gate):"
+    foreach x [evaluate $dir] {
+        set id [dict get $x row]
+        set r [row $id]
+        if {[dict get $r kind] ne "stretch"} continue
+        set at [dict get $x corner]/[dict get $x view]
+        if {[dict get $x status] eq "unmeasured"} {
+            set fig "not measured"
+        } else {
+            set fig "[Show [dict get $x value]] [dict get $r unit] [dict get $x status]"
+        }
+        puts "  $id  [dict get $r quantity]  [Limit $id]  $at: $fig"
+    }
+    if {[release] ne "none"} { puts "release [release]: a binding miss fails CI" }
+    return [llength $nm]
+}
+
+# Misses one by one with their figures, the unmeasured places in one clause.
+proc ilma::spec::Why {why} {
+    set miss {}; set none {}
+    foreach w $why {
+        if {[regexp {^not measured at (.*)$} $w -> at]} { lappend none $at } else { lappend miss $w }
+    }
+    if {[llength $none]} { lappend miss "not measured at [join $none {, }]" }
+    return [join $miss "; "]
+}
+
+# 1 when CI must fail: a release is out and a binding row is not met (a figure not yet
+# measured counts). Before the first release the list is printed, never gating.
+proc ilma::spec::gate {{dir ""}} {
+    if {[release] eq "none"} { return 0 }
+    expr {[llength [notmet $dir]] > 0}
+}
+
+# ---------------------------------------------------------------- report
+
+proc ilma::spec::report {{file ""} {dir ""}} {
+    if {$file eq ""} { set file [ilma::root build report spec.md] }
+    set res [evaluate $dir]
+    set nm [notmet $dir]
+    set t "# ILMA specification check\n\n"
+    append t "Table: `[dict get [Table] file]`, release: **[release]**. "
+    append t "Not-met list: **[llength $nm]** binding rows"
+    append t [expr {[release] eq "none" ? " (printed, not gating before the first release).\n\n" : " (a binding miss fails CI).\n\n"}]
+    append t "| corner | MOS | CAP | temp (C) | VDD (V) |\n|---|---|---|---|---|\n"
+    foreach c [corners] {
+        set k [corner $c]
+        append t "| $c | [dict get $k mos] | [dict get $k cap] | [dict get $k temp] | [dict get $k vdd] |\n"
+    }
+    append t \n
+    foreach id [rows] {
+        set r [row $id]
+        dict with r {}
+        append t "## $id: $quantity ($kind[expr {$kind eq "stretch" ? ", never gates" : ""}])\n\n"
+        append t "- sense: $sense; brief's figure: [expr {$brief eq "" ? "none" : "$brief $unit"}]\n"
+        if {$limit ne "" && $limit != $brief} {
+            append t "- limit in force: **$limit $unit** (brief's figure $brief $unit; revised once: $reason)\n"
+        } else {
+            append t "- limit in force: [expr {$limit eq "" ? "none (measured and printed)" : "$limit $unit"}]\n"
+        }
+        append t "\n| corner | view | measured | result | source |\n|---|---|---|---|---|\n"
+        foreach x $res {
+            if {[dict get $x row] ne $id} continue
+            set st [dict get $x status]
+            set v [expr {$st eq "unmeasured" ? "-" : "[Show [dict get $x value]] $unit"}]
+            if {$st eq "unmeasured"} { set st "not measured" }
+            if {![dict get $x required]} { append st " (extra)" }
+            set src [string map {| /} [dict get $x source]]
+            append t "| [dict get $x corner] | [dict get $x view] | $v | $st | $src |\n"
+        }
+        append t \n
+    }
+    ilma::write $file $t
+}

@@ -1,0 +1,35 @@
+# A tiny test harness: each tests/test_*.tcl is run in its own tclsh by tests/run.tcl and
+# prints one line per case: "PASS name", "FAIL name: why" or "NOKIT name: why".
+# A body that raises an error starting with "nokit" is reported NOKIT, not FAIL.
+proc ilma::test {name body} {
+    set rc [catch {uplevel 1 $body} msg opts]
+    if {$rc == 0 || $rc == 2} {
+        puts "PASS $name"
+    } elseif {[string match nokit* $msg]} {
+        puts "NOKIT $name: $msg"
+    } else {
+        regsub -all {\n} $msg { | } m
+        puts "FAIL $name: [string range $m 0 600]"
+    }
+    flush stdout
+}
+
+# assertions raise errors with a readable message
+proc ilma::expect {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error "expected $cond: $msg" }
+}
+proc ilma::near {a b rel {what ""}} {
+    if {abs($a - $b) > $rel * max(abs($a), abs($b))} {
+        error "$what: $a vs $b differ by more than [expr {$rel*100}] %"
+    }
+}
+
+# The agreement gate between a figure and its independent check: |a - b| <= tol
+# (absolute, in the figure's unit) or, with -rel, relative to the larger magnitude.
+proc ilma::agree {a b tol {mode abs}} {
+    if {![string is double -strict $a] || ![string is double -strict $b]} { return 0 }
+    if {$a != $a || $b != $b} { return 0 }
+    set d [expr {abs($a - $b)}]
+    if {$mode eq "rel"} { set tol [expr {$tol * max(abs($a), abs($b))}] }
+    return [expr {$d <= $tol}]
+}

@@ -1,0 +1,5 @@
+# Must be refused: a binding row without a numeric limit
+release none
+corner tt mos mos_tt cap cap_typ temp 27 vdd 3.3
+row sndr {quantity "SNDR" unit dB sense min brief 70 limit {}
+    kind binding block m corners {tt} views {pex} rev 0 reason ""}

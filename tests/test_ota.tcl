@@ -1,0 +1,145 @@
+# OTA core: one source of sizes for every view, the figures against their independent
+# checks at each corner and view, Monte Carlo, the schematic-side planted fault, and
+# the agreement gates' own boundaries. Reads the products of `make flow`; a missing
+# product is a failure, never a skip.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require ilma
+source [file join $here .. ota ota_checks.tcl]
+
+proc res {name} {
+    set f [ilma::root build ota res $name.txt]
+    if {![file exists $f]} { error "missing $f (make ota-sim / ota-pexsim)" }
+    return [ilma::results $f]
+}
+proc same_file {a b} {
+    if {[ilma::slurp $a] ne [ilma::slurp $b]} { error "$a differs from a fresh $b" }
+}
+
+# --- the gates' own boundaries --------------------------------------------------------
+ilma::test "agreement gate: just inside passes, just past fails, both sides, abs and rel" {
+    ilma::expect {[ilma::agree 70.0 70.5 0.5]} "exactly at the limit passes"
+    ilma::expect {[ilma::agree 70.0 70.49 0.5]} "inside, above"
+    ilma::expect {[ilma::agree 70.0 69.51 0.5]} "inside, below"
+    ilma::expect {![ilma::agree 70.0 70.51 0.5]} "past, above"
+    ilma::expect {![ilma::agree 70.0 69.49 0.5]} "past, below"
+    ilma::expect {[ilma::agree 100.0 100.99 0.01 rel]} "rel inside, above"
+    ilma::expect {![ilma::agree 100.0 101.03 0.01 rel]} "rel past, above"
+    ilma::expect {[ilma::agree 100.0 99.01 0.01 rel]} "rel inside, below"
+    ilma::expect {![ilma::agree 100.0 98.9 0.01 rel]} "rel past, below"
+    ilma::expect {![ilma::agree NaN 1.0 0.5]} "NaN fails"
+    ilma::expect {![ilma::agree {} 1.0 0.5]} "empty fails"
+    # the slips the checks exist for: a factor of 2, a swapped sense, min for max
+    ilma::expect {![ilma::agree 70.0 [expr {70.0 - 6.02}] 0.5]} "factor of 2 in gain"
+    ilma::expect {![ilma::agree 85.0 [expr {180 - 85.0 - 5}] 3]} "phase margin taken from the wrong side"
+    ilma::expect {![ilma::agree 40e-6 80e-6 0.01 rel]} "factor of 2 in current"
+}
+
+# --- one source of sizes --------------------------------------------------------------
+ilma::test "ota sizes: the committed sizes, params and report are ota_size.tcl's output" {
+    ilma::kit
+    set d [ilma::rundir test_ota_size]
+    exec tclsh [ilma::root ota ota_size.tcl] -out $d
+    foreach f {ota_sizes.csv ota_params.csv ota_sizing.md} { same_file [ilma::root ota $f] $d/$f }
+}
+ilma::test "ota sizes: the committed schematic and benches are the generators' output" {
+    ilma::kit
+    set d [ilma::rundir test_ota_sch]
+    exec tclsh [ilma::root ota ota_sch.tcl] $d/ota.sch
+    exec tclsh [ilma::root ota ota_tb.tcl] -out $d
+    foreach f {ota.sch ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch} { same_file [ilma::root ota $f] $d/$f }
+}
+
+# device lines of a SPICE netlist: name -> {nets model w l ng}, W and L in um
+proc devices {file} {
+    set out [dict create]
+    foreach line [split [ilma::slurp $file] \n] {
+        if {![regexp -nocase {^[MX](M?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> n d g s b model rest]} continue
+        set p [dict create]
+        foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $rest] { dict set p [string tolower $k] $v }
+        proc um {v} { expr {[string map {u e-6 n e-9} $v] * 1e6} }
+        set n [string toupper [regsub {^M(M\d+)$} $n {\1}]]
+        dict set out $n [list [list $d $g $s $b] $model [um [dict get $p w]] [um [dict get $p l]] \
+            [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]]
+    }
+    return $out
+}
+proc sizes {} {
+    set out [dict create]
+    foreach r [ilma::csv_read [ilma::root ota ota_sizes.csv]] {
+        dict set out [dict get $r dev] [list [list [dict get $r d] [dict get $r g] [dict get $r s] [dict get $r b]] \
+            [dict get $r model] [dict get $r w] [dict get $r l] [dict get $r nf]]
+    }
+    return $out
+}
+proc same_devices {what got} {
+    set want [sizes]
+    ilma::expect {[lsort [dict keys $got]] eq [lsort [dict keys $want]]} "$what devices [lsort [dict keys $got]]"
+    dict for {n w} $want {
+        lassign $w nets model W L nf
+        lassign [dict get $got $n] gnets gmodel gW gL gnf
+        ilma::expect {$gnets eq $nets && $gmodel eq $model} "$what $n: $gnets $gmodel, sizes say $nets $model"
+        ilma::expect {abs($gW - $W) < 1e-6 && abs($gL - $L) < 1e-6 && $gnf == $nf} "$what $n: W $gW L $gL nf $gnf, sizes say $W $L $nf"
+    }
+}
+ilma::test "ota sizes: the xschem LVS netlist holds every device of ota_sizes.csv" {
+    set f [ilma::root build ota ota_lvs.spice]
+    ilma::expect {[file exists $f]} "missing $f (make ota-sch)"
+    same_devices "LVS netlist" [devices $f]
+}
+
+# --- figures against their independent checks ---------------------------------------
+foreach view {sch pex} {
+    foreach c {tt ss_hot ff_cold} {
+        foreach chk $::ota_checks {
+            lassign $chk fig fb cfig cb tol mode why
+            if {$view eq "pex" && $cb ni {dc}} continue
+            ilma::test "ota $c $view: $fig ($fb) against $cfig ($cb)" {
+                set a [dict get [res ota_${fb}_${c}_$view] $fig]
+                set b [dict get [res ota_${cb}_${c}_$view] $cfig]
+                ilma::expect {[ilma::agree $a $b $tol $mode]} "$fig $a vs $cfig $b beyond $tol $mode ($why)"
+            }
+        }
+    }
+}
+foreach c {tt ss_hot ff_cold} {
+    ilma::test "ota $c sch: every device saturated with 50 mV to spare" {
+        set r [res ota_ac_${c}_sch]
+        dict for {k v} $r {
+            if {[string match vsat_* $k]} { ilma::expect {$v > 0.05} "$k = $v V" }
+        }
+        ilma::expect {abs([dict get $r vocm_meas] - 1.65) < 0.02} "output common mode [dict get $r vocm_meas]"
+    }
+}
+ilma::test "ota rows: gain and phase margin recorded at every corner on both views" {
+    ilma::spec::load
+    foreach row {ota_gain ota_pm} {
+        foreach c [dict get [ilma::spec::row $row] corners] {
+            foreach v [dict get [ilma::spec::row $row] views] {
+                set f [file join [ilma::spec::measdir] $row@$c@$v.txt]
+                ilma::expect {[file exists $f]} "no record of $row at $c/$v"
+            }
+        }
+    }
+}
+
+# --- Monte Carlo ----------------------------------------------------------------------
+ilma::test "ota mc: the run count, and the same samples again from the same seed" {
+    set r [res ota_mc_tt_sch]
+    ilma::expect {[dict get $r mc_runs] >= 30} "[dict get $r mc_runs] runs"
+    # offset from mismatch: nonzero, and of the size Pelgrom's law gives for these areas
+    ilma::expect {[dict get $r vos_sigma] > 0.2e-3 && [dict get $r vos_sigma] < 20e-3} "sigma(Vos) [dict get $r vos_sigma]"
+    set ::env(ILMA_TAG) repeat
+    exec tclsh [ilma::root ota ota_bench.tcl] mc tt sch 5
+    unset ::env(ILMA_TAG)
+    set a [lrange [split [string trim [ilma::slurp [ilma::root build run ota_mc_tt_sch mc.txt]]] \n] 0 4]
+    set b [split [string trim [ilma::slurp [ilma::root build run ota_mc_tt_sch_repeat mc.txt]]] \n]
+    ilma::expect {$a eq $b} "first five samples differ between two runs of seed 11"
+}
+
+# --- the schematic-side planted fault -------------------------------------------------
+ilma::test "ota fault: cascode L cut to the minimum fails the gain row" {
+    set f [ilma::root build faults lcas.txt]
+    ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
+    ilma::expect {[dict get [ilma::results $f] caught] == 1} "not caught: [ilma::slurp $f]"
+}
