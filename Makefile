@@ -41,7 +41,7 @@ help:
 
 all: regen
 	$(MAKE) flow
-	$(MAKE) ota-datasheet report
+	$(MAKE) ota-png ota-datasheet report
 
 # Committed files that scripts write: rebuilt only here, so that the tests can hold the
 # committed copies against a fresh run.

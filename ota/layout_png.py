@@ -27,9 +27,11 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    # picture size from the cell's extent so the block fills it
+    ly = view.cellview(0).layout()
+    bb = ly.top_cell().dbbox()
+    height = max(200, int(width * bb.height() / max(bb.width(), 1e-9)))
+    view.zoom_box(bb.enlarged(0.02 * bb.width(), 0.02 * bb.height()))
     view.save_image(png, width, height)
     print("png %s %dx%d" % (png, width, height))
     return 0

@@ -33,7 +33,8 @@ ota-faults-sim: build/faults/lcas.txt
 build/faults/lcas.txt: $(OTA_SRC) ota/ota_fault.tcl ota/ota_sch.tcl
 	tclsh ota/ota_fault.tcl lcas
 
-ota-signoff: ota-drc ota-lvs ota-ring ota-pex ota-png
+# the picture is a committed file: `make` redraws it, the test flow does not
+ota-signoff: ota-drc ota-lvs ota-ring ota-pex
 
 ota-datasheet:
 	tclsh ota/ota_datasheet.tcl

@@ -84,6 +84,11 @@ proc lay::read_sizes {file} {
         set w [expr {double([dict get $r w])}]
         set l [expr {double([dict get $r l])}]
         if {$nf < 1 || $nf > 16} { error "$n: nf $nf out of range" }
+        # the table gives W as the total over nf fingers of one device; a multiplier would
+        # need its own units, which the plan does not draw
+        if {[dict exists $r m] && [dict get $r m] ne "" && [dict get $r m] != 1} {
+            error "$n: m=[dict get $r m], the layout draws m=1 only (put the width in w and nf)"
+        }
         # the generator centres each finger on the origin, so half of W and L must fall
         # on the 5 nm grid: W per finger and L on 10 nm. A value off that grid is
         # snapped and reported; LVS then shows the difference instead of hiding it.
@@ -139,8 +144,9 @@ proc lay::units_of {dev} {
 }
 
 # ---------------------------------------------------------------- row plan
-# Slots left to right for a pair (a, b) with n units each plus optional side devices.
-# n even: (A B B A) repeated; n odd: A B ... alternating from the centre outwards, mirror.
+# Slots left to right for a pair (a, b) with n units each: A B, B A, A B, ... For even n
+# this is (A B B A) repeated, mirror symmetric with both centroids at the row centre; for
+# odd n equal centroids cannot exist on one row and the last A B leaves half a unit pitch.
 proc lay::pair_pattern {a b n} {
     set s {}
     for {set i 0} {$i < $n} {incr i} {
@@ -319,17 +325,12 @@ proc lay::draw {devs out} {
         incr i
     }
     set xr_out [expr {$xmax + 1.0 + ($i-1)*$pitch_tk}]
-    if {$fault eq "spacing"} {
-        # two unrelated metal2 trunks 0.10 um apart (M2.b asks 0.21)
-        set a [lindex [dict get $TK vbp] 0]
-        dict set TK vbp [list [g [expr {$a + $pitch_tk - 0.4 - 0.10}]]]
-    }
-
     # -------- place units and draw their local wiring
     load ota
-    set conn {}     ;# net -> list of {y layer} points where it reaches a trunk row
-    set tracks {}   ;# {row band net} -> {y xs}
-    set gtracks {}  ;# {row side} -> {y net xs}
+    set conn {}     ;# net -> heights where a track meets its trunk
+    set tracks {}   ;# {row band net} -> x of every strip on that metal3 track
+    set trackY {}   ;# {row band net} -> height of that track
+    set gtracks {}  ;# {row side} -> {height net x-of-every-gate-stub}
     set ucount 0
     foreach name [dict keys $R] {
         set row [dict get $R $name]
@@ -487,20 +488,43 @@ proc lay::draw {devs out} {
         if {$net in $pin_top} { lappend ys $ytop }
         if {$net in $pin_bot} { lappend ys $ybot }
         if {![llength $ys]} continue
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [tcl::mathfunc::max {*}$ys]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        dict set span $net [list $y1 $y2]
         foreach x $xs {
-            fill m2 [expr {$x-0.2}] [expr {$y1-0.2}] [expr {$x+0.2}] [expr {$y2+0.2}]
+            fill m2 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
         }
     }
     foreach x [dict get $TK vdd] { via 1 $x $ring_n_top }
     foreach x [dict get $TK vss] { via 1 $x $pb }
+    if {$fault eq "spacing"} {
+        # a metal2 bump on one trunk reaching 0.10 um from its neighbour (M2.b asks
+        # 0.21 um): the first pair of neighbouring left trunks that run side by side
+        variable trunks_left
+        set done 0
+        foreach a [lrange $trunks_left 0 end-1] b [lrange $trunks_left 1 end] {
+            lassign [dict get $span $a] a1 a2
+            lassign [dict get $span $b] b1 b2
+            set o1 [expr {max($a1,$b1)}]; set o2 [expr {min($a2,$b2)}]
+            if {$o2 - $o1 < 1.5} continue
+            set xa [lindex [dict get $TK $a] 0]; set xb [lindex [dict get $TK $b] 0]
+            set ym [expr {($o1 + $o2)/2.0}]
+            # trunks on the left run outwards to smaller x
+            fill m2 [expr {$xa-0.2}] [expr {$ym-0.5}] [expr {$xb+0.2+0.10}] [expr {$ym+0.5}]
+            note "fault spacing: metal2 bump from $a to 0.10 um of $b at y=[format %.3f $ym]"
+            set done 1
+            break
+        }
+        if {!$done} { error "spacing fault: no two neighbouring trunks run side by side" }
+    }
     if {$fault eq "short"} {
-        # metal2 bridge between the neighbouring vcn and cmfb trunks, level with row E
-        # where both run
+        # metal2 bridge between the neighbouring vcn and cmfb trunks where both run
         set a [lindex [dict get $TK vcn] 0]; set b [lindex [dict get $TK cmfb] 0]
-        set yb [dict get $R E yc]
+        lassign [dict get $span vcn] a1 a2
+        lassign [dict get $span cmfb] b1 b2
+        set yb [expr {(max($a1,$b1) + min($a2,$b2))/2.0}]
         fill m2 $a [expr {$yb-0.2}] $b [expr {$yb+0.2}]
+        note "fault short: metal2 bridge vcn-cmfb at y=[format %.3f $yb]"
     }
     variable pins
     set idx 0
@@ -515,16 +539,26 @@ proc lay::draw {devs out} {
         if {$net eq "vdd"} { port use power; port class inout }
         if {$net eq "vss"} { port use ground; port class inout }
     }
+    # internal nets named on their trunks: the extracted netlists then say tail, f1, ...
+    # instead of coordinates, and LVS pairs them by name as well as by topology
+    dict for {net xs} $TK {
+        if {$net in $pins || ![dict exists $span $net]} continue
+        lassign [dict get $span $net] y1 y2
+        set x [lindex $xs 0]
+        set ym [expr {($y1 + $y2)/2.0}]
+        bx [expr {$x-0.2}] [expr {$ym-0.2}] [expr {$x+0.2}] [expr {$ym+0.2}]
+        label $net c m2
+    }
     select clear
+    if {$fault eq "open"} { note "fault open: cmfb gate tracks left without their vias to the cmfb trunk" }
+    if {$fault eq "missize"} { note "fault missize: M1 drawn with W per finger x0.8" }
 
-    note "cell ota bbox_um [g $pl] [g $ybot] [g $pr] [g $ytop]"
-    note "area_um [format %.2f [expr {$pr-$pl+0.3}]] x [format %.2f [expr {$ytop-$ybot+0.4}]]"
     foreach name [dict keys $R] {
         set s {}
         foreach u [dict get $R $name units] {
             lappend s [expr {[dict get $u dummy] ? "d" : [dict get $u dev]}]
         }
-        note "row $name y=[dict get $R $name yc] wmax=[dict get $R $name wmax] units: $s top: [dict get $R $name topn] bot: [dict get $R $name botn]"
+        note "row $name y=[format %.3f [dict get $R $name yc]] wmax=[dict get $R $name wmax] units: $s top: [dict get $R $name topn] bot: [dict get $R $name botn]"
     }
     return $R
 }
@@ -554,7 +588,7 @@ proc lay::main {} {
     # stale cells would be reloaded by 'load'; every run starts from an empty folder
     foreach f [glob -nocomplain -directory $out *.mag *.gds] { file delete $f }
     cd $out
-    # fixed seed: GDS output repeats bit for bit
+    # fixed seed for anything Magic randomises on output
     random seed 20250601
     snap internal
     set devs [read_sizes $sizes]
@@ -562,18 +596,22 @@ proc lay::main {} {
     lay::draw $devs $out
     load ota
     select top cell
-    set bb [box values]
+    # extent of the drawn layers (the GDS adds the thick-oxide margin around the rings)
+    lassign [box values] x1 y1 x2 y2
+    note "cell ota bbox_um [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2]"
+    note "area_um [format %.2f [expr {$x2-$x1}]] x [format %.2f [expr {$y2-$y1}]] = [format %.0f [expr {($x2-$x1)*($y2-$y1)}]] um2"
     # Magic's own DRC over the whole hierarchy
     drc on
     drc check
     drc catchup
     set mdrc [drc list count total]
+    # a plain count of error tiles (older Magic returns {cell count} pairs)
     set n 0
-    foreach c $mdrc { if {[llength $c] == 2} { incr n [lindex $c 1] } }
+    foreach c $mdrc { incr n [lindex $c end] }
     puts "magic_drc_count $n"
     note "magic_drc_count $n"
     if {$n} {
-        foreach why [drc listall why] { note "magic_drc: [string range $why 0 200]" }
+        foreach {why boxes} [drc listall why] { note "magic_drc: $why ([llength $boxes] tiles)" }
     }
     variable cells
     variable insts
@@ -583,6 +621,9 @@ proc lay::main {} {
     # merge as on the chip, and sign-off sees one cell, no black box.
     load ota
     foreach i $insts { flatten -doinplace $i }
+    # zero modification dates: two runs on one table differ only in the access-time
+    # fields Magic stamps into the library and structure headers
+    gds nodatestamp yes
     gds write ota.gds
     set fh [open layout.txt w]
     puts $fh "fault $fault"

@@ -1,0 +1,63 @@
+# OTA layout and its sign-off. Included from the top Makefile (`include ota/layout.mk`);
+# paths are relative to the repository root. The logic lives in ota/signoff.tcl: each
+# result file is always written (make keeps going), the ota-* targets are the gates.
+#
+#   make build/ota/ota.gds   Magic layout from ota/ota_sizes.csv (+ ota.mag, layout.txt)
+#   make ota-drc             kit KLayout DRC, main+extra rules, no density -> build/ota/drc.txt
+#   make ota-lvs             kit KLayout LVS vs xschem's netlist (or a CDL from the table)
+#   make ota-ring            guard-ring check + its self test       -> build/ota/ring.txt
+#   make ota-pex             Magic RC extraction + ngspice .op      -> build/ota/ota_pex.spice
+#   make ota-png             picture for the README                 -> ota/ota_layout.png
+#   make ota-faults          planted layout faults, each must be caught -> build/faults/*.txt
+#   make ota-layout-all      all of the above
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+OTA_SIGNOFF   := tclsh ota/signoff.tcl
+OTA_LAYSRC    := ota/ota_layout.tcl ota/ota_sizes.csv $(wildcard tcl/ilma/*.tcl)
+# xschem's LVS netlist is the reference (rule in ota/ota.mk)
+OTA_LVSREF    := build/ota/ota_lvs.spice
+OTA_FAULTS    := spacing missize open short
+OTA_FAULT_TXT := $(OTA_FAULTS:%=build/faults/%.txt)
+
+build/ota/ota.gds: $(OTA_LAYSRC)
+	$(OTA_SIGNOFF) layout
+
+build/ota/drc.txt: build/ota/ota.gds ota/signoff.tcl
+	$(OTA_SIGNOFF) drc
+
+build/ota/lvs.txt: build/ota/ota.gds ota/signoff.tcl ota/ota_sizes.csv $(OTA_LVSREF)
+	$(OTA_SIGNOFF) lvs
+
+build/ota/ring.txt: build/ota/ota.gds ota/ring_check.py ota/signoff.tcl
+	$(OTA_SIGNOFF) ring
+
+build/ota/pex.txt: build/ota/ota.gds ota/ota_pex.tcl ota/signoff.tcl $(OTA_LVSREF)
+	$(OTA_SIGNOFF) pex
+
+build/ota/ota_pex.spice: build/ota/pex.txt
+
+ota/ota_layout.png: build/ota/ota.gds ota/layout_png.py
+	$(OTA_SIGNOFF) png
+
+# one fault per layout run, each in its own build/run/layout_fault_<kind>/ folder
+$(OTA_FAULT_TXT): build/faults/%.txt: $(OTA_LAYSRC) ota/signoff.tcl $(OTA_LVSREF)
+	$(OTA_SIGNOFF) fault $*
+
+.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-layout-all
+ota-layout: build/ota/ota.gds
+ota-drc: build/ota/drc.txt
+	$(OTA_SIGNOFF) check $^
+ota-lvs: build/ota/lvs.txt
+	$(OTA_SIGNOFF) check $^
+ota-ring: build/ota/ring.txt
+	$(OTA_SIGNOFF) check $^
+ota-pex: build/ota/pex.txt
+	$(OTA_SIGNOFF) check $^
+ota-png: ota/ota_layout.png
+ota-faults: $(OTA_FAULT_TXT)
+	$(OTA_SIGNOFF) check $^
+ota-layout-all: ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults

@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# Writes the OTA core's datasheet (markdown) from the latest results under build/:
+#   tclsh ota/ota_datasheet.tcl ?OUT?   (default ota/ota_datasheet.md, the committed copy)
+# Every figure is read from a result file; a step that has not run shows as "not run".
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require ilma
+source [ilma::root ota ota_checks.tcl]
+
+set out [expr {[llength $argv] ? [lindex $argv 0] : [ilma::root ota ota_datasheet.md]}]
+ilma::spec::load
+set corners [dict get [ilma::spec::row ota_gain] corners]
+
+proc res {name} {
+    set f [ilma::root build ota res $name.txt]
+    expr {[file exists $f] ? [ilma::results $f] : [dict create]}
+}
+proc kv {file} {
+    set f [ilma::root {*}$file]
+    expr {[file exists $f] ? [ilma::results $f] : [dict create]}
+}
+proc fmt {d k {scale 1} {f %.2f}} {
+    if {![dict exists $d $k]} { return "not run" }
+    set v [dict get $d $k]
+    if {![string is double -strict $v]} { return $v }
+    format $f [expr {$v * $scale}]
+}
+
+set md "# OTA core datasheet\n\n"
+append md "Fully differential folded-cascode OTA, the core of the modulator's integrators\
+(ILMA, IHP SG13G2, 3.3 V devices). Written by `ota/ota_datasheet.tcl` from the results\
+of `make`; the figures are the simulator's, each checked by an independent simulation.\n\n"
+
+append md "## Function and pins\n\n"
+append md "| pin | dir | function |\n|---|---|---|\n"
+foreach {p d f} {
+    vdd inout "3.3 V supply" vss inout "ground"
+    inp in "non-inverting input (raises outp)" inn in "inverting input"
+    outp out "positive output" outn out "negative output"
+    vbp in "gate of the PMOS tail and top current sources (bias)"
+    vcp in "PMOS cascode gate (bias)" vcn in "NMOS cascode gate (bias)"
+    cmfb in "gate of the NMOS folding sinks: the common-mode feedback control"
+} { append md "| $p | $d | $f |\n" }
+append md "\nIn this release the bias voltages and the CMFB control are pins that the benches\
+drive; the bias network and the switched-capacitor CMFB come next.\n\n"
+
+append md "**Input pair: PMOS.** A PMOS pair in its own n-well has lower 1/f noise than an\
+NMOS pair, which matters for a bridge readout whose band starts at DC; it folds into NMOS\
+cascodes, whose higher mobility puts the folding pole about ten times above the\
+unity-gain frequency; and it works with an input common mode in the lower half of the\
+supply (1.2 V here), where the switched-capacitor integrator puts it.\n\n"
+
+append md "## Sizing (from the device tables)\n\n"
+set sz [ilma::slurp [ilma::root ota ota_sizing.md]]
+regsub {^#[^\n]*\n\n} $sz {} sz
+append md "$sz\n"
+
+append md "## Benches\n\n"
+set pars {}
+foreach r [ilma::csv_read [ilma::root ota ota_params.csv]] {
+    append md "- `[dict get $r name]` = [dict get $r value]: [dict get $r why]\n"
+}
+append md "\n`ota_tb_ac.sch`: open loop, differential AC, each output loaded by `cl` to ground\
+(the first integrator in its integrating phase: the second integrator's 0.25 pF sampling\
+capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up);\
+a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the\
+outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV.\
+`ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase\
+margin at beta = 1) and a driven transient for the average supply current. The benches\
+bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB\
+around the sink replica; the cascode replicas stand on ideal sources of `vmp` / `vmn`.\n\n"
+
+append md "Corners (spec/spec.tcl):\n\n| corner | MOS | CAP | temperature | VDD |\n|---|---|---|---|---|\n"
+foreach c $corners {
+    set cd [ilma::spec::corner $c]
+    append md "| $c | [dict get $cd mos] | [dict get $cd cap] | [dict get $cd temp] C | [dict get $cd vdd] V |\n"
+}
+
+append md "\n## Figures at each corner, before (sch) and after (pex) extraction\n\n"
+append md "| figure | check | "
+foreach v {sch pex} { foreach c $corners { append md "$c $v | " } }
+append md "\n|---|---|[string repeat ---| [expr {2*[llength $corners]}]]\n"
+set lines {
+    {"DC gain (dB)" a0_db ac 1 %.2f "spec row ota_gain"}
+    {"DC gain, .dc difference (dB)" a0_fd_db dc 1 %.2f "check of the .ac gain"}
+    {"loop gain at DC, beta = 1 (dB)" t0_db loop 1 %.2f "check of the .ac gain"}
+    {"unity-gain frequency (MHz)" ugf ac 1e-6 %.2f ""}
+    {"loop-gain crossover (MHz)" ugf_lg loop 1e-6 %.2f "check of the UGF"}
+    {"phase margin (deg)" pm ac 1 %.1f "spec row ota_pm"}
+    {"phase margin, loop-gain probe (deg)" pm_lg loop 1 %.1f "check of the phase margin"}
+    {"supply current, op (uA)" ivdd ac 1e6 %.2f ""}
+    {"supply current, transient average (uA)" itran tran 1e6 %.2f "check of the current"}
+}
+foreach l $lines {
+    lassign $l label key bench scale f note
+    append md "| $label | $note | "
+    foreach v {sch pex} {
+        foreach c $corners {
+            set r [res ota_${bench}_${c}_$v]
+            append md "[fmt $r $key $scale $f] | "
+        }
+    }
+    append md "\n"
+}
+append md "\nThe benches on the extraction (pex) run `ac` and `dc` only; the loop and\
+transient checks run on the schematic.\n\n"
+
+append md "### Against the specification\n\n| row | limit (brief) | corner/view | value | verdict |\n|---|---|---|---|---|\n"
+foreach e [ilma::spec::evaluate] {
+    if {[dict get $e row] ni {ota_gain ota_pm}} continue
+    set rw [ilma::spec::row [dict get $e row]]
+    set lim "[expr {[dict get $rw sense] eq "min" ? ">=" : "<="}] [dict get $rw limit] [dict get $rw unit] ([dict get $rw brief])"
+    set v [dict get $e value]
+    if {[string is double -strict $v]} { set v [format %.2f $v] }
+    append md "| [dict get $e row] | $lim | [dict get $e corner]/[dict get $e view] | $v | [dict get $e status] |\n"
+}
+
+append md "\n### Independent checks\n\n| figure | check | tolerance | why |\n|---|---|---|---|\n"
+foreach chk $::ota_checks {
+    lassign $chk fig fb cfig cb tol mode why
+    append md "| $fig ($fb) | $cfig ($cb) | [expr {$mode eq "rel" ? "[expr {$tol*100}] %" : $tol}] | $why |\n"
+}
+
+append md "\n## Monte Carlo (mismatch sections, tt, fixed seed)\n\n"
+set mc [res ota_mc_tt_sch]
+append md "| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | gain mean (dB) | gain sigma (dB) | gain min (dB) | gain max (dB) | current mean (uA) | current sigma (uA) |\n|---|---|---|---|---|---|---|---|---|---|\n"
+append md "| [fmt $mc mc_runs 1 %d] | [fmt $mc vos_mean 1e3] | [fmt $mc vos_sigma 1e3] | [fmt $mc vos_absmax 1e3] |\
+[fmt $mc a0_mean] | [fmt $mc a0_sigma 1 %.3f] | [fmt $mc a0_min] | [fmt $mc a0_max] | [fmt $mc ivdd_mean 1e6] | [fmt $mc ivdd_sigma 1e6 %.3f] |\n\n"
+append md "The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's\
+minimum L so that the gain rests on the cascodes (a cascode built short must fail the\
+60 dB row, one of the brief's planted faults), and a minimum-length sink has a large\
+threshold mismatch and 1/f noise. The chopped OTA option of the next release removes\
+both; until then they are the price of a gain that the fault can move.\n\n"
+
+append md "## Layout\n\n"
+set lay [kv {build ota layout.txt}]
+if {[file exists [ilma::root ota ota_layout.png]]} { append md "![OTA core layout](ota_layout.png)\n\n" }
+append md "| check | result |\n|---|---|\n"
+append md "| cell size | [expr {[dict exists $lay area_um] ? [dict get $lay area_um] : "not run"}] um |\n"
+foreach {f k what} {
+    {build ota drc.txt} drc_count "KLayout DRC, main and extra rules, density off: violations"
+    {build ota lvs.txt} lvs "KLayout LVS against the xschem netlist, pins and sizes"
+    {build ota ring.txt} ring "guard rings closed around every gate"
+    {build ota pex.txt} pex "Magic extraction with R and C"
+} {
+    set d [kv $f]
+    append md "| $what | [expr {[dict exists $d $k] ? [dict get $d $k] : "not run"}] |\n"
+}
+
+append md "\n## Planted faults\n\n| fault | gate | caught |\n|---|---|---|\n"
+foreach f [lsort [glob -nocomplain [ilma::root build faults *.txt]]] {
+    set d [ilma::results $f]
+    set gate [expr {[dict exists $d gate] ? [dict get $d gate] : ""}]
+    set c [expr {[dict exists $d caught] ? ([dict get $d caught] ? "yes" : "NO") : "?"}]
+    append md "| [file rootname [file tail $f]] | $gate | $c |\n"
+}
+ilma::write $out $md
+puts "wrote $out"

@@ -1,0 +1,484 @@
+#!/usr/bin/env tclsh
+# Sign-off of the OTA layout: layout, DRC and LVS with the kit's KLayout decks, the
+# guard-ring check, RC extraction with a simulation check, the picture, and the planted
+# faults. Each step writes a short result file; the gates read those files.
+#
+#   tclsh ota/signoff.tcl layout            build/ota/ota.gds (+ ota.mag, layout.txt)
+#   tclsh ota/signoff.tcl drc               build/ota/drc.txt     drc_count N
+#   tclsh ota/signoff.tcl lvs               build/ota/lvs.txt     lvs match|mismatch
+#   tclsh ota/signoff.tcl ring              build/ota/ring.txt    ring pass|fail
+#   tclsh ota/signoff.tcl pex               build/ota/ota_pex.spice, build/ota/pex.txt
+#   tclsh ota/signoff.tcl png               ota/ota_layout.png
+#   tclsh ota/signoff.tcl fault KIND        build/faults/KIND.txt caught yes|no
+#   tclsh ota/signoff.tcl check FILE...     exit 1 unless every result file passes
+#
+# The result-writing steps exit 0 whatever they find (so make keeps going and the files
+# always exist); `check` is the gate that fails. Sourced by tests/test_layout.tcl for
+# the report readers (sign::drc_read, sign::lvs_read).
+
+lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
+package require ilma
+
+namespace eval sign {
+    variable faults {spacing missize open short}
+    # the gate that must catch each planted fault
+    variable fault_gate {spacing drc missize lvs open lvs short lvs}
+    variable pins {vdd vss inp inn outp outn vbp vcp vcn cmfb}
+}
+
+# No fallback: under any kit but ihp-sg13g2 (the machine exports sky130A) every step
+# stops with "nokit"; ota/layout.mk exports PDK=ihp-sg13g2.
+proc sign::env_kit {} {
+    return [ilma::kit]
+}
+
+proc sign::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return /opt/eda/bin/python3
+}
+
+# Runs a command with its output in a log; returns the exit code (never raises on a
+# non-zero code: the decks signal findings that way).
+proc sign::run {log args} {
+    file mkdir [file dirname $log]
+    set rc [catch {exec {*}$args >& $log} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    error "could not run [lindex $args 0]: $msg"
+}
+
+proc sign::magic {script log {envs {}}} {
+    set kit [env_kit]
+    set saved {}
+    foreach {k v} $envs {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) } else { dict set saved $k "" }
+        set ::env($k) $v
+    }
+    set rc [catch {run $log magic -dnull -noconsole \
+        -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] $script < /dev/null} r]
+    foreach {k v} $saved {
+        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    if {$rc} { error $r }
+    return $r
+}
+
+proc sign::result {file lines} {
+    ilma::write $file "[join $lines \n]\n"
+    puts [join $lines \n]
+}
+
+# ---------------------------------------------------------------- layout
+proc sign::layout {{fault none}} {
+    set log [ilma::root build run layout_main magic.log]
+    set envs [list ILMA_FAULT $fault]
+    if {$fault ne "none"} { set log [ilma::root build run layout_fault_$fault magic.log] }
+    set rc [magic [ilma::root ota ota_layout.tcl] $log $envs]
+    set out [expr {$fault eq "none" ? [ilma::root build ota] : [ilma::root build run layout_fault_$fault]}]
+    if {$rc != 0 || ![file exists [file join $out ota.gds]]} {
+        error "layout ($fault) failed, see $log:\n[join [lrange [split [ilma::slurp $log] \n] end-15 end] \n]"
+    }
+    return [file join $out ota.gds]
+}
+
+# ---------------------------------------------------------------- DRC
+# Reads a KLayout report database: the number of <item> entries and the count per
+# rule. Returns a dict {count N rules {rule n ...}}.
+proc sign::drc_read {lyrdb} {
+    if {![file exists $lyrdb]} { error "no DRC report $lyrdb" }
+    set xml [ilma::slurp $lyrdb]
+    set rules [dict create]
+    set n 0
+    set p [string first "<items>" $xml]
+    if {$p < 0} {
+        # an empty database may close the element at once
+        if {[string first "<items/>" $xml] < 0} { error "$lyrdb is not a KLayout report database" }
+        return [dict create count 0 rules {}]
+    }
+    foreach {- body} [regexp -all -inline {<item>(.*?)</item>} [string range $xml $p end]] {
+        incr n
+        set cat "?"
+        regexp {<category>'?([^<']*)'?</category>} $body -> cat
+        dict incr rules $cat
+    }
+    return [dict create count $n rules $rules]
+}
+
+# The DRC gate: a report passes with no item at all.
+proc sign::drc_verdict {lyrdb} {
+    return [expr {[dict get [drc_read $lyrdb] count] == 0 ? "pass" : "fail"}]
+}
+
+proc sign::drc {gds rundir resfile} {
+    set kit [env_kit]
+    file delete -force $rundir
+    file mkdir $rundir
+    set t0 [clock milliseconds]
+    # main and extra rules, density off (a lone block always fails density), flat mode
+    # so that each fault is reported once, one worker (the machine is shared)
+    set rc [run [file join $rundir run_drc.log] [python] \
+        [file join $kit libs.tech klayout tech drc run_drc.py] \
+        --path=$gds --topcell=ota --run_dir=$rundir --no_density --mp=1 --run_mode=flat]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # the deck merges its parts into one *_full.lyrdb; never count a rule twice
+    set dbs [glob -nocomplain -directory $rundir *_full.lyrdb]
+    if {![llength $dbs]} { set dbs [glob -nocomplain -directory $rundir *.lyrdb] }
+    if {![llength $dbs]} {
+        sign::result $resfile [list "drc_count -1" "drc fail" "reason: no report database (run_drc.py exit $rc, see $rundir/run_drc.log)"]
+        return
+    }
+    set n 0; set rules [dict create]
+    foreach db $dbs {
+        set r [drc_read $db]
+        incr n [dict get $r count]
+        dict for {k v} [dict get $r rules] { dict incr rules $k $v }
+    }
+    set lines [list "drc_count $n" "drc [expr {$n == 0 ? "pass" : "fail"}]" \
+        "gds [file normalize $gds]" "deck run_drc.py main+extra rules, --no_density, flat" \
+        "run_drc_exit $rc" "seconds $dt"]
+    dict for {k v} $rules { lappend lines "rule $k $v" }
+    if {$n == 0 && $rc != 0} {
+        lset lines 1 "drc fail"
+        lappend lines "reason: run_drc.py exit $rc with an empty report"
+    }
+    sign::result $resfile $lines
+}
+
+# ---------------------------------------------------------------- LVS
+# The reference: xschem's LVS netlist (make ota-sch); the sign-off never falls back to
+# anything else. Only a trial table (ILMA_SIZES, as the layout script takes it, for
+# trying other sizes by hand) gets a CDL written from that table.
+proc sign::lvs_netlist {rundir} {
+    set xs [ilma::root build ota ota_lvs.spice]
+    set csv [ilma::root ota ota_sizes.csv]
+    set trial [expr {[info exists ::env(ILMA_SIZES)] && $::env(ILMA_SIZES) ne ""}]
+    if {$trial} { set csv $::env(ILMA_SIZES) }
+    if {!$trial} {
+        if {![file exists $xs]} { error "no xschem LVS netlist $xs: run make ota-sch" }
+        return [list $xs "xschem netlist, [netlist_vs_csv $xs $csv]"]
+    }
+    variable pins
+    set t "* LVS reference written from [file tail $csv] (no xschem netlist)\n"
+    append t ".subckt ota [join $pins]\n"
+    foreach r [ilma::csv_read $csv] {
+        dict with r {
+            append t "M$dev $d $g $s $b $model W=${w}u L=${l}u ng=$nf m=$m\n"
+        }
+    }
+    append t ".ends\n"
+    set cdl [file join $rundir ota.cdl]
+    ilma::write $cdl $t
+    return [list $cdl "CDL from [file normalize $csv]"]
+}
+
+# Whether a schematic netlist holds the sizes of the table (a note for the result
+# file; LVS itself is the judge).
+proc sign::netlist_vs_csv {net csv} {
+    set sch [dict create]
+    foreach line [split [ilma::slurp $net] \n] {
+        if {![regexp -nocase {^M(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$} $line -> nm pars]} continue
+        foreach kv [split [string trim $pars]] {
+            if {[regexp {^(\w+)=(\S+?)u?$} [string tolower $kv] -> k v]} { dict set sch $nm $k $v }
+        }
+    }
+    set diffs {}
+    foreach r [ilma::csv_read $csv] {
+        set n [dict get $r dev]
+        if {![dict exists $sch $n]} { lappend diffs "$n missing"; continue }
+        foreach {k c} {w w l l ng nf} {
+            set a [expr {[dict exists $sch $n $k] ? [dict get $sch $n $k] : "?"}]
+            set b [dict get $r $c]
+            if {![string is double -strict $a] || abs($a - $b) > 1e-9} { lappend diffs "$n $k $a/$b" }
+        }
+    }
+    if {![llength $diffs]} { return "sizes agree with [file tail $csv]" }
+    return "differs from [file tail $csv]: [join [lrange $diffs 0 5] {, }]"
+}
+
+# Reads a run_lvs.py result: its log (the "Comparison mode" line) and the .lvsdb cross
+# reference. Matched only when the log says PASS, the top circuit pair has status 1,
+# every net, pin and device pair has status 1 and the comparer logged no error.
+# Returns a dict {status match|mismatch reasons {...}}.
+proc sign::lvs_read {log lvsdb} {
+    set reasons {}
+    set outcome ""
+    if {![file exists $log]} {
+        lappend reasons "no LVS log $log"
+    } elseif {![regexp {Comparison mode: (PASS|FAIL)} [ilma::slurp $log] -> outcome]} {
+        lappend reasons "no comparison outcome in the LVS log"
+    } elseif {$outcome ne "PASS"} {
+        lappend reasons "comparison mode FAIL"
+    }
+    if {![file exists $lvsdb]} {
+        lappend reasons "no LVS database $lvsdb"
+        return [dict create status mismatch reasons $reasons]
+    }
+    set sec ""; set dev ""; set circ_status ""
+    set devs [dict create J {} H {}]
+    set bad {N 0 P 0 D 0 X 0}
+    foreach line [split [ilma::slurp $lvsdb] \n] {
+        if {[regexp {^([JHZ])\($} $line -> s]} { set sec $s; continue }
+        if {$sec in {J H}} {
+            if {[regexp {^  D\((\S+) (\S+)$} $line -> id cls]} {
+                set dev $id
+                dict set devs $sec $id [dict create name $id]
+            } elseif {$dev ne "" && [regexp {^   I\((.*)\)$} $line -> nm]} {
+                dict set devs $sec $dev name $nm
+            } elseif {$dev ne "" && [regexp {^   E\((W|L) (\S+)\)$} $line -> k v]} {
+                dict set devs $sec $dev $k $v
+            } elseif {[regexp {^  \)} $line]} {
+                set dev ""
+            }
+        } elseif {$sec eq "Z"} {
+            if {[regexp {^ X\((\S+) (\S+) (\S+)$} $line -> a b st]} {
+                set circ_status $st
+                if {$st ne "1"} { lappend reasons "circuit $a/$b status $st" }
+            } elseif {[regexp {M\(([EW]) B\('(.*)'\)\)} $line -> lvl txt]} {
+                set txt [string map {\\' '} $txt]
+                lappend reasons [expr {$lvl eq "E" ? "error" : "warning"}]:\ $txt
+            } elseif {[regexp {^   ([NPDX])\((\S+) (\S+) (\S+)\)$} $line -> kind a b st]} {
+                if {$st eq "1"} continue
+                dict incr bad $kind
+                if {$kind eq "D"} {
+                    set la [expr {[dict exists $devs J $a] ? [dict get $devs J $a] : {}}]
+                    set sb [expr {[dict exists $devs H $b] ? [dict get $devs H $b] : {}}]
+                    set what [expr {$st eq "W" ? "property mismatch" : "unmatched (status $st)"}]
+                    set txt "device [expr {[dict exists $sb name] ? [dict get $sb name] : "layout $a"}]: $what"
+                    foreach k {W L} {
+                        if {[dict exists $la $k] || [dict exists $sb $k]} {
+                            append txt ", $k layout [expr {[dict exists $la $k] ? [dict get $la $k] : "-"}] schematic [expr {[dict exists $sb $k] ? [dict get $sb $k] : "-"}]"
+                        }
+                    }
+                    lappend reasons $txt
+                }
+            }
+        }
+    }
+    if {$circ_status eq ""} { lappend reasons "no circuit pair in the cross reference" }
+    foreach {k nm} {N nets P pins X subcircuits} {
+        if {[dict get $bad $k]} { lappend reasons "[dict get $bad $k] $nm unmatched" }
+    }
+    set status [expr {[llength $reasons] ? "mismatch" : "match"}]
+    return [dict create status $status reasons $reasons]
+}
+
+proc sign::lvs {gds rundir resfile} {
+    set kit [env_kit]
+    file delete -force $rundir
+    file mkdir $rundir
+    lassign [lvs_netlist $rundir] net note
+    set t0 [clock milliseconds]
+    set rc [run [file join $rundir run_lvs.log] [python] \
+        [file join $kit libs.tech klayout tech lvs run_lvs.py] \
+        --layout=$gds --netlist=$net --topcell=ota --run_dir=$rundir]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set dbs [glob -nocomplain -directory $rundir *.lvsdb]
+    set r [lvs_read [file join $rundir run_lvs.log] [expr {[llength $dbs] ? [lindex $dbs 0] : [file join $rundir none.lvsdb]}]]
+    set lines [list "lvs [dict get $r status]" "gds [file normalize $gds]" \
+        "netlist [file normalize $net] ($note)" "run_lvs_exit $rc" "seconds $dt"]
+    foreach x [dict get $r reasons] { lappend lines "reason: $x" }
+    sign::result $resfile $lines
+}
+
+# ---------------------------------------------------------------- guard rings
+proc sign::ring {gds resfile} {
+    env_kit
+    set log [ilma::root build run layout_ring ring.log]
+    set rc [run $log [python] [ilma::root ota ring_check.py] $gds --top ota]
+    set rc2 [run $log.self [python] [ilma::root ota ring_check.py] --selftest]
+    set lines [list "ring [expr {$rc == 0 ? "pass" : "fail"}]" "gds [file normalize $gds]"]
+    foreach l [split [string trim [ilma::slurp $log]] \n] { lappend lines "check: $l" }
+    lappend lines "selftest [expr {$rc2 == 0 ? "pass" : "fail"}]"
+    foreach l [split [string trim [ilma::slurp $log.self]] \n] {
+        if {[string match "PASS *" $l] || [string match "FAIL *" $l]} { lappend lines "selftest: $l" }
+    }
+    sign::result $resfile $lines
+}
+
+# ---------------------------------------------------------------- extraction
+# Renames the extracted subcircuit and adds a wrapper `ota` with the schematic's pin
+# order (Magic orders ports by their index; the schematic may list them otherwise).
+proc sign::pex_wrap {txt got want} {
+    if {[lsort $got] ne [lsort $want]} { error "extracted pins ($got) are not the schematic's ($want)" }
+    set out {}
+    set inside 0
+    foreach line [split $txt \n] {
+        if {[regexp {^\.subckt\s+ota\s} $line]} {
+            regsub {^\.subckt\s+ota\s} $line ".subckt ota_pexcore " line
+            set inside 1
+        } elseif {$inside && [regexp {^\.ends} $line]} {
+            set line ".ends ota_pexcore"
+            set inside 0
+        }
+        lappend out $line
+    }
+    lappend out "* wrapper in the schematic's pin order" ".subckt ota $want" "Xcore $got ota_pexcore" ".ends ota" ""
+    return [join $out \n]
+}
+
+proc sign::pex {} {
+    set kit [env_kit]
+    set log [ilma::root build run layout_main pex_magic.log]
+    set out [ilma::root build ota ota_pex.spice]
+    file delete -force $out
+    set t0 [clock milliseconds]
+    magic [ilma::root ota ota_pex.tcl] $log
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set lines {}
+    if {![file exists $out]} {
+        sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: no netlist, see $log"]
+        return
+    }
+    # pin order: the schematic's when xschem's netlist exists, else the agreed order
+    variable pins
+    set want $pins
+    set ref [ilma::root build ota ota_lvs.spice]
+    if {[file exists $ref]} {
+        regexp -line {^\.subckt\s+ota\s+(.*)$} [ilma::slurp $ref] -> w
+        set want [string trim $w]
+    }
+    set txt [ilma::slurp $out]
+    if {![regexp -line {^\.subckt\s+ota\s+(.*)$} $txt -> got]} {
+        sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: no .subckt ota in $out"]
+        return
+    }
+    set got [string trim $got]
+    if {$got ne $want} {
+        set txt [pex_wrap $txt $got $want]
+        ilma::write $out $txt
+        lappend lines "pin_order wrapped: extracted ($got) -> schematic ($want)"
+    } else {
+        lappend lines "pin_order $got"
+    }
+    set ndev [regexp -all -line {^X\S*\s.*sg13_hv_[np]mos} $txt]
+    set nres [regexp -all -line {^R\S*\s} $txt]
+    set ncap [regexp -all -line {^C\S*\s} $txt]
+    # dummies have source and drain on one node, which Magic reports as a missing terminal
+    set nwarn 0
+    regexp {extract_warnings (\d+)} [ilma::slurp $log] -> nwarn
+    lappend lines "devices $ndev resistors $nres capacitors $ncap extract_warnings $nwarn" "seconds $dt"
+    # proof that it simulates: an operating point with the kit's models
+    set run [ilma::rundir layout_pex_op]
+    set m [ilma::models]
+    ilma::write [file join $run op.cir] [string map [list @M@ $m @N@ $out @P@ $want] {* extracted OTA: operating point with the kit models
+.lib @M@/cornerMOShv.lib mos_tt
+.lib @M@/cornerCAP.lib cap_typ
+.include @N@
+Vdd vdd 0 3.3
+Vss vss 0 0
+Vinp inp 0 1.2
+Vinn inn 0 1.2
+Vbp vbp 0 2.4
+Vcp vcp 0 1.9
+Vcn vcn 0 1.3
+Vcmfb cmfb 0 0.8
+Xdut @P@ ota
+.control
+op
+echo "op_vdd_current $&i(Vdd)" > op.txt
+echo "op_outp $&v(outp)" >> op.txt
+echo "op_outn $&v(outn)" >> op.txt
+.endc
+.end
+}]
+    set t1 [clock milliseconds]
+    if {[catch {ilma::spice $run op.cir} e]} {
+        lappend lines "pex_op fail" "reason: [lindex [split $e \n] 0]"
+        sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex fail"]
+        return
+    }
+    set res [ilma::results [file join $run op.txt]]
+    set ok 1
+    dict for {k v} $res {
+        if {![string is double -strict $v]} { set ok 0 }
+        lappend lines "$k $v"
+    }
+    if {[dict size $res] < 3} { set ok 0 }
+    lappend lines "op_seconds [expr {([clock milliseconds] - $t1) / 1000.0}]"
+    lappend lines "pex_op [expr {$ok ? "ok" : "fail"}]"
+    sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex [expr {$ok ? "pass" : "fail"}]" "netlist $out"]
+}
+
+# ---------------------------------------------------------------- picture
+proc sign::png {gds png} {
+    env_kit
+    set log [ilma::root build run layout_png png.log]
+    set rc [run $log [python] [ilma::root ota layout_png.py] $gds $png 900]
+    if {$rc} { error "layout_png.py failed: [ilma::slurp $log]" }
+    puts "png [file normalize $png] [file size $png] bytes"
+}
+
+# ---------------------------------------------------------------- faults
+proc sign::fault {kind} {
+    variable fault_gate
+    if {![dict exists $fault_gate $kind]} { error "unknown fault $kind" }
+    set gds [layout $kind]
+    set dir [file dirname $gds]
+    drc $gds [ilma::root build run layout_fault_${kind}_drc] [file join $dir drc.txt]
+    lvs $gds [ilma::root build run layout_fault_${kind}_lvs] [file join $dir lvs.txt]
+    set d [ilma::slurp [file join $dir drc.txt]]
+    set l [ilma::slurp [file join $dir lvs.txt]]
+    regexp -line {^drc_count (-?\d+)} $d -> ndrc
+    regexp -line {^lvs (\S+)} $l -> lvs
+    set gate [dict get $fault_gate $kind]
+    set caught [expr {$gate eq "drc" ? $ndrc > 0 : $lvs ne "match"}]
+    set what {}
+    regexp -line {^fault \S+: (.*)$} [ilma::slurp [file join $dir layout.txt]] -> what
+    set lines [list "fault $kind" "planted $what" "gate $gate" "caught [expr {$caught ? "yes" : "no"}]" \
+        "drc_count $ndrc" "lvs $lvs"]
+    foreach x [split [string trim $l] \n] {
+        if {[string match "reason:*" $x]} { lappend lines "lvs_$x" }
+    }
+    foreach x [split [string trim $d] \n] {
+        if {[string match "rule *" $x]} { lappend lines "drc_$x" }
+    }
+    sign::result [ilma::root build faults $kind.txt] $lines
+}
+
+# ---------------------------------------------------------------- gate
+# Exit 1 unless every named result file passes.
+proc sign::check {files} {
+    set bad {}
+    foreach f $files {
+        if {![file exists $f]} { lappend bad "$f: missing"; continue }
+        set t [ilma::slurp $f]
+        set ok 0
+        switch -glob -- [file tail $f] {
+            drc.txt  { set ok [regexp -line {^drc_count 0$} $t] }
+            lvs.txt  { set ok [regexp -line {^lvs match$} $t] }
+            ring.txt { set ok [expr {[regexp -line {^ring pass$} $t] && [regexp -line {^selftest pass$} $t]}] }
+            pex.txt  { set ok [regexp -line {^pex pass$} $t] }
+            default  { set ok [regexp -line {^caught yes$} $t] }
+        }
+        if {!$ok} { lappend bad "$f: [lindex [split $t \n] 0]" }
+    }
+    if {[llength $bad]} {
+        puts stderr "sign-off gate failed:\n  [join $bad "\n  "]"
+        exit 1
+    }
+    puts "sign-off gate passed: [llength $files] result(s)"
+}
+
+proc sign::main {argv} {
+    set cmd [lindex $argv 0]
+    set gds [ilma::root build ota ota.gds]
+    switch -- $cmd {
+        layout { puts "layout [layout]"; puts [ilma::slurp [ilma::root build ota layout.txt]] }
+        drc    { drc $gds [ilma::root build run layout_drc] [ilma::root build ota drc.txt] }
+        lvs    { lvs $gds [ilma::root build run layout_lvs] [ilma::root build ota lvs.txt] }
+        ring   { ring $gds [ilma::root build ota ring.txt] }
+        pex    { pex }
+        png    { png $gds [ilma::root ota ota_layout.png] }
+        fault  { fault [lindex $argv 1] }
+        check  { check [lrange $argv 1 end] }
+        default { error "usage: signoff.tcl layout|drc|lvs|ring|pex|png|fault KIND|check FILE..." }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {sign::main $::argv} msg]} {
+        puts stderr "signoff: $msg"
+        exit [expr {[string match nokit* $msg] ? 3 : 1}]
+    }
+}

@@ -1,0 +1,164 @@
+# OTA layout sign-off: reads what `make ota-layout-all` (ota/layout.mk) wrote and checks
+# the gates themselves on committed report cases just inside and just past each limit.
+# A missing or stale product fails: these tests never build and never skip.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require ilma
+source [file join $here .. ota signoff.tcl]
+
+set cases [file join $here cases]
+set gds [ilma::root build ota ota.gds]
+
+# a result file of the sign-off, newer than the layout it judges
+proc product {rel} {
+    set f [ilma::root {*}$rel]
+    if {![file exists $f]} { error "missing [file join {*}$rel] (run make ota-layout-all)" }
+    if {[file exists $::gds] && [file mtime $f] < [file mtime $::gds]} {
+        error "stale [file join {*}$rel]: older than build/ota/ota.gds"
+    }
+    return [ilma::slurp $f]
+}
+proc line {text key} {
+    if {![regexp -line "^$key (.*)\$" $text -> v]} { error "no '$key' line in:\n$text" }
+    return [string trim $v]
+}
+
+# ---------------------------------------------------------------- the clean layout
+ilma::test "layout: cell ota drawn from the size table, Magic DRC clean" {
+    ilma::kit
+    set t [product {build ota layout.txt}]
+    ilma::expect {[line $t fault] eq "none"} "layout.txt is not the clean layout"
+    ilma::expect {[line $t magic_drc_count] == 0} "Magic DRC: [line $t magic_drc_count]"
+    ilma::expect {[file exists [ilma::root build ota ota.mag]]} "no build/ota/ota.mag"
+    ilma::expect {[file size $::gds] > 0} "empty GDS"
+}
+ilma::test "layout: kit DRC (main + extra rules, no density) counts 0" {
+    ilma::kit
+    set t [product {build ota drc.txt}]
+    ilma::expect {[line $t drc_count] == 0} "drc_count [line $t drc_count]:\n$t"
+    ilma::expect {[line $t drc] eq "pass"} $t
+}
+ilma::test "layout: kit LVS matches with pins and device sizes" {
+    ilma::kit
+    set t [product {build ota lvs.txt}]
+    ilma::expect {[line $t lvs] eq "match"} $t
+    ilma::expect {![regexp -line {^reason:} $t]} $t
+}
+ilma::test "layout: p+ ring and n+ ring closed around every gate" {
+    ilma::kit
+    set t [product {build ota ring.txt}]
+    ilma::expect {[line $t ring] eq "pass"} $t
+    ilma::expect {[regexp {p\+ ring: closed loop .*, (\d+) of (\d+) gates inside} $t -> a b] && $a == $b && $a > 0} $t
+    ilma::expect {[regexp {n\+ ring: closed loop .*, (\d+) of (\d+) gates inside} $t -> a b] && $a == $b && $a > 0} $t
+}
+ilma::test "layout: ring check fails a ring opened by 5 nm and a gate 5 nm outside, passes 5 nm inside" {
+    ilma::kit
+    set t [product {build ota ring.txt}]
+    ilma::expect {[line $t selftest] eq "pass"} $t
+    set n 0
+    foreach want {"transistor 5 nm inside the hole: ring_check pass"
+                  "opened by one 5 nm step: ring_check fail"
+                  "transistor 5 nm outside the ring: ring_check fail"} {
+        ilma::expect {[regexp -line "^selftest: PASS selftest .*$want" $t]} "no case '$want' in:\n$t"
+        incr n
+    }
+}
+ilma::test "layout: RC extraction gives subckt ota in the schematic's pin order and simulates" {
+    ilma::kit
+    set t [product {build ota pex.txt}]
+    ilma::expect {[line $t pex] eq "pass" && [line $t pex_op] eq "ok"} $t
+    set net [ilma::slurp [ilma::root build ota ota_pex.spice]]
+    set want [join $::sign::pins]
+    set ref [ilma::root build ota ota_lvs.spice]
+    if {[file exists $ref]} {
+        regexp -line {^\.subckt\s+ota\s+(.*)$} [ilma::slurp $ref] -> want
+    }
+    set got ""
+    regexp -line {^\.subckt\s+ota\s+(.*)$} $net -> got
+    ilma::expect {[string trim $got] eq [string trim $want]} "pins '$got' vs '$want'"
+    ilma::expect {[regexp -all -line {^R} $net] > 0 && [regexp -all -line {^C} $net] > 0} "no R or C in the extracted netlist"
+    ilma::expect {[regexp -all -line {^X\S*\s.*sg13_hv_pmos} $net] > 0 && [regexp -all -line {^X\S*\s.*sg13_hv_nmos} $net] > 0} "no transistors"
+}
+ilma::test "layout: picture under 300 kB" {
+    ilma::kit
+    set png [ilma::root ota ota_layout.png]
+    ilma::expect {[file exists $png]} "no ota/ota_layout.png"
+    ilma::expect {[file size $png] > 1000 && [file size $png] < 300000} "size [file size $png]"
+}
+
+# ---------------------------------------------------------------- planted faults
+foreach {kind gate} {spacing drc missize lvs open lvs short lvs} {
+    ilma::test "layout fault $kind: caught by $gate" {
+        ilma::kit
+        set f [ilma::root build faults $kind.txt]
+        if {![file exists $f]} { error "missing build/faults/$kind.txt (run make ota-faults)" }
+        set t [ilma::slurp $f]
+        ilma::expect {[line $t fault] eq $kind && [line $t gate] eq $gate} $t
+        ilma::expect {[line $t caught] eq "yes"} $t
+        switch $kind {
+            spacing { ilma::expect {[line $t drc_count] > 0} $t }
+            missize {
+                ilma::expect {[line $t lvs] eq "mismatch"} $t
+                ilma::expect {[regexp -line {^lvs_reason: device \S+: property mismatch, W} $t]} "not a property error:\n$t"
+            }
+            default { ilma::expect {[line $t lvs] eq "mismatch"} $t }
+        }
+        # the fault went to its own folder: the clean layout stayed clean
+        set clean [product {build ota drc.txt}]
+        ilma::expect {[line $clean drc_count] == 0} "clean layout touched"
+    }
+}
+
+# ---------------------------------------------------------------- the gates themselves
+ilma::test "DRC gate: a report with 0 items passes" {
+    ilma::expect {[sign::drc_verdict [file join $cases layout_drc_0.lyrdb.xml]] eq "pass"} "0 items"
+}
+ilma::test "DRC gate: a report with 1 item (Metal2 gap 5 nm under M2.b) fails" {
+    set r [sign::drc_read [file join $cases layout_drc_1.lyrdb.xml]]
+    ilma::expect {[dict get $r count] == 1 && [dict get $r rules] eq {M2.b 1}} $r
+    ilma::expect {[sign::drc_verdict [file join $cases layout_drc_1.lyrdb.xml]] eq "fail"} "1 item"
+}
+ilma::test "LVS reader: all pairs matched and log PASS is a match" {
+    set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases layout_lvs_match.lvsdb.txt]]
+    ilma::expect {[dict get $r status] eq "match"} $r
+}
+ilma::test "LVS reader: one device 10 nm narrow is a property mismatch" {
+    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_property.lvsdb.txt]]
+    ilma::expect {[dict get $r status] eq "mismatch"} $r
+    ilma::expect {[lsearch -glob [dict get $r reasons] "device M1: property mismatch, W layout 17.59 schematic 17.6*"] >= 0} $r
+}
+ilma::test "LVS reader: a port error under a matched circuit pair is a mismatch" {
+    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_port.lvsdb.txt]]
+    ilma::expect {[dict get $r status] eq "mismatch"} $r
+    ilma::expect {[lsearch -glob [dict get $r reasons] "error: Port mismatch*"] >= 0} $r
+}
+ilma::test "LVS reader: a FAIL outcome wins over a clean-looking database (run_lvs.py exits 0)" {
+    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_match.lvsdb.txt]]
+    ilma::expect {[dict get $r status] eq "mismatch"} $r
+}
+ilma::test "LVS reader: a property mismatch fails even with a PASS log" {
+    set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases layout_lvs_property.lvsdb.txt]]
+    ilma::expect {[dict get $r status] eq "mismatch"} $r
+}
+ilma::test "LVS reader: no database is a mismatch" {
+    set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases no_such.lvsdb]]
+    ilma::expect {[dict get $r status] eq "mismatch"} $r
+}
+
+ilma::test "PEX wrapper: an extracted pin order unlike the schematic's gets a wrapper" {
+    set w [sign::pex_wrap ".subckt ota vdd vss inp\nR1 vdd vss 1\n.ends\n" "vdd vss inp" "inp vdd vss"]
+    ilma::expect {[regexp -line {^\.subckt ota inp vdd vss$} $w]} $w
+    ilma::expect {[regexp -line {^Xcore vdd vss inp ota_pexcore$} $w]} $w
+    ilma::expect {[regexp -line {^\.ends ota_pexcore$} $w]} $w
+    ilma::expect {[catch {sign::pex_wrap "" "vdd vss" "vdd inp"}]} "a missing pin must stop the wrapper"
+}
+
+# ---------------------------------------------------------------- unknown kit
+ilma::test "layout: sign-off under an unknown kit stops with nokit" {
+    ilma::kit
+    set saved $::env(PDK)
+    set ::env(PDK) sky130A
+    set rc [catch {exec tclsh [ilma::root ota signoff.tcl] ring 2>@1} out]
+    set ::env(PDK) $saved
+    ilma::expect {$rc != 0 && [string match "*nokit*" $out]} "sign-off said: [string range $out 0 300]"
+}

@@ -1,0 +1,55 @@
+# ILMA
+
+A second-order, single-bit switched-capacitor delta-sigma modulator on the IHP SG13G2
+open kit (3.3 V devices `sg13_hv_nmos` / `sg13_hv_pmos`, `cap_cmim`), fs 1.28 MHz,
+OSR 64, 10 kHz band, for a bridge-sensor readout. The brief is
+`../shared/references/brief.txt`; the binding figures are in `spec/spec.tcl`.
+
+## Two commands
+
+On a fresh machine of this project's kind (the EDA tools and the kit come with it;
+`.ci/run` installs the Debian packages the flow uses, e.g. `gnuplot-nox`):
+
+    make          # the main job: tables, sizing, schematics, every bench at every corner,
+                  # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, report, datasheet
+    make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
+                  # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
+
+`make help` lists the other targets. Everything generated goes to `build/` (ignored).
+`PDK=ihp-sg13g2` is exported by the Makefile; a script run against any other kit (the
+machine says `sky130A`) stops with `nokit`, and a test run against it reports `NOKIT`.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker (`spec.tcl`), test harness (`test.tcl`) |
+| `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `check.tcl` writes the report and prints the not-met list |
+| `devices/` | gm/ID characterization (`char.tcl`) and its tables `sg13_hv_nmos.csv`, `sg13_hv_pmos.csv` |
+| `ota/` | the OTA core: sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes), schematic and symbol, benches `ota_tb_*.sch`, bench runner, layout, sign-off, extraction, datasheet |
+| `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+
+## Flow of the OTA core
+
+1. `devices/char.tcl` characterizes both devices (41 densities x 4 lengths, fixed Vds).
+2. `ota/ota_size.tcl` reads the tables and sizes every device from a gm/ID, an L and a
+   current per role; it writes `ota_sizes.csv`, `ota_params.csv` and `ota_sizing.md`
+   (hand analysis).
+3. `ota/ota_sch.tcl` and `ota/ota_tb.tcl` write the xschem schematic and benches from
+   those files; xschem netlists them headless (`ilma::xschem`).
+4. `ota/ota_bench.tcl BENCH CORNER VIEW` wraps a bench netlist with the corner's model
+   sections and an ngspice control script, runs it in its own folder under
+   `build/run/`, and records the figures against the spec table.
+5. `ota/ota_layout.tcl` draws the cell in Magic from `ota_sizes.csv`; KLayout's kit decks
+   sign it off (DRC, LVS); Magic extracts R and C; the benches run again on the
+   extraction.
+
+## Where a named feature is not served here
+
+- `trnoise` cannot be seeded on these machines; noise benches (next issue) will use
+  `trrandom` after `setseed`, or a file source written by a seeded Tcl generator.
+- The flow's `make lvs` from OpenROAD-flow-scripts fails as installed; LVS is the kit's
+  KLayout `run_lvs.py`, whose exit code is 0 even on a mismatch, so its result is read
+  from its report.
+- ngspice has no loop-gain probe: the benches use Middlebrook's double injection, two
+  `.ac` runs combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
