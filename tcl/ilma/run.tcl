@@ -90,13 +90,14 @@ proc ilma::xschem {sch dir {kind spice}} {
     # a cell is netlisted as a subcircuit, a bench as a top level
     set tcl [dict get {spice "set top_is_subckt 1" lvs "set top_is_subckt 1; set lvs_netlist 1"
                        bench "set top_is_subckt 0"} $kind]
-    if {![info exists ::env(HOME)] || ![file isdirectory $::env(HOME)]} {
-        error "xschem needs HOME to be an existing folder"
-    }
     set base [file rootname [file tail $sch]]
     set out [file join $dir $base.spice]
     file delete $out
-    if {[catch {exec xschem -n -s -q -x -r --rcfile $kitrc --tcl $tcl -o $dir $sch 2>@1} msg]} {
+    # xschem creates ~/.xschem on its first start (and segfaults without a HOME); parallel
+    # first starts race on it, so each run gets a HOME of its own inside its folder
+    set home [file join $dir .xschem_home]
+    file mkdir $home
+    if {[catch {exec env HOME=$home xschem -n -s -q -x -r --rcfile $kitrc --tcl $tcl -o $dir $sch 2>@1} msg]} {
         error "xschem failed on $sch: $msg"
     }
     if {![file exists $out]} { error "xschem wrote no netlist for $sch: $msg" }
