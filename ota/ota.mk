@@ -3,7 +3,7 @@
 # regen` rewrites them from ota_size.tcl, ota_sch.tcl and ota_tb.tcl.
 OTA_BENCHES := ac dc loop tran
 OTA_SCH_RES := $(foreach c,$(CORNERS),$(foreach b,$(OTA_BENCHES),build/ota/res/ota_$(b)_$(c)_sch.txt))
-OTA_PEX_RES := $(foreach c,$(CORNERS),$(foreach b,ac dc,build/ota/res/ota_$(b)_$(c)_pex.txt))
+OTA_PEX_RES := $(foreach c,$(CORNERS),$(foreach b,$(OTA_BENCHES),build/ota/res/ota_$(b)_$(c)_pex.txt))
 OTA_MC_RES  := build/ota/res/ota_mc_tt_sch.txt
 OTA_SRC     := ota/ota.sch ota/ota.sym ota/ota_tb_ac.sch ota/ota_tb_dc.sch ota/ota_tb_loop.sch \
                ota/ota_sizes.csv ota/ota_params.csv ota/ota_bench.tcl spec/spec.tcl

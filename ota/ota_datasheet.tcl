@@ -101,8 +101,7 @@ foreach l $lines {
     }
     append md "\n"
 }
-append md "\nThe benches on the extraction (pex) run `ac` and `dc` only; the loop and\
-transient checks run on the schematic.\n\n"
+append md "\n"
 
 append md "### Against the specification\n\n| row | limit (brief) | corner/view | value | verdict |\n|---|---|---|---|---|\n"
 foreach e [ilma::spec::evaluate] {
@@ -132,10 +131,12 @@ threshold mismatch and 1/f noise. The chopped OTA option of the next release rem
 both; until then they are the price of a gain that the fault can move.\n\n"
 
 append md "## Layout\n\n"
-set lay [kv {build ota layout.txt}]
-if {[file exists [ilma::root ota ota_layout.png]]} { append md "![OTA core layout](ota_layout.png)\n\n" }
+if {[file exists [ilma::root ota ota_layout.png]]} { append md "!\[OTA core layout\](ota_layout.png)\n\n" }
 append md "| check | result |\n|---|---|\n"
-append md "| cell size | [expr {[dict exists $lay area_um] ? [dict get $lay area_um] : "not run"}] um |\n"
+set size "not run"
+set lf [ilma::root build ota layout.txt]
+if {[file exists $lf]} { regexp -line {^area_um (.*)$} [ilma::slurp $lf] -> size }
+append md "| cell size (um) | $size |\n"
 foreach {f k what} {
     {build ota drc.txt} drc_count "KLayout DRC, main and extra rules, density off: violations"
     {build ota lvs.txt} lvs "KLayout LVS against the xschem netlist, pins and sizes"

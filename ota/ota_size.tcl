@@ -141,6 +141,29 @@ set rdnf [expr {[dict get $fault ncas] * [par $ro1 $ro3]}]
 set rupf [expr {[dict get $fault pcas] * $ro9}]
 set a0f [expr {$gm1 * [par $rdnf $rupf]}]
 
+# Input-referred offset from mismatch (Pelgrom, the kit's coefficients): each device
+# of a matched pair moves the differential current by gm dVth + I dbeta/beta; referred
+# to the input through gm1; the two devices of a pair are independent (sqrt 2).
+set var 0.0
+foreach r {in snk psrc} {
+    set m [dict get $roles $r model]
+    set mm [ilma::mismatch $m]
+    set area [expr {[q $r wum] * [q $r L] * 1e6}]
+    set svt [expr {[dict get $mm delvto] / sqrt($area)}]
+    set sb [expr {[dict get $mm factuo] / sqrt($area)}]
+    set vth_part [expr {[q $r gm] * $svt / $gm1}]
+    set beta_part [expr {[q $r id] * $sb / $gm1}]
+    set var [expr {$var + 2 * ($vth_part**2 + $beta_part**2)}]
+}
+set vos_sigma [expr {sqrt($var)}]
+set icore [expr {2*$I1 + 2*$I2}]
+# the hand figures a test holds the simulations against
+ilma::csv_write [file join $outdir ota_hand.csv] {name value why} [list \
+    [dict create name vos_sigma value [format %.4g $vos_sigma] why "input offset sigma: Pelgrom with the kit's delvto and factuo"] \
+    [dict create name ivdd value [format %.4g $icore] why "core current: tail plus the two cascode branches"] \
+    [dict create name a0_db value [format %.2f [expr {20*log10($a0)}]] why "DC gain from table gm/gds at the table's Vds"] \
+    [dict create name ugf value [format %.4g $ugf] why "gm1 / (2 pi Cout)"]]
+
 set md "# OTA core sizing (written by ota_size.tcl; do not edit)\n\n"
 append md "Load CL = [expr {$CL*1e12}] pF per output; VDD = $VDD V; input device current [expr {$I1*1e6}] uA,\
 cascode branch [expr {$I2*1e6}] uA, core current [expr {(2*$I1+2*$I2)*1e6}] uA.\n\n"
@@ -157,6 +180,7 @@ append md [format "- unity-gain frequency gm1 / (2 pi Cout) = %.1f MHz (Cout %.2
 append md [format "- folding pole gm5 / (2 pi Cfold) = %.0f MHz (Cfold %.0f fF); phase margin about %.0f deg\n" [expr {$pf/1e6}] [expr {$cf*1e15}] $pm]
 append md [format "- slew rate Itail / Cout = %.0f V/us\n" [expr {$sr/1e6}]]
 append md [format "- cascodes at the kit minimum L (planted fault): gain about %.1f dB\n" [expr {20*log10($a0f)}]]
+append md [format "- input offset from mismatch, sigma: %.1f mV (Pelgrom, the kit's coefficients)\n" [expr {$vos_sigma*1e3}]]
 append md [format "- bench bias: vicm %.2f V, vmn %.2f V, vmp %.2f V\n" $vicm $vmn $vmp]
 ilma::write [file join $outdir ota_sizing.md] $md
 puts $md

@@ -40,7 +40,7 @@ ilma::test "ota sizes: the committed sizes, params and report are ota_size.tcl's
     ilma::kit
     set d [ilma::rundir test_ota_size]
     exec tclsh [ilma::root ota ota_size.tcl] -out $d
-    foreach f {ota_sizes.csv ota_params.csv ota_sizing.md} { same_file [ilma::root ota $f] $d/$f }
+    foreach f {ota_sizes.csv ota_params.csv ota_hand.csv ota_sizing.md} { same_file [ilma::root ota $f] $d/$f }
 }
 ilma::test "ota sizes: the committed schematic and benches are the generators' output" {
     ilma::kit
@@ -88,12 +88,43 @@ ilma::test "ota sizes: the xschem LVS netlist holds every device of ota_sizes.cs
     same_devices "LVS netlist" [devices $f]
 }
 
+# The layout's devices as Magic extracts them: one line per finger, nets with Magic's
+# ".tN" suffixes. Dummies (every terminal on one net) drop out; the fingers of a device
+# are summed by their terminals, which the schematic's devices all differ in.
+ilma::test "ota sizes: the layout (Magic extraction) holds every device of ota_sizes.csv" {
+    set f [ilma::root build ota ota_pex.spice]
+    ilma::expect {[file exists $f]} "missing $f (make ota-pex)"
+    set got [dict create]
+    foreach line [split [ilma::slurp $f] \n] {
+        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> d g s b model rest]} continue
+        lassign [lmap n [list $d $g $s $b] {regsub {\.t\d+$} $n {}}] d g s b
+        if {$d eq $g && $g eq $s} continue
+        regexp {\mw=([0-9.]+)u} $rest -> w
+        regexp {\ml=([0-9.]+)u} $rest -> l
+        set key [list $model [format %.3f $l] $g [lsort [list $d $s]] $b]
+        dict update got $key e {
+            if {![info exists e]} { set e {0 0} }
+            set e [list [expr {[lindex $e 0] + $w}] [expr {[lindex $e 1] + 1}]]
+        }
+    }
+    set n 0
+    foreach r [ilma::csv_read [ilma::root ota ota_sizes.csv]] {
+        dict with r {
+            set key [list $model [format %.3f $l] $g [lsort [list $d $s]] $b]
+            ilma::expect {[dict exists $got $key]} "$dev ($key) not in the layout"
+            lassign [dict get $got $key] gw gnf
+            ilma::expect {abs($gw - $w) < 1e-6 && $gnf == $nf} "$dev: layout W $gw in $gnf fingers, sizes say $w in $nf"
+        }
+        incr n
+    }
+    ilma::expect {[dict size $got] == $n} "the layout has [dict size $got] devices, the sizes $n"
+}
+
 # --- figures against their independent checks ---------------------------------------
 foreach view {sch pex} {
     foreach c {tt ss_hot ff_cold} {
         foreach chk $::ota_checks {
             lassign $chk fig fb cfig cb tol mode why
-            if {$view eq "pex" && $cb ni {dc}} continue
             ilma::test "ota $c $view: $fig ($fb) against $cfig ($cb)" {
                 set a [dict get [res ota_${fb}_${c}_$view] $fig]
                 set b [dict get [res ota_${cb}_${c}_$view] $cfig]
@@ -135,6 +166,23 @@ ilma::test "ota mc: the run count, and the same samples again from the same seed
     set a [lrange [split [string trim [ilma::slurp [ilma::root build run ota_mc_tt_sch mc.txt]]] \n] 0 4]
     set b [split [string trim [ilma::slurp [ilma::root build run ota_mc_tt_sch_repeat mc.txt]]] \n]
     ilma::expect {$a eq $b} "first five samples differ between two runs of seed 11"
+}
+
+# --- simulations against the sizing script's hand figures ---------------------------
+proc hand {k} {
+    foreach r [ilma::csv_read [ilma::root ota ota_hand.csv]] {
+        if {[dict get $r name] eq $k} { return [dict get $r value] }
+    }
+    error "no $k in ota_hand.csv"
+}
+ilma::test "ota mc: offset sigma against Pelgrom's estimate from the kit's coefficients" {
+    # 30 samples estimate a sigma to about 13 %; 35 % still catches a factor of 2
+    set s [dict get [res ota_mc_tt_sch] vos_sigma]
+    ilma::expect {[ilma::agree $s [hand vos_sigma] 0.35 rel]} "MC sigma $s V, hand [hand vos_sigma] V"
+}
+ilma::test "ota tt: supply current against the sizing's branch currents" {
+    set i [dict get [res ota_ac_tt_sch] ivdd]
+    ilma::expect {[ilma::agree $i [hand ivdd] 0.02 rel]} "simulated $i A, sized [hand ivdd] A"
 }
 
 # --- the schematic-side planted fault -------------------------------------------------

@@ -17,7 +17,10 @@ proc ilma::csv_write {file header rows} {
     set t "[join $header ,]\n"
     foreach r $rows {
         set v {}
-        foreach k $header { lappend v [dict get $r $k] }
+        foreach k $header {
+            if {[string first , [dict get $r $k]] >= 0} { error "csv_write: a comma in $k: [dict get $r $k]" }
+            lappend v [dict get $r $k]
+        }
         append t "[join $v ,]\n"
     }
     write $file $t

@@ -51,3 +51,20 @@ proc ilma::lib_lines {corner {mismatch 0}} {
 proc ilma::lmin {model} {
     return [dict get {sg13_hv_nmos 0.45 sg13_hv_pmos 0.40} $model]
 }
+
+# Pelgrom coefficients of the kit's mismatch sections (sg13g2_moshv_mismatch.lib):
+# sigma(Vth) = delvto / sqrt(W L) in V with W, L in um, and sigma(beta)/beta = factuo /
+# sqrt(W L). Read from the kit so that a hand estimate follows the models it checks.
+proc ilma::mismatch {model} {
+    set f [file join [models] sg13g2_moshv_mismatch.lib]
+    set t [slurp $f]
+    set dev [string map {sg13_hv_ sg13g2_hv_} $model]
+    set r [dict create]
+    foreach k {delvto factuo} {
+        if {![regexp -line "^\\.param\\s+${dev}_${k}_mm\\s*=\\s*(\\S+)" $t -> v]} {
+            error "no ${dev}_${k}_mm in $f"
+        }
+        dict set r $k $v
+    }
+    return $r
+}

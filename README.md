@@ -40,9 +40,20 @@ machine says `sky130A`) stops with `nokit`, and a test run against it reports `N
 4. `ota/ota_bench.tcl BENCH CORNER VIEW` wraps a bench netlist with the corner's model
    sections and an ngspice control script, runs it in its own folder under
    `build/run/`, and records the figures against the spec table.
-5. `ota/ota_layout.tcl` draws the cell in Magic from `ota_sizes.csv`; KLayout's kit decks
-   sign it off (DRC, LVS); Magic extracts R and C; the benches run again on the
-   extraction.
+5. `ota/ota_layout.tcl` draws the cell in Magic from `ota_sizes.csv` (matched pairs
+   interleaved with dummies, PMOS in one n-well inside an n+ ring, all inside a p+ ring);
+   `ota/signoff.tcl` runs the kit's KLayout DRC (main and extra rules, density off) and
+   LVS against xschem's netlist, the ring check (`ota/ring_check.py`), Magic's RC
+   extraction, and the planted layout faults; the benches run again on the extraction.
+6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` from the results: the figures
+   before and after extraction at each corner, their independent checks, Monte Carlo,
+   the layout and the planted faults.
+
+Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
+independent check, and each planted fault (cascode L cut to the minimum, a spacing cut,
+a device mis-sized, the CMFB net opened, two nets shorted) must be caught. A binding
+row of `spec/spec.tcl` that is missed or not yet measured enters the not-met list that
+`make test` prints; from the first release on, such a row fails CI.
 
 ## Where a named feature is not served here
 

@@ -1,0 +1,140 @@
+# OTA core datasheet
+
+Fully differential folded-cascode OTA, the core of the modulator's integrators (ILMA, IHP SG13G2, 3.3 V devices). Written by `ota/ota_datasheet.tcl` from the results of `make`; the figures are the simulator's, each checked by an independent simulation.
+
+## Function and pins
+
+| pin | dir | function |
+|---|---|---|
+| vdd | inout | 3.3 V supply |
+| vss | inout | ground |
+| inp | in | non-inverting input (raises outp) |
+| inn | in | inverting input |
+| outp | out | positive output |
+| outn | out | negative output |
+| vbp | in | gate of the PMOS tail and top current sources (bias) |
+| vcp | in | PMOS cascode gate (bias) |
+| vcn | in | NMOS cascode gate (bias) |
+| cmfb | in | gate of the NMOS folding sinks: the common-mode feedback control |
+
+In this release the bias voltages and the CMFB control are pins that the benches drive; the bias network and the switched-capacitor CMFB come next.
+
+**Input pair: PMOS.** A PMOS pair in its own n-well has lower 1/f noise than an NMOS pair, which matters for a bridge readout whose band starts at DC; it folds into NMOS cascodes, whose higher mobility puts the folding pole about ten times above the unity-gain frequency; and it works with an input common mode in the lower half of the supply (1.2 V here), where the switched-capacitor integrator puts it.
+
+## Sizing (from the device tables)
+
+Load CL = 1.0 pF per output; VDD = 3.3 V; input device current 10.0 uA, cascode branch 10.0 uA, core current 40.0 uA.
+
+| role | devices | model | gm/ID (1/V) | L (um) | W (um) | nf | I (uA) | density (uA/um) | Vgs (V) | gm (uS) | gm/gds | fT (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input pair | M1 M2 | sg13_hv_pmos | 10 | 0.80 | 17.6 | 4 | 10.0 | 0.566 | 0.785 | 100.0 | 570 | 345 |
+| fold sink | M3 M4 | sg13_hv_nmos | 7 | 0.45 | 1.8 | 2 | 20.0 | 11.396 | 0.880 | 140.0 | 40 | 6598 |
+| n cascode | M5 M6 | sg13_hv_nmos | 11 | 1.80 | 17 | 4 | 10.0 | 0.586 | 0.727 | 110.0 | 195 | 186 |
+| p cascode | M7 M8 | sg13_hv_pmos | 10 | 1.60 | 37.2 | 8 | 10.0 | 0.268 | 0.800 | 100.0 | 1476 | 85 |
+| p source | M9 M10 | sg13_hv_pmos | 8 | 0.80 | 10 | 4 | 10.0 | 0.991 | 0.848 | 80.0 | 508 | 466 |
+| tail source | M0 | sg13_hv_pmos | 8 | 0.80 | 20 | 8 | 20.0 | 0.991 | 0.848 | 160.0 | 508 | 466 |
+
+Hand analysis (table values at the table's Vds; the benches hold the real figures):
+
+- DC gain gm1 * (gm5 ro5 (ro1||ro3) || gm7 ro7 ro9) = 74.5 dB (down 54 MOhm, up 9371 MOhm)
+- unity-gain frequency gm1 / (2 pi Cout) = 15.5 MHz (Cout 1.03 pF)
+- folding pole gm5 / (2 pi Cfold) = 170 MHz (Cfold 103 fF); phase margin about 85 deg
+- slew rate Itail / Cout = 19 V/us
+- cascodes at the kit minimum L (planted fault): gain about 61.4 dB
+- bench bias: vicm 1.20 V, vmn 0.45 V, vmp 0.40 V
+
+## Benches
+
+- `vicm` = 1.2: input common mode (at most 1.91 V keeps the tail saturated)
+- `vocm` = 1.65: output common mode: mid-supply for the widest swing
+- `cl` = 1e-12: load of the first integrator in its integrating phase
+- `i1` = 10e-6: input device current
+- `i2` = 10e-6: cascode branch current
+- `i3` = 2e-5: fold sink current i1+i2
+- `vmp` = 0.4: Vds held across the PMOS sources: vdsat + 150 mV
+- `vmn` = 0.45: Vds held across the NMOS sinks: vdsat + 150 mV
+- `kcm` = 4: gain of the bench's ideal CMFB
+- `vsig` = 0.1: transient drive amplitude per side
+- `fsig` = 100e3: transient drive frequency
+
+`ota_tb_ac.sch`: open loop, differential AC, each output loaded by `cl` to ground (the first integrator in its integrating phase: the second integrator's 0.25 pF sampling capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV. `ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase margin at beta = 1) and a driven transient for the average supply current. The benches bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB around the sink replica; the cascode replicas stand on ideal sources of `vmp` / `vmn`.
+
+Corners (spec/spec.tcl):
+
+| corner | MOS | CAP | temperature | VDD |
+|---|---|---|---|---|
+| tt | mos_tt | cap_typ | 27 C | 3.3 V |
+| ss_hot | mos_ss | cap_wcs | 85 C | 3.3 V |
+| ff_cold | mos_ff | cap_bcs | -40 C | 3.3 V |
+
+## Figures at each corner, before (sch) and after (pex) extraction
+
+| figure | check | tt sch | ss_hot sch | ff_cold sch | tt pex | ss_hot pex | ff_cold pex | 
+|---|---|---|---|---|---|---|---|
+| DC gain (dB) | spec row ota_gain | 70.38 | 69.20 | 70.97 | 70.40 | 69.21 | 71.00 | 
+| DC gain, .dc difference (dB) | check of the .ac gain | 70.38 | 69.19 | 70.97 | 70.40 | 69.21 | 71.00 | 
+| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.38 | 69.20 | 70.97 | 70.40 | 69.21 | 71.00 | 
+| unity-gain frequency (MHz) |  | 14.90 | 13.02 | 17.36 | 13.87 | 12.12 | 16.16 | 
+| loop-gain crossover (MHz) | check of the UGF | 14.24 | 12.46 | 16.55 | 13.03 | 11.41 | 15.14 | 
+| phase margin (deg) | spec row ota_pm | 85.7 | 86.0 | 85.2 | 84.7 | 85.0 | 84.3 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 85.9 | 86.2 | 85.5 | 85.1 | 85.3 | 84.6 | 
+| supply current, op (uA) |  | 39.78 | 39.75 | 39.81 | 39.57 | 39.56 | 39.57 | 
+| supply current, transient average (uA) | check of the current | 39.78 | 39.75 | 39.81 | 39.57 | 39.56 | 39.57 | 
+
+### Against the specification
+
+| row | limit (brief) | corner/view | value | verdict |
+|---|---|---|---|---|
+| ota_gain | >= 60 dB (60) | tt/sch | 70.38 | pass |
+| ota_gain | >= 60 dB (60) | tt/pex | 70.40 | pass |
+| ota_gain | >= 60 dB (60) | tt/mc | 69.99 | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/sch | 69.20 | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/pex | 69.21 | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/sch | 70.97 | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/pex | 71.00 | pass |
+| ota_pm | >= 60 deg (60) | tt/sch | 85.69 | pass |
+| ota_pm | >= 60 deg (60) | tt/pex | 84.71 | pass |
+| ota_pm | >= 60 deg (60) | ss_hot/sch | 85.97 | pass |
+| ota_pm | >= 60 deg (60) | ss_hot/pex | 85.01 | pass |
+| ota_pm | >= 60 deg (60) | ff_cold/sch | 85.25 | pass |
+| ota_pm | >= 60 deg (60) | ff_cold/pex | 84.25 | pass |
+
+### Independent checks
+
+| figure | check | tolerance | why |
+|---|---|---|---|
+| a0_db (ac) | a0_fd_db (dc) | 0.5 | DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB) |
+| a0_db (ac) | t0_db (loop) | 0.5 | DC gain against the loop gain at DC in unity feedback (beta = 1) |
+| pm (ac) | pm_lg (loop) | 3 | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input capacitance to the load) |
+| ugf (ac) | ugf_lg (loop) | 15.0 % | unity-gain frequency against the loop gain's crossover |
+| ivdd (ac) | itran (tran) | 1.0 % | supply current at the operating point against a transient average |
+
+## Monte Carlo (mismatch sections, tt, fixed seed)
+
+| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | gain mean (dB) | gain sigma (dB) | gain min (dB) | gain max (dB) | current mean (uA) | current sigma (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| 300 | -0.58 | 15.28 | 39.54 | 70.36 | 0.121 | 69.99 | 70.68 | 39.79 | 0.628 |
+
+The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's minimum L so that the gain rests on the cascodes (a cascode built short must fail the 60 dB row, one of the brief's planted faults), and a minimum-length sink has a large threshold mismatch and 1/f noise. The chopped OTA option of the next release removes both; until then they are the price of a gain that the fault can move.
+
+## Layout
+
+![OTA core layout](ota_layout.png)
+
+| check | result |
+|---|---|
+| cell size (um) | 64.98 x 37.77 = 2454 um2 |
+| KLayout DRC, main and extra rules, density off: violations | 0 |
+| KLayout LVS against the xschem netlist, pins and sizes | match |
+| guard rings closed around every gate | pass |
+| Magic extraction with R and C | pass |
+
+## Planted faults
+
+| fault | gate | caught |
+|---|---|---|
+| lcas | ota_gain | yes |
+| missize | lvs | yes |
+| open | lvs | yes |
+| short | lvs | yes |
+| spacing | drc | yes |
