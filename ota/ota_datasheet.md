@@ -41,6 +41,7 @@ Hand analysis (table values at the table's Vds; the benches hold the real figure
 - folding pole gm5 / (2 pi Cfold) = 170 MHz (Cfold 103 fF); phase margin about 85 deg
 - slew rate Itail / Cout = 19 V/us
 - cascodes at the kit minimum L (planted fault): gain about 61.4 dB
+- input offset from mismatch, sigma: 15.7 mV (Pelgrom, the kit's coefficients)
 - bench bias: vicm 1.20 V, vmn 0.45 V, vmp 0.40 V
 
 ## Benches
