@@ -15,8 +15,8 @@ MC_RUNS := 30
 else
 MC_RUNS := 300
 endif
-# the corners of the specification table (spec/spec.tcl)
-CORNERS := tt ss_hot ff_cold
+# the corners of the specification table (spec/spec.tcl) that this form runs
+CORNERS := $(shell tclsh spec/check.tcl -corners $(FORM))
 
 .DEFAULT_GOAL := all
 .PHONY: all help regen flow test report clean
@@ -37,7 +37,7 @@ help:
 	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
 	@echo "make ota-datasheet   ota/ota_datasheet.md from the latest results"
 	@echo "make clean      remove build/"
-	@echo "FORM=short      30 Monte Carlo runs instead of 300"
+	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 
 all: regen
 	$(MAKE) flow
@@ -59,7 +59,7 @@ report:
 # for the tests, which fail on whatever is missing.
 test:
 	-$(MAKE) -k FORM=short flow
-	tclsh tests/run.tcl
+	FORM=short tclsh tests/run.tcl
 
 clean:
 	rm -rf build

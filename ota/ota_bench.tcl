@@ -116,30 +116,9 @@ echo \"a0_fd_db \$&a0_fd_db\" >> res.txt
 "
     }
     loop {
-        # Middlebrook double injection, taken differentially: x side = OTA inputs
-        # (xp=inn, xn=inp), y side = outputs. Tv = -y/x with the series sources driven;
-        # Ti = iy/ix (iy from the input side into the output side, ix into the inputs)
-        # with the shunt sources driven; T = (Tv*Ti-1)/(Tv+Ti+2).
+        # x side = the OTA inputs (xp = inn, xn = inp), y side = the outputs
         set ctl "$opsave
-alter @Vpp\[acmag\]=0.5
-alter @Vpn\[acmag\]=0.5
-alter @Vpn\[acphase\]=180
-ac dec 40 1 10G
-let tv = -(v(outp)-v(outn))/(v(inn)-v(inp))
-let tvr = real(tv)
-let tvi = imag(tv)
-alter @Vpp\[acmag\]=0
-alter @Vpn\[acmag\]=0
-alter @Ipp\[acmag\]=1
-alter @Ipn\[acmag\]=1
-alter @Ipn\[acphase\]=180
-ac dec 40 1 10G
-let iy = (vpp#branch-vpn#branch)/2
-let ti = iy/(1-iy)
-let tv2 = ac1.tvr + j(ac1.tvi)
-let t = (tv2*ti-1)/(tv2+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
+[ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 40 1 10G}]
 meas ac t0_db find tdb at=1
 meas ac ugf_lg when tdb=0
 meas ac ph_lg find tph when tdb=0

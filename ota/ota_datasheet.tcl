@@ -8,7 +8,11 @@ source [ilma::root ota ota_checks.tcl]
 
 set out [expr {[llength $argv] ? [lindex $argv 0] : [ilma::root ota ota_datasheet.md]}]
 ilma::spec::load
-set corners [dict get [ilma::spec::row ota_gain] corners]
+# every corner that has run (make runs the full form, make test the short one)
+set corners {}
+foreach c [ilma::spec::corners full] {
+    if {[file exists [ilma::root build ota res ota_ac_${c}_sch.txt]]} { lappend corners $c }
+}
 
 proc res {name} {
     set f [ilma::root build ota res $name.txt]
@@ -76,9 +80,6 @@ foreach c $corners {
 }
 
 append md "\n## Figures at each corner, before (sch) and after (pex) extraction\n\n"
-append md "| figure | check | "
-foreach v {sch pex} { foreach c $corners { append md "$c $v | " } }
-append md "\n|---|---|[string repeat ---| [expr {2*[llength $corners]}]]\n"
 set lines {
     {"DC gain (dB)" a0_db ac 1 %.2f "spec row ota_gain"}
     {"DC gain, .dc difference (dB)" a0_fd_db dc 1 %.2f "check of the .ac gain"}
@@ -90,18 +91,17 @@ set lines {
     {"supply current, op (uA)" ivdd ac 1e6 %.2f ""}
     {"supply current, transient average (uA)" itran tran 1e6 %.2f "check of the current"}
 }
-foreach l $lines {
-    lassign $l label key bench scale f note
-    append md "| $label | $note | "
-    foreach v {sch pex} {
-        foreach c $corners {
-            set r [res ota_${bench}_${c}_$v]
-            append md "[fmt $r $key $scale $f] | "
-        }
+foreach v {sch pex} {
+    append md "[dict get {sch "Schematic (xschem netlist):" pex "Extracted layout (Magic, R and C):"} $v]\n\n"
+    append md "| figure | role | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
+    foreach l $lines {
+        lassign $l label key bench scale f note
+        append md "| $label | $note | "
+        foreach c $corners { append md "[fmt [res ota_${bench}_${c}_$v] $key $scale $f] | " }
+        append md "\n"
     }
     append md "\n"
 }
-append md "\n"
 
 append md "### Against the specification\n\n| row | limit (brief) | corner/view | value | verdict |\n|---|---|---|---|---|\n"
 foreach e [ilma::spec::evaluate] {

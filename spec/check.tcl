@@ -5,6 +5,7 @@
 # because no release is cut while it does.
 #
 #   tclsh spec/check.tcl ?-spec FILE? ?-meas DIR? ?-report FILE? ?-release?
+#   tclsh spec/check.tcl -corners short|full   prints that form's corners (for make)
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ilma
 
@@ -16,6 +17,7 @@ for {set k 0} {$k < [llength $argv]} {incr k} {
         -meas    { set meas [lindex $argv [incr k]] }
         -report  { set out [lindex $argv [incr k]] }
         -release { set cutting 1 }
+        -corners { ilma::spec::load; puts [ilma::spec::corners [lindex $argv [incr k]]]; exit 0 }
         default  { puts stderr "usage: check.tcl ?-spec FILE? ?-meas DIR? ?-report FILE? ?-release?"; exit 2 }
     }
 }

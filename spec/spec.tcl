@@ -13,6 +13,12 @@ release none
 corner tt      mos mos_tt cap cap_typ temp 27  vdd 3.3
 corner ss_hot  mos mos_ss cap cap_wcs temp 85  vdd 3.3
 corner ff_cold mos mos_ff cap cap_bcs temp -40 vdd 3.3
+# The full form (make) adds the other temperature of each extreme and the skewed MOS
+# corners; CI runs the short form, the three corners above.
+corner ss_cold mos mos_ss cap cap_wcs temp -40 vdd 3.3 form full
+corner ff_hot  mos mos_ff cap cap_bcs temp 85  vdd 3.3 form full
+corner sf      mos mos_sf cap cap_typ temp 27  vdd 3.3 form full
+corner fs      mos mos_fs cap cap_typ temp 27  vdd 3.3 form full
 
 # Views a figure may be measured on; a record on any other view is refused.
 view sch "transistor schematic"

@@ -6,6 +6,9 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
 source [file join $here .. ota ota_checks.tcl]
+ilma::spec::load
+# the corners of the form that make ran (make test: short)
+set corners [ilma::spec::corners [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]]
 
 proc res {name} {
     set f [ilma::root build ota res $name.txt]
@@ -33,6 +36,40 @@ ilma::test "agreement gate: just inside passes, just past fails, both sides, abs
     ilma::expect {![ilma::agree 70.0 [expr {70.0 - 6.02}] 0.5]} "factor of 2 in gain"
     ilma::expect {![ilma::agree 85.0 [expr {180 - 85.0 - 5}] 3]} "phase margin taken from the wrong side"
     ilma::expect {![ilma::agree 40e-6 80e-6 0.01 rel]} "factor of 2 in current"
+}
+
+# The probe itself, on a loop whose return ratio is known in closed form: transconductors
+# 2 gm differential into R || C, the input side loaded by Cx, unity feedback. The
+# current run matters here (Cx loads the x side), so a wrong Ti sign shows.
+ilma::test "loop-gain probe: an ideal differential loop gives its analytic return ratio" {
+    set d [ilma::rundir test_probe]
+    ilma::write $d/lg.cir "* ideal loop
+Gp 0 outp inp inn 1e-4
+Gn 0 outn inn inp 1e-4
+Rp outp 0 1e7
+Rn outn 0 1e7
+Cp outp 0 1p
+Cn outn 0 1p
+Cxp inp 0 0.3p
+Cxn inn 0 0.3p
+Vpp inn outp dc 0
+Ipp 0 inn dc 0
+Vpn inp outn dc 0
+Ipn 0 inp dc 0
+.control
+op
+[ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 10 1 1G}]
+let s = j(2*pi*frequency)
+let texact = 2e-4/(1e-7 + s*1.3e-12)
+let err = mag(t/texact-1)
+let emax = vecmax(err)
+echo \"emax \$&emax\" > res.txt
+.endc
+.end
+"
+    ilma::spice $d lg.cir
+    set e [dict get [ilma::results $d/res.txt] emax]
+    ilma::expect {$e < 1e-6} "largest relative error of T: $e"
 }
 
 # --- one source of sizes --------------------------------------------------------------
@@ -122,7 +159,7 @@ ilma::test "ota sizes: the layout (Magic extraction) holds every device of ota_s
 
 # --- figures against their independent checks ---------------------------------------
 foreach view {sch pex} {
-    foreach c {tt ss_hot ff_cold} {
+    foreach c $corners {
         foreach chk $::ota_checks {
             lassign $chk fig fb cfig cb tol mode why
             ilma::test "ota $c $view: $fig ($fb) against $cfig ($cb)" {
@@ -133,7 +170,7 @@ foreach view {sch pex} {
         }
     }
 }
-foreach c {tt ss_hot ff_cold} {
+foreach c $corners {
     ilma::test "ota $c sch: every device saturated with 50 mV to spare" {
         set r [res ota_ac_${c}_sch]
         dict for {k v} $r {

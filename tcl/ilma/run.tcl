@@ -105,3 +105,36 @@ proc ilma::xschem {sch dir {kind spice}} {
     if {[string match -nocase "*IS MISSING*" $t]} { error "xschem: a symbol is missing in $sch" }
     return $out
 }
+
+# Control-script text for a differential loop-gain probe (Middlebrook's double injection,
+# as Tian combined it). Each feedback path is broken by a series voltage source (p side
+# at the loop's input node x, m side at its output node y) and a shunt current source
+# into x. The probe drives both paths in antiphase:
+#   voltage run: Tv = -(yp - yn) / (xp - xn)
+#   current run: Ti = iy / (1 - iy), iy the differential current from x into y
+#   T = (Tv Ti - 1) / (Tv + Ti + 2)
+# Leaves vectors t, tdb, tph (continuous phase, deg) in the second AC plot.
+#   vsrc {Vp Vn}  isrc {Ip In}  x {xp xn}  y {yp yn}  sweep e.g. "dec 40 1 10G"
+proc ilma::loopgain_ctl {vsrc isrc x y sweep} {
+    lassign $vsrc vp vn; lassign $isrc ip in; lassign $x xp xn; lassign $y yp yn
+    set vpl [string tolower $vp]; set vnl [string tolower $vn]
+    return "alter @$vp\[acmag\]=0.5
+alter @$vn\[acmag\]=0.5
+alter @$vn\[acphase\]=180
+ac $sweep
+let tv = -(v($yp)-v($yn))/(v($xp)-v($xn))
+set lg_vplot = \$curplot
+alter @$vp\[acmag\]=0
+alter @$vn\[acmag\]=0
+alter @$ip\[acmag\]=1
+alter @$in\[acmag\]=1
+alter @$in\[acphase\]=180
+ac $sweep
+let iy = (${vpl}#branch-${vnl}#branch)/2
+let ti = iy/(1-iy)
+let tv2 = {\$lg_vplot}.tv
+let t = (tv2*ti-1)/(tv2+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+"
+}

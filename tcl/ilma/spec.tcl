@@ -70,13 +70,15 @@ proc ilma::spec::Decl_corner {var name args} {
     Name corner $name
     if {[dict exists $t corners $name]} { error "corner $name given twice" }
     if {[llength $args] % 2} { error "corner $name: odd key/value list" }
-    set c [dict create {*}$args]
+    # form: short (CI and make) or full (make only); short when not given
+    set c [dict create form short {*}$args]
     foreach k {mos cap temp vdd} {
         if {![dict exists $c $k]} { error "corner $name: no $k" }
     }
     foreach k [dict keys $c] {
-        if {$k ni {mos cap temp vdd}} { error "corner $name: unknown key $k" }
+        if {$k ni {mos cap temp vdd form}} { error "corner $name: unknown key $k" }
     }
+    if {[dict get $c form] ni {short full}} { error "corner $name: form is short or full" }
     foreach k {temp vdd} {
         if {![Finite [dict get $c $k]]} { error "corner $name: $k is not a number" }
     }
@@ -182,7 +184,14 @@ proc ilma::spec::row {id} {
     if {![dict exists [Table] rows $id]} { error "spec: unknown row $id" }
     dict get [Table] rows $id
 }
-proc ilma::spec::corners {} { dict keys [dict get [Table] corners] }
+# All corners, or those of one form: short (what CI runs) or full (everything).
+proc ilma::spec::corners {{form full}} {
+    set r {}
+    dict for {c k} [dict get [Table] corners] {
+        if {$form eq "full" || [dict get $k form] eq $form} { lappend r $c }
+    }
+    return $r
+}
 proc ilma::spec::corner {name} {
     if {![dict exists [Table] corners $name]} { error "spec: unknown corner $name" }
     dict get [Table] corners $name

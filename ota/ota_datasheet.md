@@ -67,20 +67,40 @@ Corners (spec/spec.tcl):
 | tt | mos_tt | cap_typ | 27 C | 3.3 V |
 | ss_hot | mos_ss | cap_wcs | 85 C | 3.3 V |
 | ff_cold | mos_ff | cap_bcs | -40 C | 3.3 V |
+| ss_cold | mos_ss | cap_wcs | -40 C | 3.3 V |
+| ff_hot | mos_ff | cap_bcs | 85 C | 3.3 V |
+| sf | mos_sf | cap_typ | 27 C | 3.3 V |
+| fs | mos_fs | cap_typ | 27 C | 3.3 V |
 
 ## Figures at each corner, before (sch) and after (pex) extraction
 
-| figure | check | tt sch | ss_hot sch | ff_cold sch | tt pex | ss_hot pex | ff_cold pex | 
-|---|---|---|---|---|---|---|---|
-| DC gain (dB) | spec row ota_gain | 70.38 | 69.20 | 70.97 | 70.40 | 69.21 | 71.00 | 
-| DC gain, .dc difference (dB) | check of the .ac gain | 70.38 | 69.19 | 70.97 | 70.40 | 69.21 | 71.00 | 
-| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.38 | 69.20 | 70.97 | 70.40 | 69.21 | 71.00 | 
-| unity-gain frequency (MHz) |  | 14.90 | 13.02 | 17.36 | 13.87 | 12.12 | 16.16 | 
-| loop-gain crossover (MHz) | check of the UGF | 14.24 | 12.46 | 16.55 | 13.03 | 11.41 | 15.14 | 
-| phase margin (deg) | spec row ota_pm | 85.7 | 86.0 | 85.2 | 84.7 | 85.0 | 84.3 | 
-| phase margin, loop-gain probe (deg) | check of the phase margin | 85.9 | 86.2 | 85.5 | 85.1 | 85.3 | 84.6 | 
-| supply current, op (uA) |  | 39.78 | 39.75 | 39.81 | 39.57 | 39.56 | 39.57 | 
-| supply current, transient average (uA) | check of the current | 39.78 | 39.75 | 39.81 | 39.57 | 39.56 | 39.57 | 
+Schematic (xschem netlist):
+
+| figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | spec row ota_gain | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
+| DC gain, .dc difference (dB) | check of the .ac gain | 70.38 | 69.19 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
+| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
+| unity-gain frequency (MHz) |  | 14.90 | 13.02 | 17.36 | 16.62 | 13.62 | 15.05 | 14.74 | 
+| loop-gain crossover (MHz) | check of the UGF | 14.24 | 12.46 | 16.55 | 15.89 | 13.01 | 14.38 | 14.10 | 
+| phase margin (deg) | spec row ota_pm | 85.7 | 86.0 | 85.2 | 85.5 | 85.8 | 85.6 | 85.7 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 85.9 | 86.2 | 85.5 | 85.7 | 86.0 | 85.8 | 85.9 | 
+| supply current, op (uA) |  | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
+| supply current, transient average (uA) | check of the current | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
+
+Extracted layout (Magic, R and C):
+
+| figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| DC gain (dB) | spec row ota_gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
+| DC gain, .dc difference (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
+| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
+| unity-gain frequency (MHz) |  | 13.87 | 12.12 | 16.16 | 15.46 | 12.68 | 14.01 | 13.72 | 
+| loop-gain crossover (MHz) | check of the UGF | 13.03 | 11.41 | 15.14 | 14.54 | 11.91 | 13.16 | 12.90 | 
+| phase margin (deg) | spec row ota_pm | 84.7 | 85.0 | 84.3 | 84.5 | 84.8 | 84.7 | 84.8 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 85.1 | 85.3 | 84.6 | 84.9 | 85.2 | 85.0 | 85.1 | 
+| supply current, op (uA) |  | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
+| supply current, transient average (uA) | check of the current | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
 
 ### Against the specification
 
@@ -93,12 +113,28 @@ Corners (spec/spec.tcl):
 | ota_gain | >= 60 dB (60) | ss_hot/pex | 69.21 | pass |
 | ota_gain | >= 60 dB (60) | ff_cold/sch | 70.97 | pass |
 | ota_gain | >= 60 dB (60) | ff_cold/pex | 71.00 | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/sch | 70.95 | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/pex | 70.98 | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/sch | 69.56 | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/pex | 69.58 | pass |
+| ota_gain | >= 60 dB (60) | sf/sch | 70.49 | pass |
+| ota_gain | >= 60 dB (60) | sf/pex | 70.51 | pass |
+| ota_gain | >= 60 dB (60) | fs/sch | 70.28 | pass |
+| ota_gain | >= 60 dB (60) | fs/pex | 70.30 | pass |
 | ota_pm | >= 60 deg (60) | tt/sch | 85.69 | pass |
 | ota_pm | >= 60 deg (60) | tt/pex | 84.71 | pass |
 | ota_pm | >= 60 deg (60) | ss_hot/sch | 85.97 | pass |
 | ota_pm | >= 60 deg (60) | ss_hot/pex | 85.01 | pass |
 | ota_pm | >= 60 deg (60) | ff_cold/sch | 85.25 | pass |
 | ota_pm | >= 60 deg (60) | ff_cold/pex | 84.25 | pass |
+| ota_pm | >= 60 deg (60) | ss_cold/sch | 85.49 | pass |
+| ota_pm | >= 60 deg (60) | ss_cold/pex | 84.49 | pass |
+| ota_pm | >= 60 deg (60) | ff_hot/sch | 85.76 | pass |
+| ota_pm | >= 60 deg (60) | ff_hot/pex | 84.80 | pass |
+| ota_pm | >= 60 deg (60) | sf/sch | 85.64 | pass |
+| ota_pm | >= 60 deg (60) | sf/pex | 84.65 | pass |
+| ota_pm | >= 60 deg (60) | fs/sch | 85.73 | pass |
+| ota_pm | >= 60 deg (60) | fs/pex | 84.77 | pass |
 
 ### Independent checks
 
