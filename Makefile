@@ -19,7 +19,7 @@ endif
 CORNERS := $(shell tclsh spec/check.tcl -corners $(FORM))
 
 .DEFAULT_GOAL := all
-.PHONY: all help regen flow test report clean
+.PHONY: all help setup regen flow test report clean
 
 include devices/devices.mk
 include ota/ota.mk
@@ -28,6 +28,7 @@ include ota/layout.mk
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
 	@echo "make test       the tests (CI): the short flow from the committed sources, then tests/run.tcl"
+	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox); name missing EDA tools"
 	@echo "make regen      device tables, OTA sizing, schematics and benches from their scripts"
 	@echo "make flow       benches at every corner, Monte Carlo, layout, DRC, LVS, extraction, faults"
 	@echo "make report     spec report (build/report/spec.md) and the not-met list"
@@ -39,9 +40,20 @@ help:
 	@echo "make clean      remove build/"
 	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 
-all: regen
+all: setup regen
 	$(MAKE) flow
 	$(MAKE) ota-png ota-datasheet report
+
+# Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
+# pictures. The EDA tools themselves (ngspice, xschem, Magic, KLayout) come with the
+# machine; setup says which is missing.
+DEBS := gnuplot-nox
+setup:
+	@for t in tclsh ngspice xschem magic klayout; do command -v $$t >/dev/null || echo "missing tool: $$t"; done
+	@[ -x "$(PYTHON_EXE)" ] || echo "missing: PYTHON_EXE=$(PYTHON_EXE) (the kit's run_drc.py and run_lvs.py need its klayout module)"
+	@command -v gnuplot >/dev/null || { echo "installing $(DEBS)"; \
+	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(DEBS)) >/dev/null 2>&1 \
+	  || echo "could not install $(DEBS)"; }
 
 # Committed files that scripts write: rebuilt only here, so that the tests can hold the
 # committed copies against a fresh run.
@@ -57,7 +69,7 @@ report:
 
 # The short flow runs with -k so that one broken step still leaves the others' results
 # for the tests, which fail on whatever is missing.
-test:
+test: setup
 	-$(MAKE) -k FORM=short flow
 	FORM=short tclsh tests/run.tcl
 

@@ -7,7 +7,7 @@
 #   make ota-lvs             kit KLayout LVS vs xschem's netlist (or a CDL from the table)
 #   make ota-ring            guard-ring check + its self test       -> build/ota/ring.txt
 #   make ota-pex             Magic RC extraction + ngspice .op      -> build/ota/ota_pex.spice
-#   make ota-png             picture for the README                 -> ota/ota_layout.png
+#   make ota-png             picture for the datasheet (gnuplot)    -> ota/ota_layout.png
 #   make ota-faults          planted layout faults, each must be caught -> build/faults/*.txt
 #   make ota-layout-all      all of the above
 
@@ -40,7 +40,7 @@ build/ota/pex.txt: build/ota/ota.gds ota/ota_pex.tcl ota/signoff.tcl $(OTA_LVSRE
 
 build/ota/ota_pex.spice: build/ota/pex.txt
 
-ota/ota_layout.png: build/ota/ota.gds ota/layout_png.py
+ota/ota_layout.png: build/ota/ota.gds tcl/layout_plot.tcl
 	$(OTA_SIGNOFF) png
 
 # one fault per layout run, each in its own build/run/layout_fault_<kind>/ folder

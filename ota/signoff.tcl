@@ -401,11 +401,12 @@ echo "op_outn $&v(outn)" >> op.txt
 }
 
 # ---------------------------------------------------------------- picture
+# Drawn by gnuplot from Magic's flattened cell (Tcl, not KLayout: the picture is no check).
 proc sign::png {gds png} {
     env_kit
     set log [ilma::root build run layout_png png.log]
-    set rc [run $log [python] [ilma::root ota layout_png.py] $gds $png 900]
-    if {$rc} { error "layout_png.py failed: [ilma::slurp $log]" }
+    set rc [run $log tclsh [ilma::root tcl layout_plot.tcl] [file dirname $gds] ota $png 1200]
+    if {$rc} { error "layout_plot.tcl failed: [ilma::slurp $log]" }
     puts "png [file normalize $png] [file size $png] bytes"
 }
 

@@ -8,7 +8,8 @@ OSR 64, 10 kHz band, for a bridge-sensor readout. The brief is
 ## Two commands
 
 On a fresh machine of this project's kind (the EDA tools and the kit come with it;
-`.ci/run` installs the Debian packages the flow uses, e.g. `gnuplot-nox`):
+both commands first run `make setup`, which installs the Debian packages the flow uses,
+`gnuplot-nox`, and names any missing tool):
 
     make          # the main job: tables, sizing, schematics, every bench at every corner,
                   # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, report, datasheet
