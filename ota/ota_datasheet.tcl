@@ -147,12 +147,20 @@ foreach {f k what} {
     append md "| $what | [expr {[dict exists $d $k] ? [dict get $d $k] : "not run"}] |\n"
 }
 
-append md "\n## Planted faults\n\n| fault | gate | caught |\n|---|---|---|\n"
+append md "\n## Planted faults\n\nEach on a copy in its own run folder; CI fails unless its gate catches it.\n\n"
+append md "| fault | planted | gate | what the gate saw | caught |\n|---|---|---|---|---|\n"
 foreach f [lsort [glob -nocomplain [ilma::root build faults *.txt]]] {
-    set d [ilma::results $f]
-    set gate [expr {[dict exists $d gate] ? [dict get $d gate] : ""}]
-    set c [expr {[dict exists $d caught] ? ([dict get $d caught] ? "yes" : "NO") : "?"}]
-    append md "| [file rootname [file tail $f]] | $gate | $c |\n"
+    set t [ilma::slurp $f]
+    set planted ""; set gate ""; set caught ""
+    regexp -line {^planted (.*)$} $t -> planted
+    regexp -line {^gate (\S+)} $t -> gate
+    regexp -line {^caught (\S+)} $t -> caught
+    set saw {}
+    foreach {re} {{^(drc_count \d+)} {^(lvs \S+)} {^(value_\S+ \S+)}} {
+        foreach {- m} [regexp -all -line -inline $re $t] { lappend saw $m }
+    }
+    set c [expr {[string is boolean -strict $caught] && $caught ? "yes" : "NO"}]
+    append md "| [file rootname [file tail $f]] | $planted | $gate | [join $saw {, }] | $c |\n"
 }
 ilma::write $out $md
 puts "wrote $out"

@@ -21,7 +21,7 @@ switch $kind {
         set ::env(ILMA_SIZES) $f
         set ::env(ILMA_TAG) fault_$kind
         # the row is held at each of its corners, as for the clean cell
-        set out "fault lcas\ngate ota_gain\n"
+        set out "fault lcas\nplanted M5..M8 (the cascodes) at the kit minimum L in the schematic\ngate ota_gain\n"
         set caught 0
         foreach c [dict get [ilma::spec::row ota_gain] corners] {
             exec tclsh [ilma::root ota ota_bench.tcl] ac $c sch >@ stdout 2>@ stderr

@@ -168,10 +168,12 @@ The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's 
 
 ## Planted faults
 
-| fault | gate | caught |
-|---|---|---|
-| lcas | ota_gain | yes |
-| missize | lvs | yes |
-| open | lvs | yes |
-| short | lvs | yes |
-| spacing | drc | yes |
+Each on a copy in its own run folder; CI fails unless its gate catches it.
+
+| fault | planted | gate | what the gate saw | caught |
+|---|---|---|---|---|
+| lcas | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | value_tt 58.3753, value_ss_hot 57.3319, value_ff_cold 58.7831 | yes |
+| missize | M1 drawn with W per finger x0.8 | lvs | drc_count 0, lvs mismatch | yes |
+| open | cmfb gate tracks left without their vias to the cmfb trunk | lvs | drc_count 0, lvs mismatch | yes |
+| short | metal2 bridge vcn-cmfb at y=-29.525 | lvs | drc_count 0, lvs mismatch | yes |
+| spacing | metal2 bump from outn to 0.10 um of inp at y=-11.075 | drc | drc_count 1, lvs match | yes |
