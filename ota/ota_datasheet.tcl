@@ -47,11 +47,13 @@ foreach {p d f} {
 append md "\nIn this release the bias voltages and the CMFB control are pins that the benches\
 drive; the bias network and the switched-capacitor CMFB come next.\n\n"
 
-append md "**Input pair: PMOS.** A PMOS pair in its own n-well has lower 1/f noise than an\
-NMOS pair, which matters for a bridge readout whose band starts at DC; it folds into NMOS\
+append md "**Input pair: PMOS.** A PMOS pair has lower 1/f noise than an NMOS pair of the\
+same area, which matters for a bridge readout whose band starts at DC; it folds into NMOS\
 cascodes, whose higher mobility puts the folding pole about ten times above the\
 unity-gain frequency; and it works with an input common mode in the lower half of the\
-supply (1.2 V here), where the switched-capacitor integrator puts it.\n\n"
+supply (1.2 V here), where the switched-capacitor integrator puts it. Its bulk is tied to\
+vdd, so every PMOS shares one n-well; the body effect of a source about 1 V under the well\
+is taken as margin on the input common mode.\n\n"
 
 append md "## Sizing (from the device tables)\n\n"
 set sz [ilma::slurp [ilma::root ota ota_sizing.md]]

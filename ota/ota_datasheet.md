@@ -19,7 +19,7 @@ Fully differential folded-cascode OTA, the core of the modulator's integrators (
 
 In this release the bias voltages and the CMFB control are pins that the benches drive; the bias network and the switched-capacitor CMFB come next.
 
-**Input pair: PMOS.** A PMOS pair in its own n-well has lower 1/f noise than an NMOS pair, which matters for a bridge readout whose band starts at DC; it folds into NMOS cascodes, whose higher mobility puts the folding pole about ten times above the unity-gain frequency; and it works with an input common mode in the lower half of the supply (1.2 V here), where the switched-capacitor integrator puts it.
+**Input pair: PMOS.** A PMOS pair has lower 1/f noise than an NMOS pair of the same area, which matters for a bridge readout whose band starts at DC; it folds into NMOS cascodes, whose higher mobility puts the folding pole about ten times above the unity-gain frequency; and it works with an input common mode in the lower half of the supply (1.2 V here), where the switched-capacitor integrator puts it. Its bulk is tied to vdd, so every PMOS shares one n-well; the body effect of a source about 1 V under the well is taken as margin on the input common mode.
 
 ## Sizing (from the device tables)
 
