@@ -34,7 +34,6 @@ if {$sizesfile ne [ilma::root ota ota_sizes.csv]} {
     file mkdir $dir/sch
     foreach f [glob [ilma::root ota *.sym]] { file copy -force $f $dir/sch }
     file copy -force [ilma::root ota $sch.sch] $dir/sch
-    set ::env(ILMA_SIZES_IN) $sizesfile
     exec tclsh [ilma::root ota ota_sch.tcl] $dir/sch/ota.sch $sizesfile
     set net [ilma::xschem $dir/sch/$sch.sch $dir bench]
 } else {

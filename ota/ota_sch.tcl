@@ -4,6 +4,7 @@
 # Placement follows the textbook folded-cascode drawing: the tail and the top current
 # sources in the top row, the input pair in the middle, the two cascode branches on the
 # outer columns with the folding sinks at the bottom. Nets are joined by labels.
+#   tclsh ota/ota_sch.tcl ?OUT.sch? ?SIZES.csv?   (defaults: ota/ota.sch, ota/ota_sizes.csv)
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require ilma
 
