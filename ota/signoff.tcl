@@ -26,11 +26,6 @@ namespace eval sign {
     variable pins {vdd vss inp inn outp outn vbp vcp vcn cmfb}
 }
 
-# No fallback: under any kit but ihp-sg13g2 (the machine exports sky130A) every step
-# stops with "nokit"; ota/layout.mk exports PDK=ihp-sg13g2.
-proc sign::env_kit {} {
-    return [ilma::kit]
-}
 
 proc sign::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
@@ -49,7 +44,7 @@ proc sign::run {log args} {
 }
 
 proc sign::magic {script log {envs {}}} {
-    set kit [env_kit]
+    set kit [ilma::kit]
     set saved {}
     foreach {k v} $envs {
         if {[info exists ::env($k)]} { dict set saved $k $::env($k) } else { dict set saved $k "" }
@@ -111,7 +106,7 @@ proc sign::drc_verdict {lyrdb} {
 }
 
 proc sign::drc {gds rundir resfile} {
-    set kit [env_kit]
+    set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
     set t0 [clock milliseconds]
@@ -264,7 +259,7 @@ proc sign::lvs_read {log lvsdb} {
 }
 
 proc sign::lvs {gds rundir resfile} {
-    set kit [env_kit]
+    set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
     lassign [lvs_netlist $rundir] net note
@@ -283,7 +278,7 @@ proc sign::lvs {gds rundir resfile} {
 
 # ---------------------------------------------------------------- guard rings
 proc sign::ring {gds resfile} {
-    env_kit
+    ilma::kit
     set log [ilma::root build run layout_ring ring.log]
     set rc [run $log [python] [ilma::root ota ring_check.py] $gds --top ota]
     set rc2 [run $log.self [python] [ilma::root ota ring_check.py] --selftest]
@@ -318,7 +313,7 @@ proc sign::pex_wrap {txt got want} {
 }
 
 proc sign::pex {} {
-    set kit [env_kit]
+    set kit [ilma::kit]
     set log [ilma::root build run layout_main pex_magic.log]
     set out [ilma::root build ota ota_pex.spice]
     file delete -force $out
@@ -403,7 +398,7 @@ echo "op_outn $&v(outn)" >> op.txt
 # ---------------------------------------------------------------- picture
 # Drawn by gnuplot from Magic's flattened cell (Tcl, not KLayout: the picture is no check).
 proc sign::png {gds png} {
-    env_kit
+    ilma::kit
     set log [ilma::root build run layout_png png.log]
     set rc [run $log tclsh [ilma::root tcl layout_plot.tcl] [file dirname $gds] ota $png 1200]
     if {$rc} { error "layout_plot.tcl failed: [ilma::slurp $log]" }

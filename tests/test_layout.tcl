@@ -118,27 +118,21 @@ ilma::test "DRC gate: a report with 1 item (Metal2 gap 5 nm under M2.b) fails" {
     ilma::expect {[dict get $r count] == 1 && [dict get $r rules] eq {M2.b 1}} $r
     ilma::expect {[sign::drc_verdict [file join $cases layout_drc_1.lyrdb.xml]] eq "fail"} "1 item"
 }
-ilma::test "LVS reader: all pairs matched and log PASS is a match" {
-    set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases layout_lvs_match.lvsdb.txt]]
-    ilma::expect {[dict get $r status] eq "match"} $r
-}
-ilma::test "LVS reader: one device 10 nm narrow is a property mismatch" {
-    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_property.lvsdb.txt]]
-    ilma::expect {[dict get $r status] eq "mismatch"} $r
-    ilma::expect {[lsearch -glob [dict get $r reasons] "device M1: property mismatch, W layout 17.59 schematic 17.6*"] >= 0} $r
-}
-ilma::test "LVS reader: a port error under a matched circuit pair is a mismatch" {
-    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_port.lvsdb.txt]]
-    ilma::expect {[dict get $r status] eq "mismatch"} $r
-    ilma::expect {[lsearch -glob [dict get $r reasons] "error: Port mismatch*"] >= 0} $r
-}
-ilma::test "LVS reader: a FAIL outcome wins over a clean-looking database (run_lvs.py exits 0)" {
-    set r [sign::lvs_read [file join $cases layout_lvs_fail.log.txt] [file join $cases layout_lvs_match.lvsdb.txt]]
-    ilma::expect {[dict get $r status] eq "mismatch"} $r
-}
-ilma::test "LVS reader: a property mismatch fails even with a PASS log" {
-    set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases layout_lvs_property.lvsdb.txt]]
-    ilma::expect {[dict get $r status] eq "mismatch"} $r
+# the LVS reader: {case log database verdict reason-glob}; run_lvs.py exits 0 whatever
+# it finds, so the reader alone decides
+foreach {name log db want why} {
+    "all pairs matched and log PASS is a match" pass match match ""
+    "one device 10 nm narrow is a property mismatch" fail property mismatch
+        "device M1: property mismatch, W layout 17.59 schematic 17.6*"
+    "a port error under a matched circuit pair is a mismatch" fail port mismatch "error: Port mismatch*"
+    "a FAIL outcome wins over a clean-looking database (run_lvs.py exits 0)" fail match mismatch ""
+    "a property mismatch fails even with a PASS log" pass property mismatch ""
+} {
+    ilma::test "LVS reader: $name" {
+        set r [sign::lvs_read [file join $cases layout_lvs_$log.log.txt] [file join $cases layout_lvs_$db.lvsdb.txt]]
+        ilma::expect {[dict get $r status] eq $want} $r
+        if {$why ne ""} { ilma::expect {[lsearch -glob [dict get $r reasons] $why] >= 0} $r }
+    }
 }
 ilma::test "LVS reader: no database is a mismatch" {
     set r [sign::lvs_read [file join $cases layout_lvs_pass.log.txt] [file join $cases no_such.lvsdb]]

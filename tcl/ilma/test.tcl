@@ -18,8 +18,9 @@ proc ilma::test {name body} {
 proc ilma::expect {cond msg} {
     if {![uplevel 1 [list expr $cond]]} { error "expected $cond: $msg" }
 }
+# relative agreement as an assertion: the same gate as ilma::agree ... rel
 proc ilma::near {a b rel {what ""}} {
-    if {abs($a - $b) > $rel * max(abs($a), abs($b))} {
+    if {![agree $a $b $rel rel]} {
         error "$what: $a vs $b differ by more than [expr {$rel*100}] %"
     }
 }
