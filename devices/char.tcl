@@ -1,12 +1,19 @@
 #!/usr/bin/env tclsh
 # gm/ID characterization of the 3.3 V SG13G2 devices (brief item 1, after the course
 # notes' ADE/Ocean sweep): for each length, force a drain-current density at fixed Vds
-# and Vsb = 0 and record the operating point the sizing script looks up.
+# and Vsb = 0 and record the operating point the sizing script looks up. One ngspice
+# process per device, MOS corner and temperature.
 #
-#   tclsh devices/char.tcl ?-out DIR? ?-dev {sg13_hv_nmos sg13_hv_pmos}?
+#   tclsh devices/char.tcl ?-out DIR? ?-dev LIST? ?-corner LIST? ?-temp LIST?
+#       every combination, one after the other (defaults: both devices, every corner
+#       and temperature of ilma::table, DIR devices/, the committed tables)
+#   tclsh devices/char.tcl -job DEV@CORNER@TEMP ?-out DIR? ?-stamp FILE?
+#       one table (make -j runs the 30 jobs side by side); FILE gets its run time
+#   tclsh devices/char.tcl -jobs        the 30 job names
+#   tclsh devices/char.tcl -summary DIR the stamps of DIR added up: the benchmark line
 #
-# Writes DIR/<dev>.csv (default: devices/, the committed tables). Method, units and the
-# meaning of `region` are in devices/README.md.
+# Writes ilma::table::path DEV CORNER TEMP under DIR. Method, units and the meaning of
+# `region` are in devices/README.md.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
@@ -61,14 +68,14 @@ proc ilma::char::density {k} {
 # density the device cannot reach from wandering to a huge false Vgs.
 # The pmos bench is the nmos bench mirrored about ground (s = -1): source and bulk at
 # 0, drain at -Vds, so Vsb = 0 for both and every op quantity keeps its meaning.
-proc ilma::char::deck {dev file} {
+proc ilma::char::deck {dev corner temp file} {
     variable vds; variable w; variable d0; variable npts; variable vclamp; variable opq
     variable vgsmax
     set s [expr {$dev eq "sg13_hv_nmos" ? 1 : -1}]
     set inst [expr {$s > 0 ? "nsg13_hv_nmos" : "nsg13_hv_pmos"}]
-    set t "* gm/ID characterization of $dev, Vds = [expr {$s*$vds}] V, W = $w\n"
-    append t ".lib [ilma::models]/cornerMOShv.lib mos_tt\n"
-    append t ".temp 27\n.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8\n"
+    set t "* gm/ID characterization of $dev, $corner, $temp C, Vds = [expr {$s*$vds}] V, W = $w\n"
+    append t ".lib [ilma::models]/cornerMOShv.lib $corner\n"
+    append t ".temp $temp\n.option gmin=1e-15 reltol=1e-5 abstol=1e-15 vntol=1e-8\n"
     append t "Vk k 0 0\n"
     set i 0
     set saves {}
@@ -119,11 +126,12 @@ proc ilma::char::region {vsat gmid} {
     return sat-mi
 }
 
-# Characterizes one device; returns {rows maxdensity-per-length}.
-proc ilma::char::device {dev} {
+# Characterizes one device at one corner and temperature; returns {rows
+# maxdensity-per-length}.
+proc ilma::char::device {dev corner temp} {
     variable vds; variable w; variable npts; variable vgsmax; variable opq
-    set dir [ilma::rundir devtab_[regsub {^sg13_hv_} $dev {}]]
-    deck $dev [file join $dir char.cir]
+    set dir [ilma::rundir devtab_[regsub {^sg13_hv_} $dev {}]_${corner}_$temp]
+    deck $dev $corner $temp [file join $dir char.cir]
     ilma::spice $dir char.cir
     set rows {}
     set reach {}
@@ -132,7 +140,7 @@ proc ilma::char::device {dev} {
         incr i
         set data [ilma::wrdata [file join $dir b$i.dat]]
         if {[llength $data] != $npts} {
-            error "$dev L=$l: [llength $data] sweep points, expected $npts"
+            error "$dev $corner $temp C L=$l: [llength $data] sweep points, expected $npts"
         }
         lappend reach $l [expr {abs([lindex $data 0 3]) / $w}]
         foreach r $data {
@@ -152,7 +160,7 @@ proc ilma::char::device {dev} {
             # the F loop forces the current; a miss means the bench is broken, not the
             # device
             if {abs(abs($im) - $target) > 1e-4 * $target || abs($op(ids) - $target) > 1e-3 * $target} {
-                error "$dev L=$l k=$k: Id [expr {abs($im)}] (model $op(ids)) is not the forced $target"
+                error "$dev $corner $temp C L=$l k=$k: Id [expr {abs($im)}] (model $op(ids)) is not the forced $target"
             }
             dict set row Id  [fmt $op(ids)]
             dict set row Vgs [fmt [expr {abs($vg)}]]
@@ -179,31 +187,82 @@ proc ilma::char::device {dev} {
 
 proc ilma::char::fmt {x} { return [format %.6g $x] }
 
-proc ilma::char::main {argv} {
+# One table: characterize, write, and say what each length reaches. Returns seconds.
+proc ilma::char::one {dev corner temp out} {
     variable columns
-    set opts [dict create -out [ilma::root devices] -dev {sg13_hv_nmos sg13_hv_pmos}]
+    set t0 [clock microseconds]
+    lassign [device $dev $corner $temp] rows reach
+    set f [ilma::table::path $dev $corner $temp $out]
+    ilma::csv_write $f $columns $rows
+    set sec [expr {([clock microseconds] - $t0) * 1e-6}]
+    set say {}
+    foreach {l d} $reach {
+        set n [llength [lsearch -all -exact [lmap r $rows {
+            expr {[dict get $r L] == $l ? [dict get $r region] : ""}}] unreach]]
+        lappend say [format "%.2f um %.0f uA/um (%d unreach)" [expr {$l*1e6}] $d $n]
+    }
+    puts [format "%s: %d rows, %.2f s; at |Vgs| = 3.3 V: %s" $f [llength $rows] $sec [join $say {, }]]
+    return $sec
+}
+
+proc ilma::char::jobs {} {
+    set r {}
+    foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] { lappend r $dev@$c@$t }
+        }
+    }
+    return $r
+}
+
+# The benchmark line of `make tables`: the stamps' run times added up (seconds of one
+# core: each job is one single-threaded ngspice and its Tcl) and the wall time since
+# DIR/start.
+proc ilma::char::summary {dir} {
+    set n 0; set sum 0.0
+    foreach f [glob -nocomplain -directory $dir *.done] {
+        incr n
+        set sum [expr {$sum + [string trim [ilma::slurp $f]]}]
+    }
+    set wall ""
+    if {[file exists $dir/start]} {
+        set wall [format ", %.1f s wall" [expr {[clock milliseconds] / 1e3 - [string trim [ilma::slurp $dir/start]]}]]
+    }
+    puts [format "tables: %d of %d written in %.1f s of one core (the runs added up)%s" \
+              $n [llength [jobs]] $sum $wall]
+}
+
+proc ilma::char::main {argv} {
+    set opts [dict create -out [ilma::root devices] -dev {sg13_hv_nmos sg13_hv_pmos} \
+        -corner [ilma::table::corners] -temp [ilma::table::temps] -job "" -stamp "" -summary "" -jobs ""]
+    set usage "usage: char.tcl ?-out DIR? ?-dev LIST? ?-corner LIST? ?-temp LIST? | -job DEV@CORNER@TEMP ?-stamp FILE? | -jobs | -summary DIR"
+    if {[lindex $argv 0] eq "-jobs"} { puts [jobs]; return }
+    if {[llength $argv] % 2} { error $usage }
     foreach {k v} $argv {
-        if {![dict exists $opts $k]} { error "usage: char.tcl ?-out DIR? ?-dev LIST?" }
+        if {![dict exists $opts $k]} { error "unknown option $k; $usage" }
         dict set opts $k $v
     }
-    file mkdir [dict get $opts -out]
+    if {[dict get $opts -summary] ne ""} { summary [dict get $opts -summary]; return }
+    set out [dict get $opts -out]
+    if {[dict get $opts -job] ne ""} {
+        set job [dict get $opts -job]
+        if {$job ni [jobs]} { error "unknown job "$job"; a job is DEV@CORNER@TEMP, e.g. sg13_hv_nmos@mos_ss@85" }
+        set sec [one {*}[split $job @] $out]
+        if {[dict get $opts -stamp] ne ""} { ilma::write [dict get $opts -stamp] "$sec\n" }
+        return
+    }
     foreach dev [dict get $opts -dev] {
-        lassign [device $dev] rows reach
-        set f [file join [dict get $opts -out] $dev.csv]
-        ilma::csv_write $f $columns $rows
-        puts "$f: [llength $rows] rows"
-        foreach {l d} $reach {
-            set n [llength [lsearch -all -exact [lmap r $rows {
-                expr {[dict get $r L] == $l ? [dict get $r region] : ""}}] unreach]]
-            puts [format "  L = %.2f um: at |Vgs| = 3.3 V reaches %.1f uA/um; %d point(s) unreach" \
-                      [expr {$l*1e6}] $d $n]
+        ilma::table::check_dev $dev
+        foreach c [dict get $opts -corner] {
+            ilma::table::check_corner $c
+            foreach t [dict get $opts -temp] {
+                if {$t ni [ilma::table::temps]} { error "no table temperature $t; the tables are at [join [ilma::table::temps] {, }] C" }
+                one $dev $c $t $out
+            }
         }
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {ilma::char::main $argv} msg]} {
-        puts stderr $msg
-        exit [expr {[string match nokit* $msg] ? 2 : 1}]
-    }
+    ilma::main char.tcl { ilma::char::main $argv }
 }

@@ -1,18 +1,39 @@
 # Device tables (brief item 1). Included by the top Makefile; paths from the repo root.
-# The CSVs are committed: `make tables` rebuilds them (about a second, one ngspice run
-# per device), `make tables-check` holds them against independent simulations and
-# checks that the committed files are the ones char.tcl writes now.
+# The 30 CSVs (2 devices x 5 MOS corners x 3 temperatures) are committed: `make tables`
+# rewrites them, one ngspice process per table, side by side under make -j, and prints
+# the time they took; `make plots` redraws devices/plots/ from them; `make devices-readme`
+# rewrites devices/README.md (its figures come from the tables); `make tables-check` runs
+# the device tests (independent simulations at tt and the extreme corners).
 
 # The machine exports PDK=sky130A; the kit's .spiceinit would then load sky130A paths.
 export PDK = ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-DEVICE_TABLES := devices/sg13_hv_nmos.csv devices/sg13_hv_pmos.csv
+TABLE_JOBS := $(shell tclsh devices/char.tcl -jobs 2>/dev/null)
+TABLE_STAMPS := $(TABLE_JOBS:%=build/tables/%.done)
 
-.PHONY: tables tables-check
+.PHONY: tables tables-run tables-check plots devices-readme devices-release
+# Always from scratch: the tables depend on the kit's models, which make cannot see.
 tables:
-	tclsh devices/char.tcl -out devices
+	@rm -rf build/tables && mkdir -p build/tables
+	@echo 'puts [expr {[clock milliseconds] / 1e3}]' | tclsh > build/tables/start
+	@$(MAKE) --no-print-directory tables-run
+	@tclsh devices/char.tcl -summary build/tables
+
+tables-run: $(TABLE_STAMPS)
+build/tables/%.done:
+	@tclsh devices/char.tcl -job $* -stamp $@
+
+plots:
+	tclsh devices/plot.tcl
+
+devices-readme:
+	tclsh devices/readme.tcl
+
+# the whole release: tables, their pictures, their page
+devices-release: tables
+	$(MAKE) plots devices-readme
 
 tables-check:
 	tclsh tests/run.tcl tests/test_devices.tcl

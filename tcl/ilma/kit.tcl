@@ -12,27 +12,60 @@ proc ilma::root {args} {
     return [file join $root {*}$args]
 }
 
-# 1 when PDK names our kit and the kit's files are where PDK_ROOT says.
-proc ilma::kit_known {} {
+# "" when PDK names our kit and the kit's files are where PDK_ROOT says; otherwise the
+# reason, in the user's terms: an unset or empty PDK_ROOT, a folder that is empty or
+# missing, a kit name that is not ours, a kit without its ngspice files.
+proc ilma::kit_problem {} {
     variable kitname
-    if {![info exists ::env(PDK)] || $::env(PDK) ne $kitname} { return 0 }
-    if {![info exists ::env(PDK_ROOT)]} { return 0 }
-    set k [file join $::env(PDK_ROOT) $::env(PDK)]
-    foreach f {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOShv.lib
-               libs.tech/ngspice/osdi/psp103.osdi} {
-        if {![file exists [file join $k $f]]} { return 0 }
+    set need {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOShv.lib
+              libs.tech/ngspice/osdi/psp103.osdi}
+    if {![info exists ::env(PDK_ROOT)]} { return "PDK_ROOT is not set (make sets /opt/pdk)" }
+    set root $::env(PDK_ROOT)
+    if {[string trim $root] eq ""} { return "PDK_ROOT is empty: set it to the folder that holds $kitname (make sets /opt/pdk)" }
+    if {![file isdirectory $root]} { return "PDK_ROOT=$root is not a folder" }
+    set inside [lsort [glob -nocomplain -tails -directory $root *]]
+    if {![llength $inside]} { return "PDK_ROOT=$root is an empty folder: no kit is installed there" }
+    if {![info exists ::env(PDK)] || $::env(PDK) eq ""} { return "PDK is not set (make exports PDK=$kitname)" }
+    if {$::env(PDK) ne $kitname} {
+        return "PDK=$::env(PDK) is not a kit ILMA is drawn in; ILMA knows $kitname (make exports PDK=$kitname)"
     }
-    return 1
+    set k [file join $root $kitname]
+    if {![file isdirectory $k]} { return "PDK_ROOT=$root holds no $kitname (it holds: [join $inside {, }])" }
+    foreach f $need {
+        if {![file exists [file join $k $f]]} { return "$k has no $f: the kit is incomplete" }
+    }
+    return ""
 }
 
-# Returns the kit folder or raises "nokit: ...".
+proc ilma::kit_known {} { expr {[kit_problem] eq ""} }
+
+# Returns the kit folder or raises "nokit: ..." with the reason.
 proc ilma::kit {args} {
-    if {![kit_known]} {
-        set p [expr {[info exists ::env(PDK)] ? $::env(PDK) : "(unset)"}]
-        set r [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
-        error "nokit: PDK=$p under PDK_ROOT=$r is not a kit ILMA knows (make exports PDK=ihp-sg13g2)"
-    }
+    set why [kit_problem]
+    if {$why ne ""} { error "nokit: $why" }
     return [file join $::env(PDK_ROOT) $::env(PDK) {*}$args]
+}
+
+# A script's top level: a mistake or a failure becomes one message on stderr, never a
+# Tcl stack trace. Exit 2 for nokit (the test runner's NOKIT), 1 for anything else.
+#   ilma::main char.tcl { ... }
+proc ilma::main {name body} {
+    if {[catch {uplevel #0 $body} msg]} {
+        # nokit is about the machine, not the script: it leads the line for the runner
+        if {[string match nokit* $msg]} { puts stderr $msg; exit 2 }
+        puts stderr "$name: $msg"
+        exit 1
+    }
+}
+
+# The MOS sections of the kit's cornerMOShv.lib that a corner may name (the _mismatch
+# and _stat variants are for Monte Carlo, not corners).
+proc ilma::mos_corners {} {
+    set r {}
+    foreach {- s} [regexp -all -inline -line {^\.(?:LIB|lib)\s+(\S+)} [slurp [file join [models] cornerMOShv.lib]]] {
+        if {![regexp {_(mismatch|stat)$} $s]} { lappend r $s }
+    }
+    return $r
 }
 
 proc ilma::models {} { return [kit libs.tech ngspice models] }
