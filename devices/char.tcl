@@ -126,6 +126,20 @@ proc ilma::char::region {vsat gmid} {
     return sat-mi
 }
 
+# The gate capacitances of one operating point (op: PSP output name -> value).
+# PSP's capacitances are intrinsic; the overlaps (and the kit's gate-bulk overlap) are
+# separate outputs. A designer's Cgg, the one that sets fT and loads a stage, includes
+# them all. (The device tests plant a fault by redefining this proc.)
+proc ilma::char::caps {opl} {
+    array set op $opl
+    dict create \
+        Cgg [fmt [expr {$op(cgg) + $op(cgsol) + $op(cgdol) + $op(lp_cgbov)}]] \
+        Cgs [fmt [expr {$op(cgs) + $op(cgsol)}]] \
+        Csg [fmt [expr {$op(csg) + $op(cgsol)}]] \
+        Cgd [fmt [expr {$op(cgd) + $op(cgdol)}]] \
+        Cdg [fmt [expr {$op(cdg) + $op(cgdol)}]]
+}
+
 # Characterizes one device at one corner and temperature; returns {rows
 # maxdensity-per-length}.
 proc ilma::char::device {dev corner temp} {
@@ -168,14 +182,7 @@ proc ilma::char::device {dev corner temp} {
             dict set row gm  [fmt $op(gm)]
             dict set row gds [fmt $op(gds)]
             dict set row gmb [fmt $op(gmb)]
-            # PSP's capacitances are intrinsic; the overlaps (and the kit's gate-bulk
-            # overlap) are separate outputs. A designer's Cgg, the one that sets fT and
-            # loads a stage, includes them all.
-            dict set row Cgg [fmt [expr {$op(cgg) + $op(cgsol) + $op(cgdol) + $op(lp_cgbov)}]]
-            dict set row Cgs [fmt [expr {$op(cgs) + $op(cgsol)}]]
-            dict set row Csg [fmt [expr {$op(csg) + $op(cgsol)}]]
-            dict set row Cgd [fmt [expr {$op(cgd) + $op(cgdol)}]]
-            dict set row Cdg [fmt [expr {$op(cdg) + $op(cgdol)}]]
+            set row [dict merge $row [caps [array get op]]]
             dict set row Cjd [fmt $op(cjd)]
             dict set row Cjs [fmt $op(cjs)]
             dict set row region [region $op(vsat) [expr {$op(gm) / $op(ids)}]]

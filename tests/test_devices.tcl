@@ -1,65 +1,101 @@
-# Device tables (devices/*.csv) and their lookup (ilma::table).
-# The figures in the tables are held against simulations that share nothing with the
-# characterization bench: the gate is driven by a voltage (not forced by a current
-# loop), gm, gds and gmb come from finite differences of Id, Cgg from the gate's AC
-# current, fT from the unity current-gain crossover of an .ac run.
+# Device tables (devices/*.csv, devices/corners/*.csv) and their lookup (ilma::table).
+# Every table is held against simulations that share nothing with the characterization
+# bench (devices/check.tcl), at the corner and temperature it claims; each check is
+# shown to fail on a table just past its tolerance and on the slips it exists for (gm
+# doubled, Cgg without its overlaps, nmos and pmos swapped, two corners swapped, two
+# temperatures swapped), and to pass just inside.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
+source [ilma::root devices check.tcl]
+source [ilma::root devices char.tcl]
 
 set devs {sg13_hv_nmos sg13_hv_pmos}
 set columns {W L Id Vgs Vds Vth gm gds Cgg Cgs Csg Cgd Cdg Cjd Cjs gmb region}
 set lmin {sg13_hv_nmos 0.45e-6 sg13_hv_pmos 0.40e-6}
 set npts 41
 set pi [expr {acos(-1)}]
-# sweep index k of a density: 15 nA/um * 10^(k/10), in A/m (= uA/um)
-proc dens {k} { expr {0.015 * pow(10.0, $k / 10.0)} }
-
-foreach dev $devs { set rows($dev) [ilma::csv_read [ilma::root devices $dev.csv]] }
-proc row {dev li k} { lindex $::rows($dev) [expr {$li * $::npts + $k}] }
+proc dens {k} { ilma::devcheck::dens $k }
 proc num {r c} { expr {double([dict get $r $c])} }
-
-ilma::test "devices: CSV columns are exactly the brief's, columns line first" {
-    foreach dev $devs {
-        set fh [open [ilma::root devices $dev.csv]]; set first [gets $fh]; close $fh
-        ilma::expect {$first eq [join $columns ,]} "$dev first line '$first'"
-        foreach r $rows($dev) {
-            ilma::expect {[dict keys $r] eq $columns && [llength [dict values $r]] == 17} \
-                "$dev row $r"
-        }
+proc file_of {dev c t} { ilma::table::path $dev $c $t }
+proc tab {dev {c mos_tt} {t 27}} {
+    global tabs
+    if {![info exists tabs($dev,$c,$t)]} { set tabs($dev,$c,$t) [ilma::table::rows [file_of $dev $c $t]] }
+    return $tabs($dev,$c,$t)
+}
+proc row {dev li k} { lindex [tab $dev] [expr {$li * $::npts + $k}] }
+set work [ilma::root build run devtab_test_work]
+file delete -force $work
+file mkdir $work
+# A table written beside the work folder from rows, with `edit` applied to the rows of
+# the check points ({li k} pairs); returns the file.
+proc variant {name rows {edit {}} {pts {}}} {
+    set out {}
+    set i 0
+    foreach r $rows {
+        set at [list [expr {$i / $::npts}] [expr {$i % $::npts}]]
+        if {[llength $edit] && $at in $pts} { set r [{*}$edit $r] }
+        lappend out $r
+        incr i
     }
+    ilma::csv_write [file join $::work $name.csv] $::columns $out
+}
+proc scaled {col f r} { dict set r $col [format %.9g [expr {[dict get $r $col] * $f}]] }
+proc caught {res check {what ""}} {
+    ilma::expect {[llength [dict get $res $check]]} "the $check check let a $what table through: [ilma::devcheck::problems $res]"
+}
+proc clean {res} {
+    set p [ilma::devcheck::problems $res]
+    ilma::expect {![llength $p]} "[llength $p] problem(s): [join [lrange $p 0 3] { | }]"
 }
 
-ilma::test "devices: 41 densities x L = 1,2,4,10 x min per device, fixed W and Vds" {
+# --------------------------------------------------------------- every table, its form
+ilma::test "devices: 30 tables, each with the brief's columns, columns line first" {
+    set n 0
     foreach dev $devs {
-        ilma::expect {[llength $rows($dev)] == 4 * $npts} "$dev [llength $rows($dev)] rows"
-        foreach m {1 2 4 10} li {0 1 2 3} {
-            for {set k 0} {$k < $npts} {incr k} {
-                set r [row $dev $li $k]
-                ilma::near [num $r L] [expr {$m * [dict get $lmin $dev]}] 1e-6 "$dev L"
-                ilma::near [expr {[num $r Id] / [num $r W]}] [dens $k] 1e-3 "$dev L=[num $r L] k=$k density"
-                ilma::near [num $r W] 5e-6 1e-9 "$dev W"
-                ilma::near [num $r Vds] 1.1 1e-9 "$dev Vds"
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] {
+                set f [file_of $dev $c $t]
+                ilma::expect {[file exists $f]} "missing $f (make tables)"
+                set fh [open $f]; set first [gets $fh]; close $fh
+                ilma::expect {$first eq [join $columns ,]} "$f first line '$first'"
+                foreach r [tab $dev $c $t] {
+                    ilma::expect {[dict keys $r] eq $columns} "$f row $r"
+                }
+                incr n
             }
         }
+    }
+    ilma::expect {$n == 30} "$n tables"
+    set extra [glob -nocomplain -directory [ilma::root devices corners] *]
+    ilma::expect {[llength $extra] == 28} "devices/corners holds [llength $extra] files, 28 expected"
+}
+
+ilma::test "devices: the tt 27 C tables keep their first-release names" {
+    foreach dev $devs {
+        ilma::expect {[file_of $dev mos_tt 27] eq [ilma::root devices $dev.csv]} "tt 27 C of $dev is [file_of $dev mos_tt 27]"
     }
 }
 
 ilma::test "devices: regions are known words; unreachable points are marked and empty" {
     foreach dev $devs {
-        foreach r $rows($dev) {
-            set reg [dict get $r region]
-            ilma::expect {$reg in {sat-wi sat-mi sat-si lin unreach}} "$dev region '$reg'"
-            foreach c {Vgs Vth gm gds Cgg Cgs Csg Cgd Cdg Cjd Cjs gmb} {
-                set v [dict get $r $c]
-                if {$reg eq "unreach"} {
-                    ilma::expect {$v eq ""} "$dev unreach row has $c = $v"
-                } else {
-                    ilma::expect {[string is double -strict $v]} "$dev $c = '$v'"
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] {
+                foreach r [tab $dev $c $t] {
+                    set reg [dict get $r region]
+                    ilma::expect {$reg in {sat-wi sat-mi sat-si lin unreach}} "$dev $c $t region '$reg'"
+                    foreach col {Vgs Vth gm gds Cgg Cgs Csg Cgd Cdg Cjd Cjs gmb} {
+                        set v [dict get $r $col]
+                        if {$reg eq "unreach"} {
+                            ilma::expect {$v eq ""} "$dev $c $t unreach row has $col = $v"
+                        } else {
+                            ilma::expect {[string is double -strict $v] && $v > 0} "$dev $c $t $col = '$v'"
+                        }
+                    }
+                    if {$reg ne "unreach"} {
+                        ilma::expect {[num $r Vgs] <= 3.3} "$dev $c $t Vgs [num $r Vgs] above 3.3 V unmarked"
+                    }
                 }
-            }
-            if {$reg ne "unreach"} {
-                ilma::expect {[num $r Vgs] <= 3.3} "$dev Vgs [num $r Vgs] above 3.3 V unmarked"
             }
         }
     }
@@ -70,14 +106,8 @@ ilma::test "devices: regions are known words; unreachable points are marked and 
     }
 }
 
-ilma::test "devices: physically sensible (gm/ID, gm/gds with L, fT, signs)" {
+ilma::test "devices: physically sensible at tt 27 C (gm/ID, gm/gds with L, fT)" {
     foreach dev $devs {
-        foreach r $rows($dev) {
-            if {[dict get $r region] eq "unreach"} continue
-            foreach c {Vgs Vth gm gds Cgg Cjd Cjs gmb} {
-                ilma::expect {[num $r $c] > 0} "$dev $c [num $r $c] not a positive magnitude"
-            }
-        }
         # weak inversion plateau near 1/(n UT), strong inversion a few /V
         set g0 [expr {[num [row $dev 0 0] gm] / [num [row $dev 0 0] Id]}]
         ilma::expect {$g0 > 22 && $g0 < 32} "$dev gm/ID at 15 nA/um, L min: $g0"
@@ -91,202 +121,255 @@ ilma::test "devices: physically sensible (gm/ID, gm/gds with L, fT, signs)" {
             ilma::expect {$a > 1.3 * $prev} "$dev gm/gds at gm/ID 10, L=$l: $a after $prev"
             set prev $a
         }
-        # fT a few GHz at L min and ~10 uA/um
         set r [row $dev 0 28]
         set ft [expr {[num $r gm] / (2 * $pi * [num $r Cgg]) / 1e9}]
         ilma::expect {$ft > 2 && $ft < 15} "$dev fT at 9.5 uA/um, L min: $ft GHz"
     }
 }
 
-# Bias points checked against independent runs: {L index, density index k}.
-set checkpts {{0 10} {0 20} {0 30} {1 20} {3 10} {3 20}}
-
-# One deck, one bench per point; every gate, drain and bulk sits on a common offset
-# source, so three .dc runs of a few millivolts give gm, gds and gmb at all points.
-# The mirror s = -1 makes the pmos bench the nmos bench below ground.
-proc fd_deck {dev pts} {
-    set s [expr {$dev eq "sg13_hv_nmos" ? 1 : -1}]
-    set d [ilma::rundir devtab_test_fd_[string range $dev end-3 end]]
-    set t "* finite-difference check of the $dev table\n"
-    append t ".lib [ilma::models]/cornerMOShv.lib mos_tt\n.temp 27\n"
-    append t ".option reltol=1e-8 abstol=1e-16 vntol=1e-10 gmin=1e-15\n"
-    append t "Vdg dg 0 0\nVdd dd 0 0\nVdb db 0 0\n"
-    set i 0; set meas {}
-    foreach p $pts {
-        lassign $p li k
-        set r [row $dev $li $k]
-        incr i
-        append t "XM$i d$i g$i 0 b$i $dev w=[num $r W] l=[num $r L] ng=1\n"
-        append t "Vg$i g$i gx$i [expr {$s * [num $r Vgs]}]\nEg$i gx$i 0 dg 0 $s\n"
-        append t "Vd$i d$i dx$i [expr {$s * [num $r Vds]}]\nEd$i dx$i 0 dd 0 $s\n"
-        append t "Eb$i b$i 0 db 0 $s\n"
-        lappend meas i(Vd$i)
+# Without a simulator: at a fixed density in moderate inversion a slow corner needs more
+# Vgs than typical, a fast one less; in weak inversion Vgs falls as the temperature
+# rises (the threshold falls), and the weak-inversion gm/ID falls with it (1/(n kT/q)).
+ilma::test "devices: corners and temperatures in their physical order" {
+    foreach dev $devs {
+        # mos_sf: nmos slow, pmos fast; mos_fs the other way round
+        set ns [expr {$dev eq "sg13_hv_nmos" ? "mos_sf" : "mos_fs"}]
+        set nf [expr {$dev eq "sg13_hv_nmos" ? "mos_fs" : "mos_sf"}]
+        foreach li {0 1 2 3} {
+            set k 15
+            set v [dict create]
+            foreach c {mos_ss mos_tt mos_ff} {
+                dict set v $c [num [lindex [tab $dev $c 27] [expr {$li * $npts + $k}]] Vgs]
+            }
+            ilma::expect {[dict get $v mos_ss] > [dict get $v mos_tt] && [dict get $v mos_tt] > [dict get $v mos_ff]} \
+                "$dev li=$li Vgs at 0.47 uA/um not ss > tt > ff: $v"
+            # the skewed corners: this device is slow in one of them and fast in the other
+            set vs [num [lindex [tab $dev $ns 27] [expr {$li * $npts + $k}]] Vgs]
+            set vf [num [lindex [tab $dev $nf 27] [expr {$li * $npts + $k}]] Vgs]
+            ilma::expect {$vs > [dict get $v mos_tt] && $vf < [dict get $v mos_tt]} "$dev li=$li skewed corners $ns $vs, $nf $vf"
+            set g {}; set vg {}
+            foreach t {-40 27 85} {
+                set r [lindex [tab $dev mos_tt $t] [expr {$li * $npts}]]
+                lappend g [expr {[num $r gm] / [num $r Id]}]; lappend vg [num $r Vgs]
+            }
+            ilma::expect {[lindex $vg 0] > [lindex $vg 1] && [lindex $vg 1] > [lindex $vg 2]} "$dev li=$li Vgs at 15 nA/um over -40/27/85 C: $vg"
+            ilma::expect {[lindex $g 0] > [lindex $g 1] && [lindex $g 1] > [lindex $g 2]} "$dev li=$li gm/ID at 15 nA/um over -40/27/85 C: $g"
+        }
     }
-    # the highest density each length reaches at |Vgs| = 3.3 V
-    foreach li {0 1 2 3} {
-        set r [row $dev $li 0]
-        append t "XR$li dr$li gr 0 0 $dev w=[num $r W] l=[num $r L] ng=1\n"
-        append t "Vr$li dr$li 0 [expr {$s * [num $r Vds]}]\n"
-        lappend meas i(Vr$li)
-    }
-    append t "Vgr gr 0 [expr {$s * 3.3}]\n"
-    append t ".control\n"
-    append t "dc Vdg -1m 1m 1m\nwrdata g.dat [join $meas]\n"
-    append t "dc Vdd -10m 10m 10m\nwrdata d.dat [join $meas]\n"
-    append t "dc Vdb -1m 1m 1m\nwrdata b.dat [join $meas]\n"
-    append t "quit\n.endc\n.end\n"
-    ilma::write [file join $d fd.cir] $t
-    ilma::spice $d fd.cir
-    # rows of wrdata: sweep value, then one current per bench
-    foreach f {g d b} { set w($f) [ilma::wrdata [file join $d $f.dat]] }
-    set out {}
-    set n [llength $pts]
-    for {set j 1} {$j <= $n + 4} {incr j} {
-        set i0 [expr {abs([lindex $w(g) 1 $j])}]
-        set gm [expr {(abs([lindex $w(g) 2 $j]) - abs([lindex $w(g) 0 $j])) / 2e-3}]
-        set gds [expr {(abs([lindex $w(d) 2 $j]) - abs([lindex $w(d) 0 $j])) / 20e-3}]
-        set gmb [expr {(abs([lindex $w(b) 2 $j]) - abs([lindex $w(b) 0 $j])) / 2e-3}]
-        lappend out [dict create Id $i0 gm $gm gds $gds gmb $gmb]
-    }
-    return $out
 }
 
+# --------------------------------------------------------------- independent checks
 foreach dev $devs {
-    ilma::test "devices: $dev Id, gm, gds, gmb match finite differences of an independent .dc" {
-        set fd [fd_deck $dev $checkpts]
-        foreach p $checkpts f [lrange $fd 0 [llength $checkpts]-1] {
-            set r [row $dev {*}$p]
-            ilma::expect {[string match sat-* [dict get $r region]]} "check point $p is [dict get $r region]"
-            set at "$dev L=[num $r L] [format %.3g [expr {[num $r Id]/[num $r W]}]] uA/um"
-            ilma::near [num $r Id] [dict get $f Id] 2e-3 "$at Id at the table's Vgs"
-            ilma::near [num $r gm] [dict get $f gm] 0.01 "$at gm"
-            ilma::near [num $r gds] [dict get $f gds] 0.02 "$at gds"
-            ilma::near [num $r gmb] [dict get $f gmb] 0.02 "$at gmb"
-        }
-        # a point is marked unreachable exactly when its density exceeds what the
-        # length carries at |Vgs| = 3.3 V
-        foreach li {0 1 2 3} f [lrange $fd end-3 end] {
-            set dmax [expr {[dict get $f Id] / [num [row $dev $li 0] W]}]
-            for {set k 0} {$k < $npts} {incr k} {
-                set un [expr {[dict get [row $dev $li $k] region] eq "unreach"}]
-                ilma::expect {$un == ([dens $k] > $dmax)} \
-                    "$dev li=$li k=$k density [dens $k] vs reachable $dmax, unreach=$un"
+    foreach c [ilma::table::corners] {
+        foreach t [ilma::table::temps] {
+            ilma::test "devices: $dev $c $t C against independent simulations (Id, gm, gds, gmb, reach, Cgg, fT)" {
+                clean [ilma::devcheck::table [file_of $dev $c $t] $dev $c $t]
             }
         }
     }
 }
 
-# Cgg from the gate's current at 1 MHz (drain, source, bulk held); fT where the drain's
-# AC current equals the AC current driven into the gate (the gate biased through a
-# huge inductor, the drain shorted for AC).
-set acpts {{0 28} {2 20}}
-proc ac_deck {dev pts} {
-    set s [expr {$dev eq "sg13_hv_nmos" ? 1 : -1}]
-    set d [ilma::rundir devtab_test_ac_[string range $dev end-3 end]]
-    set t "* AC check of the $dev table\n"
-    append t ".lib [ilma::models]/cornerMOShv.lib mos_tt\n.temp 27\n"
-    set i 0; set cg {}; set ft {}
-    foreach p $pts {
-        set r [row $dev {*}$p]
-        incr i
-        set geo "w=[num $r W] l=[num $r L] ng=1"
-        set vg [expr {$s * [num $r Vgs]}]; set vd [expr {$s * [num $r Vds]}]
-        append t "XC$i cd$i cg$i 0 0 $dev $geo\nVc$i cg$i 0 dc $vg ac 1\nVcd$i cd$i 0 $vd\n"
-        append t "XF$i fd$i fg$i 0 0 $dev $geo\nVf$i fb$i 0 $vg\nLf$i fb$i fg$i 1e6\n"
-        append t "If$i 0 fg$i dc 0 ac 1\nVfd$i fd$i 0 $vd\n"
-        lappend cg "abs(imag(i(Vc$i)))/(2*pi*1e6)"
-        lappend ft "mag(i(Vfd$i))"
-    }
-    append t ".control\nac lin 1 1e6 1e6\n"
-    set j 0; set names {}
-    foreach e $cg { append t "let c[incr j] = $e\n"; lappend names c$j }
-    append t "wrdata c.dat [join $names]\n"
-    append t "ac dec 100 1e5 1e11\n"
-    set j 0; set names {}
-    foreach e $ft { append t "let m[incr j] = $e\n"; lappend names m$j }
-    append t "wrdata m.dat [join $names]\n"
-    append t "quit\n.endc\n.end\n"
-    ilma::write [file join $d ac.cir] $t
-    ilma::spice $d ac.cir
-    set c [lrange [lindex [ilma::wrdata [file join $d c.dat]] 0] 1 end]
-    set m [ilma::wrdata [file join $d m.dat]]
-    set out {}
-    for {set j 1} {$j <= [llength $pts]} {incr j} {
-        set f1 ""
-        foreach a [lrange $m 0 end-1] b [lrange $m 1 end] {
-            set ya [lindex $a $j]; set yb [lindex $b $j]
-            if {$ya >= 1 && $yb < 1} {
-                set fa [lindex $a 0]; set fb [lindex $b 0]
-                set f1 [expr {$fa * pow($fb / $fa, log($ya) / (log($ya) - log($yb)))}]
-                break
-            }
+# each gate of a check, both sides, just past and just inside its tolerance
+ilma::test "devcheck gates: each tolerance just past fails and just inside passes, both sides" {
+    set s [dict create Id 1e-6 gm 2e-5 gds 1e-7 gmb 5e-6]
+    ilma::expect {[llength [ilma::devcheck::judge_fd [dict replace $s gm NaN] $s]]} "NaN passed"
+    foreach q {Id gm gds gmb} {
+        set tol [dict get $ilma::devcheck::tol $q]
+        foreach f [list [expr {1 + 1.25 * $tol}] [expr {1 - 1.25 * $tol}]] {
+            ilma::expect {[llength [ilma::devcheck::judge_fd [dict replace $s $q [expr {[dict get $s $q] * $f}]] $s]] == 1} "$q x $f passed"
         }
-        if {$f1 eq ""} { error "$dev point [lindex $pts $j-1]: no unity current-gain crossing" }
-        lappend out [dict create Cgg [lindex $c $j-1] fT $f1]
+        foreach f [list [expr {1 + 0.5 * $tol}] [expr {1 - 0.5 * $tol}]] {
+            ilma::expect {![llength [ilma::devcheck::judge_fd [dict replace $s $q [expr {[dict get $s $q] * $f}]] $s]]} "$q x $f failed"
+        }
     }
+    # AC: a row whose fT is 0.93 of the crossover and whose fT with Cdg meets it exactly
+    set ac 1e9; set cgg 1e-14
+    set gm [expr {0.93 * $ac * 2 * $pi * $cgg}]
+    set cdg [expr {sqrt($cgg**2 - ($gm / (2 * $pi * $ac))**2)}]
+    set r [dict create gm $gm Cgg $cgg Cdg $cdg]
+    set s [dict create Cgg $cgg fT $ac]
+    ilma::expect {![llength [ilma::devcheck::judge_ac $r $s]]} "the clean AC row: [ilma::devcheck::judge_ac $r $s]"
+    set tol [dict get $ilma::devcheck::tol Cgg]
+    foreach f [list [expr {1 + 1.25 * $tol}] [expr {1 - 1.25 * $tol}]] {
+        set m [ilma::devcheck::judge_ac $r [dict replace $s Cgg [expr {$cgg * $f}]]]
+        ilma::expect {[llength $m] == 1 && [string match Cgg:* [lindex $m 0]]} "Cgg x $f: $m"
+    }
+    foreach f [list [expr {1 + 0.5 * $tol}] [expr {1 - 0.5 * $tol}]] {
+        ilma::expect {![llength [ilma::devcheck::judge_ac $r [dict replace $s Cgg [expr {$cgg * $f}]]]]} "Cgg x $f failed"
+    }
+    # the fT window, each edge; and fT with Cdg alone, each side
+    lassign $ilma::devcheck::ftwin lo hi
+    foreach {q pass} [list [expr {$hi + 0.001}] 0 [expr {$hi - 0.001}] 1 [expr {$lo - 0.001}] 0 [expr {$lo + 0.001}] 1] {
+        set r2 [dict create gm [expr {$q * $ac * 2 * $pi * $cgg}] Cgg $cgg Cdg 0]
+        set m [lsearch -all -inline [ilma::devcheck::judge_ac $r2 $s] fT:*]
+        ilma::expect {[llength $m] == !$pass} "fT at $q x the crossover: $m"
+    }
+    set tol [dict get $ilma::devcheck::tol fTd]
+    foreach {f pass} [list [expr {1 + 1.25 * $tol}] 0 [expr {1 - 1.25 * $tol}] 0 [expr {1 + 0.5 * $tol}] 1 [expr {1 - 0.5 * $tol}] 1] {
+        set m [lsearch -all -inline [ilma::devcheck::judge_ac $r [dict replace $s fT [expr {$ac * $f}]]] {fT with Cdg*}]
+        ilma::expect {[llength $m] == !$pass} "fT with Cdg against a crossover x $f: $m"
+    }
+}
+
+# Planted faults, through the whole check (files, simulations, judges).
+set fdp $ilma::devcheck::fdpts
+set acp $ilma::devcheck::acpts
+ilma::test "devcheck fault: gm doubled is caught; gm just past the tolerance is caught, just inside passes" {
+    set rows [tab sg13_hv_nmos]
+    caught [ilma::devcheck::table [variant gm2 $rows {scaled gm 2} $fdp] sg13_hv_nmos mos_tt 27] fd "gm doubled"
+    foreach {q f pass} {gm 1.0125 0 gm 0.9875 0 gm 1.005 1 gds 1.025 0 gds 1.01 1 gmb 0.975 0 gmb 0.99 1} {
+        set res [ilma::devcheck::table [variant ${q}_$f $rows [list scaled $q $f] $fdp] sg13_hv_nmos mos_tt 27]
+        if {$pass} { clean $res } else { caught $res fd "$q x $f" }
+    }
+}
+ilma::test "devcheck fault: Cgg just past its tolerance is caught, just inside passes" {
+    set rows [tab sg13_hv_pmos mos_ss 85]
+    foreach {f pass} {1.0125 0 0.9875 0 1.005 1 0.995 1} {
+        set res [ilma::devcheck::table [variant cgg_$f $rows [list scaled Cgg $f] $acp] sg13_hv_pmos mos_ss 85]
+        if {$pass} { clean $res } else { caught $res ac "Cgg x $f" }
+    }
+}
+ilma::test "devcheck fault: a table whose Cgg misses the overlaps (fT about 2x high) is caught" {
+    # planted in the generator itself: its capacitance formula without the overlaps
+    set saved [info body ilma::char::caps]
+    proc ilma::char::caps {opl} {
+        array set op $opl
+        dict create Cgg [fmt $op(cgg)] Cgs [fmt $op(cgs)] Csg [fmt $op(csg)] Cgd [fmt $op(cgd)] Cdg [fmt $op(cdg)]
+    }
+    set d [file join $::work nooverlap]
+    catch {ilma::char::one sg13_hv_nmos mos_ff -40 $d} msg
+    proc ilma::char::caps {opl} $saved
+    set f [ilma::table::path sg13_hv_nmos mos_ff -40 $d]
+    ilma::expect {[file exists $f]} "no faulted table: $msg"
+    set res [ilma::devcheck::table $f sg13_hv_nmos mos_ff -40]
+    caught $res ac "Cgg without overlaps"
+    set p [dict get $res ac]
+    ilma::expect {[llength [lsearch -all $p "*Cgg:*"]] && [llength [lsearch -all $p "*fT:*"]]} "Cgg and fT both flagged: $p"
+    set r [lindex [ilma::table::rows $f] 28]
+    set r0 [lindex [tab sg13_hv_nmos mos_ff -40] 28]
+    set q [expr {[num $r0 Cgg] / [num $r Cgg]}]
+    ilma::expect {$q > 1.5} "the planted fault moved fT by $q only"
+}
+ilma::test "devcheck fault: nmos and pmos files swapped are caught" {
+    foreach {file claim} {sg13_hv_pmos sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos} {
+        set res [ilma::devcheck::table [file_of $file mos_tt 27] $claim mos_tt 27]
+        caught $res fd "$file file as $claim"
+        caught $res structure "$file file as $claim"
+    }
+}
+ilma::test "devcheck fault: two corners swapped (ss where ff should be, and back) are caught" {
+    foreach dev $devs {
+        foreach {have claim} {mos_ss mos_ff mos_ff mos_ss mos_sf mos_fs} {
+            caught [ilma::devcheck::table [file_of $dev $have 27] $dev $claim 27] fd "$dev $have table as $claim"
+        }
+    }
+}
+ilma::test "devcheck fault: two temperatures swapped are caught" {
+    foreach dev $devs {
+        foreach {have claim} {85 -40 -40 85 27 85} {
+            caught [ilma::devcheck::table [file_of $dev mos_tt $have] $dev mos_tt $claim] fd "$dev $have C table as $claim C"
+        }
+    }
+}
+
+# --------------------------------------------------------------- the corner list
+# The tables' corners are the kit's MOS sections, and the spec's corners are made of
+# them: each (MOS section, temperature) a spec corner names has its tables.
+proc corner_problems {specfile} {
+    ilma::spec::load $specfile
+    set out {}
+    set tc [ilma::table::corners]
+    if {[lsort $tc] ne [lsort [ilma::mos_corners]]} { lappend out "tables $tc, kit [ilma::mos_corners]" }
+    set sm {}; set st {}
+    foreach c [ilma::spec::corners full] {
+        set cd [ilma::spec::corner $c]
+        lappend sm [dict get $cd mos]; lappend st [expr {double([dict get $cd temp])}]
+        if {[dict get $cd mos] ni $tc} { lappend out "spec corner $c: [dict get $cd mos] has no table" }
+        if {[dict get $cd temp] ni [ilma::table::temps]} { lappend out "spec corner $c: [dict get $cd temp] C has no table" }
+    }
+    if {[lsort -unique $sm] ne [lsort $tc]} { lappend out "spec MOS sections [lsort -unique $sm], tables $tc" }
+    set tt [lmap t [ilma::table::temps] {expr {double($t)}}]
+    if {[lsort -real -unique $st] ne [lsort -real $tt]} { lappend out "spec temperatures [lsort -real -unique $st], tables $tt" }
     return $out
 }
-
-foreach dev $devs {
-    ilma::test "devices: $dev Cgg matches the gate's AC current, fT the .ac crossover" {
-        foreach p $acpts a [ac_deck $dev $acpts] {
-            set r [row $dev {*}$p]
-            set at "$dev L=[num $r L] [format %.3g [expr {[num $r Id]/[num $r W]}]] uA/um"
-            ilma::near [num $r Cgg] [dict get $a Cgg] 0.01 "$at Cgg"
-            set ft [expr {[num $r gm] / (2 * $pi * [num $r Cgg])}]
-            set ac [dict get $a fT]
-            # gm/(2 pi Cgg) ignores the drain feed-through through Cdg, so it sits a few
-            # percent under the crossover; with it the two agree closely
-            ilma::expect {$ft < 1.005 * $ac && $ft > 0.85 * $ac} \
-                "$at table fT [format %.4g $ft] vs .ac [format %.4g $ac]"
-            set ftd [expr {[num $r gm] / (2 * $pi * sqrt([num $r Cgg]**2 - [num $r Cdg]**2))}]
-            ilma::near $ftd $ac 0.02 "$at gm/(2 pi sqrt(Cgg^2-Cdg^2)) vs .ac"
-        }
+ilma::test "devices: corners and temperatures of the tables are the spec's and the kit's" {
+    set p [corner_problems [ilma::root spec spec.tcl]]
+    ilma::expect {![llength $p]} [join $p {; }]
+    # every spec corner has both devices' tables
+    foreach c [ilma::spec::corners full] {
+        set cd [ilma::spec::corner $c]
+        foreach dev $devs { ilma::expect {[file exists [file_of $dev [dict get $cd mos] [dict get $cd temp]]]} "$c $dev" }
     }
 }
+ilma::test "devices: a spec with a corner or temperature the tables lack is caught" {
+    set spec [ilma::slurp [ilma::root spec spec.tcl]]
+    foreach {name from to} {
+        temp   {temp 85 } {temp 90 }
+        mos    {mos mos_sf cap cap_typ temp 27} {mos mos_tt cap cap_typ temp 27}
+        cold   {temp -40 } {temp -41 }
+    } {
+        set s [string map [list $from $to] $spec]
+        ilma::expect {$s ne $spec} "$name: nothing replaced"
+        set f [ilma::write [file join $::work spec_$name.tcl] $s]
+        ilma::expect {[llength [corner_problems $f]]} "spec with $to passed"
+    }
+    ilma::spec::load
+}
 
-ilma::test "devices: committed tables are what char.tcl writes now" {
-    set out [ilma::root build run devtab_test_regen]
-    file delete -force $out
+# --------------------------------------------------------------- regeneration
+ilma::test "devices: committed tables are what char.tcl writes now (all 30)" {
+    set out [file join $::work regen]
     exec tclsh [ilma::root devices char.tcl] -out $out
     foreach dev $devs {
-        set new [ilma::csv_read [file join $out $dev.csv]]
-        ilma::expect {[llength $new] == [llength $rows($dev)]} "$dev row count"
-        foreach a $rows($dev) b $new {
-            foreach c $columns {
-                set x [dict get $a $c]; set y [dict get $b $c]
-                if {[string is double -strict $x] && [string is double -strict $y]} {
-                    if {$x != $y} { ilma::near $x $y 1e-4 "$dev $c" }
-                } else {
-                    ilma::expect {$x eq $y} "$dev $c: committed '$x', now '$y' (make tables)"
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] {
+                set a [file_of $dev $c $t]; set b [ilma::table::path $dev $c $t $out]
+                if {[ilma::slurp $a] eq [ilma::slurp $b]} continue
+                foreach x [ilma::csv_read $a] y [ilma::csv_read $b] {
+                    foreach col $columns {
+                        set u [dict get $x $col]; set v [dict get $y $col]
+                        if {[string is double -strict $u] && [string is double -strict $v]} {
+                            if {$u != $v} { ilma::near $u $v 1e-4 "$dev $c $t $col" }
+                        } else {
+                            ilma::expect {$u eq $v} "$dev $c $t $col: committed '$u', now '$v' (make tables)"
+                        }
+                    }
                 }
             }
         }
     }
 }
 
+# --------------------------------------------------------------- the lookup
 ilma::test "table: lengths, and a lookup at a table point returns that point" {
     foreach dev $devs {
         set ls [ilma::table::lengths $dev]
         ilma::expect {[llength $ls] == 4} "$dev lengths $ls"
         foreach l $ls m {1 2 4 10} { ilma::near $l [expr {$m * [dict get $lmin $dev]}] 1e-6 "$dev L" }
-        foreach p {{0 5} {0 20} {1 25} {3 12}} {
-            set r [row $dev {*}$p]
-            set g [expr {[num $r gm] / [num $r Id]}]
-            set q [ilma::table::lookup $dev [num $r L] $g]
-            ilma::near [dict get $q density] [expr {[num $r Id] / [num $r W]}] 1e-9 "$dev density"
-            ilma::near [dict get $q Vgs] [num $r Vgs] 1e-9 "$dev Vgs"
-            ilma::near [dict get $q Vth] [num $r Vth] 1e-9 "$dev Vth"
-            ilma::near [dict get $q gm_gds] [expr {[num $r gm] / [num $r gds]}] 1e-9 "$dev gm/gds"
-            ilma::near [dict get $q fT] [expr {[num $r gm] / (2 * $pi * [num $r Cgg])}] 1e-9 "$dev fT"
-            ilma::near [dict get $q Cgg_W] [expr {[num $r Cgg] / [num $r W]}] 1e-9 "$dev Cgg/W"
-            ilma::near [dict get $q Cjd_W] [expr {[num $r Cjd] / [num $r W]}] 1e-9 "$dev Cjd/W"
-            ilma::near [dict get $q gmb_gm] [expr {[num $r gmb] / [num $r gm]}] 1e-9 "$dev gmb/gm"
+        foreach {c t} {mos_tt 27 mos_ss 85 mos_ff -40 mos_fs 27} {
+            foreach p {{0 5} {0 20} {1 25} {3 12}} {
+                set r [lindex [tab $dev $c $t] [expr {[lindex $p 0] * $npts + [lindex $p 1]}]]
+                set g [expr {[num $r gm] / [num $r Id]}]
+                set q [ilma::table::lookup $dev [num $r L] $g -corner $c -temp $t]
+                ilma::near [dict get $q density] [expr {[num $r Id] / [num $r W]}] 1e-9 "$dev $c $t density"
+                ilma::near [dict get $q Vgs] [num $r Vgs] 1e-9 "$dev $c $t Vgs"
+                ilma::near [dict get $q Vth] [num $r Vth] 1e-9 "$dev $c $t Vth"
+                ilma::near [dict get $q gm_gds] [expr {[num $r gm] / [num $r gds]}] 1e-9 "$dev $c $t gm/gds"
+                ilma::near [dict get $q fT] [expr {[num $r gm] / (2 * $pi * [num $r Cgg])}] 1e-9 "$dev $c $t fT"
+                ilma::near [dict get $q Cgg_W] [expr {[num $r Cgg] / [num $r W]}] 1e-9 "$dev $c $t Cgg/W"
+                ilma::near [dict get $q Cjd_W] [expr {[num $r Cjd] / [num $r W]}] 1e-9 "$dev $c $t Cjd/W"
+                ilma::near [dict get $q gmb_gm] [expr {[num $r gmb] / [num $r gm]}] 1e-9 "$dev $c $t gmb/gm"
+                # and by density, the same point
+                set q2 [ilma::table::at_density $dev [num $r L] [expr {[num $r Id] / [num $r W]}] -corner $c -temp $t]
+                ilma::near [dict get $q2 gmid] $g 1e-9 "$dev $c $t gm/ID by density"
+                ilma::near [dict get $q2 Vgs] [num $r Vgs] 1e-9 "$dev $c $t Vgs by density"
+                ilma::expect {[dict get $q2 corner] eq $c && [dict get $q2 temp] == $t} "$dev lookup names $q2"
+            }
         }
     }
 }
 
-ilma::test "table: interpolation lies between its neighbours, in gm/ID and in L" {
+ilma::test "table: interpolation lies between its neighbours, in gm/ID, L, density and T" {
     foreach dev $devs {
         set a [row $dev 1 20]; set b [row $dev 1 21]
         set ga [expr {[num $a gm] / [num $a Id]}]; set gb [expr {[num $b gm] / [num $b Id]}]
@@ -294,6 +377,8 @@ ilma::test "table: interpolation lies between its neighbours, in gm/ID and in L"
         ilma::expect {[dict get $q Vgs] > [num $a Vgs] && [dict get $q Vgs] < [num $b Vgs]}  "$dev Vgs between points"
         set d [dict get $q density]
         ilma::expect {$d > [dens 20] && $d < [dens 21]} "$dev density $d between points"
+        set q [ilma::table::at_density $dev [num $a L] [expr {sqrt([dens 20] * [dens 21])}]]
+        ilma::expect {[dict get $q gmid] < $ga && [dict get $q gmid] > $gb} "$dev gm/ID by density between points"
         # a length between two table lengths: gm/gds and Vgs between the neighbours'
         lassign [ilma::table::lengths $dev] l0 l1 l2
         set q0 [ilma::table::lookup $dev $l1 12]; set q2 [ilma::table::lookup $dev $l2 12]
@@ -304,10 +389,22 @@ ilma::test "table: interpolation lies between its neighbours, in gm/ID and in L"
             ilma::expect {[dict get $q $k] > $lo && [dict get $q $k] < $hi} "$dev $k at an L between"
         }
         ilma::expect {[llength [dict get $q Lsrc]] == 2} "$dev interpolated L names its sources"
+        # a temperature between two table temperatures: between the two tables' values,
+        # and at the table temperature itself exactly the table
+        foreach {ta tb tm} {27 85 56 -40 27 0} {
+            set qa [ilma::table::lookup $dev $l1 12 -corner mos_ss -temp $ta]
+            set qb [ilma::table::lookup $dev $l1 12 -corner mos_ss -temp $tb]
+            set q [ilma::table::lookup $dev $l1 12 -corner mos_ss -temp $tm]
+            foreach k {density Vgs fT gm_gds} {
+                set lo [expr {min([dict get $qa $k], [dict get $qb $k])}]
+                set hi [expr {max([dict get $qa $k], [dict get $qb $k])}]
+                ilma::expect {[dict get $q $k] > $lo && [dict get $q $k] < $hi} "$dev $k at $tm C not between $ta and $tb C"
+            }
+        }
     }
 }
 
-ilma::test "table: refuses gm/ID out of range, unreachable or linear points, L outside" {
+ilma::test "table: refuses gm/ID out of range, unreachable or linear points, L, corner or T outside" {
     foreach dev $devs {
         set ls [ilma::table::lengths $dev]
         foreach l $ls {
@@ -322,22 +419,45 @@ ilma::test "table: refuses gm/ID out of range, unreachable or linear points, L o
         foreach l [list [expr {[lindex $ls 0] * 0.9}] [expr {[lindex $ls end] * 1.1}]] {
             ilma::expect {[catch {ilma::table::lookup $dev $l 10} m] && [string match *outside* $m]} "$dev L=$l"
         }
+        ilma::expect {[catch {ilma::table::at_density $dev [lindex $ls end] 150} m] && [string match *outside* $m]} "density past reach: $m"
     }
     # the low end of the range is the last saturated point: past it lie lin and unreach
     set l [lindex [ilma::table::lengths sg13_hv_pmos] end]
     set lo [lindex [ilma::table::range sg13_hv_pmos $l] 0]
-    foreach r $rows(sg13_hv_pmos) {
+    foreach r [tab sg13_hv_pmos] {
         if {abs([num $r L] - $l) > 1e-12 || [dict get $r region] ne "lin"} continue
         ilma::expect {[num $r gm] / [num $r Id] < $lo} "lin point inside the lookup range"
         set g [expr {[num $r gm] / [num $r Id]}]
         ilma::expect {[catch {ilma::table::lookup sg13_hv_pmos $l $g}]} "lin point gm/ID $g served"
     }
+    # a user's slip names the valid choices
+    ilma::expect {[catch {ilma::table::lookup sg13_hv_nmos 9e-7 10 -corner ss} m] && [string match "*mos_tt, mos_ss, mos_ff, mos_sf, mos_fs*" $m]} "unknown corner: $m"
+    ilma::expect {[catch {ilma::table::lookup sg13_hv_nmos 9e-7 10 -temp 100} m] && [string match "*-40..85*" $m]} "temperature 100: $m"
+    ilma::expect {![catch {ilma::table::lookup sg13_hv_nmos 9e-7 10 -temp 85}]} "temperature 85 refused"
+    ilma::expect {[catch {ilma::table::lookup sg13_hv_nmos 9e-7 10 -corer mos_ss} m] && [string match "*-corner, -temp*" $m]} "unknown option: $m"
+    ilma::expect {[catch {ilma::table::lookup sg13_hv_nnos 9e-7 10} m] && [string match "*sg13_hv_nmos, sg13_hv_pmos*" $m]} "unknown device: $m"
+}
+
+ilma::test "table: a damaged row names the file, the line and the column" {
+    set lines [split [ilma::slurp [file_of sg13_hv_nmos mos_tt 27]] \n]
+    # line 18 of the file: a number spoiled in column gm
+    set l [split [lindex $lines 17] ,]
+    lset l 6 0.0x1
+    set f [ilma::write [file join $::work damaged.csv] [join [lreplace $lines 17 17 [join $l ,]] \n]]
+    ilma::expect {[catch {ilma::table::rows $f} m]} "damaged table read"
+    ilma::expect {[string match "$f:18: column gm: *0.0x1* is not a number" $m]} "message: $m"
+    ilma::expect {[llength [split $m \n]] == 1} "more than one line: $m"
+    # a short row
+    set f [ilma::write [file join $::work short.csv] [join [lreplace $lines 30 30 [join [lrange [split [lindex $lines 30] ,] 0 end-1] ,]] \n]]
+    ilma::expect {[catch {ilma::table::rows $f} m] && [string match "$f:31: 16 fields where the header has 17*" $m]} "short row: $m"
+    # a region word that does not exist
+    set f [ilma::write [file join $::work region.csv] [string map {,sat-wi\n ,sat-xx\n} [ilma::slurp [file_of sg13_hv_nmos mos_tt 27]]]]
+    ilma::expect {[catch {ilma::table::rows $f} m] && [string match "$f:2: column region: *sat-xx* is not one of sat-wi, sat-mi, sat-si, lin, unreach" $m]} "region: $m"
 }
 
 ilma::test "devices: an unknown kit is reported nokit and writes nothing" {
-    set out [ilma::root build run devtab_test_nokit]
-    file delete -force $out
-    foreach pdk {sky130A {}} {
+    set out [file join $::work nokit]
+    foreach pdk {nokit {}} {
         set saved [array get ::env PDK]
         if {$pdk eq ""} { unset -nocomplain ::env(PDK) } else { set ::env(PDK) $pdk }
         set rc [catch {exec tclsh [ilma::root devices char.tcl] -out $out} msg opts]
@@ -345,6 +465,36 @@ ilma::test "devices: an unknown kit is reported nokit and writes nothing" {
         array set ::env $saved
         set code [lindex [dict get $opts -errorcode] end]
         ilma::expect {$rc && $code == 2 && [string match nokit* $msg]} "PDK='$pdk': rc $rc code $code: $msg"
-        ilma::expect {![file exists [file join $out sg13_hv_nmos.csv]]} "PDK='$pdk' wrote a table"
+        ilma::expect {[llength [split [string trim $msg] \n]] == 1} "PDK='$pdk': more than one line: $msg"
+        ilma::expect {![file exists [ilma::table::path sg13_hv_nmos mos_tt 27 $out]]} "PDK='$pdk' wrote a table"
+    }
+}
+
+# --------------------------------------------------------------- the release page
+ilma::test "devices: README.md is what readme.tcl writes now from the tables" {
+    set f [file join $::work README.md]
+    exec tclsh [ilma::root devices readme.tcl] $f
+    ilma::expect {[ilma::slurp $f] eq [ilma::slurp [ilma::root devices README.md]]} "devices/README.md differs from a fresh readme.tcl (make devices-readme)"
+}
+# The page's key figures are interpolations between table points: a device biased at the
+# Vgs a lookup gives must carry the density asked for, with the gm/ID it gives.
+ilma::test "devices: looked-up Vgs and gm/ID at the key densities against an independent simulation" {
+    foreach dev $devs {
+        foreach {c t} {mos_tt 27 mos_ss 85 mos_ff -40} {
+            set pts {}; set want {}
+            foreach L [lrange [ilma::table::lengths $dev] 0 2] {
+                foreach d {1 10} {
+                    set p [ilma::table::at_density $dev $L $d -corner $c -temp $t]
+                    lappend pts [dict create W 5e-6 L $L Vgs [dict get $p Vgs] Vds 1.1]
+                    lappend want [list $L $d [dict get $p gmid]]
+                }
+            }
+            foreach s [ilma::devcheck::fd_run $dev $c $t $pts] w $want {
+                lassign $w L d gmid
+                set at "$dev $c $t C L=$L $d uA/um"
+                ilma::near [expr {[dict get $s Id] / 5e-6}] $d 0.01 "$at: density at the looked-up Vgs"
+                ilma::near [expr {[dict get $s gm] / [dict get $s Id]}] $gmid 0.01 "$at: gm/ID"
+            }
+        }
     }
 }

@@ -291,6 +291,8 @@ proc ilma::table::density1 {key l d} {
             set t [expr {min(1.0, max(0.0, log($d / $da) / log($db / $da)))}]
             set r [mixed $a $b $t]
             dict set r density $d
+            # between a saturated and a linear point the value is not a saturated one
+            foreach x [list $a $b] { if {![usable $x]} { dict set r region [dict get $x region] } }
             return $r
         }
     }
