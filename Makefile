@@ -28,11 +28,12 @@ include ota/layout.mk
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
 	@echo "make test       the tests (CI): the short flow from the committed sources, then tests/run.tcl"
-	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox); name missing EDA tools"
-	@echo "make regen      device tables, OTA sizing, schematics and benches from their scripts"
+	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox, tcllib); name missing EDA tools"
+	@echo "make regen      device tables, their plots and page, OTA sizing, schematics and benches from their scripts"
 	@echo "make flow       benches at every corner, Monte Carlo, layout, DRC, LVS, extraction, faults"
 	@echo "make report     spec report (build/report/spec.md) and the not-met list"
-	@echo "make tables     device tables devices/*.csv          make tables-check  their tests"
+	@echo "make tables     the 30 device tables (devices/), timed  make tables-check  their tests"
+	@echo "make plots      devices/plots/*.svg                  make devices-readme devices/README.md"
 	@echo "make ota-size   OTA sizing from the tables           make ota-sch       xschem views and LVS netlist"
 	@echo "make ota-sim    OTA benches (schematic view)         make ota-pexsim    benches on the extraction"
 	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
@@ -45,19 +46,23 @@ all: setup regen
 	$(MAKE) ota-png ota-datasheet report
 
 # Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
-# pictures. The EDA tools themselves (ngspice, xschem, Magic, KLayout) come with the
-# machine; setup says which is missing.
-DEBS := gnuplot-nox
+# pictures, tcllib reads and writes CSV (tcl/ilma/csv.tcl). The EDA tools themselves
+# (ngspice, xschem, Magic, KLayout) come with the machine; setup says which is missing.
+# tclsh reading a script on stdin exits 0 after an error, hence the explicit exit.
 setup:
 	@for t in tclsh ngspice xschem magic klayout; do command -v $$t >/dev/null || echo "missing tool: $$t"; done
 	@[ -x "$(PYTHON_EXE)" ] || echo "missing: PYTHON_EXE=$(PYTHON_EXE) (the kit's run_drc.py and run_lvs.py need its klayout module)"
-	@command -v gnuplot >/dev/null || { echo "installing $(DEBS)"; \
-	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(DEBS)) >/dev/null 2>&1 \
-	  || echo "could not install $(DEBS)"; }
+	@debs=""; \
+	  command -v gnuplot >/dev/null || debs="$$debs gnuplot-nox"; \
+	  echo 'exit [catch {package require csv}]' | tclsh >/dev/null 2>&1 || debs="$$debs tcllib"; \
+	  [ -z "$$debs" ] || { echo "installing$$debs"; \
+	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$debs) >/dev/null 2>&1 \
+	  || echo "could not install$$debs"; }
 
 # Committed files that scripts write: rebuilt only here, so that the tests can hold the
 # committed copies against a fresh run.
 regen: tables
+	$(MAKE) plots devices-readme
 	tclsh ota/ota_size.tcl
 	tclsh ota/ota_sch.tcl
 	tclsh ota/ota_tb.tcl
@@ -68,10 +73,18 @@ report:
 	tclsh spec/check.tcl
 
 # The short flow runs with -k so that one broken step still leaves the others' results
-# for the tests, which fail on whatever is missing.
+# for the tests, which fail on whatever is missing. The checksums of every tracked file,
+# taken before the flow, let the test runner name, after every test, any committed file
+# the short flow or a test rewrote (tests/run.tcl -tracked); find stands in for git where there is no .git.
+TRACKED_SUMS = { if git rev-parse --is-inside-work-tree >/dev/null 2>&1; \
+	  then git ls-files -z; \
+	  else find . \( -path ./build -o -path ./.git \) -prune -o -type f -print0; fi; } \
+	  | xargs -0 sha256sum
 test: setup
+	@mkdir -p build/test
+	@$(TRACKED_SUMS) > build/test/tracked.before || echo "(a tracked file is missing from the working tree; the list holds the others)"
 	-$(MAKE) -k FORM=short flow
-	FORM=short tclsh tests/run.tcl
+	FORM=short tclsh tests/run.tcl -tracked build/test/tracked.before
 
 clean:
 	rm -rf build

@@ -74,10 +74,21 @@ proc readme::reach {} {
     return $t
 }
 
+# gm/ID at the lowest density of the nmos at 2 x Lmin, tt, over temperature
+proc readme::wigmid {} {
+    set L [lindex [ilma::table::lengths sg13_hv_nmos] 1]
+    set out {}
+    foreach t [ilma::table::temps] {
+        set r [lindex [ilma::table::rows [ilma::table::path sg13_hv_nmos mos_tt $t]] 41]
+        lappend out [format "%.1f /V at %s C" [expr {[dict get $r gm] / [dict get $r Id]}] $t]
+    }
+    return [join $out {, }]
+}
+
 ilma::main readme.tcl {
     set out [expr {[llength $argv] ? [lindex $argv 0] : [ilma::root devices README.md]}]
     set t [ilma::slurp [ilma::root devices readme.in]]
-    set t [string map [list @@KEYFIG@@ [readme::keyfig] @@REACH@@ [readme::reach]] $t]
+    set t [string map [list @@KEYFIG@@ [readme::keyfig] @@REACH@@ [readme::reach] @@WIGMID@@ [readme::wigmid]] $t]
     if {[regexp {@@[A-Z]+@@} $t m]} { error "readme.in: $m has no filler" }
     ilma::write $out $t
     puts "wrote $out"

@@ -17,7 +17,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
 OTA_SIGNOFF   := tclsh ota/signoff.tcl
-OTA_LAYSRC    := ota/ota_layout.tcl ota/ota_sizes.csv $(wildcard tcl/ilma/*.tcl)
+OTA_LAYSRC    := ota/ota_layout.tcl ota/ota_sizes.csv ota/ota_files.tcl $(wildcard tcl/ilma/*.tcl)
 # xschem's LVS netlist is the reference (rule in ota/ota.mk)
 OTA_LVSREF    := build/ota/ota_lvs.spice
 OTA_FAULTS    := spacing missize open short

@@ -6,7 +6,7 @@ OTA_SCH_RES := $(foreach c,$(CORNERS),$(foreach b,$(OTA_BENCHES),build/ota/res/o
 OTA_PEX_RES := $(foreach c,$(CORNERS),$(foreach b,$(OTA_BENCHES),build/ota/res/ota_$(b)_$(c)_pex.txt))
 OTA_MC_RES  := build/ota/res/ota_mc_tt_sch.txt
 OTA_SRC     := ota/ota.sch ota/ota.sym ota/ota_tb_ac.sch ota/ota_tb_dc.sch ota/ota_tb_loop.sch \
-               ota/ota_sizes.csv ota/ota_params.csv ota/ota_bench.tcl spec/spec.tcl
+               ota/ota_sizes.csv ota/ota_params.csv ota/ota_bench.tcl ota/ota_files.tcl spec/spec.tcl
 
 .PHONY: ota-size ota-sch ota-sim ota-pexsim ota-faults-sim ota-datasheet ota-signoff
 

@@ -12,7 +12,6 @@
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require ilma
-ilma::kit
 
 proc pex_env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -68,9 +67,6 @@ proc pex_main {} {
     puts "pex_netlist $out"
 }
 
-if {[catch {pex_main} msg opts]} {
-    puts stderr "ota_pex: $msg"
-    puts stderr [dict get $opts -errorinfo]
-    exit 1
-}
+# one line in Magic's log on a failure (exit 2 for nokit, 1 otherwise), as from tclsh
+ilma::main ota_pex.tcl { ilma::kit; pex_main }
 quit -noprompt

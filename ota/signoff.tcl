@@ -18,6 +18,7 @@
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require ilma
+source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
 
 namespace eval sign {
     variable faults {spacing missize open short}
@@ -156,7 +157,7 @@ proc sign::lvs_netlist {rundir} {
     variable pins
     set t "* LVS reference written from [file tail $csv] (no xschem netlist)\n"
     append t ".subckt ota [join $pins]\n"
-    foreach r [ilma::csv_read $csv] {
+    foreach r [ota::sizes $csv] {
         dict with r {
             append t "M$dev $d $g $s $b $model W=${w}u L=${l}u ng=$nf m=$m\n"
         }
@@ -178,7 +179,7 @@ proc sign::netlist_vs_csv {net csv} {
         }
     }
     set diffs {}
-    foreach r [ilma::csv_read $csv] {
+    foreach r [ota::sizes $csv] {
         set n [dict get $r dev]
         if {![dict exists $sch $n]} { lappend diffs "$n missing"; continue }
         foreach {k c} {w w l l ng nf} {
@@ -408,7 +409,7 @@ proc sign::png {gds png} {
 # ---------------------------------------------------------------- faults
 proc sign::fault {kind} {
     variable fault_gate
-    if {![dict exists $fault_gate $kind]} { error "unknown fault $kind" }
+    if {![dict exists $fault_gate $kind]} { error "unknown fault \"$kind\"; the layout faults are [join [dict keys $fault_gate] {, }]" }
     set gds [layout $kind]
     set dir [file dirname $gds]
     drc $gds [ilma::root build run layout_fault_${kind}_drc] [file join $dir drc.txt]
@@ -468,13 +469,10 @@ proc sign::main {argv} {
         png    { png $gds [ilma::root ota ota_layout.png] }
         fault  { fault [lindex $argv 1] }
         check  { check [lrange $argv 1 end] }
-        default { error "usage: signoff.tcl layout|drc|lvs|ring|pex|png|fault KIND|check FILE..." }
+        default { error "unknown step \"$cmd\"; usage: signoff.tcl layout|drc|lvs|ring|pex|png|fault KIND|check FILE..." }
     }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {sign::main $::argv} msg]} {
-        puts stderr "signoff: $msg"
-        exit [expr {[string match nokit* $msg] ? 3 : 1}]
-    }
+    ilma::main signoff.tcl { sign::main $::argv }
 }

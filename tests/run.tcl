@@ -4,6 +4,14 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
+#   tclsh tests/run.tcl ?-tracked LIST? ?test_x.tcl ...?
+# -tracked: after every test file, one more case holds the tracked files against the
+# checksum list make test took before its flow (ilma::tracked_changes).
+set tracked ""
+if {[lindex $argv 0] eq "-tracked"} {
+    set tracked [file normalize [lindex $argv 1]]
+    set argv [lrange $argv 2 end]
+}
 set files [lsort [glob -nocomplain [file join $here test_*.tcl]]]
 if {[llength $argv]} {
     set files {}
@@ -25,6 +33,18 @@ foreach f $files {
         incr fail; lappend failed "FAIL [file tail $f]: crashed"
         puts "FAIL [file tail $f]: crashed: [string range $out end-800 end]"
     }
+}
+if {$tracked ne ""} {
+    set name "make test: no tracked file changed since the flow began"
+    if {[catch {ilma::tracked_changes $tracked [ilma::root]} ch]} {
+        set line "FAIL $name: $ch"
+    } elseif {[llength $ch]} {
+        set line "FAIL $name: changed: [join $ch {, }]"
+    } else {
+        set line "PASS $name"
+    }
+    puts $line
+    if {[string match PASS* $line]} { incr pass } else { incr fail; lappend failed $line }
 }
 # the not-met list is printed by the spec checker from every figure measured so far
 if {![catch {ilma::spec::notmet_print} msg]} {} else { puts "not-met list unavailable: $msg" }

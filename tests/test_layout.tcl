@@ -148,11 +148,16 @@ ilma::test "PEX wrapper: an extracted pin order unlike the schematic's gets a wr
 }
 
 # ---------------------------------------------------------------- unknown kit
-ilma::test "layout: sign-off under an unknown kit stops with nokit" {
+ilma::test "layout: sign-off under an unknown kit stops with nokit, exit 2, one line" {
     ilma::kit
     set saved $::env(PDK)
-    set ::env(PDK) sky130A
-    set rc [catch {exec tclsh [ilma::root ota signoff.tcl] ring 2>@1} out]
+    set ::env(PDK) nokit
+    set err [ilma::root build run first_hour_layout signoff_nokit.err]
+    file mkdir [file dirname $err]
+    set rc [catch {exec tclsh [ilma::root ota signoff.tcl] ring 2> $err} out opts]
     set ::env(PDK) $saved
-    ilma::expect {$rc != 0 && [string match "*nokit*" $out]} "sign-off said: [string range $out 0 300]"
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    set said [string trimright [ilma::slurp $err] \n]
+    ilma::expect {$code == 2} "exit code $code: $said"
+    ilma::expect {[regexp {^nokit: PDK=nokit is not a kit[^\n]*$} $said]} "sign-off said: [string range $said 0 300]"
 }

@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
 source [file join $here .. ota ota_checks.tcl]
+source [file join $here .. ota ota_files.tcl]
 ilma::spec::load
 # the corners of the form that make ran (make test: short)
 set corners [ilma::spec::corners [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]]
@@ -227,4 +228,50 @@ ilma::test "ota fault: cascode L cut to the minimum fails the gain row" {
     set f [ilma::root build faults lcas.txt]
     ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
     ilma::expect {[dict get [ilma::results $f] caught] == 1} "not caught: [ilma::slurp $f]"
+}
+
+# --- the sizing report's corner estimates against the benches' operating point --------
+# ota_size.tcl gives, from the tables alone, each device's gm/ID, Vds, Vdsat (as
+# 2/(gm/ID)) and margin at tt, ss 85 C and ff -40 C; the ac bench records PSP's gm, ids,
+# vdss and vsat = vds - vdss. The estimate is a warning: it must sit on the safe side of
+# Vdsat, and near enough to catch a factor of 2 or a swapped sense.
+set margin_gates {gmid 0.10 vds 0.10 vdsat {1.0 1.6} optimism 0.05}
+proc margin_problems {est sim} {
+    set g $::margin_gates
+    set out {}
+    if {![ilma::agree [dict get $est gmid] [dict get $sim gmid] [dict get $g gmid] rel]} { lappend out "gm/ID [dict get $est gmid] vs [dict get $sim gmid]" }
+    if {![ilma::agree [dict get $est vds] [dict get $sim vds] [dict get $g vds]]} { lappend out "Vds [dict get $est vds] vs [dict get $sim vds]" }
+    lassign [dict get $g vdsat] lo hi
+    set q [expr {[dict get $est vdsat] / [dict get $sim vdsat]}]
+    if {!($q >= $lo && $q <= $hi)} { lappend out "Vdsat [dict get $est vdsat] is $q x PSP's [dict get $sim vdsat]" }
+    if {!([dict get $est margin] <= [dict get $sim margin] + [dict get $g optimism])} { lappend out "margin [dict get $est margin] above the simulated [dict get $sim margin]" }
+    return $out
+}
+ilma::test "ota sizing: corner margin gates, just past fails and just inside passes" {
+    set est [dict create gmid 10.0 vds 1.0 vdsat 0.25 margin 0.75]
+    set sim [dict create gmid 10.0 vds 1.0 vdsat 0.2 margin 0.8]
+    ilma::expect {![llength [margin_problems $est $sim]]} [margin_problems $est $sim]
+    foreach {k v bad} {gmid 11.2 1 gmid 10.9 0 gmid 8.8 1 gmid 9.1 0 vds 1.11 1 vds 1.09 0 vds 0.89 1 vds 0.91 0
+                       vdsat 0.33 1 vdsat 0.31 0 vdsat 0.19 1 vdsat 0.21 0 margin 0.86 1 margin 0.84 0} {
+        set p [margin_problems [dict replace $est $k $v] $sim]
+        ilma::expect {[llength $p] == $bad} "$k = $v: [expr {$bad ? "passed" : "failed: $p"}]"
+    }
+}
+foreach c $corners {
+    ilma::test "ota sizing $c: the tables' gm/ID, Vds, Vdsat and margin per device against the ac bench" {
+        set h [dict create]
+        foreach r [ota::params [ilma::root ota ota_hand.csv]] { dict set h [dict get $r name] [dict get $r value] }
+        set s [res ota_ac_${c}_sch]
+        set n 0
+        foreach {role d} {in m1 snk m3 ncas m5 pcas m7 psrc m9 tail m0} {
+            set est [dict create]
+            foreach k {gmid vds vdsat margin} { dict set est $k [dict get $h ${k}_${role}_$c] }
+            set sim [dict create gmid [expr {[dict get $s gm_$d] / [dict get $s ids_$d]}] \
+                vds [expr {[dict get $s vsat_$d] + [dict get $s vdss_$d]}] vdsat [dict get $s vdss_$d] margin [dict get $s vsat_$d]]
+            set p [margin_problems $est $sim]
+            ilma::expect {![llength $p]} "$role ($d): [join $p {; }]"
+            incr n
+        }
+        ilma::expect {$n == 6} "$n roles"
+    }
 }

@@ -181,7 +181,7 @@ proc ilma::spec::Table {} {
 # Read access for benches and tests.
 proc ilma::spec::rows {} { dict get [Table] order }
 proc ilma::spec::row {id} {
-    if {![dict exists [Table] rows $id]} { error "spec: unknown row $id" }
+    if {![dict exists [Table] rows $id]} { error "spec: unknown row \"$id\"; the table's rows are [join [rows] {, }]" }
     dict get [Table] rows $id
 }
 # All corners, or those of one form: short (what CI runs) or full (everything).
@@ -193,7 +193,7 @@ proc ilma::spec::corners {{form full}} {
     return $r
 }
 proc ilma::spec::corner {name} {
-    if {![dict exists [Table] corners $name]} { error "spec: unknown corner $name" }
+    if {![dict exists [Table] corners $name]} { error "spec: unknown corner \"$name\"; the table's corners are [join [corners] {, }]" }
     dict get [Table] corners $name
 }
 proc ilma::spec::views {} { dict keys [dict get [Table] views] }
@@ -229,7 +229,7 @@ proc ilma::spec::measdir {args} {
 proc ilma::spec::Known {id corner view} {
     row $id
     corner $corner
-    if {$view ni [views]} { error "spec: unknown view $view" }
+    if {$view ni [views]} { error "spec: unknown view \"$view\"; the table's views are [join [views] {, }]" }
 }
 
 # Stores one measured figure; returns the record file. Written beside and renamed into

@@ -34,3 +34,23 @@ proc ilma::agree {a b tol {mode abs}} {
     if {$mode eq "rel"} { set tol [expr {$tol * max(abs($a), abs($b))}] }
     return [expr {$d <= $tol}]
 }
+
+# The files of a checksum list (sha256sum's format, paths relative to root) that changed
+# or went missing since it was taken: "path" or "path (gone)". make test takes the list
+# of every tracked file before the short flow; tests/run.tcl holds it at the very end,
+# after every test file has run, so nothing the flow or a test rewrote goes unseen.
+proc ilma::tracked_changes {list root} {
+    if {![file exists $list]} { error "no $list: run make test (it lists the tracked files' checksums before the short flow)" }
+    set back [pwd]
+    cd $root
+    set rc [catch {exec sha256sum -c --quiet $list 2>@1} out]
+    cd $back
+    set changed {}
+    foreach l [split $out \n] {
+        if {[regexp {^(.*): FAILED( open or read)?$} $l -> f gone]} {
+            lappend changed [expr {$gone ne "" ? "$f (gone)" : $f}]
+        }
+    }
+    if {$rc && ![llength $changed]} { error "sha256sum -c $list: $out" }
+    return $changed
+}

@@ -9,16 +9,36 @@ OSR 64, 10 kHz band, for a bridge-sensor readout. The brief is
 
 On a fresh machine of this project's kind (the EDA tools and the kit come with it;
 both commands first run `make setup`, which installs the Debian packages the flow uses,
-`gnuplot-nox`, and names any missing tool):
+`gnuplot-nox` and `tcllib`, and names any missing tool):
 
     make          # the main job: tables, sizing, schematics, every bench at every corner,
                   # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, report, datasheet
     make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
+On two cores (a fresh clone, `HOME` an empty folder, `taskset -c 0,1 make -j2 ...`)
+`make` took 2 min 40 s and `make test` 1 min 40 s.
+
 `make help` lists the other targets. Everything generated goes to `build/` (ignored).
+`make test` rewrites no committed file: it lists their checksums before the short flow
+and the test runner, after the last test, names any that changed; a datasheet from anything short of a complete `make`
+goes to `build/ota/ota_datasheet.md`, so the committed one always shows the full form.
 `PDK=ihp-sg13g2` is exported by the Makefile; a script run against any other kit (the
-machine says `sky130A`) stops with `nokit`, and a test run against it reports `NOKIT`.
+machine says `sky130A`) stops with one line starting `nokit` and exit code 2, and a test
+run against it reports `NOKIT`. Any other mistake (an unknown bench, corner or view, a
+damaged row of a CSV file) is one line on stderr, naming the valid names or the file,
+line and column, and exit code 1.
+
+## Where to look first
+
+- `ota/ota_datasheet.md`: the OTA core, its figures at every corner before and after
+  extraction, their independent checks, Monte Carlo, layout and planted faults.
+- `devices/README.md`: the device tables' release page, with its plots in `devices/plots/`.
+- `build/report/spec.md` after a run: every row of `spec/spec.tcl` at each corner and view.
+- the not-met list that `make test` prints before "N passed, N failed": the binding rows
+  not met yet.
+- the brief and the course notes: `../shared/references/` beside the project
+  (`INDEX.md` names them).
 
 ## Layout of the repository
 
@@ -26,16 +46,19 @@ machine says `sky130A`) stops with `nokit`, and a test run against it reports `N
 |---|---|
 | `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker (`spec.tcl`), test harness (`test.tcl`) |
 | `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `check.tcl` writes the report and prints the not-met list |
-| `devices/` | gm/ID characterization (`char.tcl`) and its tables `sg13_hv_nmos.csv`, `sg13_hv_pmos.csv` |
-| `ota/` | the OTA core: sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes), schematic and symbol, benches `ota_tb_*.sch`, bench runner, layout, sign-off, extraction, datasheet |
+| `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
+| `ota/` | the OTA core: sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), schematic and symbol, benches `ota_tb_*.sch`, bench runner, layout, sign-off, extraction, datasheet |
 | `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
 ## Flow of the OTA core
 
-1. `devices/char.tcl` characterizes both devices (41 densities x 4 lengths, fixed Vds).
+1. `devices/char.tcl` characterizes both devices (41 densities x 4 lengths, fixed Vds) at
+   each MOS corner and temperature: `make tables` runs the 30 tables side by side and
+   prints the time they took (about 3 s of one core).
 2. `ota/ota_size.tcl` reads the tables and sizes every device from a gm/ID, an L and a
    current per role; it writes `ota_sizes.csv`, `ota_params.csv` and `ota_sizing.md`
-   (hand analysis).
+   (hand analysis, with each device's gm/ID and Vds margin at ss 85 C and ff -40 C from
+   the tables, a warning before any simulation that a test holds against the benches).
 3. `ota/ota_sch.tcl` and `ota/ota_tb.tcl` write the xschem schematic and benches from
    those files; xschem netlists them headless (`ilma::xschem`).
 4. `ota/ota_bench.tcl BENCH CORNER VIEW` wraps a bench netlist with the corner's model
@@ -48,7 +71,9 @@ machine says `sky130A`) stops with `nokit`, and a test run against it reports `N
    extraction, and the planted layout faults; the benches run again on the extraction.
 6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` from the results: the figures
    before and after extraction at each corner, their independent checks, Monte Carlo,
-   the layout and the planted faults.
+   the layout and the planted faults. It writes the committed copy only when `build/`
+   holds every corner of the full form and its 300 Monte Carlo runs (`MC_RUNS` in the
+   Makefile), and `build/ota/ota_datasheet.md` otherwise, saying why.
 
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
 independent check, and each planted fault (cascode L cut to the minimum, a spacing cut,

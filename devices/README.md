@@ -253,8 +253,11 @@ long devices are not yet in weak inversion (nmos 4.5 um at tt 27 C: gm/ID 22.9 /
 pmos 4.0 um: 18.1 /V): a higher gm/ID at those lengths is outside the table and the
 lookup refuses it.
 
-The nmos threshold falls with L (reverse short-channel effect of the halo implant); the
-pmos threshold rises with L.
+The nmos threshold is about flat from 0.45 to 0.9 um and falls from there on (reverse
+short-channel effect of the halo implant); the pmos threshold rises with L. At a fixed
+density the five MOS corners give nearly the same gm/ID, fT and gm/gds (they differ in
+the Vgs it takes); the temperature moves them much more: at 15 nA/um the weak-inversion
+gm/ID of the nmos at 0.9 um is 36.6 /V at -40 C, 28.2 /V at 27 C, 23.2 /V at 85 C.
 
 ## Checks (tests/test_devices.tcl, devices/check.tcl)
 
