@@ -17,7 +17,7 @@ both commands first run `make setup`, which installs the Debian packages the flo
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
 On two cores (a fresh clone, `HOME` an empty folder, `taskset -c 0,1 make -j2 ...`)
-`make` took 2 min 40 s and `make test` 1 min 40 s.
+`make` took 2 min 45 s and `make test` 1 min 55 s.
 
 `make help` lists the other targets. Everything generated goes to `build/` (ignored).
 `make test` rewrites no committed file: it lists their checksums before the short flow

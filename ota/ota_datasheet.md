@@ -44,9 +44,22 @@ Hand analysis (table values at the table's Vds; the benches hold the real figure
 - input offset from mismatch, sigma: 15.7 mV (Pelgrom, the kit's coefficients)
 - bench bias: vicm 1.20 V, vmn 0.45 V, vmp 0.40 V
 
+At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID); `low` below 50 mV):
+
+| role | devices | Vds at tt (V) | gm/ID mos_tt 27 C (1/V) | margin (mV) | gm/ID mos_ss 85 C (1/V) | margin (mV) | gm/ID mos_ff -40 C (1/V) | margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| input pair | M1 M2 | 1.96 | 10.0 | 1764 | 8.7 | 1756 | 11.8 | 1769 |
+| fold sink | M3 M4 | 0.45 | 7.1 | 167 | 6.0 | 119 | 8.5 | 214 |
+| n cascode | M5 M6 | 1.20 | 11.0 | 1018 | 9.6 | 992 | 12.6 | 1041 |
+| p cascode | M7 M8 | 1.25 | 10.0 | 1049 | 8.6 | 1018 | 11.9 | 1082 |
+| p source | M9 M10 | 0.40 | 8.0 | 149 | 7.0 | 112 | 9.3 | 186 |
+| tail source | M0 | 0.89 | 8.0 | 635 | 7.0 | 576 | 9.3 | 696 |
+
+Every device keeps at least 50 mV over its estimated Vdsat at these corners.
+
 ## Benches
 
-- `vicm` = 1.2: input common mode (at most 1.91 V keeps the tail saturated)
+- `vicm` = 1.2: input common mode (at most 1.85 V keeps the tail saturated)
 - `vocm` = 1.65: output common mode: mid-supply for the widest swing
 - `cl` = 1e-12: load of the first integrator in its integrating phase
 - `i1` = 10e-6: input device current
