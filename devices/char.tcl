@@ -214,7 +214,7 @@ proc ilma::char::one {dev corner temp out} {
 
 proc ilma::char::jobs {} {
     set r {}
-    foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+    foreach dev [ilma::table::devices] {
         foreach c [ilma::table::corners] {
             foreach t [ilma::table::temps] { lappend r $dev@$c@$t }
         }
@@ -240,7 +240,7 @@ proc ilma::char::summary {dir} {
 }
 
 proc ilma::char::main {argv} {
-    set opts [dict create -out [ilma::root devices] -dev {sg13_hv_nmos sg13_hv_pmos} \
+    set opts [dict create -out [ilma::root devices] -dev [ilma::table::devices] \
         -corner [ilma::table::corners] -temp [ilma::table::temps] -job "" -stamp "" -summary "" -jobs ""]
     set usage "usage: char.tcl ?-out DIR? ?-dev LIST? ?-corner LIST? ?-temp LIST? | -job DEV@CORNER@TEMP ?-stamp FILE? | -jobs | -summary DIR"
     if {[lindex $argv 0] eq "-jobs"} { puts [jobs]; return }

@@ -20,7 +20,7 @@ lappend auto_path [file join $here .. tcl]
 package require ilma
 
 namespace eval ilma::plot {
-    variable devs {sg13_hv_nmos sg13_hv_pmos}
+    variable devs [ilma::table::devices]
     # Styles are keyed by the multiple of the kit minimum, not by L in um, so that the
     # nmos 0.45 um and the pmos 0.40 um curve (both the shortest) look alike, and a
     # colour means the same length class in every picture. Corners and temperatures

@@ -22,7 +22,7 @@ proc readme::at {dev L d c t} {
 proc readme::keyfig {} {
     variable corners
     set t ""
-    foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+    foreach dev [ilma::table::devices] {
         append t "**$dev**\n\n"
         append t "| L (um) | corner | Vth (V) | 1 uA/um: Vgs (V) | gm/ID (1/V) | gm/gds | fT (GHz) | 10 uA/um: Vgs (V) | gm/ID (1/V) | gm/gds | fT (GHz) |\n"
         append t "|---|---|---|---|---|---|---|---|---|---|---|\n"
@@ -56,7 +56,7 @@ proc readme::reach {} {
     set show {{mos_tt 27} {mos_ss 85} {mos_ss -40} {mos_ff -40} {mos_ff 85}}
     foreach ct $show { append t " [lindex $ct 0] [lindex $ct 1] C |" }
     append t "\n|---|---|[string repeat ---| [llength $show]]\n"
-    foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+    foreach dev [ilma::table::devices] {
         foreach L [ilma::table::lengths $dev] {
             append t [format "| %s | %.2f |" $dev [expr {$L * 1e6}]]
             foreach ct $show {

@@ -104,7 +104,7 @@ proc devices {file} {
 }
 proc sizes {} {
     set out [dict create]
-    foreach r [ilma::csv_read [ilma::root ota ota_sizes.csv]] {
+    foreach r [ota::sizes] {
         dict set out [dict get $r dev] [list [list [dict get $r d] [dict get $r g] [dict get $r s] [dict get $r b]] \
             [dict get $r model] [dict get $r w] [dict get $r l] [dict get $r nf]]
     }
@@ -146,7 +146,7 @@ ilma::test "ota sizes: the layout (Magic extraction) holds every device of ota_s
         }
     }
     set n 0
-    foreach r [ilma::csv_read [ilma::root ota ota_sizes.csv]] {
+    foreach r [ota::sizes] {
         dict with r {
             set key [list $model [format %.3f $l] $g [lsort [list $d $s]] $b]
             ilma::expect {[dict exists $got $key]} "$dev ($key) not in the layout"
@@ -208,7 +208,7 @@ ilma::test "ota mc: the run count, and the same samples again from the same seed
 
 # --- simulations against the sizing script's hand figures ---------------------------
 proc hand {k} {
-    foreach r [ilma::csv_read [ilma::root ota ota_hand.csv]] {
+    foreach r [ota::params [ilma::root ota ota_hand.csv]] {
         if {[dict get $r name] eq $k} { return [dict get $r value] }
     }
     error "no $k in ota_hand.csv"
@@ -260,7 +260,9 @@ ilma::test "ota sizing: corner margin gates, just past fails and just inside pas
 foreach c $corners {
     ilma::test "ota sizing $c: the tables' gm/ID, Vds, Vdsat and margin per device against the ac bench" {
         set h [dict create]
-        foreach r [ota::params [ilma::root ota ota_hand.csv]] { dict set h [dict get $r name] [dict get $r value] }
+        foreach k {gmid vds vdsat margin} {
+            foreach role {in snk ncas pcas psrc tail} { dict set h ${k}_${role}_$c [hand ${k}_${role}_$c] }
+        }
         set s [res ota_ac_${c}_sch]
         set n 0
         foreach {role d} {in m1 snk m3 ncas m5 pcas m7 psrc m9 tail m0} {

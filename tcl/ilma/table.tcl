@@ -1,6 +1,7 @@
 # gm/ID lookup in the device tables that devices/char.tcl writes: one table per device,
 # MOS corner of cornerMOShv.lib and temperature (devices/README.md is their page).
 #
+#   ilma::table::devices                  sg13_hv_nmos sg13_hv_pmos
 #   ilma::table::corners                  the tables' MOS corners: mos_tt mos_ss ...
 #   ilma::table::temps                    the tables' temperatures (C): -40 27 85
 #   ilma::table::path  dev corner temp ?dir?   the table's file
@@ -30,6 +31,7 @@
 namespace eval ilma::table {
     # key dev|corner|temp -> dict: lengths (list), pts (dict L -> point dicts by density)
     variable tabs [dict create]
+    variable devices {sg13_hv_nmos sg13_hv_pmos}
     variable corners {mos_tt mos_ss mos_ff mos_sf mos_fs}
     variable temps {-40 27 85}
     # quantities interpolated in log; the rest of `keys` linearly
@@ -40,6 +42,7 @@ namespace eval ilma::table {
     variable regions {sat-wi sat-mi sat-si lin unreach}
 }
 
+proc ilma::table::devices {} { variable devices; return $devices }
 proc ilma::table::corners {} { variable corners; return $corners }
 proc ilma::table::temps {} { variable temps; return $temps }
 
@@ -55,7 +58,8 @@ proc ilma::table::check_temp {temp} {
     }
 }
 proc ilma::table::check_dev {dev} {
-    if {$dev ni {sg13_hv_nmos sg13_hv_pmos}} { error "unknown device \"$dev\"; the tables have sg13_hv_nmos, sg13_hv_pmos" }
+    variable devices
+    if {$dev ni $devices} { error "unknown device \"$dev\"; the tables have [join $devices {, }]" }
 }
 
 # The file of one table: mos_tt at 27 C is devices/<dev>.csv (the first release's name);
