@@ -46,7 +46,8 @@ all: setup regen
 	$(MAKE) ota-png ota-datasheet report
 
 # Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
-# pictures, tcllib reads and writes CSV (tcl/ilma/csv.tcl). The EDA tools themselves
+# pictures, tcllib reads and writes CSV (tcl/ilma/csv.tcl), numpy takes the spectra
+# (loop/spectrum.py). The EDA tools themselves
 # (ngspice, xschem, Magic, KLayout) come with the machine; setup says which is missing.
 # tclsh reading a script on stdin exits 0 after an error, hence the explicit exit.
 setup:
@@ -55,6 +56,7 @@ setup:
 	@debs=""; \
 	  command -v gnuplot >/dev/null || debs="$$debs gnuplot-nox"; \
 	  echo 'exit [catch {package require csv}]' | tclsh >/dev/null 2>&1 || debs="$$debs tcllib"; \
+	  python3 -c 'import numpy' >/dev/null 2>&1 || debs="$$debs python3-numpy"; \
 	  [ -z "$$debs" ] || { echo "installing$$debs"; \
 	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$debs) >/dev/null 2>&1 \
 	  || echo "could not install$$debs"; }

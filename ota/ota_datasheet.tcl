@@ -31,7 +31,7 @@ proc ds::missing {resdir {makefile {}}} {
     foreach c [ilma::spec::corners full] {
         set have 1
         foreach v {sch pex} {
-            foreach b {ac dc loop tran} {
+            foreach b {ac dc loop tran swing slew} {
                 if {![file exists [file join $resdir ota_${b}_${c}_$v.txt]]} { set have 0 }
             }
         }
@@ -127,6 +127,12 @@ ilma::main ota_datasheet.tcl {
     capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up);\
     a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the\
     outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV.\
+    `ota_tb_swing.sch`: a DC servo (ideal) holds the differential output at each of 101\
+    targets across +-gain_swing (loop/loop_sizes.csv: the loop's largest state + 25 %)\
+    and the incremental gain d vod / d vid is read along it: its least value is the spec\
+    row; a wider sweep finds where the gain falls 20 dB under its centre.\
+    `ota_tb_slew.sch`: the first integrator of the loop in its integrating phase (cs1,\
+    ci1, cs2 from loop/loop_sizes.csv) given the loop's largest step at once.\
     `ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase\
     margin at beta = 1) and a driven transient for the average supply current. The benches\
     bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB\
@@ -140,7 +146,11 @@ ilma::main ota_datasheet.tcl {
 
     append md "\n## Figures at each corner, before (sch) and after (pex) extraction\n\n"
     set lines {
-        {"DC gain (dB)" a0_db ac 1 %.2f "spec row ota_gain"}
+        {"least incremental gain over the swing (dB)" a_min_db swing 1 %.2f "spec row ota_gain"}
+        {"swing it is taken over (V, differential, +-)" gain_swing swing 1 %.2f "loop_sizes.csv"}
+        {"incremental gain at vod = 0, servo (dB)" a_0_db swing 1 %.2f ""}
+        {"output limit: gain 20 dB under its centre (V, differential)" vod_lim swing 1 %.2f "behavioural view's clip"}
+        {"DC gain, .ac at 1 Hz (dB)" a0_db ac 1 %.2f "check of the servo at vod = 0"}
         {"DC gain, .dc difference (dB)" a0_fd_db dc 1 %.2f "check of the .ac gain"}
         {"loop gain at DC, beta = 1 (dB)" t0_db loop 1 %.2f "check of the .ac gain"}
         {"unity-gain frequency (MHz)" ugf ac 1e-6 %.2f ""}
@@ -149,6 +159,9 @@ ilma::main ota_datasheet.tcl {
         {"phase margin, loop-gain probe (deg)" pm_lg loop 1 %.1f "check of the phase margin"}
         {"supply current, op (uA)" ivdd ac 1e6 %.2f ""}
         {"supply current, transient average (uA)" itran tran 1e6 %.2f "check of the current"}
+        {"slew rate, first integrator's largest step (V/us)" sr slew 1e-6 %.1f "behavioural view's slew"}
+        {"settling to 0.1 % of that step (ns)" t_settle_01 slew 1e9 %.1f "the loop gives t_settle"}
+        {"error left at t_settle (relative)" err_tsettle slew 1 %.1e ""}
     }
     foreach v {sch pex} {
         append md "[dict get {sch "Schematic (xschem netlist):" pex "Extracted layout (Magic, R and C):"} $v]\n\n"
@@ -180,9 +193,9 @@ ilma::main ota_datasheet.tcl {
 
     append md "\n## Monte Carlo (mismatch sections, tt, fixed seed)\n\n"
     set mc [res ota_mc_tt_sch]
-    append md "| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | gain mean (dB) | gain sigma (dB) | gain min (dB) | gain max (dB) | current mean (uA) | current sigma (uA) |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append md "| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | least gain over the swing: mean (dB) | sigma (dB) | worst (dB, spec row) | gain at vod = 0: mean (dB) | worst (dB) | current mean (uA) | current sigma (uA) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     append md "| [fmt $mc mc_runs 1 %d] | [fmt $mc vos_mean 1e3] | [fmt $mc vos_sigma 1e3] | [fmt $mc vos_absmax 1e3] |\
-    [fmt $mc a0_mean] | [fmt $mc a0_sigma 1 %.3f] | [fmt $mc a0_min] | [fmt $mc a0_max] | [fmt $mc ivdd_mean 1e6] | [fmt $mc ivdd_sigma 1e6 %.3f] |\n\n"
+    [fmt $mc amin_mean] | [fmt $mc amin_sigma 1 %.3f] | [fmt $mc amin_min] | [fmt $mc a0_mean] | [fmt $mc a0_min] | [fmt $mc ivdd_mean 1e6] | [fmt $mc ivdd_sigma 1e6 %.3f] |\n\n"
     append md "The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's\
     minimum L so that the gain rests on the cascodes (a cascode built short must fail the\
     60 dB row, one of the brief's planted faults), and a minimum-length sink has a large\

@@ -27,9 +27,10 @@ ilma::main ota_fault.tcl {
             set out "fault lcas\nplanted M5..M8 (the cascodes) at the kit minimum L in the schematic\ngate ota_gain\n"
             set caught 0
             foreach c [dict get [ilma::spec::row ota_gain] corners] {
-                exec tclsh [ilma::root ota ota_bench.tcl] ac $c sch >@ stdout 2>@ stderr
-                set res [ilma::results [ilma::root build ota res ota_ac_${c}_sch_fault_$kind.txt]]
-                set g [dict get $res a0_db]
+                # the row's figure: the least incremental gain over the loop's output swing
+                exec tclsh [ilma::root ota ota_bench.tcl] swing $c sch >@ stdout 2>@ stderr
+                set res [ilma::results [ilma::root build ota res ota_swing_${c}_sch_fault_$kind.txt]]
+                set g [dict get $res a_min_db]
                 set verdict [ilma::spec::check ota_gain $g]
                 append out "value_$c $g\nverdict_$c $verdict\n"
                 if {$verdict eq "fail"} { set caught 1 }

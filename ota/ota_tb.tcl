@@ -32,8 +32,12 @@ ilma::main ota_tb.tcl {
     proc isrc {x y name value p m} { two isource.sym $x $y [dict create name $name value $value] $p $m }
     proc cap  {x y name value p m} { two capa.sym $x $y [dict create name $name value $value m 1] $p $m }
     proc ind  {x y name value p m} { two ind.sym $x $y [dict create name $name value $value m 1] $p $m }
+    proc res  {x y name value p m} {
+        ilma::sch::place res.sym $x $y 0 [dict create name $name value $value m 1] [dict create P $p M $m]
+    }
 
-    proc common {title} {
+    # load 0: the bench puts its own load on the outputs in place of cl
+    proc common {title {load 1}} {
         global P N
         ilma::sch::begin
         ilma::sch::text -600 -700 $title
@@ -60,8 +64,10 @@ ilma::main ota_tb.tcl {
             [dict create vdd vdd vss vss inp inp inn inn outp outp outn outn \
                  vbp vbp vcp vcp vcn vcn cmfb cmfb]
         # the load the first integrator presents in its integrating phase
-        cap 300 100 CLp {{cl}} outp 0
-        cap 400 100 CLn {{cl}} outn 0
+        if {$load} {
+            cap 300 100 CLp {{cl}} outp 0
+            cap 400 100 CLn {{cl}} outn 0
+        }
     }
 
     # Open loop for AC: the outputs close a unity loop at DC through 1 GH (so the operating
@@ -95,5 +101,44 @@ ilma::main ota_tb.tcl {
     vsrc -200 200 Vpn {dc {vicm-vocm} sin({vicm-vocm} {-vsig} {fsig})} inp outn
     isrc -100 200 Ipn {dc 0} 0 inp
     ilma::sch::save [file join $outdir ota_tb_loop.sch]
-    puts "wrote ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch"
+
+    # Gain over the output swing: a DC servo holds the differential output at the swept
+    # target Vtgt. The servo drives vidk, 1000 times the differential input, so that the
+    # solver's node tolerance (vntol) falls on a node a thousand times larger than Vid
+    # and the difference quotient d vod / d vid keeps its digits. A servo gain of 1e5
+    # leaves the output within microvolts of the target; the gain is taken from the
+    # actual vod and vid in any case. The common mode is the ideal CMFB's, as in every bench.
+    common "ota_tb_swing: DC servo holds vod at the swept target Vtgt; gain dvod/dvid"
+    vsrc -400 200 Vcm {dc {vicm}} inn 0
+    ilma::sch::place vcvs.sym -300 200 0 [dict create name Eid value 1e-3] [dict create p inp m inn cp vidk cm 0]
+    vsrc -200 200 Vtgt {dc 0} tgt 0
+    two bsource.sym -100 200 [dict create name Bsrv VAR V FUNC "1e5*(v(tgt)-v(outp)+v(outn))" m 1] vidk 0
+    ilma::sch::save [file join $outdir ota_tb_swing.sch]
+
+    # The first integrator in its integrating phase. Per side, the sampling cap cs1 sits
+    # between a step source and the summing node, the integrating cap ci1 in feedback
+    # (outp to inn, outn to inp) and the next stage's sampling cap cs2 on the output.
+    # The operating point leaves cs1 with its far plate at 0 V; at t=0 that plate steps
+    # by step1_max/2 ci1/cs1 per side, in 100 ps, as the real plate does when it switches
+    # from the input to the reference in phi2: the charge dumped is the loop's largest,
+    # and the output moves by step1_max differential. The step is far faster than the
+    # OTA, the worst case of an ideal switch. 1 Pohm in series with vocm-vicm across each
+    # ci1 sets the summing nodes at vicm for the operating point and leaks 1e-9 of the
+    # step in a microsecond (1 Tohm leaked 7e-7, the whole residual error at t_settle;
+    # 1 GH in its place stopped the transient with "timestep too small").
+    common "ota_tb_slew: integrator cs1/ci1 with cs2 load; step source dumps the largest charge at t=0" 0
+    cap 300 100 C2p {{cs2}} outp 0
+    cap 400 100 C2n {{cs2}} outn 0
+    cap -400 200 CIp {{ci1}} outp inn
+    cap -300 200 CIn {{ci1}} outn inp
+    cap -200 200 CSp {{cs1}} sp inn
+    cap -100 200 CSn {{cs1}} sn inp
+    vsrc -200 350 Vsp {dc 0 pulse(0 {-step1_max/2*ci1/cs1} 0 100p 100p 1 2)} sp 0
+    vsrc -100 350 Vsn {dc 0 pulse(0 {step1_max/2*ci1/cs1} 0 100p 100p 1 2)} sn 0
+    res -400 450 Rfp {1e15} outp fp
+    vsrc -300 450 Vfp {dc {vocm-vicm}} fp inn
+    res -200 450 Rfn {1e15} outn fn
+    vsrc -100 450 Vfn {dc {vocm-vicm}} fn inp
+    ilma::sch::save [file join $outdir ota_tb_slew.sch]
+    puts "wrote ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch ota_tb_swing.sch ota_tb_slew.sch"
 }

@@ -26,23 +26,69 @@ view pex "Magic RC extraction of the layout"
 view beh "Verilog-A behavioural view"
 view mc  "Monte Carlo, worst sample at tt"
 
+# The first milestone (issue 6, 2026-12-16): the decision on every row, with its hand
+# analysis. The numbers quoted are the loop's, in loop/loop_note.md and loop_sizes.csv,
+# which loop/loop_size.tcl writes from the reference loop; after this milestone no limit
+# changes again.
+milestone M1
+
+# Behavioural-view parameters: a row without a bench record behind it stands in the
+# not-met list until its bench exists.
+parameters loop/beh_params.csv
+
 row sndr_peak {quantity "peak SNDR in 10 kHz" unit dB sense min brief 70 limit 70
-    kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""}
+    kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""
+    decision confirmed analysis "The reference loop with the designed capacitors (NTF zeros
+    at +-pi/(OSR sqrt 3) by the resonator) peaks at 73 to 74 dB SQNR near -5 dBFS. The noise
+    budget (kT/C of Cs1 = 3 units at 85 C and the smallest MIM corner, an OTA 1/f allowance
+    of 73 uVrms, OTA thermal, the second integrator) leaves about 74 dB with every allowance
+    used, 3 dB above 70 dB within scatter: met with margin, nothing to revise."}
 row dr {quantity "dynamic range" unit dB sense min brief 74 limit 74
-    kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""}
-row ota_gain {quantity "OTA DC gain" unit dB sense min brief 60 limit 60
-    kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""}
+    kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""
+    decision confirmed analysis "The ideal loop's slope-1 fit crosses 0 dB SQNR 82 dB below
+    full scale (full scale +-VDD differential, references VDD and VSS); the budget's
+    thermal and 1/f noise (115 uVrms in band) brings it to 80.5 dB, 6 dB above the row."}
+row ota_gain {quantity "OTA DC gain: minimum incremental gain dVout/dVin over the integrator output swing +-gain_swing (loop/loop_sizes.csv), differential"
+    unit dB sense min brief 60 limit 60
+    kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
+    decision confirmed analysis "Redefined as the gain an integrator sees: the least
+    incremental gain over +-gain_swing (the largest state up to the peak amplitude + 25 %),
+    at every corner and Monte Carlo sample. The loop scaled so that x1 uses two thirds of
+    that swing needs far less: with both OTAs' gain falling 12 dB from the centre to the
+    swing's ends, THD at -6 dBFS stays at the ideal loop's own -84..-85 dBc (single-bit
+    harmonics) down to a 40 dB minimum (loop_note.md), and leak at 60 dB costs under 0.1 dB
+    of SQNR. The same reference loop scaled like Boser-Wooley (b1 = 0.5, states at the
+    swing's edge) reads -80 dBc at 40 dB and -85.7 dBc at 60 dB: the swing a loop uses, not
+    the gain, decides the distortion. 60 dB is kept: ample for the loop, and the cascode
+    fault (gain at the kit's minimum L) must fall below it."}
 row ota_pm {quantity "OTA phase margin" unit deg sense min brief 60 limit 60
-    kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""}
+    kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
+    decision confirmed analysis "Each OTA settles linearly in phi2 with feedback factor 0.86
+    (first) and 0.64 (second) to 0.1 % in t_settle = 361 ns. At 60 degrees the closed-loop
+    step overshoots under 10 % and reaches 0.1 % within about 1.2 times the single-pole
+    time; at 50 degrees ringing lengthens that by a third. Kept at 60."}
 row i_analog {quantity "analog current at 3.3 V" unit uA sense max brief 250 limit 250
-    kind binding block modulator corners {tt ss_hot ff_cold} views {sch} rev 0 reason ""}
+    kind binding block modulator corners {tt ss_hot ff_cold} views {sch} rev 0 reason ""
+    decision confirmed analysis "The loop asks each OTA for under 5 uS of gm and under 0.5 uA of
+    slew current (loop_note.md): the OTAs' current is set by their 1/f noise and bias, about
+    10 uA each; comparator and clocks at 1.28 MHz switch a few hundred fF (C V f, about 2 uA).
+    The design goal is 40 uA; the row's 250 uA stands as the brief's."}
 row area {quantity "area" unit mm2 sense max brief 0.2 limit 0.2
-    kind binding block modulator corners {tt} views {pex} rev 0 reason ""}
+    kind binding block modulator corners {tt} views {pex} rev 0 reason ""
+    decision confirmed analysis "The capacitors are 2 x 70 units of a 4 um MIM square, about
+    0.007 mm2 with spacing and dummies; two OTAs, comparator, clocks and switches add about
+    0.03 mm2. The brief's 0.2 mm2 is kept."}
 
 # Stretch rows: measured and printed, never gate.
 row sndr_stretch {quantity "peak SNDR in 10 kHz (stretch)" unit dB sense min brief 78 limit 78
-    kind stretch block modulator corners {tt} views {pex} rev 0 reason ""}
+    kind stretch block modulator corners {tt} views {pex} rev 0 reason ""
+    decision stretch analysis "Beyond any single-bit second-order loop at OSR 64 (the ideal
+    peak is 74 dB): printed for the next release's third-order loop."}
 row thd {quantity "THD at -6 dBFS" unit dBc sense max brief -80 limit -80
-    kind stretch block modulator corners {tt} views {pex} rev 0 reason ""}
+    kind stretch block modulator corners {tt} views {pex} rev 0 reason ""
+    decision stretch analysis "The ideal loop reads -84..-85 dBc (its single-bit harmonics);
+    the OTA gain row keeps the gain's share negligible."}
 row psrr_1k {quantity "PSRR at 1 kHz" unit dB sense min brief {} limit {}
-    kind stretch block modulator corners {tt} views {sch} rev 0 reason "the brief names the row without a figure: measured and printed only"}
+    kind stretch block modulator corners {tt} views {sch} rev 0 reason "the brief names the row without a figure: measured and printed only"
+    decision stretch analysis "With VDD and VSS as references the modulator is ratiometric
+    for a bridge excited from VDD; PSRR is measured on the OTA and printed."}

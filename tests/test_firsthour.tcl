@@ -68,9 +68,9 @@ proc sizes_row {dev} {
 }
 
 # --- the bench's names ---------------------------------------------------------------
-ilma::test "first hour: an unknown bench gives one line naming the five benches" {
+ilma::test "first hour: an unknown bench gives one line naming the seven benches" {
     set l [one_line [user {} {ota ota_bench.tcl} nosuch tt sch]]
-    ilma::expect {$l eq {ota_bench.tcl: unknown bench "nosuch"; the benches are ac, dc, loop, tran, mc}} $l
+    ilma::expect {$l eq {ota_bench.tcl: unknown bench "nosuch"; the benches are ac, dc, loop, tran, mc, swing, slew}} $l
 }
 ilma::test "first hour: an unknown corner gives one line naming every corner of spec/spec.tcl" {
     set l [one_line [user {} {ota ota_bench.tcl} ac nowhere sch]]
@@ -155,7 +155,7 @@ ilma::test "datasheet: a short or partial build is refused for the committed cop
     set res [file join $::run res]
     file mkdir $res
     foreach c [ilma::spec::corners full] {
-        foreach v {sch pex} { foreach b {ac dc loop tran} { ilma::write $res/ota_${b}_${c}_$v.txt "x 1\n" } }
+        foreach v {sch pex} { foreach b {ac dc loop tran swing slew} { ilma::write $res/ota_${b}_${c}_$v.txt "x 1\n" } }
     }
     ilma::write $res/ota_mc_tt_sch.txt "mc_runs 300\n"
     ilma::expect {[ds::missing $res] eq ""} "complete: [ds::missing $res]"

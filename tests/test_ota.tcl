@@ -85,7 +85,7 @@ ilma::test "ota sizes: the committed schematic and benches are the generators' o
     set d [ilma::rundir test_ota_sch]
     exec tclsh [ilma::root ota ota_sch.tcl] $d/ota.sch
     exec tclsh [ilma::root ota ota_tb.tcl] -out $d
-    foreach f {ota.sch ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch} { same_file [ilma::root ota $f] $d/$f }
+    foreach f {ota.sch ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch ota_tb_swing.sch ota_tb_slew.sch} { same_file [ilma::root ota $f] $d/$f }
 }
 
 # device lines of a SPICE netlist: name -> {nets model w l ng}, W and L in um
@@ -192,6 +192,93 @@ ilma::test "ota rows: gain and phase margin recorded at every corner on both vie
     }
 }
 
+# --- gain over the output swing (spec row ota_gain) -----------------------------------
+# the loop's figures, read as the benches read them
+proc loopsize {k} {
+    source [ilma::root loop loop_files.tcl]
+    loop::get [loop::sizes] $k [ilma::root loop loop_sizes.csv]
+}
+proc record {row c v} {
+    set f [file join [ilma::spec::measdir] $row@$c@$v.txt]
+    if {![file exists $f]} { error "no record of $row at $c/$v" }
+    lindex [ilma::slurp $f] 3
+}
+ilma::test "ota_gain gate: just above the limit in force passes, just below fails" {
+    set lim [dict get [ilma::spec::row ota_gain] limit]
+    ilma::expect {[ilma::spec::check ota_gain [expr {$lim + 0.01}]] eq "pass"} "[expr {$lim + 0.01}] dB, limit $lim"
+    ilma::expect {[ilma::spec::check ota_gain $lim] eq "pass"} "exactly at the limit $lim"
+    ilma::expect {[ilma::spec::check ota_gain [expr {$lim - 0.01}]] eq "fail"} "[expr {$lim - 0.01}] dB, limit $lim"
+    ilma::expect {[ilma::spec::check ota_gain NaN] eq "fail"} "NaN"
+}
+
+# The open-loop DC transfer of ota_tb_dc (no servo), differentiated in Tcl by a central
+# difference of +-2 uV around each input the servo found, against the servo's gain at the
+# same outputs: vod = -gain_swing, 0, +gain_swing and where the servo saw its least gain.
+# 0.1 dB is many times the gap of the two differentiations and catches a factor of 2
+# (6 dB); the least gain of the swing must be the row's record, and no point of the
+# swing may have less (the maximum in its place would sit 2 dB above the ends).
+proc openloop {c view vids} {
+    set ::env(ILMA_TAG) olcheck
+    set rc [catch {exec tclsh [ilma::root ota ota_bench.tcl] dc $c $view 2>@1} msg]
+    unset ::env(ILMA_TAG)
+    if {$rc} { error "dc bench: $msg" }
+    set deck [ilma::slurp [ilma::root build run ota_dc_${c}_${view}_olcheck deck.cir]]
+    set h 2e-6
+    set ctl ".control\nset wr_singlescale\n"
+    set i 0
+    foreach vid $vids {
+        append ctl [format "dc Vid %.12g %.12g %.12g\n" [expr {$vid - 2*$h}] [expr {$vid + 2*$h}] $h]
+        append ctl "let vod = v(outp)-v(outn)\nwrdata ol$i.txt vod\n"
+        incr i
+    }
+    append ctl "quit\n.endc\n"
+    if {![regsub {\n\.control\n.*\n\.endc\n} $deck "\n$ctl" deck]} { error "no control block in the dc deck" }
+    set d [ilma::rundir ota_swing_olcheck_${c}_$view]
+    ilma::write $d/deck.cir $deck
+    ilma::spice $d deck.cir
+    set out {}
+    for {set k 0} {$k < $i} {incr k} {
+        set rows {}
+        foreach line [split [string trim [ilma::slurp $d/ol$k.txt]] \n] { lappend rows [regexp -all -inline {\S+} $line] }
+        if {[llength $rows] != 5} { error "ol$k.txt: [llength $rows] points, not 5" }
+        lassign [lindex $rows 1] x1 y1
+        lassign [lindex $rows 3] x3 y3
+        lappend out [list [expr {20*log10(($y3 - $y1) / ($x3 - $x1))}] [lindex $rows 2 1]]
+    }
+    return $out
+}
+foreach view {sch pex} {
+    foreach c $corners {
+        ilma::test "ota $c $view: gain over the swing (servo) against the open-loop DC transfer differentiated" {
+            set r [res ota_swing_${c}_$view]
+            set gs [loopsize gain_swing]
+            ilma::expect {[dict get $r gain_swing] == $gs} "the bench swept +-[dict get $r gain_swing] V, loop_sizes.csv says +-$gs V"
+            # the servo held the output where the swing says, with its sign
+            foreach {k want} [list neg [expr {-$gs}] 0 0.0 pos $gs] {
+                ilma::expect {abs([dict get $r vod_$k] - $want) < 1e-3} "servo vod_$k [dict get $r vod_$k] V, target $want V"
+            }
+            set pts {neg 0 pos at_min}
+            set ol [openloop $c $view [lmap k $pts {dict get $r vid_$k}]]
+            foreach k $pts o $ol {
+                lassign $o aol vodol
+                set key [expr {$k eq "at_min" ? "a_min_db" : "a_${k}_db"}]
+                set vkey [expr {$k eq "at_min" ? "vod_at_min" : "vod_$k"}]
+                # the open loop at the servo's input lands on the servo's output
+                ilma::expect {abs($vodol - [dict get $r $vkey]) < 1e-3} "$k: open loop gives vod $vodol V at the servo's vid, the servo [dict get $r $vkey] V"
+                ilma::expect {[ilma::agree [dict get $r $key] $aol 0.1]} "$k: servo [dict get $r $key] dB, open loop $aol dB"
+                ilma::expect {[dict get $r a_min_db] <= $aol + 0.1} "least gain [dict get $r a_min_db] dB above the open loop's $aol dB at $k"
+            }
+            set rec [record ota_gain $c $view]
+            ilma::expect {$rec == [dict get $r a_min_db]} "ota_gain record $rec dB, the swing's least gain [dict get $r a_min_db] dB"
+            # the curve for the plot: the whole swing, its least gain the figure's
+            set rows [ilma::csv_read [ilma::root build ota res ota_swing_${c}_$view.csv]]
+            ilma::expect {abs([dict get [lindex $rows 0] vod_target] + $gs) < 1e-9 && abs([dict get [lindex $rows end] vod_target] - $gs) < 1e-9} "curve from [dict get [lindex $rows 0] vod_target] to [dict get [lindex $rows end] vod_target] V"
+            set m [tcl::mathfunc::min {*}[lmap x $rows {dict get $x gain_db}]]
+            ilma::expect {$m == [dict get $r a_min_db]} "curve minimum $m dB, recorded [dict get $r a_min_db] dB"
+        }
+    }
+}
+
 # --- Monte Carlo ----------------------------------------------------------------------
 ilma::test "ota mc: the run count, and the same samples again from the same seed" {
     set r [res ota_mc_tt_sch]
@@ -206,12 +293,65 @@ ilma::test "ota mc: the run count, and the same samples again from the same seed
     ilma::expect {$a eq $b} "first five samples differ between two runs of seed 11"
 }
 
+# --- slew and settling in the integrator configuration --------------------------------
+# Slewing, each output carries half the tail current one way (the pair steered fully to
+# one side empties one fold and doubles the other), so the differential output moves at
+# I_tail / C_eff. C_eff per side: cs2, the output's junction and overlap capacitances
+# (M6, M8 from the operating point), and ci1 in series with cs1 plus the input device's
+# gate capacitance (cgg and its overlaps, as for fT). 15 % catches 2x and I_tail/2.
+foreach c $corners {
+    ilma::test "ota $c sch: slew rate against the tail current over the integrator's load" {
+        set r [res ota_slew_${c}_sch]
+        dict with r {}
+        set cout [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8}]
+        set cin [expr {$cgg_m2 + $cgsol_m2 + $cgdol_m2 + $lp_cgbov_m2}]
+        set ceff [expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
+        set est [expr {$ids_m0 / $ceff}]
+        ilma::expect {[ilma::agree $sr $est 0.15 rel]} "slew rate $sr V/s, I_tail/C_eff $est V/s ($ids_m0 A / $ceff F)"
+        foreach k {cs1 ci1 cs2 step1_max t_settle} {
+            ilma::expect {[dict get $r $k] == [loopsize $k]} "$k [dict get $r $k], loop_sizes.csv [loopsize $k]"
+        }
+    }
+    ilma::test "ota $c sch: integrator step: size and sign of step1_max, settling and residual consistent" {
+        set r [res ota_slew_${c}_sch]
+        dict with r {}
+        # charge cs1 * step1_max/2 * ci1/cs1 per side moves the output by step1_max, less
+        # the finite gain's share (1/(A beta), under 0.1 % here); a wrong sign gives -1,
+        # a single-sided charge 0.5
+        ilma::expect {abs($step_rel - 1) < 0.01} "output step $step V for step1_max $step1_max V"
+        # the settling time is the last exit from the 0.1 % band: after the slew and, when
+        # shorter than t_settle, with a residual under 0.1 % there
+        ilma::expect {$t_settle_01 > 0.6 * abs($step - $vod_kick) / $sr} "settling $t_settle_01 s shorter than the 20-80 % slew"
+        ilma::expect {($t_settle_01 < $t_settle) == ($err_tsettle < 1e-3)} "settling $t_settle_01 s against t_settle $t_settle s, residual $err_tsettle"
+        ilma::expect {$err_tsettle >= 0 && $err_tsettle < 1} "residual $err_tsettle"
+    }
+}
+
 # --- simulations against the sizing script's hand figures ---------------------------
 proc hand {k} {
     foreach r [ota::params [ilma::root ota ota_hand.csv]] {
         if {[dict get $r name] eq $k} { return [dict get $r value] }
     }
     error "no $k in ota_hand.csv"
+}
+ilma::test "ota mc: each sample's least gain over the swing, the worst recorded for ota_gain" {
+    set r [res ota_mc_tt_sch]
+    ilma::expect {[dict get $r gain_swing] == [loopsize gain_swing]} "MC swept +-[dict get $r gain_swing] V"
+    set n 0; set worst inf
+    foreach line [split [string trim [ilma::slurp [ilma::root build run ota_mc_tt_sch mc.txt]]] \n] {
+        lassign $line k vos a0 ivdd amin
+        # vod = 0 is a point of the swing: the least gain cannot exceed the gain there
+        ilma::expect {$amin <= $a0} "sample $k: least gain $amin dB above its gain at vod = 0, $a0 dB"
+        set worst [expr {min($worst, $amin)}]
+        incr n
+    }
+    ilma::expect {$n == [dict get $r mc_runs]} "$n samples in mc.txt, [dict get $r mc_runs] in the result"
+    ilma::expect {$worst == [dict get $r amin_min]} "worst sample $worst dB, result [dict get $r amin_min] dB"
+    set rec [record ota_gain tt mc]
+    ilma::expect {$rec == $worst} "ota_gain mc record $rec dB, worst sample $worst dB"
+    # mismatch spreads the gain by tenths of a dB around the nominal cell's
+    set nom [dict get [res ota_swing_tt_sch] a_min_db]
+    ilma::expect {[ilma::agree [dict get $r amin_mean] $nom 0.5]} "MC mean [dict get $r amin_mean] dB, nominal $nom dB"
 }
 ilma::test "ota mc: offset sigma against Pelgrom's estimate from the kit's coefficients" {
     # 30 samples estimate a sigma to about 13 %; 35 % still catches a factor of 2
@@ -224,10 +364,14 @@ ilma::test "ota tt: supply current against the sizing's branch currents" {
 }
 
 # --- the schematic-side planted fault -------------------------------------------------
-ilma::test "ota fault: cascode L cut to the minimum fails the gain row" {
+ilma::test "ota fault: cascode L cut to the minimum fails the gain row at every corner" {
     set f [ilma::root build faults lcas.txt]
     ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
-    ilma::expect {[dict get [ilma::results $f] caught] == 1} "not caught: [ilma::slurp $f]"
+    set r [ilma::results $f]
+    ilma::expect {[dict get $r caught] == 1} "not caught: [ilma::slurp $f]"
+    foreach c [dict get [ilma::spec::row ota_gain] corners] {
+        ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
+    }
 }
 
 # --- the sizing report's corner estimates against the benches' operating point --------

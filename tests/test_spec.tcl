@@ -451,7 +451,7 @@ ilma::test spec_check_cli_exit_codes {
     ilma::spec::record gain tt sch 50
     lassign [check_cli -spec [file join $cases spec_small.tcl] -meas $d] rc out
     ilma::expect {$rc == 0} "exit $rc before release: $out"
-    ilma::expect {[string match "*not-met list (2 binding rows):*" $out]} "$out"
+    ilma::expect {[string match "*not-met list (2 binding rows, 0 parameters without a bench):*" $out]} "$out"
     ilma::expect {[string match "*missed at tt/sch: 50 dB*" $out]} "$out"
     ilma::expect {[string match "*stretch (never gate):*str*tt/sch: not measured*" $out]} "$out"
     lassign [check_cli -spec [file join $cases spec_small.tcl] -meas $d -release] rc out
@@ -461,7 +461,50 @@ ilma::test spec_check_cli_exit_codes {
     foreach c {tt ss} { ilma::spec::record gain $c sch 60; ilma::spec::record cur $c sch 250 }
     lassign [check_cli -spec [file join $cases spec_small_v1.tcl] -meas $d] rc out
     ilma::expect {$rc == 0} "exit $rc after release, all met: $out"
-    ilma::expect {[string match "*not-met list (0 binding rows):*" $out]} "$out"
+    ilma::expect {[string match "*not-met list (0 binding rows, 0 parameters without a bench):*" $out]} "$out"
 }
 
 file delete -force $work
+
+# ------------------------------------------------------------------ the milestone
+ilma::test spec_milestone_table_loads_with_decisions {
+    set t [ilma::spec::load [file join $cases spec_milestone_ok.tcl]]
+    ilma::expect {[dict get $t milestone] eq "M1"} "milestone"
+    ilma::expect {[dict get $t rows sndr decision] eq "revised"} "decision"
+}
+foreach {f pat} {
+    spec_milestone_noanalysis.tcl         *no\ analysis*
+    spec_milestone_confirmed_revised.tcl  *confirmed\ but*
+    spec_milestone_bad_decision.tcl       *decision\ \"kept\"*
+} {
+    ilma::test spec_refuses_[file rootname $f] [list refused [file join $cases $f] $pat]
+}
+
+# Parameters without a bench record stand in the not-met list; one with a record does not.
+ilma::test spec_pending_parameters_in_notmet_list {
+    ilma::spec::load [file join $cases spec_milestone_ok.tcl]
+    fresh
+    set p [ilma::spec::pending]
+    ilma::expect {[lmap x $p {lindex $x 0}] eq {vos vn}} "pending: $p"
+    set out [lindex [ilma::spec::notmet_text] 0]
+    ilma::expect {[string match "*parameter vos*" $out] && [string match "*parameter vn*" $out] && ![string match "*parameter a0*" $out]} $out
+}
+
+# The real table holds the milestone's decision on every row of the brief, confirmed
+# rows at the brief's figure, and the gain row as the minimum over the loop's swing.
+ilma::test spec_real_table_milestone_decisions {
+    set t [ilma::spec::load]
+    ilma::expect {[dict exists $t milestone]} "no milestone line"
+    foreach id [ilma::spec::rows] {
+        set r [ilma::spec::row $id]
+        ilma::expect {[string length [dict get $r analysis]] > 80} "$id: analysis too short to be one"
+        if {[dict get $r decision] eq "confirmed"} {
+            ilma::expect {[dict get $r limit] == [dict get $r brief]} "$id confirmed at [dict get $r limit]"
+        }
+    }
+    set q [dict get [ilma::spec::row ota_gain] quantity]
+    ilma::expect {[string match "*minimum incremental gain*swing*" $q]} "ota_gain: $q"
+    source [ilma::root loop loop_files.tcl]
+    ilma::expect {[dict exists [loop::sizes] gain_swing]} "loop_sizes.csv has no gain_swing"
+    ilma::expect {"loop/beh_params.csv" in [dict get $t parameters]} "the behavioural parameters are not named"
+}

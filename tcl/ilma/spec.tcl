@@ -8,6 +8,10 @@ namespace eval ilma::spec {
     variable table {}      ;# dict: release, corners, views, rows, order, file
     variable measdir {}    ;# empty: build/meas under the repo root
     variable rowkeys {quantity unit sense brief limit kind block corners views rev reason}
+    # the milestone's decision on a row, with its hand analysis: required of every row
+    # once the table declares its milestone
+    variable optkeys {decision analysis}
+    variable decisions {confirmed revised stretch}
 }
 
 # ---------------------------------------------------------------- the table
@@ -27,7 +31,7 @@ proc ilma::spec::load {{file {}}} {
     set cmds [$i eval {info commands}]
     $i eval {foreach ns [namespace children ::] {namespace delete $ns}}
     foreach c $cmds { catch {interp hide $i $c} }
-    foreach c {release corner view row} {
+    foreach c {release corner view row milestone parameters} {
         interp alias $i $c {} ::ilma::spec::Decl_$c ::ilma::spec::Loading
     }
     variable Loading $t
@@ -47,6 +51,15 @@ proc ilma::spec::load {{file {}}} {
         }
     }
     foreach id [dict get $t order] { Validate $t $id }
+    if {[dict exists $t milestone]} {
+        foreach id [dict get $t order] {
+            foreach k {decision analysis} {
+                if {![dict exists $t rows $id $k] || [string trim [dict get $t rows $id $k]] eq ""} {
+                    error "spec: $file: row $id: no $k (the table declares milestone [dict get $t milestone]: every row carries its decision and hand analysis)"
+                }
+            }
+        }
+    }
     set table $t
     return $t
 }
@@ -63,6 +76,21 @@ proc ilma::spec::Decl_release {var args} {
     set r [lindex $args 0]
     if {$r eq ""} { error "release name empty (write none)" }
     dict set t release $r
+}
+
+proc ilma::spec::Decl_milestone {var args} {
+    upvar #0 $var t
+    if {[llength $args] != 1 || [lindex $args 0] eq ""} { error "usage: milestone NAME" }
+    if {[dict exists $t milestone]} { error "milestone given twice" }
+    dict set t milestone [lindex $args 0]
+}
+
+# A CSV file (relative to the repository) of model parameters with columns name, value,
+# source, why: a row whose source is not a bench record stands in the not-met list.
+proc ilma::spec::Decl_parameters {var args} {
+    upvar #0 $var t
+    if {[llength $args] != 1 || [lindex $args 0] eq ""} { error "usage: parameters FILE" }
+    dict lappend t parameters [lindex $args 0]
 }
 
 proc ilma::spec::Decl_corner {var name args} {
@@ -95,11 +123,12 @@ proc ilma::spec::Decl_view {var name {what ""}} {
 proc ilma::spec::Decl_row {var id body} {
     upvar #0 $var t
     variable rowkeys
+    variable optkeys
     Name row $id
     if {[dict exists $t rows $id]} { error "row $id given twice" }
     if {[catch {dict size $body}]} { error "row $id: body is not a key/value list" }
     foreach k [dict keys $body] {
-        if {$k ni $rowkeys} { error "row $id: unknown key $k" }
+        if {$k ni $rowkeys && $k ni $optkeys} { error "row $id: unknown key $k (known: [join [concat $rowkeys $optkeys] {, }])" }
     }
     foreach k $rowkeys {
         if {![dict exists $body $k]} { error "row $id: no $k" }
@@ -135,6 +164,14 @@ proc ilma::spec::Validate {t id} {
         if {![dict exists $t views $v]} { error "$where: view $v is not declared" }
     }
     if {![string is integer -strict $rev] || $rev < 0} { error "$where: rev \"$rev\" is not a count" }
+    if {[info exists decision]} {
+        variable decisions
+        if {$decision ni $decisions} { error "$where: decision \"$decision\" is none of [join $decisions {, }]" }
+        if {$decision eq "stretch" && $kind ne "stretch"} { error "$where: decision stretch on a $kind row" }
+        if {$decision ne "stretch" && $kind eq "stretch"} { error "$where: a stretch row's decision is stretch (it never gates)" }
+        if {$decision eq "revised" && $rev != 1} { error "$where: decision revised needs rev 1 and the revised limit" }
+        if {$decision eq "confirmed" && ($rev != 0 || $limit ne $brief)} { error "$where: decision confirmed but the limit $limit is not the brief's $brief" }
+    }
     if {$rev > 1} { error "$where: rev $rev: a limit changes once" }
     if {$kind eq "binding"} {
         if {![Finite $brief]} { error "$where: binding row without the brief's figure" }
@@ -304,6 +341,28 @@ proc ilma::spec::notmet {{dir ""}} {
     return $out
 }
 
+# Model parameters without a bench behind them (the files the table names with
+# `parameters`): a list of {name why}. A parameter's source is a bench record
+# ("bench:...") or anything else (a budget figure, "none"), which is pending.
+proc ilma::spec::pending {} {
+    set t [Table]
+    if {![dict exists $t parameters]} { return {} }
+    set out {}
+    foreach f [dict get $t parameters] {
+        set path [ilma::root $f]
+        if {![file exists $path]} { lappend out [list $f "the parameter file is missing"]; continue }
+        foreach r [ilma::csv_read $path] {
+            foreach k {name source} {
+                if {![dict exists $r $k]} { error "$path: no column $k" }
+            }
+            if {![string match bench:* [dict get $r source]]} {
+                lappend out [list [dict get $r name] "[file tail $f]: no bench record behind it ([dict get $r source])"]
+            }
+        }
+    }
+    return $out
+}
+
 # not through expr: expr refuses to return a NaN
 proc ilma::spec::Show {v} { if {$v eq ""} { return "(empty)" }; return $v }
 
@@ -318,13 +377,25 @@ proc ilma::spec::Limit {id} {
 
 # Prints the not-met list and the stretch figures; returns the not-met count.
 proc ilma::spec::notmet_print {{dir ""}} {
+    lassign [notmet_text $dir] text n
+    puts -nonewline $text
+    return $n
+}
+
+# The text notmet_print prints, and the count of rows and parameters in the list.
+proc ilma::spec::notmet_text {{dir ""}} {
     set nm [notmet $dir]
-    puts "not-met list ([llength $nm] binding rows):"
+    set pend [pending]
+    set t "not-met list ([llength $nm] binding rows, [llength $pend] parameters without a bench):\n"
     foreach x $nm {
         lassign $x id why
-        puts "  $id  [dict get [row $id] quantity]  [Limit $id]  why: [Why $why]"
+        append t "  $id  [dict get [row $id] quantity]  [Limit $id]  why: [Why $why]\n"
     }
-    puts "stretch (never gate):"
+    foreach x $pend {
+        lassign $x id why
+        append t "  parameter $id  why: $why\n"
+    }
+    append t "stretch (never gate):\n"
     foreach x [evaluate $dir] {
         set id [dict get $x row]
         set r [row $id]
@@ -335,10 +406,10 @@ proc ilma::spec::notmet_print {{dir ""}} {
         } else {
             set fig "[Show [dict get $x value]] [dict get $r unit] [dict get $x status]"
         }
-        puts "  $id  [dict get $r quantity]  [Limit $id]  $at: $fig"
+        append t "  $id  [dict get $r quantity]  [Limit $id]  $at: $fig\n"
     }
-    if {[release] ne "none"} { puts "release [release]: a binding miss fails CI" }
-    return [llength $nm]
+    if {[release] ne "none"} { append t "release [release]: a binding miss fails CI\n" }
+    return [list $t [expr {[llength $nm] + [llength $pend]}]]
 }
 
 # Misses one by one with their figures, the unmeasured places in one clause.
@@ -355,7 +426,7 @@ proc ilma::spec::Why {why} {
 # measured counts). Before the first release the list is printed, never gating.
 proc ilma::spec::gate {{dir ""}} {
     if {[release] eq "none"} { return 0 }
-    expr {[llength [notmet $dir]] > 0}
+    expr {[llength [notmet $dir]] + [llength [pending]] > 0}
 }
 
 # ---------------------------------------------------------------- report
@@ -383,6 +454,10 @@ proc ilma::spec::report {{file ""} {dir ""}} {
             append t "- limit in force: **$limit $unit** (brief's figure $brief $unit; revised once: $reason)\n"
         } else {
             append t "- limit in force: [expr {$limit eq "" ? "none (measured and printed)" : "$limit $unit"}]\n"
+        }
+        if {[info exists decision]} {
+            append t "- milestone [dict get [Table] milestone]: **$decision**. $analysis\n"
+            unset decision analysis
         }
         append t "\n| corner | view | measured | result | source |\n|---|---|---|---|---|\n"
         foreach x $res {

@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# Collects the behavioural view's parameters from the transistor benches' records into
+# loop/beh_params.csv. Nothing here is typed in: each value is a bench record (or a
+# quantity derived from records of one bench), named in the row's source column as
+#   bench:BENCH@CORNER/VIEW:KEY[,KEY...]
+# so that tests/test_loop.tcl can derive it again and hold the file against it. A
+# parameter whose bench does not exist yet carries the loop budget's figure with the
+# source "budget:..." or "none:...": spec/spec.tcl names this file, and every such row
+# stands in the not-met list until its bench exists.
+#
+#   tclsh loop/beh_params.tcl ?-out FILE? ?-res DIR?
+# (default: loop/beh_params.csv from build/ota/res, the typical corner's schematic view)
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require ilma
+source [file join [file dirname [file normalize [info script]]] loop_files.tcl]
+
+namespace eval loop::beh {
+    # the behavioural view is the typical loop: typical corner, schematic view
+    variable corner tt
+    variable view sch
+}
+
+# The records of one bench run: key -> value (ilma::results format).
+proc loop::beh::record {resdir bench} {
+    variable corner; variable view
+    set f [file join $resdir ota_${bench}_${corner}_${view}.txt]
+    if {![file exists $f]} { error "no bench record $f (run: make ota-sim)" }
+    return [ilma::results $f]
+}
+
+proc loop::beh::key {rec bench k} {
+    if {![dict exists $rec $k]} { error "bench record ota_$bench has no $k" }
+    return [dict get $rec $k]
+}
+
+proc loop::beh::src {bench keys} {
+    variable corner; variable view
+    return "bench:ota_$bench@$corner/$view:[join $keys ,]"
+}
+
+# Every parameter as {name value unit source why}, from the records in resdir.
+proc loop::beh::derive {resdir} {
+    set rows {}
+    set sw [record $resdir swing]
+    set ac [record $resdir ac]
+    set sl [record $resdir slew]
+    set sz [loop::sizes]
+
+    # gain: the least incremental gain over the loop's swing, the gain an integrator sees
+    set a [expr {pow(10.0, [key $sw swing a_min_db] / 20.0)}]
+    lappend rows [list ota_a0 $a V/V [src swing a_min_db] "minimum incremental gain over +-[key $sw swing gain_swing] V differential"]
+    # unity-gain frequency into the ac bench's load
+    lappend rows [list ota_ugf [key $ac ac ugf] Hz [src ac ugf] "unity-gain frequency with the ac bench's load ota_cl"]
+    lappend rows [list ota_cl [key $ac ac cl] F [src ac cl] "the ac bench's load per output"]
+    # slew: measured in the first integrator's configuration; its current per output is
+    # sr Ceff / 2 with Ceff the load the bench presents (cs2 plus cs1 in series with
+    # ci1), expressed as the slew rate that current gives into ota_cl, the model's load
+    set ceff [expr {[key $sl slew cs2] + [key $sl slew cs1] * [key $sl slew ci1] / ([key $sl slew cs1] + [key $sl slew ci1])}]
+    set cl [key $ac ac cl]
+    lappend rows [list ota_sr [expr {[key $sl slew sr] * $ceff / $cl}] V/s [src slew {sr cs1 ci1 cs2}] \
+        "differential slew rate into ota_cl: the integrator bench's rate times its load over ota_cl"]
+    # output swing: where the incremental gain has fallen 20 dB below its value at zero
+    lappend rows [list ota_swing [key $sw swing vod_lim] V [src swing vod_lim] \
+        "differential output where the incremental gain is 20 dB below its centre value"]
+
+    # no bench yet: the loop budget's figure, pending in the not-met list
+    lappend rows [list cmp_vos 0 V "none: the comparator's offset bench (issue 8)" \
+        "comparator offset; the loop tolerates [loop::get $sz cmp_vos_max loop_sizes.csv] V (loop_sizes.csv cmp_vos_max)"]
+    set fb [loop::get $sz fb loop_sizes.csv]
+    set vth [loop::get $sz ota_thermal_max loop_sizes.csv]
+    lappend rows [list ota_vn_white [expr {$vth / sqrt($fb)}] V/rtHz "budget: loop_sizes.csv ota_thermal_max" \
+        "OTA input-referred white noise as sampled once a cycle (aliasing included), differential: the budget's thermal share over the band (the OTA noise bench is issue 7)"]
+    # 1/f: S(f) = K/f integrates to K ln(10 kHz / 20 Hz) over the bridge band
+    set v1f [loop::get $sz ota_noise_max loop_sizes.csv]
+    set K [expr {$v1f ** 2 / log($fb / 20.0)}]
+    lappend rows [list ota_vn_1k [expr {sqrt($K / 1000.0 + ($vth / sqrt($fb)) ** 2)}] V/rtHz "budget: loop_sizes.csv ota_noise_max" \
+        "OTA input-referred noise density at 1 kHz (1/f and white), differential: the budget's 1/f share (the OTA noise bench is issue 7)"]
+    return $rows
+}
+
+# The parameter file held against the records: a list of problems, empty when every
+# row whose source is a bench record equals that record's value within rel (relative;
+# the file keeps six digits), and every row names a bench or says it has none.
+proc loop::beh::compare {file resdir {rel 1e-5}} {
+    set problems {}
+    set have [loop::beh_rows $file]
+    if {[catch {derive $resdir} want]} { return [list $want] }
+    set known {}
+    foreach r $want {
+        lassign $r n v u src
+        lappend known $n
+        if {![dict exists $have $n]} { lappend problems "$n: missing from $file"; continue }
+        set h [dict get $have $n]
+        if {[dict get $h source] ne $src} {
+            lappend problems "$n: source \"[dict get $h source]\", the bench gives \"$src\""
+            continue
+        }
+        if {![string match bench:* $src]} continue
+        if {![ilma::agree [dict get $h value] $v $rel rel]} {
+            lappend problems "$n: [dict get $h value] in $file, the bench record gives $v"
+        }
+    }
+    dict for {n h} $have {
+        if {$n ni $known} { lappend problems "$n: no bench record or budget figure behind it (source [dict get $h source])" }
+    }
+    return $problems
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    ilma::main beh_params.tcl {
+        set out [ilma::root loop beh_params.csv]
+        set res [ilma::root build ota res]
+        set args $argv
+        while {[llength $args]} {
+            set args [lassign $args o]
+            switch -- $o {
+                -out { set args [lassign $args out]; set out [file normalize $out] }
+                -res { set args [lassign $args res]; set res [file normalize $res] }
+                default { error "unknown option \"$o\"; usage: tclsh loop/beh_params.tcl ?-out FILE? ?-res DIR?" }
+            }
+        }
+        set t "name,value,unit,source,why\n"
+        foreach r [loop::beh::derive $res] {
+            lassign $r n v u s w
+            append t [::csv::join [list $n [format %.6g $v] $u $s $w]] \n
+        }
+        ilma::write $out $t
+        puts "wrote $out"
+    }
+}

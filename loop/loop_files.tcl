@@ -1,0 +1,60 @@
+# The readers of the loop's files: loop_sizes.csv (what loop/loop_size.tcl decides:
+# capacitors, coefficients, clock plan) and beh_params.csv (what loop/beh_params.tcl
+# collects from the transistor benches for the behavioural view). Every script that
+# reads them sources this file, so a damaged row stops each with the same one line.
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require ilma
+source [file join [file dirname [file normalize [info script]]] loop_model.tcl]
+
+namespace eval loop {
+    variable sizecols {name value unit why}
+    variable paramcols {name value unit source why}
+}
+
+proc loop::Columns {file want} {
+    set hdr [ilma::csv_header $file]
+    foreach c $want {
+        if {$c ni $hdr} { error "$file:1: no column $c; the header is [join $hdr ,], the file needs [join $want ,]" }
+    }
+}
+
+proc loop::Namerow {r} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $r name]]} {
+        error "column name: \"[dict get $r name]\" is not a parameter name"
+    }
+    ilma::csv_numeric value $r
+}
+
+# name -> value of loop/loop_sizes.csv (or FILE)
+proc loop::sizes {{file {}}} {
+    variable sizecols
+    if {$file eq ""} { set file [ilma::root loop loop_sizes.csv] }
+    Columns $file $sizecols
+    set d [dict create]
+    foreach r [ilma::csv_read $file loop::Namerow] { dict set d [dict get $r name] [dict get $r value] }
+    return $d
+}
+
+# name -> {value unit source why} of loop/beh_params.csv (or FILE)
+proc loop::beh_rows {{file {}}} {
+    variable paramcols
+    if {$file eq ""} { set file [ilma::root loop beh_params.csv] }
+    Columns $file $paramcols
+    set d [dict create]
+    foreach r [ilma::csv_read $file loop::Namerow] {
+        dict set d [dict get $r name] [dict filter $r key value unit source why]
+    }
+    return $d
+}
+# name -> value
+proc loop::beh_params {{file {}}} {
+    set d [dict create]
+    dict for {k r} [beh_rows $file] { dict set d $k [dict get $r value] }
+    return $d
+}
+
+# A value by name, with the valid names in the error.
+proc loop::get {d name what} {
+    if {![dict exists $d $name]} { error "$what has no $name (it has [join [lsort [dict keys $d]] {, }])" }
+    dict get $d $name
+}

@@ -1,0 +1,16 @@
+# Refused: a row "confirmed" whose limit is not the brief's figure.
+release none
+milestone M1
+parameters tests/cases/spec_params.csv
+corner tt mos mos_tt cap cap_typ temp 27 vdd 3.3
+corner ss mos mos_ss cap cap_wcs temp 85 vdd 3.3
+view sch "schematic"
+row gain {quantity "gain" unit dB sense min brief 60 limit 60
+    kind binding block ota corners {tt ss} views {sch} rev 0 reason ""
+    decision confirmed analysis "enough for the loop"}
+row sndr {quantity "peak SNDR" unit dB sense min brief 70 limit 66
+    kind binding block top corners {tt ss} views {sch} rev 1 reason "hand analysis: noise"
+    decision confirmed analysis "the loop's noise budget leaves 68 dB"}
+row str {quantity "stretch gain" unit dB sense min brief 78 limit 78
+    kind stretch block top corners {tt} views {sch} rev 0 reason ""
+    decision stretch analysis "next release"}

@@ -1,0 +1,252 @@
+# The reference loop (loop/loop_model.tcl) against answers known without it, and the
+# loop's sizing (loop/loop_size.tcl -> loop_sizes.csv, loop_note.md, plots) against a
+# fresh run and against its own rules.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require ilma
+source [ilma::root loop loop_files.tcl]
+
+set work [ilma::root build test loop]
+file mkdir $work
+set N 65536
+
+# caps in arbitrary units; b1 = 0.1, c2 = 0.357, g c2 near the optimum
+set caps {vref 3.3 cs1 3.0 ci1 30.0 cg 0.0667 cs2 5.0 cd2 1.0 ci2 14.0}
+
+proc spectrum {bits bin {extra {}}} {
+    set f [file join $::work bits_[incr ::nspec].txt]
+    ilma::write $f "[join $bits \n]\n"
+    set out [exec python3 [ilma::root loop spectrum.py] $f --n $::N --bin $bin --osr 64 --skip 1000 {*}$extra]
+    set d [dict create]
+    foreach {k v} [regexp -all -inline {\S+} $out] { dict set d $k $v }
+    return $d
+}
+
+# --- the difference equations -------------------------------------------------------
+
+# With the DAC off (vref 0) and no resonator, the first integrator with a finite gain A
+# settles where the summing node sits at -u (Cs1 then moves no charge): x1 = A u. The
+# approach is geometric with the leak of the exact charge equation.
+ilma::test loop_leaky_integrator_settles_at_A_u {
+    set p [loop::ideal {vref 0.0 cs1 1.0 ci1 10.0 cg 0.0 cs2 1.0 cd2 0.2 ci2 5.0}]
+    # A = 20: a leak of S/(Ci A) = 1/200 a cycle, settled to 1e-13 in 6000 cycles
+    dict set p a1 20.0
+    set u 1e-3
+    set r [loop::run $p 6000 [lrepeat 6000 $u]]
+    set x [lindex [dict get $r x1] end]
+    ilma::near $x [expr {20.0 * $u}] 1e-9 "x1 steady state"
+    # one step from zero: x1[1] = b1 u / (1 + (1 + S/Ci)/A)  (Ci (1 + 1/A) + S/A at the summing node)
+    set x1 [lindex [dict get $r x1] 1]
+    ilma::near $x1 [expr {0.1 * $u / (1.0 + 1.1 / 20.0)}] 1e-12 "x1 after one cycle"
+}
+
+# An ideal loop is charge-balanced: the mean of the DAC equals a DC input.
+ilma::test loop_dc_input_charge_balance {
+    set p [loop::ideal $caps]
+    foreach u {0.5 -1.2 0.05} {
+        set n 20000
+        set r [loop::run $p $n [lrepeat $n $u]]
+        set s 0; foreach v [lrange [dict get $r v] 100 end] { incr s $v }
+        set m [expr {3.3 * $s / double($n - 100)}]
+        # one bit of the mean is 2 vref / n; the states hold at most a volt or two
+        ilma::expect {abs($m - $u) < 3e-3} "DAC mean $m for input $u"
+    }
+}
+
+# The NTF: an ideal loop's in-band noise at -6 dBFS, and the resonator's gain of the
+# zeros at +-pi/(OSR sqrt 3) over zeros at DC (about 3.5 dB for order 2).
+ilma::test loop_ideal_sqnr_and_resonator_gain {
+    set p [loop::ideal $caps]
+    set s1 [spectrum [dict get [loop::run $p [expr {$::N + 1000}] [list amp [expr {3.3 * 0.5}] bin 37 n $::N]] v] 37]
+    set p0 $p; dict set p0 cg 0.0
+    set s0 [spectrum [dict get [loop::run $p0 [expr {$::N + 1000}] [list amp [expr {3.3 * 0.5}] bin 37 n $::N]] v] 37]
+    set q1 [dict get $s1 sndr]; set q0 [dict get $s0 sndr]
+    ilma::expect {$q1 > 71.5 && $q1 < 76.5} "SQNR with the resonator $q1 dB at -6 dBFS"
+    ilma::expect {$q0 > 68.0 && $q0 < 72.5} "SQNR without it $q0 dB"
+    ilma::expect {$q1 - $q0 > 1.5 && $q1 - $q0 < 6.0} "resonator gain [expr {$q1 - $q0}] dB"
+}
+
+# Comparator offset: the decision is sign(x2 + vos); states and bits follow it.
+ilma::test loop_comparator_offset_decides {
+    set p [loop::ideal $caps]
+    dict set p vos 0.05
+    set r [loop::run $p 2000 {amp 1.0 bin 37 n 65536}]
+    foreach v [dict get $r v] x [dict get $r x2] {
+        set want [expr {$x + 0.05 + $loop::tie >= 0 ? 1 : -1}]
+        if {$v != $want} { error "x2 $x decided $v" }
+    }
+    # the offset referred to x2 only moves the bits: a wrong sign would show here
+    set seen 0
+    foreach v [dict get $r v] x [dict get $r x2] { if {$x < 0 && $x > -0.05} { incr seen; ilma::expect {$v == 1} "x2 $x" } }
+    ilma::expect {$seen > 5} "only $seen states between -vos and 0"
+}
+
+# Clipping holds the states inside +-clip.
+ilma::test loop_clipping_bounds_states {
+    set p [loop::ideal $caps]
+    dict set p clip1 0.3; dict set p clip2 0.2
+    set r [loop::run $p 3000 {amp 2.5 bin 37 n 65536}]
+    foreach k {x1 x2} lim {0.3 0.2} {
+        foreach x [dict get $r $k] { if {abs($x) > $lim + 1e-12} { error "$k $x beyond $lim" } }
+    }
+}
+
+# A gain that falls over the swing: the solver meets x + m h(x) = Y to round-off, and
+# a constant-gain curve (a1sw = a1) gives the linear path's states.
+ilma::test loop_gain_curve_solver {
+    foreach Y {-1.3 -0.2 0.0 0.7 1.4} m {1.1 1.5 1.1 1.9 1.2} {
+        set ia 1e-3; set c3 2e-4
+        set x [loop::Solve $Y $m $ia $c3]
+        ilma::expect {abs($x + $m * ($ia * $x + $c3 * $x ** 3) - $Y) < 1e-13} "residual at Y=$Y"
+    }
+    set p [loop::ideal $caps]
+    dict set p a1 1000.0; dict set p a2 1000.0
+    set a [loop::run $p 500 {amp 1.5 bin 37 n 65536}]
+    dict set p a1sw 1000.0; dict set p a2sw 1000.0; dict set p xsw1 1.0; dict set p xsw2 1.0
+    set b [loop::run $p 500 {amp 1.5 bin 37 n 65536}]
+    ilma::expect {[dict get $a v] eq [dict get $b v]} "bits differ"
+    foreach x [dict get $a x1] y [dict get $b x1] { if {abs($x - $y) > 1e-9} { error "x1 $x vs $y" } }
+}
+
+# Noise at the input: white samples of known variance add sigma^2/OSR in band, so a
+# loop whose input noise dominates reads SNR = P_signal / (sigma^2 / OSR) (STF = z^-2).
+ilma::test loop_input_noise_reads_its_power {
+    expr {srand(7)}
+    set sig 0.05
+    set nz {}
+    for {set i 0} {$i < $::N + 1000} {incr i} {
+        set u1 [expr {max(rand(), 1e-300)}]; set u2 [expr {rand()}]
+        lappend nz [expr {$sig * sqrt(-2.0 * log($u1)) * cos(2 * acos(-1) * $u2)}]
+    }
+    set p [loop::ideal $caps]
+    set a [expr {3.3 * 0.1}]
+    set r [loop::run $p [expr {$::N + 1000}] [list amp $a bin 37 n $::N] [dict create s1 $nz]]
+    set s [spectrum [dict get $r v] 37]
+    set want [expr {10 * log10(($a ** 2 / 2) / ($sig ** 2 / 64.0))}]
+    # the loop's own quantization noise sits 20 dB below this noise
+    ilma::expect {abs([dict get $s snr] - $want) < 0.5} "SNR [dict get $s snr] dB, expected [format %.2f $want]"
+}
+
+ilma::test loop_parameters_refused_by_name {
+    set p [loop::ideal $caps]
+    dict unset p ci2
+    set rc [catch {loop::run $p 10 [lrepeat 10 0.0]} msg]
+    ilma::expect {$rc && [string match "*no ci2*" $msg]} $msg
+    set p [loop::ideal $caps]; dict set p cx 1
+    set rc [catch {loop::run $p 10 [lrepeat 10 0.0]} msg]
+    ilma::expect {$rc && [string match "*unknown key cx*" $msg]} $msg
+}
+
+# --- the sizing ---------------------------------------------------------------------
+
+set sz [loop::sizes]
+
+ilma::test loop_sizes_ratios_are_whole_units {
+    dict with sz {}
+    foreach k {cs1 ci1 cs2 cd2 ci2 cc} {
+        ilma::near [dict get $sz $k] [expr {[dict get $sz n_$k] * $cu}] 1e-5 $k
+    }
+    # the file holds six digits
+    ilma::near $b1 [expr {$cs1 / $ci1}] 1e-5 b1
+    ilma::near $c2 [expr {$cs2 / $ci2}] 1e-5 c2
+    ilma::near $a2 [expr {$cd2 / $ci2}] 1e-5 a2
+    # the NTF's condition a2 = 2 b1 c2 / (1 - g c2), to the unit's resolution
+    ilma::near $a2 [expr {2 * $b1 * $c2 / (1 - $gc2)}] 2e-3 "a2 against 2 b1 c2"
+    ilma::near $cg [expr {$ca * $cb / ($ca + $cb + $cc)}] 1e-5 cg
+    # zeros near the optimum pi/(OSR sqrt 3): within 10 % in g c2
+    set opt [expr {tan(acos(-1) / ($osr * sqrt(3))) ** 2}]
+    ilma::near $gc2 $opt 0.1 "g c2"
+    ilma::near $fb [expr {$fs / 2.0 / $osr}] 1e-9 fb
+}
+
+ilma::test loop_sizes_states_fit_the_gain_swing {
+    dict with sz {}
+    ilma::expect {$x1_max < $gain_swing / 1.2 && $x2_max < $gain_swing / 1.2} "states $x1_max $x2_max in +-$gain_swing"
+    # an independent run at the peak amplitude holds the states the file reports: the
+    # largest of 65536 states is an extreme, and the file's six-digit capacitors start
+    # another trajectory, so within 10 %
+    set p [loop::ideal [dict create vref $vref cs1 $cs1 ci1 $ci1 cg $cg cs2 $cs2 cd2 $cd2 ci2 $ci2]]
+    set r [loop::run $p [expr {$::N + 1000}] [list amp [expr {$vref * pow(10, $amp_peak / 20.0)}] bin 37 n $::N]]
+    set m 0; foreach x [lrange [dict get $r x1] 1000 end] { set m [expr {max($m, abs($x))}] }
+    ilma::expect {abs($m / $x1_max - 1) < 0.1} "x1 max $m at the peak vs $x1_max"
+}
+
+# The budget against the rows: with every allowance used the design keeps its margins.
+ilma::test loop_budget_meets_the_rows_with_margin {
+    ilma::spec::load
+    dict with sz {}
+    ilma::expect {$sndr_peak_est >= [dict get [ilma::spec::row sndr_peak] limit] + 2.5} "peak SNDR estimate $sndr_peak_est"
+    ilma::expect {$dr_est >= [dict get [ilma::spec::row dr] limit] + 3.5} "DR estimate $dr_est"
+    # kT/C of Cs1 from its definition, independent of the script: 4 k T / (0.9 Cs1 OSR)
+    set ktc [expr {4 * 1.380649e-23 * $temp_noise / (0.9 * $cs1 * $osr)}]
+    ilma::expect {sqrt($ktc) < $noise_thermal_total} "kT/C [expr {sqrt($ktc)}] within the total"
+}
+
+# The committed sizing is the script's: a fresh run writes the same CSV, note and plots.
+ilma::test loop_size_fresh_run_is_committed {
+    set out [file join $work size]
+    file delete -force $out
+    exec tclsh [ilma::root loop loop_size.tcl] -out $out 2>@1
+    foreach f {loop_sizes.csv loop_note.md plots/sqnr_amp.svg plots/states_hist.svg} {
+        set a [ilma::slurp [file join $out $f]]
+        set b [ilma::slurp [ilma::root loop $f]]
+        ilma::expect {$a eq $b} "$f differs from a fresh run (make regen rewrites it)"
+    }
+}
+
+ilma::test loop_size_unknown_option_one_line {
+    set rc [catch {exec tclsh [ilma::root loop loop_size.tcl] -bogus 2>@1} msg]
+    regsub {\nchild process exited abnormally$} $msg "" msg
+    ilma::expect {$rc && [llength [split [string trim $msg] \n]] == 1 && [string match "*-bogus*" $msg]} $msg
+}
+
+# --- the behavioural parameters -------------------------------------------------------
+
+source [ilma::root loop beh_params.tcl]
+set res [ilma::root build ota res]
+
+# Every value with a bench behind it is that bench's record; the others stand pending.
+ilma::test beh_params_equal_their_bench_records {
+    set p [loop::beh::compare [ilma::root loop beh_params.csv] $res]
+    ilma::expect {![llength $p]} [join $p "; "]
+    ilma::spec::load
+    set pend [lmap x [ilma::spec::pending] {lindex $x 0}]
+    dict for {n r} [loop::beh_rows] {
+        set bench [string match bench:* [dict get $r source]]
+        ilma::expect {$bench != ($n in $pend)} "$n: source [dict get $r source], pending: $pend"
+    }
+}
+
+# The gate: a copy of the file with one value moved just past the tolerance fails, just
+# inside passes; a bench row whose record key is gone, and a row with no source, fail.
+proc beh_variant {name how} {
+    set src [ilma::root loop beh_params.csv]
+    set rows [ilma::csv_read $src]
+    set out {}
+    foreach r $rows {
+        if {[dict get $r name] eq "ota_a0"} { set r [apply [list r $how] $r] }
+        lappend out $r
+    }
+    set f [file join $::work $name.csv]
+    ilma::csv_write $f {name value unit source why} $out
+    return $f
+}
+ilma::test beh_params_gate_edges {
+    set f [beh_variant past {dict set r value [expr {[dict get $r value] * (1 + 2.5e-5)}]}]
+    set p [loop::beh::compare $f $::res]
+    ilma::expect {[llength $p] == 1 && [string match "ota_a0: *" [lindex $p 0]]} "just past: $p"
+    set f [beh_variant inside {dict set r value [expr {[dict get $r value] * (1 + 2e-6)}]}]
+    ilma::expect {![llength [loop::beh::compare $f $::res]]} "just inside refused"
+    set f [beh_variant typed {dict set r source "typed in"}]
+    set p [loop::beh::compare $f $::res]
+    ilma::expect {[llength $p] == 1 && [string match "*source*" [lindex $p 0]]} "typed in: $p"
+    # a record without the key the source names
+    set d [file join $::work res_nokey]
+    file delete -force $d; file mkdir $d
+    foreach g [glob -directory $::res ota_*_tt_sch.txt] { file copy $g $d }
+    set t [ilma::slurp [file join $d ota_swing_tt_sch.txt]]
+    regsub -line {^a_min_db .*$} $t "" t
+    ilma::write [file join $d ota_swing_tt_sch.txt] $t
+    set p [loop::beh::compare [ilma::root loop beh_params.csv] $d]
+    ilma::expect {[llength $p] == 1 && [string match "*no a_min_db*" [lindex $p 0]]} "missing key: $p"
+}
