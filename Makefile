@@ -24,12 +24,14 @@ CORNERS := $(shell tclsh spec/check.tcl -corners $(FORM))
 include devices/devices.mk
 include ota/ota.mk
 include ota/layout.mk
+include loop/loop.mk
+include loop/beh.mk
 
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
 	@echo "make test       the tests (CI): the short flow from the committed sources, then tests/run.tcl"
-	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox, tcllib); name missing EDA tools"
-	@echo "make regen      device tables, their plots and page, OTA sizing, schematics and benches from their scripts"
+	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox, tcllib, python3-numpy); name missing EDA tools"
+	@echo "make regen      device tables, their plots and page, OTA and loop sizing, schematics and benches from their scripts"
 	@echo "make flow       benches at every corner, Monte Carlo, layout, DRC, LVS, extraction, faults"
 	@echo "make report     spec report (build/report/spec.md) and the not-met list"
 	@echo "make tables     the 30 device tables (devices/), timed  make tables-check  their tests"
@@ -38,11 +40,21 @@ help:
 	@echo "make ota-sim    OTA benches (schematic view)         make ota-pexsim    benches on the extraction"
 	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
 	@echo "make ota-datasheet   ota/ota_datasheet.md from the latest results"
+	@echo "make loop-size  the loop's sizing, system note and plots (loop/loop_note.md)"
+	@echo "make loop-params     loop/beh_params.csv from the OTA bench records"
+	@echo "make beh-short  the behavioural view against the reference loop, CI-size records"
+	@echo "make beh-full   full records over the amplitude sweep (long: about 15 min a record)"
+	@echo "make loop-sweep      peak SNDR, THD, DR of both views and loop/beh_datasheet.md"
+	@echo "make beh-bench  benchmark: behavioural view and Tcl loop, 4096 and 65536 cycles"
 	@echo "make clean      remove build/"
 	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 
+# The behavioural view's parameters come from the flow's bench records, and its full
+# sweep runs on those parameters: flow, then loop-params, then the sweep.
 all: setup regen
 	$(MAKE) flow
+	$(MAKE) loop-params
+	$(MAKE) beh-short beh-bench loop-sweep
 	$(MAKE) ota-png ota-datasheet report
 
 # Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
@@ -68,6 +80,8 @@ regen: tables
 	tclsh ota/ota_size.tcl
 	tclsh ota/ota_sch.tcl
 	tclsh ota/ota_tb.tcl
+	tclsh loop/loop_size.tcl
+	tclsh loop/dsm_beh_sch.tcl
 
 flow: ota-sim ota-signoff ota-pexsim ota-faults-sim ota-faults
 

@@ -52,13 +52,24 @@ proc loop::beh::derive {resdir} {
     # unity-gain frequency into the ac bench's load
     lappend rows [list ota_ugf [key $ac ac ugf] Hz [src ac ugf] "unity-gain frequency with the ac bench's load ota_cl"]
     lappend rows [list ota_cl [key $ac ac cl] F [src ac cl] "the ac bench's load per output"]
-    # slew: measured in the first integrator's configuration; its current per output is
-    # sr Ceff / 2 with Ceff the load the bench presents (cs2 plus cs1 in series with
-    # ci1), expressed as the slew rate that current gives into ota_cl, the model's load
-    set ceff [expr {[key $sl slew cs2] + [key $sl slew cs1] * [key $sl slew ci1] / ([key $sl slew cs1] + [key $sl slew ci1])}]
+    # The OTA's own output capacitance (junctions and overlaps of the output devices,
+    # from the slew bench's operating point): the model's single pole sees ota_cl + it.
+    foreach k {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2 cs1 ci1 cs2 sr} {
+        set $k [key $sl slew $k]
+    }
+    set cout [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8}]
+    lappend rows [list ota_cout $cout F [src slew {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8}] \
+        "the OTA's own output capacitance per side: drain junctions and overlaps of the output devices"]
+    # slew: measured in the first integrator's configuration, where each output carries
+    # sr Ceff / 2 into Ceff = cs2 + cout + ci1 in series with cs1 and the input's gate
+    # capacitance; expressed as the slew rate that current gives into ota_cl + ota_cout,
+    # the model's load
+    set cin [expr {$cgg_m2 + $cgsol_m2 + $cgdol_m2 + $lp_cgbov_m2}]
+    set ceff [expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
     set cl [key $ac ac cl]
-    lappend rows [list ota_sr [expr {[key $sl slew sr] * $ceff / $cl}] V/s [src slew {sr cs1 ci1 cs2}] \
-        "differential slew rate into ota_cl: the integrator bench's rate times its load over ota_cl"]
+    lappend rows [list ota_sr [expr {$sr * $ceff / ($cl + $cout)}] V/s \
+        [src slew {sr cs1 ci1 cs2 cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2}] \
+        "differential slew rate into ota_cl + ota_cout: the integrator bench's rate times its load over the model's"]
     # output swing: where the incremental gain has fallen 20 dB below its value at zero
     lappend rows [list ota_swing [key $sw swing vod_lim] V [src swing vod_lim] \
         "differential output where the incremental gain is 20 dB below its centre value"]
@@ -124,7 +135,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             lassign $r n v u s w
             append t [::csv::join [list $n [format %.6g $v] $u $s $w]] \n
         }
-        ilma::write $out $t
+        ilma::update $out $t
         puts "wrote $out"
     }
 }

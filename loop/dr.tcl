@@ -57,3 +57,18 @@ proc loop::dr {pairs} {
     }
     return [expr {$sum / $used}]
 }
+
+# The peak of a sweep, a list of {amp sndr ...} in amplitude order: one record's SNDR
+# scatters by half a dB, so the peak is the highest mean of three neighbouring points,
+# at the middle one's amplitude. Returns {peak amp}.
+proc loop::peak {sweep} {
+    set n [llength $sweep]
+    if {$n < 3} { error "loop::peak: $n points, 3 or more needed" }
+    set best -1e9
+    for {set i 1} {$i < $n - 1} {incr i} {
+        set m 0.0
+        foreach j [list [expr {$i - 1}] $i [expr {$i + 1}]] { set m [expr {$m + [lindex $sweep $j 1]}] }
+        if {$m > $best} { set best $m; set k $i }
+    }
+    list [expr {$best / 3.0}] [lindex $sweep $k 0]
+}

@@ -11,13 +11,6 @@ namespace eval loop {
     variable paramcols {name value unit source why}
 }
 
-proc loop::Columns {file want} {
-    set hdr [ilma::csv_header $file]
-    foreach c $want {
-        if {$c ni $hdr} { error "$file:1: no column $c; the header is [join $hdr ,], the file needs [join $want ,]" }
-    }
-}
-
 proc loop::Namerow {r} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $r name]]} {
         error "column name: \"[dict get $r name]\" is not a parameter name"
@@ -29,7 +22,7 @@ proc loop::Namerow {r} {
 proc loop::sizes {{file {}}} {
     variable sizecols
     if {$file eq ""} { set file [ilma::root loop loop_sizes.csv] }
-    Columns $file $sizecols
+    ilma::csv_columns $file $sizecols
     set d [dict create]
     foreach r [ilma::csv_read $file loop::Namerow] { dict set d [dict get $r name] [dict get $r value] }
     return $d
@@ -39,7 +32,7 @@ proc loop::sizes {{file {}}} {
 proc loop::beh_rows {{file {}}} {
     variable paramcols
     if {$file eq ""} { set file [ilma::root loop beh_params.csv] }
-    Columns $file $paramcols
+    ilma::csv_columns $file $paramcols
     set d [dict create]
     foreach r [ilma::csv_read $file loop::Namerow] {
         dict set d [dict get $r name] [dict filter $r key value unit source why]

@@ -31,6 +31,12 @@ namespace eval loop {
 #   eps1 eps2      settling error fraction left at the end of phi2 (0 for ideal)
 #   clip1 clip2    output clipping, differential V (inf for none)
 #   vos            comparator offset, referred to x2, V
+# optional (the resonator branch's load on the first summing node; default cg):
+#   cgl            the capacitance the resonator branch hangs on the summing node in phi2,
+#                  which enters S with cs1. A capacitive T network (ca from x2's side to
+#                  the middle node, cc from there to the common mode, cb on to the summing
+#                  node) transfers cg = ca cb/(ca+cb+cc) but loads the node with
+#                  cb (ca+cc)/(ca+cb+cc), its middle node floating and ca's far end at vcm.
 # optional (a gain that falls over the swing; default: constant gain):
 #   a1sw a2sw      incremental gain at the output +-xsw1 / +-xsw2 (V/V)
 #   xsw1 xsw2      the output (differential V) where that gain holds
@@ -38,7 +44,7 @@ namespace eval loop {
 # h(x) = x/a + (1/asw - 1/a) x^3/(3 xsw^2): an odd curve, the third-order distortion of
 # a differential output stage whose gain drops towards its rails.
 proc loop::keys {} { list vref cs1 ci1 cg cs2 cd2 ci2 a1 a2 eps1 eps2 clip1 clip2 vos }
-proc loop::optional {} { list a1sw a2sw xsw1 xsw2 }
+proc loop::optional {} { list a1sw a2sw xsw1 xsw2 cgl }
 
 proc loop::check_params {p} {
     foreach k [keys] {
@@ -82,7 +88,7 @@ proc loop::run {p n u {noise ""}} {
         }
     }
     set lin [expr {$c31 == 0.0 && $c32 == 0.0}]
-    set S1 [expr {double($cs1 + $cg)}]
+    set S1 [expr {double($cs1 + ([info exists cgl] ? $cgl : $cg))}]
     set S2 [expr {double($cs2 + $cd2)}]
     set k1s [expr {$cs1 / double($ci1)}]
     set k1g [expr {$cg / double($ci1)}]

@@ -44,20 +44,20 @@ proc loop::note::write {file d} {
 
     append t "## Scaling and coefficients\n\n"
     append t "States scale linearly with b1 (x1) and b1 c2 (x2) while the NTF stays the same, so one\n"
-    append t "sweep of the normalised loop sets both: up to the peak-SQNR amplitude x1 may reach\n"
+    append t "sweep of the normalised loop sets both: up to the design amplitude (its peak) x1 may reach\n"
     append t "+-1.0 V differential, two thirds of a swing over which a folded cascode at 3.3 V keeps\n"
     append t "every device saturated, and x2, which only carries its sign to the comparator, +-0.5 V.\n"
     append t "b1 is 1/(2m) so that Cd2/Cs2 = 2 b1 comes out in whole units.\n\n"
     append t "| name | value | why |\n|---|---|---|\n"
-    foreach k {b1 c2 a2 g gc2 x1_max x2_max gain_swing amp_peak amp_msa sqnr_peak dr_ideal} { append t "[row $k]\n" }
+    foreach k {b1 c2 a2 g gc2 amp_design x1_max x2_max gain_swing amp_peak amp_msa sqnr_peak dr_ideal} { append t "[row $k]\n" }
     append t "\n!\[SQNR against amplitude\](plots/sqnr_amp.svg)\n\n"
-    append t "!\[State histograms at the peak amplitude\](plots/states_hist.svg)\n\n"
+    append t "!\[State histograms at the design amplitude\](plots/states_hist.svg)\n\n"
 
     append t "## Capacitors\n\n"
     append t "Every capacitor is a whole number of one unit cap_cmim square, so ratios are set by\n"
     append t "counts and the common-centroid layout can interleave them.\n\n"
     append t "| name | units | value | why |\n|---|---|---|---|\n"
-    foreach k {cs1 ci1 ca cb cc cg cs2 cd2 ci2} {
+    foreach k {cs1 ci1 ca cb cc cg cgl cs2 cd2 ci2} {
         set nu [expr {[info exists V(n_$k)] ? $V(n_$k) : "-"}]
         append t "| `$k` | $nu | [fmt $V($k) $U($k)] | $W($k) |\n"
     }
@@ -110,5 +110,5 @@ proc loop::note::write {file d} {
         append t "| $what | [format %.3g $pw] | [fmt [expr {sqrt($pw)}] Vrms] | $db | $why |\n"
     }
     append t "\n| total | value | why |\n|---|---|---|\n[row noise_thermal_total]\n[row sndr_peak_est]\n[row dr_est]\n"
-    ilma::write $file $t
+    ilma::update $file $t
 }

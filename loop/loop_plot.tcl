@@ -1,5 +1,5 @@
 # Pictures of the loop's system note, drawn by gnuplot from Tcl: the SQNR against the
-# input amplitude, and the histograms of the two states at the peak amplitude.
+# input amplitude, and the histograms of the two states at the design amplitude.
 namespace eval loop::plot {
     variable size {900 420}
     variable font "sans,11"
@@ -13,7 +13,8 @@ proc loop::plot::Run {dir name out} {
     set rc [catch {exec gnuplot $name.gp 2>@1} msg]
     cd $here
     if {$rc || [string trim $msg] ne ""} { error "gnuplot: [string range $msg 0 600] (script $dir/$name.gp)" }
-    file copy -force [file join $dir $name.svg] $out
+    # the picture replaces the committed one only when it differs (make compares times)
+    ilma::update $out [ilma::slurp [file join $dir $name.svg]]
 }
 
 proc loop::plot::Head {name title} {
@@ -38,8 +39,9 @@ proc loop::plot::sqnr {out dir sweep nsweep} {
     Run $dir sqnr $out
 }
 
-# Histograms of x1 and x2 (V, differential), 0.02 V bins, as a share of the cycles.
-proc loop::plot::hist {out dir x1 x2 amp} {
+# Histograms of x1 and x2 (V, differential), 0.02 V bins, as a share of the cycles, with
+# the swing over which the OTA's gain row is held.
+proc loop::plot::hist {out dir x1 x2 amp swing} {
     set d ""
     foreach l [list $x1 $x2] {
         array unset h
@@ -51,11 +53,36 @@ proc loop::plot::hist {out dir x1 x2 amp} {
         append d "\n\n"
     }
     ilma::write [file join $dir hist.dat] $d
-    set gp [Head hist "Reference loop: state histograms at the peak amplitude ($amp dBFS)"]
+    set gp [Head hist "Reference loop: state histograms at the design amplitude ($amp dBFS)"]
     append gp "set xlabel 'integrator output, differential (V)'\nset ylabel 'share of cycles per 20 mV'\n"
     append gp "set style fill transparent solid 0.4\nset xrange \[-1.5:1.5\]\n"
+    # the swing the OTA gain row is held over
+    foreach x [list -$swing $swing] {
+        append gp "set arrow from $x, graph 0 to $x, graph 1 nohead dt 2 lc rgb '#d62728'\n"
+    }
+    append gp "set label 'OTA gain row over +-$swing V' at $swing, graph 0.6 right offset -0.5,0 tc rgb '#d62728'\nset key left top\n"
     append gp "plot 'hist.dat' index 0 with boxes lc rgb '#1f77b4' title 'x1 (OTA1)', \\\n"
     append gp "  'hist.dat' index 1 with boxes lc rgb '#ff7f0e' title 'x2 (OTA2)'\n"
     ilma::write [file join $dir hist.gp] $gp
     Run $dir hist $out
+}
+
+# SNDR against amplitude of the behavioural view and the reference loop (records from
+# loop_sweep.tcl: dicts with amp, beh and tcl spectra), with each one's slope-1 DR line.
+proc loop::plot::views {out dir recs drb drt} {
+    set d ""
+    foreach v {beh tcl} {
+        foreach r $recs { append d [format "%g %.3f\n" [dict get $r amp] [dict get [dict get $r $v] sndr]] }
+        append d "\n\n"
+    }
+    ilma::write [file join $dir views.dat] $d
+    set gp [Head views "SNDR in 10 kHz against input amplitude: behavioural view and reference loop"]
+    append gp "set xlabel 'input amplitude (dBFS)'\nset ylabel 'SNDR (dB)'\nset key left top\n"
+    append gp "set xrange \[-95:0\]\nset yrange \[-10:90\]\n"
+    append gp "plot 'views.dat' index 0 with linespoints lw 2 pt 7 title 'behavioural view (ngspice, Verilog-A)', \\\n"
+    append gp "  'views.dat' index 1 with linespoints lw 1 pt 6 dt 2 title 'reference loop (Tcl)', \\\n"
+    append gp "  x + [format %.3f $drb] with lines lc rgb '#888888' dt 3 title 'slope 1, DR [format %.1f $drb] dB (behavioural)', \\\n"
+    append gp "  70 with lines lc rgb '#d62728' dt 3 title 'peak SNDR row (70 dB)'\n"
+    ilma::write [file join $dir views.gp] $gp
+    Run $dir views $out
 }

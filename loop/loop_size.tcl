@@ -58,18 +58,15 @@ proc size::sim {p amp bin {tag s}} {
     return $s
 }
 
-# The peak of an SQNR sweep {amp sqnr ...}: one record's SQNR scatters by half a dB, so
-# the peak is the highest mean of three neighbouring points, at the middle one's
-# amplitude.
-proc size::peak {sweep} {
-    set best -1e9
-    set n [llength $sweep]
-    for {set i 1} {$i < $n - 1} {incr i} {
-        set m 0.0
-        foreach j [list [expr {$i - 1}] $i [expr {$i + 1}]] { set m [expr {$m + [lindex $sweep $j 1]}] }
-        if {$m > $best} { set best $m; set k $i }
+# The largest |x1|, |x2| and one-phase steps of each over the sweep's records {amp sqnr
+# max_x1 max_x2 step1 step2} at amplitudes up to amax.
+proc size::maxima {sweep amax} {
+    set m {0 0 0 0}
+    foreach r $sweep {
+        if {[lindex $r 0] > $amax} continue
+        set m [lmap a $m b [lrange $r 2 5] {expr {max($a, $b)}}]
     }
-    list [expr {$best / 3.0}] [lindex $sweep $k 0]
+    return $m
 }
 
 # unit counts -> the loop's parameter dict (ideal OTAs and comparator)
@@ -78,10 +75,13 @@ proc size::params {u vref n} {
     set cs1 [expr {[dict get $n cs1] * $cu}]
     set ci1 [expr {[dict get $n ci1] * $cu}]
     set cg [expr {$cu / ([dict get $n cc] + 2.0)}]
+    # the T network's load on the summing node in phi2: cb over ca + cc (its middle node
+    # floats, ca's far end at the common mode)
+    set cgl [expr {$cu * ($cu + [dict get $n cc] * $cu) / ((2.0 + [dict get $n cc]) * $cu)}]
     set cs2 [expr {[dict get $n cs2] * $cu}]
     set cd2 [expr {[dict get $n cd2] * $cu}]
     set ci2 [expr {[dict get $n ci2] * $cu}]
-    loop::ideal [dict create vref $vref cs1 $cs1 ci1 $ci1 cg $cg cs2 $cs2 cd2 $cd2 ci2 $ci2]
+    loop::ideal [dict create vref $vref cs1 $cs1 ci1 $ci1 cg $cg cgl $cgl cs2 $cs2 cd2 $cd2 ci2 $ci2]
 }
 
 ilma::main loop_size.tcl {
@@ -99,7 +99,9 @@ ilma::main loop_size.tcl {
     if {$quick} { set size::N 16384 }
     set pi $size::pi
     set kB $size::kB
-    set size::rundir [ilma::rundir loop_size[expr {$quick ? "_quick" : ""}]]
+    # a run folder of its own for each output folder, so that two runs never share one
+    set tag [expr {$outdir eq [ilma::root loop] ? "" : "_[regsub -all {[^A-Za-z0-9]} [file tail $outdir] _]"}]
+    set size::rundir [ilma::rundir loop_size$tag[expr {$quick ? "_quick" : ""}]]
     ilma::spec::load
     set rows {}
     proc put {name value unit why} {
@@ -144,18 +146,11 @@ ilma::main loop_size.tcl {
     }
     # peak SQNR and its amplitude; the most stable input: the largest amplitude whose
     # SQNR is within 6 dB of the peak (beyond it the loop overloads)
-    lassign [size::peak $sweep] peak apk
+    lassign [loop::peak $sweep] peak apk
     set msa -1e9
     foreach r $sweep { lassign $r a q; if {$a >= $apk && $q >= $peak - 6} { set msa $a } }
     set dr_ideal [loop::dr [lmap r $sweep {lrange $r 0 1}]]
-    # state maxima at every amplitude up to the peak's
-    set x1n 0; set x2n 0; set st1n 0; set st2n 0
-    foreach r $sweep {
-        lassign $r a q m1 m2 s1 s2
-        if {$a > $apk} continue
-        set x1n [expr {max($x1n, $m1)}]; set x2n [expr {max($x2n, $m2)}]
-        set st1n [expr {max($st1n, $s1)}]; set st2n [expr {max($st2n, $s2)}]
-    }
+    lassign [size::maxima $sweep $apk] x1n x2n st1n st2n
 
     # --- the unit capacitor ---------------------------------------------------------------
     # cap_cmim: area and perimeter terms of the kit's model (cornerCAP.lib cap_typ,
@@ -252,6 +247,7 @@ ilma::main loop_size.tcl {
     put n_cc $ncc "" "units of cu"
     put cc [expr {$ncc * $cu}] F "resonator T network: middle node to the common mode"
     put cg $cg F "resonator: effective transfer capacitance ca cb/(ca + cb + cc)"
+    put cgl [dict get $p cgl] F "resonator: its load on the summing node in phi2, cb (ca + cc)/(ca + cb + cc)"
     put b1 $b1 "" "first integrator gain cs1/ci1"
     put c2 $c2 "" "second integrator gain on x1, cs2/ci2"
     put a2 $a2 "" "second integrator DAC gain cd2/ci2"
@@ -264,23 +260,22 @@ ilma::main loop_size.tcl {
     foreach a $amps {
         set s [size::sim $p $a $bin d]
         lappend dsweep [list $a [dict get $s sndr] [dict get $s max_x1] [dict get $s max_x2] [dict get $s step1] [dict get $s step2]]
-        if {$a == $apk} { set hist [list [dict get $s rec_x1] [dict get $s rec_x2]] }
+        set recx($a) [list [dict get $s rec_x1] [dict get $s rec_x2]]
     }
-    lassign [size::peak $dsweep] dpeak dapk
+    lassign [loop::peak $dsweep] dpeak dapk
+    # the states at the design amplitude (the normalised loop's peak, where the scaling
+    # and the budget were set), the same amplitude as the maxima below
+    set hist $recx($apk)
+    array unset recx
     set ddr [loop::dr [lmap r $dsweep {lrange $r 0 1}]]
-    set x1m 0; set x2m 0; set st1 0; set st2 0
-    foreach r $dsweep {
-        lassign $r a q m1 m2 s1 s2
-        if {$a > $apk} continue
-        set x1m [expr {max($x1m, $m1)}]; set x2m [expr {max($x2m, $m2)}]
-        set st1 [expr {max($st1, $s1)}]; set st2 [expr {max($st2, $s2)}]
-    }
+    lassign [size::maxima $dsweep $apk] x1m x2m st1 st2
     put sqnr_peak [format %.2f $dpeak] dB "ideal loop with these capacitors, peak SQNR (mean of three neighbouring amplitudes around [format %g $dapk] dBFS)"
     put amp_peak $dapk dBFS "amplitude of the peak SQNR"
+    put amp_design $apk dBFS "design amplitude: the normalised loop's peak, where the states and the budget were set"
     put amp_msa $msa dBFS "largest amplitude within 6 dB of the peak SQNR (beyond it the loop overloads)"
     put dr_ideal [format %.2f $ddr] dB "ideal loop: dynamic range from the amplitude sweep (slope-1 fit)"
-    put x1_max [format %.4f $x1m] V "largest |x1| up to the peak amplitude (differential)"
-    put x2_max [format %.4f $x2m] V "largest |x2| up to the peak amplitude (differential)"
+    put x1_max [format %.4f $x1m] V "largest |x1| up to the design amplitude (differential)"
+    put x2_max [format %.4f $x2m] V "largest |x2| up to the design amplitude (differential)"
     set swing [expr {ceil(1.25 * max($x1m, $x2m) / 0.05) * 0.05}]
     put gain_swing [format %.2f $swing] V "the OTA gain row holds over +- this differential output: the states' maximum + 25 %"
 
@@ -326,7 +321,7 @@ ilma::main loop_size.tcl {
     put c_cmp $ccmp F "comparator input capacitance per side (estimate, held in the comparator's issue)"
     set cs1v [dict get $p cs1]; set ci1v [dict get $p ci1]; set cs2v [dict get $p cs2]
     set cd2v [dict get $p cd2]; set ci2v [dict get $p ci2]
-    set S1 [expr {$cs1v + $cg}]; set S2 [expr {$cs2v + $cd2v}]
+    set S1 [expr {$cs1v + [dict get $p cgl]}]; set S2 [expr {$cs2v + $cd2v}]
     # phi2: each OTA integrates; its feedback factor and load (per side, to ground)
     set beta1 [expr {$ci1v / ($ci1v + $S1 + $cp)}]
     set cl1 [expr {$ci1v * ($S1 + $cp) / ($ci1v + $S1 + $cp)}]
@@ -421,20 +416,19 @@ ilma::main loop_size.tcl {
     # --- files -------------------------------------------------------------------------
     file mkdir $outdir
     set csv [file join $outdir loop_sizes.csv]
-    set fh [open $csv w]
-    puts $fh "name,value,unit,why"
+    set t "name,value,unit,why\n"
     foreach r $rows {
         lassign $r k v u w
         if {[string is double -strict $v] && ![string is integer -strict $v]} { set v [format %.6g $v] }
-        puts $fh [::csv::join [list $k $v $u $w]]
+        append t [::csv::join [list $k $v $u $w]] \n
     }
-    close $fh
+    ilma::update $csv $t
     puts "wrote $csv"
     # plots and the note
     set pdir [file join $outdir plots]
     file mkdir $pdir
     loop::plot::sqnr [file join $pdir sqnr_amp.svg] $size::rundir $dsweep $sweep
-    loop::plot::hist [file join $pdir states_hist.svg] $size::rundir {*}$hist $dapk
+    loop::plot::hist [file join $pdir states_hist.svg] $size::rundir {*}$hist $apk [format %.2f $swing]
     set d [dict create thd $thd_run rows $rows budget $budget pfs $pfs sweep $dsweep nsweep $sweep \
         peak $peak apk $apk dr_ideal $dr_ideal gc2opt $gc2 N $size::N]
     source [file join [ilma::root loop] loop_note.tcl]

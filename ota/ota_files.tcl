@@ -10,13 +10,6 @@ namespace eval ota {
     variable models {sg13_hv_nmos sg13_hv_pmos}
 }
 
-proc ota::Columns {file want} {
-    set hdr [ilma::csv_header $file]
-    foreach c $want {
-        if {$c ni $hdr} { error "$file:1: no column $c; the header is [join $hdr ,], the file needs [join $want ,]" }
-    }
-}
-
 # A row of ota_sizes.csv, as csv_read's check, column by column in the file's order.
 proc ota::Sizerow {r} {
     variable models
@@ -43,7 +36,7 @@ proc ota::Sizerow {r} {
 proc ota::sizes {{file {}}} {
     variable sizecols
     if {$file eq ""} { set file [ilma::root ota ota_sizes.csv] }
-    Columns $file $sizecols
+    ilma::csv_columns $file $sizecols
     return [ilma::csv_read $file ota::Sizerow]
 }
 
@@ -58,6 +51,6 @@ proc ota::Paramrow {r} {
 proc ota::params {{file {}}} {
     variable paramcols
     if {$file eq ""} { set file [ilma::root ota ota_params.csv] }
-    Columns $file $paramcols
+    ilma::csv_columns $file $paramcols
     return [ilma::csv_read $file ota::Paramrow]
 }

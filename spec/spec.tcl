@@ -39,15 +39,16 @@ parameters loop/beh_params.csv
 row sndr_peak {quantity "peak SNDR in 10 kHz" unit dB sense min brief 70 limit 70
     kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""
     decision confirmed analysis "The reference loop with the designed capacitors (NTF zeros
-    at +-pi/(OSR sqrt 3) by the resonator) peaks at 73 to 74 dB SQNR near -5 dBFS. The noise
-    budget (kT/C of Cs1 = 3 units at 85 C and the smallest MIM corner, an OTA 1/f allowance
-    of 73 uVrms, OTA thermal, the second integrator) leaves about 74 dB with every allowance
-    used, 3 dB above 70 dB within scatter: met with margin, nothing to revise."}
+    at +-pi/(OSR sqrt 3) by the resonator) peaks at 73.5 dB SQNR near -5 dBFS (the mean of
+    three neighbouring amplitudes). The noise budget (kT/C of Cs1 = 7 units, 172 fF, at 85 C
+    and the smallest MIM corner; an OTA 1/f allowance of 46 uVrms; OTA thermal; the second
+    integrator: 75 uVrms in all) leaves 73.2 dB with every allowance used, 3.2 dB above the
+    row: met with margin, nothing to revise."}
 row dr {quantity "dynamic range" unit dB sense min brief 74 limit 74
     kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""
     decision confirmed analysis "The ideal loop's slope-1 fit crosses 0 dB SQNR 82 dB below
     full scale (full scale +-VDD differential, references VDD and VSS); the budget's
-    thermal and 1/f noise (115 uVrms in band) brings it to 80.5 dB, 6 dB above the row."}
+    thermal and 1/f noise (75 uVrms in band) brings it to 81.3 dB, 7 dB above the row."}
 row ota_gain {quantity "OTA DC gain: minimum incremental gain dVout/dVin over the integrator output swing +-gain_swing (loop/loop_sizes.csv), differential"
     unit dB sense min brief 60 limit 60
     kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
@@ -63,7 +64,7 @@ row ota_gain {quantity "OTA DC gain: minimum incremental gain dVout/dVin over th
     fault (gain at the kit's minimum L) must fall below it."}
 row ota_pm {quantity "OTA phase margin" unit deg sense min brief 60 limit 60
     kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
-    decision confirmed analysis "Each OTA settles linearly in phi2 with feedback factor 0.86
+    decision confirmed analysis "Each OTA settles linearly in phi2 with feedback factor 0.89
     (first) and 0.64 (second) to 0.1 % in t_settle = 361 ns. At 60 degrees the closed-loop
     step overshoots under 10 % and reaches 0.1 % within about 1.2 times the single-pole
     time; at 50 degrees ringing lengthens that by a third. Kept at 60."}
@@ -75,8 +76,8 @@ row i_analog {quantity "analog current at 3.3 V" unit uA sense max brief 250 lim
     The design goal is 40 uA; the row's 250 uA stands as the brief's."}
 row area {quantity "area" unit mm2 sense max brief 0.2 limit 0.2
     kind binding block modulator corners {tt} views {pex} rev 0 reason ""
-    decision confirmed analysis "The capacitors are 2 x 70 units of a 4 um MIM square, about
-    0.007 mm2 with spacing and dummies; two OTAs, comparator, clocks and switches add about
+    decision confirmed analysis "The capacitors are 2 x 103 units of a 4 um MIM square, about
+    0.008 mm2 with spacing and dummies; two OTAs, comparator, clocks and switches add about
     0.03 mm2. The brief's 0.2 mm2 is kept."}
 
 # Stretch rows: measured and printed, never gate.

@@ -162,11 +162,11 @@ ilma::test loop_sizes_ratios_are_whole_units {
 ilma::test loop_sizes_states_fit_the_gain_swing {
     dict with sz {}
     ilma::expect {$x1_max < $gain_swing / 1.2 && $x2_max < $gain_swing / 1.2} "states $x1_max $x2_max in +-$gain_swing"
-    # an independent run at the peak amplitude holds the states the file reports: the
+    # an independent run at the design amplitude holds the states the file reports: the
     # largest of 65536 states is an extreme, and the file's six-digit capacitors start
     # another trajectory, so within 10 %
     set p [loop::ideal [dict create vref $vref cs1 $cs1 ci1 $ci1 cg $cg cs2 $cs2 cd2 $cd2 ci2 $ci2]]
-    set r [loop::run $p [expr {$::N + 1000}] [list amp [expr {$vref * pow(10, $amp_peak / 20.0)}] bin 37 n $::N]]
+    set r [loop::run $p [expr {$::N + 1000}] [list amp [expr {$vref * pow(10, $amp_design / 20.0)}] bin 37 n $::N]]
     set m 0; foreach x [lrange [dict get $r x1] 1000 end] { set m [expr {max($m, abs($x))}] }
     ilma::expect {abs($m / $x1_max - 1) < 0.1} "x1 max $m at the peak vs $x1_max"
 }
@@ -249,4 +249,39 @@ ilma::test beh_params_gate_edges {
     ilma::write [file join $d ota_swing_tt_sch.txt] $t
     set p [loop::beh::compare [ilma::root loop beh_params.csv] $d]
     ilma::expect {[llength $p] == 1 && [string match "*no a_min_db*" [lindex $p 0]]} "missing key: $p"
+}
+
+# The planted fault "integrating capacitor halved" at system level: the reference loop
+# with the behavioural view's parameters and Ci1 halved (b1 doubled, the NTF's condition
+# a2 = 2 b1 c2 broken, x1 past the OTA's swing) falls far below the peak-SNDR row at the
+# peak amplitude, while the loop as sized meets it. The modulator's layout (a later
+# issue) must show the same through LVS and the extracted view's SNDR.
+ilma::test loop_fault_ci1_halved_fails_the_sndr_row {
+    source [ilma::root loop beh_model.tcl]
+    ilma::spec::load
+    set lim [dict get [ilma::spec::row sndr_peak] limit]
+    set p [loop::beh_tcl_params [loop::sizes] [loop::beh_params]]
+    set a [expr {[dict get $sz vref] * pow(10, [dict get $sz amp_peak] / 20.0)}]
+    foreach f {1.0 0.5} {
+        set q $p; dict set q ci1 [expr {[dict get $p ci1] * $f}]
+        set q_sndr($f) [dict get [spectrum [dict get [loop::run $q [expr {$::N + 1000}] [list amp $a bin 37 n $::N]] v] 37] sndr]
+    }
+    ilma::expect {$q_sndr(1.0) >= $lim} "the loop as sized: SNDR $q_sndr(1.0) dB"
+    ilma::expect {$q_sndr(0.5) < $lim - 10} "Ci1 halved: SNDR $q_sndr(0.5) dB, not caught by the $lim dB row"
+}
+
+# The reference loop's command: the bitstream and both states it writes are loop::run's.
+ilma::test loop_run_cli_writes_bits_and_states {
+    set d [file join $work cli]
+    exec tclsh [ilma::root loop loop_run.tcl] -cycles 300 -amp -6 -bin 13 -n 4096 -noiseless -out $d
+    set p [loop::beh_tcl_params [loop::sizes] [loop::beh_params]]
+    set r [loop::run $p 300 [loop::beh_stimulus [loop::sizes] -6 13 4096]]
+    set b [loop::beh_read $d]
+    ilma::expect {[dict get $b v] eq [dict get $r v]} "bits differ"
+    foreach k {x1 x2} {
+        foreach x [dict get $b $k] y [dict get $r $k] { if {abs($x - $y) > 1e-8} { error "$k $x vs $y" } }
+    }
+    set rc [catch {exec tclsh [ilma::root loop loop_run.tcl] -cycles 3 -amp -6 -bin 13 -n 4096 -out $d 2>@1} msg]
+    regsub {\nchild process exited abnormally$} $msg "" msg
+    ilma::expect {$rc && [llength [split [string trim $msg] \n]] == 1 && [string match "*-seed S and -noiseless*" $msg]} $msg
 }

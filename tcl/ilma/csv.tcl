@@ -63,3 +63,12 @@ proc ilma::csv_numeric {cols r} {
         if {![string is double -strict $v]} { error "column $c: \"$v\" is not a number" }
     }
 }
+
+# Refuses a file whose header lacks a column the reader needs, naming the header and
+# the columns wanted: "FILE:1: no column X; the header is ..., the file needs ...".
+proc ilma::csv_columns {file want} {
+    set hdr [csv_header $file]
+    foreach c $want {
+        if {$c ni $hdr} { error "$file:1: no column $c; the header is [join $hdr ,], the file needs [join $want ,]" }
+    }
+}

@@ -29,6 +29,14 @@ proc ilma::write {file text} {
     return $file
 }
 
+# Writes file only when its content would change, so that make sees a committed source
+# that a regeneration left as it was as unchanged (its time stays). 1 when written.
+proc ilma::update {file text} {
+    if {[file exists $file] && [slurp $file] eq $text} { return 0 }
+    write $file $text
+    return 1
+}
+
 proc ilma::slurp {file} {
     set fh [open $file]; set t [read $fh]; close $fh; return $t
 }

@@ -8,26 +8,29 @@ namespace eval ilma::sch {
     array set pincache {}
 }
 
-proc ilma::sch::symfile {sym} {
-    set dirs [list [ilma::root ota] [ilma::root] [ilma::kit libs.tech xschem] \
-                  /usr/local/share/xschem/xschem_library/devices /usr/share/xschem/xschem_library/devices]
+# The file of a symbol: first in the folders given (a generator's own), then the
+# project's, the kit's and xschem's device library.
+proc ilma::sch::symfile {sym {first {}}} {
+    set dirs [concat $first [list [ilma::root ota] [ilma::root loop] [ilma::root] [ilma::kit libs.tech xschem] \
+                  /usr/local/share/xschem/xschem_library/devices /usr/share/xschem/xschem_library/devices]]
     foreach d $dirs {
-        if {[file exists [file join $d $sym]]} { return [file join $d $sym] }
+        if {$d ne "" && [file exists [file join $d $sym]]} { return [file join $d $sym] }
     }
     error "symbol $sym not found"
 }
 
-# pin name -> {x y} of a symbol, from its B 5 boxes
-proc ilma::sch::pins {sym} {
+# pin name -> {x y} of a symbol, from its B 5 boxes, in their order (the pin order)
+proc ilma::sch::pins {sym {first {}}} {
     variable pincache
-    if {[info exists pincache($sym)]} { return $pincache($sym) }
+    set f [symfile $sym $first]
+    if {[info exists pincache($f)]} { return $pincache($f) }
     set p {}
-    foreach line [split [ilma::slurp [symfile $sym]] \n] {
+    foreach line [split [ilma::slurp $f] \n] {
         if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*name=(\S+)} $line -> x1 y1 x2 y2 nm]} {
             dict set p $nm [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
         }
     }
-    set pincache($sym) $p
+    set pincache($f) $p
     return $p
 }
 

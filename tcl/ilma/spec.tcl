@@ -437,7 +437,7 @@ proc ilma::spec::report {{file ""} {dir ""}} {
     set nm [notmet $dir]
     set t "# ILMA specification check\n\n"
     append t "Table: `[dict get [Table] file]`, release: **[release]**. "
-    append t "Not-met list: **[llength $nm]** binding rows"
+    append t "Not-met list: **[llength $nm]** binding rows and **[llength [pending]]** parameters without a bench"
     append t [expr {[release] eq "none" ? " (printed, not gating before the first release).\n\n" : " (a binding miss fails CI).\n\n"}]
     append t "| corner | MOS | CAP | temp (C) | VDD (V) |\n|---|---|---|---|---|\n"
     foreach c [corners] {
@@ -469,6 +469,12 @@ proc ilma::spec::report {{file ""} {dir ""}} {
             set src [string map {| /} [dict get $x source]]
             append t "| [dict get $x corner] | [dict get $x view] | $v | $st | $src |\n"
         }
+        append t \n
+    }
+    set pend [pending]
+    if {[llength $pend]} {
+        append t "## Parameters without a bench (in the not-met list)\n\n| parameter | why |\n|---|---|\n"
+        foreach x $pend { append t "| [lindex $x 0] | [lindex $x 1] |\n" }
         append t \n
     }
     ilma::write $file $t

@@ -1,0 +1,55 @@
+# The behavioural view of the loop (loop/va, loop/dsm_beh.sch) beside the reference loop
+# (loop::run). Included by the top Makefile; every record goes to build/loop/beh.
+#   make beh-sch     the xschem symbols, schematics and pictures from loop/dsm_beh_sch.tcl
+#   make beh-short   the CI-size records (tests/test_beh.tcl runs its own): 256 cycles
+#                    noiseless, with noise, with the planted fault, one noisy 4096-cycle
+#                    SNDR record; their table against loop::run
+#   make beh-full    65536-cycle records over an amplitude sweep, noise at its true level;
+#                    their SNDR against loop::run's. About 15 s of one core per 1000 cycles
+#                    each: make -j runs the amplitudes side by side
+#   make beh-bench   run times of the behavioural view and the Tcl loop, 4096 and 65536
+#                    cycles (a benchmark, not a test)
+BEH_DIR := build/loop/beh
+BEH_RUN := tclsh loop/beh_run.tcl
+BEH_SRC := $(wildcard loop/va/*.va) $(wildcard loop/dsm_*.sym) loop/dsm_beh.sch loop/loop_tb_beh.sch \
+           loop/beh_run.tcl loop/beh_model.tcl loop/beh_noise.tcl loop/loop_model.tcl \
+           loop/loop_files.tcl loop/loop_sizes.csv loop/beh_params.csv
+# the short form: -6 dBFS on bin 13 of 4096; noise scaled 30 x where it is on (see
+# tests/test_beh.tcl: the SNDR then measures the noise paths both models share)
+BEH_SHORT := -amp -6 -bin 13 -n 4096
+# the long form: bin 113 of 65536 (2.2 kHz), 256 cycles of start-up left out; the
+# amplitudes span the slope-1 region for the DR fit (loop::dr), the peak and overload
+BEH_FULL_AMPS ?= -80 -70 -60 -50 -40 -30 -20 -10 -6 -4 -3
+BEH_FULL_N := 65536
+BEH_FULL_CYCLES := 65792
+
+.PHONY: beh-sch beh-short beh-full beh-bench
+
+beh-sch:
+	tclsh loop/dsm_beh_sch.tcl
+
+beh-short: $(foreach r,nominal noisy gain1 sndr,$(BEH_DIR)/short/$(r)/compare.txt)
+	$(BEH_RUN) -summary $(BEH_DIR)/short
+
+$(BEH_DIR)/short/nominal/compare.txt: $(BEH_SRC)
+	$(BEH_RUN) -cycles 256 $(BEH_SHORT) -noiseless -out $(@D)
+	$(BEH_RUN) -compare $(@D)
+$(BEH_DIR)/short/noisy/compare.txt: $(BEH_SRC)
+	$(BEH_RUN) -cycles 256 $(BEH_SHORT) -seed 3 -noisescale 30 -out $(@D)
+	$(BEH_RUN) -compare $(@D)
+$(BEH_DIR)/short/gain1/compare.txt: $(BEH_SRC)
+	$(BEH_RUN) -cycles 256 $(BEH_SHORT) -noiseless -gain1 1.1 -out $(@D)
+	$(BEH_RUN) -compare $(@D)
+$(BEH_DIR)/short/sndr/compare.txt: $(BEH_SRC)
+	$(BEH_RUN) -cycles 4160 $(BEH_SHORT) -seed 1 -noisescale 30 -out $(@D)
+	$(BEH_RUN) -compare $(@D)
+
+beh-full: $(foreach a,$(BEH_FULL_AMPS),$(BEH_DIR)/full/a$(a)/compare.txt)
+	$(BEH_RUN) -summary $(BEH_DIR)/full
+
+$(BEH_DIR)/full/a%/compare.txt: $(BEH_SRC)
+	$(BEH_RUN) -cycles $(BEH_FULL_CYCLES) -amp $* -bin 113 -n $(BEH_FULL_N) -seed 1 -out $(@D)
+	$(BEH_RUN) -compare $(@D)
+
+beh-bench:
+	$(BEH_RUN) -bench $(BEH_DIR)/bench

@@ -1,0 +1,234 @@
+#!/usr/bin/env tclsh
+# Runs the behavioural view of the loop (loop/loop_tb_beh.sch around loop/dsm_beh.sch)
+# for a number of clock cycles in ngspice and writes what loop::run returns:
+#   tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless)
+#                          -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR?
+#                          ?-noisescale F?
+#   DIR/bits.txt    one +1/-1 a cycle: the bit the DAC uses in phi2 of that cycle
+#   DIR/states.txt  "x1 x2" a cycle (differential V) at the phi1e-falling instant, the
+#                   instant loop::run's x1 x2 stand for
+#   DIR/noise.txt   "s1 o1 o2" a cycle: the samples the run used (with -seed)
+#   DIR/run.txt     key value: cycles, seconds, points, ...
+# The input is u(t) = A vref sin(2 pi K t / (NFFT T)), A from dBFS (loop::beh_stimulus).
+# -seed S draws kT/C and OTA noise (loop/beh_noise.tcl) times -noisescale (default 1);
+# -gain1 FACTOR scales the first integrator's cs1 in this view only (the planted fault:
+# 1.1 is the integrator gain 10 % high). -params/-sizes take other beh_params.csv /
+# loop_sizes.csv files.
+#
+# Other uses (make's loop/beh.mk):
+#   tclsh loop/beh_run.tcl -compare DIR   runs loop::run on DIR's stimulus, files and
+#       noise, writes DIR/compare.txt (both SNDRs from loop/spectrum.py over the last
+#       NFFT cycles, the state agreement) and prints it on one line
+#   tclsh loop/beh_run.tcl -summary DIR   the table of every DIR/*/compare.txt
+#   tclsh loop/beh_run.tcl -bench DIR     the behavioural view's and the Tcl loop's time
+#       for 4096 and 65536 cycles
+#
+# The bench is netlisted by xschem into its own run folder build/run/beh_<DIR's name>;
+# this script adds the .param lines (every row of both files, then the view's derived
+# values), the analysis and the control script. The transient's step is limited to T/16
+# (a count per cycle, never a time limit), gear integration (trapezoidal rings on the
+# switches' stiff RC and misses a decision now and then at the default tolerance); with
+# interp the output holds four points a cycle: at the phi1e falling instant (the states)
+# and T/4 later, in phi2 (the bit the DAC uses).
+source [file join [file dirname [file normalize [info script]]] beh_model.tcl]
+
+namespace eval behrun {
+    variable usage "usage: tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless) -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR? ?-noisescale F?, or -compare DIR, -summary DIR, -bench DIR"
+    # parameter names ngspice reads as its own functions or constants: such a row of the
+    # files cannot become a .param line (none is used by the schematics)
+    variable reserved {ln log log10 exp sqrt sin cos tan asin acos atan sinh cosh tanh abs
+        pow pwr min max int floor ceil sgn u db pi e temp hertz time gauss agauss aunif unif}
+}
+
+proc behrun::args {argv} {
+    variable usage
+    set o [dict create gain1 1.0 noisescale 1.0 params "" sizes ""]
+    set known {-cycles -amp -bin -n -seed -noiseless -out -params -sizes -gain1 -noisescale}
+    while {[llength $argv]} {
+        set argv [lassign $argv k]
+        if {$k ni $known} { error "unknown option \"$k\"; the options are [join $known {, }]. $usage" }
+        if {$k eq "-noiseless"} { dict set o noiseless 1; continue }
+        if {![llength $argv]} { error "$k needs a value. $usage" }
+        set argv [lassign $argv v]
+        dict set o [string range $k 1 end] $v
+    }
+    foreach k {cycles amp bin n out} {
+        if {![dict exists $o $k]} { error "-$k is missing. $usage" }
+    }
+    if {[dict exists $o seed] == [dict exists $o noiseless]} { error "give one of -seed S and -noiseless. $usage" }
+    foreach k {cycles n} {
+        set v [dict get $o $k]
+        if {![string is integer -strict $v] || $v < 1} { error "-$k \"$v\" is not a count of 1 or more" }
+    }
+    set b [dict get $o bin]
+    if {![string is integer -strict $b] || $b < 0 || $b >= [dict get $o n] / 2} { error "-bin \"$b\" is not a whole bin from 0 to NFFT/2 - 1 ([dict get $o n] / 2 - 1)" }
+    foreach k {amp gain1 noisescale} {
+        set v [dict get $o $k]
+        if {![string is double -strict $v] || abs($v) == inf} { error "-$k \"$v\" is not a number" }
+    }
+    if {[dict get $o amp] > 6} { error "-amp [dict get $o amp] dBFS: the input would be twice the reference" }
+    foreach k {gain1 noisescale} {
+        if {[dict get $o $k] < 0 || ($k eq "gain1" && [dict get $o $k] == 0)} { error "-$k [dict get $o $k] is not a positive factor" }
+    }
+    if {[dict exists $o seed]} { Seedcheck [dict get $o seed] }
+    foreach k {params sizes} {
+        set f [dict get $o $k]
+        if {$f ne "" && ![file readable $f]} { error "-$k $f: no such file" }
+    }
+    return $o
+}
+proc behrun::Seedcheck {s} {
+    if {![string is integer -strict $s] || $s < 0} { error "-seed \"$s\" is not a whole number of 0 or more" }
+}
+
+proc behrun::main {argv} {
+    variable reserved
+    set o [args $argv]
+    ilma::kit
+    set sizes [loop::sizes [dict get $o sizes]]
+    set beh [loop::beh_params [dict get $o params]]
+    set vals [loop::beh_values $sizes $beh]
+    set N [dict get $o cycles]
+    set T [dict get $sizes t_period]
+    set ts [dict get $vals beh_tsample]
+    set stim [loop::beh_stimulus $sizes [dict get $o amp] [dict get $o bin] [dict get $o n]]
+    dict set vals beh_amp [dict get $stim amp]
+    dict set vals beh_fin [expr {[dict get $o bin] / ([dict get $o n] * $T)}]
+
+    set out [file normalize [dict get $o out]]
+    file mkdir $out
+    set osdi [loop::beh_osdi]
+    set dir [ilma::rundir beh_[regsub -all {[^A-Za-z0-9_.-]} [file tail $out] _]]
+    ilma::spiceinit $dir $osdi
+    set net [ilma::xschem [ilma::root loop loop_tb_beh.sch] $dir bench]
+
+    # noise: the same samples go to the deck's files and to DIR/noise.txt
+    if {[dict exists $o seed]} {
+        set noise [loop::noise_samples [dict get $o seed] $N [loop::noise_params $sizes $beh [dict get $o noisescale]]]
+        loop::noise_save [file join $out noise.txt] $noise
+    } else {
+        set noise ""
+        file delete [file join $out noise.txt]
+    }
+    loop::noise_write $dir $noise $T $N
+
+    # the deck: parameters, the bench, the analysis
+    set par "* parameters: [file tail [expr {[dict get $o sizes] eq {} ? {loop_sizes.csv} : [dict get $o sizes]}]], [file tail [expr {[dict get $o params] eq {} ? {beh_params.csv} : [dict get $o params]}]], the view's own values\n"
+    dict for {k v} [dict merge $sizes $beh] {
+        if {[string tolower $k] in $reserved} continue
+        if {$k eq "cs1"} { set v [expr {$v * [dict get $o gain1]}] }
+        append par ".param $k=$v\n"
+    }
+    dict for {k v} $vals { append par ".param $k=$v\n" }
+    set body [ilma::slurp $net]
+    regsub -all {\n\.end\s*$} $body "\n" body
+    set step [expr {$T / 4.0}]
+    set tstart [expr {$ts - $step}]
+    set tstop [expr {$tstart + (4 * $N - 2) * $step + $step / 2.0}]
+    set deck "* ILMA behavioural loop: [join $argv { }]
+$par
+$body
+.options method=gear interp
+.tran $step $tstop $tstart [expr {$T / $loop::beh_steps}]
+.control
+set wr_singlescale
+run
+let x1 = v(xdut.o1p) - v(xdut.o1n)
+let x2 = v(xdut.o2p) - v(xdut.o2n)
+wrdata samples.txt x1 x2 v(dout)
+rusage all
+.endc
+.end
+"
+    ilma::write [file join $dir beh.cir] $deck
+    set t0 [clock milliseconds]
+    set log [ilma::spice $dir beh.cir]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+    # rows k = 1, 2, ... at tstart + k T/4: cycle i's states at k = 4 i + 1 (phi1e
+    # falling), its bit at k = 4 i + 2 (phi2)
+    set rows [split [string trim [ilma::slurp [file join $dir samples.txt]]] \n]
+    set half [expr {[dict get $sizes vdd] / 2.0}]
+    set bits ""; set states ""
+    for {set i 0} {$i < $N} {incr i} {
+        set rs [lindex $rows [expr {4 * $i}]]
+        set rb [lindex $rows [expr {4 * $i + 1}]]
+        if {[llength $rs] < 4 || [llength $rb] < 4} { error "ngspice's samples in $dir/samples.txt end at cycle $i of $N" }
+        foreach r [list $rs $rb] want [list [expr {$i * $T + $ts}] [expr {$i * $T + $ts + $step}]] {
+            if {abs([lindex $r 0] - $want) > $step / 100.0} { error "$dir/samples.txt: a row at [lindex $r 0] s where $want s was due" }
+        }
+        append states "[lindex $rs 1] [lindex $rs 2]\n"
+        append bits [expr {[lindex $rb 3] > $half ? "1" : "-1"}] \n
+    }
+    ilma::write [file join $out bits.txt] $bits
+    ilma::write [file join $out states.txt] $states
+    set lt [ilma::slurp $log]
+    set pts [expr {[regexp {Accepted timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
+    set rej [expr {[regexp {Rejected timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
+    set info [dict create cycles $N seconds $secs points $pts rejected $rej \
+        sizes [expr {[dict get $o sizes] eq "" ? "default" : [file normalize [dict get $o sizes]]}] \
+        params [expr {[dict get $o params] eq "" ? "default" : [file normalize [dict get $o params]]}] \
+        s_per_kcycle [format %.2f [expr {1e3 * $secs / $N}]] amp_dbfs [dict get $o amp] bin [dict get $o bin] \
+        n [dict get $o n] seed [expr {[dict exists $o seed] ? [dict get $o seed] : "none"}] \
+        noisescale [dict get $o noisescale] gain1 [dict get $o gain1] rundir $dir]
+    set t ""
+    dict for {k v} $info { append t "$k $v\n" }
+    ilma::write [file join $out run.txt] $t
+    return $info
+}
+
+# -compare DIR: the reference loop on the run's own stimulus, files and noise samples.
+proc behrun::compare {dir} {
+    set c [loop::beh_compare $dir]
+    set t ""
+    dict for {k v} $c { append t "$k [list $v]\n" }
+    ilma::write [file join $dir compare.txt] $t
+    puts [behrun::Line $dir $c]
+}
+
+proc behrun::Line {dir c} {
+    set d [dict get $c dsndr]
+    set sn [expr {[string is double -strict $d] ? [format "SNDR beh %7.2f  tcl %7.2f (%+.2f dB)" [dict get $c sndr_beh] [dict get $c sndr_tcl] $d] : "SNDR: record shorter than NFFT"}]
+    format "%-12s %6s dBFS %6s cycles  %s  %s" [file tail $dir] [dict get $c amp_dbfs] [dict get $c cycles] $sn [dict get $c states]
+}
+
+proc behrun::summary {dir} {
+    set rows [lsort [glob -nocomplain [file join $dir * compare.txt]]]
+    if {![llength $rows]} { error "no */compare.txt under $dir: run the records and -compare first" }
+    foreach f $rows { puts [Line [file dirname $f] [ilma::results $f]] }
+}
+
+# -bench DIR: wall time of the behavioural view (ngspice, one thread) and of the Tcl loop
+# for the same record, at 4096 and 65536 cycles (-6 dBFS, noise on).
+proc behrun::bench {dir} {
+    set S [loop::sizes]; set B [loop::beh_params]
+    set p [loop::beh_tcl_params $S $B]
+    set t ""
+    foreach n {4096 65536} bin {13 113} {
+        set out [file join [file normalize $dir] c$n]
+        exec tclsh [info script] -cycles $n -amp -6 -bin $bin -n $n -seed 1 -out $out >@ stdout 2>@ stderr
+        set r [ilma::results [file join $out run.txt]]
+        set nz [loop::noise_read [file join $out noise.txt]]
+        set t0 [clock milliseconds]
+        loop::run $p $n [loop::beh_stimulus $S -6 $bin $n] $nz
+        set tt [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set line [format "%6d cycles: behavioural view %8.1f s (%.2f s per 1000 cycles, %d points), Tcl loop %6.2f s (%.3f s per 1000)" \
+            $n [dict get $r seconds] [dict get $r s_per_kcycle] [dict get $r points] $tt [expr {1e3 * $tt / $n}]]
+        puts $line
+        append t "$line\n"
+    }
+    ilma::write [file join $dir bench.txt] $t
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ilma::main beh_run.tcl {
+        set mode [lindex $argv 0]
+        if {$mode in {-compare -summary -bench}} {
+            if {[llength $argv] != 2} { error "$mode takes one folder. $behrun::usage" }
+            ilma::kit
+            behrun::[string range $mode 1 end] [lindex $argv 1]
+        } else {
+            behrun::main $argv
+        }
+    }
+}

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# The behavioural view's amplitude sweep against the reference loop's, and the view's
+# datasheet (loop/beh_datasheet.md).
+#
+#   tclsh loop/loop_sweep.tcl ?-out FILE?
+#
+# Reads the full-form records that `make beh-full` leaves in build/loop/beh/full/a*/
+# (each the behavioural view's bits and the reference loop's, same stimulus and noise
+# samples), takes each one's spectrum (loop/spectrum.py), the peak SNDR, THD at -6 dBFS
+# and the DR (loop::dr, a slope-1 fit) of both views, records the behavioural view's
+# figures against the spec table (view beh; the binding rows want them on the
+# extraction, so they stand beside the not-met list, not in place of it) and writes the
+# datasheet. The committed copy is written only from a complete sweep of full records
+# (BEH_FULL_AMPS in loop/beh.mk); anything less goes to build/loop/beh_datasheet.md.
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require ilma
+set here [file dirname [file normalize [info script]]]
+source [file join $here beh_model.tcl]
+source [file join $here dr.tcl]
+source [file join $here loop_plot.tcl]
+
+namespace eval sweep {}
+
+# The amplitudes and the record length of the full form, from loop/beh.mk (their one home).
+proc sweep::full_form {} {
+    set t [ilma::slurp [ilma::root loop beh.mk]]
+    if {![regexp -line {^BEH_FULL_AMPS\s*\?=\s*(.*)$} $t -> amps]} { error "loop/beh.mk: no BEH_FULL_AMPS" }
+    if {![regexp -line {^BEH_FULL_N\s*:?=\s*(\d+)} $t -> n]} { error "loop/beh.mk: no BEH_FULL_N" }
+    return [list [string trim $amps] $n]
+}
+
+# Every record under dir: a list of dicts {amp beh tcl cycles n bin}, beh and tcl the
+# spectra (key -> value), in amplitude order.
+proc sweep::records {dir} {
+    set out {}
+    foreach d [glob -nocomplain -type d -directory $dir a*] {
+        if {![file exists [file join $d compare.txt]]} continue
+        set r [ilma::results [file join $d run.txt]]
+        set n [dict get $r n]; set bin [dict get $r bin]
+        set cyc [dict get $r cycles]
+        if {$cyc < $n} continue
+        set skip [expr {$cyc - $n}]
+        set b [loop::sndr [file join $d bits.txt] $n $bin $skip]
+        set t [loop::sndr [file join $d tcl_bits.txt] $n $bin $skip]
+        lappend out [dict create amp [dict get $r amp_dbfs] beh $b tcl $t cycles $cyc n $n bin $bin]
+    }
+    lsort -real -index 1 $out
+}
+
+ilma::main loop_sweep.tcl {
+    set out ""
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-out"} {
+        set out [file normalize [lindex $argv 1]]
+    } elseif {[llength $argv]} {
+        error "usage: tclsh loop/loop_sweep.tcl ?-out FILE? (got: $argv)"
+    }
+    ilma::spec::load
+    set dir [ilma::root build loop beh full]
+    set recs [sweep::records $dir]
+    if {[llength $recs] < 3} { error "[llength $recs] full records under $dir: run make beh-full" }
+    lassign [sweep::full_form] famps fn
+    set have [lmap r $recs {format %g [dict get $r amp]}]
+    set missing {}
+    foreach a $famps { if {[format %g $a] ni $have} { lappend missing $a } }
+    set short [lsearch -all -inline -not -exact [lmap r $recs {dict get $r n}] $fn]
+    if {$out eq ""} {
+        if {[llength $missing] || [llength $short]} {
+            set out [ilma::root build loop beh_datasheet.md]
+            puts "loop_sweep: writing $out, not the committed loop/beh_datasheet.md: the sweep lacks [join $missing {, }] dBFS or holds records shorter than $fn points (make beh-full)"
+        } else {
+            set out [ilma::root loop beh_datasheet.md]
+        }
+    }
+
+    # figures of both views
+    foreach v {beh tcl} {
+        set pairs($v) [lmap r $recs {list [dict get $r amp] [dict get [dict get $r $v] sndr]}]
+        lassign [loop::peak $pairs($v)] peak($v) apk($v)
+        set dr($v) [loop::dr $pairs($v)]
+        set thd($v) ""
+        foreach r $recs { if {[dict get $r amp] == -6} { set thd($v) [dict get [dict get $r $v] thd] } }
+    }
+    set src "behavioural view, tt, [lindex $recs 0 n]-point records, seed 1"
+    ilma::spec::record sndr_peak tt beh [format %.2f $peak(beh)] "$src: mean of three neighbouring amplitudes around $apk(beh) dBFS"
+    ilma::spec::record sndr_stretch tt beh [format %.2f $peak(beh)] $src
+    ilma::spec::record dr tt beh [format %.2f $dr(beh)] "$src: slope-1 fit (loop::dr)"
+    if {$thd(beh) ne ""} { ilma::spec::record thd tt beh [format %.2f $thd(beh)] "$src: at -6 dBFS" }
+
+    # the plot
+    set pdir [ilma::root build loop sweep]
+    file mkdir $pdir
+    set plot [file join $pdir beh_sndr.svg]
+    loop::plot::views $plot $pdir $recs $dr(beh) $dr(tcl)
+    set pics [file join [file dirname $out] plots]
+    file mkdir $pics
+    file copy -force $plot [file join $pics beh_sndr.svg]
+
+    # the datasheet
+    set S [loop::sizes]
+    set md "# Behavioural view of the loop: datasheet\n\n"
+    append md "The modulator's loop in Verilog-A (OpenVAF, loaded in ngspice) behind the pins the\
+    transistor modulator will have: `loop/dsm_beh.sch` with the symbol `loop/dsm_beh.sym`.\
+    Ideal switches and capacitors are allowed in this view; it is a model, never a signed-off\
+    block. Written by `loop/loop_sweep.tcl` from the records of `make beh-full`.\n\n"
+    append md "!\[The behavioural view\](dsm_beh.svg)\n\n"
+    append md "## Pins\n\n| pin | dir | function |\n|---|---|---|\n"
+    foreach {p d f} {
+        vdd inout "3.3 V supply" vss inout "ground"
+        inp in "non-inverting input" inn in "inverting input"
+        vrefp in "positive reference (VDD for a ratiometric bridge)" vrefn in "negative reference (VSS)"
+        vcm in "common mode of inputs, outputs and integrators" iref inout "reference current of the OTAs' bias"
+        clk in "the 1.28 MHz clock; the view makes its phases" dout out "the bitstream, one bit a cycle"
+    } { append md "| $p | $d | $f |\n" }
+    append md "\n## What it models\n\n"
+    append md "- two fully differential SC integrators with the capacitors of `loop/loop_sizes.csv`,\
+    the resonator as its T network, bottom-plate sampling on the clock plan of the system note;\n"
+    append md "- each OTA (`loop/va/dsm_ota.va`): finite gain (the least incremental gain over the\
+    loop's swing), a transconductance and output capacitance giving the bench's unity-gain\
+    frequency (GBW-limited settling), a current limit giving the bench's slew rate, and the\
+    output swing where the bench's gain falls 20 dB;\n"
+    append md "- the comparator (`loop/va/dsm_cmp.va`): latched at the end of phi1, with its offset;\n"
+    append md "- kT/C of the first sampling capacitor and the OTAs' noise (white and 1/f), entered as\
+    per-cycle samples from a seeded Tcl generator through XSPICE filesources (trnoise cannot\
+    be seeded here), the same samples the reference loop takes.\n\n"
+    append md "## Parameters (`loop/beh_params.csv`, collected from the transistor benches)\n\n"
+    append md "| name | value | unit | source |\n|---|---|---|---|\n"
+    dict for {k r} [loop::beh_rows] {
+        set s [dict get $r source]
+        set mark [expr {[string match bench:* $s] ? "" : " **(no bench yet: in the not-met list)**"}]
+        append md "| `$k` | [format %.5g [dict get $r value]] | [dict get $r unit] | $s$mark |\n"
+    }
+    append md "\n## Against the reference loop\n\n"
+    append md "CI holds the view against `loop::run` (tests/test_beh.tcl): the same bits for 256\
+    cycles and states within 1 mV, noiseless and with noise; the planted fault (first\
+    integrator's gain 10 % high) must fail that; and 4096-cycle noisy records whose SNDRs\
+    agree within 1 dB.\n\n"
+    append md "Full records, tt, the same noise samples in both, [lindex $recs 0 n] points on bin\
+    [lindex $recs 0 bin] after [expr {[lindex $recs 0 cycles] - [lindex $recs 0 n]}] cycles of start-up:\n\n"
+    append md "| amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |\n|---|---|---|---|---|\n"
+    foreach r $recs {
+        set b [dict get $r beh]; set t [dict get $r tcl]
+        append md [format "| %g | %.2f | %.2f | %+.2f | %.1f |\n" [dict get $r amp] [dict get $b sndr] [dict get $t sndr] \
+            [expr {[dict get $b sndr] - [dict get $t sndr]}] [dict get $b thd]]
+    }
+    append md "\n| figure | behavioural | reference loop | spec row (limit, brief) |\n|---|---|---|---|\n"
+    foreach {what a b row} [list "peak SNDR (dB)" $peak(beh) $peak(tcl) sndr_peak "DR (dB)" $dr(beh) $dr(tcl) dr \
+                               "THD at -6 dBFS (dBc)" $thd(beh) $thd(tcl) thd] {
+        set rw [ilma::spec::row $row]
+        set fa [expr {$a eq "" ? "not run" : [format %.2f $a]}]
+        set fb [expr {$b eq "" ? "not run" : [format %.2f $b]}]
+        append md "| $what | $fa | $fb | $row: [expr {[dict get $rw sense] eq "min" ? ">=" : "<="}] [dict get $rw limit] ([dict get $rw brief]), [dict get $rw kind] |\n"
+    }
+    append md "\nThe binding rows are judged on the extracted transistor view; these are the\
+    behavioural view's own figures, recorded as view `beh`.\n\n"
+    append md "!\[SNDR against amplitude, both views\](plots/beh_sndr.svg)\n\n"
+    set bench [ilma::root build loop beh bench bench.txt]
+    append md "## Run time (one ngspice thread; `make beh-bench`)\n\n"
+    if {[file exists $bench]} {
+        foreach l [split [string trim [ilma::slurp $bench]] \n] { append md "    $l\n" }
+    } else {
+        append md "not run\n"
+    }
+    ilma::write $out $md
+    puts "wrote $out"
+    puts [format "peak SNDR beh %.2f tcl %.2f; DR beh %.2f tcl %.2f" $peak(beh) $peak(tcl) $dr(beh) $dr(tcl)]
+}

@@ -9,10 +9,11 @@ OSR 64, 10 kHz band, for a bridge-sensor readout. The brief is
 
 On a fresh machine of this project's kind (the EDA tools and the kit come with it;
 both commands first run `make setup`, which installs the Debian packages the flow uses,
-`gnuplot-nox` and `tcllib`, and names any missing tool):
+`gnuplot-nox`, `tcllib` and `python3-numpy`, and names any missing tool):
 
     make          # the main job: tables, sizing, schematics, every bench at every corner,
-                  # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, report, datasheet
+                  # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, the loop's
+                  # behavioural view over its full amplitude sweep, report, datasheets
     make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
@@ -31,12 +32,17 @@ line and column, and exit code 1.
 
 ## Where to look first
 
+- `loop/loop_note.md`: the loop's system note: topology, coefficients and scaling,
+  capacitors, clock plan, what the loop asks of the OTA and the comparator, the noise
+  budget; the first milestone's decision on every row is in `spec/spec.tcl`.
+- `loop/beh_datasheet.md`: the behavioural view (Verilog-A), its parameters from the
+  benches, and its agreement with the reference loop over the amplitude sweep.
 - `ota/ota_datasheet.md`: the OTA core, its figures at every corner before and after
   extraction, their independent checks, Monte Carlo, layout and planted faults.
 - `devices/README.md`: the device tables' release page, with its plots in `devices/plots/`.
 - `build/report/spec.md` after a run: every row of `spec/spec.tcl` at each corner and view.
 - the not-met list that `make test` prints before "N passed, N failed": the binding rows
-  not met yet.
+  not met yet, and the behavioural parameters that have no bench behind them yet.
 - the brief and the course notes: `../shared/references/` beside the project
   (`INDEX.md` names them).
 
@@ -47,6 +53,7 @@ line and column, and exit code 1.
 | `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker (`spec.tcl`), test harness (`test.tcl`) |
 | `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `check.tcl` writes the report and prints the not-met list |
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
+| `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
 | `ota/` | the OTA core: sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), schematic and symbol, benches `ota_tb_*.sch`, bench runner, layout, sign-off, extraction, datasheet |
 | `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
@@ -63,7 +70,12 @@ line and column, and exit code 1.
    those files; xschem netlists them headless (`ilma::xschem`).
 4. `ota/ota_bench.tcl BENCH CORNER VIEW` wraps a bench netlist with the corner's model
    sections and an ngspice control script, runs it in its own folder under
-   `build/run/`, and records the figures against the spec table.
+   `build/run/`, and records the figures against the spec table. The benches: `ac`
+   (open-loop gain, UGF, phase margin), `dc` (gain by a central difference), `loop`
+   (Middlebrook loop gain), `tran` (supply current), `swing` (a DC servo holds the output
+   across the loop's swing; the least incremental gain there is the `ota_gain` row),
+   `slew` (the first integrator's largest step: slew rate and settling), `mc` (Monte
+   Carlo: offset and each sample's least gain over the swing).
 5. `ota/ota_layout.tcl` draws the cell in Magic from `ota_sizes.csv` (matched pairs
    interleaved with dummies, PMOS in one n-well inside an n+ ring, all inside a p+ ring);
    `ota/signoff.tcl` runs the kit's KLayout DRC (main and extra rules, density off) and
@@ -75,6 +87,43 @@ line and column, and exit code 1.
    holds every corner of the full form and its 300 Monte Carlo runs (`MC_RUNS` in the
    Makefile), and `build/ota/ota_datasheet.md` otherwise, saying why.
 
+## Flow of the loop
+
+1. `loop/loop_size.tcl` sizes the loop: the NTF's zeros at +-pi/(OSR sqrt 3) by a
+   resonator, the states scaled from a sweep of the reference loop (x1 within +-1 V, x2
+   within +-0.5 V differential at the peak amplitude), every capacitor a whole number of
+   one 4 um MIM unit (the resonator's tiny ratio as a T network of units), the first
+   capacitor from the kT/C share of a noise budget set by the peak-SNDR and DR rows, the
+   clock plan, and what the loop asks of the OTA (loads in each phase, swing, settling,
+   slew, gain) and of the comparator (offset, decision time). It writes
+   `loop_sizes.csv` (every later script reads it by name), `loop_note.md` and its plots.
+2. `loop/loop_model.tcl`, the reference loop: the charge equations of both integrators
+   with finite (and swing-dependent) gain, settling error, clipping, comparator offset
+   and per-cycle noise samples; 65536 cycles take about half a second.
+3. `loop/spectrum.py` (numpy's FFT, nothing else in numpy) takes SNDR, SNR, THD of a
+   coherent record and refuses a tone off its prime bin; `loop::dr` fits a slope-1 line
+   to an amplitude sweep.
+4. The OTA benches `swing` (incremental gain over the loop's swing: the `ota_gain` row)
+   and `slew` (the first integrator's largest step) join the others;
+   `loop/beh_params.tcl` collects the behavioural view's parameters from the typical
+   corner's bench records into `loop/beh_params.csv`, each row naming its record.
+5. The behavioural view, `loop/dsm_beh.sch` with Verilog-A OTAs, comparator, switches and
+   clock generator (`loop/va/`, compiled by OpenVAF with `--target_cpu generic`), runs
+   in ngspice (`loop/beh_run.tcl`); CI holds it against the reference loop bit for bit;
+   `make` runs the full amplitude sweep and writes `loop/beh_datasheet.md`.
+
+## Planted faults
+
+| fault (brief) | planted where | caught by | state |
+|---|---|---|---|
+| cascode L cut to the kit minimum | OTA sizes (`ota/ota_fault.tcl lcas`) | ota_gain row, least gain over the swing, every corner | caught |
+| a spacing cut | OTA layout | KLayout DRC | caught |
+| a key device mis-sized | OTA layout | KLayout LVS (property W) | caught |
+| CMFB net opened (the sinks' gates left off the cmfb trunk) | OTA layout | KLayout LVS; the switched-capacitor CMFB's bench comes with the OTA's next issue | caught by LVS |
+| two nets shorted (vcn to cmfb) | OTA layout | KLayout LVS | caught |
+| behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
+| integrating capacitor halved in layout | the modulator's layout (a later issue) | LVS and SNDR | not yet built; at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
+
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
 independent check, and each planted fault (cascode L cut to the minimum, a spacing cut,
 a device mis-sized, the CMFB net opened, two nets shorted) must be caught. A binding
@@ -83,8 +132,13 @@ row of `spec/spec.tcl` that is missed or not yet measured enters the not-met lis
 
 ## Where a named feature is not served here
 
-- `trnoise` cannot be seeded on these machines; noise benches (next issue) will use
-  `trrandom` after `setseed`, or a file source written by a seeded Tcl generator.
+- `trnoise` cannot be seeded on these machines. The behavioural view takes its kT/C and
+  OTA noise as per-cycle samples that a seeded Tcl generator writes (white, and 1/f as a
+  bank of first-order processes), read by XSPICE `filesource`: the reference loop takes
+  the very same samples, so the two views can be compared on one seed.
+- OpenVAF here has no analog events, `transition`, `absdelay` or `$random`, and its noise
+  functions are zero in a transient: the behavioural view keeps its states on internal
+  nodes, makes its clock phases with RC-delayed thresholds, and takes noise from outside.
 - The flow's `make lvs` from OpenROAD-flow-scripts fails as installed; LVS is the kit's
   KLayout `run_lvs.py`, whose exit code is 0 even on a mismatch, so its result is read
   from its report.

@@ -28,7 +28,7 @@ to settle and the comparator reads x2 while it is held in phi1.
 ## Scaling and coefficients
 
 States scale linearly with b1 (x1) and b1 c2 (x2) while the NTF stays the same, so one
-sweep of the normalised loop sets both: up to the peak-SQNR amplitude x1 may reach
+sweep of the normalised loop sets both: up to the design amplitude (its peak) x1 may reach
 +-1.0 V differential, two thirds of a swing over which a folded cascode at 3.3 V keeps
 every device saturated, and x2, which only carries its sign to the comparator, +-0.5 V.
 b1 is 1/(2m) so that Cd2/Cs2 = 2 b1 comes out in whole units.
@@ -40,8 +40,9 @@ b1 is 1/(2m) so that Cd2/Cs2 = 2 b1 comes out in whole units.
 | `a2` | 0.0714286 | second integrator DAC gain cd2/ci2 |
 | `g` | 0.00238095 | resonator gain cg/ci1 |
 | `gc2` | 0.00085034 | g c2: NTF zeros at +-atan(sqrt(g c2)) rad (optimum 0.0008036) |
-| `x1_max` | 0.8911 V | largest |x1| up to the peak amplitude (differential) |
-| `x2_max` | 0.4821 V | largest |x2| up to the peak amplitude (differential) |
+| `amp_design` | -6 dBFS | design amplitude: the normalised loop's peak, where the states and the budget were set |
+| `x1_max` | 0.8911 V | largest |x1| up to the design amplitude (differential) |
+| `x2_max` | 0.4821 V | largest |x2| up to the design amplitude (differential) |
 | `gain_swing` | 1.15 V | the OTA gain row holds over +- this differential output: the states' maximum + 25 % |
 | `amp_peak` | -5 dBFS | amplitude of the peak SQNR |
 | `amp_msa` | -1.5 dBFS | largest amplitude within 6 dB of the peak SQNR (beyond it the loop overloads) |
@@ -50,7 +51,7 @@ b1 is 1/(2m) so that Cd2/Cs2 = 2 b1 comes out in whole units.
 
 ![SQNR against amplitude](plots/sqnr_amp.svg)
 
-![State histograms at the peak amplitude](plots/states_hist.svg)
+![State histograms at the design amplitude](plots/states_hist.svg)
 
 ## Capacitors
 
@@ -65,6 +66,7 @@ counts and the common-centroid layout can interleave them.
 | `cb` | 1 | 24.64 fF | resonator T network: output capacitor (summing-node side) |
 | `cc` | 4 | 98.56 fF | resonator T network: middle node to the common mode |
 | `cg` | - | 4.107 fF | resonator: effective transfer capacitance ca cb/(ca + cb + cc) |
+| `cgl` | - | 20.53 fF | resonator: its load on the summing node in phi2, cb (ca + cc)/(ca + cb + cc) |
 | `cs2` | 5 | 123.2 fF | second integrator: sampling capacitor |
 | `cd2` | 1 | 24.64 fF | second integrator: DAC capacitor, 2 b1 cs2 |
 | `ci2` | 14 | 345 fF | second integrator: integrating capacitor, cs2/c2 |
@@ -100,14 +102,14 @@ switches close.
 |---|---|---|
 | `cp_in` | 45.9 fF | OTA input capacitance per side (the present input pair, from the tables) |
 | `c_cmp` | 20 fF | comparator input capacitance per side (estimate, held in the comparator's issue) |
-| `beta1` | 0.8857 | OTA1 feedback factor in phi2 |
-| `cl1_phi2` | 197.1 fF | OTA1 load per side in phi2 (integrating) |
+| `beta1` | 0.8783 | OTA1 feedback factor in phi2 |
+| `cl1_phi2` | 209.8 fF | OTA1 load per side in phi2 (integrating) |
 | `cl1_phi1` | 167.9 fF | OTA1 load per side in phi1 (holding, sampled by the next branch) |
 | `step1_max` | 0.4959 V | largest differential step at OTA1's output in one phase |
-| `gbw1_min` | 3.437 MHz | OTA1 unity-gain frequency with its larger load: 0.1 % in t_settle |
-| `gm1_min` | 4.256 uS | OTA1 input transconductance for that (per input device) |
+| `gbw1_min` | 3.466 MHz | OTA1 unity-gain frequency with its larger load: 0.1 % in t_settle |
+| `gm1_min` | 4.57 uS | OTA1 input transconductance for that (per input device) |
 | `sr1_min` | 4.12 V/us | OTA1 differential slew rate: the largest step in a third of t_settle |
-| `islew1_min` | 0.406 uA | OTA1 current each output must source or sink for that slew |
+| `islew1_min` | 0.4323 uA | OTA1 current each output must source or sink for that slew |
 | `beta2` | 0.6404 | OTA2 feedback factor in phi2 |
 | `cl2_phi2` | 144.1 fF | OTA2 load per side in phi2 (integrating) |
 | `cl2_phi1` | 85.15 fF | OTA2 load per side in phi1 (holding, sampled by the next branch) |
@@ -117,8 +119,8 @@ switches close.
 | `sr2_min` | 3.143 V/us | OTA2 differential slew rate: the largest step in a third of t_settle |
 | `islew2_min` | 0.2264 uA | OTA2 current each output must source or sink for that slew |
 | `gain_swing` | 1.15 V | the OTA gain row holds over +- this differential output: the states' maximum + 25 % |
-| `gain_loop_min` | 34 dB | lowest OTA gain over the swing tried that keeps THD at -6 dBFS 3 dB below the THD row |
-| `ota_noise_max` | 45.89 uVrms | OTA1 input-referred noise 20 Hz..10 kHz the budget allows (1/f share) |
+| `gain_loop_min` | 40 dB | lowest OTA gain over the swing tried that keeps THD at -6 dBFS 3 dB below the THD row |
+| `ota_noise_max` | 41.99 uVrms | OTA1 input-referred noise 20 Hz..10 kHz the budget allows (1/f share) |
 | `cmp_vos_max` | 0.241 V | comparator offset (referred to x2) that costs under 1 dB of SQNR: the largest tried, up to half of x2_max |
 | `t_dec_max` | 29.53 ns | comparator: strobe (phi1 falling) to decision, at most |
 
@@ -129,20 +131,20 @@ from 2^18-point records:
 | minimum gain over the swing | THD at -6 dBFS | SNDR |
 |---|---|---|
 | ideal | -84.7 dBc | 73.1 dB |
-| 70 dB | -83.5 dBc | 73.2 dB |
-| 60 dB | -85.1 dBc | 72.9 dB |
-| 50 dB | -85.1 dBc | 73.2 dB |
-| 40 dB | -84.2 dBc | 73.4 dB |
-| 34 dB | -83.0 dBc | 73.1 dB |
-| 28 dB | -81.4 dBc | 72.7 dB |
+| 70 dB | -83.7 dBc | 73.1 dB |
+| 60 dB | -85.4 dBc | 73.2 dB |
+| 50 dB | -86.0 dBc | 73.4 dB |
+| 40 dB | -84.2 dBc | 73.1 dB |
+| 34 dB | -82.5 dBc | 73.1 dB |
+| 28 dB | -80.9 dBc | 72.4 dB |
 
 The states use two thirds of the swing, so the gain's curvature barely reaches the
 signal: the THD stays at the ideal loop's own (its harmonics are the single-bit
-quantizer's), 3 dB or more below the -80 dBc row, down to 34 dB.
+quantizer's), 3 dB or more below the -80 dBc row, down to 40 dB.
 
 The OTA's gain is the minimum incremental gain over +-1.15 V differential (the row
 ota_gain). With these loads an OTA input device needs only
-4.256 uS of gm: at gm/ID 15 that is 0.2837 uA a device, so the OTA's current is set by its noise
+4.57 uS of gm: at gm/ID 15 that is 0.3047 uA a device, so the OTA's current is set by its noise
 and slew, not by its bandwidth; the analog current goal for the whole modulator is 40 uA.
 
 ## Noise budget
@@ -158,7 +160,7 @@ the DR row; the thermal and 1/f noise may take what quantization leaves.
 | kT/C of Cs1 (both phases, both sides) | 1.99e-09 | 44.62 uVrms | 94.4 | 4kT/(0.9 Cs1 OSR) at 358 K |
 | kT/C of the second integrator | 2.46e-10 | 15.69 uVrms | 103.4 | referred through the first integrator (first-order shaped) |
 | resonator T network reset | 1.19e-11 | 3.442 uVrms | 116.6 | kT/C of its middle node through cb/cs1 |
-| OTA1 1/f (allowance) | 2.21e-09 | 46.98 uVrms | 93.9 | the OTA's issue: at most 46 uVrms input-referred in band |
+| OTA1 1/f (allowance) | 2.21e-09 | 46.98 uVrms | 93.9 | the OTA's issue: at most 42 uVrms input-referred in band |
 | OTA1 thermal (allowance) | 1.1e-09 | 33.23 uVrms | 96.9 | sampled OTA noise, in band |
 | comparator, OTA2 | 0 | 0 uVrms | - | shaped by both integrators: negligible |
 
