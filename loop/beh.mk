@@ -51,5 +51,8 @@ $(BEH_DIR)/full/a%/compare.txt: $(BEH_SRC)
 	$(BEH_RUN) -cycles $(BEH_FULL_CYCLES) -amp $* -bin 113 -n $(BEH_FULL_N) -seed 1 -out $(@D)
 	$(BEH_RUN) -compare $(@D)
 
-beh-bench:
+# the benchmark prints its times; make runs it again only when a source changed
+beh-bench: $(BEH_DIR)/bench/bench.txt
+	@cat $<
+$(BEH_DIR)/bench/bench.txt: $(BEH_SRC)
 	$(BEH_RUN) -bench $(BEH_DIR)/bench

@@ -80,7 +80,7 @@ ilma::main loop_sweep.tcl {
         set thd($v) ""
         foreach r $recs { if {[dict get $r amp] == -6} { set thd($v) [dict get [dict get $r $v] thd] } }
     }
-    set src "behavioural view, tt, [lindex $recs 0 n]-point records, seed 1"
+    set src "behavioural view, tt, [dict get [lindex $recs 0] n]-point records, seed 1"
     ilma::spec::record sndr_peak tt beh [format %.2f $peak(beh)] "$src: mean of three neighbouring amplitudes around $apk(beh) dBFS"
     ilma::spec::record sndr_stretch tt beh [format %.2f $peak(beh)] $src
     ilma::spec::record dr tt beh [format %.2f $dr(beh)] "$src: slope-1 fit (loop::dr)"
@@ -134,8 +134,11 @@ ilma::main loop_sweep.tcl {
     cycles and states within 1 mV, noiseless and with noise; the planted fault (first\
     integrator's gain 10 % high) must fail that; and 4096-cycle noisy records whose SNDRs\
     agree within 1 dB.\n\n"
-    append md "Full records, tt, the same noise samples in both, [lindex $recs 0 n] points on bin\
-    [lindex $recs 0 bin] after [expr {[lindex $recs 0 cycles] - [lindex $recs 0 n]}] cycles of start-up:\n\n"
+    append md "Full records, tt, the same noise samples in both, [dict get [lindex $recs 0] n] points on bin\
+    [dict get [lindex $recs 0] bin] after [expr {[dict get [lindex $recs 0] cycles] - [dict get [lindex $recs 0] n]}] cycles of start-up:\n\n"
+    append md "Below about -20 dBFS the harmonics sit under the noise, so THD there reads the noise\
+    in the harmonics' bins. A single-bit loop's small-signal SNDR scatters by a few dB from\
+    one amplitude to the next (idle patterns), in both views alike.\n\n"
     append md "| amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |\n|---|---|---|---|---|\n"
     foreach r $recs {
         set b [dict get $r beh]; set t [dict get $r tcl]
@@ -156,7 +159,7 @@ ilma::main loop_sweep.tcl {
     set bench [ilma::root build loop beh bench bench.txt]
     append md "## Run time (one ngspice thread; `make beh-bench`)\n\n"
     if {[file exists $bench]} {
-        foreach l [split [string trim [ilma::slurp $bench]] \n] { append md "    $l\n" }
+        foreach l [split [string trimright [ilma::slurp $bench]] \n] { append md "    $l\n" }
     } else {
         append md "not run\n"
     }

@@ -335,6 +335,10 @@ end
         lassign [lindex $w end] tend vfin
         set step [expr {$vfin - $v0}]
         if {$step == 0} { error "$dir/wave.txt: the output did not move" }
+        # a railed operating point moves the output by nothing like the charge it was given
+        if {abs($step / $L(step1_max) - 1.0) > 0.01} {
+            error "$dir/wave.txt: the output stepped by [format %.4g $step] V where the charge asks for $L(step1_max) V (it starts at [format %.4g $v0] V): the operating point is not the integrator's"
+        }
         set sg [expr {$step > 0 ? 1 : -1}]
         # The charge reaches the output through ci1 at once, before the OTA answers: the
         # output first kicks against the step. The OTA slews from that extreme, so the

@@ -122,10 +122,12 @@ ilma::main ota_tb.tcl {
     # by step1_max/2 ci1/cs1 per side, in 100 ps, as the real plate does when it switches
     # from the input to the reference in phi2: the charge dumped is the loop's largest,
     # and the output moves by step1_max differential. The step is far faster than the
-    # OTA, the worst case of an ideal switch. 1 Pohm in series with vocm-vicm across each
-    # ci1 sets the summing nodes at vicm for the operating point and leaks 1e-9 of the
-    # step in a microsecond (1 Tohm leaked 7e-7, the whole residual error at t_settle;
-    # 1 GH in its place stopped the transient with "timestep too small").
+    # OTA, the worst case of an ideal switch. 1 Tohm in series with vocm-vicm across each
+    # ci1 sets the summing nodes at vicm for the operating point and leaks under 1e-6 of
+    # the step in a microsecond, three decades under the 0.1 % the loop asks. 1 Pohm
+    # leaked less but left the operating point to the gates' leakage: at ff 85 C on the
+    # extraction the outputs railed. 1 GH in its place stopped the transient with
+    # "timestep too small".
     common "ota_tb_slew: integrator cs1/ci1 with cs2 load; step source dumps the largest charge at t=0" 0
     cap 300 100 C2p {{cs2}} outp 0
     cap 400 100 C2n {{cs2}} outn 0
@@ -135,9 +137,9 @@ ilma::main ota_tb.tcl {
     cap -100 200 CSn {{cs1}} sn inp
     vsrc -200 350 Vsp {dc 0 pulse(0 {-step1_max/2*ci1/cs1} 0 100p 100p 1 2)} sp 0
     vsrc -100 350 Vsn {dc 0 pulse(0 {step1_max/2*ci1/cs1} 0 100p 100p 1 2)} sn 0
-    res -400 450 Rfp {1e15} outp fp
+    res -400 450 Rfp {1e12} outp fp
     vsrc -300 450 Vfp {dc {vocm-vicm}} fp inn
-    res -200 450 Rfn {1e15} outn fn
+    res -200 450 Rfn {1e12} outn fn
     vsrc -100 450 Vfn {dc {vocm-vicm}} fn inp
     ilma::sch::save [file join $outdir ota_tb_slew.sch]
     puts "wrote ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch ota_tb_swing.sch ota_tb_slew.sch"

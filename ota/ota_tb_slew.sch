@@ -172,7 +172,7 @@ savecurrent=false
 C {lab_pin.sym} -100.0 320.0 0 0 {name=l61 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -100.0 380.0 0 0 {name=l62 sig_type=std_logic lab=0}
 C {res.sym} -400 450 0 0 {name=Rfp
-value=1e15
+value=1e12
 m=1
 }
 C {lab_pin.sym} -400.0 420.0 0 0 {name=l63 sig_type=std_logic lab=outp}
@@ -184,7 +184,7 @@ savecurrent=false
 C {lab_pin.sym} -300.0 420.0 0 0 {name=l65 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -300.0 480.0 0 0 {name=l66 sig_type=std_logic lab=inn}
 C {res.sym} -200 450 0 0 {name=Rfn
-value=1e15
+value=1e12
 m=1
 }
 C {lab_pin.sym} -200.0 420.0 0 0 {name=l67 sig_type=std_logic lab=outn}

@@ -472,12 +472,17 @@ ilma::test spec_milestone_table_loads_with_decisions {
     ilma::expect {[dict get $t milestone] eq "M1"} "milestone"
     ilma::expect {[dict get $t rows sndr decision] eq "revised"} "decision"
 }
-foreach {f pat} {
-    spec_milestone_noanalysis.tcl         *no\ analysis*
-    spec_milestone_confirmed_revised.tcl  *confirmed\ but*
-    spec_milestone_bad_decision.tcl       *decision\ \"kept\"*
+# Each refused variant is the good table with one decision spoiled, written for the test.
+foreach {name from to pat} {
+    noanalysis         {analysis "enough for the loop"}   {analysis ""}   *no\ analysis*
+    confirmed_revised  {decision revised}                 {decision confirmed}   *confirmed\ but*
+    bad_decision       {decision stretch}                 {decision kept}   *decision\ \"kept\"*
 } {
-    ilma::test spec_refuses_[file rootname $f] [list refused [file join $cases $f] $pat]
+    set t [ilma::slurp [file join $cases spec_milestone_ok.tcl]]
+    if {[string first $from $t] < 0} { error "spec_milestone_ok.tcl has no \"$from\" to spoil" }
+    set f [file join $work spec_milestone_$name.tcl]
+    ilma::write $f [string map [list $from $to] $t]
+    ilma::test spec_refuses_milestone_$name [list refused $f $pat]
 }
 
 # Parameters without a bench record stand in the not-met list; one with a record does not.

@@ -71,7 +71,7 @@ Every device keeps at least 50 mV over its estimated Vdsat at these corners.
 - `vsig` = 0.1: transient drive amplitude per side
 - `fsig` = 100e3: transient drive frequency
 
-`ota_tb_ac.sch`: open loop, differential AC, each output loaded by `cl` to ground (the first integrator in its integrating phase: the second integrator's 0.25 pF sampling capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV. `ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase margin at beta = 1) and a driven transient for the average supply current. The benches bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB around the sink replica; the cascode replicas stand on ideal sources of `vmp` / `vmn`.
+`ota_tb_ac.sch`: open loop, differential AC, each output loaded by `cl` to ground (the first integrator in its integrating phase: the second integrator's 0.25 pF sampling capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV. `ota_tb_swing.sch`: a DC servo (ideal) holds the differential output at each of 101 targets across +-gain_swing (loop/loop_sizes.csv: the loop's largest state + 25 %) and the incremental gain d vod / d vid is read along it: its least value is the spec row; a wider sweep finds where the gain falls 20 dB under its centre. `ota_tb_slew.sch`: the first integrator of the loop in its integrating phase (cs1, ci1, cs2 from loop/loop_sizes.csv) given the loop's largest step at once. `ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase margin at beta = 1) and a driven transient for the average supply current. The benches bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB around the sink replica; the cascode replicas stand on ideal sources of `vmp` / `vmn`.
 
 Corners (spec/spec.tcl):
 
@@ -91,7 +91,11 @@ Schematic (xschem netlist):
 
 | figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | spec row ota_gain | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
+| least incremental gain over the swing (dB) | spec row ota_gain | 69.03 | 67.80 | 69.64 | 69.59 | 68.20 | 69.13 | 68.94 | 
+| swing it is taken over (V, differential, +-) | loop_sizes.csv | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 
+| incremental gain at vod = 0, servo (dB) |  | 70.38 | 69.19 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
+| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 2.12 | 2.08 | 2.16 | 2.16 | 2.08 | 2.12 | 2.12 | 
+| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
 | DC gain, .dc difference (dB) | check of the .ac gain | 70.38 | 69.19 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
 | loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
 | unity-gain frequency (MHz) |  | 14.90 | 13.02 | 17.36 | 16.62 | 13.62 | 15.05 | 14.74 | 
@@ -100,12 +104,19 @@ Schematic (xschem netlist):
 | phase margin, loop-gain probe (deg) | check of the phase margin | 85.9 | 86.2 | 85.5 | 85.7 | 86.0 | 85.8 | 85.9 | 
 | supply current, op (uA) |  | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
 | supply current, transient average (uA) | check of the current | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
+| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 58.8 | 58.3 | 59.2 | 59.0 | 58.6 | 58.9 | 58.8 | 
+| settling to 0.1 % of that step (ns) | the loop gives t_settle | 64.7 | 68.2 | 61.4 | 62.5 | 66.9 | 64.5 | 65.0 | 
+| error left at t_settle (relative) |  | 4.4e-07 | 3.8e-07 | 3.8e-07 | 3.8e-07 | 4.3e-07 | 3.5e-07 | 4.9e-07 | 
 
 Extracted layout (Magic, R and C):
 
 | figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| DC gain (dB) | spec row ota_gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
+| least incremental gain over the swing (dB) | spec row ota_gain | 69.05 | 67.81 | 69.67 | 69.62 | 68.21 | 69.15 | 68.96 | 
+| swing it is taken over (V, differential, +-) | loop_sizes.csv | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 
+| incremental gain at vod = 0, servo (dB) |  | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
+| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 2.12 | 2.08 | 2.16 | 2.16 | 2.08 | 2.12 | 2.12 | 
+| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
 | DC gain, .dc difference (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
 | loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
 | unity-gain frequency (MHz) |  | 13.87 | 12.12 | 16.16 | 15.46 | 12.68 | 14.01 | 13.72 | 
@@ -114,26 +125,29 @@ Extracted layout (Magic, R and C):
 | phase margin, loop-gain probe (deg) | check of the phase margin | 85.1 | 85.3 | 84.6 | 84.9 | 85.2 | 85.0 | 85.1 | 
 | supply current, op (uA) |  | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
 | supply current, transient average (uA) | check of the current | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
+| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 44.5 | 44.0 | 44.7 | 44.5 | 44.4 | 44.5 | 44.5 | 
+| settling to 0.1 % of that step (ns) | the loop gives t_settle | 71.7 | 75.9 | 67.7 | 69.0 | 74.2 | 71.4 | 72.0 | 
+| error left at t_settle (relative) |  | 3.4e-07 | 5.0e-07 | 4.7e-07 | 3.8e-07 | 4.9e-07 | 3.2e-07 | 3.1e-07 | 
 
 ### Against the specification
 
 | row | limit (brief) | corner/view | value | verdict |
 |---|---|---|---|---|
-| ota_gain | >= 60 dB (60) | tt/sch | 70.38 | pass |
-| ota_gain | >= 60 dB (60) | tt/pex | 70.40 | pass |
-| ota_gain | >= 60 dB (60) | tt/mc | 69.99 | pass |
-| ota_gain | >= 60 dB (60) | ss_hot/sch | 69.20 | pass |
-| ota_gain | >= 60 dB (60) | ss_hot/pex | 69.21 | pass |
-| ota_gain | >= 60 dB (60) | ff_cold/sch | 70.97 | pass |
-| ota_gain | >= 60 dB (60) | ff_cold/pex | 71.00 | pass |
-| ota_gain | >= 60 dB (60) | ss_cold/sch | 70.95 | pass |
-| ota_gain | >= 60 dB (60) | ss_cold/pex | 70.98 | pass |
-| ota_gain | >= 60 dB (60) | ff_hot/sch | 69.56 | pass |
-| ota_gain | >= 60 dB (60) | ff_hot/pex | 69.58 | pass |
-| ota_gain | >= 60 dB (60) | sf/sch | 70.49 | pass |
-| ota_gain | >= 60 dB (60) | sf/pex | 70.51 | pass |
-| ota_gain | >= 60 dB (60) | fs/sch | 70.28 | pass |
-| ota_gain | >= 60 dB (60) | fs/pex | 70.30 | pass |
+| ota_gain | >= 60 dB (60) | tt/sch | 69.03 | pass |
+| ota_gain | >= 60 dB (60) | tt/pex | 69.05 | pass |
+| ota_gain | >= 60 dB (60) | tt/mc | 68.50 | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/sch | 67.80 | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/pex | 67.81 | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/sch | 69.64 | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/pex | 69.67 | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/sch | 69.59 | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/pex | 69.62 | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/sch | 68.20 | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/pex | 68.21 | pass |
+| ota_gain | >= 60 dB (60) | sf/sch | 69.13 | pass |
+| ota_gain | >= 60 dB (60) | sf/pex | 69.15 | pass |
+| ota_gain | >= 60 dB (60) | fs/sch | 68.94 | pass |
+| ota_gain | >= 60 dB (60) | fs/pex | 68.96 | pass |
 | ota_pm | >= 60 deg (60) | tt/sch | 85.69 | pass |
 | ota_pm | >= 60 deg (60) | tt/pex | 84.71 | pass |
 | ota_pm | >= 60 deg (60) | ss_hot/sch | 85.97 | pass |
@@ -155,15 +169,16 @@ Extracted layout (Magic, R and C):
 |---|---|---|---|
 | a0_db (ac) | a0_fd_db (dc) | 0.5 | DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB) |
 | a0_db (ac) | t0_db (loop) | 0.5 | DC gain against the loop gain at DC in unity feedback (beta = 1) |
+| a_0_db (swing) | a0_db (ac) | 0.1 | the servo's incremental gain at vod = 0 against .ac at 1 Hz |
 | pm (ac) | pm_lg (loop) | 3 | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input capacitance to the load) |
 | ugf (ac) | ugf_lg (loop) | 15.0 % | unity-gain frequency against the loop gain's crossover |
 | ivdd (ac) | itran (tran) | 1.0 % | supply current at the operating point against a transient average |
 
 ## Monte Carlo (mismatch sections, tt, fixed seed)
 
-| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | gain mean (dB) | gain sigma (dB) | gain min (dB) | gain max (dB) | current mean (uA) | current sigma (uA) |
-|---|---|---|---|---|---|---|---|---|---|
-| 300 | -0.58 | 15.28 | 39.54 | 70.36 | 0.121 | 69.99 | 70.68 | 39.79 | 0.628 |
+| runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | least gain over the swing: mean (dB) | sigma (dB) | worst (dB, spec row) | gain at vod = 0: mean (dB) | worst (dB) | current mean (uA) | current sigma (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 300 | -0.58 | 15.28 | 39.55 | 68.94 | 0.137 | 68.50 | 70.36 | 69.99 | 39.79 | 0.628 |
 
 The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's minimum L so that the gain rests on the cascodes (a cascode built short must fail the 60 dB row, one of the brief's planted faults), and a minimum-length sink has a large threshold mismatch and 1/f noise. The chopped OTA option of the next release removes both; until then they are the price of a gain that the fault can move.
 
@@ -185,7 +200,7 @@ Each on a copy in its own run folder; CI fails unless its gate catches it.
 
 | fault | planted | gate | what the gate saw | caught |
 |---|---|---|---|---|
-| lcas | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | value_tt 58.3753, value_ss_hot 57.3319, value_ff_cold 58.7831 | yes |
+| lcas | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | value_tt 5.81615459e+01, value_ss_hot 5.70847245e+01, value_ff_cold 5.85928536e+01 | yes |
 | missize | M1 drawn with W per finger x0.8 | lvs | drc_count 0, lvs mismatch | yes |
 | open | cmfb gate tracks left without their vias to the cmfb trunk | lvs | drc_count 0, lvs mismatch | yes |
 | short | metal2 bridge vcn-cmfb at y=-29.525 | lvs | drc_count 0, lvs mismatch | yes |

@@ -1,0 +1,78 @@
+# Behavioural view of the loop: datasheet
+
+The modulator's loop in Verilog-A (OpenVAF, loaded in ngspice) behind the pins the transistor modulator will have: `loop/dsm_beh.sch` with the symbol `loop/dsm_beh.sym`. Ideal switches and capacitors are allowed in this view; it is a model, never a signed-off block. Written by `loop/loop_sweep.tcl` from the records of `make beh-full`.
+
+![The behavioural view](dsm_beh.svg)
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| vdd | inout | 3.3 V supply |
+| vss | inout | ground |
+| inp | in | non-inverting input |
+| inn | in | inverting input |
+| vrefp | in | positive reference (VDD for a ratiometric bridge) |
+| vrefn | in | negative reference (VSS) |
+| vcm | in | common mode of inputs, outputs and integrators |
+| iref | inout | reference current of the OTAs' bias |
+| clk | in | the 1.28 MHz clock; the view makes its phases |
+| dout | out | the bitstream, one bit a cycle |
+
+## What it models
+
+- two fully differential SC integrators with the capacitors of `loop/loop_sizes.csv`, the resonator as its T network, bottom-plate sampling on the clock plan of the system note;
+- each OTA (`loop/va/dsm_ota.va`): finite gain (the least incremental gain over the loop's swing), a transconductance and output capacitance giving the bench's unity-gain frequency (GBW-limited settling), a current limit giving the bench's slew rate, and the output swing where the bench's gain falls 20 dB;
+- the comparator (`loop/va/dsm_cmp.va`): latched at the end of phi1, with its offset;
+- kT/C of the first sampling capacitor and the OTAs' noise (white and 1/f), entered as per-cycle samples from a seeded Tcl generator through XSPICE filesources (trnoise cannot be seeded here), the same samples the reference loop takes.
+
+## Parameters (`loop/beh_params.csv`, collected from the transistor benches)
+
+| name | value | unit | source |
+|---|---|---|---|
+| `ota_a0` | 2827.7 | V/V | bench:ota_swing@tt/sch:a_min_db |
+| `ota_ugf` | 1.4896e+07 | Hz | bench:ota_ac@tt/sch:ugf |
+| `ota_cl` | 1e-12 | F | bench:ota_ac@tt/sch:cl |
+| `ota_cout` | 1.8336e-14 | F | bench:ota_slew@tt/sch:cjd_m6,cgdol_m6,cjd_m8,cgdol_m8 |
+| `ota_sr` | 1.9346e+07 | V/s | bench:ota_slew@tt/sch:sr,cs1,ci1,cs2,cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cgg_m2,cgsol_m2,cgdol_m2,lp_cgbov_m2 |
+| `ota_swing` | 2.12 | V | bench:ota_swing@tt/sch:vod_lim |
+| `cmp_vos` | 0 | V | none: the comparator's offset bench (issue 8) **(no bench yet: in the not-met list)** |
+| `ota_vn_white` | 2.969e-07 | V/rtHz | budget: loop_sizes.csv ota_thermal_max **(no bench yet: in the not-met list)** |
+| `ota_vn_1k` | 6.0981e-07 | V/rtHz | budget: loop_sizes.csv ota_noise_max **(no bench yet: in the not-met list)** |
+
+## Against the reference loop
+
+CI holds the view against `loop::run` (tests/test_beh.tcl): the same bits for 256 cycles and states within 1 mV, noiseless and with noise; the planted fault (first integrator's gain 10 % high) must fail that; and 4096-cycle noisy records whose SNDRs agree within 1 dB.
+
+Full records, tt, the same noise samples in both, 65536 points on bin 113 after 256 cycles of start-up:
+
+Below about -20 dBFS the harmonics sit under the noise, so THD there reads the noise in the harmonics' bins. A single-bit loop's small-signal SNDR scatters by a few dB from one amplitude to the next (idle patterns), in both views alike.
+
+| amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |
+|---|---|---|---|---|
+| -80 | 4.80 | 3.08 | +1.72 | -24.9 |
+| -70 | 10.16 | 10.16 | +0.00 | -27.6 |
+| -60 | 22.65 | 22.68 | -0.03 | -40.7 |
+| -50 | 32.46 | 30.03 | +2.42 | -42.1 |
+| -40 | 38.76 | 38.73 | +0.03 | -44.8 |
+| -30 | 50.92 | 51.02 | -0.09 | -65.8 |
+| -20 | 61.21 | 61.58 | -0.38 | -79.1 |
+| -10 | 70.77 | 70.43 | +0.35 | -87.3 |
+| -6 | 73.45 | 74.13 | -0.68 | -93.0 |
+| -4 | 73.18 | 73.37 | -0.19 | -87.8 |
+| -3 | 73.81 | 73.55 | +0.25 | -86.1 |
+
+| figure | behavioural | reference loop | spec row (limit, brief) |
+|---|---|---|---|
+| peak SNDR (dB) | 73.48 | 73.69 | sndr_peak: >= 70 (70), binding |
+| DR (dB) | 80.99 | 80.52 | dr: >= 74 (74), binding |
+| THD at -6 dBFS (dBc) | -93.0 | -91.85 | thd: <= -80 (-80), stretch |
+
+The binding rows are judged on the extracted transistor view; these are the behavioural view's own figures, recorded as view `beh`.
+
+![SNDR against amplitude, both views](plots/beh_sndr.svg)
+
+## Run time (one ngspice thread; `make beh-bench`)
+
+      4096 cycles: behavioural view     52.0 s (12.70 s per 1000 cycles, 999668 points), Tcl loop   0.04 s (0.009 s per 1000)
+     65536 cycles: behavioural view    980.8 s (14.97 s per 1000 cycles, 16021419 points), Tcl loop   0.58 s (0.009 s per 1000)
