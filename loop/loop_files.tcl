@@ -11,20 +11,13 @@ namespace eval loop {
     variable paramcols {name value unit source why}
 }
 
-proc loop::Namerow {r} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $r name]]} {
-        error "column name: \"[dict get $r name]\" is not a parameter name"
-    }
-    ilma::csv_numeric value $r
-}
-
 # name -> value of loop/loop_sizes.csv (or FILE)
 proc loop::sizes {{file {}}} {
     variable sizecols
     if {$file eq ""} { set file [ilma::root loop loop_sizes.csv] }
     ilma::csv_columns $file $sizecols
     set d [dict create]
-    foreach r [ilma::csv_read $file loop::Namerow] { dict set d [dict get $r name] [dict get $r value] }
+    foreach r [ilma::csv_read $file ilma::csv_named_value] { dict set d [dict get $r name] [dict get $r value] }
     return $d
 }
 
@@ -34,7 +27,7 @@ proc loop::beh_rows {{file {}}} {
     if {$file eq ""} { set file [ilma::root loop beh_params.csv] }
     ilma::csv_columns $file $paramcols
     set d [dict create]
-    foreach r [ilma::csv_read $file loop::Namerow] {
+    foreach r [ilma::csv_read $file ilma::csv_named_value] {
         dict set d [dict get $r name] [dict filter $r key value unit source why]
     }
     return $d

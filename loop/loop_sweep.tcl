@@ -2,7 +2,7 @@
 # The behavioural view's amplitude sweep against the reference loop's, and the view's
 # datasheet (loop/beh_datasheet.md).
 #
-#   tclsh loop/loop_sweep.tcl ?-out FILE?
+#   tclsh loop/loop_sweep.tcl ?-out FILE? ?-dir RECORDS?
 #
 # Reads the full-form records that `make beh-full` leaves in build/loop/beh/full/a*/
 # (each the behavioural view's bits and the reference loop's, same stimulus and noise
@@ -49,13 +49,18 @@ proc sweep::records {dir} {
 
 ilma::main loop_sweep.tcl {
     set out ""
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "-out"} {
-        set out [file normalize [lindex $argv 1]]
-    } elseif {[llength $argv]} {
-        error "usage: tclsh loop/loop_sweep.tcl ?-out FILE? (got: $argv)"
+    set dir [ilma::root build loop beh full]
+    set args $argv
+    while {[llength $args]} {
+        set args [lassign $args o v]
+        switch -- $o {
+            -out { set out [file normalize $v] }
+            -dir { set dir [file normalize $v] }
+            default { error "usage: tclsh loop/loop_sweep.tcl ?-out FILE? ?-dir RECORDS? (got: $argv)" }
+        }
+        if {$v eq ""} { error "$o needs a value" }
     }
     ilma::spec::load
-    set dir [ilma::root build loop beh full]
     set recs [sweep::records $dir]
     if {[llength $recs] < 3} { error "[llength $recs] full records under $dir: run make beh-full" }
     lassign [sweep::full_form] famps fn

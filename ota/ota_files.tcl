@@ -40,17 +40,10 @@ proc ota::sizes {{file {}}} {
     return [ilma::csv_read $file ota::Sizerow]
 }
 
-proc ota::Paramrow {r} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $r name]]} {
-        error "column name: \"[dict get $r name]\" is not a parameter name"
-    }
-    ilma::csv_numeric value $r
-}
-
 # The rows of the bench parameters (default ota/ota_params.csv): name value why.
 proc ota::params {{file {}}} {
     variable paramcols
     if {$file eq ""} { set file [ilma::root ota ota_params.csv] }
     ilma::csv_columns $file $paramcols
-    return [ilma::csv_read $file ota::Paramrow]
+    return [ilma::csv_read $file ilma::csv_named_value]
 }

@@ -285,3 +285,29 @@ ilma::test loop_run_cli_writes_bits_and_states {
     regsub {\nchild process exited abnormally$} $msg "" msg
     ilma::expect {$rc && [llength [split [string trim $msg] \n]] == 1 && [string match "*-seed S and -noiseless*" $msg]} $msg
 }
+
+# The behavioural view's full sweep as committed (loop/beh_datasheet.md, make's
+# loop-sweep): at every amplitude from -40 dBFS up the two views' SNDRs agree within
+# 1 dB, and so do their peak SNDR and DR. Below -40 dBFS a single-bit loop's SNDR
+# scatters with its idle patterns, in both views alike.
+ilma::test beh_datasheet_sweep_agrees_with_the_reference_loop {
+    set t [ilma::slurp [ilma::root loop beh_datasheet.md]]
+    set n 0
+    foreach {- a b r} [regexp -all -line -inline {^\| (-?[\d.]+) \| ([\d.]+) \| ([\d.]+) \| [-+][\d.]+ \|} $t] {
+        incr n
+        if {$a >= -40} { ilma::expect {abs($b - $r) <= 1.0} "at $a dBFS: behavioural $b dB, reference $r dB" }
+    }
+    ilma::expect {$n >= 8} "$n sweep rows in beh_datasheet.md"
+    foreach what {{peak SNDR} DR} {
+        ilma::expect {[regexp -line "^\\| $what \\(dB\\) \\| (\[\\d.\]+) \\| (\[\\d.\]+) \\|" $t -> b r]} "no $what row"
+        ilma::expect {abs($b - $r) <= 1.0} "$what: behavioural $b, reference $r"
+    }
+}
+
+ilma::test loop_sweep_without_records_one_line {
+    set d [file join $work no_records]
+    file mkdir $d
+    set rc [catch {exec tclsh [ilma::root loop loop_sweep.tcl] -dir $d -out [file join $work x.md] 2>@1} msg]
+    regsub {\nchild process exited abnormally$} $msg "" msg
+    ilma::expect {$rc && [llength [split [string trim $msg] \n]] == 1 && [string match "*make beh-full*" $msg]} $msg
+}

@@ -72,3 +72,12 @@ proc ilma::csv_columns {file want} {
         if {$c ni $hdr} { error "$file:1: no column $c; the header is [join $hdr ,], the file needs [join $want ,]" }
     }
 }
+
+# A row check for csv_read on files of named values (a parameter table): the name is
+# one word a script can use, the value a number.
+proc ilma::csv_named_value {r} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $r name]]} {
+        error "column name: \"[dict get $r name]\" is not a parameter name"
+    }
+    csv_numeric value $r
+}

@@ -17,8 +17,11 @@ both commands first run `make setup`, which installs the Debian packages the flo
     make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
-On two cores (a fresh clone, `HOME` an empty folder, `taskset -c 0,1 make -j2 ...`)
-`make` took 2 min 45 s and `make test` 1 min 55 s.
+Times: `make test` on two cores (a fresh clone, `HOME` an empty folder,
+`taskset -c 0,1`) took MAKETEST. `make` from a clean build spends most of its time in
+the behavioural view's full sweep: 11 records of 65536 cycles and the benchmark's, about
+16 min of one core each, which make -j runs side by side (35 min on 8 cores, about 1 h
+40 min on 2); everything else in `make` took 2 min 15 s on 8 cores.
 
 `make help` lists the other targets. Everything generated goes to `build/` (ignored).
 `make test` rewrites no committed file: it lists their checksums before the short flow
