@@ -41,7 +41,7 @@ row sndr_peak {quantity "peak SNDR in 10 kHz" unit dB sense min brief 70 limit 7
     decision confirmed analysis "The reference loop with the designed capacitors (NTF zeros
     at +-pi/(OSR sqrt 3) by the resonator) peaks at 73.5 dB SQNR near -5 dBFS (the mean of
     three neighbouring amplitudes). The noise budget (kT/C of Cs1 = 7 units, 172 fF, at 85 C
-    and the smallest MIM corner; an OTA 1/f allowance of 46 uVrms; OTA thermal; the second
+    and the smallest MIM corner; an OTA 1/f allowance of 42 uVrms; OTA thermal; the second
     integrator: 75 uVrms in all) leaves 73.2 dB with every allowance used, 3.2 dB above the
     row: met with margin, nothing to revise."}
 row dr {quantity "dynamic range" unit dB sense min brief 74 limit 74
@@ -64,7 +64,7 @@ row ota_gain {quantity "OTA DC gain: minimum incremental gain dVout/dVin over th
     fault (gain at the kit's minimum L) must fall below it."}
 row ota_pm {quantity "OTA phase margin" unit deg sense min brief 60 limit 60
     kind binding block ota corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
-    decision confirmed analysis "Each OTA settles linearly in phi2 with feedback factor 0.89
+    decision confirmed analysis "Each OTA settles linearly in phi2 with feedback factor 0.88
     (first) and 0.64 (second) to 0.1 % in t_settle = 361 ns. At 60 degrees the closed-loop
     step overshoots under 10 % and reaches 0.1 % within about 1.2 times the single-pole
     time; at 50 degrees ringing lengthens that by a third. Kept at 60."}

@@ -18,7 +18,7 @@ both commands first run `make setup`, which installs the Debian packages the flo
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
 Times: `make test` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`) took MAKETEST. `make` from a clean build spends most of its time in
+`taskset -c 0,1`) took 5 min 5 s. `make` from a clean build spends most of its time in
 the behavioural view's full sweep: 11 records of 65536 cycles and the benchmark's, about
 16 min of one core each, which make -j runs side by side (35 min on 8 cores, about 1 h
 40 min on 2); everything else in `make` took 2 min 15 s on 8 cores.
