@@ -28,9 +28,8 @@ namespace eval loop {
 #   vsw   = ota_swing / 2       : each output's limit around vcm (differential +-ota_swing)
 #   iref  = iref of loop_sizes.csv if it has one, else the OTA's input device current i1
 #           (ota/ota_params.csv): the bias the transistor view takes through its iref pin
-#   cg    = ca cb / (ca + cb + cc) : the T network's transfer capacitance
-#   cgl   = cb (ca + cc) / (ca + cb + cc) : the capacitance the T network hangs on the
-#           summing node in phi2 (cb in series with ca and cc, both at vcm then)
+#   cg, cgl = the T network's transfer capacitance and its load on the summing node in
+#           phi2, the rows loop/loop_size.tcl derives from ca, cb and cc
 #   tie   = loop::tie, the comparator's decision at exactly zero (+1), the reference's own
 #   clock: the bench's clk is high from t = 0 and crosses vdd/2 t_nov + t_early before
 #   each half period (dsm_clkgen.va), with edges beh_clk_edge t_early long.
@@ -54,9 +53,9 @@ proc loop::beh_values {sizes beh} {
         dict set v beh_iref [get $op i1 ota_params.csv]
     }
     dict set v beh_tie $loop::tie
-    set sum [expr {double($ca + $cb + $cc)}]
-    dict set v beh_cg [expr {$ca * $cb / $sum}]
-    dict set v beh_cgl [expr {$cb * ($ca + $cc) / $sum}]
+    # the T network's transfer and load capacitances, as the sizing derived them
+    dict set v beh_cg [get $sizes cg $sf]
+    dict set v beh_cgl [get $sizes cgl $sf]
     set tr [expr {$loop::beh_clk_edge * $t_early}]
     dict set v beh_clk_tr $tr
     dict set v beh_clk_td [expr {$t_period / 2.0 - $t_nov - $t_early - $tr / 2.0}]
@@ -246,14 +245,6 @@ proc loop::beh_compare {dir} {
     dict set c agree256 [agree_states $q $h 1e-3]
     dict set c states [states_report $q $h]
     return $c
-}
-
-# SNDR and friends of a record of bits (one +-1 a line) by loop/spectrum.py.
-proc loop::sndr {file n bin skip {osr 64}} {
-    set out [exec python3 [ilma::root loop spectrum.py] $file --n $n --bin $bin --osr $osr --skip $skip]
-    set r [dict create]
-    foreach l [split $out \n] { if {[llength $l] == 2} { dict set r {*}$l } }
-    return $r
 }
 
 # Writes a run of loop::run to a bits file (for spectrum.py).

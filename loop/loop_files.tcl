@@ -44,3 +44,12 @@ proc loop::get {d name what} {
     if {![dict exists $d $name]} { error "$what has no $name (it has [join [lsort [dict keys $d]] {, }])" }
     dict get $d $name
 }
+
+# SNDR and the other figures of a record (one sample a line) by loop/spectrum.py, as a
+# dict key -> value; extra: more of its options (--time, --psd FILE).
+proc loop::sndr {file n bin skip {osr 64} {extra {}}} {
+    set out [exec python3 [ilma::root loop spectrum.py] $file --n $n --bin $bin --osr $osr --skip $skip {*}$extra]
+    set r [dict create]
+    foreach l [split $out \n] { if {[llength $l] == 2} { dict set r {*}$l } }
+    return $r
+}

@@ -32,9 +32,7 @@ proc size::sim {p amp bin {tag s}} {
     set r [loop::run $p [expr {$N + $skip}] [list amp $a bin $bin n $N]]
     set f [file join $rundir bits_$tag.txt]
     ilma::write $f "[join [dict get $r v] \n]\n"
-    set out [exec python3 [ilma::root loop spectrum.py] $f --n $N --bin $bin --osr $::size::osr --skip $skip]
-    set s [dict create]
-    foreach {k v} [regexp -all -inline {\S+} $out] { dict set s $k $v }
+    set s [loop::sndr $f $N $bin $skip $::size::osr]
     foreach k {x1 x2} {
         set l [lrange [dict get $r $k] $skip end]
         set m 0.0

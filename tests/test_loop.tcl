@@ -16,10 +16,7 @@ set caps {vref 3.3 cs1 3.0 ci1 30.0 cg 0.0667 cs2 5.0 cd2 1.0 ci2 14.0}
 proc spectrum {bits bin {extra {}}} {
     set f [file join $::work bits_[incr ::nspec].txt]
     ilma::write $f "[join $bits \n]\n"
-    set out [exec python3 [ilma::root loop spectrum.py] $f --n $::N --bin $bin --osr 64 --skip 1000 {*}$extra]
-    set d [dict create]
-    foreach {k v} [regexp -all -inline {\S+} $out] { dict set d $k $v }
-    return $d
+    return [loop::sndr $f $::N $bin 1000 64 $extra]
 }
 
 # --- the difference equations -------------------------------------------------------
