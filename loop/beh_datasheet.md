@@ -50,23 +50,23 @@ Below about -20 dBFS the harmonics sit under the noise, so THD there reads the n
 
 | amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |
 |---|---|---|---|---|
-| -80 | 4.80 | 3.08 | +1.72 | -24.9 |
-| -70 | 10.16 | 10.16 | +0.00 | -27.6 |
-| -60 | 22.65 | 22.68 | -0.03 | -40.7 |
-| -50 | 32.46 | 30.03 | +2.42 | -42.1 |
-| -40 | 38.76 | 38.73 | +0.03 | -44.8 |
-| -30 | 50.92 | 51.02 | -0.09 | -65.8 |
-| -20 | 61.21 | 61.58 | -0.38 | -79.1 |
-| -10 | 70.77 | 70.43 | +0.35 | -87.3 |
-| -6 | 73.45 | 74.13 | -0.68 | -93.0 |
-| -4 | 73.18 | 73.37 | -0.19 | -87.8 |
-| -3 | 73.81 | 73.55 | +0.25 | -86.1 |
+| -80 | 4.80 | 4.84 | -0.04 | -24.9 |
+| -70 | 10.16 | 8.13 | +2.03 | -27.6 |
+| -60 | 22.65 | 21.73 | +0.92 | -40.7 |
+| -50 | 32.46 | 32.61 | -0.15 | -42.1 |
+| -40 | 38.76 | 38.86 | -0.10 | -44.8 |
+| -30 | 50.92 | 51.47 | -0.55 | -65.8 |
+| -20 | 61.21 | 61.15 | +0.06 | -79.1 |
+| -10 | 70.77 | 71.15 | -0.38 | -87.3 |
+| -6 | 73.45 | 73.41 | +0.04 | -93.0 |
+| -4 | 73.18 | 73.67 | -0.49 | -87.8 |
+| -3 | 73.81 | 73.85 | -0.04 | -86.1 |
 
 | figure | behavioural | reference loop | spec row (limit, brief) |
 |---|---|---|---|
-| peak SNDR (dB) | 73.48 | 73.69 | sndr_peak: >= 70 (70), binding |
-| DR (dB) | 80.99 | 80.52 | dr: >= 74 (74), binding |
-| THD at -6 dBFS (dBc) | -93.0 | -91.85 | thd: <= -80 (-80), stretch |
+| peak SNDR (dB) | 73.48 | 73.64 | sndr_peak: >= 70 (70), binding |
+| DR (dB) | 80.99 | 80.56 | dr: >= 74 (74), binding |
+| THD at -6 dBFS (dBc) | -93.0 | -92.9 | thd: <= -80 (-80), stretch |
 
 The binding rows are judged on the extracted transistor view; these are the behavioural view's own figures, recorded as view `beh`.
 
@@ -74,5 +74,5 @@ The binding rows are judged on the extracted transistor view; these are the beha
 
 ## Run time (one ngspice thread; `make beh-bench`)
 
-      4096 cycles: behavioural view     52.0 s (12.70 s per 1000 cycles, 999668 points), Tcl loop   0.04 s (0.009 s per 1000)
-     65536 cycles: behavioural view    980.8 s (14.97 s per 1000 cycles, 16021419 points), Tcl loop   0.58 s (0.009 s per 1000)
+      4096 cycles: behavioural view     72.0 s (17.58 s per 1000 cycles, 999668 points), Tcl loop   0.04 s (0.010 s per 1000)
+     65536 cycles: behavioural view   1038.9 s (15.85 s per 1000 cycles, 16021419 points), Tcl loop   0.52 s (0.008 s per 1000)
