@@ -4,146 +4,68 @@ K {}
 V {}
 S {}
 E {}
-T {Fully differential folded-cascode OTA core, PMOS input. Written by ota_sch.tcl from ota_sizes.csv: do not edit.} -460 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M0
-l=0.8u
-w=20u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
+T {ota: the OTA: core, bias and switched-capacitor CMFB} -640 -300 0 0 0.4 0.4 {}
+T {Drawn by ota/ota_sch.tcl from ota/ota_sizes.csv: do not edit.} -640 -270 0 0 0.3 0.3 {}
+C {ota_bias.sym} -460 0 0 0 {name=xbias
 }
-C {lab_pin.sym} 20.0 -270.0 0 1 {name=l1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20.0 -300.0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20.0 -330.0 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20.0 -300.0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -150 -150 0 1 {name=M1
-l=0.8u
-w=17.6u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
+C {ota_core.sym} 0 0 0 0 {name=xcore
 }
-C {lab_pin.sym} -170.0 -120.0 0 0 {name=l5 sig_type=std_logic lab=f1}
-C {lab_pin.sym} -130.0 -150.0 0 1 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -170.0 -180.0 0 0 {name=l7 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -170.0 -150.0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 150 -150 0 0 {name=M2
-l=0.8u
-w=17.6u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
+C {ota_cmfb.sym} 0 340 0 0 {name=xcmfb
 }
-C {lab_pin.sym} 170.0 -120.0 0 1 {name=l9 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 130.0 -150.0 0 0 {name=l10 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 170.0 -180.0 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 170.0 -150.0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 150 0 0 {name=M3
-l=0.45u
-w=1.8u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -380.0 120.0 0 1 {name=l13 sig_type=std_logic lab=f1}
-C {lab_pin.sym} -420.0 150.0 0 0 {name=l14 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} -380.0 180.0 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -380.0 150.0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 150 0 1 {name=M4
-l=0.45u
-w=1.8u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380.0 120.0 0 0 {name=l17 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 420.0 150.0 0 1 {name=l18 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 380.0 180.0 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380.0 150.0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M5
-l=1.8u
-w=17u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -380.0 -30.0 0 1 {name=l21 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -420.0 0.0 0 0 {name=l22 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -380.0 30.0 0 1 {name=l23 sig_type=std_logic lab=f1}
-C {lab_pin.sym} -380.0 0.0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 1 {name=M6
-l=1.8u
-w=17u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380.0 -30.0 0 0 {name=l25 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420.0 0.0 0 1 {name=l26 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 380.0 30.0 0 0 {name=l27 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 380.0 0.0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -150 0 0 {name=M7
-l=1.6u
-w=37.2u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -380.0 -120.0 0 1 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -420.0 -150.0 0 0 {name=l30 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -380.0 -180.0 0 1 {name=l31 sig_type=std_logic lab=p1}
-C {lab_pin.sym} -380.0 -150.0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -150 0 1 {name=M8
-l=1.6u
-w=37.2u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380.0 -120.0 0 0 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 420.0 -150.0 0 1 {name=l34 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 380.0 -180.0 0 0 {name=l35 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 380.0 -150.0 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=M9
-l=0.8u
-w=10u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -380.0 -270.0 0 1 {name=l37 sig_type=std_logic lab=p1}
-C {lab_pin.sym} -420.0 -300.0 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -380.0 -330.0 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -380.0 -300.0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 1 {name=M10
-l=0.8u
-w=10u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380.0 -270.0 0 0 {name=l41 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 420.0 -300.0 0 1 {name=l42 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 380.0 -330.0 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380.0 -300.0 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {iopin.sym} -800 -300 0 0 {name=p45 lab=vdd}
-C {iopin.sym} -800 -260 0 0 {name=p46 lab=vss}
-C {ipin.sym} -800 -220 0 0 {name=p47 lab=inp}
-C {ipin.sym} -800 -180 0 0 {name=p48 lab=inn}
-C {opin.sym} -800 -140 0 0 {name=p49 lab=outp}
-C {opin.sym} -800 -100 0 0 {name=p50 lab=outn}
-C {ipin.sym} -800 -60 0 0 {name=p51 lab=vbp}
-C {ipin.sym} -800 -20 0 0 {name=p52 lab=vcp}
-C {ipin.sym} -800 20 0 0 {name=p53 lab=vcn}
-C {ipin.sym} -800 60 0 0 {name=p54 lab=cmfb}
+C {lab_wire.sym} -330 -60 0 0 {name=l1 sig_type=std_logic lab=vbp}
+C {lab_wire.sym} -330 20 0 0 {name=l2 sig_type=std_logic lab=vcp}
+C {lab_wire.sym} -330 40 0 0 {name=l3 sig_type=std_logic lab=vcn}
+C {lab_wire.sym} -300 200 3 0 {name=l4 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 0 100 3 0 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 220 1 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -150 60 0 0 {name=l7 sig_type=std_logic lab=cmfb}
+C {iopin.sym} -560 -160 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -560 520 0 1 {name=p9 lab=vss}
+C {ipin.sym} -620 0 0 0 {name=p10 lab=iref}
+C {ipin.sym} -200 -40 0 0 {name=p11 lab=inp}
+C {ipin.sym} -200 -20 0 0 {name=p12 lab=inn}
+C {opin.sym} 400 -20 0 0 {name=p13 lab=outp}
+C {opin.sym} 300 20 0 0 {name=p14 lab=outn}
+C {ipin.sym} -200 380 0 0 {name=p15 lab=vocm}
+C {ipin.sym} 260 340 0 1 {name=p16 lab=phi1}
+C {ipin.sym} 260 360 0 1 {name=p17 lab=phi1b}
+C {ipin.sym} 260 380 0 1 {name=p18 lab=phi2}
+C {ipin.sym} 260 400 0 1 {name=p19 lab=phi2b}
+N -150 60 -100 60 {lab=cmfb}
+N -200 -20 -100 -20 {lab=inn}
+N -200 -40 -100 -40 {lab=inp}
+N -200 300 -100 300 {lab=cmfb}
+N -200 380 -100 380 {lab=vocm}
+N -200 60 -150 60 {lab=cmfb}
+N -200 60 -200 300 {lab=cmfb}
+N -300 200 -300 340 {lab=vbn}
+N -300 340 -100 340 {lab=vbn}
+N -300 60 -300 200 {lab=vbn}
+N -330 -60 -100 -60 {lab=vbp}
+N -330 20 -100 20 {lab=vcp}
+N -330 40 -100 40 {lab=vcn}
+N -380 -60 -330 -60 {lab=vbp}
+N -380 20 -330 20 {lab=vcp}
+N -380 40 -330 40 {lab=vcn}
+N -380 60 -300 60 {lab=vbn}
+N -460 -160 -460 -100 {lab=vdd}
+N -460 -160 0 -160 {lab=vdd}
+N -460 100 -460 520 {lab=vss}
+N -460 520 0 520 {lab=vss}
+N -560 -160 -460 -160 {lab=vdd}
+N -560 520 -460 520 {lab=vss}
+N -620 0 -540 0 {lab=iref}
+N 0 -160 0 -100 {lab=vdd}
+N 0 460 0 520 {lab=vss}
+N 100 -20 320 -20 {lab=outp}
+N 100 20 140 20 {lab=outn}
+N 100 260 140 260 {lab=outn}
+N 100 280 320 280 {lab=outp}
+N 100 340 260 340 {lab=phi1}
+N 100 360 260 360 {lab=phi1b}
+N 100 380 260 380 {lab=phi2}
+N 100 400 260 400 {lab=phi2b}
+N 140 20 140 260 {lab=outn}
+N 140 20 300 20 {lab=outn}
+N 320 -20 320 280 {lab=outp}
+N 320 -20 400 -20 {lab=outp}

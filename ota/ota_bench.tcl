@@ -6,19 +6,37 @@
 #          current averaged over a driven transient), mc (Monte Carlo on mismatch,
 #          each sample's gain over the output swing), swing (incremental gain held by a
 #          DC servo over the loop's output swing: the figure of spec row ota_gain), slew
-#          (the first integrator's largest step: slew rate, settling, residual error)
+#          (the first integrator's largest step: slew rate, settling, residual error),
+#          noise (input-referred spectrum, 1/f corner, 20 Hz..10 kHz total), psrr
+#          (supply to output at 1 kHz in unity feedback, worst of RUNS mismatch samples),
+#          cmfb (the clocked CMFB: output common mode over cycles from a kicked start),
+#          cmloop (the CMFB loop's gain and phase margin by a probe; schematic only)
 #   VIEW:  sch (xschem netlist) or pex (Magic RC extraction, build/ota/ota_pex.spice)
 # Environment: ILMA_SIZES overrides ota/ota_sizes.csv (planted faults use it),
-# ILMA_TAG names the run folder and result file apart from the clean runs.
+# ILMA_FAULT=cmfb_open draws the top with the CMFB's output net opened (the brief's
+# fault), ILMA_TAG names the run folder and result file apart from the clean runs,
+# ILMA_TBDIR takes the bench and cell schematics from another folder (trying drawings).
 # The bench schematic is netlisted by xschem into the run folder; this script only adds
-# the model sections, parameters and the ngspice control script around it.
+# the model sections, parameters, the CMFB's DC path and the ngspice control script.
+#
+# The CMFB is switched-capacitor: in a DC or small-signal analysis its node (cmfb, the
+# sinks' gate) holds charge only, and has no DC value. Every bench but cmloop (whose
+# drawing holds its own) gets, inside the OTA, a current source that pulls cmfb with
+# 0.1 uS to the voltage the clocked CMFB settles to, v(vbn) + (v(outp) + v(outn))/2 -
+# v(vocm) (Castello's steady state: no charge moves when the switched caps' voltage
+# equals the hold caps'): in the operating point, .dc, and .ac and .noise linearized
+# around it, where it acts on the common mode only, below about 20 kHz. In the cmfb
+# bench it lets go after time 0 and the clocks act alone; that bench checks the steady
+# state assumed here against the clocked circuit. 0.1 uS: the off switches and the
+# sinks' gates leak picoamperes, which a teraohm did not outpull; 1 uS failed one .dc
+# sweep in 300 Monte Carlo samples.
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require ilma
 source [file join [file dirname [info script]] ota_files.tcl]
 
 ilma::main ota_bench.tcl {
     set usage "usage: tclsh ota/ota_bench.tcl BENCH CORNER VIEW ?RUNS?"
-    set benches {ac dc loop tran mc swing slew}
+    set benches {ac dc loop tran mc swing slew noise psrr cmfb cmloop}
     # the spec table knows more views (beh, mc) than a transistor bench can run
     set benchviews {sch pex}
     set given $argv
@@ -38,6 +56,7 @@ ilma::main ota_bench.tcl {
         if {$view in $known} { error "view \"$view\" is not a transistor bench's; this bench runs [join $benchviews { and }] only" }
         error "unknown view \"$view\"; this bench runs [join $benchviews { and }] (the spec's views are [join $known {, }])"
     }
+    if {$bench eq "cmloop" && $view ne "sch"} { error "bench cmloop breaks the CMFB net between the cells: schematic view only" }
     if {$runs eq ""} { set runs 30 }
     if {![string is integer -strict $runs] || $runs < 2} { error "RUNS \"$runs\" is not a Monte Carlo run count of 2 or more" }
     set tag [expr {[info exists ::env(ILMA_TAG)] ? "_$::env(ILMA_TAG)" : ""}]
@@ -50,52 +69,73 @@ ilma::main ota_bench.tcl {
     set sizes [ota::sizes $sizesfile]
     set design [ota::sizes]
     set params [ota::params]
-    # the loop's figures that the swing, slew and Monte Carlo benches take
-    if {$bench in {swing slew mc}} {
-        source [ilma::root loop loop_files.tcl]
-        set lsz [loop::sizes]
-        set lwant [dict get {swing {gain_swing} mc {gain_swing} slew {cs1 ci1 cs2 step1_max t_settle}} $bench]
-        foreach k $lwant { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
-    }
+    set pv [dict create]
+    foreach r $params { dict set pv [dict get $r name] [dict get $r value] }
+    # the loop's figures that the swing, slew, Monte Carlo and clocked benches take
+    source [ilma::root loop loop_files.tcl]
+    set lsz [loop::sizes]
+    set lwant [dict get {swing {gain_swing} mc {gain_swing} slew {cs1 ci1 cs2 step1_max t_settle}
+                         cmfb {t_nov} ac {} dc {} loop {} tran {} noise {} psrr {} cmloop {}} $bench]
+    foreach k $lwant { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
+    set fault [expr {[info exists ::env(ILMA_FAULT)] ? $::env(ILMA_FAULT) : ""}]
+    if {$fault ni {"" cmfb_open}} { error "unknown ILMA_FAULT \"$fault\"; the schematic fault drawn here is cmfb_open" }
+    set tbdir [ilma::root ota]
+    if {[info exists ::env(ILMA_TBDIR)] && $::env(ILMA_TBDIR) ne ""} { set tbdir [file normalize $::env(ILMA_TBDIR)] }
     set dir [ilma::rundir $name]
 
     # --- the netlist: xschem, with the cell's sizes from the sizes file in force --------
     set sch [dict get {ac ota_tb_ac dc ota_tb_dc loop ota_tb_loop tran ota_tb_loop mc ota_tb_swing
-                       swing ota_tb_swing slew ota_tb_slew} $bench]
-    if {$sizesfile ne [ilma::root ota ota_sizes.csv]} {
-        # a variant cell: regenerate the schematic from the other sizes inside the run folder
+                       swing ota_tb_swing slew ota_tb_slew noise ota_tb_noise psrr ota_tb_psrr
+                       cmfb ota_tb_cmfb cmloop ota_tb_cmloop} $bench]
+    if {$sizesfile ne [ilma::root ota ota_sizes.csv] || $fault ne ""} {
+        # a variant cell: redraw the cells from the other sizes (or with the fault) inside
+        # the run folder, beside a copy of the bench
         file mkdir $dir/sch
-        foreach f [glob [ilma::root ota *.sym]] { file copy -force $f $dir/sch }
-        file copy -force [ilma::root ota $sch.sch] $dir/sch
-        exec tclsh [ilma::root ota ota_sch.tcl] $dir/sch/ota.sch $sizesfile
+        foreach f [glob [file join $tbdir *.sym]] { file copy -force $f $dir/sch }
+        file copy -force [file join $tbdir $sch.sch] $dir/sch
+        set gen [list tclsh [ilma::root ota ota_sch.tcl] -out $dir/sch -sizes $sizesfile]
+        if {$fault ne ""} { lappend gen -fault $fault }
+        if {$tbdir ne [ilma::root ota]} { set gen [list tclsh [file join $tbdir gen.tcl] $sizesfile [expr {$fault eq "" ? "none" : $fault}] $dir/sch] }
+        exec {*}$gen
         set net [ilma::xschem $dir/sch/$sch.sch $dir bench]
     } else {
-        set net [ilma::xschem [ilma::root ota $sch.sch] $dir bench]
+        set net [ilma::xschem [file join $tbdir $sch.sch] $dir bench]
     }
     set body [ilma::slurp $net]
     regsub -all {\n\.end\s*$} $body "\n" body
+    # where the OTA's own nets are: inside xota, or inside the extraction's core when a
+    # wrapper puts its pins in the schematic's order
+    set inner xxota
     if {$view eq "pex"} {
         set pex [ilma::root build ota ota_pex.spice]
         if {![file exists $pex]} { error "no extracted netlist $pex: run make ota-pex" }
-        # drop xschem's schematic subcircuit; the extracted one takes its place
-        regsub {\n\.subckt ota .*?\n\.ends[^\n]*\n} $body "\n.include [file normalize $pex]\n" body
+        # drop xschem's schematic subcircuits; the extracted one takes their place
+        foreach c {ota ota_core ota_bias ota_cmfb} {
+            regsub "\n\\.subckt $c .*?\n\\.ends\[^\n\]*\n" $body "\n" body
+        }
+        set ptxt [ilma::slurp $pex]
+        if {[regexp -line {^\.subckt\s+ota_pexcore\s} $ptxt]} { set inner xxota.xcore }
+        if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
+        append body "\n$ptxt\n"
+    } elseif {$bench ne "cmloop"} {
+        set body [ota::cmfb_hold $body [expr {$bench eq "cmfb"}]]
+    }
+    # the CM probe's orientation as drawn: + at the sinks' side (x) or at the CMFB's (y)
+    set probe_sign 1
+    if {$bench eq "cmloop"} {
+        if {![regexp -line -nocase {^Vcmp\s+(\S+)\s+(\S+)} $body -> np nm]} { error "$net: no probe source Vcmp" }
+        set probe_sign [expr {[string tolower $np] eq "cmfbb" ? 1 : -1}]
     }
 
-    # --- parameters: sizes of the replicas, the design's bench values, the corner -------
-    # The bench's bias replicas keep the design's sizes even when a variant cell is under
-    # test: a fault planted in the cell must not move its bias network with it.
+    # --- parameters: the design's bench values, the loop's figures, the corner ---------
     set par ".param vdd=[dict get $cd vdd]\n"
-    foreach r $design {
-        set d [string tolower [dict get $r dev]]
-        append par ".param w_$d=[dict get $r w]u l_$d=[dict get $r l]u nf_$d=[dict get $r nf]\n"
-    }
     foreach r $params {
         append par ".param [dict get $r name]=[dict get $r value]\n"
     }
-    if {$bench eq "slew"} {
-        foreach k {cs1 ci1 cs2 step1_max} { append par ".param $k=$L($k)\n" }
-    }
-    set mism [expr {$bench eq "mc"}]
+    foreach k [array names L] { append par ".param $k=$L($k)\n" }
+    # the CMFB bench starts its output common mode cm_kick above vocm; the others at rest
+    append par ".param hold_kick=[expr {$bench eq "cmfb" ? "{cm_kick}" : 0}]\n"
+    set mism [expr {$bench in {mc psrr}}]
     set libs [ilma::lib_lines $cd $mism]
     set temp ".temp [dict get $cd temp]\n.option gmin=1e-15 reltol=1e-5 abstol=1e-14 vntol=1e-7\n"
 
@@ -111,23 +151,25 @@ echo "ivdd $&ivdd" >> res.txt
 echo "vocm_meas $&vocm_meas" >> res.txt
 echo "vos $&vos" >> res.txt
 }
+    # the devices' instance paths: the bench's xota, then the cell's instance
+    set ipath [dict create ota_core xxota.xxcore ota_bias xxota.xxbias ota_cmfb xxota.xxcmfb]
+    if {$bench eq "cmloop"} { set ipath [dict create ota_core xxcore ota_bias xxbias ota_cmfb xxcmfb] }
     foreach r $sizes {
+        if {[dict get $r model] eq "cap_cmim"} continue
         set d [string tolower [dict get $r dev]]
         set m [expr {[dict get $r model] eq "sg13_hv_nmos" ? "nsg13_hv_nmos" : "nsg13_hv_pmos"}]
+        set at "@n.[dict get $ipath [dict get $r cell]].x$d.$m"
         # vds - vdsat, gm, the current and vdsat: what the sizing report estimated from
-        # the tables at the corners
+        # the tables at the corners (the switches: their state only)
+        if {[dict get $r cell] eq "ota_cmfb"} continue
         foreach q {vsat gm ids vdss} {
-            append opsave "let ${q}_$d = @n.xxota.x$d.$m\[$q\]\necho \"${q}_$d \$&${q}_$d\" >> res.txt\n"
+            append opsave "let ${q}_$d = $at\[$q\]\necho \"${q}_$d \$&${q}_$d\" >> res.txt\n"
         }
-    }
-    if {$bench eq "slew"} {
-        # the capacitances at the outputs and the summing nodes, for the check of the slew
-        # rate against the tail current over the load
-        foreach r $sizes {
-            set d [string tolower [dict get $r dev]]
-            set m [expr {[dict get $r model] eq "sg13_hv_nmos" ? "nsg13_hv_nmos" : "nsg13_hv_pmos"}]
+        if {$bench eq "slew" && [dict get $r cell] eq "ota_core"} {
+            # the capacitances at the outputs and the summing nodes, for the check of the
+            # slew rate against the tail current over the load
             foreach q {cjd cgdol cgg cgsol lp_cgbov} {
-                append opsave "let ${q}_$d = @n.xxota.x$d.$m\[$q\]\necho \"${q}_$d \$&${q}_$d\" >> res.txt\n"
+                append opsave "let ${q}_$d = $at\[$q\]\necho \"${q}_$d \$&${q}_$d\" >> res.txt\n"
             }
         }
     }
@@ -156,8 +198,10 @@ let adb = db(deriv(vod)/deriv(vid))"
         swing {
             # then a wide sweep, to the rails' neighbourhood, for the output's limit: where
             # the incremental gain has fallen 20 dB below its centre (the behavioural
-            # view clips there)
-            set ctl "$opsave
+            # view clips there). The operating point is taken 1 uV off the symmetric
+            # point, where ngspice's homotopies failed to converge (the sweeps pass it).
+            set ctl "alter Vtgt dc = 1e-6
+$opsave
 $sweep
 $gainvecs
 wrdata curve.txt vod vid adb
@@ -228,6 +272,65 @@ echo \"itran \$&itran\" >> res.txt
 echo \"vod_pp \$&vod_pp\" >> res.txt
 "
         }
+        noise {
+            # the input-referred spectrum over the whole range; then the band alone, with
+            # each device's share (pts_per_summary), whose total is ngspice's own integral
+            set ctl "$opsave
+noise v(outp,outn) Vacp dec 20 1 1G
+setplot noise1
+wrdata spectrum.txt inoise_spectrum
+noise v(outp,outn) Vacp dec 40 20 10k 1
+setplot noise4
+let vn_band = inoise_total
+echo \"vn_band \$&vn_band\" >> res.txt
+print all > contrib.txt
+"
+        }
+        psrr {
+            # the supply's ripple to the outputs in unity feedback: a perfectly symmetric
+            # cell turns none of it differential, so the figure is the worst of the
+            # mismatch samples (setseed fixes them)
+            set ctl "setseed 13
+let run = 0
+repeat $runs
+  reset
+  ac lin 3 999 1001
+  let vd = mag(v(outp)-v(outn))
+  let vc = mag((v(outp)+v(outn))/2)
+  let dm = -db(vd\[1\])
+  let cm = -db(vc\[1\])
+  echo \"$&run $&dm $&cm\" >> mc.txt
+  destroy all
+  let run = run + 1
+end
+"
+        }
+        cmfb {
+            # the clocked CMFB from an operating point whose common mode sits cm_kick above
+            # vocm; samples of the output common mode at the end of every phase
+            set tstop [expr {[dict get $pv cm_cycles] * [dict get $pv t_period]}]
+            set ctl "$opsave
+set nostepsizelimit
+tran 0.5n [format %.6g $tstop] 0 2n
+let vcm = (v(outp)+v(outn))/2
+wrdata cm.txt vcm v($inner.cmfb) v($inner.vbn)
+"
+        }
+        cmloop {
+            # the CMFB loop broken between the CMFB's output (cmfba) and the sinks' gates
+            # (cmfbb) by Vcmp and Icmp
+            set ctl "$opsave
+[ilma::loopgain_ctl1 Vcmp Icmp cmfbb cmfba {dec 40 1 10G} $probe_sign]
+meas ac t0_cm_db find tdb at=1
+meas ac ugf_cm when tdb=0
+meas ac ph_cm find tph when tdb=0
+let pm_cm = 180+ph_cm
+echo \"t0_cm_db \$&t0_cm_db\" >> res.txt
+echo \"ugf_cm \$&ugf_cm\" >> res.txt
+echo \"pm_cm \$&pm_cm\" >> res.txt
+wrdata cmbode.txt tdb tph
+"
+        }
         mc {
             # each sample is drawn when the netlist is parsed: reset before every run;
             # setseed fixes the sequence so every machine sees the same 30 (or 300) samples.
@@ -253,10 +356,12 @@ end
         }
     }
 
-    set deck "* ILMA OTA core bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
+    set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
-    file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt
-    ilma::spice $dir deck.cir
+    file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt
+    # the planted open leaves the sinks' gates floating: ngspice warns of the singular
+    # matrix it then solves with gmin, which is the fault, not a broken deck
+    ilma::spice $dir deck.cir [expr {$fault eq "cmfb_open" ? {warning: singular matrix} : {}}]
 
     # --- results ------------------------------------------------------------------------
     set res [expr {[file exists $dir/res.txt] ? [ilma::results $dir/res.txt] : [dict create]}]
@@ -383,6 +488,106 @@ end
             dict set res $key $v
         }
     }
+    if {$bench eq "noise"} {
+        set sp [columns $dir/spectrum.txt]
+        # log-log interpolation of the density at f
+        proc at_f {sp f} {
+            for {set i 1} {$i < [llength $sp]} {incr i} {
+                lassign [lindex $sp $i] f2 s2
+                if {$f2 >= $f} {
+                    lassign [lindex $sp [expr {$i - 1}]] f1 s1
+                    set t [expr {log($f / $f1) / log($f2 / $f1)}]
+                    return [expr {exp((1 - $t) * log($s1) + $t * log($s2))}]
+                }
+            }
+            error "the spectrum ends below $f Hz"
+        }
+        # the white floor: the lowest density between 10 kHz and 10 MHz (above, the
+        # open-loop gain's roll-off lifts the input-referred output noise)
+        set white inf
+        foreach r $sp { lassign $r f v; if {$f >= 1e4 && $f <= 1e7} { set white [expr {min($white, $v)}] } }
+        # the 1/f corner: where the density's square falls to twice the white floor's
+        set fc [lindex $sp end 0]
+        foreach r $sp { lassign $r f v; if {$v * $v <= 2.0 * $white * $white} { set fc $f; break } }
+        # the band's total by the trapezoid over the printed spectrum (20 points a decade),
+        # against ngspice's own integral on its finer grid
+        set tot 0.0
+        for {set i 1} {$i < [llength $sp]} {incr i} {
+            lassign [lindex $sp [expr {$i - 1}]] f1 s1
+            lassign [lindex $sp $i] f2 s2
+            set a [expr {max($f1, 20.0)}]; set b [expr {min($f2, 1e4)}]
+            if {$b <= $a} continue
+            set s1a [at_f $sp $a]; set s2b [at_f $sp $b]
+            set tot [expr {$tot + ($b - $a) * ($s1a * $s1a + $s2b * $s2b) / 2.0}]
+        }
+        dict set res vn_white $white
+        dict set res vn_1k [at_f $sp 1e3]
+        dict set res vn_10 [at_f $sp 10.0]
+        dict set res f_corner $fc
+        dict set res vn_band_trap [expr {sqrt($tot)}]
+        # each device's share of the band (rms, input-referred): the core's, by name
+        foreach line [split [ilma::slurp $dir/contrib.txt] \n] {
+            if {[regexp {^inoise_total_n\.(\S+)\.x(m\w+)\.nsg13_hv_[np]mos\s*=\s*(\S+)} $line -> path d v]} {
+                dict set res vn_dev_$d $v
+            }
+        }
+        ilma::csv_write [ilma::root build ota res $name.csv] {f vn} [lmap r $sp {dict create f [lindex $r 0] vn [lindex $r 1]}]
+    }
+    if {$bench eq "psrr"} {
+        set dms {}; set cms {}
+        foreach line [split [string trim [ilma::slurp $dir/mc.txt]] \n] {
+            lassign $line k dm cm
+            lappend dms $dm; lappend cms $cm
+        }
+        dict set res psrr_runs [llength $dms]
+        dict set res psrr_dm_min [tcl::mathfunc::min {*}$dms]
+        dict set res psrr_dm_max [tcl::mathfunc::max {*}$dms]
+        dict set res psrr_cm_min [tcl::mathfunc::min {*}$cms]
+    }
+    if {$bench eq "cmfb"} {
+        set w [columns $dir/cm.txt]
+        set T [dict get $pv t_period]
+        set vocm [dict get $pv vocm]
+        proc at_t {w t col} {
+            for {set i 1} {$i < [llength $w]} {incr i} {
+                if {[lindex $w $i 0] >= $t} {
+                    lassign [lindex $w [expr {$i - 1}]] t1; lassign [lindex $w $i] t2
+                    set v1 [lindex $w [expr {$i - 1}] $col]; set v2 [lindex $w $i $col]
+                    return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+                }
+            }
+            return [lindex $w end $col]
+        }
+        # the common mode at the end of each phase (2 ns before its switches open)
+        set ncyc [expr {int([dict get $pv cm_cycles])}]
+        set errs {}
+        set csv {}
+        for {set k 0} {$k < $ncyc} {incr k} {
+            foreach {ph tend} [list 1 [expr {($k + 0.5) * $T - $L(t_nov) / 2 - 2e-9}] 2 [expr {($k + 1) * $T - $L(t_nov) / 2 - 2e-9}]] {
+                set e [expr {[at_t $w $tend 1] - $vocm}]
+                lappend errs [list [expr {$k + 0.5 * $ph}] $e]
+                lappend csv [dict create cycle [expr {$k + 0.5 * $ph}] t $tend vcm_err $e cmfb [at_t $w $tend 2] vbn [at_t $w $tend 3]]
+            }
+        }
+        ilma::csv_write [ilma::root build ota res $name.csv] {cycle t vcm_err cmfb vbn} $csv
+        set lim [dict get $pv cm_err_max]
+        # settled: the first sample after which every sample stays inside the limit
+        set settle inf
+        for {set i [expr {[llength $errs] - 1}]} {$i >= 0} {incr i -1} {
+            if {abs([lindex $errs $i 1]) > $lim} break
+            set settle [lindex $errs $i 0]
+        }
+        set last [lrange $errs end-3 end]
+        dict set res cm_err0 [expr {[lindex $w 0 1] - $vocm}]
+        dict set res cm_err_end [lindex $errs end 1]
+        dict set res cm_err_last_max [tcl::mathfunc::max {*}[lmap e $last {expr {abs([lindex $e 1])}}]]
+        dict set res cm_settle_cycles $settle
+        dict set res cm_err_limit $lim
+        dict set res cm_settle_limit [dict get $pv cm_settle_max]
+        dict set res cmfb_end [at_t $w [lindex $csv end 1] 2]
+        dict set res vbn_end [at_t $w [lindex $csv end 1] 3]
+        dict set res cm_verdict [ota::cm_verdict [dict get $res cm_err_last_max] $settle $lim [dict get $pv cm_settle_max]]
+    }
     if {$bench eq "ac"} {
         # the load the unity-gain frequency was measured into, for whoever takes it as a
         # parameter (the behavioural view)
@@ -401,6 +606,13 @@ end
                         "ota_tb_swing $corner: min over vod +-[dict get $res gain_swing] V" }
             mc { ilma::spec::record ota_gain $corner mc [dict get $res amin_min] \
                      "ota_tb_swing mismatch: min over vod +-[dict get $res gain_swing] V, worst of [dict get $res mc_runs]" }
+            psrr {
+                set row [ilma::spec::row psrr_1k]
+                if {$corner in [dict get $row corners] && $view in [dict get $row views]} {
+                    ilma::spec::record psrr_1k $corner $view [dict get $res psrr_dm_min] \
+                        "ota_tb_psrr: differential, worst of [dict get $res psrr_runs] mismatch samples"
+                }
+            }
         }
     }
     puts "$name: $t"

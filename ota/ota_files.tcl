@@ -5,14 +5,20 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require ilma
 
 namespace eval ota {
-    variable sizecols {dev model w l nf m d g s b role}
+    variable sizecols {cell dev model w l nf m d g s b role}
     variable paramcols {name value why}
-    variable models {sg13_hv_nmos sg13_hv_pmos}
+    variable models {sg13_hv_nmos sg13_hv_pmos cap_cmim}
+    # the OTA's cells: each has its schematic, symbol and layout; ota is the top
+    variable cells {ota_core ota_bias ota_cmfb}
 }
 
 # A row of ota_sizes.csv, as csv_read's check, column by column in the file's order.
 proc ota::Sizerow {r} {
     variable models
+    variable cells
+    if {[dict get $r cell] ni $cells} {
+        error "column cell: \"[dict get $r cell]\" is not one of [join $cells {, }]"
+    }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $r dev]]} {
         error "column dev: \"[dict get $r dev]\" is not a device name (letters, digits, _)"
     }
@@ -27,8 +33,10 @@ proc ota::Sizerow {r} {
         set v [dict get $r $c]
         if {![string is integer -strict $v] || $v < 1} { error "column $c: \"$v\" is not a count of 1 or more" }
     }
-    foreach c {d g s b} {
-        if {[dict get $r $c] eq ""} { error "column $c: the net is empty" }
+    # a capacitor's plates are d (c0) and s (c1); its g and b are "-"
+    set nets [expr {[dict get $r model] eq "cap_cmim" ? {d s} : {d g s b}}]
+    foreach c $nets {
+        if {[dict get $r $c] eq "" || [dict get $r $c] eq "-"} { error "column $c: the net is empty" }
     }
 }
 
@@ -40,10 +48,45 @@ proc ota::sizes {{file {}}} {
     return [ilma::csv_read $file ota::Sizerow]
 }
 
+# The rows of one cell of a size table.
+proc ota::cell_rows {cell {file {}}} {
+    variable cells
+    if {$cell ni $cells} { error "unknown cell \"$cell\"; the OTA's cells are [join $cells {, }]" }
+    set r {}
+    foreach row [sizes $file] { if {[dict get $row cell] eq $cell} { lappend r $row } }
+    return $r
+}
+
 # The rows of the bench parameters (default ota/ota_params.csv): name value why.
 proc ota::params {{file {}}} {
     variable paramcols
     if {$file eq ""} { set file [ilma::root ota ota_params.csv] }
     ilma::csv_columns $file $paramcols
     return [ilma::csv_read $file ilma::csv_named_value]
+}
+
+# The switched-capacitor CMFB's node has no DC value in an operating point: every bench
+# but the CMFB loop probe puts, inside the OTA's top subcircuit (xschem's `ota`, or the
+# extraction's core under its pin-order wrapper), a current source that pulls cmfb with
+# 0.1 uS to the voltage the clocked CMFB settles to (ota_bench.tcl says why). release 1
+# (the CMFB bench) lets go of it after time 0, so that the clocks act alone; hold_kick
+# (a .param) moves the state: the CMFB bench starts its output common mode hold_kick
+# above vocm. Only that bench releases: ngspice's Newton iterations failed on a .dc
+# sweep through the conditional (a sweep jumped to outputs at the rail), never on the
+# plain source.
+proc ota::cmfb_hold {netlist {release 0}} {
+    set name [expr {[regexp -line {^\.subckt\s+ota_pexcore\s} $netlist] ? "ota_pexcore" : "ota"}]
+    set lines [split $netlist \n]
+    set i [lsearch -regexp $lines "^\\.subckt\\s+$name\\s"]
+    if {$i < 0} { error "no .subckt $name to hold the CMFB node in" }
+    while {[string match "+*" [lindex $lines [expr {$i + 1}]]]} { incr i }
+    set hold [list "* bench only (ota_bench.tcl): the DC state the clocked CMFB keeps on cmfb" \
+        "Bbench_hold cmfb 0 I=[expr {$release ? "(time > 0 ? 0 : 1)*" : ""}]1e-7*(v(cmfb)-v(vbn)-(v(outp)+v(outn))/2+v(vocm)+{hold_kick})"]
+    return [join [linsert $lines [expr {$i + 1}] {*}$hold] \n]
+}
+
+# The CMFB bench's gate: the output common mode within err_max of vocm over the last
+# samples, and inside that limit from cycle settle_max on. pass or fail.
+proc ota::cm_verdict {err_last settle err_max settle_max} {
+    expr {$err_last <= $err_max && $settle <= $settle_max ? "pass" : "fail"}
 }

@@ -43,7 +43,9 @@ proc ilma::slurp {file} {
 
 # Runs ngspice in batch on deck (a file in dir). Raises an error with the log's tail when
 # ngspice fails or reports an error, so a broken deck never yields stale numbers.
-proc ilma::spice {dir deck} {
+# allow: a regexp of warnings a caller expects (a planted open leaves a gate floating,
+# and ngspice warns of the singular matrix it then solves with gmin).
+proc ilma::spice {dir deck {allow {}}} {
     set log [file join $dir [file rootname [file tail $deck]].log]
     set here [pwd]
     cd $dir
@@ -53,6 +55,7 @@ proc ilma::spice {dir deck} {
     set bad {}
     foreach line [split $txt \n] {
         if {[regexp -nocase {^\s*(error|fatal)|could not find|is not defined|singular matrix|timestep too small|no convergence} $line]} {
+            if {$allow ne "" && [regexp -nocase $allow $line]} continue
             lappend bad $line
         }
     }
@@ -139,6 +142,27 @@ alter @$in\[acmag\]=1
 alter @$in\[acphase\]=180
 ac $sweep
 let iy = (${vpl}#branch-${vnl}#branch)/2
+let ti = iy/(1-iy)
+let tv2 = {\$lg_vplot}.tv
+let t = (tv2*ti-1)/(tv2+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+"
+}
+
+# The same probe in a single-ended loop: series source vsrc between the loop's input node
+# x and its output node y, shunt source isrc into x; sign 1 when vsrc's + terminal is x,
+# -1 when it is y. Leaves t, tdb, tph in the second AC plot.
+proc ilma::loopgain_ctl1 {vsrc isrc x y sweep {sign 1}} {
+    set vl [string tolower $vsrc]
+    return "alter @$vsrc\[acmag\]=1
+ac $sweep
+let tv = -v($y)/v($x)
+set lg_vplot = \$curplot
+alter @$vsrc\[acmag\]=0
+alter @$isrc\[acmag\]=1
+ac $sweep
+let iy = $sign*${vl}#branch
 let ti = iy/(1-iy)
 let tv2 = {\$lg_vplot}.tv
 let t = (tv2*ti-1)/(tv2+ti+2)
