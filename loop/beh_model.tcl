@@ -26,7 +26,7 @@ namespace eval loop {
 #   imax  = ota_sr (ota_cl + cout) / 2   : each output's current limit; the differential
 #           slew rate into ota_cl + cout is then ota_sr
 #   vsw   = ota_swing / 2       : each output's limit around vcm (differential +-ota_swing)
-#   iref  = iref of loop_sizes.csv if it has one, else the OTA's input device current i1
+#   iref  = iref of loop_sizes.csv if it has one, else the OTA's reference current iref
 #           (ota/ota_params.csv): the bias the transistor view takes through its iref pin
 #   cg, cgl = the T network's transfer capacitance and its load on the summing node in
 #           phi2, the rows loop/loop_size.tcl derives from ca, cb and cc
@@ -50,7 +50,7 @@ proc loop::beh_values {sizes beh} {
         uplevel #0 [list source [ilma::root ota ota_files.tcl]]
         set op [dict create]
         foreach r [ota::params] { dict set op [dict get $r name] [dict get $r value] }
-        dict set v beh_iref [get $op i1 ota_params.csv]
+        dict set v beh_iref [get $op iref ota_params.csv]
     }
     dict set v beh_tie $loop::tie
     # the T network's transfer and load capacitances, as the sizing derived them

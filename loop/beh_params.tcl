@@ -53,13 +53,14 @@ proc loop::beh::derive {resdir} {
     lappend rows [list ota_ugf [key $ac ac ugf] Hz [src ac ugf] "unity-gain frequency with the ac bench's load ota_cl"]
     lappend rows [list ota_cl [key $ac ac cl] F [src ac cl] "the ac bench's load per output"]
     # The OTA's own output capacitance (junctions and overlaps of the output devices,
-    # from the slew bench's operating point): the model's single pole sees ota_cl + it.
-    foreach k {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2 cs1 ci1 cs2 sr} {
+    # from the slew bench's operating point, and the CMFB's hold capacitor, which the
+    # outputs drive in every phase): the model's single pole sees ota_cl + it.
+    foreach k {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cc cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2 cs1 ci1 cs2 sr} {
         set $k [key $sl slew $k]
     }
-    set cout [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8}]
-    lappend rows [list ota_cout $cout F [src slew {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8}] \
-        "the OTA's own output capacitance per side: drain junctions and overlaps of the output devices"]
+    set cout [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8 + $cc}]
+    lappend rows [list ota_cout $cout F [src slew {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cc}] \
+        "the OTA's own output capacitance per side: drain junctions and overlaps of the output devices and the CMFB's hold capacitor"]
     # slew: measured in the first integrator's configuration, where each output carries
     # sr Ceff / 2 into Ceff = cs2 + cout + ci1 in series with cs1 and the input's gate
     # capacitance; expressed as the slew rate that current gives into ota_cl + ota_cout,
@@ -68,7 +69,7 @@ proc loop::beh::derive {resdir} {
     set ceff [expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
     set cl [key $ac ac cl]
     lappend rows [list ota_sr [expr {$sr * $ceff / ($cl + $cout)}] V/s \
-        [src slew {sr cs1 ci1 cs2 cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2}] \
+        [src slew {sr cs1 ci1 cs2 cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cc cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2}] \
         "differential slew rate into ota_cl + ota_cout: the integrator bench's rate times its load over the model's"]
     # output swing: where the incremental gain has fallen 20 dB below its value at zero
     lappend rows [list ota_swing [key $sw swing vod_lim] V [src swing vod_lim] \
@@ -77,15 +78,24 @@ proc loop::beh::derive {resdir} {
     # no bench yet: the loop budget's figure, pending in the not-met list
     lappend rows [list cmp_vos 0 V "none: the comparator's offset bench (issue 8)" \
         "comparator offset; the loop tolerates [loop::get $sz cmp_vos_max loop_sizes.csv] V (loop_sizes.csv cmp_vos_max)"]
-    set fb [loop::get $sz fb loop_sizes.csv]
-    set vth [loop::get $sz ota_thermal_max loop_sizes.csv]
-    lappend rows [list ota_vn_white [expr {$vth / sqrt($fb)}] V/rtHz "budget: loop_sizes.csv ota_thermal_max" \
-        "OTA input-referred white noise as sampled once a cycle (aliasing included), differential: the budget's thermal share over the band (the OTA noise bench is issue 7)"]
-    # 1/f: S(f) = K/f integrates to K ln(10 kHz / 20 Hz) over the bridge band
-    set v1f [loop::get $sz ota_noise_max loop_sizes.csv]
-    set K [expr {$v1f ** 2 / log($fb / 20.0)}]
-    lappend rows [list ota_vn_1k [expr {sqrt($K / 1000.0 + ($vth / sqrt($fb)) ** 2)}] V/rtHz "budget: loop_sizes.csv ota_noise_max" \
-        "OTA input-referred noise density at 1 kHz (1/f and white), differential: the budget's 1/f share (the OTA noise bench is issue 7)"]
+    # Noise, from the noise bench (input-referred, differential). The behavioural view
+    # draws one value a cycle (loop/beh_noise.tcl): its white part must carry the OTA's
+    # white floor as the integrator samples it, folded from the closed loop's bandwidth:
+    # variance S pi/2 f_c, f_c = beta1 gm / (2 pi (cl1_phi2 + cout)) with gm = 2 pi
+    # ota_ugf (ota_cl + ota_cout) as the model takes it; held a cycle, that is a density
+    # sqrt(S pi f_c / fs) up to fs/2. Its 1/f part, kf = (ota_vn_1k^2 - ota_vn_white^2)
+    # 1 kHz, must be the bench's: ota_vn_1k carries the bench's 1/f density at 1 kHz
+    # (its density less its floor) over the sampled white part.
+    set nz [record $resdir noise]
+    set w [key $nz noise vn_white]
+    set d1k [key $nz noise vn_1k]
+    set fs [expr {1.0 / [loop::get $sz t_period loop_sizes.csv]}]
+    set fc [expr {[loop::get $sz beta1 loop_sizes.csv] * [key $ac ac ugf] * ($cl + $cout) / ([loop::get $sz cl1_phi2 loop_sizes.csv] + $cout)}]
+    set ws [expr {$w * sqrt(acos(-1) * $fc / $fs)}]
+    lappend rows [list ota_vn_white $ws V/rtHz [src noise {vn_white}] \
+        "OTA input-referred white noise as sampled once a cycle, differential: the bench's floor folded from the first integrator's closed-loop bandwidth ([format %.3g $fc] Hz with ota_ugf, ota_cl, ota_cout and loop_sizes.csv beta1, cl1_phi2)"]
+    lappend rows [list ota_vn_1k [expr {sqrt($d1k ** 2 - $w ** 2 + $ws ** 2)}] V/rtHz [src noise {vn_1k vn_white}] \
+        "OTA input-referred noise density at 1 kHz as the behavioural view holds it: the bench's 1/f density at 1 kHz and the sampled white part, differential"]
     return $rows
 }
 

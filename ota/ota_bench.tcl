@@ -481,7 +481,7 @@ end
         # the residual at t_settle comes from ngspice in double precision: the printed
         # waveform's nine digits would round it to zero
         set tset $L(t_settle)
-        foreach {key v} [list step1_max $L(step1_max) t_settle $tset cs1 $L(cs1) ci1 $L(ci1) cs2 $L(cs2) \
+        foreach {key v} [list step1_max $L(step1_max) t_settle $tset cs1 $L(cs1) ci1 $L(ci1) cs2 $L(cs2) cc [dict get $pv cc] \
                 t_end $tend vod_final $vfin step $step step_rel [expr {$step / $L(step1_max)}] \
                 vod_kick [expr {$vk - $v0}] sr $sr sr_step $srs t_settle_01 $ts \
                 err_tsettle [expr {abs([dict get $res dv_tsettle]) / abs($step)}]] {
@@ -581,6 +581,10 @@ end
         dict set res cm_err0 [expr {[lindex $w 0 1] - $vocm}]
         dict set res cm_err_end [lindex $errs end 1]
         dict set res cm_err_last_max [tcl::mathfunc::max {*}[lmap e $last {expr {abs([lindex $e 1])}}]]
+        # the clocked steady state: the common mode's mean over the last four phase ends
+        set m 0.0
+        foreach e $last { set m [expr {$m + [lindex $e 1] / [llength $last]}] }
+        dict set res cm_hold_state [expr {$vocm + $m}]
         dict set res cm_settle_cycles $settle
         dict set res cm_err_limit $lim
         dict set res cm_settle_limit [dict get $pv cm_settle_max]
@@ -591,7 +595,7 @@ end
     if {$bench eq "ac"} {
         # the load the unity-gain frequency was measured into, for whoever takes it as a
         # parameter (the behavioural view)
-        foreach r $params { if {[dict get $r name] eq "cl"} { dict set res cl [dict get $r value] } }
+        foreach r $params { if {[dict get $r name] in {cl cc}} { dict set res [dict get $r name] [dict get $r value] } }
     }
     set out [ilma::root build ota res $name.txt]
     set t ""

@@ -1,4 +1,4 @@
-# The OTA core's independent checks: each reported figure, the simulation that checks
+# The OTA's independent checks: each reported figure, the simulation that checks
 # it, and the agreement gate (tolerance, absolute in the figure's unit or relative).
 # Read by the tests and the datasheet, so both hold the same gates.
 #   {figure bench  check bench  tol mode  why}
@@ -6,7 +6,9 @@ set ::ota_checks {
     {a0_db ac  a0_fd_db dc  0.5 abs "DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB)"}
     {a0_db ac  t0_db loop   0.5 abs "DC gain against the loop gain at DC in unity feedback (beta = 1)"}
     {a_0_db swing  a0_db ac 0.1 abs "the servo's incremental gain at vod = 0 against .ac at 1 Hz"}
-    {pm    ac  pm_lg loop   3   abs "phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input capacitance to the load)"}
-    {ugf   ac  ugf_lg loop  0.15 rel "unity-gain frequency against the loop gain's crossover"}
+    {pm    ac  pm_lg loop   5   abs "phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input pair's gate capacitance, about a fifth of the ac bench's load, to the output: a few degrees more; a margin read from the wrong side is 35 degrees off)"}
+    {ugf   ac  ugf_lg loop  0.25 rel "unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %)"}
     {ivdd  ac  itran tran   0.01 rel "supply current at the operating point against a transient average"}
+    {vn_band noise vn_band_trap noise 0.06 rel "noise in 20 Hz..10 kHz: ngspice's integral (40 points a decade) against the trapezoid over the printed spectrum (20 a decade); 6 % is half a dB"}
+    {vocm_meas ac cm_hold_state cmfb 0.02 abs "output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); charge injection parts them by millivolts"}
 }

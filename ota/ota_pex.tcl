@@ -1,4 +1,5 @@
-# RC extraction of the OTA layout with Magic.
+# RC extraction of the OTA layout (top cell ota with ota_core, ota_bias, ota_cmfb) with
+# Magic.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_pex.tcl </dev/null
@@ -6,9 +7,12 @@
 #              ILMA_RUN (scratch folder for the .ext/.sim/.res files, default
 #              build/run/layout_pex), ILMA_PEX (output netlist, default build/ota/ota_pex.spice).
 #
-# The cell is flattened in place first: extresist works on one flat cell, and the unit
-# cells then need no port labels of their own. One extract style per Magic process
-# (a second style in the same process is where extresist has been seen to crash).
+# The top is flattened into a scratch cell first: extresist works on one flat cell, the
+# cells then need no port labels of their own, and the top's ports keep their order.
+# The cells' own pin and net labels come along with their instance name in front
+# (ota_core_0.f1), so the internal nets keep readable names; the top's labels (cmfb,
+# vbn, ...) name the nets between the cells. One extract style per Magic process (a
+# second style in the same process is where extresist has been seen to crash).
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require ilma
@@ -29,15 +33,12 @@ proc pex_main {} {
     # work on copies: extraction must never touch the layout folder
     foreach f [glob -directory $lay *.mag] { file copy $f $run }
     cd $run
-    # instance names of the unit cells, from the saved top cell
-    set insts {}
-    foreach line [split [ilma::slurp ota.mag] \n] {
-        if {[regexp {^use\s+\S+\s+(\S+)} $line -> i]} { lappend insts $i }
-    }
     load ota
-    foreach i $insts { flatten -doinplace $i }
+    select top cell
+    flatten ota_flat
+    load ota_flat
     # the flattened cell is saved under its own name in the scratch folder only
-    save ota
+    save ota_flat
     select top cell
     extract style ngspice()
     extract do capacitance
@@ -61,7 +62,8 @@ proc pex_main {} {
     ext2spice extresist on
     ext2spice subcircuit top on
     ext2spice -o ota_pex_raw.spice
-    set raw [ilma::slurp ota_pex_raw.spice]
+    # the scratch cell's name back to the top's
+    set raw [regsub -all -line {^(\.subckt|\.ends)\s+ota_flat\M} [ilma::slurp ota_pex_raw.spice] {\1 ota}]
     file mkdir [file dirname $out]
     ilma::write $out $raw
     puts "pex_netlist $out"

@@ -115,7 +115,7 @@ ilma::main ota_size.tcl {
             gm [expr {$gmid * $I($id)}] gds [expr {$gmid * $I($id) / [dict get $p gm_gds]}] \
             cgg [expr {[dict get $p Cgg_W] * $wact}] cgd [expr {[dict get $p Cgd_W] * $wact}] \
             cjd [expr {[dict get $p Cjd_W] * $wact}] cjs [expr {[dict get $p Cjs_W] * $wact}] \
-            vdsat [expr {max(2.0/$gmid, 4*$::kT_q)}]]]
+            vdsat [expr {max(2.0/$gmid, 4.5*$::kT_q)}]]]
         foreach dev $devs {
             lassign [dict get $conn $dev] d g s b
             lappend rows [row ota_core $dev $model [um $wum] [um [expr {$L*1e6}]] $nf $d $g $s $b $role]
@@ -271,7 +271,12 @@ ilma::main ota_size.tcl {
         [dict create name cm_err_max value 0.05 why "CMFB bench: largest output common-mode error after settling (the swing's headroom is 0.5 V a side)"] \
         [dict create name cm_cycles value 40 why "CMFB bench: clock cycles simulated"] \
         [dict create name cm_settle_max value 20 why "CMFB bench: cycles within which the error must enter cm_err_max"] \
-        [dict create name t_period value $LP(t_period) why "clock period (loop_sizes.csv)"]]
+        [dict create name t_period value $LP(t_period) why "clock period (loop_sizes.csv)"] \
+        [dict create name vos_sigma_max value 6e-3 why "design target: input offset sigma at tt (issue 7)"] \
+        [dict create name vn_band_max value 60e-6 why "design target: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows [format %.0f [expr {[loop::get $lsz ota_noise_max $lf]*1e6}]] uVrms of 1/f)"] \
+        [dict create name pm_cm_min value 45 why "design target: the CMFB loop's phase margin (it settles the common mode, not the signal)"] \
+        [dict create name cc value [format %.4g $cc_val] why "CMFB hold capacitor per output (CC1, CC2), part of the OTA's own load"] \
+        [dict create name cs_cmfb value [format %.4g $cs_cmfb] why "CMFB switched capacitor per side (CS1, CS2), across CC in phi2"]]
 
     # --- hand analysis -------------------------------------------------------------------
     set gm1 [q in gm]
@@ -337,7 +342,7 @@ ilma::main ota_size.tcl {
             set d [expr {[q $r id] / ([q $r wum] * 1e-6)}]
             set p [ilma::table::at_density [dict get $spec model] [q $r L] $d -corner $corner -temp $temp]
             set gmid [dict get $p gmid]
-            set vdsat [expr {max(2.0 / $gmid, 4 * $kTc)}]
+            set vdsat [expr {max(2.0 / $gmid, 4.5 * $kTc)}]
             dict set margins $r $sc [dict create gmid $gmid vdsat $vdsat vds [dict get $vds $r] \
                 margin [expr {[dict get $vds $r] - $vdsat}]]
         }
@@ -402,7 +407,8 @@ ilma::main ota_size.tcl {
     append md "\nAt the extreme corners, before any simulation: each device's gm/ID from the tables at\
     that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds\
     from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized\
-    by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4 kT/q; `low` below\
+    by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4.5 kT/q (PSP's weak-inversion\
+    vdss sits a few per cent above 4 kT/q); `low` below\
     [expr {int($warn_below*1000)}] mV):\n\n"
     append md "| role | devices | Vds at tt (V) |"
     foreach mc $margin_corners { append md " gm/ID [lindex $mc 0] [lindex $mc 1] C (1/V) | margin (mV) |" }

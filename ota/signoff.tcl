@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
-# Sign-off of the OTA layout: layout, DRC and LVS with the kit's KLayout decks, the
-# guard-ring check, RC extraction with a simulation check, the picture, and the planted
-# faults. Each step writes a short result file; the gates read those files.
+# Sign-off of the OTA layout (top cell ota = ota_core + ota_bias + ota_cmfb): layout,
+# DRC and LVS with the kit's KLayout decks, the guard-ring check, RC extraction with a
+# simulation check, the picture, and the planted faults. Each step writes a short
+# result file; the gates read those files.
 #
-#   tclsh ota/signoff.tcl layout            build/ota/ota.gds (+ ota.mag, layout.txt)
-#   tclsh ota/signoff.tcl drc               build/ota/drc.txt     drc_count N
-#   tclsh ota/signoff.tcl lvs               build/ota/lvs.txt     lvs match|mismatch
-#   tclsh ota/signoff.tcl ring              build/ota/ring.txt    ring pass|fail
+#   tclsh ota/signoff.tcl layout            build/ota/*.mag, ota.gds and a GDS per cell
+#   tclsh ota/signoff.tcl drc ?CELL?        build/ota/drc.txt (CELL ota) or drc_CELL.txt
+#   tclsh ota/signoff.tcl lvs ?CELL?        build/ota/lvs.txt (CELL ota) or lvs_CELL.txt
+#   tclsh ota/signoff.tcl ring              build/ota/ring.txt    ring pass|fail (every cell)
 #   tclsh ota/signoff.tcl pex               build/ota/ota_pex.spice, build/ota/pex.txt
 #   tclsh ota/signoff.tcl png               ota/ota_layout.png
 #   tclsh ota/signoff.tcl fault KIND        build/faults/KIND.txt caught yes|no
@@ -19,14 +20,21 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require ilma
 source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
+# the cells' pin lists (lay_lib.tcl only defines procedures; none runs outside Magic)
+source [file join [file dirname [file normalize [info script]]] lay_lib.tcl]
 
 namespace eval sign {
-    variable faults {spacing missize open short}
+    variable faults {spacing missize open short cmfb_open}
     # the gate that must catch each planted fault
-    variable fault_gate {spacing drc missize lvs open lvs short lvs}
-    variable pins {vdd vss inp inn outp outn vbp vcp vcn cmfb}
+    variable fault_gate {spacing drc missize lvs open lvs short lvs cmfb_open lvs}
+    # the cells below the top, in the order their scripts run; the top last
+    variable cells {ota_core ota_bias ota_cmfb}
+    # (the core after the two lower cells: it takes the width of the row they form)
+    variable scripts {ota_bias ota_bias_layout.tcl ota_cmfb ota_cmfb_layout.tcl
+                      ota_core ota_layout.tcl ota ota_top_layout.tcl}
+    # the top's pins in the schematic's order
+    variable pins [dict get $lay::cellpins ota]
 }
-
 
 proc sign::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
@@ -66,15 +74,31 @@ proc sign::result {file lines} {
 }
 
 # ---------------------------------------------------------------- layout
+# The three cells, then the top that places them, each a Magic run with its own log.
+# A fault run draws everything in its own folder (build/run/layout_fault_KIND).
 proc sign::layout {{fault none}} {
-    set log [ilma::root build run layout_main magic.log]
-    set envs [list ILMA_FAULT $fault]
-    if {$fault ne "none"} { set log [ilma::root build run layout_fault_$fault magic.log] }
-    set rc [magic [ilma::root ota ota_layout.tcl] $log $envs]
+    variable scripts
     set out [expr {$fault eq "none" ? [ilma::root build ota] : [ilma::root build run layout_fault_$fault]}]
-    if {$rc != 0 || ![file exists [file join $out ota.gds]]} {
-        error "layout ($fault) failed, see $log:\n[join [lrange [split [ilma::slurp $log] \n] end-15 end] \n]"
+    set logs [expr {$fault eq "none" ? [ilma::root build run layout_main] : $out}]
+    file mkdir $out
+    # stale cells would be reloaded by 'load': every run starts from an empty folder
+    foreach f [glob -nocomplain -directory $out *.mag *.gds *.pins layout*.txt] { file delete $f }
+    set envs [list ILMA_FAULT $fault]
+    if {$fault ne "none"} { lappend envs ILMA_OUT $out }
+    set times {}
+    foreach {cell script} $scripts {
+        set log [file join $logs magic_$cell.log]
+        set t0 [clock milliseconds]
+        set rc [magic [ilma::root ota $script] $log $envs]
+        set gds [file join $out $cell.gds]
+        if {$rc != 0 || ![file exists $gds]} {
+            error "layout of $cell ($fault) failed, see $log:\n[join [lrange [split [ilma::slurp $log] \n] end-15 end] \n]"
+        }
+        lappend times "$cell [expr {([clock milliseconds] - $t0) / 1000.0}]"
     }
+    set fh [open [file join $out layout.txt] a]
+    puts $fh "seconds [join $times { }]"
+    close $fh
     return [file join $out ota.gds]
 }
 
@@ -106,7 +130,7 @@ proc sign::drc_verdict {lyrdb} {
     return [expr {[dict get [drc_read $lyrdb] count] == 0 ? "pass" : "fail"}]
 }
 
-proc sign::drc {gds rundir resfile} {
+proc sign::drc {gds top rundir resfile} {
     set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
@@ -115,7 +139,7 @@ proc sign::drc {gds rundir resfile} {
     # so that each fault is reported once, one worker (the machine is shared)
     set rc [run [file join $rundir run_drc.log] [python] \
         [file join $kit libs.tech klayout tech drc run_drc.py] \
-        --path=$gds --topcell=ota --run_dir=$rundir --no_density --mp=1 --run_mode=flat]
+        --path=$gds --topcell=$top --run_dir=$rundir --no_density --mp=1 --run_mode=flat]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     # the deck merges its parts into one *_full.lyrdb; never count a rule twice
     set dbs [glob -nocomplain -directory $rundir *_full.lyrdb]
@@ -131,7 +155,7 @@ proc sign::drc {gds rundir resfile} {
         dict for {k v} [dict get $r rules] { dict incr rules $k $v }
     }
     set lines [list "drc_count $n" "drc [expr {$n == 0 ? "pass" : "fail"}]" \
-        "gds [file normalize $gds]" "deck run_drc.py main+extra rules, --no_density, flat" \
+        "cell $top" "gds [file normalize $gds]" "deck run_drc.py main+extra rules, --no_density, flat" \
         "run_drc_exit $rc" "seconds $dt"]
     dict for {k v} $rules { lappend lines "rule $k $v" }
     if {$n == 0 && $rc != 0} {
@@ -142,50 +166,97 @@ proc sign::drc {gds rundir resfile} {
 }
 
 # ---------------------------------------------------------------- LVS
-# The reference: xschem's LVS netlist (make ota-sch); the sign-off never falls back to
-# anything else. Only a trial table (ILMA_SIZES, as the layout script takes it, for
-# trying other sizes by hand) gets a CDL written from that table.
+# The reference: xschem's hierarchical LVS netlist (make ota-sch) when it exists; until
+# then, and for a trial table (ILMA_SIZES, as the layout scripts take it, for trying
+# other sizes by hand), a CDL written from the size table with the same four subckts.
 proc sign::lvs_netlist {rundir} {
     set xs [ilma::root build ota ota_lvs.spice]
     set csv [ilma::root ota ota_sizes.csv]
     set trial [expr {[info exists ::env(ILMA_SIZES)] && $::env(ILMA_SIZES) ne ""}]
     if {$trial} { set csv $::env(ILMA_SIZES) }
-    if {!$trial} {
-        if {![file exists $xs]} { error "no xschem LVS netlist $xs: run make ota-sch" }
+    if {!$trial && [file exists $xs]} {
         return [list $xs "xschem netlist, [netlist_vs_csv $xs $csv]"]
     }
-    variable pins
+    set cdl [file join $rundir ota.cdl]
+    ilma::write $cdl [cdl $csv]
+    set why [expr {$trial ? "trial table" : "no xschem netlist yet"}]
+    return [list $cdl "CDL from [file normalize $csv] ($why)"]
+}
+
+# A hierarchical CDL of the table: one subckt per cell with its M and C cards, pins in
+# the schematic's order, and the top calling the three (their pins are the top's nets).
+proc sign::cdl {csv} {
+    variable cells
     set t "* LVS reference written from [file tail $csv] (no xschem netlist)\n"
-    append t ".subckt ota [join $pins]\n"
-    foreach r [ota::sizes $csv] {
-        dict with r {
-            append t "M$dev $d $g $s $b $model W=${w}u L=${l}u ng=$nf m=$m\n"
+    foreach cell $cells {
+        append t ".subckt $cell [join [dict get $lay::cellpins $cell]]\n"
+        foreach r [ota::cell_rows $cell $csv] {
+            dict with r {
+                if {$model eq "cap_cmim"} {
+                    append t "C$dev $d $s cap_cmim W=${w}u L=${l}u\n"
+                } else {
+                    append t "M$dev $d $g $s $b $model W=${w}u L=${l}u ng=$nf m=$m\n"
+                }
+            }
+        }
+        append t ".ends $cell\n"
+    }
+    append t ".subckt ota [join [dict get $lay::cellpins ota]]\n"
+    foreach cell $cells {
+        append t "X$cell [join [dict get $lay::cellpins $cell]] $cell\n"
+    }
+    append t ".ends ota\n"
+    return $t
+}
+
+# One subckt of a netlist (with its continuation lines), for the LVS of one cell.
+proc sign::subckt {text cell} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {!$in && [regexp -nocase "^\\.subckt\\s+$cell\\s" "$line "]} { set in 1 }
+        if {$in} {
+            lappend out $line
+            if {[regexp -nocase {^\.ends} $line]} { break }
         }
     }
-    append t ".ends\n"
-    set cdl [file join $rundir ota.cdl]
-    ilma::write $cdl $t
-    return [list $cdl "CDL from [file normalize $csv]"]
+    if {![llength $out]} { error "no subckt $cell in the LVS reference" }
+    return "[join $out \n]\n"
 }
 
 # Whether a schematic netlist holds the sizes of the table (a note for the result
 # file; LVS itself is the judge).
+# A SPICE size in um: 3.6u, 3.6e-6 (metres, as xschem writes the MIM caps) or a count.
+proc sign::spice_um {v} {
+    if {[regexp {^([-+0-9.eE]+)u$} $v -> x]} { return $x }
+    if {[string is double -strict $v] && abs($v) < 1e-3 && $v != 0} { return [expr {$v * 1e6}] }
+    return $v
+}
+
 proc sign::netlist_vs_csv {net csv} {
     set sch [dict create]
     foreach line [split [ilma::slurp $net] \n] {
-        if {![regexp -nocase {^M(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$} $line -> nm pars]} continue
-        foreach kv [split [string trim $pars]] {
-            if {[regexp {^(\w+)=(\S+?)u?$} [string tolower $kv] -> k v]} { dict set sch $nm $k $v }
+        if {[regexp -nocase {^M(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(.*)$} $line -> nm pars]
+            || [regexp -nocase {^C(\S+)\s+\S+\s+\S+\s+cap_cmim\s+(.*)$} $line -> nm pars]} {
+            foreach kv [split [string trim $pars]] {
+                if {[regexp {^(\w+)=(\S+)$} [string tolower $kv] -> k v]} { dict set sch $nm $k [spice_um $v] }
+            }
         }
     }
     set diffs {}
     foreach r [ota::sizes $csv] {
         set n [dict get $r dev]
-        if {![dict exists $sch $n]} { lappend diffs "$n missing"; continue }
-        foreach {k c} {w w l l ng nf} {
+        # xschem may or may not repeat the element letter in front of the name
+        if {![dict exists $sch $n]} {
+            if {[dict exists $sch [string range $n 1 end]]} { set n [string range $n 1 end] } else {
+                lappend diffs "[dict get $r dev] missing"; continue
+            }
+        }
+        set keys [expr {[dict get $r model] eq "cap_cmim" ? {w w l l} : {w w l l ng nf}}]
+        foreach {k c} $keys {
             set a [expr {[dict exists $sch $n $k] ? [dict get $sch $n $k] : "?"}]
             set b [dict get $r $c]
-            if {![string is double -strict $a] || abs($a - $b) > 1e-9} { lappend diffs "$n $k $a/$b" }
+            if {![string is double -strict $a] || abs($a - $b) > 1e-6} { lappend diffs "[dict get $r dev] $k $a/$b" }
         }
     }
     if {![llength $diffs]} { return "sizes agree with [file tail $csv]" }
@@ -259,58 +330,93 @@ proc sign::lvs_read {log lvsdb} {
     return [dict create status $status reasons $reasons]
 }
 
-proc sign::lvs {gds rundir resfile} {
+proc sign::lvs {gds top rundir resfile} {
     set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
     lassign [lvs_netlist $rundir] net note
+    if {$top ne "ota"} {
+        # a cell alone is compared with its own subckt
+        set sub [file join $rundir $top.cdl]
+        if {[catch {ilma::write $sub [subckt [ilma::slurp $net] $top]} e]} {
+            sign::result $resfile [list "lvs mismatch" "cell $top" "reason: $e ([file normalize $net])"]
+            return
+        }
+        set note "subckt $top of [file normalize $net] ($note)"
+        set net $sub
+    }
     set t0 [clock milliseconds]
     set rc [run [file join $rundir run_lvs.log] [python] \
         [file join $kit libs.tech klayout tech lvs run_lvs.py] \
-        --layout=$gds --netlist=$net --topcell=ota --run_dir=$rundir]
+        --layout=$gds --netlist=$net --topcell=$top --run_dir=$rundir]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set dbs [glob -nocomplain -directory $rundir *.lvsdb]
     set r [lvs_read [file join $rundir run_lvs.log] [expr {[llength $dbs] ? [lindex $dbs 0] : [file join $rundir none.lvsdb]}]]
-    set lines [list "lvs [dict get $r status]" "gds [file normalize $gds]" \
+    set lines [list "lvs [dict get $r status]" "cell $top" "gds [file normalize $gds]" \
         "netlist [file normalize $net] ($note)" "run_lvs_exit $rc" "seconds $dt"]
     foreach x [dict get $r reasons] { lappend lines "reason: $x" }
     sign::result $resfile $lines
 }
 
 # ---------------------------------------------------------------- guard rings
+# The top and each cell on its own: every ring of every cell, and the cell's gates
+# inside its own rings (a cell must be guarded before the top places it).
 proc sign::ring {gds resfile} {
+    variable cells
     ilma::kit
-    set log [ilma::root build run layout_ring ring.log]
-    set rc [run $log [python] [ilma::root ota ring_check.py] $gds --top ota]
-    set rc2 [run $log.self [python] [ilma::root ota ring_check.py] --selftest]
-    set lines [list "ring [expr {$rc == 0 ? "pass" : "fail"}]" "gds [file normalize $gds]"]
-    foreach l [split [string trim [ilma::slurp $log]] \n] { lappend lines "check: $l" }
+    set dir [ilma::root build run layout_ring]
+    file mkdir $dir
+    set ok 1
+    set lines {}
+    foreach c [concat ota $cells] {
+        set log [file join $dir ring_$c.log]
+        set rc [run $log [python] [ilma::root ota ring_check.py] $gds --top $c]
+        if {$rc != 0} { set ok 0 }
+        lappend lines "ring_$c [expr {$rc == 0 ? "pass" : "fail"}]"
+        foreach l [split [string trim [ilma::slurp $log]] \n] { lappend lines "check $c: $l" }
+    }
+    set rc2 [run [file join $dir selftest.log] [python] [ilma::root ota ring_check.py] --selftest]
+    set lines [linsert $lines 0 "ring [expr {$ok ? "pass" : "fail"}]" "gds [file normalize $gds]"]
     lappend lines "selftest [expr {$rc2 == 0 ? "pass" : "fail"}]"
-    foreach l [split [string trim [ilma::slurp $log.self]] \n] {
+    foreach l [split [string trim [ilma::slurp [file join $dir selftest.log]]] \n] {
         if {[string match "PASS *" $l] || [string match "FAIL *" $l]} { lappend lines "selftest: $l" }
     }
     sign::result $resfile $lines
 }
 
 # ---------------------------------------------------------------- extraction
-# Renames the extracted subcircuit and adds a wrapper `ota` with the schematic's pin
-# order (Magic orders ports by their index; the schematic may list them otherwise).
+# Puts the extracted subcircuit's pins in the schematic's order (Magic orders ports by
+# their index; the schematic may list them otherwise). The pins are net names inside
+# the subcircuit, so only the header line changes: the devices, the parasitics and the
+# internal nets (cmfb, which the benches attach to) stay in `ota` itself.
 proc sign::pex_wrap {txt got want} {
     if {[lsort $got] ne [lsort $want]} { error "extracted pins ($got) are not the schematic's ($want)" }
     set out {}
-    set inside 0
+    set state 0
     foreach line [split $txt \n] {
-        if {[regexp {^\.subckt\s+ota\s} $line]} {
-            regsub {^\.subckt\s+ota\s} $line ".subckt ota_pexcore " line
-            set inside 1
-        } elseif {$inside && [regexp {^\.ends} $line]} {
-            set line ".ends ota_pexcore"
-            set inside 0
+        if {$state == 0 && [regexp {^\.subckt\s+ota\s} $line]} {
+            lappend out ".subckt ota $want"
+            set state 1
+            continue
         }
+        # the old header's continuation lines go with it
+        if {$state == 1 && [string match "+*" $line]} continue
+        if {$state == 1} { set state 2 }
         lappend out $line
     }
-    lappend out "* wrapper in the schematic's pin order" ".subckt ota $want" "Xcore $got ota_pexcore" ".ends ota" ""
     return [join $out \n]
+}
+
+# The pins of `.subckt ota` (continuation lines joined), "" when there is none.
+proc sign::subckt_pins {txt name} {
+    set pins ""
+    set in 0
+    foreach line [split $txt \n] {
+        if {!$in && [regexp "^\\.subckt\\s+$name\\s+(.*)\$" $line -> p]} { set pins $p; set in 1; continue }
+        if {$in && [regexp {^\+\s*(.*)$} $line -> p]} { append pins " $p"; continue }
+        if {$in} break
+    }
+    return [string trim [regsub -all {\s+} $pins " "]]
 }
 
 proc sign::pex {} {
@@ -330,30 +436,39 @@ proc sign::pex {} {
     variable pins
     set want $pins
     set ref [ilma::root build ota ota_lvs.spice]
-    if {[file exists $ref]} {
-        regexp -line {^\.subckt\s+ota\s+(.*)$} [ilma::slurp $ref] -> w
-        set want [string trim $w]
+    if {[file exists $ref] && [subckt_pins [ilma::slurp $ref] ota] ne ""} {
+        set want [subckt_pins [ilma::slurp $ref] ota]
     }
     set txt [ilma::slurp $out]
-    if {![regexp -line {^\.subckt\s+ota\s+(.*)$} $txt -> got]} {
+    set got [subckt_pins $txt ota]
+    if {$got eq ""} {
         sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: no .subckt ota in $out"]
         return
     }
-    set got [string trim $got]
     if {$got ne $want} {
-        set txt [pex_wrap $txt $got $want]
+        if {[catch {pex_wrap $txt $got $want} t2]} {
+            sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: $t2"]
+            return
+        }
+        set txt $t2
         ilma::write $out $txt
-        lappend lines "pin_order wrapped: extracted ($got) -> schematic ($want)"
+        lappend lines "pin_order reordered: extracted ($got) -> schematic ($want)"
     } else {
         lappend lines "pin_order $got"
     }
     set ndev [regexp -all -line {^X\S*\s.*sg13_hv_[np]mos} $txt]
+    set nmim [regexp -all -line {^X\S*\s.*cap_cmim} $txt]
     set nres [regexp -all -line {^R\S*\s} $txt]
     set ncap [regexp -all -line {^C\S*\s} $txt]
+    # the benches attach to the CMFB node by name
+    set body {}
+    regexp {(?w)^\.subckt\s+ota\s.*?^\.ends} $txt body
+    set hascmfb [regexp {[ \n]cmfb[ \n]} $body]
     # dummies have source and drain on one node, which Magic reports as a missing terminal
     set nwarn 0
     regexp {extract_warnings (\d+)} [ilma::slurp $log] -> nwarn
-    lappend lines "devices $ndev resistors $nres capacitors $ncap extract_warnings $nwarn" "seconds $dt"
+    lappend lines "devices $ndev cap_cmim $nmim resistors $nres capacitors $ncap extract_warnings $nwarn" \
+        "net_cmfb [expr {$hascmfb ? "yes" : "no"}]" "seconds $dt"
     # proof that it simulates: an operating point with the kit's models
     set run [ilma::rundir layout_pex_op]
     set m [ilma::models]
@@ -363,18 +478,22 @@ proc sign::pex {} {
 .include @N@
 Vdd vdd 0 3.3
 Vss vss 0 0
+Iref vdd iref 1e-6
+Vocm vocm 0 1.65
+Vphi1 phi1 0 3.3
+Vphi1b phi1b 0 0
+Vphi2 phi2 0 0
+Vphi2b phi2b 0 3.3
 Vinp inp 0 1.2
 Vinn inn 0 1.2
-Vbp vbp 0 2.4
-Vcp vcp 0 1.9
-Vcn vcn 0 1.3
-Vcmfb cmfb 0 0.8
 Xdut @P@ ota
 .control
 op
 echo "op_vdd_current $&i(Vdd)" > op.txt
 echo "op_outp $&v(outp)" >> op.txt
 echo "op_outn $&v(outn)" >> op.txt
+echo "op_iref $&v(iref)" >> op.txt
+echo "op_cmfb $&v(xdut.cmfb)" >> op.txt
 .endc
 .end
 }]
@@ -390,10 +509,12 @@ echo "op_outn $&v(outn)" >> op.txt
         if {![string is double -strict $v]} { set ok 0 }
         lappend lines "$k $v"
     }
-    if {[dict size $res] < 3} { set ok 0 }
+    if {[dict size $res] < 5} { set ok 0 }
     lappend lines "op_seconds [expr {([clock milliseconds] - $t1) / 1000.0}]"
     lappend lines "pex_op [expr {$ok ? "ok" : "fail"}]"
-    sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex [expr {$ok ? "pass" : "fail"}]" "netlist $out"]
+    if {!$hascmfb} { lappend lines "reason: no net cmfb in subckt ota" }
+    set pass [expr {$ok && $hascmfb}]
+    sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex [expr {$pass ? "pass" : "fail"}]" "netlist $out"]
 }
 
 # ---------------------------------------------------------------- picture
@@ -412,8 +533,8 @@ proc sign::fault {kind} {
     if {![dict exists $fault_gate $kind]} { error "unknown fault \"$kind\"; the layout faults are [join [dict keys $fault_gate] {, }]" }
     set gds [layout $kind]
     set dir [file dirname $gds]
-    drc $gds [ilma::root build run layout_fault_${kind}_drc] [file join $dir drc.txt]
-    lvs $gds [ilma::root build run layout_fault_${kind}_lvs] [file join $dir lvs.txt]
+    drc $gds ota [ilma::root build run layout_fault_${kind}_drc] [file join $dir drc.txt]
+    lvs $gds ota [ilma::root build run layout_fault_${kind}_lvs] [file join $dir lvs.txt]
     set d [ilma::slurp [file join $dir drc.txt]]
     set l [ilma::slurp [file join $dir lvs.txt]]
     regexp -line {^drc_count (-?\d+)} $d -> ndrc
@@ -442,8 +563,8 @@ proc sign::check {files} {
         set t [ilma::slurp $f]
         set ok 0
         switch -glob -- [file tail $f] {
-            drc.txt  { set ok [regexp -line {^drc_count 0$} $t] }
-            lvs.txt  { set ok [regexp -line {^lvs match$} $t] }
+            drc.txt - drc_*.txt { set ok [regexp -line {^drc_count 0$} $t] }
+            lvs.txt - lvs_*.txt { set ok [regexp -line {^lvs match$} $t] }
             ring.txt { set ok [expr {[regexp -line {^ring pass$} $t] && [regexp -line {^selftest pass$} $t]}] }
             pex.txt  { set ok [regexp -line {^pex pass$} $t] }
             default  { set ok [regexp -line {^caught yes$} $t] }
@@ -457,19 +578,30 @@ proc sign::check {files} {
     puts "sign-off gate passed: [llength $files] result(s)"
 }
 
+# the result file of a step for one cell: drc.txt for the top, drc_CELL.txt otherwise
+proc sign::resfile {step cell} {
+    variable cells
+    if {$cell eq "ota"} { return [ilma::root build ota $step.txt] }
+    if {$cell ni $cells} { error "unknown cell \"$cell\"; the OTA's cells are ota, [join $cells {, }]" }
+    return [ilma::root build ota ${step}_$cell.txt]
+}
+
 proc sign::main {argv} {
     set cmd [lindex $argv 0]
     set gds [ilma::root build ota ota.gds]
+    set cell [expr {[llength $argv] > 1 ? [lindex $argv 1] : "ota"}]
+    set cgds [ilma::root build ota $cell.gds]
+    set sfx [expr {$cell eq "ota" ? "" : "_$cell"}]
     switch -- $cmd {
         layout { puts "layout [layout]"; puts [ilma::slurp [ilma::root build ota layout.txt]] }
-        drc    { drc $gds [ilma::root build run layout_drc] [ilma::root build ota drc.txt] }
-        lvs    { lvs $gds [ilma::root build run layout_lvs] [ilma::root build ota lvs.txt] }
+        drc    { set f [resfile drc $cell]; drc $cgds $cell [ilma::root build run layout_drc$sfx] $f }
+        lvs    { set f [resfile lvs $cell]; lvs $cgds $cell [ilma::root build run layout_lvs$sfx] $f }
         ring   { ring $gds [ilma::root build ota ring.txt] }
         pex    { pex }
         png    { png $gds [ilma::root ota ota_layout.png] }
         fault  { fault [lindex $argv 1] }
         check  { check [lrange $argv 1 end] }
-        default { error "unknown step \"$cmd\"; usage: signoff.tcl layout|drc|lvs|ring|pex|png|fault KIND|check FILE..." }
+        default { error "unknown step \"$cmd\"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|fault KIND|check FILE..." }
     }
 }
 

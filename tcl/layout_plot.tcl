@@ -35,15 +35,24 @@ ilma::main layout_plot.tcl {
         hvpsubdiffcont {#303030 1.0}   hvnsubdiffcont {#303030 1.0}
         metal1         {#3a6df0 0.45}  via1 {#102070 0.9}
         metal2         {#c040c0 0.40}  via2 {#501050 0.9}
-        metal3         {#20b0b0 0.35}
+        metal3         {#20b0b0 0.35}  via3 {#105050 0.9}
+        metal4         {#e08020 0.30}  via4 {#704010 0.9}
+        metal5         {#a0a0a0 0.30}
+        mimcap         {#f0e040 0.45}  mimcapcontact {#f0e040 0.45}
+        via5           {#202020 0.9}   metal6 {#60c060 0.25}
     }
-    set unit 0.005   ;# um per Magic internal unit (magscale 1 2 on a 0.01 um lambda)
+    # um per unit of the file: a lambda of 0.01 um, scaled by the file's magscale line
+    set unit 0.01
     set layer ""; set rects [dict create]; set labels {}
     foreach line [split [ilma::slurp $mag] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set unit [expr {0.01 * $a / $b}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
             dict lappend rects $layer [list $x1 $y1 $x2 $y2]
         } elseif {[regexp {^rlabel \S+ (\S+) (\S+) (\S+) (\S+) \S+ (\S+)} $line -> x1 y1 x2 y2 t]} {
+            # a flattened subcell's labels carry its instance name (ota_core_0.f1): the
+            # picture names the cell's own nets only
+            if {[string first . $t] >= 0} continue
             lappend labels [list [expr {($x1+$x2)/2.0*$unit}] [expr {($y1+$y2)/2.0*$unit}] $t]
         }
     }
@@ -68,7 +77,7 @@ ilma::main layout_plot.tcl {
     set k 0
     foreach lb $labels {
         lassign $lb x y t
-        append g [format "set label %d '%s' at %.3f,%.3f center front font 'sans,10' tc rgb 'black'\n" [incr k] $t $x $y]
+        append g [format "set label %d '%s' at %.3f,%.3f center front noenhanced font 'sans,10' tc rgb 'black'\n" [incr k] $t $x $y]
     }
     append g "plot NaN\n"
     ilma::write $run/plot.gp $g

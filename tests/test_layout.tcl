@@ -1,5 +1,6 @@
-# OTA layout sign-off: reads what `make ota-layout-all` (ota/layout.mk) wrote and checks
-# the gates themselves on committed report cases just inside and just past each limit.
+# OTA layout sign-off (top ota = ota_core + ota_bias + ota_cmfb): reads what
+# `make ota-layout-all` (ota/layout.mk) wrote and checks the gates themselves on
+# committed report cases just inside and just past each limit.
 # A missing or stale product fails: these tests never build and never skip.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
@@ -24,60 +25,84 @@ proc line {text key} {
 }
 
 # ---------------------------------------------------------------- the clean layout
-ilma::test "layout: cell ota drawn from the size table, Magic DRC clean" {
+set cells {ota_core ota_bias ota_cmfb}
+ilma::test "layout: top ota and its three cells drawn from the size table, Magic DRC clean" {
     ilma::kit
     set t [product {build ota layout.txt}]
     ilma::expect {[line $t fault] eq "none"} "layout.txt is not the clean layout"
-    ilma::expect {[line $t magic_drc_count] == 0} "Magic DRC: [line $t magic_drc_count]"
-    ilma::expect {[file exists [ilma::root build ota ota.mag]]} "no build/ota/ota.mag"
-    ilma::expect {[file size $::gds] > 0} "empty GDS"
+    ilma::expect {[line $t magic_drc_count] == 0} "Magic DRC of the top: [line $t magic_drc_count]"
+    foreach c [concat ota $::cells] {
+        ilma::expect {[file exists [ilma::root build ota $c.mag]]} "no build/ota/$c.mag"
+        ilma::expect {[file size [ilma::root build ota $c.gds]] > 0} "empty build/ota/$c.gds"
+    }
+    foreach c $::cells {
+        ilma::expect {[regexp -line "^cell $c area_um .* magic_drc_count 0\$" $t]} "Magic DRC of $c in:\n$t"
+    }
 }
-ilma::test "layout: kit DRC (main + extra rules, no density) counts 0" {
-    ilma::kit
-    set t [product {build ota drc.txt}]
-    ilma::expect {[line $t drc_count] == 0} "drc_count [line $t drc_count]:\n$t"
-    ilma::expect {[line $t drc] eq "pass"} $t
+foreach c [concat ota $cells] {
+    set sfx [expr {$c eq "ota" ? "" : "_$c"}]
+    ilma::test "layout $c: kit DRC (main + extra rules, no density) counts 0" {
+        ilma::kit
+        set t [product [list build ota drc$sfx.txt]]
+        ilma::expect {[line $t drc_count] == 0} "drc_count [line $t drc_count]:\n$t"
+        ilma::expect {[line $t drc] eq "pass" && [line $t cell] eq $c} $t
+    }
+    ilma::test "layout $c: kit LVS matches with pins and device sizes" {
+        ilma::kit
+        set t [product [list build ota lvs$sfx.txt]]
+        ilma::expect {[line $t lvs] eq "match" && [line $t cell] eq $c} $t
+        ilma::expect {![regexp -line {^reason:} $t]} $t
+    }
 }
-ilma::test "layout: kit LVS matches with pins and device sizes" {
-    ilma::kit
-    set t [product {build ota lvs.txt}]
-    ilma::expect {[line $t lvs] eq "match"} $t
-    ilma::expect {![regexp -line {^reason:} $t]} $t
-}
-ilma::test "layout: p+ ring and n+ ring closed around every gate" {
-    ilma::kit
-    set t [product {build ota ring.txt}]
-    ilma::expect {[line $t ring] eq "pass"} $t
-    ilma::expect {[regexp {p\+ ring: closed loop .*, (\d+) of (\d+) gates inside} $t -> a b] && $a == $b && $a > 0} $t
-    ilma::expect {[regexp {n\+ ring: closed loop .*, (\d+) of (\d+) gates inside} $t -> a b] && $a == $b && $a > 0} $t
+# rings per cell: one p+ ring (bars across it count as the same ring) and one n+ ring
+# in each cell, three of each in the top, every gate and every PMOS gate inside
+foreach {c np nn} {ota 3 3 ota_core 1 1 ota_bias 1 1 ota_cmfb 1 1} {
+    ilma::test "layout $c: $np p+ ring(s) and $nn n+ ring(s), closed, contacted, every gate inside" {
+        ilma::kit
+        set t [product {build ota ring.txt}]
+        ilma::expect {[line $t ring] eq "pass" && [line $t ring_$c] eq "pass"} $t
+        ilma::expect {[regexp -line "^check $c: p\\+ rings $np: (\\d+) of (\\d+) gates inside a ring\$" $t -> a b] && $a == $b && $a > 0} $t
+        ilma::expect {[regexp -line "^check $c: n\\+ rings $nn: (\\d+) of (\\d+) gates inside a ring\$" $t -> a b] && $a == $b && $a > 0} $t
+        ilma::expect {[regexp -all -line "^check $c: \[pn\]\\+ ring \\d+: closed loop .*contacts, metal1 closed" $t] == $np + $nn} $t
+        ilma::expect {![regexp -line "^check $c: .*(open|outside|no contacts|guards no)" $t]} $t
+    }
 }
 ilma::test "layout: ring check fails a ring opened by 5 nm and a gate 5 nm outside, passes 5 nm inside" {
     ilma::kit
     set t [product {build ota ring.txt}]
     ilma::expect {[line $t selftest] eq "pass"} $t
-    set n 0
     foreach want {"transistor 5 nm inside the hole: ring_check pass"
                   "opened by one 5 nm step: ring_check fail"
-                  "transistor 5 nm outside the ring: ring_check fail"} {
+                  "transistor 5 nm outside the ring: ring_check fail"
+                  "two closed rings, a transistor in each: ring_check pass"
+                  "the second opened by one 5 nm step: ring_check fail"
+                  "a ring with a bar across, a transistor in each hole: ring_check pass"
+                  "n-well with its n\\+ ring around the PMOS: ring_check pass"
+                  "n-well without an n\\+ ring around the PMOS: ring_check fail"} {
         ilma::expect {[regexp -line "^selftest: PASS selftest .*$want" $t]} "no case '$want' in:\n$t"
-        incr n
     }
 }
-ilma::test "layout: RC extraction gives subckt ota in the schematic's pin order and simulates" {
+ilma::test "layout: RC extraction of the top gives subckt ota in the schematic's pin order, with cmfb, and simulates" {
     ilma::kit
     set t [product {build ota pex.txt}]
-    ilma::expect {[line $t pex] eq "pass" && [line $t pex_op] eq "ok"} $t
+    ilma::expect {[line $t pex] eq "pass" && [line $t pex_op] eq "ok" && [line $t net_cmfb] eq "yes"} $t
     set net [ilma::slurp [ilma::root build ota ota_pex.spice]]
     set want [join $::sign::pins]
     set ref [ilma::root build ota ota_lvs.spice]
-    if {[file exists $ref]} {
-        regexp -line {^\.subckt\s+ota\s+(.*)$} [ilma::slurp $ref] -> want
+    if {[file exists $ref] && [sign::subckt_pins [ilma::slurp $ref] ota] ne ""} {
+        set want [sign::subckt_pins [ilma::slurp $ref] ota]
     }
-    set got ""
-    regexp -line {^\.subckt\s+ota\s+(.*)$} $net -> got
-    ilma::expect {[string trim $got] eq [string trim $want]} "pins '$got' vs '$want'"
-    ilma::expect {[regexp -all -line {^R} $net] > 0 && [regexp -all -line {^C} $net] > 0} "no R or C in the extracted netlist"
-    ilma::expect {[regexp -all -line {^X\S*\s.*sg13_hv_pmos} $net] > 0 && [regexp -all -line {^X\S*\s.*sg13_hv_nmos} $net] > 0} "no transistors"
+    set got [sign::subckt_pins $net ota]
+    ilma::expect {$got eq $want} "pins '$got' vs '$want'"
+    # the devices, parasitics and the internal net cmfb in the top subckt itself
+    ilma::expect {[regexp {(?w)^\.subckt ota .*?^\.ends} $net body]} "no subckt ota"
+    ilma::expect {[regexp -all -line {^R} $body] > 0 && [regexp -all -line {^C} $body] > 0} "no R or C in subckt ota"
+    ilma::expect {[regexp -all -line {^X\S*\s.*sg13_hv_pmos} $body] > 0 && [regexp -all -line {^X\S*\s.*sg13_hv_nmos} $body] > 0} "no transistors"
+    set ncap 0
+    foreach r [ota::sizes] { if {[dict get $r model] eq "cap_cmim"} { incr ncap } }
+    set got [regexp -all -line {^X\S*\s.*cap_cmim} $body]
+    ilma::expect {$ncap > 0 && $got == $ncap} "$got cap_cmim calls in subckt ota, the table has $ncap"
+    ilma::expect {[regexp {[ \n]cmfb[ \n]} $body]} "no net cmfb in subckt ota"
 }
 ilma::test "layout: picture under 300 kB" {
     ilma::kit
@@ -87,7 +112,7 @@ ilma::test "layout: picture under 300 kB" {
 }
 
 # ---------------------------------------------------------------- planted faults
-foreach {kind gate} {spacing drc missize lvs open lvs short lvs} {
+foreach {kind gate} {spacing drc missize lvs open lvs short lvs cmfb_open lvs} {
     ilma::test "layout fault $kind: caught by $gate" {
         ilma::kit
         set f [ilma::root build faults $kind.txt]
@@ -100,6 +125,11 @@ foreach {kind gate} {spacing drc missize lvs open lvs short lvs} {
             missize {
                 ilma::expect {[line $t lvs] eq "mismatch"} $t
                 ilma::expect {[regexp -line {^lvs_reason: device \S+: property mismatch, W} $t]} "not a property error:\n$t"
+            }
+            cmfb_open {
+                ilma::expect {[line $t lvs] eq "mismatch"} $t
+                ilma::expect {[regexp -line {^planted cmfb track cut between ota_cmfb and ota_core} $t]} $t
+                ilma::expect {[regexp -line {^lvs_reason: .*cmfb} $t]} "no reason names cmfb:\n$t"
             }
             default { ilma::expect {[line $t lvs] eq "mismatch"} $t }
         }
@@ -139,12 +169,33 @@ ilma::test "LVS reader: no database is a mismatch" {
     ilma::expect {[dict get $r status] eq "mismatch"} $r
 }
 
-ilma::test "PEX wrapper: an extracted pin order unlike the schematic's gets a wrapper" {
-    set w [sign::pex_wrap ".subckt ota vdd vss inp\nR1 vdd vss 1\n.ends\n" "vdd vss inp" "inp vdd vss"]
+ilma::test "PEX pin order: an extracted pin order unlike the schematic's is reordered in place" {
+    set w [sign::pex_wrap ".subckt ota vdd vss\n+ inp\nR1 vdd vss 1\n.ends\n" "vdd vss inp" "inp vdd vss"]
     ilma::expect {[regexp -line {^\.subckt ota inp vdd vss$} $w]} $w
-    ilma::expect {[regexp -line {^Xcore vdd vss inp ota_pexcore$} $w]} $w
-    ilma::expect {[regexp -line {^\.ends ota_pexcore$} $w]} $w
-    ilma::expect {[catch {sign::pex_wrap "" "vdd vss" "vdd inp"}]} "a missing pin must stop the wrapper"
+    ilma::expect {![regexp -line {^\+} $w]} "the old continuation line stayed: $w"
+    ilma::expect {[regexp -line {^R1 vdd vss 1$} $w] && [regexp -line {^\.ends$} $w]} $w
+    ilma::expect {[sign::subckt_pins ".subckt ota vdd vss\n+ inp inn\nR1 a b 1\n" ota] eq "vdd vss inp inn"} "continuation lines"
+    ilma::expect {[catch {sign::pex_wrap "" "vdd vss" "vdd inp"}]} "a missing pin must stop the reordering"
+}
+ilma::test "LVS reference from the table: four subckts, pins in the schematic's order, C cards for the MIM caps" {
+    set t [sign::cdl [ilma::root ota ota_sizes.csv]]
+    foreach c {ota_core ota_bias ota_cmfb ota} {
+        ilma::expect {[sign::subckt_pins $t $c] eq [join [dict get $lay::cellpins $c]]} "$c pins in:\n$t"
+    }
+    set body [sign::subckt $t ota]
+    foreach c {ota_core ota_bias ota_cmfb} {
+        ilma::expect {[regexp -line "^X$c .* $c\$" $body]} "the top does not call $c:\n$body"
+    }
+    foreach r [ota::sizes] {
+        dict with r {
+            if {$model eq "cap_cmim"} {
+                ilma::expect {[regexp -line "^C$dev $d $s cap_cmim W=${w}u L=${l}u\$" [sign::subckt $t $cell]]} "$dev in:\n$t"
+            } else {
+                ilma::expect {[regexp -line "^M$dev $d $g $s $b $model W=${w}u L=${l}u ng=$nf " [sign::subckt $t $cell]]} "$dev in:\n$t"
+            }
+        }
+    }
+    ilma::expect {[catch {sign::subckt $t nosuchcell}]} "a missing subckt must be refused"
 }
 
 # ---------------------------------------------------------------- unknown kit

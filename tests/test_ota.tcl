@@ -16,6 +16,10 @@ proc res {name} {
     if {![file exists $f]} { error "missing $f (make ota-sim / ota-pexsim)" }
     return [ilma::results $f]
 }
+proc param {k} {
+    foreach r [ota::params] { if {[dict get $r name] eq $k} { return [dict get $r value] } }
+    error "no $k in ota_params.csv"
+}
 proc same_file {a b} {
     if {[ilma::slurp $a] ne [ilma::slurp $b]} { error "$a differs from a fresh $b" }
 }
@@ -80,24 +84,23 @@ ilma::test "ota sizes: the committed sizes, params and report are ota_size.tcl's
     exec tclsh [ilma::root ota ota_size.tcl] -out $d
     foreach f {ota_sizes.csv ota_params.csv ota_hand.csv ota_sizing.md} { same_file [ilma::root ota $f] $d/$f }
 }
-ilma::test "ota sizes: the committed schematic and benches are the generators' output" {
-    ilma::kit
-    set d [ilma::rundir test_ota_sch]
-    exec tclsh [ilma::root ota ota_sch.tcl] $d/ota.sch
-    exec tclsh [ilma::root ota ota_tb.tcl] -out $d
-    foreach f {ota.sch ota_tb_ac.sch ota_tb_dc.sch ota_tb_loop.sch ota_tb_swing.sch ota_tb_slew.sch} { same_file [ilma::root ota $f] $d/$f }
-}
+# (the drawings against their generators: tests/test_sch.tcl)
 
-# device lines of a SPICE netlist: name -> {nets model w l ng}, W and L in um
+# device lines of a SPICE netlist: name -> {nets model w l ng}, W and L in um; MOS
+# (M cards of the LVS netlist, or X cards) and MIM capacitors (nets c0 c1, ng 1)
+proc um {v} { expr {[string map {u e-6 n e-9} $v] * ([string match *e-* $v] || [string match *u $v] || [string match *n $v] ? 1e6 : 1)} }
 proc devices {file} {
     set out [dict create]
     foreach line [split [ilma::slurp $file] \n] {
-        if {![regexp -nocase {^[MX](M?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> n d g s b model rest]} continue
+        if {[regexp -nocase {^[MX](M?[A-Z]*\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> n d g s b model rest]} {
+            set nets [list $d $g $s $b]
+        } elseif {[regexp -nocase {^[CX](C[A-Z]*\d+)\s+(\S+)\s+(\S+)\s+(cap_cmim)\s+(.*)$} $line -> n d s model rest]} {
+            set nets [list $d - $s -]
+        } else continue
         set p [dict create]
         foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $rest] { dict set p [string tolower $k] $v }
-        proc um {v} { expr {[string map {u e-6 n e-9} $v] * 1e6} }
-        set n [string toupper [regsub {^M(M\d+)$} $n {\1}]]
-        dict set out $n [list [list $d $g $s $b] $model [um [dict get $p w]] [um [dict get $p l]] \
+        set n [string toupper [regsub -nocase {^M(M[A-Z]*\d+)$} $n {\1}]]
+        dict set out $n [list $nets $model [um [dict get $p w]] [um [dict get $p l]] \
             [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]]
     }
     return $out
@@ -297,7 +300,8 @@ ilma::test "ota mc: the run count, and the same samples again from the same seed
 # Slewing, each output carries half the tail current one way (the pair steered fully to
 # one side empties one fold and doubles the other), so the differential output moves at
 # I_tail / C_eff. C_eff per side: cs2, the output's junction and overlap capacitances
-# (M6, M8 from the operating point), and ci1 in series with cs1 plus the input device's
+# (M6, M8 from the operating point), the CMFB's hold capacitor, and ci1 in series with
+# cs1 plus the input device's
 # gate capacitance (cgg and its overlaps, as for fT). 15 % catches 2x and I_tail/2.
 foreach c $corners {
     ilma::test "ota $c sch: slew rate against the tail current over the integrator's load" {
@@ -305,7 +309,9 @@ foreach c $corners {
         dict with r {}
         set cout [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8}]
         set cin [expr {$cgg_m2 + $cgsol_m2 + $cgdol_m2 + $lp_cgbov_m2}]
-        set ceff [expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
+        # the CMFB's hold capacitor is the OTA's own load (its switched capacitor sits
+        # away from the outputs in phase 1, which the bench holds)
+        set ceff [expr {$cs2 + $cout + [param cc] + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
         set est [expr {$ids_m0 / $ceff}]
         ilma::expect {[ilma::agree $sr $est 0.15 rel]} "slew rate $sr V/s, I_tail/C_eff $est V/s ($ids_m0 A / $ceff F)"
         foreach k {cs1 ci1 cs2 step1_max t_settle} {
@@ -419,5 +425,76 @@ foreach c $corners {
             incr n
         }
         ilma::expect {$n == 6} "$n roles"
+    }
+}
+
+# --- the OTA's own targets: offset, noise, the CMFB ------------------------------------
+# a target is met when the figure is on its side of the limit (max: at most, min: at least)
+proc target {value limit sense} {
+    if {![string is double -strict $value] || $value != $value} { return 0 }
+    expr {$sense eq "max" ? $value <= $limit : $value >= $limit}
+}
+ilma::test "ota target gates: just inside passes, just past fails, each sense" {
+    ilma::expect {[target 5.99e-3 6e-3 max] && ![target 6.01e-3 6e-3 max]} "max"
+    ilma::expect {[target 45.01 45 min] && ![target 44.99 45 min]} "min"
+    ilma::expect {![target NaN 1 max] && ![target {} 1 min]} "no figure"
+    # the CMFB bench's verdict: the error over the last phase ends, and the cycle from
+    # which it stays inside
+    ilma::expect {[ota::cm_verdict 0.0499 10 0.05 20] eq "pass"} "error just inside"
+    ilma::expect {[ota::cm_verdict 0.0501 10 0.05 20] eq "fail"} "error just past"
+    ilma::expect {[ota::cm_verdict 0.01 20 0.05 20] eq "pass"} "settled at the limit's cycle"
+    ilma::expect {[ota::cm_verdict 0.01 20.5 0.05 20] eq "fail"} "settled half a cycle late"
+    ilma::expect {[ota::cm_verdict 0.01 inf 0.05 20] eq "fail"} "never settled"
+}
+ilma::test "ota mc: input offset sigma within its target at tt" {
+    set s [dict get [res ota_mc_tt_sch] vos_sigma]
+    ilma::expect {[target $s [param vos_sigma_max] max]} "sigma(Vos) $s V, target [param vos_sigma_max] V"
+}
+foreach c $corners {
+    ilma::test "ota $c sch: noise: 20 Hz..10 kHz total, white floor, 1/f corner and shares" {
+        set r [res ota_noise_${c}_sch]
+        dict with r {}
+        if {$c eq "tt"} { ilma::expect {[target $vn_band [param vn_band_max] max]} "noise $vn_band V, target [param vn_band_max] V" }
+        # the band holds 1/f noise above the white floor: the total lies between the
+        # floor over the band and the density at 20 Hz over the band
+        set bw [expr {1e4 - 20}]
+        ilma::expect {$vn_band > $vn_white * sqrt($bw) && $vn_band < $vn_10 * sqrt($bw)} "total $vn_band against floor $vn_white and $vn_10 at 10 Hz"
+        ilma::expect {$vn_10 > $vn_1k && $vn_1k > $vn_white} "spectrum not falling: 10 Hz $vn_10, 1 kHz $vn_1k, floor $vn_white"
+        ilma::expect {$f_corner > 1e3 && $f_corner < 1e7} "1/f corner $f_corner Hz"
+        # the devices' shares add up to the total (squares), each input pair half the same
+        set sum 0.0
+        dict for {k v} $r { if {[string match vn_dev_* $k]} { set sum [expr {$sum + $v * $v}] } }
+        ilma::expect {[ilma::agree [expr {sqrt($sum)}] $vn_band 0.02 rel]} "shares add to [expr {sqrt($sum)}] V, total $vn_band V"
+        ilma::expect {[ilma::agree $vn_dev_m1 $vn_dev_m2 1e-6 rel] && [ilma::agree $vn_dev_m3 $vn_dev_m4 1e-6 rel]} "halves differ"
+    }
+    ilma::test "ota $c: the clocked CMFB settles the output common mode (schematic and extraction)" {
+        foreach view {sch pex} {
+            set r [res ota_cmfb_${c}_$view]
+            dict with r {}
+            ilma::expect {[ilma::agree $cm_err0 [param cm_kick] 0.01]} "$view: the bench started [format %.4f $cm_err0] V off vocm, not cm_kick"
+            ilma::expect {$cm_verdict eq "pass" && $cm_verdict eq [ota::cm_verdict $cm_err_last_max $cm_settle_cycles $cm_err_limit $cm_settle_limit]} \
+                "$view: error $cm_err_last_max V (limit $cm_err_limit), settled from cycle $cm_settle_cycles (limit $cm_settle_limit)"
+        }
+    }
+    ilma::test "ota $c sch: the CMFB loop's gain and phase margin by the probe" {
+        set r [res ota_cmloop_${c}_sch]
+        ilma::expect {[target [dict get $r pm_cm] [param pm_cm_min] min]} "CM loop phase margin [dict get $r pm_cm] deg, target [param pm_cm_min]"
+        ilma::expect {[dict get $r t0_cm_db] > 20} "CM loop gain at DC [dict get $r t0_cm_db] dB"
+    }
+}
+ilma::test "ota psrr: supply rejection at 1 kHz over the mismatch samples, recorded" {
+    set r [res ota_psrr_tt_sch]
+    ilma::expect {[dict get $r psrr_runs] >= 30} "[dict get $r psrr_runs] samples"
+    ilma::expect {[dict get $r psrr_dm_min] > 40 && [dict get $r psrr_dm_min] <= [dict get $r psrr_dm_max]} "PSRR [dict get $r psrr_dm_min]..[dict get $r psrr_dm_max] dB"
+    ilma::expect {[record psrr_1k tt sch] == [dict get $r psrr_dm_min]} "psrr_1k record, worst sample [dict get $r psrr_dm_min]"
+}
+ilma::test "ota fault: the CMFB's output opened fails the CMFB bench at every corner" {
+    set f [ilma::root build faults cmfb_open_sch.txt]
+    ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
+    set r [ilma::results $f]
+    ilma::expect {[dict get $r caught] == 1} "not caught: [ilma::slurp $f]"
+    foreach c [dict get [ilma::spec::row ota_gain] corners] {
+        ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
+        ilma::expect {[dict get $r value_$c] > [param cm_err_max]} "error at $c [dict get $r value_$c]"
     }
 }

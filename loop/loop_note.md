@@ -100,24 +100,24 @@ switches close.
 
 | name | value | why |
 |---|---|---|
-| `cp_in` | 45.9 fF | OTA input capacitance per side (the present input pair, from the tables) |
+| `cp_in` | 92.73 fF | OTA input capacitance per side (the present input pair, from the tables) |
 | `c_cmp` | 20 fF | comparator input capacitance per side (estimate, held in the comparator's issue) |
-| `beta1` | 0.8783 | OTA1 feedback factor in phi2 |
-| `cl1_phi2` | 209.8 fF | OTA1 load per side in phi2 (integrating) |
-| `cl1_phi1` | 167.9 fF | OTA1 load per side in phi1 (holding, sampled by the next branch) |
+| `beta1` | 0.8579 | OTA1 feedback factor in phi2 |
+| `cl1_phi2` | 245.1 fF | OTA1 load per side in phi2 (integrating) |
+| `cl1_phi1` | 211.2 fF | OTA1 load per side in phi1 (holding, sampled by the next branch) |
 | `step1_max` | 0.4959 V | largest differential step at OTA1's output in one phase |
-| `gbw1_min` | 3.466 MHz | OTA1 unity-gain frequency with its larger load: 0.1 % in t_settle |
-| `gm1_min` | 4.57 uS | OTA1 input transconductance for that (per input device) |
+| `gbw1_min` | 3.549 MHz | OTA1 unity-gain frequency with its larger load: 0.1 % in t_settle |
+| `gm1_min` | 5.466 uS | OTA1 input transconductance for that (per input device) |
 | `sr1_min` | 4.12 V/us | OTA1 differential slew rate: the largest step in a third of t_settle |
-| `islew1_min` | 0.4323 uA | OTA1 current each output must source or sink for that slew |
-| `beta2` | 0.6404 | OTA2 feedback factor in phi2 |
-| `cl2_phi2` | 144.1 fF | OTA2 load per side in phi2 (integrating) |
-| `cl2_phi1` | 85.15 fF | OTA2 load per side in phi1 (holding, sampled by the next branch) |
+| `islew1_min` | 0.505 uA | OTA1 current each output must source or sink for that slew |
+| `beta2` | 0.5891 | OTA2 feedback factor in phi2 |
+| `cl2_phi2` | 161.7 fF | OTA2 load per side in phi2 (integrating) |
+| `cl2_phi1` | 117.7 fF | OTA2 load per side in phi1 (holding, sampled by the next branch) |
 | `step2_max` | 0.3783 V | largest differential step at OTA2's output in one phase |
-| `gbw2_min` | 4.755 MHz | OTA2 unity-gain frequency with its larger load: 0.1 % in t_settle |
-| `gm2_min` | 4.304 uS | OTA2 input transconductance for that (per input device) |
+| `gbw2_min` | 5.168 MHz | OTA2 unity-gain frequency with its larger load: 0.1 % in t_settle |
+| `gm2_min` | 5.251 uS | OTA2 input transconductance for that (per input device) |
 | `sr2_min` | 3.143 V/us | OTA2 differential slew rate: the largest step in a third of t_settle |
-| `islew2_min` | 0.2264 uA | OTA2 current each output must source or sink for that slew |
+| `islew2_min` | 0.2542 uA | OTA2 current each output must source or sink for that slew |
 | `gain_swing` | 1.15 V | the OTA gain row holds over +- this differential output: the states' maximum + 25 % |
 | `gain_loop_min` | 40 dB | lowest OTA gain over the swing tried that keeps THD at -6 dBFS 3 dB below the THD row |
 | `ota_noise_max` | 41.99 uVrms | OTA1 input-referred noise 20 Hz..10 kHz the budget allows (1/f share) |
@@ -144,7 +144,7 @@ quantizer's), 3 dB or more below the -80 dBc row, down to 40 dB.
 
 The OTA's gain is the minimum incremental gain over +-1.15 V differential (the row
 ota_gain). With these loads an OTA input device needs only
-4.57 uS of gm: at gm/ID 15 that is 0.3047 uA a device, so the OTA's current is set by its noise
+5.466 uS of gm: at gm/ID 15 that is 0.3644 uA a device, so the OTA's current is set by its noise
 and slew, not by its bandwidth; the analog current goal for the whole modulator is 40 uA.
 
 ## Noise budget

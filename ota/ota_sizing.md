@@ -50,12 +50,12 @@ The loop's loads per output with this input pair (Cgg 92.7 fF a side): cl1_phi2 
 - input offset from mismatch, sigma: 4.2 mV (Pelgrom, the kit's coefficients)
 - bias: vicm 1.20 V, vmn 0.55 V, vmp 0.70 V
 
-At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4 kT/q; `low` below 50 mV):
+At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4.5 kT/q (PSP's weak-inversion vdss sits a few per cent above 4 kT/q); `low` below 50 mV):
 
 | role | devices | Vds at tt (V) | gm/ID mos_tt 27 C (1/V) | margin (mV) | gm/ID mos_ss 85 C (1/V) | margin (mV) | gm/ID mos_ff -40 C (1/V) | margin (mV) |
 |---|---|---|---|---|---|---|---|---|
 | input pair | M1 M2 | 1.88 | 10.0 | 1675 | 8.6 | 1662 | 11.9 | 1686 |
-| fold sink | M3 M4 | 0.55 | 27.0 | 451 | 22.3 | 431 | 34.7 | 474 |
+| fold sink | M3 M4 | 0.55 | 27.0 | 438 | 22.3 | 416 | 34.7 | 464 |
 | n cascode | M5 M6 | 1.10 | 11.0 | 913 | 9.6 | 887 | 12.6 | 937 |
 | p cascode | M7 M8 | 0.95 | 10.0 | 749 | 8.6 | 718 | 11.9 | 782 |
 | p source | M9 M10 | 0.70 | 4.0 | 200 | 3.5 | 126 | 4.7 | 276 |
