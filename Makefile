@@ -26,6 +26,7 @@ include ota/ota.mk
 include ota/layout.mk
 include loop/loop.mk
 include loop/beh.mk
+include loop/noise.mk
 
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
@@ -36,10 +37,11 @@ help:
 	@echo "make report     spec report (build/report/spec.md) and the not-met list"
 	@echo "make tables     the 30 device tables (devices/), timed  make tables-check  their tests"
 	@echo "make plots      devices/plots/*.svg                  make devices-readme devices/README.md"
-	@echo "make ota-size   OTA sizing from the tables           make ota-sch       xschem views and LVS netlist"
+	@echo "make ota-size   OTA sizing from the tables           make ota-sch       xschem LVS netlist of the four cells"
 	@echo "make ota-sim    OTA benches (schematic view)         make ota-pexsim    benches on the extraction"
 	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
-	@echo "make ota-datasheet   ota/ota_datasheet.md from the latest results"
+	@echo "make ota-datasheet   ota/ota_datasheet.md and its plots from the latest results"
+	@echo "make noise-check     the OTA's noise as trrandom sources, a static transient against .noise (1 dB)"
 	@echo "make loop-size  the loop's sizing, system note and plots (loop/loop_note.md)"
 	@echo "make loop-params     loop/beh_params.csv from the OTA bench records"
 	@echo "make beh-short  the behavioural view against the reference loop, CI-size records"
@@ -80,6 +82,7 @@ regen: tables
 	tclsh ota/ota_size.tcl
 	tclsh ota/ota_sch.tcl
 	tclsh ota/ota_tb.tcl
+	tclsh ota/ota_svg.tcl
 	tclsh loop/loop_size.tcl
 	tclsh loop/dsm_beh_sch.tcl
 

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Welch's estimate of a record's one-sided power spectral density (numpy's FFT only).
 
-  psd.py FILE --fs FS --nseg N
+  psd.py FILE --fs FS --nseg N ?--column K?
 
-FILE holds one sample a line. Periodic Hann windows of N samples (a power of two), no
-overlap, each segment's mean removed, periodograms averaged. Prints "f P" lines, P in
-units^2/Hz, for the bins 1 .. N/2-1.
+FILE holds one sample a line, or with --column K whitespace-separated columns of which
+column K (from 0) is the record: ngspice's wrdata writes "time value" lines, and a
+record of millions of samples is read in place rather than rewritten without its time.
+Periodic Hann windows of N samples (a power of two), no overlap, each segment's mean
+removed, periodograms averaged. Prints "f P" lines, P in units^2/Hz, for the bins
+1 .. N/2-1.
 """
 import argparse
 import sys
@@ -23,6 +26,7 @@ def main(argv):
     ap.add_argument('file')
     ap.add_argument('--fs', type=float, required=True)
     ap.add_argument('--nseg', type=int, required=True)
+    ap.add_argument('--column', type=int, default=None)
     try:
         a = ap.parse_args(argv)
     except SystemExit as e:
@@ -32,8 +36,13 @@ def main(argv):
         fail(f"--nseg {n} is not a power of two of 8 or more")
     if not a.fs > 0:
         fail(f"--fs {a.fs} is not a positive rate")
+    if a.column is not None and a.column < 0:
+        fail(f"--column {a.column} is not a column number of 0 or more")
     try:
-        x = np.loadtxt(a.file, ndmin=1)
+        if a.column is None:
+            x = np.loadtxt(a.file, ndmin=1)
+        else:
+            x = np.loadtxt(a.file, usecols=a.column, ndmin=1)
     except (OSError, ValueError) as e:
         fail(f"{a.file}: {e}")
     nsegs = len(x) // n

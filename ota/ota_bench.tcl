@@ -388,6 +388,10 @@ end
             foreach x $l { set q [expr {$q + ($x-$mu)**2}] }
             return [list $mu [expr {sqrt($q / ($n - 1))}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
         }
+        ilma::csv_write [ilma::root build ota res $name.csv] {run vos a0_db ivdd amin_db} \
+            [lmap line [split [string trim [ilma::slurp $dir/mc.txt]] \n] {
+                lassign $line k v g i m
+                dict create run [expr {int($k)}] vos $v a0_db $g ivdd $i amin_db $m}]
         lassign [stats $vs] m s lo hi
         dict set res mc_runs [llength $vs]
         dict set res vos_mean $m; dict set res vos_sigma $s
@@ -544,6 +548,10 @@ end
         dict set res psrr_dm_max [tcl::mathfunc::max {*}$dms]
         dict set res psrr_cm_min [tcl::mathfunc::min {*}$cms]
     }
+    if {$bench eq "cmloop"} {
+        ilma::csv_write [ilma::root build ota res $name.csv] {f t_db t_deg} \
+            [lmap r [columns $dir/cmbode.txt] {dict create f [lindex $r 0] t_db [lindex $r 1] t_deg [lindex $r 2]}]
+    }
     if {$bench eq "cmfb"} {
         set w [columns $dir/cm.txt]
         set T [dict get $pv t_period]
@@ -593,6 +601,9 @@ end
         dict set res cm_verdict [ota::cm_verdict [dict get $res cm_err_last_max] $settle $lim [dict get $pv cm_settle_max]]
     }
     if {$bench eq "ac"} {
+        # the Bode plot's data
+        ilma::csv_write [ilma::root build ota res $name.csv] {f gain_db phase_deg} \
+            [lmap r [columns $dir/bode.txt] {dict create f [lindex $r 0] gain_db [lindex $r 1] phase_deg [lindex $r 2]}]
         # the load the unity-gain frequency was measured into, for whoever takes it as a
         # parameter (the behavioural view)
         foreach r $params { if {[dict get $r name] in {cl cc}} { dict set res [dict get $r name] [dict get $r value] } }

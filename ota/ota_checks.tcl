@@ -10,5 +10,5 @@ set ::ota_checks {
     {ugf   ac  ugf_lg loop  0.25 rel "unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %)"}
     {ivdd  ac  itran tran   0.01 rel "supply current at the operating point against a transient average"}
     {vn_band noise vn_band_trap noise 0.06 rel "noise in 20 Hz..10 kHz: ngspice's integral (40 points a decade) against the trapezoid over the printed spectrum (20 a decade); 6 % is half a dB"}
-    {vocm_meas ac cm_hold_state cmfb 0.02 abs "output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); charge injection parts them by millivolts"}
+    {vocm_meas ac cm_hold_state cmfb 0.05 abs "output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it"}
 }

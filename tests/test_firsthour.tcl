@@ -57,20 +57,20 @@ proc sizes_line {dev} {
     set n 1
     foreach l [split [ilma::slurp [ilma::root ota ota_sizes.csv]] \n] {
         incr n
-        if {[string match "$dev,*" $l]} { return $n }
+        if {[lindex [split $l ,] 1] eq $dev} { return $n }
     }
     error "no $dev in ota/ota_sizes.csv"
 }
 proc sizes_row {dev} {
     foreach l [split [ilma::slurp [ilma::root ota ota_sizes.csv]] \n] {
-        if {[string match "$dev,*" $l]} { return [split $l ,] }
+        if {[lindex [split $l ,] 1] eq $dev} { return [split $l ,] }
     }
 }
 
 # --- the bench's names ---------------------------------------------------------------
-ilma::test "first hour: an unknown bench gives one line naming the seven benches" {
+ilma::test "first hour: an unknown bench gives one line naming the eleven benches" {
     set l [one_line [user {} {ota ota_bench.tcl} nosuch tt sch]]
-    ilma::expect {$l eq {ota_bench.tcl: unknown bench "nosuch"; the benches are ac, dc, loop, tran, mc, swing, slew}} $l
+    ilma::expect {$l eq {ota_bench.tcl: unknown bench "nosuch"; the benches are ac, dc, loop, tran, mc, swing, slew, noise, psrr, cmfb, cmloop}} $l
 }
 ilma::test "first hour: an unknown corner gives one line naming every corner of spec/spec.tcl" {
     set l [one_line [user {} {ota ota_bench.tcl} ac nowhere sch]]
@@ -91,26 +91,27 @@ ilma::test "first hour: an unknown view gives one line naming sch and pex, the v
 ilma::test "first hour: a size table with a non-number names the file, the line and the column (ota_bench, ILMA_SIZES)" {
     set n [sizes_line M5]
     set row [sizes_row M5]
-    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_bad_l.csv $n [join [lreplace $row 3 3 1.8x] ,]]
+    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_bad_l.csv $n [join [lreplace $row 4 4 1.8x] ,]]
     set l [one_line [user [list ILMA_SIZES $bad ILMA_TAG first_hour] {ota ota_bench.tcl} ac tt sch]]
     ilma::expect {$l eq "ota_bench.tcl: $bad:$n: column l: \"1.8x\" is not a number"} $l
     ilma::expect {$n == 8} "M5 is on line $n of the damaged copy, not 8"
+    ilma::expect {[lindex $row 0] eq "ota_core"} "M5's row: $row"
 }
 ilma::test "first hour: a short row names the file, the line and the count of fields (ota_sch.tcl)" {
     set n [sizes_line M9]
     set bad [damaged [ilma::root ota ota_sizes.csv] sizes_short.csv $n [join [lrange [sizes_row M9] 0 end-1] ,]]
     set sch [file join $::run short.sch]
     set l [one_line [user {} {ota ota_sch.tcl} $sch $bad]]
-    ilma::expect {$l eq "ota_sch.tcl: $bad:$n: 10 fields where the header has 11 (dev,model,w,l,nf,m,d,g,s,b,role)"} $l
+    ilma::expect {$l eq "ota_sch.tcl: $bad:$n: 11 fields where the header has 12 (cell,dev,model,w,l,nf,m,d,g,s,b,role)"} $l
     ilma::expect {![file exists $sch]} "a schematic was written from a damaged table"
 }
 ilma::test "first hour: an unknown model and an empty net name their column (ota_sch.tcl)" {
     set n [sizes_line M3]
-    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_model.csv $n [join [lreplace [sizes_row M3] 1 1 sg13_lv_nmos] ,]]
+    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_model.csv $n [join [lreplace [sizes_row M3] 2 2 sg13_lv_nmos] ,]]
     set l [one_line [user {} {ota ota_sch.tcl} [file join $::run model.sch] $bad]]
-    ilma::expect {$l eq "ota_sch.tcl: $bad:$n: column model: \"sg13_lv_nmos\" is not one of sg13_hv_nmos, sg13_hv_pmos"} $l
+    ilma::expect {$l eq "ota_sch.tcl: $bad:$n: column model: \"sg13_lv_nmos\" is not one of sg13_hv_nmos, sg13_hv_pmos, cap_cmim"} $l
     set n [sizes_line M10]
-    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_net.csv $n [join [lreplace [sizes_row M10] 7 7 {}] ,]]
+    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_net.csv $n [join [lreplace [sizes_row M10] 8 8 {}] ,]]
     set l [one_line [user {} {ota ota_sch.tcl} [file join $::run net.sch] $bad]]
     ilma::expect {$l eq "ota_sch.tcl: $bad:$n: column g: the net is empty"} $l
 }
@@ -119,7 +120,7 @@ ilma::test "first hour: a bench parameter that is not a number names the file, t
     set bad [damaged [ilma::root ota ota_params.csv] params_bad.csv 5 "cl,1pF,load"]
     ilma::expect {[catch {ota::params $bad} m]} "a damaged parameter was read"
     ilma::expect {$m eq "$bad:5: column value: \"1pF\" is not a number"} $m
-    ilma::expect {[llength [ota::params]] > 0 && [llength [ota::sizes]] == 11} "the committed tables must read clean"
+    ilma::expect {[llength [ota::params]] > 0 && [llength [ota::cell_rows ota_core]] == 11} "the committed tables must read clean"
 }
 
 # --- options --------------------------------------------------------------------------
@@ -133,9 +134,9 @@ ilma::test "first hour: every other script's usage mistake is one line that star
     foreach {script args want} {
         {ota ota_size.tcl}     {-x}         {ota_size.tcl: usage: tclsh ota/ota_size.tcl ?-out DIR? (got: -x)}
         {ota ota_tb.tcl}       {-x}         {ota_tb.tcl: usage: tclsh ota/ota_tb.tcl ?-out DIR? (got: -x)}
-        {ota ota_fault.tcl}    {nosuch}     {ota_fault.tcl: unknown fault "nosuch"; the schematic-side fault is lcas}
-        {ota signoff.tcl}      {nosuch}     {signoff.tcl: unknown step "nosuch"; usage: signoff.tcl layout|drc|lvs|ring|pex|png|fault KIND|check FILE...}
-        {ota signoff.tcl}      {fault x}    {signoff.tcl: unknown fault "x"; the layout faults are spacing, missize, open, short}
+        {ota ota_fault.tcl}    {nosuch}     {ota_fault.tcl: unknown fault "nosuch"; the schematic-side faults are lcas, cmfb_open}
+        {ota signoff.tcl}      {nosuch}     {signoff.tcl: unknown step "nosuch"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|fault KIND|check FILE...}
+        {ota signoff.tcl}      {fault x}    {signoff.tcl: unknown fault "x"; the layout faults are spacing, missize, open, short, cmfb_open}
         {ota ota_datasheet.tcl} {a b}       {ota_datasheet.tcl: usage: tclsh ota/ota_datasheet.tcl ?OUT? (got: a b)}
         {tcl xschem_netlist.tcl} {}         {xschem_netlist.tcl: usage: tclsh tcl/xschem_netlist.tcl SCH OUTDIR ?spice|lvs|bench? (got: )}
         {tcl layout_plot.tcl}  {}           {layout_plot.tcl: usage: tclsh tcl/layout_plot.tcl MAGDIR CELL OUT.png ?WIDTH_PX? (got: )}

@@ -130,19 +130,26 @@ ilma::test "ota sizes: the xschem LVS netlist holds every device of ota_sizes.cs
 }
 
 # The layout's devices as Magic extracts them: one line per finger, nets with Magic's
-# ".tN" suffixes. Dummies (every terminal on one net) drop out; the fingers of a device
-# are summed by their terminals, which the schematic's devices all differ in.
+# ".tN" suffixes and, inside a cell, its instance's prefix (ota_core_0.f1). Dummies
+# (every terminal on one net) drop out; the fingers of a device are summed by their
+# terminals, which the schematic's devices all differ in; capacitors by their plates.
+proc pexnet {n} { regsub {^[A-Za-z_]+_\d+\.} [regsub {\.t\d+$} $n {}] {} }
 ilma::test "ota sizes: the layout (Magic extraction) holds every device of ota_sizes.csv" {
     set f [ilma::root build ota ota_pex.spice]
     ilma::expect {[file exists $f]} "missing $f (make ota-pex)"
     set got [dict create]
     foreach line [split [ilma::slurp $f] \n] {
-        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> d g s b model rest]} continue
-        lassign [lmap n [list $d $g $s $b] {regsub {\.t\d+$} $n {}}] d g s b
-        if {$d eq $g && $g eq $s} continue
+        if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> d g s b model rest]} {
+            lassign [lmap n [list $d $g $s $b] {pexnet $n}] d g s b
+            if {$d eq $g && $g eq $s} continue
+            set key [list $model $g [lsort [list $d $s]] $b]
+        } elseif {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> d s rest]} {
+            set model cap_cmim
+            set key [list $model - [list [pexnet $d] [pexnet $s]] -]
+        } else continue
         regexp {\mw=([0-9.]+)u} $rest -> w
         regexp {\ml=([0-9.]+)u} $rest -> l
-        set key [list $model [format %.3f $l] $g [lsort [list $d $s]] $b]
+        lappend key [format %.3f $l]
         dict update got $key e {
             if {![info exists e]} { set e {0 0} }
             set e [list [expr {[lindex $e 0] + $w}] [expr {[lindex $e 1] + 1}]]
@@ -151,7 +158,11 @@ ilma::test "ota sizes: the layout (Magic extraction) holds every device of ota_s
     set n 0
     foreach r [ota::sizes] {
         dict with r {
-            set key [list $model [format %.3f $l] $g [lsort [list $d $s]] $b]
+            if {$model eq "cap_cmim"} {
+                set key [list $model - [list $d $s] - [format %.3f $l]]
+            } else {
+                set key [list $model $g [lsort [list $d $s]] $b [format %.3f $l]]
+            }
             ilma::expect {[dict exists $got $key]} "$dev ($key) not in the layout"
             lassign [dict get $got $key] gw gnf
             ilma::expect {abs($gw - $w) < 1e-6 && $gnf == $nf} "$dev: layout W $gw in $gnf fingers, sizes say $w in $nf"

@@ -57,38 +57,63 @@ line and column, and exit code 1.
 | `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `check.tcl` writes the report and prints the not-met list |
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
 | `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
-| `ota/` | the OTA core: sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), schematic and symbol, benches `ota_tb_*.sch`, bench runner, layout, sign-off, extraction, datasheet |
+| `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction, datasheet |
 | `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 
-## Flow of the OTA core
+## Flow of the OTA
+
+The OTA is a top cell `ota` (pins vdd vss inp inn outp outn iref vocm phi1 phi1b phi2
+phi2b) of three cells, each with its schematic, symbol and layout: `ota_core` (fully
+differential folded cascode, PMOS input), `ota_bias` (every gate bias from the one
+reference current on `iref`: mirrors, replicas and stacked diodes for wide-swing
+cascode gates) and `ota_cmfb` (Castello's switched-capacitor CMFB on the loop's two
+phases, cap_cmim and hv switches).
 
 1. `devices/char.tcl` characterizes both devices (41 densities x 4 lengths, fixed Vds) at
    each MOS corner and temperature: `make tables` runs the 30 tables side by side and
    prints the time they took (about 3 s of one core).
-2. `ota/ota_size.tcl` reads the tables and sizes every device from a gm/ID, an L and a
-   current per role; it writes `ota_sizes.csv`, `ota_params.csv` and `ota_sizing.md`
-   (hand analysis, with each device's gm/ID and Vds margin at ss 85 C and ff -40 C from
-   the tables, a warning before any simulation that a test holds against the benches).
-3. `ota/ota_sch.tcl` and `ota/ota_tb.tcl` write the xschem schematic and benches from
-   those files; xschem netlists them headless (`ilma::xschem`).
+2. `ota/ota_size.tcl` reads the tables and the loop's capacitors and sizes every device
+   of the three cells from a gm/ID, an L and a current per role; it writes
+   `ota_sizes.csv` (one table, a `cell` column), `ota_params.csv` (bench values and the
+   OTA's design targets), `ota_hand.csv` and `ota_sizing.md` (hand analysis: gain, the
+   cascode fault's gain, folding pole and the CMFB capacitor that holds the phase margin
+   at the loop's smallest load, noise, offset, and each device's Vds margin at ss 85 C
+   and ff -40 C from the tables, a warning that a test holds against the benches).
+3. `ota/ota_sch.tcl` and `ota/ota_tb.tcl` draw the four cells and the nine benches with
+   wires, devices in the textbook arrangement, labels only for ports and far nets
+   (`ilma::sch`: device, wire, path, a connectivity check that refuses a drawing whose
+   wires do not make the table's nets); `ota/ota_svg.tcl` writes their pictures
+   (`ota/svg/`). xschem netlists them headless (`ilma::xschem`).
 4. `ota/ota_bench.tcl BENCH CORNER VIEW` wraps a bench netlist with the corner's model
-   sections and an ngspice control script, runs it in its own folder under
-   `build/run/`, and records the figures against the spec table. The benches: `ac`
-   (open-loop gain, UGF, phase margin), `dc` (gain by a central difference), `loop`
-   (Middlebrook loop gain), `tran` (supply current), `swing` (a DC servo holds the output
-   across the loop's swing; the least incremental gain there is the `ota_gain` row),
-   `slew` (the first integrator's largest step: slew rate and settling), `mc` (Monte
-   Carlo: offset and each sample's least gain over the swing).
-5. `ota/ota_layout.tcl` draws the cell in Magic from `ota_sizes.csv` (matched pairs
-   interleaved with dummies, PMOS in one n-well inside an n+ ring, all inside a p+ ring);
-   `ota/signoff.tcl` runs the kit's KLayout DRC (main and extra rules, density off) and
-   LVS against xschem's netlist, the ring check (`ota/ring_check.py`), Magic's RC
-   extraction, and the planted layout faults; the benches run again on the extraction.
-6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` from the results: the figures
-   before and after extraction at each corner, their independent checks, Monte Carlo,
-   the layout and the planted faults. It writes the committed copy only when `build/`
-   holds every corner of the full form and its 300 Monte Carlo runs (`MC_RUNS` in the
-   Makefile), and `build/ota/ota_datasheet.md` otherwise, saying why.
+   sections and an ngspice control script, runs it in its own folder under `build/run/`,
+   and records the figures against the spec table. The benches: `ac` (open-loop gain,
+   UGF, phase margin into the loop's smallest load), `dc` (gain by a central
+   difference), `loop` (Middlebrook loop gain), `tran` (supply current), `swing` (a DC
+   servo holds the output across the loop's swing; the least incremental gain there is
+   the `ota_gain` row), `slew` (the first integrator's largest step), `noise`
+   (input-referred spectrum, white floor, 1/f corner, 20 Hz..10 kHz total, each device's
+   share), `psrr` (supply to output at 1 kHz, worst of the Monte Carlo samples), `cmfb`
+   (the clocked CMFB from a start 0.3 V off: output common-mode error and the cycles it
+   takes), `cmloop` (the CMFB loop broken between the cells by a probe: loop gain and
+   phase margin), `mc` (Monte Carlo: offset and each sample's least gain over the
+   swing). The switched-capacitor CMFB's node has no DC value in an operating point: the
+   benches other than `cmloop` add, inside the cell and only in the run folder, a
+   0.1 uS pull of that node to the steady state the clocked CMFB keeps
+   (`ota::cmfb_hold`); the `cmfb` bench releases it after time 0 and checks that state
+   against the clocked circuit.
+5. `ota/ota_layout.tcl` (core), `ota/ota_bias_layout.tcl`, `ota/ota_cmfb_layout.tcl` and
+   `ota/ota_top_layout.tcl` draw the cells in Magic from `ota_sizes.csv` (matched
+   devices interleaved with dummies, PMOS in n-wells inside n+ rings, each cell inside a
+   p+ ring, common procedures in `ota/lay_lib.tcl`); `ota/signoff.tcl` runs the kit's
+   KLayout DRC (main and extra rules, density off) and LVS against xschem's netlist for
+   the top and each cell, the ring check (`ota/ring_check.py`), Magic's RC extraction of
+   the top, and the planted layout faults; the benches run again on the extraction.
+6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` with its plots (`ota/plots/`)
+   from the results: the figures before and after extraction at each corner, their
+   independent checks, the targets, Monte Carlo, the layout and the planted faults. It
+   writes the committed copy only when `build/` holds every corner of the full form and
+   its 300 Monte Carlo runs (`MC_RUNS` in the Makefile), and `build/ota/ota_datasheet.md`
+   otherwise, saying why.
 
 ## Flow of the loop
 
@@ -120,10 +145,11 @@ line and column, and exit code 1.
 | fault (brief) | planted where | caught by | state |
 |---|---|---|---|
 | cascode L cut to the kit minimum | OTA sizes (`ota/ota_fault.tcl lcas`) | ota_gain row, least gain over the swing, every corner | caught |
-| a spacing cut | OTA layout | KLayout DRC | caught |
-| a key device mis-sized | OTA layout | KLayout LVS (property W) | caught |
-| CMFB net opened (the sinks' gates left off the cmfb trunk) | OTA layout | KLayout LVS; the switched-capacitor CMFB's bench comes with the OTA's next issue | caught by LVS |
-| two nets shorted (vcn to cmfb) | OTA layout | KLayout LVS | caught |
+| a spacing cut | OTA core layout | KLayout DRC | caught |
+| a key device mis-sized | OTA core layout (an input device narrow) | KLayout LVS (property W) | caught |
+| CMFB net opened | the top schematic (`ota/ota_fault.tcl cmfb_open`: the sinks' gates apart from the CMFB's output) | the clocked CMFB bench: output common mode out of its limit, every corner | caught |
+| CMFB net opened | the top layout (the wire from ota_cmfb to ota_core cut); the core layout (the sinks' gates off the cmfb trunk) | KLayout LVS | caught |
+| two nets shorted (vcn to cmfb) | OTA core layout | KLayout LVS | caught |
 | behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
 | integrating capacitor halved in layout | the modulator's layout (a later issue) | LVS and SNDR | not yet built; at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
 
