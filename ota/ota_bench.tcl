@@ -14,8 +14,7 @@
 #   VIEW:  sch (xschem netlist) or pex (Magic RC extraction, build/ota/ota_pex.spice)
 # Environment: ILMA_SIZES overrides ota/ota_sizes.csv (planted faults use it),
 # ILMA_FAULT=cmfb_open draws the top with the CMFB's output net opened (the brief's
-# fault), ILMA_TAG names the run folder and result file apart from the clean runs,
-# ILMA_TBDIR takes the bench and cell schematics from another folder (trying drawings).
+# fault), ILMA_TAG names the run folder and result file apart from the clean runs.
 # The bench schematic is netlisted by xschem into the run folder; this script only adds
 # the model sections, parameters, the CMFB's DC path and the ngspice control script.
 #
@@ -80,7 +79,6 @@ ilma::main ota_bench.tcl {
     set fault [expr {[info exists ::env(ILMA_FAULT)] ? $::env(ILMA_FAULT) : ""}]
     if {$fault ni {"" cmfb_open}} { error "unknown ILMA_FAULT \"$fault\"; the schematic fault drawn here is cmfb_open" }
     set tbdir [ilma::root ota]
-    if {[info exists ::env(ILMA_TBDIR)] && $::env(ILMA_TBDIR) ne ""} { set tbdir [file normalize $::env(ILMA_TBDIR)] }
     set dir [ilma::rundir $name]
 
     # --- the netlist: xschem, with the cell's sizes from the sizes file in force --------
@@ -95,7 +93,6 @@ ilma::main ota_bench.tcl {
         file copy -force [file join $tbdir $sch.sch] $dir/sch
         set gen [list tclsh [ilma::root ota ota_sch.tcl] -out $dir/sch -sizes $sizesfile]
         if {$fault ne ""} { lappend gen -fault $fault }
-        if {$tbdir ne [ilma::root ota]} { set gen [list tclsh [file join $tbdir gen.tcl] $sizesfile [expr {$fault eq "" ? "none" : $fault}] $dir/sch] }
         exec {*}$gen
         set net [ilma::xschem $dir/sch/$sch.sch $dir bench]
     } else {
@@ -138,6 +135,10 @@ ilma::main ota_bench.tcl {
     set mism [expr {$bench in {mc psrr}}]
     set libs [ilma::lib_lines $cd $mism]
     set temp ".temp [dict get $cd temp]\n.option gmin=1e-15 reltol=1e-5 abstol=1e-14 vntol=1e-7\n"
+    # The CMFB bench reads millivolts of common mode over 40 cycles: reltol 1e-4 and a 5 ns
+    # step give the same phase-end samples within 0.1 mV on the extraction, in half the
+    # points of reltol 1e-5 and 2 ns
+    if {$bench eq "cmfb"} { append temp ".option reltol=1e-4 abstol=1e-12\n" }
 
     # --- control scripts ----------------------------------------------------------------
     # op-point quantities every bench records: supply current, output common mode, the
@@ -311,7 +312,7 @@ end
             set tstop [expr {[dict get $pv cm_cycles] * [dict get $pv t_period]}]
             set ctl "$opsave
 set nostepsizelimit
-tran 0.5n [format %.6g $tstop] 0 2n
+tran 1n [format %.6g $tstop] 0 5n
 let vcm = (v(outp)+v(outn))/2
 wrdata cm.txt vcm v($inner.cmfb) v($inner.vbn)
 "

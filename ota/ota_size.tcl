@@ -370,9 +370,9 @@ ilma::main ota_size.tcl {
         {*}$hand_margins]
 
     set md "# OTA sizing (written by ota_size.tcl; do not edit)\n\n"
-    append md "VDD = $VDD V. Input device current [expr {$I1*1e6}] uA, cascode branch [expr {$I2*1e6}] uA,\
-    fold sink [expr {$I(I3)*1e6}] uA: core [expr {$icore*1e6}] uA; bias network [expr {$ibias*1e6}] uA\
-    (iref [expr {$iref*1e6}] uA and four branches of [expr {$ib*1e6}] uA).\n\n"
+    append md [format "VDD = %g V. Input device current %.1f uA, cascode branch %.1f uA,\
+    fold sink %.1f uA: core %.1f uA; bias network %.1f uA (iref %.1f uA and four branches of %.1f uA).\n\n" \
+        $VDD [expr {$I1*1e6}] [expr {$I2*1e6}] [expr {$I(I3)*1e6}] [expr {$icore*1e6}] [expr {$ibias*1e6}] [expr {$iref*1e6}] [expr {$ib*1e6}]]
     append md "## Core (ota_core)\n\n"
     append md "| role | devices | model | gm/ID (1/V) | L (um) | W (um) | nf | I (uA) | density (uA/um) | Vgs (V) | gm (uS) | gm/gds | fT (MHz) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach {r spec} $roles {

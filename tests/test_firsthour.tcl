@@ -152,25 +152,7 @@ ilma::test "datasheet: the full form's Monte Carlo count is the Makefile's, 300"
     set mk [ilma::write [file join $::run Makefile.nofull] "MC_RUNS := 300\n"]
     ilma::expect {[catch {ds::full_runs $mk} m] && [string match "*no MC_RUNS for FORM=full*" $m]} $m
 }
-ilma::test "datasheet: a short or partial build is refused for the committed copy, a complete one taken" {
-    set res [file join $::run res]
-    file mkdir $res
-    foreach c [ilma::spec::corners full] {
-        foreach v {sch pex} { foreach b {ac dc loop tran swing slew} { ilma::write $res/ota_${b}_${c}_$v.txt "x 1\n" } }
-    }
-    ilma::write $res/ota_mc_tt_sch.txt "mc_runs 300\n"
-    ilma::expect {[ds::missing $res] eq ""} "complete: [ds::missing $res]"
-    # make test: the short form's 30 runs
-    ilma::write $res/ota_mc_tt_sch.txt "mc_runs 30\n"
-    ilma::expect {[ds::missing $res] eq {{Monte Carlo of 30 runs where the full form has 300}}} [ds::missing $res]
-    ilma::write $res/ota_mc_tt_sch.txt "mc_runs 300\n"
-    # one bench missing at one full-form corner, and a corner with nothing at all
-    file delete $res/ota_loop_sf_pex.txt
-    foreach f [glob $res/ota_*_fs_*.txt] { file delete $f }
-    ilma::expect {[ds::missing $res] eq {{no complete results at sf, fs}}} [ds::missing $res]
-    file delete $res/ota_mc_tt_sch.txt
-    ilma::expect {[lindex [ds::missing $res] end] eq "no Monte Carlo run"} [ds::missing $res]
-}
+# (the datasheet's refusal of a short or partial build: tests/test_datasheet.tcl)
 
 # --- make test leaves the committed files alone ---------------------------------------
 # make test lists every tracked file's checksum before the short flow; tests/run.tcl

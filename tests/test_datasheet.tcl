@@ -1,0 +1,262 @@
+# The OTA datasheet (ota/ota_datasheet.tcl with its pictures, ota/ota_plots.tcl), written
+# into build/run folders from the results under build/ota/res: its figures are the result
+# files', every picture it links is there and small, a missing result reads "not run",
+# and the rule that guards the committed copy (ds::missing) names what a full-form run
+# lacks. Reads the products of `make flow`; a missing product is a failure, never a skip.
+# Never writes a committed file: every datasheet here goes to build/run/ds_test_*.
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require ilma
+source [file join $here .. ota ota_files.tcl]
+source [file join $here .. ota ota_datasheet.tcl]
+ilma::spec::load
+
+set res [ilma::root build ota res]
+# kept after the run, for a look at what a failing case saw
+set work [ilma::root build run ds_test]
+file delete -force $work
+file mkdir $work
+
+proc result {name {dir {}}} {
+    if {$dir eq ""} { set dir $::res }
+    set f [file join $dir $name.txt]
+    if {![file exists $f]} { error "missing $f (make ota-sim / ota-pexsim)" }
+    return [ilma::results $f]
+}
+
+# Writes the datasheet into out with ILMA_RES (when given); returns its text.
+proc write_sheet {out {resdir {}}} {
+    set saved [expr {[info exists ::env(ILMA_RES)] ? $::env(ILMA_RES) : "-"}]
+    if {$resdir ne ""} { set ::env(ILMA_RES) $resdir } else { unset -nocomplain ::env(ILMA_RES) }
+    set rc [catch {exec tclsh [ilma::root ota ota_datasheet.tcl] $out 2>@1} msg]
+    if {$saved eq "-"} { unset -nocomplain ::env(ILMA_RES) } else { set ::env(ILMA_RES) $saved }
+    if {$rc} { error "ota_datasheet.tcl $out: $msg" }
+    return [ilma::slurp $out]
+}
+
+# The datasheet from the present results, written once for the cases that read it.
+proc sheet {} {
+    if {![info exists ::sheet]} {
+        set ::sheet [write_sheet [file join $::work now ota_datasheet.md]]
+    }
+    return $::sheet
+}
+
+# The rows of the first markdown table after the line that starts with `after`: a list
+# of rows, each a list of its cells (trimmed), the header first, the |---| line dropped.
+proc table {md after} {
+    set lines [split $md \n]
+    set i [lsearch -glob $lines "$after*"]
+    if {$i < 0} { error "no line \"$after\" in the datasheet" }
+    set rows {}
+    for {incr i} {$i < [llength $lines]} {incr i} {
+        set l [string trim [lindex $lines $i]]
+        if {![string match |* $l]} { if {[llength $rows]} break; continue }
+        if {[regexp {^\|(-+\|)+$} $l]} continue
+        lappend rows [lmap c [split [string range $l 1 end-1] |] {string trim $c}]
+    }
+    if {![llength $rows]} { error "no table after \"$after\"" }
+    return $rows
+}
+# The cell of row `label` under column `col` of a table.
+proc cell {rows label col} {
+    set c [lsearch -exact [lindex $rows 0] $col]
+    if {$c < 0} { error "no column $col in [lindex $rows 0]" }
+    foreach r [lrange $rows 1 end] {
+        if {[lindex $r 0] eq $label} { return [lindex $r $c] }
+    }
+    error "no row \"$label\""
+}
+# The corners that ran: those with the ac bench's schematic figures, in the spec's order.
+proc ran {dir} {
+    lmap c [ilma::spec::corners full] { if {![file exists [file join $dir ota_ac_${c}_sch.txt]]} continue; set c }
+}
+
+ilma::test "datasheet: the figures it shows are the result files' (schematic, extraction, CMFB, Monte Carlo, layout)" {
+    set md [sheet]
+    set corners [ran $::res]
+    ilma::expect {[llength $corners]} "no corner has run"
+    set sch [table $md "Schematic (xschem netlist):"]
+    set pex [table $md "Extracted layout (Magic, R and C):"]
+    ilma::expect {[lrange [lindex $sch 0] 2 end] eq $corners} "schematic columns [lindex $sch 0], corners that ran $corners"
+    ilma::expect {[lrange [lindex $pex 0] 2 end] eq $corners} "extraction columns [lindex $pex 0]"
+    # {table label bench key scale format view}: the test's own reading of the files
+    set spots {
+        sch "unity-gain frequency into cl (MHz)" ac ugf 1e-6 %.2f sch
+        sch "phase margin (deg)" ac pm 1 %.1f sch
+        sch "least incremental gain over the swing (dB)" swing a_min_db 1 %.2f sch
+        sch "total in 20 Hz..10 kHz (uVrms)" noise vn_band 1e6 %.2f sch
+        sch "1/f corner (kHz)" noise f_corner 1e-3 %.1f sch
+        sch "CM loop phase margin (deg)" cmloop pm_cm 1 %.1f sch
+        pex "phase margin (deg)" ac pm 1 %.1f pex
+        pex "slew rate, first integrator's largest step (V/us)" slew sr 1e-6 %.2f pex
+        pex "CM error after settling, largest of the last 4 phase ends (mV)" cmfb cm_err_last_max 1e3 %.1f pex
+        pex "white floor (nV/rtHz)" noise vn_white 1e9 %.1f pex
+    }
+    foreach {t label bench key scale f view} $spots {
+        foreach c $corners {
+            set want [format $f [expr {[dict get [result ota_${bench}_${c}_$view] $key] * $scale}]]
+            set got [cell [set $t] $label $c]
+            ilma::expect {$got eq $want} "$view $label at $c: datasheet $got, ota_${bench}_${c}_$view.txt $want"
+        }
+    }
+    # every cell of both tables is a figure: each bench has run at each corner that ran
+    foreach t {sch pex} {
+        foreach r [lrange [set $t] 1 end] {
+            if {[string match {\**\*} [lindex $r 0]]} continue
+            foreach v [lrange $r 2 end] c $corners {
+                ilma::expect {[string is double -strict $v]} "$t \"[lindex $r 0]\" at $c: \"$v\""
+            }
+        }
+    }
+    # Monte Carlo and supply rejection
+    set mc [result ota_mc_tt_sch]
+    set m [table $md "## Monte Carlo"]
+    ilma::expect {[cell $m [dict get $mc mc_runs] "Vos sigma (mV)"] eq [format %.2f [expr {[dict get $mc vos_sigma] * 1e3}]]} "Vos sigma: [lindex $m 1]"
+    ilma::expect {[cell $m [dict get $mc mc_runs] "worst (dB, spec row)"] eq [format %.2f [dict get $mc amin_min]]} "worst gain: [lindex $m 1]"
+    set ps [result ota_psrr_tt_sch]
+    set p [table $md "Supply rejection at 1 kHz"]
+    ilma::expect {[cell $p [dict get $ps psrr_runs] "differential PSRR, worst (dB, spec row psrr_1k)"] eq [format %.1f [dict get $ps psrr_dm_min]]} "PSRR: [lindex $p 1]"
+    # the layout: each cell's size and the top's DRC count
+    set lt [ilma::slurp [ilma::root build ota layout.txt]]
+    set l [table $md "## Layout"]
+    foreach cell {ota_core ota_bias ota_cmfb} {
+        ilma::expect {[regexp -line "^cell $cell area_um (\\S+ x \\S+ = \\S+ um2)" $lt -> size]} "layout.txt: no size of $cell"
+        ilma::expect {[cell $l $cell "size (um)"] eq $size} "$cell: [cell $l $cell {size (um)}], layout.txt $size"
+    }
+    set drc [ilma::results [ilma::root build ota drc.txt]]
+    ilma::expect {[cell $l ota "DRC violations (KLayout, main and extra rules, density off)"] eq [dict get $drc drc_count]} "top DRC"
+    # every planted fault's file has its row
+    set f [table $md "## Planted faults"]
+    foreach ff [glob -nocomplain [ilma::root build faults *.txt]] {
+        set n [file rootname [file tail $ff]]
+        ilma::expect {[lsearch -exact -index 0 $f $n] > 0} "no row for the fault $n"
+    }
+}
+
+ilma::test "datasheet: every picture it links is there; the plots are whole SVGs under 60 kB, titled with the run" {
+    set md [sheet]
+    set dir [file join $::work now]
+    set links {}
+    foreach {- p} [regexp -all -inline {!\[[^\]]*\]\(([^)]+)\)} $md] { lappend links $p }
+    ilma::expect {[llength $links] >= 19} "[llength $links] pictures linked"
+    set desc [ds::run_desc $::res]
+    set plots {}
+    foreach p $links {
+        ilma::expect {![string match /* $p]} "$p: an absolute path"
+        set f [file normalize [file join $dir $p]]
+        ilma::expect {[file exists $f]} "$p links to nothing"
+        if {[file tail [file dirname $f]] ne "plots"} continue
+        lappend plots [file rootname [file tail $f]]
+        set fh [open $f rb]; set t [read $fh]; close $fh
+        ilma::expect {[string match {<?xml*<svg*} [string range $t 0 300]] && [string match *</svg>* [string range $t end-20 end]]} "$p is not a whole SVG"
+        ilma::expect {[file size $f] < 60000} "$p is [file size $f] bytes"
+        ilma::expect {[string first <script $t] < 0 && [string first /work/ $t] < 0 && [string first build/run $t] < 0} "$p carries a script or a path of the machine"
+        ilma::expect {[string first $desc $t] >= 0} "$p does not say which run it shows ($desc)"
+    }
+    # the six pictures of a run with every result (the Monte Carlo and the CMFB's included)
+    ilma::expect {[lsort $plots] eq [lsort {ota_bode ota_noise ota_swing ota_mc_vos ota_cm_settle ota_cm_loop}]} "plots linked: $plots"
+    # each a picture of the datasheet's own folder, and the same bytes from a second run
+    set again [file join $::work again]
+    exec tclsh [ilma::root ota ota_plots.tcl] -res $::res $again
+    foreach n $plots {
+        ilma::expect {[ilma::slurp [file join $dir plots $n.svg]] eq [ilma::slurp [file join $again $n.svg]]} "$n.svg differs between two runs on the same results"
+    }
+}
+
+ilma::test "datasheet: a result removed from a copy of the results reads \"not run\"; a copy never writes the committed datasheet" {
+    set corners [ran $::res]
+    set c [lindex $corners end]
+    set copy [file join $::work res]
+    file mkdir $copy
+    foreach f [glob -directory $::res ota_*.txt ota_*.csv] { file copy $f $copy }
+    file delete [file join $copy ota_noise_${c}_pex.txt] [file join $copy ota_cmloop_${c}_sch.txt]
+    set md [write_sheet [file join $::work miss ota_datasheet.md] $copy]
+    set pex [table $md "Extracted layout (Magic, R and C):"]
+    set sch [table $md "Schematic (xschem netlist):"]
+    foreach {t label} {pex "total in 20 Hz..10 kHz (uVrms)" pex "1/f corner (kHz)" sch "CM loop phase margin (deg)"} {
+        ilma::expect {[cell [set $t] $label $c] eq "not run"} "$t $label at $c: [cell [set $t] $label $c]"
+        # the other corners keep their figures
+        foreach o [lrange $corners 0 end-1] {
+            ilma::expect {[string is double -strict [cell [set $t] $label $o]]} "$t $label at $o: [cell [set $t] $label $o]"
+        }
+    }
+    # the schematic's noise at that corner is still there
+    set want [format %.2f [expr {[dict get [result ota_noise_${c}_sch] vn_band] * 1e6}]]
+    ilma::expect {[cell $sch "total in 20 Hz..10 kHz (uVrms)" $c] eq $want} "sch noise at $c"
+    ilma::expect {[string match "*Not the committed datasheet*" $md]} "a partial run is not marked as such"
+    # without OUT a copy of the results is refused, before anything is written
+    set before [file mtime [ilma::root ota ota_datasheet.md]]
+    set ::env(ILMA_RES) $copy
+    set rc [catch {exec tclsh [ilma::root ota ota_datasheet.tcl] 2>@1} msg]
+    unset ::env(ILMA_RES)
+    ilma::expect {$rc && [string match "*name OUT*" $msg]} "ILMA_RES without OUT: $msg"
+    ilma::expect {[file mtime [ilma::root ota ota_datasheet.md]] == $before} "the committed datasheet was touched"
+}
+
+# --- the committed copy's guard -------------------------------------------------------
+# A fake full-form result folder built from ota/ota.mk's bench list (not the datasheet's
+# own): every bench on both views, cmloop on the schematic, the curves the benches write,
+# and the Monte Carlo benches at the Makefile's full run count.
+proc mk_benches {} {
+    if {![regexp -line {^OTA_BENCHES\s*:=\s*(.*)$} [ilma::slurp [ilma::root ota ota.mk]] -> b]} { error "ota/ota.mk: no OTA_BENCHES" }
+    return [string trim $b]
+}
+proc fake_full {dir {runs 300}} {
+    file delete -force $dir
+    file mkdir $dir
+    set curves {ac noise swing cmfb cmloop}
+    foreach c [ilma::spec::corners full] {
+        foreach v {sch pex} {
+            foreach b [mk_benches] {
+                ilma::write $dir/ota_${b}_${c}_$v.txt "x 1\n"
+                if {$b in $curves} { ilma::write $dir/ota_${b}_${c}_$v.csv "f,y\n1,1\n" }
+            }
+        }
+        ilma::write $dir/ota_cmloop_${c}_sch.txt "x 1\n"
+        ilma::write $dir/ota_cmloop_${c}_sch.csv "f,y\n1,1\n"
+    }
+    ilma::write $dir/ota_mc_tt_sch.txt "mc_runs $runs\n"
+    ilma::write $dir/ota_mc_tt_sch.csv "run,vos\n0,0\n"
+    ilma::write $dir/ota_psrr_tt_sch.txt "psrr_runs $runs\n"
+    return $dir
+}
+ilma::test "datasheet guard: a complete full-form folder passes; each missing bench, view or curve names its corner" {
+    set full [ds::full_runs]
+    set d [fake_full [file join $::work full] $full]
+    ilma::expect {[ds::missing $d] eq ""} "complete: [ds::missing $d]"
+    ilma::expect {[ds::run_desc $d] eq "full form: [llength [ilma::spec::corners full]] corners, Monte Carlo $full runs"} [ds::run_desc $d]
+    set c [lindex [ilma::spec::corners full] end]
+    foreach f [glob -tails -directory $d ota_*_${c}_*] {
+        file rename $d/$f $d/$f.off
+        set m [ds::missing $d]
+        file rename $d/$f.off $d/$f
+        ilma::expect {$m eq [list "no complete results at $c"]} "without $f: $m"
+    }
+}
+ilma::test "datasheet guard: the full form's missing corners and short Monte Carlo counts are named" {
+    set full [ds::full_runs]
+    set d [fake_full [file join $::work short] $full]
+    set short [ilma::spec::corners short]
+    set extra [lmap c [ilma::spec::corners full] { if {$c in $short} continue; set c }]
+    ilma::expect {[llength $extra]} "the full form has no corner beyond the short one's"
+    # the short form: its corners only, 30 runs
+    foreach c $extra { foreach f [glob -directory $d ota_*_${c}_*] { file delete $f } }
+    ilma::write $d/ota_mc_tt_sch.txt "mc_runs 30\n"
+    ilma::write $d/ota_psrr_tt_sch.txt "psrr_runs 30\n"
+    set m [ds::missing $d]
+    ilma::expect {[lindex $m 0] eq "no complete results at [join $extra {, }]"} "corners: $m"
+    ilma::expect {"Monte Carlo of 30 runs where the full form has $full" in $m} "Monte Carlo count: $m"
+    ilma::expect {"PSRR of 30 runs where the full form has $full" in $m} "PSRR count: $m"
+    ilma::expect {[llength $m] == 3} "more than named: $m"
+    ilma::expect {[ds::run_desc $d] eq "short form: [llength $short] corners, Monte Carlo 30 runs"} [ds::run_desc $d]
+    # the Monte Carlo alone short, and then gone
+    set d [fake_full [file join $::work mc] $full]
+    ilma::write $d/ota_mc_tt_sch.txt "mc_runs 299\n"
+    ilma::expect {[ds::missing $d] eq [list "Monte Carlo of 299 runs where the full form has $full"]} [ds::missing $d]
+    file delete $d/ota_mc_tt_sch.txt
+    ilma::expect {[lindex [ds::missing $d] end] eq "no Monte Carlo run"} [ds::missing $d]
+    file delete $d/ota_psrr_tt_sch.txt
+    ilma::expect {"no PSRR run" in [ds::missing $d]} [ds::missing $d]
+}
+

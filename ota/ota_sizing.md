@@ -1,6 +1,6 @@
 # OTA sizing (written by ota_size.tcl; do not edit)
 
-VDD = 3.3 V. Input device current 5.0 uA, cascode branch 10.0 uA, fold sink 15.000000000000002 uA: core 30.000000000000004 uA; bias network 5.0 uA (iref 1.0 uA and four branches of 1.0 uA).
+VDD = 3.3 V. Input device current 5.0 uA, cascode branch 10.0 uA, fold sink 15.0 uA: core 30.0 uA; bias network 5.0 uA (iref 1.0 uA and four branches of 1.0 uA).
 
 ## Core (ota_core)
 
