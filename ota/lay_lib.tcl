@@ -373,6 +373,21 @@ proc lay::flank {slots d n} {
 #   spacing       1: metal2 bump to 0.10 um of a neighbouring trunk (DRC fault)
 # Returns a dict: pins {net {{x y side} ...}} (every place a pin leaves the block) and
 # insts (the unit instances, which lay::finish flattens for the GDS).
+# A metal3 track at height ty from the strips at xs to every trunk of its net, with a
+# via2 on each trunk (none on the planted open's net); the trunks' heights go to conn.
+proc lay::track_to_trunks {net xs ty TK fopen connvar} {
+    upvar $connvar conn
+    if {![dict exists $TK $net]} { error "net $net has no trunk" }
+    set ends [concat $xs [dict get $TK $net]]
+    fill m3 [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$ty-0.15}] \
+        [expr {[tcl::mathfunc::max {*}$ends]+0.15}] [expr {$ty+0.15}]
+    foreach tx [dict get $TK $net] {
+        if {$net eq $fopen} continue
+        via 2 $tx $ty
+        dict lappend conn $net $ty
+    }
+}
+
 proc lay::block {spec} {
     variable gap_unit; variable gap_row; variable pitch_tr; variable pitch_tk; variable tw
     set th [expr {$tw/2.0}]
@@ -706,17 +721,7 @@ proc lay::block {spec} {
     # -------- metal3 tracks (source/drain bands) to their trunks
     dict for {key xs} $tracks {
         lassign $key name band net
-        set ty [dict get $trackY $key]
-        if {![dict exists $TK $net]} { error "net $net has no trunk" }
-        set ends $xs
-        foreach tx [dict get $TK $net] { lappend ends $tx }
-        fill m3 [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$ty-0.15}] \
-            [expr {[tcl::mathfunc::max {*}$ends]+0.15}] [expr {$ty+0.15}]
-        foreach tx [dict get $TK $net] {
-            if {$net eq $fopen} continue
-            via 2 $tx $ty
-            dict lappend conn $net $ty
-        }
+        track_to_trunks $net $xs [dict get $trackY $key] $TK $fopen conn
     }
     # -------- metal1 gate tracks to their trunks; nets sharing one side of a row must
     # not overlap on the way to their trunks
@@ -785,18 +790,7 @@ proc lay::block {spec} {
             dict lappend captracks [list $ci $bnet] $xb
         }
         dict for {key xs} $captracks {
-            set net [lindex $key 1]
-            if {![dict exists $TK $net]} { error "net $net has no trunk" }
-            set ty [dict get $capY $key]
-            set ends $xs
-            foreach tx [dict get $TK $net] { lappend ends $tx }
-            fill m3 [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$ty-0.15}] \
-                [expr {[tcl::mathfunc::max {*}$ends]+0.15}] [expr {$ty+0.15}]
-            foreach tx [dict get $TK $net] {
-                if {$net eq $fopen} continue
-                via 2 $tx $ty
-                dict lappend conn $net $ty
-            }
+            track_to_trunks [lindex $key 1] $xs [dict get $capY $key] $TK $fopen conn
         }
     }
 
