@@ -290,17 +290,17 @@ print all > contrib.txt
         psrr {
             # the supply's ripple to the outputs in unity feedback: a perfectly symmetric
             # cell turns none of it differential, so the figure is the worst of the
-            # mismatch samples (setseed fixes them)
+            # mismatch samples (setseed fixes them). The common mode is left out: at 1 kHz
+            # its path runs through the DC hold of the CMFB node, which stands for the
+            # clocked CMFB at DC only.
             set ctl "setseed 13
 let run = 0
 repeat $runs
   reset
   ac lin 3 999 1001
   let vd = mag(v(outp)-v(outn))
-  let vc = mag((v(outp)+v(outn))/2)
   let dm = -db(vd\[1\])
-  let cm = -db(vc\[1\])
-  echo \"$&run $&dm $&cm\" >> mc.txt
+  echo \"$&run $&dm\" >> mc.txt
   destroy all
   let run = run + 1
 end
@@ -539,15 +539,14 @@ end
         ilma::csv_write [ilma::root build ota res $name.csv] {f vn} [lmap r $sp {dict create f [lindex $r 0] vn [lindex $r 1]}]
     }
     if {$bench eq "psrr"} {
-        set dms {}; set cms {}
+        set dms {}
         foreach line [split [string trim [ilma::slurp $dir/mc.txt]] \n] {
-            lassign $line k dm cm
-            lappend dms $dm; lappend cms $cm
+            lassign $line k dm
+            lappend dms $dm
         }
         dict set res psrr_runs [llength $dms]
         dict set res psrr_dm_min [tcl::mathfunc::min {*}$dms]
         dict set res psrr_dm_max [tcl::mathfunc::max {*}$dms]
-        dict set res psrr_cm_min [tcl::mathfunc::min {*}$cms]
     }
     if {$bench eq "cmloop"} {
         ilma::csv_write [ilma::root build ota res $name.csv] {f t_db t_deg} \

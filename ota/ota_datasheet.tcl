@@ -519,8 +519,12 @@ ilma::main ota_datasheet.tcl {
     append md "Supply rejection at 1 kHz (`ota_tb_psrr`, unity feedback, the same mismatch\
     sections; a symmetric cell rejects the supply perfectly, so the figure is the worst sample):\n\n"
     set ps [res ota_psrr_tt_sch]
-    append md "| samples | differential PSRR, worst (dB, spec row psrr_1k) | best (dB) | common-mode rejection of the supply, worst (dB) |\n|---|---|---|---|\n"
-    append md "| [fmt $ps psrr_runs 1 %d] | [fmt $ps psrr_dm_min 1 %.1f] | [fmt $ps psrr_dm_max 1 %.1f] | [fmt $ps psrr_cm_min 1 %.1f] |\n\n"
+    append md "| samples | differential PSRR, worst (dB, spec row psrr_1k) | best (dB) |\n|---|---|---|\n"
+    append md "| [fmt $ps psrr_runs 1 %d] | [fmt $ps psrr_dm_min 1 %.1f] | [fmt $ps psrr_dm_max 1 %.1f] |\n\n"
+    append md "The supply's common-mode path is not reported: at 1 kHz it runs through the\
+    bench's DC hold of the CMFB node, which stands for the clocked CMFB at DC only (a .dc\
+    step of the supply and the 1 kHz .ac disagree there by tens of dB, while the\
+    differential figures agree within 0.1 dB: tests/test_ota.tcl).\n\n"
 
     # ------------------------------------------------------------------ layout
     append md "## Layout\n\n"

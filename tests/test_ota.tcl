@@ -77,6 +77,36 @@ echo \"emax \$&emax\" > res.txt
     ilma::expect {$e < 1e-6} "largest relative error of T: $e"
 }
 
+# The single-ended probe (the CMFB loop's) on a loop of known return ratio: a
+# transconductor into R || C whose output drives the input through the probe, the input
+# loaded by Cx; the series source drawn both ways round.
+foreach {orient vline sign} {x "Vp x y dc 0" 1 y "Vp y x dc 0" -1} {
+    ilma::test "loop-gain probe, single-ended, source + at $orient: an ideal loop gives its analytic return ratio" {
+        set d [ilma::rundir test_probe1_$orient]
+        ilma::write $d/lg.cir "* ideal single-ended loop
+G1 0 y x 0 -1e-4
+R1 y 0 1e7
+C1 y 0 1p
+Cx x 0 0.3p
+$vline
+Ip 0 x dc 0
+.control
+op
+[ilma::loopgain_ctl1 Vp Ip x y {dec 10 1 1G} $sign]
+let s = j(2*pi*frequency)
+let texact = 1e-4/(1e-7 + s*1.3e-12)
+let err = mag(t/texact-1)
+let emax = vecmax(err)
+echo \"emax \$&emax\" > res.txt
+.endc
+.end
+"
+        ilma::spice $d lg.cir
+        set e [dict get [ilma::results $d/res.txt] emax]
+        ilma::expect {$e < 1e-6} "largest relative error of T: $e"
+    }
+}
+
 # --- one source of sizes --------------------------------------------------------------
 ilma::test "ota sizes: the committed sizes, params and report are ota_size.tcl's output" {
     ilma::kit
@@ -508,4 +538,40 @@ ilma::test "ota fault: the CMFB's output opened fails the CMFB bench at every co
         ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
         ilma::expect {[dict get $r value_$c] > [param cm_err_max]} "error at $c [dict get $r value_$c]"
     }
+}
+
+# The PSRR bench's first mismatch sample again, from the same seed, by a .dc step of the
+# supply (+-10 mV) in place of the 1 kHz .ac: at 1 kHz, far under every pole of the
+# cell's differential path, the supply reaches the differential output as at DC. Within
+# 1 dB; a factor of 2 is 6 dB. (The common mode is not held to this: its path runs
+# through the bench's DC hold of the CMFB node, which acts at DC and fades by 1 kHz;
+# the two differ by tens of dB there, which is why no common-mode PSRR is reported.)
+ilma::test "ota psrr: the first sample's 1 kHz figures against a .dc step of the supply" {
+    set src [ilma::root build run ota_psrr_tt_sch deck.cir]
+    ilma::expect {[file exists $src]} "missing $src (make ota-sim)"
+    set deck [ilma::slurp $src]
+    set ctl ".control
+setseed 13
+reset
+ac lin 3 999 1001
+let dm = -db(mag(v(outp)-v(outn))\[1\])
+echo \"ac_dm \$&dm\" > res.txt
+dc Vdd 3.29 3.31 0.01
+let ddm = ((v(outp)\[2\]-v(outn)\[2\])-(v(outp)\[0\]-v(outn)\[0\]))/0.02
+let pdm = -db(abs(ddm))
+echo \"dc_dm \$&pdm\" >> res.txt
+quit
+.endc
+"
+    # (regsub's replacement takes & for the match: the echo lines' $& must stay)
+    if {![regsub {\n\.control\n.*\n\.endc\n} $deck "\n[string map {& \\& \\ \\\\} $ctl]" deck]} { error "no control block in $src" }
+    # the deck's supply at the corner's vdd, swept around 3.3 V: tt's
+    ilma::expect {[regexp -line {^\.param vdd=3.3$} $deck]} "the psrr deck is not at 3.3 V"
+    set d [ilma::rundir ota_psrr_dccheck]
+    ilma::write $d/deck.cir $deck
+    ilma::spice $d deck.cir
+    set r [ilma::results $d/res.txt]
+    lassign [split [lindex [split [string trim [ilma::slurp [ilma::root build run ota_psrr_tt_sch mc.txt]]] \n] 0]] k dm
+    ilma::expect {[ilma::agree [dict get $r ac_dm] $dm 0.01]} "the same seed gave [dict get $r ac_dm] dB, the bench's sample 0 $dm dB"
+    ilma::expect {[ilma::agree [dict get $r dc_dm] $dm 1.0]} "differential: .dc [dict get $r dc_dm] dB, .ac at 1 kHz $dm dB"
 }

@@ -30,15 +30,15 @@ The modulator's loop in Verilog-A (OpenVAF, loaded in ngspice) behind the pins t
 
 | name | value | unit | source |
 |---|---|---|---|
-| `ota_a0` | 2827.7 | V/V | bench:ota_swing@tt/sch:a_min_db |
-| `ota_ugf` | 1.4896e+07 | Hz | bench:ota_ac@tt/sch:ugf |
-| `ota_cl` | 1e-12 | F | bench:ota_ac@tt/sch:cl |
-| `ota_cout` | 1.8336e-14 | F | bench:ota_slew@tt/sch:cjd_m6,cgdol_m6,cjd_m8,cgdol_m8 |
-| `ota_sr` | 1.9346e+07 | V/s | bench:ota_slew@tt/sch:sr,cs1,ci1,cs2,cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cgg_m2,cgsol_m2,cgdol_m2,lp_cgbov_m2 |
-| `ota_swing` | 2.12 | V | bench:ota_swing@tt/sch:vod_lim |
+| `ota_a0` | 2936.7 | V/V | bench:ota_swing@tt/sch:a_min_db |
+| `ota_ugf` | 1.654e+07 | Hz | bench:ota_ac@tt/sch:ugf |
+| `ota_cl` | 1.177e-13 | F | bench:ota_ac@tt/sch:cl |
+| `ota_cout` | 3.4051e-13 | F | bench:ota_slew@tt/sch:cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cc |
+| `ota_sr` | 2.231e+07 | V/s | bench:ota_slew@tt/sch:sr,cs1,ci1,cs2,cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cc,cgg_m2,cgsol_m2,cgdol_m2,lp_cgbov_m2 |
+| `ota_swing` | 1.9 | V | bench:ota_swing@tt/sch:vod_lim |
 | `cmp_vos` | 0 | V | none: the comparator's offset bench (issue 8) **(no bench yet: in the not-met list)** |
-| `ota_vn_white` | 2.969e-07 | V/rtHz | budget: loop_sizes.csv ota_thermal_max **(no bench yet: in the not-met list)** |
-| `ota_vn_1k` | 6.0981e-07 | V/rtHz | budget: loop_sizes.csv ota_noise_max **(no bench yet: in the not-met list)** |
+| `ota_vn_white` | 3.7169e-07 | V/rtHz | bench:ota_noise@tt/sch:vn_white |
+| `ota_vn_1k` | 5.4695e-07 | V/rtHz | bench:ota_noise@tt/sch:vn_1k,vn_white |
 
 ## Against the reference loop
 
@@ -50,23 +50,23 @@ Below about -20 dBFS the harmonics sit under the noise, so THD there reads the n
 
 | amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |
 |---|---|---|---|---|
-| -80 | 4.80 | 4.84 | -0.04 | -24.9 |
-| -70 | 10.16 | 8.13 | +2.03 | -27.6 |
-| -60 | 22.65 | 21.73 | +0.92 | -40.7 |
-| -50 | 32.46 | 32.61 | -0.15 | -42.1 |
-| -40 | 38.76 | 38.86 | -0.10 | -44.8 |
-| -30 | 50.92 | 51.47 | -0.55 | -65.8 |
-| -20 | 61.21 | 61.15 | +0.06 | -79.1 |
-| -10 | 70.77 | 71.15 | -0.38 | -87.3 |
-| -6 | 73.45 | 73.41 | +0.04 | -93.0 |
-| -4 | 73.18 | 73.67 | -0.49 | -87.8 |
-| -3 | 73.81 | 73.85 | -0.04 | -86.1 |
+| -80 | 5.09 | 1.58 | +3.51 | -20.1 |
+| -70 | 8.38 | 8.06 | +0.32 | -26.9 |
+| -60 | 23.33 | 21.40 | +1.93 | -43.6 |
+| -50 | 32.90 | 33.40 | -0.50 | -52.3 |
+| -40 | 40.16 | 38.62 | +1.54 | -45.7 |
+| -30 | 51.44 | 50.30 | +1.14 | -63.0 |
+| -20 | 60.85 | 61.84 | -1.00 | -76.6 |
+| -10 | 71.45 | 70.68 | +0.77 | -86.5 |
+| -6 | 73.93 | 73.00 | +0.93 | -93.3 |
+| -4 | 73.48 | 73.49 | -0.01 | -88.1 |
+| -3 | 73.23 | 74.19 | -0.96 | -87.2 |
 
 | figure | behavioural | reference loop | spec row (limit, brief) |
 |---|---|---|---|
-| peak SNDR (dB) | 73.48 | 73.64 | sndr_peak: >= 70 (70), binding |
-| DR (dB) | 80.99 | 80.56 | dr: >= 74 (74), binding |
-| THD at -6 dBFS (dBc) | -93.0 | -92.9 | thd: <= -80 (-80), stretch |
+| peak SNDR (dB) | 73.55 | 73.56 | sndr_peak: >= 70 (70), binding |
+| DR (dB) | 81.24 | 80.36 | dr: >= 74 (74), binding |
+| THD at -6 dBFS (dBc) | -93.29 | -88.92 | thd: <= -80 (-80), stretch |
 
 The binding rows are judged on the extracted transistor view; these are the behavioural view's own figures, recorded as view `beh`.
 
@@ -74,5 +74,5 @@ The binding rows are judged on the extracted transistor view; these are the beha
 
 ## Run time (one ngspice thread; `make beh-bench`)
 
-      4096 cycles: behavioural view     72.0 s (17.58 s per 1000 cycles, 999668 points), Tcl loop   0.04 s (0.010 s per 1000)
-     65536 cycles: behavioural view   1038.9 s (15.85 s per 1000 cycles, 16021419 points), Tcl loop   0.52 s (0.008 s per 1000)
+      4096 cycles: behavioural view     61.6 s (15.05 s per 1000 cycles, 986341 points), Tcl loop   0.03 s (0.008 s per 1000)
+     65536 cycles: behavioural view   1160.0 s (17.70 s per 1000 cycles, 15818339 points), Tcl loop   0.90 s (0.014 s per 1000)

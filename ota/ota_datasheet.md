@@ -1,77 +1,188 @@
-# OTA core datasheet
+# OTA datasheet
 
-Fully differential folded-cascode OTA, the core of the modulator's integrators (ILMA, IHP SG13G2, 3.3 V devices). Written by `ota/ota_datasheet.tcl` from the results of `make`; the figures are the simulator's, each checked by an independent simulation.
+Fully differential folded-cascode OTA with its own bias network and a switched-capacitor common-mode feedback: the amplifier of the modulator's integrators (ILMA, IHP SG13G2, 3.3 V devices). Written by `ota/ota_datasheet.tcl` from the results of `make`; every figure is the simulator's, read from a result file, and the main figures are each checked by an independent simulation.
+
+Results: full form: 7 corners (tt, ss_hot, ff_cold, ss_cold, ff_hot, sf, fs), Monte Carlo 300 runs.
 
 ## Function and pins
 
 | pin | dir | function |
 |---|---|---|
-| vdd | inout | 3.3 V supply |
+| vdd | inout | supply, 3.3 V |
 | vss | inout | ground |
 | inp | in | non-inverting input (raises outp) |
 | inn | in | inverting input |
 | outp | out | positive output |
 | outn | out | negative output |
-| vbp | in | gate of the PMOS tail and top current sources (bias) |
-| vcp | in | PMOS cascode gate (bias) |
-| vcn | in | NMOS cascode gate (bias) |
-| cmfb | in | gate of the NMOS folding sinks: the common-mode feedback control |
+| iref | in | reference current, 1 uA into the pin (the bias network's diode MB1 sinks it): every bias voltage is derived from it |
+| vocm | in | output common-mode reference, 1.65 V (the loop's vcm); the CMFB holds (outp + outn)/2 there |
+| phi1 | in | clock phase 1 (NMOS switches): the CMFB's switched capacitors are charged to vocm - vbn |
+| phi1b | in | phase 1 inverted (PMOS switches of the vocm-side transmission gates) |
+| phi2 | in | clock phase 2 (NMOS switches): the switched capacitors join the hold capacitors between outputs and cmfb |
+| phi2b | in | phase 2 inverted (PMOS switches of the output-side transmission gates) |
 
-In this release the bias voltages and the CMFB control are pins that the benches drive; the bias network and the switched-capacitor CMFB come next.
+The two phases are the loop's own non-overlapping clocks; the OTA needs no other signal. The input common mode is set by the integrator around it (the benches hold vicm = 1.2 V; at most 1.46 V keeps the tail saturated).
 
-**Input pair: PMOS.** A PMOS pair has lower 1/f noise than an NMOS pair of the same area, which matters for a bridge readout whose band starts at DC; it folds into NMOS cascodes, whose higher mobility puts the folding pole about ten times above the unity-gain frequency; and it works with an input common mode in the lower half of the supply (1.2 V here), where the switched-capacitor integrator puts it. Its bulk is tied to vdd, so every PMOS shares one n-well; the body effect of a source about 1 V under the well is taken as margin on the input common mode.
+**Input pair: PMOS.** A PMOS pair has lower 1/f noise than an NMOS pair of the same area, which matters for a bridge readout whose band starts at DC; it folds into NMOS cascodes, whose higher mobility keeps the folding pole well above the unity-gain frequency; and it works with an input common mode in the lower half of the supply (1.2 V here), where the switched-capacitor integrator puts it. Its bulk is tied to vdd, so every PMOS shares one n-well; the body effect is taken as margin on the input common mode.
+
+## Cells
+
+### ota (top)
+
+The three cells wired: the bias network's four voltages (vbp, vcp, vcn, and vbn for the CMFB) from the one current on iref; the CMFB's output cmfb on the core's fold sinks; the outputs to the CMFB's sensing capacitors.
+
+![ota: top schematic](svg/ota.svg)
+
+### ota_core: folded cascode
+
+PMOS tail and input pair folding into NMOS sinks; NMOS and PMOS cascodes form the outputs. The sinks' gate is the common-mode control (pin cmfb). Devices: M0 (tail source); M1 M2 (input pair); M3 M4 (fold sink); M5 M6 (n cascode); M7 M8 (p cascode); M9 M10 (p source).
+
+![ota_core schematic](svg/ota_core.svg)
+
+### ota_bias: bias network
+
+Every gate bias from iref: NMOS mirrors of the reference diode feed one branch per voltage; each branch ends in a replica of the devices it biases, so vbp sets the PMOS sources' current, the cascode gates keep the sources and sinks at the Vds the sizing chose, and vbn (a replica of the sinks) is the CMFB's reference. Devices: MB1 (reference diode (iref)); MB2 (vbp branch mirror); MB3 (vbp diode (p-source replica)); MB4 (vcp branch mirror); MB5 (vcp stack: lower diode, Vsg = p source's Vds); MB6 (vcp stack: p-cascode replica diode); MB7 (vcn branch mirror); MB8 (vcn stack: n-cascode replica diode); MB9 (vcn stack: sink replica diode, Vgs = sink's Vds); MB10 (vbn branch mirror); MB11 (vbn diode (sink replica, CMFB reference)).
+
+![ota_bias schematic](svg/ota_bias.svg)
+
+### ota_cmfb: switched-capacitor CMFB (Castello)
+
+The hold capacitors CC1, CC2 sit between each output and cmfb and sense the output common mode. In phase 1 each switched capacitor CS1, CS2 is charged to vocm - vbn; in phase 2 it is connected across its hold capacitor, so that cmfb settles, over a few cycles, where the hold capacitors carry that same voltage: the output common mode at vocm with the sinks' gate at vbn (their bias current). Transmission gates switch the output and vocm side, NMOS switches the low cmfb and vbn side. Devices: CC1 (CMFB hold capacitor (outp)); CS1 (CMFB switched capacitor (outp side)); MN1 MN5 (switch n, to vocm in phi1); MP1 MP5 (switch p, to vocm in phi1); MN2 (switch n, to outp in phi2); MP2 (switch p, to outp in phi2); MN3 MN7 (switch n, to vbn in phi1); MN4 MN8 (switch n, to cmfb in phi2); CC2 (CMFB hold capacitor (outn)); CS2 (CMFB switched capacitor (outn side)); MN6 (switch n, to outn in phi2); MP6 (switch p, to outn in phi2).
+
+![ota_cmfb schematic](svg/ota_cmfb.svg)
 
 ## Sizing (from the device tables)
 
-Load CL = 1.0 pF per output; VDD = 3.3 V; input device current 10.0 uA, cascode branch 10.0 uA, core current 40.0 uA.
+VDD = 3.3 V. Input device current 5.0 uA, cascode branch 10.0 uA, fold sink 15.0 uA: core 30.0 uA; bias network 5.0 uA (iref 1.0 uA and four branches of 1.0 uA).
+
+### Core (ota_core)
 
 | role | devices | model | gm/ID (1/V) | L (um) | W (um) | nf | I (uA) | density (uA/um) | Vgs (V) | gm (uS) | gm/gds | fT (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| input pair | M1 M2 | sg13_hv_pmos | 10 | 0.80 | 17.6 | 4 | 10.0 | 0.566 | 0.785 | 100.0 | 570 | 345 |
-| fold sink | M3 M4 | sg13_hv_nmos | 7 | 0.45 | 1.8 | 2 | 20.0 | 11.396 | 0.880 | 140.0 | 40 | 6598 |
+| input pair | M1 M2 | sg13_hv_pmos | 10 | 1.60 | 18.6 | 4 | 5.0 | 0.268 | 0.800 | 50.0 | 1476 | 85 |
+| fold sink | M3 M4 | sg13_hv_nmos | 27 | 0.90 | 453.1 | 46 | 15.0 | 0.033 | 0.554 | 405.0 | 139 | 73 |
 | n cascode | M5 M6 | sg13_hv_nmos | 11 | 1.80 | 17 | 4 | 10.0 | 0.586 | 0.727 | 110.0 | 195 | 186 |
 | p cascode | M7 M8 | sg13_hv_pmos | 10 | 1.60 | 37.2 | 8 | 10.0 | 0.268 | 0.800 | 100.0 | 1476 | 85 |
-| p source | M9 M10 | sg13_hv_pmos | 8 | 0.80 | 10 | 4 | 10.0 | 0.991 | 0.848 | 80.0 | 508 | 466 |
-| tail source | M0 | sg13_hv_pmos | 8 | 0.80 | 20 | 8 | 20.0 | 0.991 | 0.848 | 160.0 | 508 | 466 |
+| p source | M9 M10 | sg13_hv_pmos | 4 | 4.00 | 12.2 | 4 | 10.0 | 0.822 | 1.144 | 40.0 | 1072 | 39 |
+| tail source | M0 | sg13_hv_pmos | 4 | 4.00 | 12.2 | 4 | 10.0 | 0.822 | 1.144 | 40.0 | 1072 | 39 |
 
-Hand analysis (table values at the table's Vds; the benches hold the real figures):
+### Bias network (ota_bias)
 
-- DC gain gm1 * (gm5 ro5 (ro1||ro3) || gm7 ro7 ro9) = 74.5 dB (down 54 MOhm, up 9371 MOhm)
-- unity-gain frequency gm1 / (2 pi Cout) = 15.5 MHz (Cout 1.03 pF)
-- folding pole gm5 / (2 pi Cfold) = 170 MHz (Cfold 103 fF); phase margin about 85 deg
-- slew rate Itail / Cout = 19 V/us
-- cascodes at the kit minimum L (planted fault): gain about 61.4 dB
-- input offset from mismatch, sigma: 15.7 mV (Pelgrom, the kit's coefficients)
-- bench bias: vicm 1.20 V, vmn 0.45 V, vmp 0.40 V
+| device | role | model | W (um) | L (um) | nf | nets d g s |
+|---|---|---|---|---|---|---|
+| MB1 | reference diode (iref) | sg13_hv_nmos | 3.6 | 4.5 | 2 | iref iref vss |
+| MB2 | vbp branch mirror | sg13_hv_nmos | 3.6 | 4.5 | 2 | vbp iref vss |
+| MB3 | vbp diode (p-source replica) | sg13_hv_pmos | 1.215 | 4 | 1 | vbp vbp vdd |
+| MB4 | vcp branch mirror | sg13_hv_nmos | 3.6 | 4.5 | 2 | vcp iref vss |
+| MB5 | vcp stack: lower diode, Vsg = p source's Vds | sg13_hv_pmos | 37.2 | 4 | 8 | pb pb vdd |
+| MB6 | vcp stack: p-cascode replica diode | sg13_hv_pmos | 3.7 | 1.6 | 2 | vcp vcp pb |
+| MB7 | vcn branch mirror | sg13_hv_pmos | 1.215 | 4 | 1 | vcn vbp vdd |
+| MB8 | vcn stack: n-cascode replica diode | sg13_hv_nmos | 1.705 | 1.8 | 1 | vcn vcn nb |
+| MB9 | vcn stack: sink replica diode, Vgs = sink's Vds | sg13_hv_nmos | 30.4 | 0.9 | 8 | nb nb vss |
+| MB10 | vbn branch mirror | sg13_hv_pmos | 1.215 | 4 | 1 | vbn vbp vdd |
+| MB11 | vbn diode (sink replica, CMFB reference) | sg13_hv_nmos | 30.4 | 0.9 | 8 | vbn vbn vss |
 
-At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID); `low` below 50 mV):
+Cascode stacks: the sinks keep vmn = their own Vgs, 0.554 V (MB9); the p sources keep vmp = 0.70 V, MB5's Vsg at 0.027 uA/um (gm/ID 15.6 at L 4.0 um).
+
+### Switched-capacitor CMFB (ota_cmfb)
+
+CC1, CC2: 14.60 x 14.60 um (322.1 fF, 13 units' area); CS1, CS2: 5.75 x 5.75 um (50.5 fF, 2 units' area). Switches: NMOS 0.3/0.45 um, PMOS 0.3/0.40 um (transmission gates on the output and vocm side).
+
+The loop's loads per output with this input pair (Cgg 92.7 fF a side): cl1_phi2 245.1 fF; cl1_phi1 211.2 fF; cl2_phi2 161.7 fF; cl2_phi1 117.7 fF; the smallest, 117.7 fF, is the bench load for the phase margin.
+
+### Hand analysis
+
+(table values at the table's Vds; the benches hold the real figures)
+
+- DC gain gm1 (gm5 ro5 (ro1||ro3) || gm7 ro7 ro9) = 70.4 dB (down 66 MOhm, up 39562 MOhm)
+- unboosted gain gm1 (ro1||ro3) = 24.6 dB; with M5..M8 at the kit minimum L (the planted fault) the gain is about 58.2 dB
+- folding pole gm5 / (2 pi Cfold) = 44 MHz (Cfold 396 fF); CC sized for 70 degrees: Ctot at least 494 fF
+- unity-gain frequency into the smallest load gm1 / (2 pi Ctot) = 15.4 MHz (Ctot 517 fF), phase margin about 71 deg
+- slew rate Itail / Ctot into the largest load = 15.5 V/us (the loop asks 4.1)
+- input-referred thermal noise 66 nV/rtHz (the sinks' gm3/gm1 = 8.1 dominates)
+- input offset from mismatch, sigma: 4.2 mV (Pelgrom, the kit's coefficients)
+- bias: vicm 1.20 V, vmn 0.55 V, vmp 0.70 V
+
+At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4.5 kT/q (PSP's weak-inversion vdss sits a few per cent above 4 kT/q); `low` below 50 mV):
 
 | role | devices | Vds at tt (V) | gm/ID mos_tt 27 C (1/V) | margin (mV) | gm/ID mos_ss 85 C (1/V) | margin (mV) | gm/ID mos_ff -40 C (1/V) | margin (mV) |
 |---|---|---|---|---|---|---|---|---|
-| input pair | M1 M2 | 1.96 | 10.0 | 1764 | 8.7 | 1756 | 11.8 | 1769 |
-| fold sink | M3 M4 | 0.45 | 7.1 | 167 | 6.0 | 119 | 8.5 | 214 |
-| n cascode | M5 M6 | 1.20 | 11.0 | 1018 | 9.6 | 992 | 12.6 | 1041 |
-| p cascode | M7 M8 | 1.25 | 10.0 | 1049 | 8.6 | 1018 | 11.9 | 1082 |
-| p source | M9 M10 | 0.40 | 8.0 | 149 | 7.0 | 112 | 9.3 | 186 |
-| tail source | M0 | 0.89 | 8.0 | 635 | 7.0 | 576 | 9.3 | 696 |
+| input pair | M1 M2 | 1.88 | 10.0 | 1675 | 8.6 | 1662 | 11.9 | 1686 |
+| fold sink | M3 M4 | 0.55 | 27.0 | 438 | 22.3 | 416 | 34.7 | 464 |
+| n cascode | M5 M6 | 1.10 | 11.0 | 913 | 9.6 | 887 | 12.6 | 937 |
+| p cascode | M7 M8 | 0.95 | 10.0 | 749 | 8.6 | 718 | 11.9 | 782 |
+| p source | M9 M10 | 0.70 | 4.0 | 200 | 3.5 | 126 | 4.7 | 276 |
+| tail source | M0 | 0.87 | 4.0 | 371 | 3.5 | 277 | 4.7 | 468 |
 
 Every device keeps at least 50 mV over its estimated Vdsat at these corners.
 
 ## Benches
 
-- `vicm` = 1.2: input common mode (at most 1.85 V keeps the tail saturated)
-- `vocm` = 1.65: output common mode: mid-supply for the widest swing
-- `cl` = 1e-12: load of the first integrator in its integrating phase
-- `i1` = 10e-6: input device current
+Parameters (`ota/ota_params.csv`, written by `ota/ota_size.tcl`):
+
+- `vicm` = 1.2: input common mode (at most 1.46 V keeps the tail saturated)
+- `vocm` = 1.65: output common mode: the loop's vcm, mid-supply for the widest swing
+- `iref` = 1e-6: reference current into the iref pin
+- `cl` = 1.177e-13: bench load per output: the loop's smallest (second integrator, phi1), the phase margin's worst case
+- `cl_max` = 2.451e-13: the loop's largest load per output (first integrator, phi2)
+- `i1` = 5e-6: input device current
 - `i2` = 10e-6: cascode branch current
-- `i3` = 2e-5: fold sink current i1+i2
-- `vmp` = 0.4: Vds held across the PMOS sources: vdsat + 150 mV
-- `vmn` = 0.45: Vds held across the NMOS sinks: vdsat + 150 mV
-- `kcm` = 4: gain of the bench's ideal CMFB
+- `i3` = 1.5e-05: fold sink current i1+i2
+- `ibias` = 5e-06: bias network: iref and four branches
+- `vmp` = 0.7: Vds the bias holds across the PMOS sources: vdsat + 200 mV (MB5 Vsg)
+- `vmn` = 0.5544: Vds the bias holds across the NMOS sinks: their own Vgs (MB9 replica)
 - `vsig` = 0.1: transient drive amplitude per side
 - `fsig` = 100e3: transient drive frequency
+- `cm_kick` = 0.3: CMFB bench: the output common mode starts this far above vocm
+- `cm_err_max` = 0.05: CMFB bench: largest output common-mode error after settling (the swing's headroom is 0.5 V a side)
+- `cm_cycles` = 40: CMFB bench: clock cycles simulated
+- `cm_settle_max` = 20: CMFB bench: cycles within which the error must enter cm_err_max
+- `t_period` = 7.8125e-07: clock period (loop_sizes.csv)
+- `vos_sigma_max` = 6e-3: design target: input offset sigma at tt (issue 7)
+- `vn_band_max` = 60e-6: design target: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows 42 uVrms of 1/f)
+- `pm_cm_min` = 45: design target: the CMFB loop's phase margin (it settles the common mode, not the signal)
+- `cc` = 3.221e-13: CMFB hold capacitor per output (CC1, CC2), part of the OTA's own load
+- `cs_cmfb` = 5.051e-14: CMFB switched capacitor per side (CS1, CS2), across CC in phi2
 
-`ota_tb_ac.sch`: open loop, differential AC, each output loaded by `cl` to ground (the first integrator in its integrating phase: the second integrator's 0.25 pF sampling capacitor, 0.5 pF in series with 1 pF from the first, wiring and comparator, rounded up); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs. `ota_tb_dc.sch`: open loop DC, gain by a central difference of +-10 uV. `ota_tb_swing.sch`: a DC servo (ideal) holds the differential output at each of 101 targets across +-gain_swing (loop/loop_sizes.csv: the loop's largest state + 25 %) and the incremental gain d vod / d vid is read along it: its least value is the spec row; a wider sweep finds where the gain falls 20 dB under its centre. `ota_tb_slew.sch`: the first integrator of the loop in its integrating phase (cs1, ci1, cs2 from loop/loop_sizes.csv) given the loop's largest step at once. `ota_tb_loop.sch`: unity feedback with a Middlebrook probe in each path (loop gain, phase margin at beta = 1) and a driven transient for the average supply current. The benches bias the cell with replicas of M9, M7, M5, M3 fed by ideal currents and an ideal CMFB around the sink replica; the cascode replicas stand on ideal sources of `vmp` / `vmn`.
+Every bench holds the top cell `ota` (its bias from iref, its CMFB clocked or held as below) and runs at each corner on the schematic (xschem netlist) and on the extracted layout (Magic, R and C), unless said otherwise.
+
+**`ota_tb_ac.sch`** (bench ac): Open loop, differential AC into `cl` per output (the loop's smallest load, the phase margin's worst case); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs: DC gain, unity-gain frequency, phase margin, supply current.
+
+![ota_tb_ac](svg/ota_tb_ac.svg)
+
+**`ota_tb_dc.sch`** (bench dc): Open-loop DC transfer: the gain by a central difference of +-10 uV, the check of the AC gain.
+
+![ota_tb_dc](svg/ota_tb_dc.svg)
+
+**`ota_tb_loop.sch`** (benches loop, tran): Unity feedback with a Middlebrook probe in each path: the loop gain and its phase margin at beta = 1 (the check of the open loop's). The same drawing driven by a sine averages the supply current over whole periods (tran).
+
+![ota_tb_loop](svg/ota_tb_loop.svg)
+
+**`ota_tb_swing.sch`** (benches swing, mc): A DC servo holds the differential output at each of 101 targets across +-gain_swing (loop/loop_sizes.csv) and the incremental gain d vod / d vid is read along it: its least value is the spec row ota_gain; a wider sweep finds where the gain falls 20 dB under its centre. With mismatch (mc) each sample runs the same servo sweep.
+
+![ota_tb_swing](svg/ota_tb_swing.svg)
+
+**`ota_tb_slew.sch`** (bench slew): The first integrator of the loop in its integrating phase (cs1, ci1, cs2 from loop/loop_sizes.csv) given the loop's largest step at once: slew rate, settling to 0.1 %, the error left at t_settle.
+
+![ota_tb_slew](svg/ota_tb_slew.svg)
+
+**`ota_tb_noise.sch`** (bench noise): Output noise with the inputs held by the DC loop, referred to the input: the spectrum, its white floor, the 1/f corner, the total in 20 Hz..10 kHz and each device's share.
+
+![ota_tb_noise](svg/ota_tb_noise.svg)
+
+**`ota_tb_psrr.sch`** (bench psrr): Unity feedback with AC on the supply: the differential output's response, the worst of the Monte Carlo samples (a symmetric cell turns none of it differential); schematic, tt.
+
+![ota_tb_psrr](svg/ota_tb_psrr.svg)
+
+**`ota_tb_cmfb.sch`** (bench cmfb): Unity feedback with the phases running: the output common mode starts cm_kick above vocm and the clocked CMFB brings it back; its error at the end of each phase, the cycle from which it stays inside cm_err_max.
+
+![ota_tb_cmfb](svg/ota_tb_cmfb.svg)
+
+**`ota_tb_cmloop.sch`** (bench cmloop): The three cells with the CMFB loop broken between the CMFB's output and the sinks' gates by a probe, phase 2 held: the common-mode loop gain, its unity-gain frequency and phase margin. Schematic only (the extraction has no place to break the net).
+
+![ota_tb_cmloop](svg/ota_tb_cmloop.svg)
+
+**The CMFB's DC hold.** The CMFB is switched-capacitor: in a DC or small-signal analysis its node (cmfb, the sinks' gate) holds charge only and has no DC value. Every bench but cmloop (whose drawing holds its own) gets, inside the OTA and only in its run folder, a current source that pulls cmfb with 0.1 uS to the voltage the clocked CMFB settles to, v(vbn) + (v(outp) + v(outn))/2 - v(vocm) (Castello's steady state: no charge moves when the switched capacitors' voltage equals the hold capacitors'). It acts in the operating point, the .dc sweeps, and the .ac and .noise analyses linearized around it, where it touches the common mode only, below about 20 kHz. In the cmfb bench it lets go after time 0 and the clocks act alone: that bench checks the steady state assumed here against the clocked circuit (the independent check on vocm_meas below). 0.1 uS because the off switches and the sinks' gates leak picoamperes, which a teraohm did not outpull, and 1 uS failed one .dc sweep in 300 Monte Carlo samples.
 
 Corners (spec/spec.tcl):
 
@@ -91,117 +202,255 @@ Schematic (xschem netlist):
 
 | figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| least incremental gain over the swing (dB) | spec row ota_gain | 69.03 | 67.80 | 69.64 | 69.59 | 68.20 | 69.13 | 68.94 | 
+| *open loop and gain over the swing* | | | | | | | | |
+| least incremental gain over the swing (dB) | spec row ota_gain | 69.36 | 70.01 | 68.07 | 66.88 | 70.69 | 69.27 | 69.42 | 
 | swing it is taken over (V, differential, +-) | loop_sizes.csv | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 
-| incremental gain at vod = 0, servo (dB) |  | 70.38 | 69.19 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
-| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 2.12 | 2.08 | 2.16 | 2.16 | 2.08 | 2.12 | 2.12 | 
-| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
-| DC gain, .dc difference (dB) | check of the .ac gain | 70.38 | 69.19 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
-| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.38 | 69.20 | 70.97 | 70.95 | 69.56 | 70.49 | 70.28 | 
-| unity-gain frequency (MHz) |  | 14.90 | 13.02 | 17.36 | 16.62 | 13.62 | 15.05 | 14.74 | 
-| loop-gain crossover (MHz) | check of the UGF | 14.24 | 12.46 | 16.55 | 15.89 | 13.01 | 14.38 | 14.10 | 
-| phase margin (deg) | spec row ota_pm | 85.7 | 86.0 | 85.2 | 85.5 | 85.8 | 85.6 | 85.7 | 
-| phase margin, loop-gain probe (deg) | check of the phase margin | 85.9 | 86.2 | 85.5 | 85.7 | 86.0 | 85.8 | 85.9 | 
-| supply current, op (uA) |  | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
-| supply current, transient average (uA) | check of the current | 39.78 | 39.75 | 39.81 | 39.68 | 39.88 | 39.81 | 39.75 | 
-| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 58.8 | 58.3 | 59.2 | 59.0 | 58.6 | 58.9 | 58.8 | 
-| settling to 0.1 % of that step (ns) | the loop gives t_settle | 64.7 | 68.2 | 61.4 | 62.5 | 66.9 | 64.5 | 65.0 | 
-| error left at t_settle (relative) |  | 4.4e-07 | 3.8e-07 | 3.8e-07 | 3.8e-07 | 4.3e-07 | 3.5e-07 | 4.9e-07 | 
+| incremental gain at vod = 0, servo (dB) |  | 71.09 | 71.80 | 69.79 | 69.19 | 72.23 | 71.11 | 71.07 | 
+| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 1.90 | 1.88 | 1.92 | 1.72 | 2.04 | 1.86 | 1.94 | 
+| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 71.09 | 71.80 | 69.79 | 69.19 | 72.23 | 71.11 | 71.07 | 
+| DC gain, .dc difference (dB) | check of the .ac gain | 71.09 | 71.80 | 69.79 | 69.19 | 72.23 | 71.11 | 71.07 | 
+| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 71.09 | 71.80 | 69.79 | 69.19 | 72.23 | 71.11 | 71.07 | 
+| unity-gain frequency into cl (MHz) |  | 16.54 | 13.62 | 20.61 | 17.25 | 16.29 | 16.68 | 16.39 | 
+| loop-gain crossover (MHz) | check of the UGF | 13.84 | 11.59 | 16.89 | 14.60 | 13.44 | 13.92 | 13.75 | 
+| phase margin (deg) | spec row ota_pm | 74.5 | 75.9 | 72.4 | 75.0 | 73.5 | 74.2 | 74.7 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 77.0 | 78.0 | 75.6 | 77.3 | 76.4 | 76.8 | 77.2 | 
+| *supply* | | | | | | | | |
+| supply current, op, core and bias (uA) |  | 34.89 | 35.04 | 34.66 | 34.48 | 35.19 | 34.86 | 34.93 | 
+| supply current, transient average (uA) | check of the current | 34.89 | 35.04 | 34.66 | 34.48 | 35.19 | 34.86 | 34.93 | 
+| *large signal* | | | | | | | | |
+| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 14.76 | 14.11 | 15.37 | 13.85 | 15.68 | 14.75 | 14.78 | 
+| settling to 0.1 % of that step (ns) | the loop gives t_settle | 183.0 | 200.7 | 166.9 | 180.7 | 183.8 | 182.3 | 183.8 | 
+| error left at t_settle (relative) |  | 2.7e-06 | 4.0e-06 | 2.1e-06 | 8.3e-07 | 2.8e-06 | 5.3e-07 | 7.9e-07 | 
+| *noise (input-referred, differential)* | | | | | | | | |
+| total in 20 Hz..10 kHz (uVrms) | target vn_band_max at tt | 32.96 | 36.71 | 28.86 | 31.53 | 33.53 | 32.95 | 32.99 | 
+| total in 20 Hz..10 kHz, trapezoid (uVrms) | check of the total | 33.03 | 36.75 | 28.96 | 31.63 | 33.59 | 33.02 | 33.06 | 
+| white floor (nV/rtHz) |  | 71.2 | 82.2 | 59.5 | 61.7 | 79.2 | 70.6 | 71.9 | 
+| density at 1 kHz (nV/rtHz) |  | 407.5 | 452.3 | 358.3 | 392.0 | 412.5 | 407.7 | 407.6 | 
+| density at 10 Hz (nV/rtHz) |  | 4434 | 4961 | 3861 | 4213 | 4540 | 4423 | 4447 | 
+| 1/f corner (kHz) | density^2 twice the floor's | 31.6 | 28.2 | 35.5 | 39.8 | 25.1 | 31.6 | 28.2 | 
+| *common-mode feedback* | | | | | | | | |
+| output common mode, DC hold (V) | small-signal benches | 1.6513 | 1.6512 | 1.6512 | 1.6511 | 1.6513 | 1.6512 | 1.6513 | 
+| output common mode, clocked steady state (V) | check of the hold | 1.6569 | 1.6559 | 1.6580 | 1.6558 | 1.6569 | 1.6553 | 1.6571 | 
+| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 9.4 | 8.1 | 11.0 | 7.9 | 9.7 | 7.7 | 9.8 | 
+| CM error at the last phase end (mV) |  | 4.4 | 3.7 | 5.1 | 3.9 | 4.0 | 3.1 | 4.4 | 
+| cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 14.0 | 14.0 | 14.0 | 14.0 | 14.0 | 14.0 | 14.0 | 
+| CM loop gain at DC (dB) |  | 55.6 | 56.8 | 54.1 | 55.7 | 55.2 | 55.7 | 55.6 | 
+| CM loop unity-gain frequency (MHz) |  | 24.98 | 23.07 | 26.99 | 29.20 | 21.30 | 25.14 | 24.82 | 
+| CM loop phase margin (deg) | target pm_cm_min | 62.8 | 62.6 | 62.6 | 60.4 | 65.0 | 62.6 | 63.1 | 
 
 Extracted layout (Magic, R and C):
 
 | figure | role | tt | ss_hot | ff_cold | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| least incremental gain over the swing (dB) | spec row ota_gain | 69.05 | 67.81 | 69.67 | 69.62 | 68.21 | 69.15 | 68.96 | 
+| *open loop and gain over the swing* | | | | | | | | |
+| least incremental gain over the swing (dB) | spec row ota_gain | 69.37 | 70.02 | 68.08 | 66.89 | 70.70 | 69.28 | 69.43 | 
 | swing it is taken over (V, differential, +-) | loop_sizes.csv | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 1.15 | 
-| incremental gain at vod = 0, servo (dB) |  | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
-| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 2.12 | 2.08 | 2.16 | 2.16 | 2.08 | 2.12 | 2.12 | 
-| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
-| DC gain, .dc difference (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
-| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 70.40 | 69.21 | 71.00 | 70.98 | 69.58 | 70.51 | 70.30 | 
-| unity-gain frequency (MHz) |  | 13.87 | 12.12 | 16.16 | 15.46 | 12.68 | 14.01 | 13.72 | 
-| loop-gain crossover (MHz) | check of the UGF | 13.03 | 11.41 | 15.14 | 14.54 | 11.91 | 13.16 | 12.90 | 
-| phase margin (deg) | spec row ota_pm | 84.7 | 85.0 | 84.3 | 84.5 | 84.8 | 84.7 | 84.8 | 
-| phase margin, loop-gain probe (deg) | check of the phase margin | 85.1 | 85.3 | 84.6 | 84.9 | 85.2 | 85.0 | 85.1 | 
-| supply current, op (uA) |  | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
-| supply current, transient average (uA) | check of the current | 39.57 | 39.56 | 39.57 | 39.44 | 39.69 | 39.60 | 39.54 | 
-| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 44.5 | 44.0 | 44.7 | 44.5 | 44.4 | 44.5 | 44.5 | 
-| settling to 0.1 % of that step (ns) | the loop gives t_settle | 71.7 | 75.9 | 67.7 | 69.0 | 74.2 | 71.4 | 72.0 | 
-| error left at t_settle (relative) |  | 3.4e-07 | 5.0e-07 | 4.7e-07 | 3.8e-07 | 4.9e-07 | 3.2e-07 | 3.1e-07 | 
+| incremental gain at vod = 0, servo (dB) |  | 71.11 | 71.81 | 69.80 | 69.20 | 72.24 | 71.12 | 71.08 | 
+| output limit: gain 20 dB under its centre (V, differential) | behavioural view's clip | 1.90 | 1.88 | 1.92 | 1.72 | 2.04 | 1.86 | 1.94 | 
+| DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 71.10 | 71.81 | 69.80 | 69.20 | 72.24 | 71.12 | 71.08 | 
+| DC gain, .dc difference (dB) | check of the .ac gain | 71.10 | 71.80 | 69.80 | 69.20 | 72.23 | 71.12 | 71.07 | 
+| loop gain at DC, beta = 1 (dB) | check of the .ac gain | 71.11 | 71.81 | 69.80 | 69.20 | 72.24 | 71.12 | 71.08 | 
+| unity-gain frequency into cl (MHz) |  | 11.93 | 10.01 | 14.54 | 12.64 | 11.53 | 12.01 | 11.84 | 
+| loop-gain crossover (MHz) | check of the UGF | 10.02 | 8.50 | 12.04 | 10.70 | 9.58 | 10.07 | 9.95 | 
+| phase margin (deg) | spec row ota_pm | 67.0 | 68.3 | 65.1 | 67.3 | 66.1 | 66.6 | 67.4 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 70.6 | 71.5 | 69.2 | 70.7 | 70.0 | 70.3 | 70.9 | 
+| *supply* | | | | | | | | |
+| supply current, op, core and bias (uA) |  | 34.80 | 34.96 | 34.56 | 34.38 | 35.11 | 34.77 | 34.84 | 
+| supply current, transient average (uA) | check of the current | 34.80 | 34.96 | 34.56 | 34.38 | 35.11 | 34.77 | 34.84 | 
+| *large signal* | | | | | | | | |
+| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 11.26 | 10.87 | 11.60 | 10.68 | 11.81 | 11.25 | 11.27 | 
+| settling to 0.1 % of that step (ns) | the loop gives t_settle | 188.8 | 207.7 | 170.6 | 186.3 | 188.5 | 186.8 | 190.8 | 
+| error left at t_settle (relative) |  | 2.5e-06 | 2.7e-06 | 2.4e-06 | 2.0e-06 | 3.3e-06 | 2.5e-06 | 2.5e-06 | 
+| *noise (input-referred, differential)* | | | | | | | | |
+| total in 20 Hz..10 kHz (uVrms) | target vn_band_max at tt | 32.95 | 36.70 | 28.84 | 31.52 | 33.52 | 32.94 | 32.98 | 
+| total in 20 Hz..10 kHz, trapezoid (uVrms) | check of the total | 32.98 | 36.70 | 28.91 | 31.58 | 33.54 | 32.97 | 33.01 | 
+| white floor (nV/rtHz) |  | 70.3 | 81.3 | 58.6 | 60.8 | 78.3 | 69.7 | 71.0 | 
+| density at 1 kHz (nV/rtHz) |  | 407.0 | 451.8 | 357.9 | 391.5 | 412.1 | 407.2 | 407.1 | 
+| density at 10 Hz (nV/rtHz) |  | 4431 | 4957 | 3858 | 4210 | 4537 | 4420 | 4444 | 
+| 1/f corner (kHz) | density^2 twice the floor's | 31.6 | 28.2 | 35.5 | 39.8 | 25.1 | 31.6 | 31.6 | 
+| *common-mode feedback* | | | | | | | | |
+| output common mode, DC hold (V) | small-signal benches | 1.6513 | 1.6512 | 1.6513 | 1.6512 | 1.6514 | 1.6512 | 1.6514 | 
+| output common mode, clocked steady state (V) | check of the hold | 1.6720 | 1.6703 | 1.6739 | 1.6703 | 1.6737 | 1.6718 | 1.6722 | 
+| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 23.9 | 22.0 | 26.2 | 21.9 | 26.0 | 23.7 | 24.2 | 
+| CM error at the last phase end (mV) |  | 20.0 | 18.6 | 21.6 | 18.6 | 21.4 | 20.0 | 20.1 | 
+| cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 
+
+The CMFB loop probe breaks the net between two cells and runs on the schematic only; the clocked CMFB bench runs on both views.
+
+### Open loop: gain and phase
+
+![Open-loop Bode plot at every corner, sch solid, pex dashed](plots/ota_bode.svg)
+
+### Gain over the output swing
+
+![Incremental gain over the output swing, with the ota_gain row's limit](plots/ota_swing.svg)
+
+### Noise
+
+![Input-referred noise spectrum with the 20 Hz..10 kHz band and the 1/f corner](plots/ota_noise.svg)
+
+Share of the band's noise power by device (tt, schematic; devices of at least 1 %):
+
+| devices | role | rms each (uV) | share of the power |
+|---|---|---|---|
+| M3 M4 | fold sink | 20.24 | 75 % |
+| M1 M2 | input pair | 8.45 | 13 % |
+| M9 M10 | p source | 7.85 | 11 % |
+
+### Common-mode feedback
+
+![Output common-mode error at the end of each phase from a start cm_kick off](plots/ota_cm_settle.svg)
+
+![CMFB loop gain and phase by the probe](plots/ota_cm_loop.svg)
+
+### Design targets (ota/ota_params.csv)
+
+| target | limit | corner/view | value | verdict |
+|---|---|---|---|---|
+| `vos_sigma_max`: input offset sigma at tt (issue 7) | <= 6 mV | tt/sch | 4.122 mV | met |
+| `vn_band_max`: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows 42 uVrms of 1/f) | <= 60 uVrms | tt/sch | 32.96 uVrms | met |
+|  | <= 60 uVrms | tt/pex | 32.95 uVrms | met |
+| `pm_cm_min`: the CMFB loop's phase margin (it settles the common mode, not the signal) | >= 45 deg | tt/sch | 62.81 deg | met |
+|  | >= 45 deg | ss_hot/sch | 62.6 deg | met |
+|  | >= 45 deg | ff_cold/sch | 62.57 deg | met |
+|  | >= 45 deg | ss_cold/sch | 60.36 deg | met |
+|  | >= 45 deg | ff_hot/sch | 65.04 deg | met |
+|  | >= 45 deg | sf/sch | 62.55 deg | met |
+|  | >= 45 deg | fs/sch | 63.07 deg | met |
+| `cm_err_max`: largest output common-mode error after settling (the swing's headroom is 0.5 V a side) | <= 50 mV | tt/sch | 9.449 mV | met |
+|  | <= 50 mV | ss_hot/sch | 8.139 mV | met |
+|  | <= 50 mV | ff_cold/sch | 10.97 mV | met |
+|  | <= 50 mV | ss_cold/sch | 7.926 mV | met |
+|  | <= 50 mV | ff_hot/sch | 9.733 mV | met |
+|  | <= 50 mV | sf/sch | 7.74 mV | met |
+|  | <= 50 mV | fs/sch | 9.756 mV | met |
+|  | <= 50 mV | tt/pex | 23.9 mV | met |
+|  | <= 50 mV | ss_hot/pex | 22 mV | met |
+|  | <= 50 mV | ff_cold/pex | 26.16 mV | met |
+|  | <= 50 mV | ss_cold/pex | 21.94 mV | met |
+|  | <= 50 mV | ff_hot/pex | 26.02 mV | met |
+|  | <= 50 mV | sf/pex | 23.74 mV | met |
+|  | <= 50 mV | fs/pex | 24.24 mV | met |
+| `cm_settle_max`: cycles within which the error must enter cm_err_max | <= 20 cycles | tt/sch | 14 cycles | met |
+|  | <= 20 cycles | ss_hot/sch | 14 cycles | met |
+|  | <= 20 cycles | ff_cold/sch | 14 cycles | met |
+|  | <= 20 cycles | ss_cold/sch | 14 cycles | met |
+|  | <= 20 cycles | ff_hot/sch | 14 cycles | met |
+|  | <= 20 cycles | sf/sch | 14 cycles | met |
+|  | <= 20 cycles | fs/sch | 14 cycles | met |
+|  | <= 20 cycles | tt/pex | 15 cycles | met |
+|  | <= 20 cycles | ss_hot/pex | 15 cycles | met |
+|  | <= 20 cycles | ff_cold/pex | 15 cycles | met |
+|  | <= 20 cycles | ss_cold/pex | 15 cycles | met |
+|  | <= 20 cycles | ff_hot/pex | 15 cycles | met |
+|  | <= 20 cycles | sf/pex | 15 cycles | met |
+|  | <= 20 cycles | fs/pex | 15 cycles | met |
 
 ### Against the specification
 
 | row | limit (brief) | corner/view | value | verdict |
 |---|---|---|---|---|
-| ota_gain | >= 60 dB (60) | tt/sch | 69.03 | pass |
-| ota_gain | >= 60 dB (60) | tt/pex | 69.05 | pass |
-| ota_gain | >= 60 dB (60) | tt/mc | 68.50 | pass |
-| ota_gain | >= 60 dB (60) | ss_hot/sch | 67.80 | pass |
-| ota_gain | >= 60 dB (60) | ss_hot/pex | 67.81 | pass |
-| ota_gain | >= 60 dB (60) | ff_cold/sch | 69.64 | pass |
-| ota_gain | >= 60 dB (60) | ff_cold/pex | 69.67 | pass |
-| ota_gain | >= 60 dB (60) | ss_cold/sch | 69.59 | pass |
-| ota_gain | >= 60 dB (60) | ss_cold/pex | 69.62 | pass |
-| ota_gain | >= 60 dB (60) | ff_hot/sch | 68.20 | pass |
-| ota_gain | >= 60 dB (60) | ff_hot/pex | 68.21 | pass |
-| ota_gain | >= 60 dB (60) | sf/sch | 69.13 | pass |
-| ota_gain | >= 60 dB (60) | sf/pex | 69.15 | pass |
-| ota_gain | >= 60 dB (60) | fs/sch | 68.94 | pass |
-| ota_gain | >= 60 dB (60) | fs/pex | 68.96 | pass |
-| ota_pm | >= 60 deg (60) | tt/sch | 85.69 | pass |
-| ota_pm | >= 60 deg (60) | tt/pex | 84.71 | pass |
-| ota_pm | >= 60 deg (60) | ss_hot/sch | 85.97 | pass |
-| ota_pm | >= 60 deg (60) | ss_hot/pex | 85.01 | pass |
-| ota_pm | >= 60 deg (60) | ff_cold/sch | 85.25 | pass |
-| ota_pm | >= 60 deg (60) | ff_cold/pex | 84.25 | pass |
-| ota_pm | >= 60 deg (60) | ss_cold/sch | 85.49 | pass |
-| ota_pm | >= 60 deg (60) | ss_cold/pex | 84.49 | pass |
-| ota_pm | >= 60 deg (60) | ff_hot/sch | 85.76 | pass |
-| ota_pm | >= 60 deg (60) | ff_hot/pex | 84.80 | pass |
-| ota_pm | >= 60 deg (60) | sf/sch | 85.64 | pass |
-| ota_pm | >= 60 deg (60) | sf/pex | 84.65 | pass |
-| ota_pm | >= 60 deg (60) | fs/sch | 85.73 | pass |
-| ota_pm | >= 60 deg (60) | fs/pex | 84.77 | pass |
+| ota_gain | >= 60 dB (60) | tt/sch | 69.36 dB | pass |
+| ota_gain | >= 60 dB (60) | tt/pex | 69.37 dB | pass |
+| ota_gain | >= 60 dB (60) | tt/mc | 68.90 dB | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/sch | 70.01 dB | pass |
+| ota_gain | >= 60 dB (60) | ss_hot/pex | 70.02 dB | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/sch | 68.07 dB | pass |
+| ota_gain | >= 60 dB (60) | ff_cold/pex | 68.08 dB | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/sch | 66.88 dB | pass |
+| ota_gain | >= 60 dB (60) | ss_cold/pex | 66.89 dB | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/sch | 70.69 dB | pass |
+| ota_gain | >= 60 dB (60) | ff_hot/pex | 70.70 dB | pass |
+| ota_gain | >= 60 dB (60) | sf/sch | 69.27 dB | pass |
+| ota_gain | >= 60 dB (60) | sf/pex | 69.28 dB | pass |
+| ota_gain | >= 60 dB (60) | fs/sch | 69.42 dB | pass |
+| ota_gain | >= 60 dB (60) | fs/pex | 69.43 dB | pass |
+| ota_pm | >= 60 deg (60) | tt/sch | 74.50 deg | pass |
+| ota_pm | >= 60 deg (60) | tt/pex | 66.98 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_hot/sch | 75.90 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_hot/pex | 68.28 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_cold/sch | 72.44 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_cold/pex | 65.09 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_cold/sch | 75.03 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_cold/pex | 67.34 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_hot/sch | 73.50 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_hot/pex | 66.13 deg | pass |
+| ota_pm | >= 60 deg (60) | sf/sch | 74.25 deg | pass |
+| ota_pm | >= 60 deg (60) | sf/pex | 66.58 deg | pass |
+| ota_pm | >= 60 deg (60) | fs/sch | 74.75 deg | pass |
+| ota_pm | >= 60 deg (60) | fs/pex | 67.38 deg | pass |
+| psrr_1k | none: measured and printed | tt/sch | 73.27 dB | info |
 
 ### Independent checks
 
-| figure | check | tolerance | why |
-|---|---|---|---|
-| a0_db (ac) | a0_fd_db (dc) | 0.5 | DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB) |
-| a0_db (ac) | t0_db (loop) | 0.5 | DC gain against the loop gain at DC in unity feedback (beta = 1) |
-| a_0_db (swing) | a0_db (ac) | 0.1 | the servo's incremental gain at vod = 0 against .ac at 1 Hz |
-| pm (ac) | pm_lg (loop) | 3 | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input capacitance to the load) |
-| ugf (ac) | ugf_lg (loop) | 15.0 % | unity-gain frequency against the loop gain's crossover |
-| ivdd (ac) | itran (tran) | 1.0 % | supply current at the operating point against a transient average |
+Each figure against a second simulation that measures the same thing another way (`ota/ota_checks.tcl`, the tests' gates); the largest difference over the corners and views that ran:
 
-## Monte Carlo (mismatch sections, tt, fixed seed)
+| figure | check | tolerance | largest difference (corner/view) | within | why |
+|---|---|---|---|---|---|
+| a0_db (ac) | a0_fd_db (dc) | 0.5 | 0.0057 (ss_hot/pex) | yes (14) | DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB) |
+| a0_db (ac) | t0_db (loop) | 0.5 | 0.0009 (ss_hot/sch) | yes (14) | DC gain against the loop gain at DC in unity feedback (beta = 1) |
+| a_0_db (swing) | a0_db (ac) | 0.1 | 0.000701 (ff_hot/pex) | yes (14) | the servo's incremental gain at vod = 0 against .ac at 1 Hz |
+| pm (ac) | pm_lg (loop) | 5 | 4.13 (ff_cold/pex) | yes (14) | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input pair's gate capacitance, about a fifth of the ac bench's load, to the output: a few degrees more; a margin read from the wrong side is 35 degrees off) |
+| ugf (ac) | ugf_lg (loop) | 25.0 % | 18.03 % (ff_cold/sch) | yes (14) | unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %) |
+| ivdd (ac) | itran (tran) | 1.0 % | 0.00 % (ff_cold/pex) | yes (14) | supply current at the operating point against a transient average |
+| vn_band (noise) | vn_band_trap (noise) | 6.0 % | 0.35 % (ff_cold/sch) | yes (14) | noise in 20 Hz..10 kHz: ngspice's integral (40 points a decade) against the trapezoid over the printed spectrum (20 a decade); 6 % is half a dB |
+| vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.0226 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
+
+## Monte Carlo (mismatch sections, tt, schematic, fixed seed)
 
 | runs | Vos mean (mV) | Vos sigma (mV) | max abs Vos (mV) | least gain over the swing: mean (dB) | sigma (dB) | worst (dB, spec row) | gain at vod = 0: mean (dB) | worst (dB) | current mean (uA) | current sigma (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 300 | -0.58 | 15.28 | 39.55 | 68.94 | 0.137 | 68.50 | 70.36 | 69.99 | 39.79 | 0.628 |
+| 300 | 0.12 | 4.12 | 10.21 | 69.33 | 0.147 | 68.90 | 71.09 | 70.70 | 34.90 | 0.835 |
 
-The offset is dominated by the folding sinks M3/M4: they are drawn at the kit's minimum L so that the gain rests on the cascodes (a cascode built short must fail the 60 dB row, one of the brief's planted faults), and a minimum-length sink has a large threshold mismatch and 1/f noise. The chopped OTA option of the next release removes both; until then they are the price of a gain that the fault can move.
+![Input offset histogram of the Monte Carlo samples with the Gaussian of the same mean and sigma and the target](plots/ota_mc_vos.svg)
+
+The sizing's hand estimate of the offset sigma (Pelgrom, the kit's coefficients, `ota/ota_hand.csv`) is 4.21 mV; a sigma estimated from 300 samples is known to about +-4 %.
+
+Supply rejection at 1 kHz (`ota_tb_psrr`, unity feedback, the same mismatch sections; a symmetric cell rejects the supply perfectly, so the figure is the worst sample):
+
+| samples | differential PSRR, worst (dB, spec row psrr_1k) | best (dB) |
+|---|---|---|
+| 300 | 73.3 | 151.0 |
+
+The supply's common-mode path is not reported: at 1 kHz it runs through the bench's DC hold of the CMFB node, which stands for the clocked CMFB at DC only (a .dc step of the supply and the 1 kHz .ac disagree there by tens of dB, while the differential figures agree within 0.1 dB: tests/test_ota.tcl).
 
 ## Layout
 
-![OTA core layout](ota_layout.png)
+![OTA layout: ota_core above, ota_bias and ota_cmfb below](ota_layout.png)
 
-| check | result |
-|---|---|
-| cell size (um) | 64.98 x 37.77 = 2454 um2 |
-| KLayout DRC, main and extra rules, density off: violations | 0 |
-| KLayout LVS against the xschem netlist, pins and sizes | match |
-| guard rings closed around every gate | pass |
-| Magic extraction with R and C | pass |
+| cell | size (um) | DRC violations (KLayout, main and extra rules, density off) | LVS against the xschem netlist | guard rings around every gate | extraction (Magic, R and C) |
+|---|---|---|---|---|---|
+| ota | 106.92 x 118.66 = 12687 um2 | 0 | match | pass | pass |
+| ota_core | 103.14 x 62.61 = 6458 um2 | 0 | match | pass | in the top's |
+| ota_bias | 55.68 x 38.68 = 2154 um2 | 0 | match | pass | in the top's |
+| ota_cmfb | 48.94 x 49.65 = 2430 um2 | 0 | match | pass | in the top's |
+
+The extraction: devices 210, cap_cmim 4, resistors 2027, capacitors 1534, extract_warnings 26; the net cmfb kept by name: yes; an operating point with the kit's models: ok (the benches then run on it as the pex view).
+
+Placement in the top (cell origins, um): ota_core 0 0 ota_bias -24.870 -68.095 ota_cmfb 28.840 -68.385.
 
 ## Planted faults
 
-Each on a copy in its own run folder; CI fails unless its gate catches it.
+Each on a copy in its own run folder; CI fails unless its gate catches it. Schematic faults (`ota/ota_fault.tcl`) are held by the bench that must fail at every corner of its row; layout faults (`ota/signoff.tcl`) by DRC or LVS.
 
-| fault | planted | gate | what the gate saw | caught |
-|---|---|---|---|---|
-| lcas | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | value_tt 5.81615459e+01, value_ss_hot 5.70847245e+01, value_ff_cold 5.85928536e+01 | yes |
-| missize | M1 drawn with W per finger x0.8 | lvs | drc_count 0, lvs mismatch | yes |
-| open | cmfb gate tracks left without their vias to the cmfb trunk | lvs | drc_count 0, lvs mismatch | yes |
-| short | metal2 bridge vcn-cmfb at y=-29.525 | lvs | drc_count 0, lvs mismatch | yes |
-| spacing | metal2 bump from outn to 0.10 um of inp at y=-11.075 | drc | drc_count 1, lvs match | yes |
+| fault | side | planted | gate | what the gate saw | caught |
+|---|---|---|---|---|---|
+| cmfb_open | layout | cmfb track cut between ota_cmfb and ota_core (the stub from the core's pin at x=48.000 left out) | lvs | drc_count 0; lvs mismatch; device XCORE.M4: unmatched (status 0), W layout 453.1 schematic 453.1, L layout 0.9 schematic 0.9 | yes |
+| cmfb_open_sch | schematic | the core's sink gates on a net of their own (the CMFB's output opened) in the top schematic | cmfb bench (output common mode within cm_err_max) | tt 1.65; ss_hot 1.65; ff_cold 1.65 | yes |
+| lcas | schematic | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | tt 57.52; ss_hot 58.05; ff_cold 56.55 | yes |
+| missize | layout | M1 drawn with W per finger x0.8 in ota_core | lvs | drc_count 0; lvs mismatch; device XCORE.M1: property mismatch, W layout 14.88 schematic 18.6, L layout 1.6 schematic 1.6 | yes |
+| open | layout | cmfb tracks left without their vias to the cmfb trunk in ota_core | lvs | drc_count 0; lvs mismatch; device XCORE.M3: unmatched (status 0), W layout - schematic 453.1, L layout - schematic 0.9 | yes |
+| short | layout | metal2 bridge vcn-cmfb at y=-43.365 in ota_core | lvs | drc_count 0; lvs mismatch; device XCMFB.CC1: unmatched (status 0) | yes |
+| spacing | layout | metal2 bump from outn to 0.10 um of inp at y=-11.350 in ota_core | drc | drc_count 1; lvs match; drc_rule M2.b 1 | yes |
+
+The schematic faults' values: lcas the least gain over the swing (dB) against the ota_gain row; cmfb_open_sch the CMFB bench's error after settling (V) against cm_err_max.
+
+## Known limits
+
+**Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID 26.7 at tt in the operating point) to leave the outputs their headroom; their noise current reaches the input multiplied by gm3/gm1 = 8.0 against the input pair's own, so they carry 75 % of the band's noise power at tt. The white floor is 71.2 nV/rtHz against the sizing's hand figure of 65.5 nV/rtHz, in which the sinks' thermal noise comes first. The 1/f corner, 31.6 kHz, lies above the 10 kHz band: the band's 33.0 uVrms is mostly 1/f noise, which only chopping or larger devices would lower.
+
+**Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +20.3..+23.9 mV (pex), the largest +23.9 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
+
+**Phase margin after extraction.** The least phase margin, 65.1 deg at ff_cold/pex into the loop's smallest load, is 5.1 deg above the ota_pm row: the extraction's wiring adds capacitance at the folding nodes and lowers the non-dominant pole; a larger load only raises the margin.
+
+**Monte Carlo size.** Offset and gain spread come from 300 samples at tt on the schematic (sigma known to about +-4 %); the extraction's mismatch is not simulated.
