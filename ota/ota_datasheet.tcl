@@ -598,8 +598,10 @@ ilma::main ota_datasheet.tcl {
         set gmid [expr {[get $ac0 gm_m3] / [get $ac0 ids_m3]}]
         set fc [dict get $nz f_corner]
         lappend lim "**Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID\
-        [format %.1f $gmid] at $c0 in the operating point) to leave the outputs their headroom;\
-        their noise current reaches the input multiplied by gm3/gm1 =\
+        [format %.1f $gmid] at $c0 in the operating point), as wide as their current allows at\
+        twice the kit's minimum length: the length keeps their output resistance low enough that\
+        a cascode cut to the minimum fails the gain row, the width lowers their 1/f noise and\
+        offset; their noise current reaches the input multiplied by gm3/gm1 =\
         [format %.1f [expr {[get $ac0 gm_m3] / [get $ac0 gm_m1]}]] against the input pair's own,\
         so they carry [format %.0f [expr {100 * $snk}]] % of the band's noise power at $c0. The\
         white floor is [format %.1f [expr {[dict get $nz vn_white] * 1e9}]] nV/rtHz against the\

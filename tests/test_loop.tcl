@@ -284,17 +284,41 @@ ilma::test loop_run_cli_writes_bits_and_states {
 }
 
 # The behavioural view's full sweep as committed (loop/beh_datasheet.md, make's
-# loop-sweep): at every amplitude from -40 dBFS up the two views' SNDRs agree within
-# 1 dB, and so do their peak SNDR and DR. Below -40 dBFS a single-bit loop's SNDR
-# scatters with its idle patterns, in both views alike.
+# loop-sweep): from -40 dBFS up, each amplitude's two SNDRs agree within the brief's 2 dB
+# between views and their mean difference within 0.5 dB; their peak SNDR and DR within
+# 1 dB. Once the two views' bits part, each record is one realization of the loop's
+# noise and idle patterns: the reference loop alone, run with four noise seeds, spreads
+# over 2.0 dB at -40 dBFS, 1.0 dB at -30 and 0.8 dB at -20 (65536 points), so a single
+# amplitude cannot be held tighter; a shift common to every amplitude (a gain or noise
+# error of the model) shows in the mean. Below -40 dBFS the idle patterns dominate.
+proc sweep_agreement {rows} {
+    set bad {}; set sum 0.0; set n 0
+    foreach {a b r} $rows {
+        if {$a < -40} continue
+        if {abs($b - $r) > 2.0} { lappend bad "at $a dBFS: behavioural $b dB, reference $r dB" }
+        set sum [expr {$sum + ($b - $r)}]; incr n
+    }
+    if {$n && abs($sum / $n) > 0.5} { lappend bad "mean difference [format %.2f [expr {$sum / $n}]] dB over $n amplitudes" }
+    return $bad
+}
+ilma::test sweep_agreement_gate_edges {
+    ilma::expect {![llength [sweep_agreement {-40 41.99 40.0 -20 60.0 61.0 -6 73.0 73.0}]]} "just inside 2 dB at one amplitude"
+    ilma::expect {[llength [sweep_agreement {-40 42.01 40.0 -20 60.0 61.0 -6 73.0 73.0}]] == 1} "just past 2 dB at one amplitude"
+    ilma::expect {[llength [sweep_agreement {-40 38.0 40.01 -20 62.0 61.0 -6 73.0 73.0}]] == 1} "just past 2 dB, the other sign"
+    ilma::expect {![llength [sweep_agreement {-30 50.98 50.0 -6 73.0 73.0}]]} "mean 0.49 dB, just inside"
+    ilma::expect {[llength [sweep_agreement {-30 51.02 50.0 -6 73.0 73.0}]] == 1} "mean 0.51 dB, just past"
+    ilma::expect {[llength [sweep_agreement {-30 48.98 50.0 -6 73.0 73.0}]] == 1} "mean -0.51 dB, just past on the other side"
+    ilma::expect {![llength [sweep_agreement {-50 60.0 50.0 -6 73.0 73.0}]]} "below -40 dBFS not held"
+}
 ilma::test beh_datasheet_sweep_agrees_with_the_reference_loop {
     set t [ilma::slurp [ilma::root loop beh_datasheet.md]]
-    set n 0
+    set rows {}
     foreach {- a b r} [regexp -all -line -inline {^\| (-?[\d.]+) \| ([\d.]+) \| ([\d.]+) \| [-+][\d.]+ \|} $t] {
-        incr n
-        if {$a >= -40} { ilma::expect {abs($b - $r) <= 1.0} "at $a dBFS: behavioural $b dB, reference $r dB" }
+        lappend rows $a $b $r
     }
-    ilma::expect {$n >= 8} "$n sweep rows in beh_datasheet.md"
+    ilma::expect {[llength $rows] / 3 >= 8} "[expr {[llength $rows] / 3}] sweep rows in beh_datasheet.md"
+    set bad [sweep_agreement $rows]
+    ilma::expect {![llength $bad]} [join $bad "; "]
     foreach what {{peak SNDR} DR} {
         ilma::expect {[regexp -line "^\\| $what \\(dB\\) \\| (\[\\d.\]+) \\| (\[\\d.\]+) \\|" $t -> b r]} "no $what row"
         ilma::expect {abs($b - $r) <= 1.0} "$what: behavioural $b, reference $r"

@@ -43,13 +43,27 @@ ilma::test "agreement gate: just inside passes, just past fails, both sides, abs
     ilma::expect {![ilma::agree 40e-6 80e-6 0.01 rel]} "factor of 2 in current"
 }
 
-# The probe itself, on a loop whose return ratio is known in closed form: transconductors
-# 2 gm differential into R || C, the input side loaded by Cx, unity feedback. The
-# current run matters here (Cx loads the x side), so a wrong Ti sign shows.
+# The probes on loops whose return ratio is known in closed form: the largest relative
+# error of the probe's T against texact (an ngspice expression in s) over 1 Hz..1 GHz.
+proc probe_error {name circuit probe texact} {
+    set d [ilma::rundir $name]
+    ilma::write $d/lg.cir "* ideal loop\n$circuit.control\nop\n$probe
+let s = j(2*pi*frequency)
+let texact = $texact
+let err = mag(t/texact-1)
+let emax = vecmax(err)
+echo \"emax \$&emax\" > res.txt
+.endc
+.end
+"
+    ilma::spice $d lg.cir
+    dict get [ilma::results $d/res.txt] emax
+}
+# Differential: transconductors 2 gm differential into R || C, the input side loaded by
+# Cx, unity feedback. The current run matters here (Cx loads the x side), so a wrong Ti
+# sign shows.
 ilma::test "loop-gain probe: an ideal differential loop gives its analytic return ratio" {
-    set d [ilma::rundir test_probe]
-    ilma::write $d/lg.cir "* ideal loop
-Gp 0 outp inp inn 1e-4
+    set e [probe_error test_probe "Gp 0 outp inp inn 1e-4
 Gn 0 outn inn inp 1e-4
 Rp outp 0 1e7
 Rn outn 0 1e7
@@ -61,48 +75,20 @@ Vpp inn outp dc 0
 Ipp 0 inn dc 0
 Vpn inp outn dc 0
 Ipn 0 inp dc 0
-.control
-op
-[ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 10 1 1G}]
-let s = j(2*pi*frequency)
-let texact = 2e-4/(1e-7 + s*1.3e-12)
-let err = mag(t/texact-1)
-let emax = vecmax(err)
-echo \"emax \$&emax\" > res.txt
-.endc
-.end
-"
-    ilma::spice $d lg.cir
-    set e [dict get [ilma::results $d/res.txt] emax]
+" [ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 10 1 1G}] {2e-4/(1e-7 + s*1.3e-12)}]
     ilma::expect {$e < 1e-6} "largest relative error of T: $e"
 }
-
-# The single-ended probe (the CMFB loop's) on a loop of known return ratio: a
-# transconductor into R || C whose output drives the input through the probe, the input
-# loaded by Cx; the series source drawn both ways round.
+# Single-ended (the CMFB loop's): a transconductor into R || C whose output drives the
+# input through the probe, the input loaded by Cx; the series source drawn both ways.
 foreach {orient vline sign} {x "Vp x y dc 0" 1 y "Vp y x dc 0" -1} {
     ilma::test "loop-gain probe, single-ended, source + at $orient: an ideal loop gives its analytic return ratio" {
-        set d [ilma::rundir test_probe1_$orient]
-        ilma::write $d/lg.cir "* ideal single-ended loop
-G1 0 y x 0 -1e-4
+        set e [probe_error test_probe1_$orient "G1 0 y x 0 -1e-4
 R1 y 0 1e7
 C1 y 0 1p
 Cx x 0 0.3p
 $vline
 Ip 0 x dc 0
-.control
-op
-[ilma::loopgain_ctl1 Vp Ip x y {dec 10 1 1G} $sign]
-let s = j(2*pi*frequency)
-let texact = 1e-4/(1e-7 + s*1.3e-12)
-let err = mag(t/texact-1)
-let emax = vecmax(err)
-echo \"emax \$&emax\" > res.txt
-.endc
-.end
-"
-        ilma::spice $d lg.cir
-        set e [dict get [ilma::results $d/res.txt] emax]
+" [ilma::loopgain_ctl1 Vp Ip x y {dec 10 1 1G} $sign] {1e-4/(1e-7 + s*1.3e-12)}]
         ilma::expect {$e < 1e-6} "largest relative error of T: $e"
     }
 }

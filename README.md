@@ -18,10 +18,12 @@ both commands first run `make setup`, which installs the Debian packages the flo
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
 Times: `make test` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`) took 5 min 5 s. `make` from a clean build spends most of its time in
-the behavioural view's full sweep: 11 records of 65536 cycles and the benchmark's, about
-16 min of one core each, which make -j runs side by side (35 min on 8 cores, about 1 h
-40 min on 2); everything else in `make` took 2 min 15 s on 8 cores.
+`taskset -c 0,1`) took 14 min 51 s, most of it the OTA's benches on the extraction (the
+clocked CMFB and the integrator's step, each about 100 s of one core per corner) and the
+layout's sign-off. `make` from a clean build took 49 min with make -j7 on 8 cores: the
+behavioural view's full sweep (11 records of 65536 cycles and the benchmark's, about
+16 min of one core each) takes 35 min of it; the OTA's flow at all seven corners with
+300 Monte Carlo runs, the layout and the faults about 14 min.
 
 `make help` lists the other targets. Everything generated goes to `build/` (ignored).
 `make test` rewrites no committed file: it lists their checksums before the short flow

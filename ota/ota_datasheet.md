@@ -447,7 +447,7 @@ The schematic faults' values: lcas the least gain over the swing (dB) against th
 
 ## Known limits
 
-**Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID 26.7 at tt in the operating point) to leave the outputs their headroom; their noise current reaches the input multiplied by gm3/gm1 = 8.0 against the input pair's own, so they carry 75 % of the band's noise power at tt. The white floor is 71.2 nV/rtHz against the sizing's hand figure of 65.5 nV/rtHz, in which the sinks' thermal noise comes first. The 1/f corner, 31.6 kHz, lies above the 10 kHz band: the band's 33.0 uVrms is mostly 1/f noise, which only chopping or larger devices would lower.
+**Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID 26.7 at tt in the operating point), as wide as their current allows at twice the kit's minimum length: the length keeps their output resistance low enough that a cascode cut to the minimum fails the gain row, the width lowers their 1/f noise and offset; their noise current reaches the input multiplied by gm3/gm1 = 8.0 against the input pair's own, so they carry 75 % of the band's noise power at tt. The white floor is 71.2 nV/rtHz against the sizing's hand figure of 65.5 nV/rtHz, in which the sinks' thermal noise comes first. The 1/f corner, 31.6 kHz, lies above the 10 kHz band: the band's 33.0 uVrms is mostly 1/f noise, which only chopping or larger devices would lower.
 
 **Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +20.3..+23.9 mV (pex), the largest +23.9 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
 
