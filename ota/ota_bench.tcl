@@ -141,6 +141,17 @@ ilma::main ota_bench.tcl {
     if {$bench eq "cmfb"} { append temp ".option reltol=1e-4 abstol=1e-12\n" }
 
     # --- control scripts ----------------------------------------------------------------
+    # a gain (dB) and phase (deg) vector pair: the gain at 1 Hz, the unity-gain frequency
+    # and the phase margin there, into res.txt under the three names given
+    proc ugf_pm_ctl {db ph k0 ku kpm} {
+        return "meas ac $k0 find $db at=1
+meas ac $ku when $db=0
+meas ac ph_$ku find $ph when $db=0
+let $kpm = 180+ph_$ku
+echo \"$k0 \$&$k0\" >> res.txt
+echo \"$ku \$&$ku\" >> res.txt
+echo \"$kpm \$&$kpm\" >> res.txt"
+    }
     # op-point quantities every bench records: supply current, output common mode, the
     # input offset the DC loop settles to, and each device's saturation margin vds-vdsat
     set opsave {
@@ -228,13 +239,7 @@ ac dec 40 1 10G
 let a = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adb = db(a)
 let aph = 180/pi*cph(a)
-meas ac a0_db find adb at=1
-meas ac ugf when adb=0
-meas ac ph_u find aph when adb=0
-let pm = 180+ph_u
-echo \"a0_db \$&a0_db\" >> res.txt
-echo \"ugf \$&ugf\" >> res.txt
-echo \"pm \$&pm\" >> res.txt
+[ugf_pm_ctl adb aph a0_db ugf pm]
 wrdata bode.txt adb aph
 "
         }
@@ -253,13 +258,7 @@ echo \"a0_fd_db \$&a0_fd_db\" >> res.txt
             # x side = the OTA inputs (xp = inn, xn = inp), y side = the outputs
             set ctl "$opsave
 [ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 40 1 10G}]
-meas ac t0_db find tdb at=1
-meas ac ugf_lg when tdb=0
-meas ac ph_lg find tph when tdb=0
-let pm_lg = 180+ph_lg
-echo \"t0_db \$&t0_db\" >> res.txt
-echo \"ugf_lg \$&ugf_lg\" >> res.txt
-echo \"pm_lg \$&pm_lg\" >> res.txt
+[ugf_pm_ctl tdb tph t0_db ugf_lg pm_lg]
 "
         }
         tran {
@@ -322,13 +321,7 @@ wrdata cm.txt vcm v($inner.cmfb) v($inner.vbn)
             # (cmfbb) by Vcmp and Icmp
             set ctl "$opsave
 [ilma::loopgain_ctl1 Vcmp Icmp cmfbb cmfba {dec 40 1 10G} $probe_sign]
-meas ac t0_cm_db find tdb at=1
-meas ac ugf_cm when tdb=0
-meas ac ph_cm find tph when tdb=0
-let pm_cm = 180+ph_cm
-echo \"t0_cm_db \$&t0_cm_db\" >> res.txt
-echo \"ugf_cm \$&ugf_cm\" >> res.txt
-echo \"pm_cm \$&pm_cm\" >> res.txt
+[ugf_pm_ctl tdb tph t0_cm_db ugf_cm pm_cm]
 wrdata cmbode.txt tdb tph
 "
         }

@@ -397,14 +397,20 @@ ilma::test "ota tt: supply current against the sizing's branch currents" {
 }
 
 # --- the schematic-side planted fault -------------------------------------------------
-ilma::test "ota fault: cascode L cut to the minimum fails the gain row at every corner" {
-    set f [ilma::root build faults lcas.txt]
+# a schematic-side fault's record: caught, and failed at every corner of the gain row;
+# returns the record for the fault's own checks
+proc sch_fault {name} {
+    set f [ilma::root build faults $name.txt]
     ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
     set r [ilma::results $f]
     ilma::expect {[dict get $r caught] == 1} "not caught: [ilma::slurp $f]"
     foreach c [dict get [ilma::spec::row ota_gain] corners] {
         ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
     }
+    return $r
+}
+ilma::test "ota fault: cascode L cut to the minimum fails the gain row at every corner" {
+    sch_fault lcas
 }
 
 # --- the sizing report's corner estimates against the benches' operating point --------
@@ -516,12 +522,8 @@ ilma::test "ota psrr: supply rejection at 1 kHz over the mismatch samples, recor
     ilma::expect {[record psrr_1k tt sch] == [dict get $r psrr_dm_min]} "psrr_1k record, worst sample [dict get $r psrr_dm_min]"
 }
 ilma::test "ota fault: the CMFB's output opened fails the CMFB bench at every corner" {
-    set f [ilma::root build faults cmfb_open_sch.txt]
-    ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
-    set r [ilma::results $f]
-    ilma::expect {[dict get $r caught] == 1} "not caught: [ilma::slurp $f]"
+    set r [sch_fault cmfb_open_sch]
     foreach c [dict get [ilma::spec::row ota_gain] corners] {
-        ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
         ilma::expect {[dict get $r value_$c] > [param cm_err_max]} "error at $c [dict get $r value_$c]"
     }
 }
