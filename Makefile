@@ -48,6 +48,7 @@ help:
 	@echo "make beh-full   full records over the amplitude sweep (long: about 15 min a record)"
 	@echo "make loop-sweep      peak SNDR, THD, DR of both views and loop/beh_datasheet.md"
 	@echo "make beh-bench  benchmark: behavioural view and Tcl loop, 4096 and 65536 cycles"
+	@echo "make beh-ota    the behavioural OTA on the OTA's swing, ac and slew benches (view beh)"
 	@echo "make clean      remove build/"
 	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 

@@ -9,6 +9,11 @@
 #                    each: make -j runs the amplitudes side by side
 #   make beh-bench   run times of the behavioural view and the Tcl loop, 4096 and 65536
 #                    cycles (a benchmark, not a test)
+#   make beh-ota     the behavioural OTA (the loop's dsm_ota card) on the transistor OTA's
+#                    benches swing, ac and slew at tt (ota/ota_bench.tcl BENCH tt beh), a
+#                    second or two each: build/ota/res/ota_BENCH_tt_beh.txt, held against
+#                    the parameters and their records by tests/test_beh.tcl's gate
+#                    (loop::beh::ota_items)
 BEH_DIR := build/loop/beh
 BEH_RUN := tclsh loop/beh_run.tcl
 BEH_SRC := $(wildcard loop/va/*.va) $(wildcard loop/dsm_*.sym) loop/dsm_beh.sch loop/loop_tb_beh.sch \
@@ -23,7 +28,17 @@ BEH_FULL_AMPS ?= -80 -70 -60 -50 -40 -30 -20 -10 -6 -4 -3
 BEH_FULL_N := 65536
 BEH_FULL_CYCLES := 65792
 
-.PHONY: beh-sch beh-short beh-full beh-bench
+.PHONY: beh-sch beh-short beh-full beh-bench beh-ota
+
+BEH_OTA_RES := $(foreach b,swing ac slew,build/ota/res/ota_$(b)_tt_beh.txt)
+beh-ota: $(BEH_OTA_RES)
+build/ota/res/ota_%_tt_beh.txt: ota/ota_tb_%.sch ota/ota.sym ota/ota_bench.tcl ota/ota_params.csv ota/ota_files.tcl spec/spec.tcl \
+        loop/va/dsm_ota.va loop/dsm_beh.sch loop/beh_model.tcl loop/beh_noise.tcl loop/loop_files.tcl \
+        loop/loop_model.tcl loop/loop_sizes.csv loop/beh_params.csv
+	tclsh ota/ota_bench.tcl $* tt beh
+
+# the flow leaves the behavioural OTA's records beside the transistor OTA's
+flow: beh-ota
 
 beh-sch:
 	tclsh loop/dsm_beh_sch.tcl

@@ -249,3 +249,108 @@ proc loop::beh_compare {dir} {
 
 # Writes a run of loop::run to a bits file (for spectrum.py).
 proc loop::write_bits {file r} { ilma::write $file "[join [dict get $r v] \n]\n" }
+
+# --- the model through benches of its own kind --------------------------------------------
+# The parameters say what the transistor benches measured; these benches say what the
+# model does with them. Both take the model cards of loop/dsm_beh.sch, the schematic the
+# loop netlists, so that a card, loop::beh_values or a module that stops doing what its
+# parameter says is measured here, not only read.
+
+# The model card NAME of loop/dsm_beh.sch (".model NAME MODULE p={x} ..."), without
+# xschem's escapes.
+proc loop::beh_card {name} {
+    set t [ilma::slurp [ilma::root loop dsm_beh.sch]]
+    if {![regexp -line "^\\.model $name \[^\n\]*\$" $t card]} { error "loop/dsm_beh.sch: no model card $name" }
+    return [string map [list "\\\{" "\{" "\\\}" "\}"] [string trim $card]]
+}
+
+# .param lines for every {name} a card uses, from beh_params.csv (or FILE) and
+# loop::beh_values, as the loop's deck gives them.
+proc loop::beh_card_params {card {params {}}} {
+    set S [sizes]; set B [beh_params $params]
+    set v [dict merge $S $B [beh_values $S $B]]
+    set out ""
+    foreach k [lsort -unique [lmap {- k} [regexp -all -inline {\{(\w+)\}} $card] {set k}]] {
+        if {![dict exists $v $k]} { error "the model card \"$card\" names $k, which neither the loop's files nor loop::beh_values give" }
+        append out ".param $k=[dict get $v $k]\n"
+    }
+    return $out
+}
+
+# A transistor OTA bench's netlist (xschem's, with the cells ota, ota_core, ota_bias,
+# ota_cmfb) with the behavioural OTA in the cell's place, behind the same pins: the loop's
+# dsm_otam card, always on (startoff=0: a bench measures the OTA alone), its output common
+# mode held at vocm as the CMFB holds it; iref ends in a resistor that takes the bench's
+# reference current at vocm (the model has no bias). ota/ota_bench.tcl's view beh.
+proc loop::beh_ota_netlist {body {params {}}} {
+    foreach c {ota ota_core ota_bias ota_cmfb} {
+        regsub "\n\\.subckt $c .*?\n\\.ends\[^\n\]*\n" $body "\n" body
+    }
+    if {[regexp -line -nocase {^\.subckt\s+ota(_\w+)?\s} $body]} { error "the bench's netlist keeps a transistor cell after the behavioural OTA took its place" }
+    set card [beh_card dsm_otam]
+    append body "\n* the behavioural OTA of the loop (loop/va/dsm_ota.va, loop/dsm_beh.sch's card) behind the OTA's pins\n"
+    append body [beh_card_params $card $params]
+    append body "$card startoff=0\n"
+    append body ".subckt ota vdd vss inp inn outp outn iref vocm phi1 phi1b phi2 phi2b\nN1 inp inn outp outn vocm dsm_otam\nRiref iref vss \{vocm/iref\}\n.ends ota\n"
+    return $body
+}
+
+# The comparator's trip point by a static decision bench: the loop's dsm_cmpm card with
+# beh_params.csv (or FILE), clocked at t_period; each cycle holds one static input from
+# before the strobe (clk falling) until after it, and the bit is read half a cycle later.
+# A search in three rounds of one transient each, every round a grid across the previous
+# round's bracket: +-0.5 V (twice the loop's tolerated offset) in 10 mV, that bracket in
+# 0.1 mV, that one in 1 uV. Returns a dict: trip (V, the input at which the bit turns +1,
+# the middle of the last bracket), res (its half width), vos (= -trip: the offset as the
+# reference loop adds it, sign(x2 + vos)), cycles (all rounds).
+# The decisions must be monotonic: -1 up to one input, +1 from the next on.
+proc loop::beh_cmp_trip {name {params {}}} {
+    set S [sizes]
+    set T [get $S t_period loop_sizes.csv]
+    set vdd [get $S vdd loop_sizes.csv]
+    set card [beh_card dsm_cmpm]
+    set cpar [beh_card_params $card $params]
+    set lo -0.5; set hi 0.5
+    set cycles 0
+    foreach n {100 100 100} {
+        set step [expr {($hi - $lo) / $n}]
+        set xs {}
+        for {set i 0} {$i <= $n} {incr i} { lappend xs [expr {$lo + $i * $step}] }
+        # value i from i T + 0.1 T (clk high, the master tracking) past the strobe at
+        # i T + T/2; the bit read at i T + 0.95 T
+        set pwl "0 [lindex $xs 0]"
+        set ctl "run\n"
+        set i 0
+        foreach x $xs {
+            if {$i} { append pwl " [expr {($i + 0.1) * $T}] [lindex $xs $i-1] [expr {($i + 0.1) * $T + 1e-9}] $x" }
+            append ctl "meas tran q$i find v(q) at=[expr {($i + 0.95) * $T}]\necho \"q$i \$&q$i\" >> res.txt\n"
+            incr i
+        }
+        set d [ilma::rundir $name]
+        ilma::spiceinit $d [beh_osdi]
+        ilma::write $d/cmp.cir "* the comparator's static decisions\n.param vdd=$vdd\n$cpar$card
+Vdd vdd 0 \{vdd\}
+Vclk clk 0 pulse(\{vdd\} 0 [expr {$T / 2}] 1n 1n [expr {$T / 2 - 1e-9}] $T)
+Vx x 0 pwl($pwl)
+N1 x 0 clk q qb vdd 0 dsm_cmpm
+.tran [expr {$T / 100}] [expr {([llength $xs] + 0.2) * $T}] 0 [expr {$T / 16}]
+.control
+$ctl
+.endc
+.end
+"
+        ilma::spice $d cmp.cir
+        set r [ilma::results $d/res.txt]
+        set bits {}
+        for {set i 0} {$i <= $n} {incr i} { lappend bits [expr {[dict get $r q$i] > $vdd / 2 ? 1 : -1}] }
+        set k [lsearch -exact $bits 1]
+        set span "[format %g $lo] .. [format %g $hi] V"
+        if {$k < 0} { error "the comparator decides -1 over all of $span: its offset (cmp_vos) is below [format %g [expr {-$hi}]] V" }
+        if {$k == 0} { error "the comparator decides +1 over all of $span: its offset (cmp_vos) is above [format %g [expr {-$lo}]] V" }
+        if {[lsearch -exact [lrange $bits $k end] -1] >= 0} { error "the comparator's decisions over $span are not -1 up to one input and +1 from the next on: $bits" }
+        set lo [lindex $xs $k-1]; set hi [lindex $xs $k]
+        incr cycles [llength $xs]
+    }
+    set trip [expr {($lo + $hi) / 2.0}]
+    return [dict create trip $trip res [expr {($hi - $lo) / 2.0}] vos [expr {-$trip}] cycles $cycles]
+}

@@ -4,9 +4,9 @@
 # quantity derived from records of one bench), named in the row's source column as
 #   bench:BENCH@CORNER/VIEW:KEY[,KEY...]
 # so that tests/test_loop.tcl can derive it again and hold the file against it. A
-# parameter whose bench does not exist yet carries the loop budget's figure with the
-# source "budget:..." or "none:...": spec/spec.tcl names this file, and every such row
-# stands in the not-met list until its bench exists.
+# parameter whose bench does not exist yet carries the loop budget's figure and names it,
+# "budget:FILE:KEY", and compare holds it to that figure: spec/spec.tcl names this file,
+# and every such row stands in the not-met list until its bench exists.
 #
 #   tclsh loop/beh_params.tcl ?-out FILE? ?-res DIR?
 # (default: loop/beh_params.csv from build/ota/res, the typical corner's schematic view)
@@ -38,6 +38,13 @@ proc loop::beh::src {bench keys} {
     return "bench:ota_$bench@$corner/$view:[join $keys ,]"
 }
 
+# The load each output of the slew bench (the first integrator's largest step) carries
+# while it slews: cs2, the OTA's own cout, and ci1 in series with cs1 and the input's
+# gate capacitance cin.
+proc loop::beh::slew_load {cs1 ci1 cs2 cout cin} {
+    expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}
+}
+
 # Every parameter as {name value unit source why}, from the records in resdir.
 proc loop::beh::derive {resdir} {
     set rows {}
@@ -66,7 +73,7 @@ proc loop::beh::derive {resdir} {
     # capacitance; expressed as the slew rate that current gives into ota_cl + ota_cout,
     # the model's load
     set cin [expr {$cgg_m2 + $cgsol_m2 + $cgdol_m2 + $lp_cgbov_m2}]
-    set ceff [expr {$cs2 + $cout + $ci1 * ($cs1 + $cin) / ($ci1 + $cs1 + $cin)}]
+    set ceff [slew_load $cs1 $ci1 $cs2 $cout $cin]
     set cl [key $ac ac cl]
     lappend rows [list ota_sr [expr {$sr * $ceff / ($cl + $cout)}] V/s \
         [src slew {sr cs1 ci1 cs2 cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cc cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2}] \
@@ -75,9 +82,11 @@ proc loop::beh::derive {resdir} {
     lappend rows [list ota_swing [key $sw swing vod_lim] V [src swing vod_lim] \
         "differential output where the incremental gain is 20 dB below its centre value"]
 
-    # no bench yet: the loop budget's figure, pending in the not-met list
-    lappend rows [list cmp_vos 0 V "none: the comparator's offset bench (issue 8)" \
-        "comparator offset; the loop tolerates [loop::get $sz cmp_vos_max loop_sizes.csv] V (loop_sizes.csv cmp_vos_max)"]
+    # no bench of the comparator yet (item cmp_cell): the budget's figure, which the row claims
+    # by name and compare holds it to; pending in the not-met list until the bench exists
+    set vsrc "budget:loop/loop_sizes.csv:cmp_vos_sys"
+    lappend rows [list cmp_vos [budget $vsrc] V $vsrc \
+        "comparator offset: the budget's systematic offset of a symmetric latch; the loop tolerates [loop::get $sz cmp_vos_max loop_sizes.csv] V (loop_sizes.csv cmp_vos_max)"]
     # Noise, from the noise bench (input-referred, differential). The behavioural view
     # draws one value a cycle (loop/beh_noise.tcl): its white part must carry the OTA's
     # white floor as the integrator samples it, folded from the closed loop's bandwidth:
@@ -99,9 +108,20 @@ proc loop::beh::derive {resdir} {
     return $rows
 }
 
+# The figure a budget source names, "budget:FILE:KEY" (FILE a name/value CSV of the
+# repository, such as loop/loop_sizes.csv).
+proc loop::beh::budget {src} {
+    if {![regexp {^budget:([^:]+):(\w+)$} $src -> f k]} { error "source \"$src\" is not budget:FILE:KEY" }
+    set path [ilma::root {*}[file split $f]]
+    if {![file exists $path]} { error "source \"$src\": no file $f" }
+    return [loop::get [loop::sizes $path] $k $f]
+}
+
 # The parameter file held against the records: a list of problems, empty when every
 # row whose source is a bench record equals that record's value within rel (relative;
-# the file keeps six digits), and every row names a bench or says it has none.
+# the file keeps six digits), every row without a bench claims a budget figure
+# (budget:FILE:KEY) and equals it within rel, and each row's source is the one derive
+# gives it.
 proc loop::beh::compare {file resdir {rel 1e-5}} {
     set problems {}
     set have [loop::beh_rows $file]
@@ -116,15 +136,108 @@ proc loop::beh::compare {file resdir {rel 1e-5}} {
             lappend problems "$n: source \"[dict get $h source]\", the bench gives \"$src\""
             continue
         }
-        if {![string match bench:* $src]} continue
         if {![ilma::agree [dict get $h value] $v $rel rel]} {
-            lappend problems "$n: [dict get $h value] in $file, the bench record gives $v"
+            set what [expr {[string match bench:* $src] ? "the bench record gives" : "the budget figure it claims is"}]
+            lappend problems "$n: [dict get $h value] in $file, $what $v"
         }
     }
     dict for {n h} $have {
         if {$n ni $known} { lappend problems "$n: no bench record or budget figure behind it (source [dict get $h source])" }
     }
     return $problems
+}
+
+# --- the behavioural OTA on the transistor OTA's benches ----------------------------------
+# ota/ota_bench.tcl's view beh runs the loop's own dsm_ota card (loop::beh_ota_netlist)
+# through the benches the parameters come from, by the same measurement code. Each
+# figure is held against the parameter that sets it (the file in force) and against the
+# transistor record that parameter names, so that a model, a card or loop::beh_values
+# that does not do what its parameter says fails here, and so does a parameter file that
+# drifted from its records:
+#   a_min_db  least gain over the swing (swing)  20 log ota_a0; the record's a_min_db
+#   vod_lim   output limit (swing, wide sweep)   ota_swing; the record's vod_lim
+#   ugf       unity-gain frequency (ac)           ota_ugf; the record's ugf
+#   sr        the integrator's slew rate (slew)   2 imax / Ceff, imax = ota_sr (ota_cl +
+#             ota_cout) / 2 the model's current limit and Ceff its load in the bench
+#             (slew_load without a gate capacitance); the record's sr times the
+#             transistor's load over the model's (the same current)
+# The phase margin is not held: the model has one pole (its margin is 90 degrees); what
+# a second pole would change in the loop, the settling residual at the end of phi2, is
+# below 1e-5 of the step in both views (tests/test_beh.tcl holds that).
+namespace eval loop::beh {
+    # Tolerances. a_min_db 0.01 dB: the model's gain is flat over the swing (it reads
+    # 4e-5 dB from the record) and both sweeps take the same 101 points. vod_lim 0.04 V:
+    # both limits are read on the wide sweep's 0.02 V steps, where a three-point
+    # derivative reads an abrupt fall (the model's clamp) one step early: two steps (the
+    # model reads 1.88 V for 1.90). ugf 1 %: the ac sweep's 40 points a decade,
+    # interpolated (the model reads 0.03 % off). sr 5 %: the 20-80 % rate falls short of
+    # 2 imax / Ceff where the tanh softens the end of slewing (the model reads 1.1 %
+    # short); the planted 1.5 x and 1/1.5 x move it by tens of percent.
+    variable ota_tol {a_min_db {0.01 abs} vod_lim {0.04 abs} ugf {0.01 rel} sr {0.05 rel}}
+}
+
+# The items of the gate: a list of {figure against value want tol mode}, from the view
+# beh's records (ota_BENCH_tt_beh$tag.txt in resdir; tag one suffix for all, or a dict
+# bench -> suffix), the parameter file in force (params, "" for loop/beh_params.csv) and
+# the transistor records (ota_BENCH_tt_sch.txt).
+proc loop::beh::ota_items {resdir {tag ""} {params ""}} {
+    variable ota_tol
+    set B [loop::beh_params $params]
+    foreach b {swing ac slew} {
+        set tg [expr {[llength $tag] > 1 ? [dict get $tag $b] : $tag}]
+        set f [file join $resdir ota_${b}_tt_beh$tg.txt]
+        if {![file exists $f]} { error "no record $f (run: make beh-ota)" }
+        set m($b) [ilma::results $f]
+        set t($b) [record $resdir $b]
+    }
+    foreach k {ota_a0 ota_swing ota_ugf ota_sr ota_cl ota_cout} { set $k [loop::get $B $k beh_params.csv] }
+    # the model's slew load in its own bench: the bench's capacitors and ota_cout, no gate
+    set cb [slew_load [key $m(slew) slew cs1] [key $m(slew) slew ci1] [key $m(slew) slew cs2] $ota_cout 0.0]
+    # the transistor's, as derive takes it
+    set ts $t(slew)
+    foreach k {cjd_m6 cgdol_m6 cjd_m8 cgdol_m8 cc cgg_m2 cgsol_m2 cgdol_m2 lp_cgbov_m2} { set $k [key $ts slew $k] }
+    set ct [slew_load [key $ts slew cs1] [key $ts slew ci1] [key $ts slew cs2] \
+        [expr {$cjd_m6 + $cgdol_m6 + $cjd_m8 + $cgdol_m8 + $cc}] [expr {$cgg_m2 + $cgsol_m2 + $cgdol_m2 + $lp_cgbov_m2}]]
+    set items {}
+    foreach {b k against want} [list \
+        swing a_min_db "20 log ota_a0" [expr {20.0 * log10($ota_a0)}] \
+        swing a_min_db "ota_swing@tt/sch a_min_db" [key $t(swing) swing a_min_db] \
+        swing vod_lim ota_swing $ota_swing \
+        swing vod_lim "ota_swing@tt/sch vod_lim" [key $t(swing) swing vod_lim] \
+        ac ugf ota_ugf $ota_ugf \
+        ac ugf "ota_ac@tt/sch ugf" [key $t(ac) ac ugf] \
+        slew sr "ota_sr (ota_cl + ota_cout) / Ceff" [expr {$ota_sr * ($ota_cl + $ota_cout) / $cb}] \
+        slew sr "ota_slew@tt/sch sr Ceff(sch) / Ceff" [expr {[key $ts slew sr] * $ct / $cb}]] {
+        lassign [dict get $ota_tol $k] tol mode
+        lappend items [list $k $against [key $m($b) $b $k] $want $tol $mode]
+    }
+    return $items
+}
+
+# The behavioural comparator's offset by its static decision bench (loop::beh_cmp_trip's
+# vos) against cmp_vos of the parameter file in force: one item. 0.1 mV: the search
+# resolves 1 uV and the model decides an exact zero +1 through a 1 uV tie, so a
+# model honouring cmp_vos reads it within microvolts; a millivolt off is ten times past.
+namespace eval loop::beh { variable cmp_tol 1e-4 }
+proc loop::beh::cmp_items {vos {params ""}} {
+    variable cmp_tol
+    set want [loop::get [loop::beh_params $params] cmp_vos beh_params.csv]
+    return [list [list cmp_vos "cmp_vos of [expr {$params eq "" ? "beh_params.csv" : [file tail $params]}]" $vos $want $cmp_tol abs]]
+}
+
+# The verdict on a list of items: one problem per item outside its tolerance.
+proc loop::beh::judge {items} {
+    set out {}
+    foreach it $items {
+        lassign $it k against v want tol mode
+        if {![ilma::agree $v $want $tol $mode]} {
+            # a figure that is no number (NaN, empty) is printed as it came
+            foreach x {v want} { if {![catch {format %.6g [set $x]} f]} { set $x $f } }
+            lappend out [format "%s: the behavioural view's bench gives %s, %s gives %s (tolerance %g%s)" \
+                $k $v $against $want [expr {$mode eq "rel" ? 100 * $tol : $tol}] [expr {$mode eq "rel" ? " %" : ""}]]
+        }
+    }
+    return $out
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -302,6 +302,11 @@ ilma::main loop_size.tcl {
         set vos_tol $v
     }
     put cmp_vos_max [format %.4f $vos_tol] V "comparator offset (referred to x2) that costs under 1 dB of SQNR: the largest tried, up to half of x2_max"
+    # The offset the loop is designed with: a symmetric latch (two matched halves, the
+    # same load on each) has no systematic offset; its random offset is mismatch, which
+    # the comparator's own Monte Carlo bench must hold inside cmp_vos_max. The behavioural view's cmp_vos
+    # claims this figure until the comparator has a bench (loop/beh_params.tcl).
+    put cmp_vos_sys 0 V "comparator offset the loop is designed with: a symmetric latch's systematic offset, 0 V (the random part stays inside cmp_vos_max)"
 
     # --- what the loop asks of the OTA --------------------------------------------------
     # Input capacitance of the present OTA core (its input pair, from the tables) as the
@@ -316,7 +321,7 @@ ilma::main loop_size.tcl {
     }
     put cp_in [format %.4g $cp] F "OTA input capacitance per side (the present input pair, from the tables)"
     set ccmp 20e-15
-    put c_cmp $ccmp F "comparator input capacitance per side (estimate, held in the comparator's issue)"
+    put c_cmp $ccmp F "comparator input capacitance per side (estimate, until the comparator's bench measures it)"
     set cs1v [dict get $p cs1]; set ci1v [dict get $p ci1]; set cs2v [dict get $p cs2]
     set cd2v [dict get $p cd2]; set ci2v [dict get $p ci2]
     set S1 [expr {$cs1v + [dict get $p cgl]}]; set S2 [expr {$cs2v + $cd2v}]

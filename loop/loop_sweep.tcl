@@ -3,6 +3,8 @@
 # datasheet (loop/beh_datasheet.md).
 #
 #   tclsh loop/loop_sweep.tcl ?-out FILE? ?-dir RECORDS?
+# (sourced, it only defines sweep::*: tests/test_loop.tcl holds the committed datasheet
+# against the parameters in force and the records with sweep::datasheet_check)
 #
 # Reads the full-form records that `make beh-full` leaves in build/loop/beh/full/a*/
 # (each the behavioural view's bits and the reference loop's, same stimulus and noise
@@ -47,6 +49,104 @@ proc sweep::records {dir} {
     lsort -real -index 1 $out
 }
 
+# Why records are not the full form the committed datasheet is written from ("" when
+# they are): an amplitude of BEH_FULL_AMPS missing, or a record shorter than BEH_FULL_N.
+proc sweep::incomplete {recs} {
+    lassign [full_form] famps fn
+    set have [lmap r $recs {format %g [dict get $r amp]}]
+    set missing {}
+    foreach a $famps { if {[format %g $a] ni $have} { lappend missing $a } }
+    set short [lsearch -all -inline -not -exact [lmap r $recs {dict get $r n}] $fn]
+    if {![llength $missing] && ![llength $short]} { return "" }
+    return "the sweep lacks [join $missing {, }] dBFS or holds records shorter than $fn points"
+}
+
+# The datasheet's parameter table (its rows, one a line) for beh_params.csv (or FILE).
+proc sweep::param_table {{file {}}} {
+    set md ""
+    dict for {k r} [loop::beh_rows $file] {
+        set s [dict get $r source]
+        set mark [expr {[string match bench:* $s] ? "" : " **(no bench yet: in the not-met list)**"}]
+        append md "| `$k` | [format %.5g [dict get $r value]] | [dict get $r unit] | $s$mark |\n"
+    }
+    return $md
+}
+
+# The datasheet's sweep table (its rows, one a line) for records as sweep::records gives them.
+proc sweep::sweep_table {recs} {
+    set md ""
+    foreach r $recs {
+        set b [dict get $r beh]; set t [dict get $r tcl]
+        append md [format "| %g | %.2f | %.2f | %+.2f | %.1f |\n" [dict get $r amp] [dict get $b sndr] [dict get $t sndr] \
+            [expr {[dict get $b sndr] - [dict get $t sndr]}] [dict get $b thd]]
+    }
+    return $md
+}
+
+# Peak SNDR (and its amplitude), DR and THD at -6 dBFS of both views: a dict beh, tcl,
+# each {peak apk dr thd} (thd "" without a -6 dBFS record).
+proc sweep::figures {recs} {
+    set out [dict create]
+    foreach v {beh tcl} {
+        set pairs [lmap r $recs {list [dict get $r amp] [dict get [dict get $r $v] sndr]}]
+        lassign [loop::peak $pairs] peak apk
+        set thd ""
+        foreach r $recs { if {[dict get $r amp] == -6} { set thd [dict get [dict get $r $v] thd] } }
+        dict set out $v [dict create peak $peak apk $apk dr [loop::dr $pairs] thd $thd]
+    }
+    return $out
+}
+
+# The datasheet's table of those figures (its rows) beside their spec rows.
+proc sweep::figure_table {figs} {
+    set md ""
+    foreach {what k row} {"peak SNDR (dB)" peak sndr_peak "DR (dB)" dr dr "THD at -6 dBFS (dBc)" thd thd} {
+        set rw [ilma::spec::row $row]
+        set a [dict get $figs beh $k]; set b [dict get $figs tcl $k]
+        set fa [expr {$a eq "" ? "not run" : [format %.2f $a]}]
+        set fb [expr {$b eq "" ? "not run" : [format %.2f $b]}]
+        append md "| $what | $fa | $fb | $row: [expr {[dict get $rw sense] eq "min" ? ">=" : "<="}] [dict get $rw limit] ([dict get $rw brief]), [dict get $rw kind] |\n"
+    }
+    return $md
+}
+
+# The table rows of a datasheet's text that start like a table's rows ("| `" for the
+# parameters, "| -" or "| digit" for the sweep), in order.
+proc sweep::Rows {text what} {
+    set re [dict get {params {^\| `} sweep {^\| -?[\d.]+ \|} figures {^\| (peak SNDR|DR|THD at) }} $what]
+    set out {}
+    foreach l [split $text \n] { if {[regexp $re $l]} { lappend out $l } }
+    return $out
+}
+
+# A datasheet's text held against what it must show: its parameter table is the one the
+# parameter file in force gives (params, "" for loop/beh_params.csv), row for row; and
+# when recs holds records (sweep::records of the run's build/loop/beh/full), its sweep
+# table is theirs, row for row (every printed digit: amplitude, both SNDRs, their
+# difference, THD), and so is the table of peak SNDR, DR and THD (ilma::spec::load
+# first). A list of problems, one per row that differs, is missing or is extra.
+proc sweep::datasheet_check {text {params {}} {recs {}}} {
+    set bad {}
+    set pairs [list params [split [string trimright [param_table $params] \n] \n]]
+    if {[llength $recs]} {
+        lappend pairs sweep [split [string trimright [sweep_table $recs] \n] \n]
+        lappend pairs figures [split [string trimright [figure_table [figures $recs]] \n] \n]
+    }
+    foreach {what want} $pairs {
+        set have [Rows $text $what]
+        set n [expr {max([llength $have], [llength $want])}]
+        for {set i 0} {$i < $n} {incr i} {
+            set h [lindex $have $i]; set w [lindex $want $i]
+            if {$h eq $w} continue
+            if {$h eq ""} { lappend bad "$what table: row [expr {$i + 1}] missing, wanted \"$w\""; continue }
+            if {$w eq ""} { lappend bad "$what table: an extra row \"$h\""; continue }
+            lappend bad "$what table, row [expr {$i + 1}]: \"$h\", wanted \"$w\""
+        }
+    }
+    return $bad
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
 ilma::main loop_sweep.tcl {
     set out ""
     set dir [ilma::root build loop beh full]
@@ -63,27 +163,20 @@ ilma::main loop_sweep.tcl {
     ilma::spec::load
     set recs [sweep::records $dir]
     if {[llength $recs] < 3} { error "[llength $recs] full records under $dir: run make beh-full" }
-    lassign [sweep::full_form] famps fn
-    set have [lmap r $recs {format %g [dict get $r amp]}]
-    set missing {}
-    foreach a $famps { if {[format %g $a] ni $have} { lappend missing $a } }
-    set short [lsearch -all -inline -not -exact [lmap r $recs {dict get $r n}] $fn]
     if {$out eq ""} {
-        if {[llength $missing] || [llength $short]} {
+        set why [sweep::incomplete $recs]
+        if {$why ne ""} {
             set out [ilma::root build loop beh_datasheet.md]
-            puts "loop_sweep: writing $out, not the committed loop/beh_datasheet.md: the sweep lacks [join $missing {, }] dBFS or holds records shorter than $fn points (make beh-full)"
+            puts "loop_sweep: writing $out, not the committed loop/beh_datasheet.md: $why (make beh-full)"
         } else {
             set out [ilma::root loop beh_datasheet.md]
         }
     }
 
     # figures of both views
+    set figs [sweep::figures $recs]
     foreach v {beh tcl} {
-        set pairs($v) [lmap r $recs {list [dict get $r amp] [dict get [dict get $r $v] sndr]}]
-        lassign [loop::peak $pairs($v)] peak($v) apk($v)
-        set dr($v) [loop::dr $pairs($v)]
-        set thd($v) ""
-        foreach r $recs { if {[dict get $r amp] == -6} { set thd($v) [dict get [dict get $r $v] thd] } }
+        foreach k {peak apk dr thd} { set ${k}($v) [dict get $figs $v $k] }
     }
     set src "behavioural view, tt, [dict get [lindex $recs 0] n]-point records, seed 1"
     ilma::spec::record sndr_peak tt beh [format %.2f $peak(beh)] "$src: mean of three neighbouring amplitudes around $apk(beh) dBFS"
@@ -129,11 +222,7 @@ ilma::main loop_sweep.tcl {
     be seeded here), the same samples the reference loop takes.\n\n"
     append md "## Parameters (`loop/beh_params.csv`, collected from the transistor benches)\n\n"
     append md "| name | value | unit | source |\n|---|---|---|---|\n"
-    dict for {k r} [loop::beh_rows] {
-        set s [dict get $r source]
-        set mark [expr {[string match bench:* $s] ? "" : " **(no bench yet: in the not-met list)**"}]
-        append md "| `$k` | [format %.5g [dict get $r value]] | [dict get $r unit] | $s$mark |\n"
-    }
+    append md [sweep::param_table]
     append md "\n## Against the reference loop\n\n"
     append md "CI holds the view against `loop::run` (tests/test_beh.tcl): the same bits for 256\
     cycles and states within 1 mV, noiseless and with noise; the planted fault (first\
@@ -145,19 +234,9 @@ ilma::main loop_sweep.tcl {
     in the harmonics' bins. A single-bit loop's small-signal SNDR scatters by a few dB from\
     one amplitude to the next (idle patterns), in both views alike.\n\n"
     append md "| amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |\n|---|---|---|---|---|\n"
-    foreach r $recs {
-        set b [dict get $r beh]; set t [dict get $r tcl]
-        append md [format "| %g | %.2f | %.2f | %+.2f | %.1f |\n" [dict get $r amp] [dict get $b sndr] [dict get $t sndr] \
-            [expr {[dict get $b sndr] - [dict get $t sndr]}] [dict get $b thd]]
-    }
+    append md [sweep::sweep_table $recs]
     append md "\n| figure | behavioural | reference loop | spec row (limit, brief) |\n|---|---|---|---|\n"
-    foreach {what a b row} [list "peak SNDR (dB)" $peak(beh) $peak(tcl) sndr_peak "DR (dB)" $dr(beh) $dr(tcl) dr \
-                               "THD at -6 dBFS (dBc)" $thd(beh) $thd(tcl) thd] {
-        set rw [ilma::spec::row $row]
-        set fa [expr {$a eq "" ? "not run" : [format %.2f $a]}]
-        set fb [expr {$b eq "" ? "not run" : [format %.2f $b]}]
-        append md "| $what | $fa | $fb | $row: [expr {[dict get $rw sense] eq "min" ? ">=" : "<="}] [dict get $rw limit] ([dict get $rw brief]), [dict get $rw kind] |\n"
-    }
+    append md [sweep::figure_table $figs]
     append md "\nThe binding rows are judged on the extracted transistor view; these are the\
     behavioural view's own figures, recorded as view `beh`.\n\n"
     append md "!\[SNDR against amplitude, both views\](plots/beh_sndr.svg)\n\n"
@@ -171,4 +250,5 @@ ilma::main loop_sweep.tcl {
     ilma::write $out $md
     puts "wrote $out"
     puts [format "peak SNDR beh %.2f tcl %.2f; DR beh %.2f tcl %.2f" $peak(beh) $peak(tcl) $dr(beh) $dr(tcl)]
+}
 }

@@ -1,6 +1,7 @@
-# The brief's noise check (loop/noise_check.tcl): the OTA's input noise as the
+# The noise check the brief asks for (loop/noise_check.tcl): the OTA's input noise as the
 # behavioural view sizes it, rebuilt as trrandom sources after setseed, run as a static
-# transient and held against the OTA bench's .noise spectrum within 1 dB. Included by the
+# transient and held against the OTA bench's .noise spectrum within 1 dB (our tolerance:
+# the brief gives none). Included by the
 # top Makefile (include loop/noise.mk).
 #   make noise-check   build/ota/res/noise_check_tt.txt from the tt bench's record
 #                      (two ngspice processes side by side, about 45 s)

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
-# The brief's noise check: the OTA's input-referred noise as the behavioural view sizes
-# it (loop/beh_params.csv's two parameters: S(f) = vn_white^2 + kf/f, kf from vn_1k)
+# The noise check the brief asks for ("trnoise sources that are checked against .noise on
+# a static case"): the OTA's input-referred noise as the behavioural view sizes it
+# (loop/beh_params.csv's two parameters: S(f) = vn_white^2 + kf/f, kf from vn_1k)
 # rebuilt as transient noise sources, run in a static transient, and its Welch spectrum
-# held against the OTA bench's .noise spectrum within 1 dB.
+# held against the OTA bench's .noise spectrum within 1 dB. The brief names the check
+# but no tolerance: the 1 dB is ours (a factor of 2 in power is 3 dB, in density 6 dB).
 #   tclsh loop/noise_check.tcl ?-corner tt? ?-spectrum CSV? ?-seed N? ?-out DIR?
 #                              ?-model 1f|alpha? ?-freqs LIST? ?-n K? ?-white F?
 #   CSV    the bench's spectrum (f,vn: Hz, V/rtHz, differential); its figures are the
@@ -48,6 +50,7 @@ source [file join [file dirname [file normalize [info script]]] loop_files.tcl]
 namespace eval nchk {
     variable usage "usage: tclsh loop/noise_check.tcl ?-corner tt? ?-spectrum CSV? ?-seed N? ?-out DIR? ?-model 1f|alpha? ?-freqs LIST? ?-n K? ?-white F?"
     variable freqs {20 50 100 200 500 1000 2000 5000 10000 20000 50000 100000}
+    # our tolerance, not the brief's (it gives none)
     variable tol_db 1.0
     # half-width of the averaging band, decades
     variable band 0.1666666666666667

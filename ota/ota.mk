@@ -11,7 +11,7 @@ OTA_MC_RES  := build/ota/res/ota_mc_tt_sch.txt build/ota/res/ota_psrr_tt_sch.txt
 OTA_CELLS   := ota ota_core ota_bias ota_cmfb
 OTA_TBS     := ac dc loop swing slew noise psrr cmfb cmloop
 OTA_SRC     := $(OTA_CELLS:%=ota/%.sch) $(OTA_CELLS:%=ota/%.sym) $(OTA_TBS:%=ota/ota_tb_%.sch) \
-               ota/ota_sizes.csv ota/ota_params.csv ota/ota_bench.tcl ota/ota_files.tcl spec/spec.tcl
+               ota/ota_sizes.csv ota/ota_params.csv ota/ota_bench.tcl ota/ota_files.tcl ota/ota_offset.tcl spec/spec.tcl
 
 .PHONY: ota-size ota-sch ota-sim ota-pexsim ota-faults-sim ota-datasheet ota-signoff
 

@@ -11,10 +11,14 @@
 #          (supply to output at 1 kHz in unity feedback, worst of RUNS mismatch samples),
 #          cmfb (the clocked CMFB: output common mode over cycles from a kicked start),
 #          cmloop (the CMFB loop's gain and phase margin by a probe; schematic only)
-#   VIEW:  sch (xschem netlist) or pex (Magic RC extraction, build/ota/ota_pex.spice)
+#   VIEW:  sch (xschem netlist) or pex (Magic RC extraction, build/ota/ota_pex.spice),
+#          or beh: the loop's behavioural OTA (loop/va/dsm_ota.va with its card and
+#          beh_params.csv, loop::beh_ota_netlist) in the cell's place, on the benches its
+#          parameters come from (swing, ac, slew) at tt, measured by the same code
 # Environment: ILMA_SIZES overrides ota/ota_sizes.csv (planted faults use it),
 # ILMA_FAULT=cmfb_open draws the top with the CMFB's output net opened (the brief's
-# fault), ILMA_TAG names the run folder and result file apart from the clean runs.
+# fault), ILMA_TAG names the run folder and result file apart from the clean runs,
+# ILMA_BEH_PARAMS gives view beh another beh_params.csv (a planted model; ILMA_TAG with it).
 # The bench schematic is netlisted by xschem into the run folder; this script only adds
 # the model sections, parameters, the CMFB's DC path and the ngspice control script.
 #
@@ -35,9 +39,11 @@ source [file join [file dirname [info script]] ota_files.tcl]
 
 ilma::main ota_bench.tcl {
     set usage "usage: tclsh ota/ota_bench.tcl BENCH CORNER VIEW ?RUNS?"
-    set benches {ac dc loop tran mc swing slew noise psrr cmfb cmloop}
-    # the spec table knows more views (beh, mc) than a transistor bench can run
+    set benches [ota::benches]
+    # the spec table knows more views (mc) than a bench can run
     set benchviews {sch pex}
+    # the behavioural OTA is the typical loop's: the benches and corner of its parameters
+    set behbenches {swing ac slew}
     set given $argv
     if {![llength $argv] || [llength $argv] > 4} { error "$usage (got: $given)" }
     # also accepted as one word, BENCH_CORNER_VIEW, as make's pattern rules give it
@@ -50,15 +56,22 @@ ilma::main ota_bench.tcl {
     if {$bench ni $benches} { error "unknown bench \"$bench\"; the benches are [join $benches {, }]" }
     ilma::spec::load
     set cd [ilma::spec::corner $corner]
-    if {$view ni $benchviews} {
+    if {$view eq "beh"} {
+        if {$bench ni $behbenches} { error "view beh runs the benches [join $behbenches {, }] only (those its parameters come from)" }
+        if {$corner ne "tt"} { error "view beh is the typical loop's model: corner tt only" }
+    } elseif {$view ni $benchviews} {
         set known [ilma::spec::views]
-        if {$view in $known} { error "view \"$view\" is not a transistor bench's; this bench runs [join $benchviews { and }] only" }
-        error "unknown view \"$view\"; this bench runs [join $benchviews { and }] (the spec's views are [join $known {, }])"
+        set runs_on [expr {$bench in $behbenches ? "sch, pex and beh" : [join $benchviews { and }]}]
+        if {$view in $known} { error "view \"$view\" is not a transistor bench's; this bench runs $runs_on only" }
+        error "unknown view \"$view\"; this bench runs $runs_on (the spec's views are [join $known {, }])"
     }
     if {$bench eq "cmloop" && $view ne "sch"} { error "bench cmloop breaks the CMFB net between the cells: schematic view only" }
     if {$runs eq ""} { set runs 30 }
     if {![string is integer -strict $runs] || $runs < 2} { error "RUNS \"$runs\" is not a Monte Carlo run count of 2 or more" }
     set tag [expr {[info exists ::env(ILMA_TAG)] ? "_$::env(ILMA_TAG)" : ""}]
+    set behparams [expr {[info exists ::env(ILMA_BEH_PARAMS)] ? $::env(ILMA_BEH_PARAMS) : ""}]
+    if {$behparams ne "" && ($view ne "beh" || $tag eq "")} { error "ILMA_BEH_PARAMS is for view beh, with ILMA_TAG naming the run apart from the clean one" }
+    if {$view eq "beh"} { source [ilma::root loop beh_model.tcl] }
     set name ota_${bench}_${corner}_${view}$tag
 
     # the sizes in force and the design's own (see below), read before anything runs so
@@ -73,18 +86,14 @@ ilma::main ota_bench.tcl {
     # the loop's figures that the swing, slew, Monte Carlo and clocked benches take
     source [ilma::root loop loop_files.tcl]
     set lsz [loop::sizes]
-    set lwant [dict get {swing {gain_swing} mc {gain_swing} slew {cs1 ci1 cs2 step1_max t_settle}
-                         cmfb {t_nov} ac {} dc {} loop {} tran {} noise {} psrr {} cmloop {}} $bench]
-    foreach k $lwant { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
+    foreach k [ota::bench_loop $bench] { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
     set fault [expr {[info exists ::env(ILMA_FAULT)] ? $::env(ILMA_FAULT) : ""}]
     if {$fault ni {"" cmfb_open}} { error "unknown ILMA_FAULT \"$fault\"; the schematic fault drawn here is cmfb_open" }
     set tbdir [ilma::root ota]
     set dir [ilma::rundir $name]
 
     # --- the netlist: xschem, with the cell's sizes from the sizes file in force --------
-    set sch [dict get {ac ota_tb_ac dc ota_tb_dc loop ota_tb_loop tran ota_tb_loop mc ota_tb_swing
-                       swing ota_tb_swing slew ota_tb_slew noise ota_tb_noise psrr ota_tb_psrr
-                       cmfb ota_tb_cmfb cmloop ota_tb_cmloop} $bench]
+    set sch [ota::bench_sch $bench]
     if {$sizesfile ne [ilma::root ota ota_sizes.csv] || $fault ne ""} {
         # a variant cell: redraw the cells from the other sizes (or with the fault) inside
         # the run folder, beside a copy of the bench
@@ -114,6 +123,8 @@ ilma::main ota_bench.tcl {
         if {[regexp -line {^\.subckt\s+ota_pexcore\s} $ptxt]} { set inner xxota.xcore }
         if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
         append body "\n$ptxt\n"
+    } elseif {$view eq "beh"} {
+        set body [loop::beh_ota_netlist $body $behparams]
     } elseif {$bench ne "cmloop"} {
         set body [ota::cmfb_hold $body [expr {$bench eq "cmfb"}]]
     }
@@ -134,6 +145,8 @@ ilma::main ota_bench.tcl {
     append par ".param hold_kick=[expr {$bench eq "cmfb" ? "{cm_kick}" : 0}]\n"
     set mism [expr {$bench in {mc psrr}}]
     set libs [ilma::lib_lines $cd $mism]
+    # the behavioural OTA has no kit device; its modules are loaded by the run's .spiceinit
+    if {$view eq "beh"} { set libs ""; ilma::spiceinit $dir [loop::beh_osdi] }
     set temp ".temp [dict get $cd temp]\n.option gmin=1e-15 reltol=1e-5 abstol=1e-14 vntol=1e-7\n"
     # The CMFB bench reads millivolts of common mode over 40 cycles: reltol 1e-4 and a 5 ns
     # step give the same phase-end samples within 0.1 mV on the extraction, in half the
@@ -164,8 +177,7 @@ echo "vocm_meas $&vocm_meas" >> res.txt
 echo "vos $&vos" >> res.txt
 }
     # the devices' instance paths: the bench's xota, then the cell's instance
-    set ipath [dict create ota_core xxota.xxcore ota_bias xxota.xxbias ota_cmfb xxota.xxcmfb]
-    if {$bench eq "cmloop"} { set ipath [dict create ota_core xxcore ota_bias xxbias ota_cmfb xxcmfb] }
+    set ipath [ota::bench_ipath $bench]
     foreach r $sizes {
         if {[dict get $r model] eq "cap_cmim"} continue
         set d [string tolower [dict get $r dev]]
@@ -185,8 +197,9 @@ echo "vos $&vos" >> res.txt
             }
         }
     }
-    if {$view eq "pex"} {
-        # extracted device names differ; the margins come from the schematic view
+    if {$view in {pex beh}} {
+        # extracted device names differ (and the behavioural OTA has none); the margins
+        # come from the schematic view
         set opsave [join [lsearch -all -inline -not -regexp [split $opsave \n] {vsat_|gm_|ids_|vdss_|cjd_|cgdol_|cgg_|cgsol_|lp_cgbov_}] \n]
     }
 
@@ -204,6 +217,10 @@ echo "vos $&vos" >> res.txt
         set gainvecs "let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 let adb = db(deriv(vod)/deriv(vid))"
+        # the behavioural OTA's current limit (a tanh) reaches exactly its full value past
+        # the output's limit, where vod then stands still: a gain of exactly zero, which
+        # db() refuses; 1e-12 V/V reads -240 dB there and nothing anywhere else
+        if {$view eq "beh"} { set gainvecs [string map {db(deriv(vod)/deriv(vid)) db(abs(deriv(vod)/deriv(vid))+1e-12)} $gainvecs] }
     }
 
     switch $bench {
@@ -256,9 +273,16 @@ echo \"a0_fd_db \$&a0_fd_db\" >> res.txt
         }
         loop {
             # x side = the OTA inputs (xp = inn, xn = inp), y side = the outputs
+            # then the output noise in unity feedback over the band: in band the loop's
+            # gain A/(1+A) is 1 within 1/A, so it is the input-referred noise of the
+            # noise bench again, from another circuit and another .noise run (the check
+            # of that bench's figure, ota_checks.tcl)
             set ctl "$opsave
 [ilma::loopgain_ctl {Vpp Vpn} {Ipp Ipn} {inn inp} {outp outn} {dec 40 1 10G}]
 [ugf_pm_ctl tdb tph t0_db ugf_lg pm_lg]
+noise v(outp,outn) Vpp dec 40 20 10k 1
+let vn_band_cl = onoise_total
+echo \"vn_band_cl \$&vn_band_cl\" >> res.txt
 "
         }
         tran {
@@ -329,8 +353,13 @@ wrdata cmbode.txt tdb tph
             # each sample is drawn when the netlist is parsed: reset before every run;
             # setseed fixes the sequence so every machine sees the same 30 (or 300) samples.
             # One servo sweep per sample: at its midpoint (vod = 0) vid is the offset and
-            # the supply current the operating point's.
+            # the supply current the operating point's. On the schematic, each sample's
+            # drawn parameters of every device go to draws.txt, for the offset's check
+            # against its prediction (ota_offset.tcl; the extraction's devices have other
+            # names).
+            source [ilma::root ota ota_offset.tcl]
             set mid [expr {$nsw / 2}]
+            set offdevs [expr {$view eq "sch" ? [ota::offset::devices $sizes $ipath] : {}}]
             set ctl "setseed 11
 let run = 0
 repeat $runs
@@ -343,7 +372,7 @@ repeat $runs
   let ivdd = -vdd#branch\[$mid\]
   let np = length(vod)
   echo \"$&run $&vos $&a0 $&ivdd $&amin $&np\" >> mc.txt
-  destroy all
+[ota::offset::draws_ctl $offdevs draws.txt]  destroy all
   let run = run + 1
 end
 "
@@ -352,7 +381,7 @@ end
 
     set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
-    file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt
+    file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt $dir/draws.txt $dir/nodes.txt $dir/sens.txt
     # the planted open leaves the sinks' gates floating: ngspice warns of the singular
     # matrix it then solves with gmin, which is the fault, not a broken deck
     ilma::spice $dir deck.cir [expr {$fault eq "cmfb_open" ? {warning: singular matrix} : {}}]
@@ -382,10 +411,49 @@ end
             foreach x $l { set q [expr {$q + ($x-$mu)**2}] }
             return [list $mu [expr {sqrt($q / ($n - 1))}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
         }
-        ilma::csv_write [ilma::root build ota res $name.csv] {run vos a0_db ivdd amin_db} \
+        # the offset's own check: the same bench on the nominal models, each device's
+        # parameters moved by their sigma one at a time (started from the nominal solution
+        # at vod = 0), and each sample's offset as those sensitivities predict it from the
+        # sample's own draws
+        set preds {}
+        if {[llength $offdevs]} {
+            set nomlibs [ilma::lib_lines $cd 0]
+            ilma::write $dir/nom.cir "* nominal: $name\n$par$nomlibs$temp$body\n.control\n[ota::offset::nominal_ctl $sweep nodes.txt]quit\n.endc\n.end\n"
+            ilma::spice $dir nom.cir
+            ilma::write $dir/sens.cir "* sensitivities: $name\n$par$nomlibs$temp$body\n[ota::offset::nodeset $dir/nodes.txt $mid].control\n[ota::offset::sens_ctl $offdevs sens.txt]quit\n.endc\n.end\n"
+            ilma::spice $dir sens.cir
+            set sens [ota::offset::read_sens $dir/sens.txt]
+            set bad [ota::offset::sens_problems $sens]
+            if {[llength $bad]} { error "$dir/sens.txt: [join [lrange $bad 0 2] {; }]" }
+            set preds [ota::offset::predict $sens [ota::offset::read_draws $dir/draws.txt $offdevs] $offdevs]
+            if {[llength $preds] != [llength $vs]} { error "$dir/draws.txt: [llength $preds] samples' draws for [llength $vs] offsets" }
+            lassign [ota::offset::linear_sigma $sens] slin shares
+            dict set res vos_nom [dict get $sens nom]
+            dict set res vos_lin_sigma $slin
+            lassign [stats $preds] m s
+            dict set res vos_pred_sigma $s
+            set q 0.0
+            foreach a $vs b $preds { set q [expr {$q + ($a - $b)**2}] }
+            dict set res vos_pred_rms [expr {sqrt($q / [llength $vs])}]
+            # the linear sigma by drawn parameter and by device (each cell's bias and CMFB
+            # devices summed: they move both sides alike)
+            set part [dict create]
+            set cellof [dict create]
+            foreach x $offdevs { dict set cellof [dict get $x dev] [dict get $x cell] }
+            dict for {k f} $shares {
+                lassign [split $k .] d p
+                set who [expr {[dict get $cellof $d] eq "ota_core" ? $d : [dict get $cellof $d]}]
+                foreach key [list vos_lin_$p vos_lin_$who] {
+                    dict set part $key [expr {([dict exists $part $key] ? [dict get $part $key] : 0) + $f}]
+                }
+            }
+            foreach key [lsort [dict keys $part]] { dict set res $key [expr {$slin * sqrt([dict get $part $key])}] }
+        }
+        ilma::csv_write [ilma::root build ota res $name.csv] {run vos vos_pred a0_db ivdd amin_db} \
             [lmap line [split [string trim [ilma::slurp $dir/mc.txt]] \n] {
                 lassign $line k v g i m
-                dict create run [expr {int($k)}] vos $v a0_db $g ivdd $i amin_db $m}]
+                set k [expr {int($k)}]
+                dict create run $k vos $v vos_pred [expr {[llength $preds] ? [lindex $preds $k] : ""}] a0_db $g ivdd $i amin_db $m}]
         lassign [stats $vs] m s lo hi
         dict set res mc_runs [llength $vs]
         dict set res vos_mean $m; dict set res vos_sigma $s
@@ -572,16 +640,11 @@ end
         }
         ilma::csv_write [ilma::root build ota res $name.csv] {cycle t vcm_err cmfb vbn} $csv
         set lim [dict get $pv cm_err_max]
-        # settled: the first sample after which every sample stays inside the limit
-        set settle inf
-        for {set i [expr {[llength $errs] - 1}]} {$i >= 0} {incr i -1} {
-            if {abs([lindex $errs $i 1]) > $lim} break
-            set settle [lindex $errs $i 0]
-        }
+        lassign [ota::cm_reading $errs $lim] lastmax settle
         set last [lrange $errs end-3 end]
         dict set res cm_err0 [expr {[lindex $w 0 1] - $vocm}]
         dict set res cm_err_end [lindex $errs end 1]
-        dict set res cm_err_last_max [tcl::mathfunc::max {*}[lmap e $last {expr {abs([lindex $e 1])}}]]
+        dict set res cm_err_last_max $lastmax
         # the clocked steady state: the common mode's mean over the last four phase ends
         set m 0.0
         foreach e $last { set m [expr {$m + [lindex $e 1] / [llength $last]}] }
@@ -606,8 +669,9 @@ end
     dict for {k v} $res { append t "$k $v\n" }
     ilma::write $out $t
 
-    # figures held against the specification (faulted and tagged runs record nothing)
-    if {$tag eq ""} {
+    # figures held against the specification (faulted and tagged runs record nothing, nor
+    # does the behavioural OTA: its figures are held against its parameters, loop::beh)
+    if {$tag eq "" && $view ne "beh"} {
         switch $bench {
             ac { ilma::spec::record ota_pm $corner $view [dict get $res pm] "ota_tb_ac $corner" }
             swing { ilma::spec::record ota_gain $corner $view [dict get $res a_min_db] \

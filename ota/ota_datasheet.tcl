@@ -515,6 +515,15 @@ ilma::main ota_datasheet.tcl {
         append md "The sizing's hand estimate of the offset sigma (Pelgrom, the kit's coefficients,\
         `ota/ota_hand.csv`) is [format %.2f [expr {[dict get $hand vos_sigma] * 1e3}]] mV; a sigma\
         estimated from $n samples is known to about +-[format %.0f [expr {100.0 / sqrt(2.0 * ($n - 1))}]] %.\n\n"
+        append md "Each sample's offset against the offset its own draws predict (every device's\
+        drawn threshold, mobility, length and width deviation, read back from ngspice, times\
+        its measured sensitivity; `ota/ota_offset.tcl`, 5 % gates): sigma ratio\
+        [expr {[num [get $mc vos_pred_sigma]] ? [format %.4f [expr {[get $mc vos_sigma] / [get $mc vos_pred_sigma]}]] : "not run"}], rms difference\
+        [fmt $mc vos_pred_rms 1e6 %.1f] uV. The linear sigma from the sensitivities is\
+        [fmt $mc vos_lin_sigma 1e3 %.3f] mV (threshold [fmt $mc vos_lin_delvto 1e3 %.3f], mobility\
+        [fmt $mc vos_lin_factuo 1e3 %.3f], length [fmt $mc vos_lin_l 1e3 %.3f], width\
+        [fmt $mc vos_lin_w 1e3 %.3f] mV; the bias network and the CMFB move both sides alike),\
+        the population's sigma that the samples estimate.\n\n"
     }
     append md "Supply rejection at 1 kHz (`ota_tb_psrr`, unity feedback, the same mismatch\
     sections; a symmetric cell rejects the supply perfectly, so the figure is the worst sample):\n\n"

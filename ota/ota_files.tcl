@@ -40,6 +40,31 @@ proc ota::Sizerow {r} {
     }
 }
 
+# What each OTA bench is made of, for ota_bench.tcl and the tests that hold the benches:
+# the schematic it runs, the loop's figures (loop_sizes.csv) its deck takes as .params,
+# and the instance paths (cell -> subcircuit path) at which its control script reads the
+# cells' devices.
+namespace eval ota {
+    variable bench_sch {ac ota_tb_ac dc ota_tb_dc loop ota_tb_loop tran ota_tb_loop mc ota_tb_swing
+                        swing ota_tb_swing slew ota_tb_slew noise ota_tb_noise psrr ota_tb_psrr
+                        cmfb ota_tb_cmfb cmloop ota_tb_cmloop}
+    variable bench_loop {swing {gain_swing} mc {gain_swing} slew {cs1 ci1 cs2 step1_max t_settle}
+                         cmfb {t_nov} ac {} dc {} loop {} tran {} noise {} psrr {} cmloop {}}
+}
+proc ota::benches {} { variable bench_sch; dict keys $bench_sch }
+proc ota::Bench {table bench} {
+    variable $table
+    if {![dict exists [set $table] $bench]} { error "unknown bench \"$bench\"; the benches are [join [benches] {, }]" }
+    dict get [set $table] $bench
+}
+proc ota::bench_sch {bench} { Bench bench_sch $bench }
+proc ota::bench_loop {bench} { Bench bench_loop $bench }
+# cmloop holds the three cells itself; every other bench the top ota as xota
+proc ota::bench_ipath {bench} {
+    if {$bench eq "cmloop"} { return {ota_core xxcore ota_bias xxbias ota_cmfb xxcmfb} }
+    return {ota_core xxota.xxcore ota_bias xxota.xxbias ota_cmfb xxota.xxcmfb}
+}
+
 # The rows of a size table (default ota/ota_sizes.csv), each a dict of sizecols.
 proc ota::sizes {{file {}}} {
     variable sizecols
@@ -83,6 +108,19 @@ proc ota::cmfb_hold {netlist {release 0}} {
     set hold [list "* bench only (ota_bench.tcl): the DC state the clocked CMFB keeps on cmfb" \
         "Bbench_hold cmfb 0 I=[expr {$release ? "(time > 0 ? 0 : 1)*" : ""}]1e-7*(v(cmfb)-v(vbn)-(v(outp)+v(outn))/2+v(vocm)+{hold_kick})"]
     return [join [linsert $lines [expr {$i + 1}] {*}$hold] \n]
+}
+
+# The CMFB bench's reading of its phase-end samples ({cycle error} in time order): the
+# largest error over the last four, and the cycle from which every sample stays within
+# lim (inf if the last one does not). Returns {last_max settle}.
+proc ota::cm_reading {errs lim} {
+    set settle inf
+    for {set i [expr {[llength $errs] - 1}]} {$i >= 0} {incr i -1} {
+        if {!(abs([lindex $errs $i 1]) <= $lim)} break
+        set settle [lindex $errs $i 0]
+    }
+    set last [lrange $errs end-3 end]
+    list [tcl::mathfunc::max {*}[lmap e $last {expr {abs([lindex $e 1])}}]] $settle
 }
 
 # The CMFB bench's gate: the output common mode within err_max of vocm over the last

@@ -12,6 +12,7 @@ package require ilma
 
 source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
 source [ilma::root loop loop_files.tcl]
+source [file join [file dirname [file normalize [info script]]] ota_offset.tcl]
 
 ilma::main ota_size.tcl {
     # tclsh ota/ota_size.tcl ?-out DIR?  (default ota/, the committed copies)
@@ -272,8 +273,8 @@ ilma::main ota_size.tcl {
         [dict create name cm_cycles value 40 why "CMFB bench: clock cycles simulated"] \
         [dict create name cm_settle_max value 20 why "CMFB bench: cycles within which the error must enter cm_err_max"] \
         [dict create name t_period value $LP(t_period) why "clock period (loop_sizes.csv)"] \
-        [dict create name vos_sigma_max value 6e-3 why "design target: input offset sigma at tt (issue 7)"] \
-        [dict create name vn_band_max value 60e-6 why "design target: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows [format %.0f [expr {[loop::get $lsz ota_noise_max $lf]*1e6}]] uVrms of 1/f)"] \
+        [dict create name vos_sigma_max value 6e-3 why "design target: input offset sigma at tt"] \
+        [dict create name vn_band_max value 60e-6 why "design target: input-referred noise 20 Hz..10 kHz at tt (the loop's budget allows [format %.0f [expr {[loop::get $lsz ota_noise_max $lf]*1e6}]] uVrms of 1/f)"] \
         [dict create name pm_cm_min value 45 why "design target: the CMFB loop's phase margin (it settles the common mode, not the signal)"] \
         [dict create name cc value [format %.4g $cc_val] why "CMFB hold capacitor per output (CC1, CC2), part of the OTA's own load"] \
         [dict create name cs_cmfb value [format %.4g $cs_cmfb] why "CMFB switched capacitor per side (CS1, CS2), across CC in phi2"]]
@@ -311,19 +312,43 @@ ilma::main ota_size.tcl {
         set sw [expr {$sw + 2 * 4 * $kT * $gam * [q $r gm] / $gm1**2}]
     }
     set vn_white [expr {sqrt($sw)}]
-    # offset (Pelgrom, the kit's coefficients)
-    set var 0.0
+    # offset: every parameter the kit's mismatch law draws (ota::offset::law, read from the
+    # kit's files: delvto and factuo over sqrt(m W L), and an absolute sigma on L and on W
+    # that no area shrinks), each referred to the input by the current it moves in a device
+    # of one side, over gm1: gm dVth; I dbeta/beta; I dW/W; and for L, I (1/L + gm/ID dVth/dL)
+    # dL, the threshold's slope against L from the tables' Vth at the device's density over
+    # the neighbouring table lengths (lengths a factor 2 apart, so this term is the roughest,
+    # and it is a few per cent of the variance). The cascodes carry the current set below
+    # them and the tail and the bias network act on both sides alike: left out here, while
+    # the mc bench's sensitivity deck measures every device.
+    proc dvth_dl {model L density} {
+        set ls [ilma::table::lengths $model]
+        # at a table length its two neighbours (one at the ends); between two, those two
+        set i [lsearch -exact [lmap l $ls {expr {abs($l - $L) <= 1e-6 * $l}}] 1]
+        if {$i >= 0} {
+            set a [lindex $ls [expr {max(0, $i - 1)}]]
+            set b [lindex $ls [expr {min([llength $ls] - 1, $i + 1)}]]
+        } else {
+            set i [lsearch -real -sorted -bisect $ls $L]
+            set a [lindex $ls $i]; set b [lindex $ls [expr {$i + 1}]]
+        }
+        set va [dict get [ilma::table::at_density $model $a $density] Vth]
+        set vb [dict get [ilma::table::at_density $model $b $density] Vth]
+        expr {($vb - $va) / ($b - $a)}
+    }
+    set vparts [dict create delvto 0.0 factuo 0.0 l 0.0 w 0.0]
     foreach r {in snk psrc} {
         set m [dict get $roles $r model]
-        set mm [ilma::mismatch $m]
-        set area [expr {[q $r wum] * [q $r L] * 1e6}]
-        set svt [expr {[dict get $mm delvto] / sqrt($area)}]
-        set sb [expr {[dict get $mm factuo] / sqrt($area)}]
-        set vth_part [expr {[q $r gm] * $svt / $gm1}]
-        set beta_part [expr {[q $r id] * $sb / $gm1}]
-        set var [expr {$var + 2 * ($vth_part**2 + $beta_part**2)}]
+        set sg [ota::offset::sigmas $m [q $r wum] [expr {[q $r L] * 1e6}]]
+        set idr [q $r id]
+        set di [dict create \
+            delvto [expr {[q $r gm] * [dict get $sg delvto]}] \
+            factuo [expr {$idr * [dict get $sg factuo]}] \
+            l [expr {$idr * (1.0 / [q $r L] + [q $r gmid] * [dvth_dl $m [q $r L] [q $r density]]) * [dict get $sg l]}] \
+            w [expr {$idr * [dict get $sg w] / ([q $r wum] * 1e-6)}]]
+        dict for {k v} $di { dict set vparts $k [expr {[dict get $vparts $k] + 2 * ($v / $gm1)**2}] }
     }
-    set vos_sigma [expr {sqrt($var)}]
+    set vos_sigma [expr {sqrt([tcl::mathop::+ {*}[dict values $vparts]])}]
     set icore [expr {2*$I1 + 2*$I2}]
 
     # --- the extreme corners before any simulation ---------------------------------------
@@ -359,7 +384,9 @@ ilma::main ota_size.tcl {
     }
 
     ilma::csv_write [file join $outdir ota_hand.csv] {name value why} [list \
-        [dict create name vos_sigma value [format %.4g $vos_sigma] why "input offset sigma: Pelgrom with the kit's delvto and factuo"] \
+        [dict create name vos_sigma value [format %.4g $vos_sigma] why "input offset sigma: the kit's mismatch law (delvto, factuo, L and W draws) through input pair, sinks and p sources"] \
+        {*}[lmap k {delvto factuo l w} {dict create name vos_sigma_$k value [format %.4g [expr {sqrt([dict get $vparts $k])}]] \
+            why "input offset sigma from the kit's $k draws alone"}] \
         [dict create name ivdd value [format %.4g [expr {$icore + $ibias}]] why "supply current: tail, the two cascode branches and the bias network"] \
         [dict create name a0_db value [format %.2f [expr {20*log10($a0)}]] why "DC gain from table gm/gds at the table's Vds"] \
         [dict create name a0_fault_db value [format %.2f [expr {20*log10($a0f)}]] why "DC gain with M5..M8 at the kit minimum L (same W)"] \
@@ -402,7 +429,8 @@ ilma::main ota_size.tcl {
     append md [format "- unity-gain frequency into the smallest load gm1 / (2 pi Ctot) = %.1f MHz (Ctot %.0f fF), phase margin about %.0f deg\n" [expr {$ugf/1e6}] [expr {$ctot*1e15}] $pm]
     append md [format "- slew rate Itail / Ctot into the largest load = %.1f V/us (the loop asks %.1f)\n" [expr {$sr/1e6}] [expr {[loop::get $lsz sr1_min $lf]/1e6}]]
     append md [format "- input-referred thermal noise %.0f nV/rtHz (the sinks' gm3/gm1 = %.1f dominates)\n" [expr {$vn_white*1e9}] [expr {[q snk gm]/$gm1}]]
-    append md [format "- input offset from mismatch, sigma: %.1f mV (Pelgrom, the kit's coefficients)\n" [expr {$vos_sigma*1e3}]]
+    append md [format "- input offset from mismatch, sigma: %.2f mV (the kit's mismatch law: threshold %.2f mV, mobility %.2f mV, length %.2f mV, width %.3f mV; the length's 3 nm is not scaled by area)\n" \
+        [expr {$vos_sigma*1e3}] {*}[lmap k {delvto factuo l w} {expr {sqrt([dict get $vparts $k])*1e3}}]]
     append md [format "- bias: vicm %.2f V, vmn %.2f V, vmp %.2f V\n" $vicm $vmn $vmp]
     append md "\nAt the extreme corners, before any simulation: each device's gm/ID from the tables at\
     that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds\

@@ -555,22 +555,55 @@ proc sign::fault {kind} {
 }
 
 # ---------------------------------------------------------------- gate
-# Exit 1 unless every named result file passes.
-proc sign::check {files} {
+# Why one result file fails its gate, "" when it passes. Every term is read on its own:
+# DRC a count of 0 and the word pass; LVS match with no reason line; the ring check
+# pass overall, for each cell it names, with no ring open, and its self test; the
+# extraction pass with an operating point; a fault caught.
+proc sign::why_fails {f} {
+    if {![file exists $f]} { return "missing" }
+    set t [ilma::slurp $f]
+    switch -glob -- [file tail $f] {
+        drc.txt - drc_*.txt {
+            if {![regexp -line {^drc_count 0$} $t]} { return "drc_count [expr {[regexp -line {^drc_count (\S+)} $t -> n] ? $n : "none"}]" }
+            if {![regexp -line {^drc pass$} $t]} { return "not drc pass" }
+        }
+        lvs.txt - lvs_*.txt {
+            if {![regexp -line {^lvs match$} $t]} { return "not lvs match" }
+            if {[regexp -line {^reason: (.*)$} $t -> r]} { return "reason: $r" }
+        }
+        ring.txt {
+            if {![regexp -line {^ring pass$} $t]} { return "ring not pass" }
+            if {![regexp -line {^selftest pass$} $t]} { return "selftest not pass" }
+            foreach {- c v} [regexp -all -line -inline {^ring_(\S+) (\S+)$} $t] {
+                if {$v ne "pass"} { return "ring of $c $v" }
+            }
+            if {![regexp -line {^ring_\S+ } $t]} { return "no cell checked" }
+            if {[regexp -line {^check (\S+): .*(open|outside|no contacts)} $t l]} { return $l }
+        }
+        pex.txt {
+            if {![regexp -line {^pex pass$} $t]} { return "not pex pass" }
+            if {![regexp -line {^pex_op ok$} $t]} { return "no operating point" }
+        }
+        default {
+            if {![regexp -line {^caught yes$} $t]} { return "not caught" }
+        }
+    }
+    return ""
+}
+
+# The gate over several result files (the top and each cell): each that fails, with why.
+proc sign::verdicts {files} {
     set bad {}
     foreach f $files {
-        if {![file exists $f]} { lappend bad "$f: missing"; continue }
-        set t [ilma::slurp $f]
-        set ok 0
-        switch -glob -- [file tail $f] {
-            drc.txt - drc_*.txt { set ok [regexp -line {^drc_count 0$} $t] }
-            lvs.txt - lvs_*.txt { set ok [regexp -line {^lvs match$} $t] }
-            ring.txt { set ok [expr {[regexp -line {^ring pass$} $t] && [regexp -line {^selftest pass$} $t]}] }
-            pex.txt  { set ok [regexp -line {^pex pass$} $t] }
-            default  { set ok [regexp -line {^caught yes$} $t] }
-        }
-        if {!$ok} { lappend bad "$f: [lindex [split $t \n] 0]" }
+        set w [why_fails $f]
+        if {$w ne ""} { lappend bad "$f: $w" }
     }
+    return $bad
+}
+
+# Exit 1 unless every named result file passes.
+proc sign::check {files} {
+    set bad [verdicts $files]
     if {[llength $bad]} {
         puts stderr "sign-off gate failed:\n  [join $bad "\n  "]"
         exit 1

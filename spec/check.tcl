@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Holds every measured figure against the specification table, writes the report and
-# prints the not-met list. Exit 1 when the gate says CI must fail (a binding row not
-# met once a release is out); with -release, also when the not-met list holds any row,
-# because no release is cut while it does. A mistake in the options is one line on
+# prints the not-met list (the checklist's test evidence from the last whole test run,
+# build/test/results.txt). Exit 1 when the gate says CI must fail (once a release is out,
+# anything in the list but a row out of reach); with -release, also before, because no
+# release is cut while the list holds anything but rows out of reach. A mistake in the options is one line on
 # stderr and exit 1 (exit 2 is nokit's).
 #
 #   tclsh spec/check.tcl ?-spec FILE? ?-meas DIR? ?-report FILE? ?-release?
@@ -39,11 +40,12 @@ ilma::main check.tcl {
     set n [ilma::spec::notmet_print]
     puts "report: $md"
     if {[ilma::spec::gate]} {
-        puts "spec gate: FAIL (release [ilma::spec::release], $n binding rows not met)"
+        puts "spec gate: FAIL (release [ilma::spec::release], [ilma::spec::blocking] entries of the not-met list beside the rows out of reach)"
         exit 1
     }
-    if {$cutting && $n} {
-        puts "no release while the not-met list holds $n rows"
+    set b [ilma::spec::blocking]
+    if {$cutting && $b} {
+        puts "no release while the not-met list holds $b entries beside the rows out of reach"
         exit 1
     }
     exit 0

@@ -1,7 +1,10 @@
 # ILMA specification table: the one file that holds every row of the brief's table.
 # Read by tcl/ilma/spec.tcl. Each row: the brief's figure (never edited), the limit in
-# force, a revision count and its written reason. A limit may change once, from hand
-# analysis, by a factor of 2 at most (6 dB, 10 degrees of phase margin).
+# force, a revision count and its written reason. No limit is ever eased: the checker
+# refuses a limit looser than the brief's figure, whatever the brief allows its first
+# milestone; a row may only be made stricter (rev 1, decision tightened, a reason). A row
+# that analysis and three recorded attempts show out of reach names their committed
+# reports (`attempts`) and still stands in the not-met list with its best figure.
 #
 # release: "none" until the first release is cut; from then on a binding miss fails CI.
 release none
@@ -26,7 +29,7 @@ view pex "Magic RC extraction of the layout"
 view beh "Verilog-A behavioural view"
 view mc  "Monte Carlo, worst sample at tt"
 
-# The first milestone (issue 6, 2026-12-16): the decision on every row, with its hand
+# The first milestone (2026-12-16): the decision on every row, with its hand
 # analysis. The numbers quoted are the loop's, in loop/loop_note.md and loop_sizes.csv,
 # which loop/loop_size.tcl writes from the reference loop; after this milestone no limit
 # changes again.
@@ -35,6 +38,11 @@ milestone M1
 # Behavioural-view parameters: a row without a bench record behind it stands in the
 # not-met list until its bench exists.
 parameters loop/beh_params.csv
+
+# The brief's checklist: every requirement, cell, bench, view, acceptance line, fault and
+# hand-over view with the evidence that marks it built; what is not built stands in the
+# not-met list.
+checklist spec/brief_items.tcl
 
 row sndr_peak {quantity "peak SNDR in 10 kHz" unit dB sense min brief 70 limit 70
     kind binding block modulator corners {tt ss_hot ff_cold} views {pex} rev 0 reason ""

@@ -13,41 +13,91 @@ if {[lindex $argv 0] eq "-tracked"} {
     set argv [lrange $argv 2 end]
 }
 set files [lsort [glob -nocomplain [file join $here test_*.tcl]]]
+set whole [expr {![llength $argv]}]
 if {[llength $argv]} {
     set files {}
     foreach a $argv { lappend files [file normalize $a] }
 }
 set pass 0; set fail 0; set nokit 0; set failed {}
+# every case's result, for the checklist's evidence and build/test/results.txt
+set results [dict create]
+set lines {}
+# one case's line; name: the case's name when known (a "#case" line said it)
+proc count {line {name ""}} {
+    global pass fail nokit failed results lines
+    lappend lines $line
+    set res [lindex [split $line] 0]
+    if {$name eq ""} { regexp {^\S+ (.*?)(?:: .*)?$} $line -> name }
+    dict set results $name $res
+    switch $res {
+        PASS  { incr pass }
+        FAIL  { incr fail; lappend failed $line }
+        NOKIT { incr nokit }
+    }
+    puts $line
+}
 foreach f $files {
     set rc [catch {exec tclsh $f 2>@1} out]
-    set seen 0
+    set name ""
     foreach line [split $out \n] {
         switch -glob -- $line {
-            "PASS *"  { incr pass; incr seen; puts $line }
-            "FAIL *"  { incr fail; incr seen; lappend failed $line; puts $line }
-            "NOKIT *" { incr nokit; incr seen; puts $line }
+            "#case *" { set name [lindex [string range $line 6 end] 1] }
+            "PASS *" - "FAIL *" { count $line $name; set name "" }
+            "NOKIT *" {
+                # NOKIT only while PDK names no kit of ours; under it, the kit must be there
+                if {[ilma::no_kit_named]} { count $line $name } else {
+                    count "FAIL [string range $line 6 end] (a NOKIT with PDK=$::env(PDK): the kit must be there)" $name
+                }
+                set name ""
+            }
         }
     }
     # test files exit 0 whatever their cases did; a non-zero exit is a crash
     if {$rc} {
-        incr fail; lappend failed "FAIL [file tail $f]: crashed"
-        puts "FAIL [file tail $f]: crashed: [string range $out end-800 end]"
+        count "FAIL [file tail $f]: crashed: [string map {\n { | }} [string range $out end-800 end]]" [file tail $f]
+    }
+}
+# A case of the runner's own: script returns the problems (none: pass); an error fails.
+proc own_case {name script} {
+    if {[catch {uplevel #0 $script} p]} {
+        count "FAIL $name: $p" $name
+    } elseif {[llength $p]} {
+        count "FAIL $name: [join $p {; }]" $name
+    } else {
+        count "PASS $name" $name
     }
 }
 if {$tracked ne ""} {
-    set name "make test: no tracked file changed since the flow began"
-    if {[catch {ilma::tracked_changes $tracked [ilma::root]} ch]} {
-        set line "FAIL $name: $ch"
-    } elseif {[llength $ch]} {
-        set line "FAIL $name: changed: [join $ch {, }]"
-    } else {
-        set line "PASS $name"
+    own_case "make test: no tracked file changed since the flow began" {
+        set ch [ilma::tracked_changes $tracked [ilma::root]]
+        expr {[llength $ch] ? [list "changed: [join $ch {, }]"] : {}}
     }
-    puts $line
-    if {[string match PASS* $line]} { incr pass } else { incr fail; lappend failed $line }
 }
-# the not-met list is printed by the spec checker from every figure measured so far
-if {![catch {ilma::spec::notmet_print} msg]} {} else { puts "not-met list unavailable: $msg" }
+# The checklist's test evidence names cases: after a whole run each must have run, or an
+# item would stand unbuilt for a renamed test.
+if {$whole} {
+    own_case "checklist: every test its evidence names ran" {
+        ilma::spec::load
+        set miss {}
+        foreach x [ilma::brief::test_globs] {
+            lassign $x id g
+            set hit 0
+            dict for {n r} $results { if {[string match $g $n]} { set hit 1; break } }
+            # an item whose block is not drawn yet names tests still to be written
+            if {!$hit && ![ilma::brief::waiting $id]} { lappend miss "no case matches $id: $g" }
+        }
+        set miss
+    }
+}
+# a whole run's cases are the evidence `make report` reads for the checklist
+if {$whole} {
+    file mkdir [ilma::root build test]
+    set t ""
+    dict for {n r} $results { append t "[list $r $n]\n" }
+    ilma::write [ilma::root build test results.txt] $t
+}
+# the not-met list from every figure measured so far and this run's cases
+if {[catch {ilma::spec::load; ilma::spec::notmet_print "" $results} msg]} { puts "not-met list unavailable: $msg" }
 puts ""
 foreach l $failed { puts $l }
 if {$nokit} { puts "nokit: $nokit" }

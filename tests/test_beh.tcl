@@ -519,3 +519,196 @@ ilma::test "gate (3): noisy 4096-cycle records (the same samples in both): SNDRs
     puts "  SNDR behavioural $sb dB, Tcl $st dB ([dict get $run seconds] s for [dict get $run cycles] cycles)"
     ilma::expect {[loop::agree_sndr $sb $st 1.0]} "SNDR $sb vs $st dB"
 }
+
+# --- the model through benches of its own kind --------------------------------------------
+# Both views read beh_params.csv, so the agreement gates above cannot see a parameter that
+# the model does not honour: these benches measure the model itself. The OTA runs the
+# transistor OTA's own benches (ota/ota_bench.tcl, view beh), each figure held against its
+# parameter and its source record (loop::beh::ota_items); planted models run the same
+# benches from a copy of beh_params.csv with one value changed (ILMA_BEH_PARAMS), and are
+# held against the committed file and records, as a model that ignores its parameter
+# would be.
+source [ilma::root loop beh_params.tcl]
+set resdir [ilma::root build ota res]
+
+# Runs the behavioural OTA on one bench under a tag (bchar: this test's runs), with a
+# parameter file when given. Each run once.
+proc beh_bench {bench tag {params ""}} {
+    global beh_bench_done
+    if {![info exists beh_bench_done($bench,$tag)]} {
+        set ev [list ILMA_TAG=$tag]
+        if {$params ne ""} { lappend ev ILMA_BEH_PARAMS=$params }
+        exec env {*}$ev tclsh [ilma::root ota ota_bench.tcl] $bench tt beh 2>@1
+        set beh_bench_done($bench,$tag) 1
+    }
+}
+
+# A copy of beh_params.csv with row name's value through how (a lambda of the value).
+proc beh_params_copy {tag name how} {
+    set rows {}
+    foreach r [ilma::csv_read [ilma::root loop beh_params.csv]] {
+        if {[dict get $r name] eq $name} { dict set r value [apply [list v $how] [dict get $r value]] }
+        lappend rows $r
+    }
+    set f [file join $::outroot params_$tag.csv]
+    ilma::csv_write $f {name value unit source why} $rows
+    return $f
+}
+
+# A value just past (k 1.001) or just inside (0.999) a tolerance on side s (+1 or -1)
+# of want, as ilma::agree judges it (rel: relative to the larger magnitude).
+proc edge {want tol mode s k} {
+    if {$mode eq "abs"} { return [expr {$want + $s * $k * $tol}] }
+    if {$s > 0} { return [expr {$want / (1.0 - $k * $tol)}] }
+    return [expr {$want * (1.0 - $k * $tol)}]
+}
+
+ilma::test "behavioural OTA on the OTA's benches: gain over the swing, output limit, UGF, slew rate at their parameters and records" {
+    ilma::kit
+    foreach b {swing ac slew} { beh_bench $b bchar }
+    set items [loop::beh::ota_items $::resdir _bchar]
+    foreach it $items {
+        lassign $it k against v want tol mode
+        puts [format "  %-8s %.6g against %s %.6g (%+.3g%s)" $k $v $against $want \
+            [expr {$mode eq "rel" ? 100.0 * ($v / $want - 1) : $v - $want}] [expr {$mode eq "rel" ? " %" : ""}]]
+    }
+    set p [loop::beh::judge $items]
+    ilma::expect {![llength $p]} [join $p "; "]
+}
+
+ilma::test "behavioural OTA gate: one item just past its tolerance fails, each side, every item; just inside passes" {
+    ilma::kit
+    foreach b {swing ac slew} { beh_bench $b bchar }
+    set items [loop::beh::ota_items $::resdir _bchar]
+    ilma::expect {[llength $items] == 8} "[llength $items] items"
+    set i 0
+    foreach it $items {
+        lassign $it k against v want tol mode
+        foreach s {1 -1} {
+            set past [lreplace $items $i $i [lreplace $it 2 2 [edge $want $tol $mode $s 1.001]]]
+            set p [loop::beh::judge $past]
+            ilma::expect {[llength $p] == 1 && [string match "$k: *$against*" [lindex $p 0]]} "$k against $against, side $s just past: $p"
+            set in [lreplace $items $i $i [lreplace $it 2 2 [edge $want $tol $mode $s 0.999]]]
+            ilma::expect {![llength [loop::beh::judge $in]]} "$k against $against, side $s just inside: [loop::beh::judge $in]"
+        }
+        set p [loop::beh::judge [lreplace $items $i $i [lreplace $it 2 2 NaN]]]
+        ilma::expect {[llength $p] == 1 && [string match "$k: *NaN*" [lindex $p 0]]} "$k against $against, NaN: $p"
+        incr i
+    }
+}
+
+# The reviewer's planted models: the output limit halved, the slew 1.5 times and 1/1.5
+# times its value. Each must fail both of its items (against the committed parameter
+# and against its record) and leave the other benches' items passing (the limit halved
+# also cuts into the swing the gain is held over, so the swing bench's gain fails with
+# it); against the planted file itself its parameter items pass (the model does what its
+# file says, in the right sense).
+ilma::test "behavioural OTA: planted output limit halved and slew rate 1.5 x and 1/1.5 x are caught" {
+    ilma::kit
+    foreach b {swing ac slew} { beh_bench $b bchar }
+    foreach {tag name how bench k} {
+        bchar_swing_half ota_swing {expr {$v / 2.0}} swing vod_lim
+        bchar_sr_up ota_sr {expr {$v * 1.5}} slew sr
+        bchar_sr_down ota_sr {expr {$v / 1.5}} slew sr
+    } {
+        set f [beh_params_copy $tag $name $how]
+        beh_bench $bench $tag $f
+        set tags [dict create swing _bchar ac _bchar slew _bchar $bench _$tag]
+        set items [loop::beh::ota_items $::resdir $tags]
+        set p [loop::beh::judge $items]
+        puts "  $tag: [join $p {; }]"
+        ilma::expect {[llength [lsearch -all -glob $p "$k: *"]] == 2} "$tag: [join $p {; }]"
+        set others [lsearch -all -inline -index 0 -not -regexp $items [expr {$bench eq "swing" ? {^(a_min_db|vod_lim)$} : "^$k\$"}]]
+        set q [loop::beh::judge $others]
+        ilma::expect {![llength $q]} "$tag: the other benches fail too: [join $q {; }]"
+        # its item against the parameter (not the record: no "@" in what it names)
+        set own [lsearch -all -inline -index 0 -exact [loop::beh::ota_items $::resdir $tags $f] $k]
+        set own [loop::beh::judge [lsearch -all -inline -index 1 -not -glob $own "*@*"]]
+        ilma::expect {![llength $own]} "$tag against its own file: [join $own {; }]"
+    }
+}
+
+ilma::test "behavioural OTA bench: a bench, corner or parameter file it does not take is one line, exit code 1" {
+    ilma::kit
+    set f [beh_params_copy notag ota_sr {set v}]
+    foreach {ev args what} [list {} {noise tt beh} "view beh runs the benches swing, ac, slew only" \
+                                  {} {swing ss_hot beh} "corner tt only" \
+                                  [list ILMA_BEH_PARAMS=$f] {swing tt beh} "ILMA_BEH_PARAMS is for view beh, with ILMA_TAG"] {
+        set rc [catch {exec env {*}$ev tclsh [ilma::root ota ota_bench.tcl] {*}$args} out opts]
+        set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+        ilma::expect {$code == 1 && [llength [split [string trim $out] \n]] == 1 && [string match "ota_bench.tcl: *$what*" $out]} "$args: exit $code: $out"
+    }
+}
+
+# The comparator by its static decision bench (loop::beh_cmp_trip, the loop's card): the
+# input at which it turns +1 is -cmp_vos. Planted: cmp_vos 1 mV up and down in a copy of
+# beh_params.csv; each fails against the committed file and passes against its own (the
+# offset's sense: the reference loop decides sign(x2 + vos)).
+ilma::test "behavioural comparator: the static decision bench reads cmp_vos within 0.1 mV; 1 mV up or down is caught" {
+    ilma::kit
+    set r [loop::beh_cmp_trip bchar_cmp]
+    set want [dict get [loop::beh_params] cmp_vos]
+    puts [format "  comparator: trip point %.4g mV (+-%.2g uV, %d static decisions), cmp_vos %.4g mV" \
+        [expr {1e3 * [dict get $r trip]}] [expr {1e6 * [dict get $r res]}] [dict get $r cycles] [expr {1e3 * $want}]]
+    set p [loop::beh::judge [loop::beh::cmp_items [dict get $r vos]]]
+    ilma::expect {![llength $p]} [join $p "; "]
+    foreach {tag d} {up 1e-3 down -1e-3} {
+        set f [beh_params_copy cmp_$tag cmp_vos "expr {\$v + $d}"]
+        set q [loop::beh_cmp_trip bchar_cmp_$tag $f]
+        set p [loop::beh::judge [loop::beh::cmp_items [dict get $q vos]]]
+        ilma::expect {[llength $p] == 1} "cmp_vos $d V off passed: vos [dict get $q vos]"
+        set p [loop::beh::judge [loop::beh::cmp_items [dict get $q vos] $f]]
+        ilma::expect {![llength $p]} "against its own file: [join $p {; }]"
+    }
+}
+
+ilma::test "behavioural comparator bench: an offset beyond its +-0.5 V search is one line naming the side" {
+    ilma::kit
+    foreach {tag v what} {far_up 0.6 "above 0.5 V" far_down -0.6 "below -0.5 V"} {
+        set f [beh_params_copy cmp_$tag cmp_vos "expr {$v}"]
+        set rc [catch {loop::beh_cmp_trip bchar_cmp_$tag $f} msg]
+        ilma::expect {$rc && [llength [split $msg \n]] == 1 && [string match "*offset (cmp_vos) is $what" $msg]} "cmp_vos $v: $msg"
+    }
+}
+
+ilma::test "behavioural comparator gate: just past 0.1 mV fails on each side, just inside passes" {
+    set want [dict get [loop::beh_params] cmp_vos]
+    foreach s {1 -1} {
+        set p [loop::beh::judge [loop::beh::cmp_items [edge $want $loop::beh::cmp_tol abs $s 1.001]]]
+        ilma::expect {[llength $p] == 1} "side $s just past: $p"
+        set p [loop::beh::judge [loop::beh::cmp_items [edge $want $loop::beh::cmp_tol abs $s 0.999]]]
+        ilma::expect {![llength $p]} "side $s just inside: $p"
+    }
+}
+
+# The phase margin is not a parameter: the model has one pole (90 degrees; the transistor
+# 74 to 75 at tt). What a second pole would change in the loop is the settling residual
+# left at the end of phi2, and in both views that residual is far below anything the loop
+# sees: at most 1e-5 of the step (5 uV on the largest, 0.5 V, against the state gate's
+# 1 mV and the finite gain's 1/ota_a0, 3.4e-4 of each state). The transistor's residual
+# is the slew bench's err_tsettle (at t_settle, the integrator's own step); the model's
+# is exp(-t / tau) of both integrators (loop::beh_settling).
+proc settling_negligible {items} {
+    set bad {}
+    foreach {what v} $items { if {!($v <= 1e-5)} { lappend bad "$what: settling residual $v of the step" } }
+    return $bad
+}
+ilma::test "phase margin not held: the settling residual at the end of phi2 is under 1e-5 of the step in both views" {
+    ilma::kit
+    beh_bench ac bchar
+    set pm_beh [dict get [ilma::results [file join $::resdir ota_ac_tt_beh_bchar.txt]] pm]
+    set tr [ilma::results [file join $::resdir ota_slew_tt_sch.txt]]
+    set p [loop::beh_tcl_params [loop::sizes] [loop::beh_params]]
+    set items [list "transistor (ota_slew@tt/sch err_tsettle)" [dict get $tr err_tsettle] \
+        "model, first integrator (eps1)" [dict get $p eps1] "model, second integrator (eps2)" [dict get $p eps2]]
+    puts [format "  phase margin: model %.1f deg, transistor %.1f deg; residuals: %s" $pm_beh \
+        [dict get [ilma::results [file join $::resdir ota_ac_tt_sch.txt]] pm] [join [lmap {a b} $items {format "%s %.3g" $a $b}] ", "]]
+    ilma::expect {abs($pm_beh - 90.0) < 1.0} "the model's phase margin $pm_beh deg: not one pole"
+    set bad [settling_negligible $items]
+    ilma::expect {![llength $bad]} [join $bad "; "]
+    # the gate's edges: one residual just past, each of the three; just inside passes
+    for {set i 1} {$i < [llength $items]} {incr i 2} {
+        ilma::expect {[llength [settling_negligible [lreplace $items $i $i 1.001e-5]]] == 1} "item [expr {$i / 2}] just past"
+        ilma::expect {![llength [settling_negligible [lreplace $items $i $i 0.999e-5]]]} "item [expr {$i / 2}] just inside"
+    }
+}

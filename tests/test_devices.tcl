@@ -222,6 +222,64 @@ ilma::test "devcheck fault: gm doubled is caught; gm just past the tolerance is 
         if {$pass} { clean $res } else { caught $res fd "$q x $f" }
     }
 }
+# One point alone: the check runs over several points of each table; a table with one
+# point's gm (or Cgg) off by 1.25 times the tolerance either way, every other point
+# untouched, is caught at that point alone; 0.5 times the tolerance passes.
+foreach pt $fdp {
+    ilma::test "devcheck one point alone: gm at point $pt off by 1.25 x the tolerance is caught, 0.5 x passes" {
+        set rows [tab sg13_hv_nmos]
+        set tol [dict get $ilma::devcheck::tol gm]
+        foreach {f pass} [list [expr {1 + 1.25 * $tol}] 0 [expr {1 - 1.25 * $tol}] 0 [expr {1 + 0.5 * $tol}] 1 [expr {1 - 0.5 * $tol}] 1] {
+            set res [ilma::devcheck::table [variant gm1_[join $pt _]_$f $rows [list scaled gm $f] [list $pt]] sg13_hv_nmos mos_tt 27]
+            if {$pass} { clean $res; continue }
+            set p [dict get $res fd]
+            ilma::expect {[llength $p] == 1} "gm x $f at $pt alone: [llength $p] problem(s): $p"
+            set all [ilma::devcheck::problems $res]
+            ilma::expect {[llength $all] == 1} "gm x $f at $pt: other checks flagged too: $all"
+        }
+    }
+}
+foreach pt $acp {
+    ilma::test "devcheck one point alone: Cgg at point $pt off by 1.25 x the tolerance is caught, 0.5 x passes" {
+        set rows [tab sg13_hv_pmos mos_ss 85]
+        set tol [dict get $ilma::devcheck::tol Cgg]
+        foreach {f pass} [list [expr {1 + 1.25 * $tol}] 0 [expr {1 - 1.25 * $tol}] 0 [expr {1 + 0.5 * $tol}] 1 [expr {1 - 0.5 * $tol}] 1] {
+            set res [ilma::devcheck::table [variant cgg1_[join $pt _]_$f $rows [list scaled Cgg $f] [list $pt]] sg13_hv_pmos mos_ss 85]
+            if {$pass} { clean $res; continue }
+            set p [lsearch -all -inline [dict get $res ac] *Cgg:*]
+            ilma::expect {[llength $p] == 1} "Cgg x $f at $pt alone: $p (all: [ilma::devcheck::problems $res])"
+        }
+    }
+}
+# The sweep the brief asks for, read from the brief: densities log-spaced from 15 nA/um to
+# 150 uA/um, ten a decade, at 1, 2, 4 and 10 times the kit minimum, one Vds per table.
+ilma::test "devices: every table sweeps 15 nA/um to 150 uA/um, ten a decade, at the brief's lengths, one Vds" {
+    set b [ilma::slurp [ilma::brief_file]]
+    ilma::expect {[regexp {from ([0-9.]+) nA/um to ([0-9.]+) uA/um, (\w+) points a decade} $b -> lo hi per]} "no sweep line in the brief"
+    ilma::expect {[regexp {L at ([0-9, and]+) times the kit minimum, at a fixed Vds} $b -> ls]} "no length line in the brief"
+    set mult [regexp -all -inline {\d+} $ls]
+    set per [dict get {ten 10} $per]
+    set n [expr {int(round($per * log10($hi * 1e-6 / ($lo * 1e-9)))) + 1}]
+    foreach dev $devs {
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] {
+                set rows [tab $dev $c $t]
+                ilma::expect {[llength $rows] == $n * [llength $mult]} "$dev $c $t: [llength $rows] rows, not $n x [llength $mult]"
+                set vds [lsort -unique [lmap r $rows {dict get $r Vds}]]
+                ilma::expect {[llength $vds] == 1} "$dev $c $t: Vds $vds"
+                foreach m $mult li {0 1 2 3} {
+                    for {set k 0} {$k < $n} {incr k} {
+                        set r [lindex $rows [expr {$li * $n + $k}]]
+                        set want [expr {$lo * 1e-9 * pow(10.0, double($k) / $per) / 1e-6}]
+                        ilma::near [expr {[num $r Id] / [num $r W]}] $want 1e-3 "$dev $c $t L x$m density $k"
+                        ilma::near [num $r L] [expr {$m * [dict get $lmin $dev] }] 1e-6 "$dev $c $t length"
+                    }
+                }
+            }
+        }
+    }
+}
+
 ilma::test "devcheck fault: Cgg just past its tolerance is caught, just inside passes" {
     set rows [tab sg13_hv_pmos mos_ss 85]
     foreach {f pass} {1.0125 0 0.9875 0 1.005 1 0.995 1} {

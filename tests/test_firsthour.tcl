@@ -78,13 +78,13 @@ ilma::test "first hour: an unknown corner gives one line naming every corner of 
     ilma::expect {$l eq $want} $l
     ilma::expect {[llength [ilma::spec::corners full]] == 7} "the table's corners: [ilma::spec::corners full]"
 }
-ilma::test "first hour: an unknown view gives one line naming sch and pex, the views a bench runs" {
+ilma::test "first hour: an unknown view gives one line naming the views a bench runs" {
     set l [one_line [user {} {ota ota_bench.tcl} ac tt nosuch]]
-    set want "ota_bench.tcl: unknown view \"nosuch\"; this bench runs sch and pex (the spec's views are [join [ilma::spec::views] {, }])"
+    set want "ota_bench.tcl: unknown view \"nosuch\"; this bench runs sch, pex and beh (the spec's views are [join [ilma::spec::views] {, }])"
     ilma::expect {$l eq $want} $l
-    # a view of the spec table that no transistor bench runs
-    set l [one_line [user {} {ota ota_bench.tcl} ac tt beh]]
-    ilma::expect {$l eq {ota_bench.tcl: view "beh" is not a transistor bench's; this bench runs sch and pex only}} $l
+    # a view of the spec table that no bench runs
+    set l [one_line [user {} {ota ota_bench.tcl} noise tt mc]]
+    ilma::expect {$l eq {ota_bench.tcl: view "mc" is not a transistor bench's; this bench runs sch and pex only}} $l
 }
 
 # --- damaged size tables -------------------------------------------------------------

@@ -1,7 +1,10 @@
-# The kit guard: ILMA runs only against the kit it is drawn in. Against any other (a
+# The kit guard: ILMA runs only against the kit it is drawn in. Against any other kit (a
 # made-up kit name, nokit, so that no test depends on which other kits a machine holds;
-# an unset PDK; a PDK_ROOT that is empty or without the kit) a test must report NOKIT:
-# neither a pass nor a crash, and a script stops with exit code 2 and one line.
+# an unset PDK) a test reports NOKIT: neither a pass nor a crash, and a script stops with
+# exit code 2 and one line. With PDK=ihp-sg13g2 the kit must be there: a PDK_ROOT that is
+# empty or without the kit still stops a script with its one nokit line, but a test then
+# FAILS (NOKIT is no skip under our own kit's name). The harness has no other way out:
+# a case that returns, breaks or continues before its end fails.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require ilma
@@ -19,6 +22,13 @@ proc probe {env} {
     }
     return $out
 }
+# under PDK=ihp-sg13g2: the case fails, saying why in the user's terms
+proc fail_seen {out why} {
+    ilma::expect {[regexp {(?n)^FAIL kit probe} $out]} "no FAIL line: $out"
+    ilma::expect {![regexp {(?n)^NOKIT } $out]} "a NOKIT under PDK=ihp-sg13g2: $out"
+    ilma::expect {[regexp {(?n)^0 passed, 1 failed$} $out]} "not counted as a failure: $out"
+    ilma::expect {[regexp "(?n)^FAIL kit probe.*$why" $out]} "FAIL line does not say '$why': $out"
+}
 proc nokit_seen {out {why {}}} {
     ilma::expect {[regexp {(?n)^NOKIT kit probe} $out]} "no NOKIT line: $out"
     ilma::expect {[regexp {(?n)^0 passed, 0 failed$} $out]} "counted as pass or fail: $out"
@@ -32,15 +42,37 @@ ilma::test "kit: the probe passes against ihp-sg13g2" {
 }
 ilma::test "kit: PDK=nokit (a kit ILMA does not know) reports nokit" { nokit_seen [probe {PDK nokit}] "PDK=nokit is not a kit" }
 ilma::test "kit: PDK unset reports nokit" { nokit_seen [probe {PDK -}] "PDK is not set" }
-ilma::test "kit: PDK_ROOT without the kit reports nokit" { nokit_seen [probe {PDK ihp-sg13g2 PDK_ROOT /nonexistent}] "is not a folder" }
-ilma::test "kit: an empty PDK_ROOT reports nokit and says it is empty" {
-    nokit_seen [probe {PDK ihp-sg13g2 PDK_ROOT {}}] "PDK_ROOT is empty"
+ilma::test "kit: PDK=ihp-sg13g2 with PDK_ROOT without the kit fails, saying so" { fail_seen [probe {PDK ihp-sg13g2 PDK_ROOT /nonexistent}] "is not a folder" }
+ilma::test "kit: PDK=ihp-sg13g2 with an empty PDK_ROOT fails, saying it is empty" {
+    fail_seen [probe {PDK ihp-sg13g2 PDK_ROOT {}}] "PDK_ROOT is empty"
 }
-ilma::test "kit: PDK_ROOT an empty folder reports nokit and says the folder is empty" {
+ilma::test "kit: PDK=ihp-sg13g2 with PDK_ROOT an empty folder fails, saying the folder is empty" {
     set d [ilma::root build run first_hour_empty_pdk_root]
     file delete -force $d
     file mkdir $d
-    nokit_seen [probe [list PDK ihp-sg13g2 PDK_ROOT $d]] "PDK_ROOT=$d is an empty folder"
+    fail_seen [probe [list PDK ihp-sg13g2 PDK_ROOT $d]] "PDK_ROOT=$d is an empty folder"
+}
+# the harness: a case leaves only by its end or an error; a NOKIT line a test file prints
+# under PDK=ihp-sg13g2 is counted a failure by the runner as well
+ilma::test "harness: a case that returns, breaks or continues early fails; one that ends passes" {
+    set f [ilma::root build run harness_case_[pid].tcl]
+    file mkdir [file dirname $f]
+    ilma::write $f "lappend auto_path [list [ilma::root tcl]]
+package require ilma
+ilma::test early_return { return }
+ilma::test early_break { break }
+ilma::test early_continue { continue }
+ilma::test ends { set x 1 }
+puts {NOKIT printed: nokit: forged}
+"
+    catch {exec tclsh [file join $::here run.tcl] $f 2>@1} out
+    file delete $f
+    foreach c {early_return early_break early_continue} {
+        ilma::expect {[regexp "(?n)^FAIL $c: the case ended early" $out]} "$c: $out"
+    }
+    ilma::expect {[regexp {(?n)^PASS ends$} $out]} $out
+    ilma::expect {[regexp {(?n)^FAIL printed: nokit: forged \(a NOKIT with PDK=ihp-sg13g2} $out]} "a forged NOKIT: $out"
+    ilma::expect {[regexp {(?n)^1 passed, 4 failed$} $out]} $out
 }
 ilma::test "kit: an OTA bench under an unknown kit stops with nokit, exit 2, one line" {
     set saved $::env(PDK)

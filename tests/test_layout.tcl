@@ -198,6 +198,55 @@ ilma::test "LVS reference from the table: four subckts, pins in the schematic's 
     ilma::expect {[catch {sign::subckt $t nosuchcell}]} "a missing subckt must be refused"
 }
 
+# ---------------------------------------------------------------- one item fails alone
+# The gate over the top and its cells (make's ota-drc, ota-lvs, ota-ring, ota-pex): the
+# real result files copied, then one file of one cell spoiled on one term: that file
+# alone is named, and the untouched copies pass. Each term of each verdict in turn.
+proc planted {step files spoil} {
+    set d [ilma::root build run layout_gate_test $step]
+    file delete -force $d; file mkdir $d
+    set out {}
+    foreach f $files {
+        set src [ilma::root build ota $f]
+        if {![file exists $src]} { error "missing build/ota/$f (run make ota-layout-all)" }
+        set t [ilma::slurp $src]
+        if {[dict exists $spoil $f]} { set t [apply [list t [dict get $spoil $f]] $t] }
+        ilma::write [file join $d $f] $t
+        lappend out [file join $d $f]
+    }
+    return $out
+}
+set drcs {drc.txt drc_ota_core.txt drc_ota_bias.txt drc_ota_cmfb.txt}
+set lvss {lvs.txt lvs_ota_core.txt lvs_ota_bias.txt lvs_ota_cmfb.txt}
+ilma::test "sign-off gate: the real results copied pass (DRC, LVS, rings, extraction)" {
+    ilma::kit
+    foreach {step files} [list drc $::drcs lvs $::lvss ring ring.txt pex pex.txt] {
+        set bad [sign::verdicts [planted $step $files {}]]
+        ilma::expect {![llength $bad]} "$step: $bad"
+    }
+}
+foreach {name step spoilfile spoil} {
+    "one DRC item in ota_cmfb only"            drc drc_ota_cmfb.txt {regsub -line {^drc_count 0$} [regsub -line {^drc pass$} $t "drc fail"] "drc_count 1\nrule M2.b 1"}
+    "a DRC count of 0 whose deck failed"       drc drc_ota_core.txt {regsub -line {^drc pass$} $t "drc fail\nreason: run_drc.py exit 1 with an empty report"}
+    "a port mismatch in ota_bias's LVS only"   lvs lvs_ota_bias.txt {
+        set r [sign::lvs_read [ilma::root tests cases layout_lvs_fail.log.txt] [ilma::root tests cases layout_lvs_port.lvsdb.txt]]
+        set x "lvs [dict get $r status]\ncell ota_bias\n"
+        foreach w [dict get $r reasons] { append x "reason: $w\n" }
+        set x}
+    "an LVS match with a reason line (top only)" lvs lvs.txt {append t "reason: warning: net vdd matched by name only\n"}
+    "one ring open in ota_core only"           ring ring.txt {regsub -line {^(check ota_core: p\+ ring 1: )closed loop} $t {\1open at (10.000,-5.000)}}
+    "ota_bias's ring failed, the summary pass" ring ring.txt {regsub -line {^ring_ota_bias pass$} $t "ring_ota_bias fail"}
+    "the ring check's self test failed alone"  ring ring.txt {regsub -line {^selftest pass$} $t "selftest fail"}
+    "an extraction without its operating point" pex pex.txt {regsub -line {^pex_op ok$} $t "pex_op fail"}
+} {
+    ilma::test "sign-off gate: $name fails, naming that file alone" {
+        ilma::kit
+        set files [dict get [list drc $::drcs lvs $::lvss ring ring.txt pex pex.txt] $step]
+        set bad [sign::verdicts [planted $step $files [list $spoilfile $spoil]]]
+        ilma::expect {[llength $bad] == 1 && [string match "*/$spoilfile: *" [lindex $bad 0]]} "gate said: $bad"
+    }
+}
+
 # ---------------------------------------------------------------- unknown kit
 ilma::test "layout: sign-off under an unknown kit stops with nokit, exit 2, one line" {
     ilma::kit

@@ -216,12 +216,12 @@ ilma::test beh_params_equal_their_bench_records {
 
 # The gate: a copy of the file with one value moved just past the tolerance fails, just
 # inside passes; a bench row whose record key is gone, and a row with no source, fail.
-proc beh_variant {name how} {
+proc beh_variant {name how {row ota_a0}} {
     set src [ilma::root loop beh_params.csv]
     set rows [ilma::csv_read $src]
     set out {}
     foreach r $rows {
-        if {[dict get $r name] eq "ota_a0"} { set r [apply [list r $how] $r] }
+        if {[dict get $r name] eq $row} { set r [apply [list r $how] $r] }
         lappend out $r
     }
     set f [file join $::work $name.csv]
@@ -229,11 +229,25 @@ proc beh_variant {name how} {
     return $f
 }
 ilma::test beh_params_gate_edges {
-    set f [beh_variant past {dict set r value [expr {[dict get $r value] * (1 + 2.5e-5)}]}]
-    set p [loop::beh::compare $f $::res]
-    ilma::expect {[llength $p] == 1 && [string match "ota_a0: *" [lindex $p 0]]} "just past: $p"
-    set f [beh_variant inside {dict set r value [expr {[dict get $r value] * (1 + 2e-6)}]}]
-    ilma::expect {![llength [loop::beh::compare $f $::res]]} "just inside refused"
+    # every row, each side, around the value its record or budget gives (the gate is 1e-5
+    # relative to the larger; a figure of zero admits zero only)
+    foreach r [loop::beh::derive $::res] {
+        lassign $r n v
+        foreach s {1 -1} {
+            if {$v == 0} {
+                set past [expr {$s * 1e-9}]; set inside 0.0
+            } elseif {$s > 0} {
+                set past [expr {$v / (1 - 1.001e-5)}]; set inside [expr {$v / (1 - 0.999e-5)}]
+            } else {
+                set past [expr {$v * (1 - 1.001e-5)}]; set inside [expr {$v * (1 - 0.999e-5)}]
+            }
+            set f [beh_variant past_$n [list dict set r value $past] $n]
+            set p [loop::beh::compare $f $::res]
+            ilma::expect {[llength $p] == 1 && [string match "$n: *" [lindex $p 0]]} "$n just past on side $s: $p"
+            set f [beh_variant inside_$n [list dict set r value $inside] $n]
+            ilma::expect {![llength [loop::beh::compare $f $::res]]} "$n just inside on side $s refused: [loop::beh::compare $f $::res]"
+        }
+    }
     set f [beh_variant typed {dict set r source "typed in"}]
     set p [loop::beh::compare $f $::res]
     ilma::expect {[llength $p] == 1 && [string match "*source*" [lindex $p 0]]} "typed in: $p"
@@ -251,8 +265,9 @@ ilma::test beh_params_gate_edges {
 # The planted fault "integrating capacitor halved" at system level: the reference loop
 # with the behavioural view's parameters and Ci1 halved (b1 doubled, the NTF's condition
 # a2 = 2 b1 c2 broken, x1 past the OTA's swing) falls far below the peak-SNDR row at the
-# peak amplitude, while the loop as sized meets it. The modulator's layout (a later
-# issue) must show the same through LVS and the extracted view's SNDR.
+# peak amplitude, while the loop as sized meets it. The modulator's layout (item
+# fault_cint of spec/brief_items.tcl) must show the same through LVS and the extracted
+# view's SNDR.
 ilma::test loop_fault_ci1_halved_fails_the_sndr_row {
     source [ilma::root loop beh_model.tcl]
     ilma::spec::load
@@ -310,6 +325,31 @@ ilma::test sweep_agreement_gate_edges {
     ilma::expect {[llength [sweep_agreement {-30 48.98 50.0 -6 73.0 73.0}]] == 1} "mean -0.51 dB, just past on the other side"
     ilma::expect {![llength [sweep_agreement {-50 60.0 50.0 -6 73.0 73.0}]]} "below -40 dBFS not held"
 }
+# A parameter without a bench claims a budget figure by name (budget:FILE:KEY) and must
+# equal it: cmp_vos claims loop_sizes.csv's cmp_vos_sys (the loop's systematic offset).
+ilma::test beh_params_budget_figure_held {
+    set src [dict get [loop::beh_rows] cmp_vos source]
+    ilma::expect {[string match budget:* $src]} "cmp_vos source $src"
+    set fig [loop::beh::budget $src]
+    ilma::expect {$fig == [dict get $::sz cmp_vos_sys]} "cmp_vos claims $fig"
+    foreach {tag v} [list vos_02 0.2 up [expr {$fig + 1e-3}] down [expr {$fig - 1e-3}]] {
+        set f [beh_variant $tag [list dict set r value $v] cmp_vos]
+        set p [loop::beh::compare $f $::res]
+        ilma::expect {[llength $p] == 1 && [string match "cmp_vos: * the budget figure it claims is *" [lindex $p 0]]} "cmp_vos $v: $p"
+    }
+    set f [beh_variant claimed [list dict set r value $fig] cmp_vos]
+    ilma::expect {![llength [loop::beh::compare $f $::res]]} "the claimed value refused"
+    # another key (the tolerated offset, 0.241 V) is another claim: refused by its source
+    set f [beh_variant other {dict set r source budget:loop/loop_sizes.csv:cmp_vos_max; dict set r value 0.241}  cmp_vos]
+    set p [loop::beh::compare $f $::res]
+    ilma::expect {[llength $p] == 1 && [string match "cmp_vos: source *" [lindex $p 0]]} "claiming cmp_vos_max: $p"
+    # a claim of a key the file lacks is one line naming the file and the valid names
+    set rc [catch {loop::beh::budget budget:loop/loop_sizes.csv:cmp_nothing} msg]
+    ilma::expect {$rc && [string match "loop/loop_sizes.csv has no cmp_nothing (it has *cmp_vos_sys*" $msg]} $msg
+    set rc [catch {loop::beh::budget budget:loop/nofile.csv:x} msg]
+    ilma::expect {$rc && [string match "*no file loop/nofile.csv*" $msg]} $msg
+}
+
 ilma::test beh_datasheet_sweep_agrees_with_the_reference_loop {
     set t [ilma::slurp [ilma::root loop beh_datasheet.md]]
     set rows {}
@@ -323,6 +363,79 @@ ilma::test beh_datasheet_sweep_agrees_with_the_reference_loop {
         ilma::expect {[regexp -line "^\\| $what \\(dB\\) \\| (\[\\d.\]+) \\| (\[\\d.\]+) \\|" $t -> b r]} "no $what row"
         ilma::expect {abs($b - $r) <= 1.0} "$what: behavioural $b, reference $r"
     }
+}
+
+# The committed datasheet shows what is in force: its parameter table is the one
+# beh_params.csv gives now (a changed parameter makes it stale), and when this run has the
+# full sweep's records (make beh-full), its sweep table and figures are theirs.
+source [ilma::root loop loop_sweep.tcl]
+set recdir [ilma::root build loop beh full]
+ilma::test beh_datasheet_is_the_parameters_and_records_in_force {
+    ilma::spec::load
+    set t [ilma::slurp [ilma::root loop beh_datasheet.md]]
+    # only the full form makes the committed datasheet (a partial sweep writes build's)
+    set recs [sweep::records $::recdir]
+    set why [sweep::incomplete $recs]
+    puts "  [llength $recs] full records under build/loop/beh/full[expr {$why eq "" ? "" : ", not held: $why"}]"
+    if {$why ne ""} { set recs {} }
+    set p [sweep::datasheet_check $t "" $recs]
+    ilma::expect {![llength $p]} [join $p "; "]
+    # planted: the slew rate divided by 20 in a copy of the parameters
+    set f [beh_variant sr20 {dict set r value [expr {[dict get $r value] / 20.0}]} ota_sr]
+    set p [sweep::datasheet_check $t $f]
+    ilma::expect {[llength $p] == 1 && [string match "params table, row * `ota_sr` *" [lindex $p 0]]} "slew / 20: $p"
+}
+
+# A printed number moved by one unit of its last digit (s = 1 or -1), in its own format.
+proc bump {x s} {
+    if {![regexp {^([-+]?)(\d+(?:\.(\d+))?)(e[-+]?\d+)?$} $x -> sign m frac e]} { error "bump: \"$x\" is not a printed number" }
+    set nd [string length $frac]
+    set v [expr {($sign eq "-" ? -1 : 1) * $m + $s * pow(10, -$nd)}]
+    set out [format "%.${nd}f" $v]
+    if {$sign eq "+" && $v >= 0} { set out "+$out" }
+    return "$out$e"
+}
+
+# The check's terms on a datasheet made from records of the committed table's numbers:
+# one cell of one row one unit of its last printed digit off, either way (each column of
+# a sweep row, a figure, a parameter's value), a parameter's source changed, a sweep row
+# gone or added: each alone must fail; the text as made passes.
+ilma::test beh_datasheet_check_edges {
+    ilma::spec::load
+    set t [ilma::slurp [ilma::root loop beh_datasheet.md]]
+    set recs {}
+    foreach {- a b r th} [regexp -all -line -inline {^\| (-?[\d.]+) \| ([\d.]+) \| ([\d.]+) \| [-+][\d.]+ \| (-?[\d.]+) \|} $t] {
+        # the reference loop's THD stands in the table of figures only (at -6 dBFS)
+        lappend recs [dict create amp $a beh [dict create sndr $b thd $th] tcl [dict create sndr $r thd [expr {$th - 1.0}]]]
+    }
+    ilma::expect {[llength $recs] >= 8} "[llength $recs] rows"
+    set good "[sweep::param_table]\n[sweep::sweep_table $recs]\n[sweep::figure_table [sweep::figures $recs]]"
+    ilma::expect {![llength [sweep::datasheet_check $good "" $recs]]} "as made: [sweep::datasheet_check $good {} $recs]"
+    set rows [split $good \n]
+    # {table, the row's start, the cells to move}: a sweep row's amplitude, both SNDRs,
+    # their difference and THD; the DR figure of each view; a parameter's value
+    foreach {what start cells} {sweep {| -20 |} {1 2 3 4 5} figures {| DR } {2 3} params {| `ota_a0`} {2}} {
+        set k [lsearch -glob $rows "$start*"]
+        ilma::expect {$k >= 0} "no row $start"
+        set cl [split [lindex $rows $k] |]
+        foreach c $cells {
+            foreach d {1 -1} {
+                set y [bump [string trim [lindex $cl $c]] $d]
+                set bad [join [lreplace $rows $k $k [join [lreplace $cl $c $c " $y "] |]] \n]
+                set p [sweep::datasheet_check $bad "" $recs]
+                ilma::expect {[llength $p] == 1 && [string match "$what table*" [lindex $p 0]]} "$what row $start, cell $c to $y: $p"
+            }
+        }
+    }
+    set k [lsearch -glob $rows {\| -20 \|*}]
+    set p [sweep::datasheet_check [join [lreplace $rows $k $k] \n] "" $recs]
+    ilma::expect {[llength $p] >= 1 && [string match "sweep table*" [lindex $p 0]]} "a row gone: $p"
+    set p [sweep::datasheet_check [join [linsert $rows $k [lindex $rows $k]] \n] "" $recs]
+    ilma::expect {[llength $p] >= 1 && [string match "sweep table*" [lindex $p 0]]} "a row added: $p"
+    set j [lsearch -glob $rows {\| `ota_swing`*}]
+    set new [string map {bench:ota_swing bench:ota_ac} [lindex $rows $j]]
+    set p [sweep::datasheet_check [join [lreplace $rows $j $j $new] \n] "" $recs]
+    ilma::expect {[llength $p] == 1 && [string match "params table*" [lindex $p 0]]} "ota_swing's source: $p"
 }
 
 ilma::test loop_sweep_without_records_one_line {

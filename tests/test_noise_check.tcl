@@ -1,4 +1,4 @@
-# The brief's noise check (loop/noise_check.tcl): the record the flow leaves at tt
+# The noise check the brief asks for (loop/noise_check.tcl): the record the flow leaves at tt
 # (make noise-check), the 1 dB gate's own boundaries, the source bank against the
 # models it stands for, and a planted fault (the white source's sigma doubled) that a
 # short record must catch while the same short record without the fault passes. The
@@ -62,7 +62,7 @@ ilma::test "recorded check at tt: transient and model within 1 dB of .noise, 20 
     lappend devs [dict get $r dev_model_band_max]
     set gate [loop::noise_gate $devs [dict get $r tol_db]]
     ilma::expect {$gate == ([dict get $r verdict] eq "pass")} "the recorded verdict [dict get $r verdict] disagrees with the gate on the recorded deviations"
-    ilma::expect {[dict get $r tol_db] == 1.0} "the tolerance is the brief's 1 dB"
+    ilma::expect {[dict get $r tol_db] == 1.0} "the tolerance is our 1 dB (the brief gives none)"
     puts [format "  noise check tt: transient %+.2f dB at %s Hz, model %+.2f dB at %s Hz (band), scatter <= %.2f dB, %s s" \
         [dict get $r dev_tran_max] [dict get $r dev_tran_max_at] [dict get $r dev_model_band_max] \
         [dict get $r dev_model_band_max_at] [dict get $r scatter_max] [dict get $r seconds]]

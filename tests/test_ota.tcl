@@ -201,12 +201,31 @@ foreach view {sch pex} {
         }
     }
 }
+# every device's vds - vdsat in an operating point's record: the devices short of 50 mV
+proc sat_problems {r} {
+    set p {}; set n 0
+    dict for {k v} $r {
+        if {![string match vsat_* $k]} continue
+        incr n
+        if {!($v > 0.05)} { lappend p "$k = $v V" }
+    }
+    if {!$n} { lappend p "no device's vsat in the record" }
+    return $p
+}
+ilma::test "ota saturation gate: one device alone 1 mV short of 50 mV fails, 1 mV over passes" {
+    set r [dict create vsat_m1 0.3 vsat_m3 0.2 vsat_m5 0.4 vocm_meas 1.65]
+    ilma::expect {![llength [sat_problems $r]]} [sat_problems $r]
+    foreach d {m1 m3 m5} {
+        ilma::expect {[llength [sat_problems [dict replace $r vsat_$d 0.049]]] == 1} "$d at 49 mV"
+        ilma::expect {![llength [sat_problems [dict replace $r vsat_$d 0.051]]]} "$d at 51 mV"
+    }
+    ilma::expect {[llength [sat_problems {vocm_meas 1.65}]] == 1} "a record without devices"
+}
 foreach c $corners {
     ilma::test "ota $c sch: every device saturated with 50 mV to spare" {
         set r [res ota_ac_${c}_sch]
-        dict for {k v} $r {
-            if {[string match vsat_* $k]} { ilma::expect {$v > 0.05} "$k = $v V" }
-        }
+        set p [sat_problems $r]
+        ilma::expect {![llength $p]} [join $p "; "]
         ilma::expect {abs([dict get $r vocm_meas] - 1.65) < 0.02} "output common mode [dict get $r vocm_meas]"
     }
 }
@@ -298,13 +317,21 @@ foreach view {sch pex} {
                 ilma::expect {[ilma::agree [dict get $r $key] $aol 0.1]} "$k: servo [dict get $r $key] dB, open loop $aol dB"
                 ilma::expect {[dict get $r a_min_db] <= $aol + 0.1} "least gain [dict get $r a_min_db] dB above the open loop's $aol dB at $k"
             }
+            # the spec record against the open loop's own differentiation where the servo
+            # found the least gain (independent of the servo), and at or under the open
+            # loop's gain at every other point checked: the least, not the largest
             set rec [record ota_gain $c $view]
-            ilma::expect {$rec == [dict get $r a_min_db]} "ota_gain record $rec dB, the swing's least gain [dict get $r a_min_db] dB"
-            # the curve for the plot: the whole swing, its least gain the figure's
+            set aol [dict create]
+            foreach k $pts o $ol { dict set aol $k [lindex $o 0] }
+            ilma::expect {[ilma::agree $rec [dict get $aol at_min] 0.1]} "ota_gain record $rec dB, the open loop [dict get $aol at_min] dB at the swing's least-gain point"
+            foreach k {neg 0 pos} {
+                ilma::expect {$rec <= [dict get $aol $k] + 0.1} "ota_gain record $rec dB above the open loop's [dict get $aol $k] dB at $k"
+            }
+            # the curve for the plot spans the swing, and its least gain is the open loop's
             set rows [ilma::csv_read [ilma::root build ota res ota_swing_${c}_$view.csv]]
             ilma::expect {abs([dict get [lindex $rows 0] vod_target] + $gs) < 1e-9 && abs([dict get [lindex $rows end] vod_target] - $gs) < 1e-9} "curve from [dict get [lindex $rows 0] vod_target] to [dict get [lindex $rows end] vod_target] V"
             set m [tcl::mathfunc::min {*}[lmap x $rows {dict get $x gain_db}]]
-            ilma::expect {$m == [dict get $r a_min_db]} "curve minimum $m dB, recorded [dict get $r a_min_db] dB"
+            ilma::expect {[ilma::agree $m [dict get $aol at_min] 0.1]} "curve minimum $m dB, the open loop [dict get $aol at_min] dB"
         }
     }
 }
@@ -386,10 +413,150 @@ ilma::test "ota mc: each sample's least gain over the swing, the worst recorded 
     set nom [dict get [res ota_swing_tt_sch] a_min_db]
     ilma::expect {[ilma::agree [dict get $r amin_mean] $nom 0.5]} "MC mean [dict get $r amin_mean] dB, nominal $nom dB"
 }
-ilma::test "ota mc: offset sigma against Pelgrom's estimate from the kit's coefficients" {
-    # 30 samples estimate a sigma to about 13 %; 35 % still catches a factor of 2
-    set s [dict get [res ota_mc_tt_sch] vos_sigma]
-    ilma::expect {[ilma::agree $s [hand vos_sigma] 0.35 rel]} "MC sigma $s V, hand [hand vos_sigma] V"
+# The Monte Carlo's offset, held by routes whose answer does not spread with the sample
+# count (30 samples estimate a sigma to about 13 %, so a 10 % error cannot show against
+# another sigma): each sample's offset against the offset the nominal bench's
+# sensitivities predict from that sample's own draws (ota_offset.tcl, run by the mc
+# bench), and the hand figure against those sensitivities times the kit's sigmas.
+ilma::test "ota mc: offset gate: just inside passes, just past fails, each side, sigma ratio and sample differences" {
+    source [ilma::root ota ota_offset.tcl]
+    set p {}
+    for {set i 0} {$i < 30} {incr i} { lappend p [expr {4e-3 * sin(1.3 * $i) + 1e-4}] }
+    set sp [ota::offset::Sd $p]
+    # the sigma ratio: the offsets k times their predictions (differences (k-1) p, inside)
+    foreach {k pass} {1.049 1 1.051 0 0.951 1 0.949 0} {
+        set why [ota::offset::verdict [lmap x $p {expr {$k * $x}}] $p 0.05]
+        ilma::expect {($why eq "") == $pass} "offsets x$k: \"$why\""
+        if {!$pass} { ilma::expect {[string match "sigma ratio*" $why]} "offsets x$k fail on the ratio: $why" }
+    }
+    # the sample differences: +-c alternating keeps the sigma (ratio within 0.2 %) and
+    # moves each sample by c
+    foreach {f pass} {0.049 1 0.051 0} {
+        set c [expr {$f * $sp}]
+        set i 0
+        set why [ota::offset::verdict [lmap x $p {expr {$x + $c * (([incr i] % 2) ? 1 : -1)}}] $p 0.05]
+        ilma::expect {($why eq "") == $pass} "differences $f sigma: \"$why\""
+        if {!$pass} { ilma::expect {[string match "rms difference*" $why]} "differences $f sigma fail on the differences: $why" }
+    }
+    ilma::expect {[ota::offset::verdict [lrange $p 0 end-1] $p 0.05] ne ""} "a sample missing"
+    ilma::expect {[ota::offset::verdict [lreplace $p 3 3 NaN] $p 0.05] ne ""} "a NaN"
+    ilma::expect {[ota::offset::verdict [lmap x $p {expr {-$x}}] $p 0.05] ne ""} "the sign turned"
+    # the sensitivity run's own guard: moves by +-sigma opposite and alike within 10 %
+    # of their difference and 1 uV
+    foreach {d pass} {0.18e-3 1 0.19e-3 0} {
+        set sens [dict create nom 0 sens [dict create m3 [dict create delvto [dict create plus 1e-3 minus [expr {-(1e-3 - $d)}]]]]]
+        ilma::expect {([llength [ota::offset::sens_problems $sens]] == 0) == $pass} "moves 1 mV and [expr {-(1e-3 - $d)}] V"
+        dict set sens sens m3 delvto [dict create plus [expr {-(1e-3 - $d)}] minus 1e-3]
+        ilma::expect {([llength [ota::offset::sens_problems $sens]] == 0) == $pass} "moves [expr {-(1e-3 - $d)}] V and 1 mV"
+    }
+}
+ilma::test "ota mc: each sample's offset against the offset its own draws predict (bench x1.1 and x0.9 fail, x1.03 and x0.97 pass)" {
+    source [ilma::root ota ota_offset.tcl]
+    set r [res ota_mc_tt_sch]
+    set s [ota::offset::samples [ilma::root build ota res ota_mc_tt_sch.csv]]
+    ilma::expect {[llength $s] == [dict get $r mc_runs]} "[llength $s] samples, [dict get $r mc_runs] runs"
+    set vos [lmap x $s {lindex $x 0}]
+    set pred [lmap x $s {lindex $x 1}]
+    set why [ota::offset::verdict $vos $pred 0.05]
+    ilma::expect {$why eq ""} "bench against prediction: $why"
+    # the recorded figures are these samples'
+    ilma::expect {[ilma::agree [ota::offset::Sd $vos] [dict get $r vos_sigma] 1e-9 rel]} "vos_sigma [dict get $r vos_sigma], samples [ota::offset::Sd $vos]"
+    ilma::expect {[ilma::agree [ota::offset::Sd $pred] [dict get $r vos_pred_sigma] 1e-9 rel]} "vos_pred_sigma [dict get $r vos_pred_sigma], samples [ota::offset::Sd $pred]"
+    # a bench whose offsets are 10 % off either way is caught; 3 % is inside
+    foreach {k pass} {1.1 0 0.9 0 1.03 1 0.97 1} {
+        set why [ota::offset::verdict [lmap x $vos {expr {$k * $x}}] $pred 0.05]
+        ilma::expect {($why eq "") == $pass} "bench offsets x$k: \"$why\""
+    }
+}
+ilma::test "ota mc: hand offset sigma against the bench's sensitivities times the kit's sigmas (hand x1.1 and x0.9 fail, x1.03 and x0.97 pass)" {
+    set r [res ota_mc_tt_sch]
+    set lin [dict get $r vos_lin_sigma]
+    ilma::expect {[ilma::agree [hand vos_sigma] $lin 0.05 rel]} "hand [hand vos_sigma] V, sensitivities [format %.4g $lin] V"
+    foreach {k pass} {1.1 0 0.9 0 1.03 1 0.97 1} {
+        ilma::expect {[ilma::agree [expr {$k * [hand vos_sigma]}] $lin 0.05 rel] == $pass} "hand x$k against [format %.4g $lin] V"
+    }
+    # the threshold's part (nearly all of it), the mobility's and the width's each hold
+    # alike; the length's rests on table lengths a factor 2 apart and is only reported
+    foreach p {delvto factuo w} {
+        ilma::expect {[ilma::agree [hand vos_sigma_$p] [dict get $r vos_lin_$p] 0.05 rel]} "$p: hand [hand vos_sigma_$p] V, sensitivities [dict get $r vos_lin_$p] V"
+    }
+    # the bias network and the CMFB draw too, and move both sides alike
+    foreach c {ota_bias ota_cmfb} {
+        ilma::expect {[dict get $r vos_lin_$c] < 1e-3 * $lin} "$c: [dict get $r vos_lin_$c] V of offset"
+    }
+}
+ilma::test "ota mc: the kit's mismatch law as read, and a kit that draws otherwise refused in one line" {
+    source [ilma::root ota ota_offset.tcl]
+    foreach m {sg13_hv_nmos sg13_hv_pmos} {
+        set law [ota::offset::law $m]
+        set mm [ilma::mismatch $m]
+        foreach p {delvto factuo} {
+            ilma::expect {[dict get $law $p law] eq "area" && [dict get $law $p coef] == [dict get $mm $p]} "$m $p: $law against ilma::mismatch $mm"
+        }
+        foreach p {l w} {
+            ilma::expect {[dict get $law $p law] eq "abs" && [dict get $law $p coef] > 0 && [dict get $law $p coef] < 1e-7} "$m $p: [dict get $law $p]"
+        }
+    }
+    # a copy of the kit's ngspice files whose nmos delvto no longer scales with m
+    set d [ilma::rundir ota_mc_law_kit]
+    set src [ilma::kit libs.tech ngspice]
+    set k [file join $d pdk ihp-sg13g2 libs.tech ngspice]
+    file mkdir $k/models $k/osdi
+    foreach f {.spiceinit osdi/psp103.osdi models/cornerMOShv.lib models/sg13g2_moshv_mismatch.lib} {
+        file link -symbolic $k/$f $src/$f
+    }
+    set t [ilma::slurp $src/models/sg13g2_moshv_mod_mismatch.lib]
+    ilma::write $k/models/sg13g2_moshv_mod_mismatch.lib [string map {sg13g2_hv_nmos_delvto_mm/sqrt(m*l*w*1e12) sg13g2_hv_nmos_delvto_mm/sqrt(l*w*1e12)} $t]
+    ilma::write $d/probe.tcl "lappend auto_path [list [ilma::root tcl]]\npackage require ilma\nsource [list [ilma::root ota ota_offset.tcl]]\nilma::main law_probe { ota::offset::law sg13_hv_nmos }\n"
+    set rc [catch {exec env PDK=ihp-sg13g2 PDK_ROOT=$d/pdk tclsh $d/probe.tcl 2> $d/err.txt}]
+    set out [ilma::slurp $d/err.txt]
+    ilma::expect {$rc && [llength [split [string trim $out] \n]] == 1 && [string match "*sg13_hv_nmos: delvto is not drawn*" $out]} "a kit drawing delvto without m: $out"
+}
+ilma::test "ota mc: every device draws each parameter of the kit's law, at its sigma, one draw per instance and sample" {
+    source [ilma::root ota ota_offset.tcl]
+    set ipath [dict create ota_core xxota.xxcore ota_bias xxota.xxbias ota_cmfb xxota.xxcmfb]
+    set devs [ota::offset::devices [ota::sizes] $ipath]
+    set draws [ota::offset::read_draws [ilma::root build run ota_mc_tt_sch draws.txt] $devs]
+    ilma::expect {[dict size $draws] == [dict get [res ota_mc_tt_sch] mc_runs]} "[dict size $draws] samples of draws"
+    set probs [ota::offset::law_problems $draws $devs 0.1]
+    ilma::expect {![llength $probs]} [join $probs "; "]
+    # the gate's own edges: draws scaled to just inside and just past 1 +- 0.1 of the law
+    set z [ota::offset::normalized $draws $devs]
+    foreach p {delvto factuo} {
+        set s [ota::offset::Sd [dict get $z $p]]
+        foreach {edge pass} {1.099 1 1.101 0 0.901 1 0.899 0} {
+            set k [expr {$edge / $s}]
+            set scaled [dict map {run x} $draws {dict map {d y} $x {dict set y $p [expr {$k * [dict get $y $p]}]}}]
+            set bad [lsearch -all -inline [ota::offset::law_problems $scaled $devs 0.1] "$p: *"]
+            ilma::expect {![llength $bad] == $pass} "$p spread $edge of the law: $bad"
+        }
+    }
+    # a draw shared by two instances, a sample repeated, an instance without mismatch
+    set k0 [lindex [dict keys $draws] 0]
+    # (m3 and m4 are the same size: the same draw is the same deviation)
+    set shared [dict map {run x} $draws {dict set x m4 delvto [dict get $x m3 delvto]}]
+    ilma::expect {[llength [lsearch -all -inline [ota::offset::law_problems $shared $devs 0.1] "*same delvto*"]]} "m4 drawing m3's delvto"
+    set rep [dict replace $draws [lindex [dict keys $draws] 1] [dict get $draws $k0]]
+    ilma::expect {[llength [lsearch -all -inline [ota::offset::law_problems $rep $devs 0.1] "samples * drew alike"]]} "a sample repeated"
+    set x [dict get $draws $k0]
+    dict set x mb3 [dict create delvto 0 factuo 0 l 0 w 0]
+    set none [dict replace $draws $k0 $x]
+    ilma::expect {[llength [lsearch -all -inline [ota::offset::law_problems $none $devs 0.1] "*mb3 drew no*"]]} "mb3 without mismatch"
+}
+ilma::test "ota mc: the samples' offset sigma within the spread of its sample count around the sensitivities' sigma" {
+    # a sigma from n samples spreads 1/sqrt(2(n-1)) around the true one: 3 of those (39 %
+    # at 30 samples, 12 % at 300) still catch a factor of 2 either way
+    set r [res ota_mc_tt_sch]
+    set n [dict get $r mc_runs]
+    set band [expr {3.0 / sqrt(2.0 * ($n - 1))}]
+    set lin [dict get $r vos_lin_sigma]
+    proc mc_within {s lin band} { expr {abs($s / $lin - 1) <= $band} }
+    ilma::expect {[mc_within [dict get $r vos_sigma] $lin $band]} "sigma [dict get $r vos_sigma] V, sensitivities $lin V, band [format %.3f $band]"
+    foreach {f pass} {0.99 1 1.01 0} {
+        ilma::expect {[mc_within [expr {$lin * (1 + $f * $band)}] $lin $band] == $pass} "$f of the band above"
+        ilma::expect {[mc_within [expr {$lin * (1 - $f * $band)}] $lin $band] == $pass} "$f of the band below"
+    }
+    ilma::expect {![mc_within [expr {2 * $lin}] $lin $band] && ![mc_within [expr {$lin / 2}] $lin $band]} "a factor of 2"
 }
 ilma::test "ota tt: supply current against the sizing's branch currents" {
     set i [dict get [res ota_ac_tt_sch] ivdd]
@@ -397,20 +564,47 @@ ilma::test "ota tt: supply current against the sizing's branch currents" {
 }
 
 # --- the schematic-side planted fault -------------------------------------------------
-# a schematic-side fault's record: caught, and failed at every corner of the gain row;
-# returns the record for the fault's own checks
-proc sch_fault {name} {
+# A schematic-side fault's record: caught, and failed at every corner of the gain row,
+# each corner's value judged again here (the lcas record against the ota_gain row, the
+# CMFB's against cm_err_max) rather than its recorded verdict word. Problems, "" if none.
+proc fault_problems {r judge} {
+    set p {}
+    if {![dict exists $r caught] || [dict get $r caught] != 1} { lappend p "not caught" }
+    foreach c [dict get [ilma::spec::row ota_gain] corners] {
+        if {![dict exists $r verdict_$c] || [dict get $r verdict_$c] ne "fail"} { lappend p "not failed at $c" }
+        if {![dict exists $r value_$c] || ![{*}$judge [dict get $r value_$c]]} { lappend p "value at $c [expr {[dict exists $r value_$c] ? [dict get $r value_$c] : "none"}] passes its gate" }
+    }
+    return $p
+}
+proc gain_fails {v} { expr {[ilma::spec::check ota_gain $v] eq "fail"} }
+proc cm_fails {v} { expr {abs($v) > [param cm_err_max]} }
+proc sch_fault {name judge} {
     set f [ilma::root build faults $name.txt]
     ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
     set r [ilma::results $f]
-    ilma::expect {[dict get $r caught] == 1} "not caught: [ilma::slurp $f]"
-    foreach c [dict get [ilma::spec::row ota_gain] corners] {
-        ilma::expect {[dict exists $r verdict_$c] && [dict get $r verdict_$c] eq "fail"} "not failed at $c: [ilma::slurp $f]"
-    }
+    set p [fault_problems $r $judge]
+    ilma::expect {![llength $p]} "[join $p {; }]: [ilma::slurp $f]"
     return $r
 }
+# one corner alone not caught (its value just inside the row, or its verdict pass) must
+# make the fault count as missed, while the other corners fail
+ilma::test "ota fault gate: one corner alone just inside the row, or passed, and the fault is not caught" {
+    set lim [dict get [ilma::spec::row ota_gain] limit]
+    set r [dict create caught 1]
+    foreach c [dict get [ilma::spec::row ota_gain] corners] { dict set r value_$c [expr {$lim - 2.5}]; dict set r verdict_$c fail }
+    ilma::expect {![llength [fault_problems $r gain_fails]]} "all corners failing: [fault_problems $r gain_fails]"
+    foreach c [dict get [ilma::spec::row ota_gain] corners] {
+        set x [dict replace $r value_$c [expr {$lim + 0.01}]]
+        ilma::expect {[llength [fault_problems $x gain_fails]] == 1} "$c at [expr {$lim + 0.01}] dB: [fault_problems $x gain_fails]"
+        set x [dict replace $r value_$c [expr {$lim - 0.01}]]
+        ilma::expect {![llength [fault_problems $x gain_fails]]} "$c at [expr {$lim - 0.01}] dB: [fault_problems $x gain_fails]"
+        set x [dict replace $r verdict_$c pass]
+        ilma::expect {[llength [fault_problems $x gain_fails]] == 1} "$c verdict pass: [fault_problems $x gain_fails]"
+    }
+    ilma::expect {[llength [fault_problems [dict replace $r caught 0] gain_fails]] == 1} "caught 0"
+}
 ilma::test "ota fault: cascode L cut to the minimum fails the gain row at every corner" {
-    sch_fault lcas
+    sch_fault lcas gain_fails
 }
 
 # --- the sizing report's corner estimates against the benches' operating point --------
@@ -467,6 +661,54 @@ proc target {value limit sense} {
     if {![string is double -strict $value] || $value != $value} { return 0 }
     expr {$sense eq "max" ? $value <= $limit : $value >= $limit}
 }
+# The CMFB bench's waveform at whole cycles (the samples at the end of phi2): the error's
+# decay ratio a cycle after the kick has faded to a third, by a fit over the next eight
+# cycles of (e_k - e_inf), e_inf the mean of the last four; returns {ratio e_inf}.
+proc cm_decay {c view} {
+    set rows [ilma::csv_read [ilma::root build ota res ota_cmfb_${c}_$view.csv]]
+    set whole {}
+    foreach x $rows { if {[dict get $x cycle] == int([dict get $x cycle])} { lappend whole [dict get $x vcm_err] } }
+    set einf 0.0
+    foreach e [lrange $whole end-3 end] { set einf [expr {$einf + $e / 4.0}] }
+    set a [lindex $whole 1]; set b [lindex $whole 9]
+    list [expr {pow(($b - $einf) / ($a - $einf), 1.0 / 8)}] $einf
+}
+# The schematic's CMFB deck run again: reltol 1e-5, 2 ns steps, the output common mode at
+# every phase end (2 ns before its switches open, from the clock plan of loop_sizes.csv)
+# read by ngspice's meas; returns {largest error over the last four, first settled cycle}.
+proc cm_rerun {c} {
+    set src [ilma::root build run ota_cmfb_${c}_sch deck.cir]
+    ilma::expect {[file exists $src]} "missing $src (make ota-sim)"
+    set deck [ilma::slurp $src]
+    regsub -line {^\.option reltol=1e-4 abstol=1e-12$} $deck ".option reltol=1e-5 abstol=1e-13" deck
+    source [ilma::root loop loop_files.tcl]
+    set T [param t_period]; set tn [loop::get [loop::sizes] t_nov [ilma::root loop loop_sizes.csv]]
+    set n [expr {int([param cm_cycles])}]
+    set ctl ".control\nset nostepsizelimit\ntran 1n [expr {$n * $T}] 0 2n\nlet vcm = (v(outp)+v(outn))/2-[param vocm]\n"
+    set ts {}
+    for {set k 0} {$k < $n} {incr k} {
+        foreach {half t} [list 0.5 [expr {($k + 0.5) * $T - $tn / 2 - 2e-9}] 1.0 [expr {($k + 1) * $T - $tn / 2 - 2e-9}]] {
+            set i [llength $ts]
+            lappend ts [expr {$k + $half}]
+            append ctl "meas tran e$i find vcm at=$t\necho \"e$i \$&e$i\" >> cm.txt\n"
+        }
+    }
+    append ctl "quit\n.endc\n"
+    if {![regsub {\n\.control\n.*\n\.endc\n} $deck "\n[string map {& \\& \\ \\\\} $ctl]" deck]} { error "no control block in $src" }
+    set d [ilma::rundir ota_cmfb_recheck_$c]
+    ilma::write $d/deck.cir $deck
+    ilma::spice $d deck.cir
+    set e [ilma::results $d/cm.txt]
+    set errs [lmap i [lsearch -all $ts *] {dict get $e e$i}]
+    set last [tcl::mathfunc::max {*}[lmap x [lrange $errs end-3 end] {expr {abs($x)}}]]
+    set settle inf
+    for {set i [expr {[llength $errs] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $errs $i]) > [param cm_err_max]} break
+        set settle [lindex $ts $i]
+    }
+    list $last $settle
+}
+
 ilma::test "ota target gates: just inside passes, just past fails, each sense" {
     ilma::expect {[target 5.99e-3 6e-3 max] && ![target 6.01e-3 6e-3 max]} "max"
     ilma::expect {[target 45.01 45 min] && ![target 44.99 45 min]} "min"
@@ -478,6 +720,23 @@ ilma::test "ota target gates: just inside passes, just past fails, each sense" {
     ilma::expect {[ota::cm_verdict 0.01 20 0.05 20] eq "pass"} "settled at the limit's cycle"
     ilma::expect {[ota::cm_verdict 0.01 20.5 0.05 20] eq "fail"} "settled half a cycle late"
     ilma::expect {[ota::cm_verdict 0.01 inf 0.05 20] eq "fail"} "never settled"
+    # the reading over the phase ends: one sample alone past the limit, either sign, moves
+    # the figure it belongs to while every other sample stays inside
+    set errs {}
+    for {set k 1} {$k <= 80} {incr k} { lappend errs [list [expr {$k / 2.0}] [expr {$k < 20 ? 0.3 : 0.01}]] }
+    lassign [ota::cm_reading $errs 0.05] m s
+    ilma::expect {$m == 0.01 && $s == 10.0} "clean: last $m settled $s"
+    foreach sg {1 -1} {
+        set x [lreplace $errs end-2 end-2 [list 39.0 [expr {$sg * 0.0501}]]]
+        lassign [ota::cm_reading $x 0.05] m s
+        ilma::expect {abs($m - 0.0501) < 1e-12 && $s == 39.5 && [ota::cm_verdict $m $s 0.05 20] eq "fail"} "one of the last four at [expr {$sg * 0.0501}]: last $m settled $s"
+        set x [lreplace $errs 49 49 [list 25.0 [expr {$sg * 0.0501}]]]
+        lassign [ota::cm_reading $x 0.05] m s
+        ilma::expect {$m == 0.01 && $s == 25.5 && [ota::cm_verdict $m $s 0.05 20] eq "fail"} "one sample at cycle 25 past: last $m settled $s"
+        set x [lreplace $errs 49 49 [list 25.0 [expr {$sg * 0.0499}]]]
+        lassign [ota::cm_reading $x 0.05] m s
+        ilma::expect {$s == 10.0 && [ota::cm_verdict $m $s 0.05 20] eq "pass"} "one sample at cycle 25 just inside: settled $s"
+    }
 }
 ilma::test "ota mc: input offset sigma within its target at tt" {
     set s [dict get [res ota_mc_tt_sch] vos_sigma]
@@ -487,7 +746,12 @@ foreach c $corners {
     ilma::test "ota $c sch: noise: 20 Hz..10 kHz total, white floor, 1/f corner and shares" {
         set r [res ota_noise_${c}_sch]
         dict with r {}
-        if {$c eq "tt"} { ilma::expect {[target $vn_band [param vn_band_max] max]} "noise $vn_band V, target [param vn_band_max] V" }
+        if {$c eq "tt"} {
+            ilma::expect {[target $vn_band [param vn_band_max] max]} "noise $vn_band V, target [param vn_band_max] V"
+            # the white floor against the sizing's hand figure from the tables' gm (the
+            # sinks' and sources' shares beside the pair's; 8 % apart): 20 % catches 2x
+            ilma::expect {[ilma::agree $vn_white [hand vn_white] 0.2 rel]} "white floor $vn_white V/rtHz, hand [hand vn_white] V/rtHz"
+        }
         # the band holds 1/f noise above the white floor: the total lies between the
         # floor over the band and the density at 20 Hz over the band
         set bw [expr {1e4 - 20}]
@@ -505,9 +769,25 @@ foreach c $corners {
             set r [res ota_cmfb_${c}_$view]
             dict with r {}
             ilma::expect {[ilma::agree $cm_err0 [param cm_kick] 0.01]} "$view: the bench started [format %.4f $cm_err0] V off vocm, not cm_kick"
-            ilma::expect {$cm_verdict eq "pass" && $cm_verdict eq [ota::cm_verdict $cm_err_last_max $cm_settle_cycles $cm_err_limit $cm_settle_limit]} \
-                "$view: error $cm_err_last_max V (limit $cm_err_limit), settled from cycle $cm_settle_cycles (limit $cm_settle_limit)"
+            ilma::expect {$cm_verdict eq "pass"} "$view: error $cm_err_last_max V (limit $cm_err_limit), settled from cycle $cm_settle_cycles (limit $cm_settle_limit)"
+            # Castello's CMFB, by hand: each cycle the switched capacitor shares its charge
+            # with the hold capacitor, so the error left falls by cc/(cc + cs) a cycle
+            # towards the injection offset e_inf: the decay the waveform shows, and the
+            # cycle from which the error stays inside the limit, from cm_kick
+            lassign [cm_decay $c $view] ratio einf
+            set rr [expr {[param cc] / ([param cc] + [param cs_cmfb])}]
+            ilma::expect {[ilma::agree $ratio $rr 0.03 rel]} "$view: the error falls by $ratio a cycle, cc/(cc+cs) is $rr"
+            set khat [expr {log(($cm_err_limit - $einf) / ([param cm_kick] - $einf)) / log($rr)}]
+            ilma::expect {abs($cm_settle_cycles - $khat) <= 1.5} "$view: settled from cycle $cm_settle_cycles, Castello's decay from cm_kick says [format %.1f $khat]"
         }
+        # the error and the settling again from an independent run of the schematic's
+        # deck: reltol 1e-5 and 2 ns steps, every phase end read by ngspice's meas, the
+        # verdict from those figures
+        set r [res ota_cmfb_${c}_sch]
+        lassign [cm_rerun $c] last settle
+        ilma::expect {[ilma::agree [dict get $r cm_err_last_max] $last 0.002]} "sch: error [dict get $r cm_err_last_max] V, the independent run [format %.5f $last] V"
+        ilma::expect {abs([dict get $r cm_settle_cycles] - $settle) <= 0.5} "sch: settled from cycle [dict get $r cm_settle_cycles], the independent run from $settle"
+        ilma::expect {[ota::cm_verdict $last $settle [param cm_err_max] [param cm_settle_max]] eq [dict get $r cm_verdict]} "sch: the independent run's verdict differs from the bench's [dict get $r cm_verdict]"
     }
     ilma::test "ota $c sch: the CMFB loop's gain and phase margin by the probe" {
         set r [res ota_cmloop_${c}_sch]
@@ -515,32 +795,31 @@ foreach c $corners {
         ilma::expect {[dict get $r t0_cm_db] > 20} "CM loop gain at DC [dict get $r t0_cm_db] dB"
     }
 }
-ilma::test "ota psrr: supply rejection at 1 kHz over the mismatch samples, recorded" {
+ilma::test "ota psrr: supply rejection at 1 kHz over the mismatch samples" {
     set r [res ota_psrr_tt_sch]
     ilma::expect {[dict get $r psrr_runs] >= 30} "[dict get $r psrr_runs] samples"
     ilma::expect {[dict get $r psrr_dm_min] > 40 && [dict get $r psrr_dm_min] <= [dict get $r psrr_dm_max]} "PSRR [dict get $r psrr_dm_min]..[dict get $r psrr_dm_max] dB"
-    ilma::expect {[record psrr_1k tt sch] == [dict get $r psrr_dm_min]} "psrr_1k record, worst sample [dict get $r psrr_dm_min]"
 }
 ilma::test "ota fault: the CMFB's output opened fails the CMFB bench at every corner" {
-    set r [sch_fault cmfb_open_sch]
-    foreach c [dict get [ilma::spec::row ota_gain] corners] {
-        ilma::expect {[dict get $r value_$c] > [param cm_err_max]} "error at $c [dict get $r value_$c]"
-    }
+    sch_fault cmfb_open_sch cm_fails
 }
 
-# The PSRR bench's first mismatch sample again, from the same seed, by a .dc step of the
-# supply (+-10 mV) in place of the 1 kHz .ac: at 1 kHz, far under every pole of the
-# cell's differential path, the supply reaches the differential output as at DC. Within
-# 1 dB; a factor of 2 is 6 dB. (The common mode is not held to this: its path runs
-# through the bench's DC hold of the CMFB node, which acts at DC and fades by 1 kHz;
-# the two differ by tens of dB there, which is why no common-mode PSRR is reported.)
-ilma::test "ota psrr: the first sample's 1 kHz figures against a .dc step of the supply" {
+# The PSRR bench's samples again, from the same seed, by a .dc step of the supply
+# (+-10 mV) in place of the 1 kHz .ac: at 1 kHz, far under every pole of the cell's
+# differential path, the supply reaches the differential output as at DC. The worst
+# sample (the one the psrr_1k record must be) and the best one, each drawn again by
+# setseed and as many resets; the record against the worst's .dc figure within 1 dB (a
+# factor of 2 is 6 dB; the best sample, tens of dB away, catches a max for the min).
+# (The common mode is not held to this: its path runs through the bench's DC hold of the
+# CMFB node, which acts at DC and fades by 1 kHz; the two differ by tens of dB there,
+# which is why no common-mode PSRR is reported.)
+proc psrr_dc {k} {
     set src [ilma::root build run ota_psrr_tt_sch deck.cir]
     ilma::expect {[file exists $src]} "missing $src (make ota-sim)"
     set deck [ilma::slurp $src]
     set ctl ".control
 setseed 13
-reset
+[string repeat "reset\n" $k]reset
 ac lin 3 999 1001
 let dm = -db(mag(v(outp)-v(outn))\[1\])
 echo \"ac_dm \$&dm\" > res.txt
@@ -555,11 +834,27 @@ quit
     if {![regsub {\n\.control\n.*\n\.endc\n} $deck "\n[string map {& \\& \\ \\\\} $ctl]" deck]} { error "no control block in $src" }
     # the deck's supply at the corner's vdd, swept around 3.3 V: tt's
     ilma::expect {[regexp -line {^\.param vdd=3.3$} $deck]} "the psrr deck is not at 3.3 V"
-    set d [ilma::rundir ota_psrr_dccheck]
+    set d [ilma::rundir ota_psrr_dccheck_$k]
     ilma::write $d/deck.cir $deck
     ilma::spice $d deck.cir
-    set r [ilma::results $d/res.txt]
-    lassign [split [lindex [split [string trim [ilma::slurp [ilma::root build run ota_psrr_tt_sch mc.txt]]] \n] 0]] k dm
-    ilma::expect {[ilma::agree [dict get $r ac_dm] $dm 0.01]} "the same seed gave [dict get $r ac_dm] dB, the bench's sample 0 $dm dB"
-    ilma::expect {[ilma::agree [dict get $r dc_dm] $dm 1.0]} "differential: .dc [dict get $r dc_dm] dB, .ac at 1 kHz $dm dB"
+    ilma::results $d/res.txt
+}
+ilma::test "ota psrr: the psrr_1k record is the worst sample's, against a .dc step of that sample's supply" {
+    set samples {}
+    foreach line [split [string trim [ilma::slurp [ilma::root build run ota_psrr_tt_sch mc.txt]]] \n] {
+        lassign $line k dm
+        lappend samples [list [expr {int($k)}] $dm]
+    }
+    set worst [lindex [lsort -real -index 1 $samples] 0]
+    set best [lindex [lsort -real -index 1 $samples] end]
+    set rec [record psrr_1k tt sch]
+    foreach {what s} [list worst $worst best $best] {
+        lassign $s k dm
+        set r [psrr_dc $k]
+        ilma::expect {[ilma::agree [dict get $r ac_dm] $dm 0.01]} "$what sample $k drawn again gave [dict get $r ac_dm] dB, the bench's $dm dB"
+        ilma::expect {[ilma::agree [dict get $r dc_dm] $dm 1.0]} "$what sample $k: .dc [dict get $r dc_dm] dB, .ac at 1 kHz $dm dB"
+        dict set dc $what [dict get $r dc_dm]
+    }
+    ilma::expect {[ilma::agree $rec [dict get $dc worst] 1.0]} "psrr_1k record $rec dB, the worst sample's .dc step [dict get $dc worst] dB"
+    ilma::expect {![ilma::agree $rec [dict get $dc best] 1.0] || [dict get $dc best] - [dict get $dc worst] < 1.0} "the record sits at the best sample ([dict get $dc best] dB)"
 }

@@ -28,30 +28,9 @@ proc whys {nm id} {
 }
 
 # ------------------------------------------------------------------ the brief's figures
-# Typed from /work/shared/references/brief.txt ("Specification" and "Stretch rows"):
-# id {sense brief unit kind}. Used when the brief is not beside the clone.
-set typed {
-    sndr_peak    {min 70  dB  binding}
-    dr           {min 74  dB  binding}
-    ota_gain     {min 60  dB  binding}
-    ota_pm       {min 60  deg binding}
-    i_analog     {max 250 uA  binding}
-    area         {max 0.2 mm2 binding}
-    sndr_stretch {min 78  dB  stretch}
-    thd          {max -80 dBc stretch}
-    psrr_1k      {min {}  dB  stretch}
-}
+proc brief_file {} { ilma::brief_file }
 
-# The brief as CI sees it: shared/ inside the clone or beside it.
-proc brief_file {} {
-    foreach f [list [ilma::root shared references brief.txt] \
-                   [file normalize [ilma::root .. shared references brief.txt]]] {
-        if {[file readable $f]} { return $f }
-    }
-    return ""
-}
-
-# Parses the brief's Specification bullets and Stretch line into the same shape as $typed.
+# Parses the brief's Specification bullets and Stretch line: id {sense figure unit kind}.
 proc brief_parse {file} {
     set txt [ilma::slurp $file]
     if {![regexp {\nSpecification[^\n]*\n((?:-[^\n]*\n)+)} $txt -> bullets]} {
@@ -86,25 +65,15 @@ proc brief_parse {file} {
     return $out
 }
 
-set bf [brief_file]
-if {$bf ne ""} {
-    ilma::test spec_brief_parsed_agrees_with_typed_copy {
-        set p [brief_parse $bf]
-        ilma::expect {[lsort [dict keys $p]] eq [lsort [dict keys $typed]]} "rows: [dict keys $p]"
-        dict for {id want} $typed {
-            set got [dict get $p $id]
-            foreach i {0 2 3} {
-                ilma::expect {[lindex $got $i] eq [lindex $want $i]} "$id: brief says $got, typed $want"
-            }
-            if {[lindex $want 1] ne ""} {
-                ilma::expect {[lindex $got 1] == [lindex $want 1]} "$id: brief says $got, typed $want"
-            }
-        }
-    }
-    if {[catch {brief_parse $bf} brief]} { set brief $typed }
-} else {
-    puts "# brief.txt not beside the clone: comparing with the typed copy"
-    set brief $typed
+ilma::test spec_brief_found_and_read {
+    set p [brief_parse [brief_file]]
+    ilma::expect {[dict size $p] == 9} "rows read from the brief: [dict keys $p]"
+}
+# (the cases below fail, not skip, when the brief cannot be read)
+if {[catch {brief_parse [brief_file]} brief_rows]} { set brief_error $brief_rows; set brief_rows {} }
+proc the_brief {} {
+    if {[info exists ::brief_error]} { error $::brief_error }
+    return $::brief_rows
 }
 
 # ------------------------------------------------------------------ the real table
@@ -116,7 +85,7 @@ ilma::test spec_table_loads_in_safe_child {
 }
 
 ilma::test spec_every_brief_row_present_with_its_figure_sense_kind {
-    dict for {id want} $brief {
+    dict for {id want} [the_brief] {
         lassign $want sense fig unit kind
         ilma::expect {$id in [ilma::spec::rows]} "row $id lost"
         set r [ilma::spec::row $id]
@@ -133,7 +102,7 @@ ilma::test spec_every_brief_row_present_with_its_figure_sense_kind {
 
 ilma::test spec_binding_rows_are_exactly_the_briefs {
     set b {}
-    dict for {id want} $brief { if {[lindex $want 3] eq "binding"} { lappend b $id } }
+    dict for {id want} [the_brief] { if {[lindex $want 3] eq "binding"} { lappend b $id } }
     set t {}
     foreach id [ilma::spec::rows] {
         if {[dict get [ilma::spec::row $id] kind] eq "binding"} { lappend t $id }
@@ -141,45 +110,132 @@ ilma::test spec_binding_rows_are_exactly_the_briefs {
     ilma::expect {[lsort $t] eq [lsort $b]} "binding rows [lsort $t], brief [lsort $b]"
 }
 
-# An independent reading of the revision rule, not the loader's code.
-ilma::test spec_limits_in_force_within_revision_rule {
+# No limit is eased: an independent reading of the rule, not the loader's code, against
+# the brief's own figures (not the table's copy of them): a min row's limit at or above
+# the brief's figure, a max row's at or below; a stricter limit says why (rev 1).
+proc eased {id limit} {
+    lassign [dict get [the_brief] $id] sense fig
+    if {$fig eq ""} { return 0 }
+    expr {$sense eq "min" ? $limit < $fig : $limit > $fig}
+}
+ilma::test spec_no_limit_eased {
     foreach id [ilma::spec::rows] {
         set r [ilma::spec::row $id]
         dict with r {}
-        if {$brief eq "" && $limit eq ""} continue
-        if {$limit == $brief} { ilma::expect {$rev == 0} "$id rev $rev without a change"; continue }
-        ilma::expect {$rev == 1} "$id revised with rev $rev"
-        ilma::expect {[string trim $reason] ne ""} "$id revised without reason"
-        set d [expr {$sense eq "min" ? $brief - $limit : $limit - $brief}]
-        if {$d <= 0} continue
-        if {[string match dB* $unit]} {
-            ilma::expect {$d <= 6} "$id loosened by $d dB"
-        } elseif {$unit eq "deg"} {
-            ilma::expect {$d <= 10} "$id loosened by $d deg"
-        } else {
-            ilma::expect {$limit / double($brief) >= 0.5 && $limit / double($brief) <= 2} "$id loosened beyond 2x"
+        ilma::expect {![eased $id $limit]} "$id: limit $limit eases the brief's [lindex [dict get [the_brief] $id] 1]"
+        if {$limit ne "" && $limit != $brief} {
+            ilma::expect {$rev == 1 && [string trim $reason] ne ""} "$id: stricter limit $limit without rev 1 and a reason"
         }
     }
 }
+ilma::test spec_no_limit_eased_gate_edges {
+    # the reading above on figures just past and just inside the brief's, each sense
+    ilma::expect {[eased ota_gain 59.99] && ![eased ota_gain 60] && ![eased ota_gain 60.01]} "ota_gain (min, 60 dB)"
+    ilma::expect {[eased area 0.2001] && ![eased area 0.2] && ![eased area 0.1999]} "area (max, 0.2 mm2)"
+}
 
-ilma::test spec_corners_typical_and_paired_extremes {
-    set want {tt {mos_tt cap_typ} ss_hot {mos_ss cap_wcs} ff_cold {mos_ff cap_bcs}}
-    dict for {c pair} $want {
-        ilma::expect {$c in [ilma::spec::corners]} "corner $c lost"
-        set k [ilma::spec::corner $c]
-        ilma::expect {[list [dict get $k mos] [dict get $k cap]] eq $pair} "$c pairs [dict get $k mos] [dict get $k cap], not $pair"
-        ilma::expect {[dict get $k vdd] == 3.3} "$c at [dict get $k vdd] V"
+# The MOS/CAP pairing from the kit itself: cornerCAP.lib's sections ranked by their MIM
+# capacitance per area (wcs the largest, bcs the smallest), the MOS sections by the
+# speed the device tables show (the Vgs both devices need at one density against tt's:
+# slow needs more, fast less). Slow MOS goes with the largest capacitance, fast with the
+# smallest, typical and the skewed corners with the typical section: each extreme corner
+# is then the worst case for settling or for stability.
+proc kit_cap_sections {} {
+    set out [dict create]
+    set sec ""
+    foreach line [split [ilma::slurp [file join [ilma::models] cornerCAP.lib]] \n] {
+        if {[regexp {^\.LIB\s+(\S+)} $line -> sec]} continue
+        if {[regexp {^\.ENDL} $line]} { set sec ""; continue }
+        if {$sec eq "" || [regexp {_(mismatch|stat)$} $sec]} continue
+        if {[regexp {^\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)\s*$} $line -> e]} { dict set out $sec [expr $e] }
     }
-    # slow MOS only with the largest CAP, fast only with the smallest, wherever they occur
+    return $out
+}
+proc kit_pairs {} {
+    set caps [kit_cap_sections]
+    set byc [lsort -real -stride 2 -index 1 $caps]
+    set small [lindex $byc 0]; set large [lindex $byc end-1]
+    set typ [lindex $byc 2]
+    set pairs [dict create]
+    foreach mos [ilma::mos_corners] {
+        set speed {}
+        foreach dev {sg13_hv_nmos sg13_hv_pmos} {
+            set r [lindex [ilma::table::rows [ilma::table::path $dev $mos 27]] 15]
+            set r0 [lindex [ilma::table::rows [ilma::table::path $dev mos_tt 27]] 15]
+            lappend speed [expr {[dict get $r Vgs] > [dict get $r0 Vgs] + 1e-3 ? "slow" : ([dict get $r Vgs] < [dict get $r0 Vgs] - 1e-3 ? "fast" : "typ")}]
+        }
+        switch -- $speed {
+            {slow slow} { dict set pairs $mos $large }
+            {fast fast} { dict set pairs $mos $small }
+            default     { dict set pairs $mos $typ }
+        }
+    }
+    return $pairs
+}
+ilma::test spec_corner_pairs_follow_the_kit {
+    set caps [kit_cap_sections]
+    ilma::expect {[dict size $caps] == 3} "cornerCAP.lib sections: $caps"
+    set pairs [kit_pairs]
+    ilma::expect {[dict get $pairs mos_ss] eq "cap_wcs" && [dict get $pairs mos_ff] eq "cap_bcs" && [dict get $pairs mos_tt] eq "cap_typ"} "the kit's pairing: $pairs"
     set ext 0
     foreach c [ilma::spec::corners] {
         set k [ilma::spec::corner $c]
-        switch [dict get $k mos] {
-            mos_ss { ilma::expect {[dict get $k cap] eq "cap_wcs"} "$c: slow MOS with [dict get $k cap]"; incr ext }
-            mos_ff { ilma::expect {[dict get $k cap] eq "cap_bcs"} "$c: fast MOS with [dict get $k cap]"; incr ext }
-        }
+        ilma::expect {[dict get $k cap] eq [dict get $pairs [dict get $k mos]]} "$c pairs [dict get $k mos] with [dict get $k cap], the kit says [dict get $pairs [dict get $k mos]]"
+        ilma::expect {[dict get $k vdd] == 3.3} "$c at [dict get $k vdd] V"
+        if {[dict get $k mos] in {mos_ss mos_ff}} { incr ext }
     }
     ilma::expect {$ext >= 2} "only $ext extreme corners"
+    foreach c {tt ss_hot ff_cold} { ilma::expect {[dict get [ilma::spec::corner $c] form] eq "short"} "$c not in the short form" }
+}
+
+# Every deck the flow wrote (build/run/ota_BENCH_CORNER_VIEW*/deck.cir, schematic and
+# extracted, and the extraction's own check) loads the MOS and CAP sections of its corner
+# (their _mismatch twins for Monte Carlo). Problems of one deck, "" when it is right.
+proc deck_pair {text corner} {
+    set k [ilma::spec::corner $corner]
+    set got {}
+    foreach lib {cornerMOShv cornerCAP} {
+        set secs [regexp -all -inline -line "^\\.lib\\s+\\S*/$lib\\.lib\\s+(\\S+)\\s*\$" $text]
+        set secs [lsort -unique [lmap {- x} $secs {regsub {_mismatch$} $x ""}]]
+        if {[llength $secs] != 1} { return "$lib sections [expr {[llength $secs] ? $secs : "none"}]" }
+        lappend got [lindex $secs 0]
+    }
+    set want [list [dict get $k mos] [dict get $k cap]]
+    if {$got ne $want} { return "loads $got, corner $corner is $want" }
+    return ""
+}
+ilma::test spec_decks_load_their_corner_pairs {
+    set n 0; set bad {}
+    set form [expr {[info exists ::env(FORM)] ? $::env(FORM) : "short"}]
+    foreach c [ilma::spec::corners] {
+        foreach v {sch pex} {
+            set decks [glob -nocomplain [ilma::root build run ota_*_${c}_$v deck.cir] [ilma::root build run ota_*_${c}_${v}_* deck.cir]]
+            if {$c in [ilma::spec::corners $form]} {
+                ilma::expect {[llength $decks] >= 5} "[llength $decks] decks of corner $c on view $v (make flow)"
+            }
+            foreach d $decks {
+                set p [deck_pair [ilma::slurp $d] $c]
+                if {$p ne ""} { lappend bad "$d: $p" }
+                incr n
+            }
+        }
+    }
+    set op [ilma::root build run layout_pex_op op.cir]
+    ilma::expect {[file exists $op]} "no $op (make ota-pex)"
+    set p [deck_pair [ilma::slurp $op] tt]
+    if {$p ne ""} { lappend bad "$op: $p" }
+    ilma::expect {![llength $bad]} [join $bad "; "]
+    ilma::expect {$n >= 30} "only $n decks"
+}
+ilma::test spec_deck_pair_check_catches_a_wrong_section {
+    set m [ilma::models]
+    set good ".lib $m/cornerMOShv.lib mos_ss\n.lib $m/cornerCAP.lib cap_wcs\n"
+    ilma::expect {[deck_pair $good ss_hot] eq ""} "the right pair: [deck_pair $good ss_hot]"
+    ilma::expect {[deck_pair ".lib $m/cornerMOShv.lib mos_ss_mismatch\n.lib $m/cornerCAP.lib cap_wcs_mismatch\n" ss_hot] eq ""} "mismatch twins"
+    ilma::expect {[deck_pair ".lib $m/cornerMOShv.lib mos_ss\n.lib $m/cornerCAP.lib cap_typ\n" ss_hot] ne ""} "cap_typ at ss_hot passed"
+    ilma::expect {[deck_pair ".lib $m/cornerMOShv.lib mos_ff\n.lib $m/cornerCAP.lib cap_wcs\n" ss_hot] ne ""} "mos_ff at ss_hot passed"
+    ilma::expect {[deck_pair ".lib $m/cornerMOShv.lib mos_ss\n" ss_hot] ne ""} "no CAP section passed"
+    ilma::expect {[deck_pair "$good.lib $m/cornerCAP.lib cap_bcs\n" ss_hot] ne ""} "two CAP sections passed"
 }
 
 # Area is geometry: one figure at tt. Every other binding row is held at typical and at
@@ -247,28 +303,23 @@ ilma::test spec_check_synthetic_min_and_max {
 }
 
 # the limit in force, not the brief's figure, is what is held
-ilma::test spec_check_uses_revised_limit {
-    ilma::spec::load [file join $cases spec_rev_ok.tcl]
-    ilma::expect {[ilma::spec::check sndr 64] eq "pass"} "64 at revised 64"
-    ilma::expect {[ilma::spec::check sndr 63.99] eq "fail"} "63.99 below 64"
-    ilma::expect {[ilma::spec::check cur 499.99] eq "pass"} "499.99 under 500"
-    ilma::expect {[ilma::spec::check cur 500.01] eq "fail"} "500.01 over 500"
+ilma::test spec_check_uses_the_stricter_limit {
+    ilma::spec::load [file join $cases spec_tight_ok.tcl]
+    ilma::expect {[ilma::spec::check sndr 72] eq "pass"} "72 at the stricter 72"
+    ilma::expect {[ilma::spec::check sndr 71.99] eq "fail"} "71.99 below 72 (the brief's 70 would pass it)"
+    ilma::expect {[ilma::spec::check cur 99.99] eq "pass"} "99.99 under 100"
+    ilma::expect {[ilma::spec::check cur 100.01] eq "fail"} "100.01 over 100 (the brief's 250 would pass it)"
     ilma::expect {[ilma::spec::check area 0.011] eq "fail"} "tightened area"
     foreach id {sndr thd pm cur area gbw} { edges $id }
 }
 
-# ------------------------------------------------------------------ the revision rule
-ilma::test spec_revision_within_rule_with_reason_loads {
-    set t [ilma::spec::load [file join $cases spec_rev_ok.tcl]]
-    ilma::expect {[dict get $t rows sndr limit] == 64} "sndr limit"
+# ------------------------------------------------------------------ no limit is eased
+ilma::test spec_stricter_limits_with_reason_load {
+    set t [ilma::spec::load [file join $cases spec_tight_ok.tcl]]
+    ilma::expect {[dict get $t rows sndr limit] == 72} "sndr limit"
     ilma::expect {[ilma::spec::views] eq {pex sch}} "views from rows: [ilma::spec::views]"
 }
 foreach {f pat} {
-    spec_rev_db_over.tcl   *6\ dB*
-    spec_rev_dbc_over.tcl  *6\ dB*
-    spec_rev_deg_over.tcl  *10\ degrees*
-    spec_rev_max_over.tcl  *factor\ 2*
-    spec_rev_min_over.tcl  *factor\ 2*
     spec_rev_noreason.tcl  *reason*
     spec_rev_norev.tcl     *rev\ 1*
     spec_rev2.tcl          *changes\ once*
@@ -277,6 +328,106 @@ foreach {f pat} {
     spec_bad_corner.tcl    *corner\ ss*
 } {
     ilma::test spec_refuses_[file rootname $f] [list refused [file join $cases $f] $pat]
+}
+
+# The real table with one row's limit moved, written for the test: the reviewer's copy
+# (ota_gain at 54 dB and area at 0.4 mm2, marked revised) and each sense just past the
+# brief's figure are refused whatever the revision fields say; just inside (stricter) loads.
+proc real_variant {name edits} {
+    ilma::spec::load
+    set t [ilma::slurp [ilma::root spec spec.tcl]]
+    foreach {row limit} $edits {
+        set i [string first "\nrow $row " $t]
+        if {$i < 0} { error "spec/spec.tcl has no row $row" }
+        set j [string first "\nrow " $t [expr {$i + 1}]]
+        if {$j < 0} { set j [string length $t] }
+        set body [string range $t $i $j-1]
+        foreach {from to} [list "limit [dict get [ilma::spec::row $row] limit]" "limit $limit" \
+                "rev 0 reason \"\"" "rev 1 reason \"hand analysis\"" "decision confirmed" "decision tightened"] {
+            if {[string first $from $body] < 0} { error "row $row has no \"$from\" to vary" }
+            set body [string map [list $from $to] $body]
+        }
+        set t [string replace $t $i $j-1 $body]
+    }
+    set f [file join $::work spec_real_$name.tcl]
+    ilma::write $f $t
+    return $f
+}
+foreach {name edits pass} {
+    reviewer       {ota_gain 54 area 0.4}   0
+    gain_5999      {ota_gain 59.99}         0
+    area_02001     {area 0.2001}            0
+    pm_5999        {ota_pm 59.99}           0
+    cur_25001      {i_analog 250.01}        0
+    gain_6001      {ota_gain 60.01}         1
+    area_01999     {area 0.1999}            1
+} {
+    ilma::test spec_eased_limit_[expr {$pass ? "stricter_accepted" : "refused"}]_$name {
+        set f [real_variant $name $edits]
+        set rc [catch {ilma::spec::load $f} msg]
+        if {$pass} {
+            ilma::expect {$rc == 0} "refused: $msg"
+            lassign $edits row limit
+            ilma::expect {[dict get [ilma::spec::row $row] limit] == $limit} "limit in force [dict get [ilma::spec::row $row] limit]"
+        } else {
+            ilma::expect {$rc == 1 && [string match "*looser than the brief's*no limit is eased*" $msg]} "accepted or refused for another reason: $msg"
+        }
+    }
+}
+
+# ------------------------------------------------------------------ out of reach
+# A row that analysis and three recorded attempts show out of reach: each attempt a
+# committed report with its figure; the row stays in the not-met list with its best
+# figure, and only such a row may stand at a release.
+proc attempt_table {name n {fig3 66.5} {release none} {extra ""}} {
+    set reps {}
+    for {set i 1} {$i <= $n} {incr i} {
+        set f [file join $::work attempts $name-$i.md]
+        set fig [expr {$i == 3 ? $fig3 : 60 + $i}]
+        ilma::write $f "# attempt $i\n\nwhat was tried: ...\n\nfigure: $fig dB\n"
+        lappend reps [string range $f [string length [ilma::root]]+1 end]
+    }
+    set f [file join $::work spec_reach_$name.tcl]
+    ilma::write $f "release $release
+corner tt mos mos_tt cap cap_typ temp 27 vdd 3.3
+row sndr {quantity \"SNDR\" unit dB sense min brief 70 limit 70
+    kind binding block m corners {tt} views {pex} rev 0 reason \"\" attempts {$reps}}
+row cur {quantity \"current\" unit uA sense max brief 250 limit 250
+    kind binding block m corners {tt} views {sch} rev 0 reason \"\"}
+$extra"
+    return $f
+}
+ilma::test spec_out_of_reach_three_attempts_listed_with_best_figure {
+    ilma::spec::load [attempt_table three 3]
+    fresh
+    ilma::spec::record sndr tt pex 65.2
+    ilma::spec::record cur tt sch 100
+    lassign [ilma::spec::notmet_text] t n
+    ilma::expect {$n == 1} "list of $n: $t"
+    ilma::expect {[string match "*sndr*missed at tt/pex: 65.2 dB; out of reach after 3 recorded attempts*best figure 66.5 dB*" $t]} $t
+    ilma::expect {[ilma::spec::best_attempt sndr] == 66.5} "best [ilma::spec::best_attempt sndr]"
+    ilma::expect {[ilma::spec::blocking] == 0} "an out-of-reach row blocks a release"
+}
+ilma::test spec_out_of_reach_refused_with_two_attempts {
+    refused [attempt_table two 2] "*needs 3 recorded attempts*"
+}
+ilma::test spec_out_of_reach_refused_when_an_attempt_met_the_row {
+    refused [attempt_table met 3 70.0] "*met the row*"
+}
+ilma::test spec_out_of_reach_refused_without_the_report {
+    set f [attempt_table gone 3]
+    file delete [file join $::work attempts gone-2.md]
+    refused $f "*attempt report*missing*"
+}
+ilma::test spec_out_of_reach_is_the_only_row_a_release_carries {
+    # released: the out-of-reach row alone does not gate; a second miss does, alone
+    ilma::spec::load [attempt_table rel 3 66.5 v1]
+    fresh
+    ilma::spec::record sndr tt pex 65.2
+    ilma::spec::record cur tt sch 250
+    ilma::expect {[ilma::spec::gate] == 0} "the out-of-reach row gated"
+    ilma::spec::record cur tt sch 250.01
+    ilma::expect {[ilma::spec::gate] == 1} "a binding miss beside it passed"
 }
 
 ilma::test spec_table_is_data_not_code {
@@ -421,18 +572,70 @@ ilma::test spec_real_table_nothing_measured {
     ilma::expect {[ilma::spec::gate] == ([ilma::spec::release] ne "none")} "gate"
 }
 
+# One item fails alone: on the real table, every binding row's required places recorded
+# just inside the limit, then one place alone just past it (ota_gain at 59.99 dB at
+# ss_hot on the extraction only, ota_pm just under at ff_cold only, the current just over
+# at one corner, ...): the list names that row at that place and nothing else; every
+# place just inside lists nothing. A place just past on the other side of an extra
+# record (a corner the row does not require) counts the same.
+proc fill_inside {} {
+    foreach id [ilma::spec::rows] {
+        set r [ilma::spec::row $id]
+        if {[dict get $r kind] ne "binding"} continue
+        foreach c [dict get $r corners] {
+            foreach v [dict get $r views] { ilma::spec::record $id $c $v [just $id in] }
+        }
+    }
+}
+proc just {id side} {
+    set r [ilma::spec::row $id]
+    set lim [dict get $r limit]
+    set step [expr {$side eq "in" ? 0.01 : -0.01}]
+    if {[string match *mm2 [dict get $r unit]]} { set step [expr {$step / 100.0}] }
+    expr {[dict get $r sense] eq "min" ? $lim + $step : $lim - $step}
+}
+ilma::test spec_real_table_every_place_just_inside_lists_no_row {
+    ilma::spec::load
+    fresh
+    fill_inside
+    ilma::expect {![llength [ilma::spec::notmet]]} "listed: [ilma::spec::notmet]"
+}
+ilma::spec::load
+foreach id [ilma::spec::rows] {
+    set r [ilma::spec::row $id]
+    if {[dict get $r kind] ne "binding"} continue
+    foreach c [dict get $r corners] {
+        foreach v [dict get $r views] {
+            ilma::test "spec one place alone: $id just past at $c/$v, every other place inside" [list apply {{id c v} {
+                ilma::spec::load
+                fresh
+                fill_inside
+                set past [just $id past]
+                ilma::spec::record $id $c $v $past
+                set nm [ilma::spec::notmet]
+                ilma::expect {[llength $nm] == 1 && [lindex $nm 0 0] eq $id} "listed: $nm"
+                ilma::expect {[lindex $nm 0 1] eq [list "missed at $c/$v: $past [dict get [ilma::spec::row $id] unit]"]} "why: [lindex $nm 0 1]"
+                # and not measured there, alone
+                file delete [file join [ilma::spec::measdir] $id@$c@$v.txt]
+                set nm [ilma::spec::notmet]
+                ilma::expect {[llength $nm] == 1 && [lindex $nm 0 1] eq [list "not measured at $c/$v"]} "unmeasured alone: $nm"
+            }} $id $c $v]
+        }
+    }
+}
+
 ilma::test spec_report_markdown {
-    ilma::spec::load [file join $cases spec_rev_ok.tcl]
+    ilma::spec::load [file join $cases spec_tight_ok.tcl]
     set d [fresh]
     ilma::spec::record sndr tt pex 63.5 "bench_fft"
-    ilma::spec::record thd tt pex -75
+    ilma::spec::record thd tt pex -85
     ilma::spec::record pm tt sch NaN
     set f [ilma::spec::report [file join $work report.md]]
     set t [ilma::slurp $f]
     foreach want {
-        "limit in force: **64 dB** (brief's figure 70 dB; revised once: kT/C with 4 pF: 64 dB)"
+        "limit in force: **72 dB**, stricter than the brief's figure 70 dB (margin for the extraction: 72 dB)"
         "| tt | pex | 63.5 dB | fail | bench_fft |"
-        "| tt | pex | -75 dBc | pass |"
+        "| tt | pex | -85 dBc | pass |"
         "## thd: THD (stretch, never gates)"
         "| tt | sch | - | not measured |"
         "| tt | sch | NaN deg | fail |"
@@ -451,7 +654,7 @@ ilma::test spec_check_cli_exit_codes {
     ilma::spec::record gain tt sch 50
     lassign [check_cli -spec [file join $cases spec_small.tcl] -meas $d] rc out
     ilma::expect {$rc == 0} "exit $rc before release: $out"
-    ilma::expect {[string match "*not-met list (2 binding rows, 0 parameters without a bench):*" $out]} "$out"
+    ilma::expect {[string match "*not-met list (2: 2 binding rows, 0 parameters without a bench, 0 brief items not built, 0 stand-ins):*" $out]} "$out"
     ilma::expect {[string match "*missed at tt/sch: 50 dB*" $out]} "$out"
     ilma::expect {[string match "*stretch (never gate):*str*tt/sch: not measured*" $out]} "$out"
     lassign [check_cli -spec [file join $cases spec_small.tcl] -meas $d -release] rc out
@@ -461,7 +664,7 @@ ilma::test spec_check_cli_exit_codes {
     foreach c {tt ss} { ilma::spec::record gain $c sch 60; ilma::spec::record cur $c sch 250 }
     lassign [check_cli -spec [file join $cases spec_small_v1.tcl] -meas $d] rc out
     ilma::expect {$rc == 0} "exit $rc after release, all met: $out"
-    ilma::expect {[string match "*not-met list (0 binding rows, 0 parameters without a bench):*" $out]} "$out"
+    ilma::expect {[string match "*not-met list (0: 0 binding rows, 0 parameters without a bench, 0 brief items not built, 0 stand-ins):*" $out]} "$out"
 }
 
 file delete -force $work
@@ -470,12 +673,12 @@ file delete -force $work
 ilma::test spec_milestone_table_loads_with_decisions {
     set t [ilma::spec::load [file join $cases spec_milestone_ok.tcl]]
     ilma::expect {[dict get $t milestone] eq "M1"} "milestone"
-    ilma::expect {[dict get $t rows sndr decision] eq "revised"} "decision"
+    ilma::expect {[dict get $t rows sndr decision] eq "tightened"} "decision"
 }
 # Each refused variant is the good table with one decision spoiled, written for the test.
 foreach {name from to pat} {
     noanalysis         {analysis "enough for the loop"}   {analysis ""}   *no\ analysis*
-    confirmed_revised  {decision revised}                 {decision confirmed}   *confirmed\ but*
+    confirmed_tightened {decision tightened}              {decision confirmed}   *confirmed\ but*
     bad_decision       {decision stretch}                 {decision kept}   *decision\ \"kept\"*
 } {
     set t [ilma::slurp [file join $cases spec_milestone_ok.tcl]]

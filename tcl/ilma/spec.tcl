@@ -10,8 +10,10 @@ namespace eval ilma::spec {
     variable rowkeys {quantity unit sense brief limit kind block corners views rev reason}
     # the milestone's decision on a row, with its hand analysis: required of every row
     # once the table declares its milestone
-    variable optkeys {decision analysis}
-    variable decisions {confirmed revised stretch}
+    variable optkeys {decision analysis attempts}
+    variable decisions {confirmed tightened stretch}
+    # recorded attempts, each a committed report, before a row may stand as out of reach
+    variable min_attempts 3
 }
 
 # ---------------------------------------------------------------- the table
@@ -31,7 +33,7 @@ proc ilma::spec::load {{file {}}} {
     set cmds [$i eval {info commands}]
     $i eval {foreach ns [namespace children ::] {namespace delete $ns}}
     foreach c $cmds { catch {interp hide $i $c} }
-    foreach c {release corner view row milestone parameters} {
+    foreach c {release corner view row milestone parameters checklist} {
         interp alias $i $c {} ::ilma::spec::Decl_$c ::ilma::spec::Loading
     }
     variable Loading $t
@@ -93,6 +95,16 @@ proc ilma::spec::Decl_parameters {var args} {
     dict lappend t parameters [lindex $args 0]
 }
 
+# The brief's checklist (relative to the repository): every item of the brief with the
+# evidence that marks it built (tcl/ilma/brief.tcl); its items not built stand in the
+# not-met list.
+proc ilma::spec::Decl_checklist {var args} {
+    upvar #0 $var t
+    if {[llength $args] != 1 || [lindex $args 0] eq ""} { error "usage: checklist FILE" }
+    if {[dict exists $t checklist]} { error "checklist given twice" }
+    dict set t checklist [lindex $args 0]
+}
+
 proc ilma::spec::Decl_corner {var name args} {
     upvar #0 $var t
     Name corner $name
@@ -141,13 +153,6 @@ proc ilma::spec::Finite {v} {
     expr {[string is double -strict $v] && $v == $v && abs($v) < inf}
 }
 
-# Largest loosening a one-time revision may make: 6 dB, 10 degrees, or a factor 2.
-proc ilma::spec::Scale {unit} {
-    if {[string match dB* $unit]} { return dB }
-    if {$unit eq "deg"} { return deg }
-    return linear
-}
-
 proc ilma::spec::Validate {t id} {
     set r [dict get $t rows $id]
     dict with r {}
@@ -169,7 +174,7 @@ proc ilma::spec::Validate {t id} {
         if {$decision ni $decisions} { error "$where: decision \"$decision\" is none of [join $decisions {, }]" }
         if {$decision eq "stretch" && $kind ne "stretch"} { error "$where: decision stretch on a $kind row" }
         if {$decision ne "stretch" && $kind eq "stretch"} { error "$where: a stretch row's decision is stretch (it never gates)" }
-        if {$decision eq "revised" && $rev != 1} { error "$where: decision revised needs rev 1 and the revised limit" }
+        if {$decision eq "tightened" && $rev != 1} { error "$where: decision tightened needs rev 1 and the stricter limit" }
         if {$decision eq "confirmed" && ($rev != 0 || $limit ne $brief)} { error "$where: decision confirmed but the limit $limit is not the brief's $brief" }
     }
     if {$rev > 1} { error "$where: rev $rev: a limit changes once" }
@@ -177,6 +182,7 @@ proc ilma::spec::Validate {t id} {
         if {![Finite $brief]} { error "$where: binding row without the brief's figure" }
         if {![Finite $limit]} { error "$where: binding row without a numeric limit" }
     }
+    if {[info exists attempts]} { Attempts $t $id }
     if {$brief eq "" && $limit eq ""} {
         # a row the brief names without a figure: printed only, nothing to revise
         if {$rev != 0} { error "$where: no figure, nothing to revise" }
@@ -187,26 +193,61 @@ proc ilma::spec::Validate {t id} {
         if {$rev != 0} { error "$where: rev $rev but the limit is the brief's figure" }
         return
     }
+    # No limit is eased, whatever the revision fields say: a min row's limit may only
+    # rise above the brief's figure, a max row's only fall below it.
+    if {$sense eq "min" ? $limit < $brief : $limit > $brief} {
+        error "$where: limit $limit is looser than the brief's $brief ([expr {$sense eq "min" ? "a min row's limit never falls below it" : "a max row's limit never rises above it"}]): no limit is eased"
+    }
     if {$rev != 1} { error "$where: limit $limit differs from the brief's $brief without rev 1" }
-    if {[string trim $reason] eq ""} { error "$where: limit revised without a written reason" }
-    # loosening: a min row's limit lowered, a max row's raised; tightening is free
-    set loose [expr {$sense eq "min" ? $limit < $brief : $limit > $brief}]
-    if {!$loose} return
-    set eps 1e-9
-    switch [Scale $unit] {
-        dB  { set ok [expr {abs($limit - $brief) <= 6 + $eps}]; set rule "6 dB" }
-        deg { set ok [expr {abs($limit - $brief) <= 10 + $eps}]; set rule "10 degrees" }
-        linear {
-            set rule "a factor 2"
-            if {$brief <= 0 || $limit <= 0} {
-                set ok 0; append rule " (undefined for a figure <= 0)"
-            } else {
-                set q [expr {double($limit) / $brief}]
-                set ok [expr {$q >= 0.5 - $eps && $q <= 2 + $eps}]
-            }
+    if {[string trim $reason] eq ""} { error "$where: limit tightened without a written reason" }
+}
+
+# A row that analysis and three recorded attempts show out of reach: `attempts` names the
+# committed short reports (paths from the repository root), each with a line
+# "figure: VALUE UNIT" in the row's unit and on the failing side of its limit. Nothing
+# else marks a row so; it stays in the not-met list, printed with its best figure.
+proc ilma::spec::Attempts {t id} {
+    variable min_attempts
+    set r [dict get $t rows $id]
+    set where "spec: row $id"
+    set files [dict get $r attempts]
+    if {[dict get $r kind] ne "binding"} { error "$where: only a binding row can be out of reach (a stretch row never gates)" }
+    if {[llength [lsort -unique $files]] < $min_attempts} {
+        error "$where: out of reach needs $min_attempts recorded attempts, each its own report; it names [llength [lsort -unique $files]]"
+    }
+    foreach f $files {
+        set fig [Attempt_figure $f [dict get $r unit]]
+        set lim [dict get $r limit]
+        if {[dict get $r sense] eq "min" ? $fig >= $lim : $fig <= $lim} {
+            error "$where: attempt $f met the row ($fig [dict get $r unit]): a row met is not out of reach"
         }
     }
-    if {!$ok} { error "$where: limit $limit loosens the brief's $brief by more than $rule" }
+}
+
+# The figure of one attempt report: the number of its "figure:" line, in unit.
+proc ilma::spec::Attempt_figure {file unit} {
+    set path [ilma::root $file]
+    if {![file readable $path]} { error "attempt report $file is missing (a committed short report per attempt)" }
+    set n 0
+    foreach line [split [ilma::slurp $path] \n] {
+        incr n
+        if {[regexp {^figure:\s*(\S+)\s+(\S+)\s*$} $line -> v u]} {
+            if {![Finite $v]} { error "$file:$n: figure \"$v\" is not a number" }
+            if {$u ne $unit} { error "$file:$n: figure in $u, the row's unit is $unit" }
+            return $v
+        }
+    }
+    error "$file: no line \"figure: VALUE $unit\""
+}
+
+# Best figure of an out-of-reach row's attempts (the highest of a min row), "" for a row
+# that is not out of reach.
+proc ilma::spec::best_attempt {id} {
+    set r [row $id]
+    if {![dict exists $r attempts]} { return "" }
+    set figs [lmap f [dict get $r attempts] {Attempt_figure $f [dict get $r unit]}]
+    if {[dict get $r sense] eq "min"} { return [tcl::mathfunc::max {*}$figs] }
+    return [tcl::mathfunc::min {*}$figs]
 }
 
 proc ilma::spec::Table {} {
@@ -376,24 +417,57 @@ proc ilma::spec::Limit {id} {
 }
 
 # Prints the not-met list and the stretch figures; returns the not-met count.
-proc ilma::spec::notmet_print {{dir ""}} {
-    lassign [notmet_text $dir] text n
+# tests: a dict of this run's test results (name -> PASS|FAIL) for the checklist's
+# evidence; without it, the last test run's (build/test/results.txt).
+proc ilma::spec::notmet_print {{dir ""} {tests ""}} {
+    lassign [notmet_text $dir $tests] text n
     puts -nonewline $text
     return $n
 }
 
-# The text notmet_print prints, and the count of rows and parameters in the list.
-proc ilma::spec::notmet_text {{dir ""}} {
+# The whole not-met list as one dict: rows (binding rows not met, {id whys}), reach (the
+# rows of those that stand as out of reach), pending (parameters without a bench),
+# items (brief items not built, {id why}), standins ({bench symbol item}).
+proc ilma::spec::notmet_all {{dir ""} {tests ""}} {
     set nm [notmet $dir]
-    set pend [pending]
-    set t "not-met list ([llength $nm] binding rows, [llength $pend] parameters without a bench):\n"
-    foreach x $nm {
-        lassign $x id why
-        append t "  $id  [dict get [row $id] quantity]  [Limit $id]  why: [Why $why]\n"
+    set reach {}
+    foreach x $nm { if {[dict exists [row [lindex $x 0]] attempts]} { lappend reach [lindex $x 0] } }
+    set items {}; set standins {}
+    if {[ilma::brief::declared]} {
+        if {$tests eq ""} { set tests [ilma::brief::last_tests] }
+        set items [ilma::brief::unbuilt $tests]
+        set standins [ilma::brief::standins]
     }
-    foreach x $pend {
+    dict create rows $nm reach $reach pending [pending] items $items standins $standins
+}
+
+# The text notmet_print prints, and the count of entries in the list.
+proc ilma::spec::notmet_text {{dir ""} {tests ""}} {
+    set all [notmet_all $dir $tests]
+    dict with all {}
+    set n [expr {[llength $rows] + [llength $pending] + [llength $items] + [llength $standins]}]
+    set t "not-met list ($n: [llength $rows] binding rows, [llength $pending] parameters without a bench,\
+        [llength $items] brief items not built, [llength $standins] stand-ins):\n"
+    foreach x $rows {
+        lassign $x id why
+        append t "  $id  [dict get [row $id] quantity]  [Limit $id]  why: [Why $why]"
+        if {$id in $reach} {
+            append t "; out of reach after [llength [dict get [row $id] attempts]] recorded attempts\
+                ([join [dict get [row $id] attempts] {, }]), best figure [best_attempt $id] [dict get [row $id] unit]"
+        }
+        append t \n
+    }
+    foreach x $pending {
         lassign $x id why
         append t "  parameter $id  why: $why\n"
+    }
+    foreach x $items {
+        lassign $x id why
+        append t "  item $id  [ilma::brief::what $id]  why: $why\n"
+    }
+    foreach x $standins {
+        lassign $x bench sym id
+        append t "  stand-in $bench: $sym in place of $id ([ilma::brief::what $id])\n"
     }
     append t "stretch (never gate):\n"
     foreach x [evaluate $dir] {
@@ -409,7 +483,7 @@ proc ilma::spec::notmet_text {{dir ""}} {
         append t "  $id  [dict get $r quantity]  [Limit $id]  $at: $fig\n"
     }
     if {[release] ne "none"} { append t "release [release]: a binding miss fails CI\n" }
-    return [list $t [expr {[llength $nm] + [llength $pend]}]]
+    return [list $t $n]
 }
 
 # Misses one by one with their figures, the unmeasured places in one clause.
@@ -422,11 +496,24 @@ proc ilma::spec::Why {why} {
     return [join $miss "; "]
 }
 
-# 1 when CI must fail: a release is out and a binding row is not met (a figure not yet
-# measured counts). Before the first release the list is printed, never gating.
-proc ilma::spec::gate {{dir ""}} {
+# What keeps a release from being cut: every entry of the not-met list but the rows that
+# stand as out of reach (analysis and three recorded attempts), the only rows a release
+# may carry.
+proc ilma::spec::blocking {{dir ""} {tests ""}} {
+    set all [notmet_all $dir $tests]
+    set n [expr {[llength [dict get $all pending]] + [llength [dict get $all items]] + [llength [dict get $all standins]]}]
+    foreach x [dict get $all rows] {
+        if {[lindex $x 0] ni [dict get $all reach]} { incr n }
+    }
+    return $n
+}
+
+# 1 when CI must fail: a release is out and the not-met list holds anything but a row out
+# of reach (a figure not yet measured counts). Before the first release the list is
+# printed, never gating.
+proc ilma::spec::gate {{dir ""} {tests ""}} {
     if {[release] eq "none"} { return 0 }
-    expr {[llength [notmet $dir]] + [llength [pending]] > 0}
+    expr {[blocking $dir $tests] > 0}
 }
 
 # ---------------------------------------------------------------- report
@@ -434,10 +521,11 @@ proc ilma::spec::gate {{dir ""}} {
 proc ilma::spec::report {{file ""} {dir ""}} {
     if {$file eq ""} { set file [ilma::root build report spec.md] }
     set res [evaluate $dir]
-    set nm [notmet $dir]
+    set all [notmet_all $dir]
     set t "# ILMA specification check\n\n"
     append t "Table: `[dict get [Table] file]`, release: **[release]**. "
-    append t "Not-met list: **[llength $nm]** binding rows and **[llength [pending]]** parameters without a bench"
+    append t "Not-met list: **[llength [dict get $all rows]]** binding rows, **[llength [dict get $all pending]]** parameters without a bench,\
+        **[llength [dict get $all items]]** brief items not built, **[llength [dict get $all standins]]** stand-ins"
     append t [expr {[release] eq "none" ? " (printed, not gating before the first release).\n\n" : " (a binding miss fails CI).\n\n"}]
     append t "| corner | MOS | CAP | temp (C) | VDD (V) |\n|---|---|---|---|---|\n"
     foreach c [corners] {
@@ -451,13 +539,17 @@ proc ilma::spec::report {{file ""} {dir ""}} {
         append t "## $id: $quantity ($kind[expr {$kind eq "stretch" ? ", never gates" : ""}])\n\n"
         append t "- sense: $sense; brief's figure: [expr {$brief eq "" ? "none" : "$brief $unit"}]\n"
         if {$limit ne "" && $limit != $brief} {
-            append t "- limit in force: **$limit $unit** (brief's figure $brief $unit; revised once: $reason)\n"
+            append t "- limit in force: **$limit $unit**, stricter than the brief's figure $brief $unit ($reason)\n"
         } else {
             append t "- limit in force: [expr {$limit eq "" ? "none (measured and printed)" : "$limit $unit"}]\n"
         }
         if {[info exists decision]} {
             append t "- milestone [dict get [Table] milestone]: **$decision**. $analysis\n"
             unset decision analysis
+        }
+        if {[info exists attempts]} {
+            append t "- out of reach after [llength $attempts] recorded attempts ([join $attempts {, }]); best figure [best_attempt $id] $unit\n"
+            unset attempts
         }
         append t "\n| corner | view | measured | result | source |\n|---|---|---|---|---|\n"
         foreach x $res {
@@ -471,10 +563,16 @@ proc ilma::spec::report {{file ""} {dir ""}} {
         }
         append t \n
     }
-    set pend [pending]
+    set pend [dict get $all pending]
     if {[llength $pend]} {
         append t "## Parameters without a bench (in the not-met list)\n\n| parameter | why |\n|---|---|\n"
         foreach x $pend { append t "| [lindex $x 0] | [lindex $x 1] |\n" }
+        append t \n
+    }
+    if {[llength [dict get $all items]] || [llength [dict get $all standins]]} {
+        append t "## Brief items not built, and stand-ins (in the not-met list)\n\n| item | what | why |\n|---|---|---|\n"
+        foreach x [dict get $all items] { append t "| [lindex $x 0] | [ilma::brief::what [lindex $x 0]] | [string map {| /} [lindex $x 1]] |\n" }
+        foreach x [dict get $all standins] { append t "| [lindex $x 2] | stand-in | [lindex $x 0] uses [lindex $x 1] |\n" }
         append t \n
     }
     ilma::write $file $t

@@ -1,17 +1,34 @@
 # A tiny test harness: each tests/test_*.tcl is run in its own tclsh by tests/run.tcl and
 # prints one line per case: "PASS name", "FAIL name: why" or "NOKIT name: why".
-# A body that raises an error starting with "nokit" is reported NOKIT, not FAIL.
+# A case passes only by running its body to the end. There is no skip: a body that
+# returns, breaks or continues early fails, and a "nokit" error is NOKIT only while PDK
+# names no kit of ours (the wrong-kit tests set PDK=nokit); with PDK=ihp-sg13g2 the kit
+# must be there, and a nokit is a failure like any other.
+# Each case also prints "#case {RESULT NAME}", a Tcl list the runner reads for the case's
+# name (a name may hold ": ", which the human line cannot tell from its reason's).
 proc ilma::test {name body} {
     set rc [catch {uplevel 1 $body} msg opts]
-    if {$rc == 0 || $rc == 2} {
+    if {$rc == 0} {
+        puts "#case [list PASS $name]"
         puts "PASS $name"
-    } elseif {[string match nokit* $msg]} {
+    } elseif {$rc == 1 && [string match nokit* $msg] && [no_kit_named]} {
+        puts "#case [list NOKIT $name]"
         puts "NOKIT $name: $msg"
     } else {
+        if {$rc != 1} {
+            set msg "the case ended early ([dict get {2 return 3 break 4 continue} $rc]), before its last check: a test never skips"
+        }
         regsub -all {\n} $msg { | } m
+        puts "#case [list FAIL $name]"
         puts "FAIL $name: [string range $m 0 600]"
     }
     flush stdout
+}
+
+# 1 when PDK names no kit of ours, the one case in which a test may report NOKIT.
+proc ilma::no_kit_named {} {
+    variable kitname
+    expr {![info exists ::env(PDK)] || $::env(PDK) ne $kitname}
 }
 
 # assertions raise errors with a readable message

@@ -9,9 +9,9 @@ view sch "schematic"
 row gain {quantity "gain" unit dB sense min brief 60 limit 60
     kind binding block ota corners {tt ss} views {sch} rev 0 reason ""
     decision confirmed analysis "enough for the loop"}
-row sndr {quantity "peak SNDR" unit dB sense min brief 70 limit 66
-    kind binding block top corners {tt ss} views {sch} rev 1 reason "hand analysis: noise"
-    decision revised analysis "the loop's noise budget leaves 68 dB"}
+row sndr {quantity "peak SNDR" unit dB sense min brief 70 limit 72
+    kind binding block top corners {tt ss} views {sch} rev 1 reason "hand analysis: margin for the extraction"
+    decision tightened analysis "the loop's noise budget leaves 73 dB"}
 row str {quantity "stretch gain" unit dB sense min brief 78 limit 78
     kind stretch block top corners {tt} views {sch} rev 0 reason ""
     decision stretch analysis "next release"}

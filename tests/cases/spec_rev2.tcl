@@ -1,5 +1,5 @@
 # Must be refused: a limit changed a second time
 release none
 corner tt mos mos_tt cap cap_typ temp 27 vdd 3.3
-row sndr {quantity "SNDR" unit dB sense min brief 70 limit 67
+row sndr {quantity "SNDR" unit dB sense min brief 70 limit 73
     kind binding block m corners {tt} views {pex} rev 2 reason "revised again"}

@@ -31,9 +31,12 @@ and the test runner, after the last test, names any that changed; a datasheet fr
 goes to `build/ota/ota_datasheet.md`, so the committed one always shows the full form.
 `PDK=ihp-sg13g2` is exported by the Makefile; a script run against any other kit (the
 machine says `sky130A`) stops with one line starting `nokit` and exit code 2, and a test
-run against it reports `NOKIT`. Any other mistake (an unknown bench, corner or view, a
-damaged row of a CSV file) is one line on stderr, naming the valid names or the file,
-line and column, and exit code 1.
+run against it reports `NOKIT`, the only result that is neither pass nor fail, and only
+while `PDK` names no kit of ours: with `PDK=ihp-sg13g2` the kit must be there, and a
+`nokit` (a `PDK_ROOT` without the kit, say) fails the test with the same one line. A test
+has no other way out: a case that returns, breaks or continues before its end fails.
+Any other mistake (an unknown bench, corner or view, a damaged row of a CSV file) is one
+line on stderr, naming the valid names or the file, line and column, and exit code 1.
 
 ## Where to look first
 
@@ -47,7 +50,11 @@ line and column, and exit code 1.
 - `devices/README.md`: the device tables' release page, with its plots in `devices/plots/`.
 - `build/report/spec.md` after a run: every row of `spec/spec.tcl` at each corner and view.
 - the not-met list that `make test` prints before "N passed, N failed": the binding rows
-  not met yet, and the behavioural parameters that have no bench behind them yet.
+  not met yet, the behavioural parameters without a bench behind them, every item of the
+  brief not built yet (`spec/brief_items.tcl`: each requirement, cell, bench, view,
+  acceptance line, planted fault and hand-over view, with the evidence that marks it
+  built) and every stand-in a schematic still uses in place of a brief cell. It is empty
+  only when all are built and met.
 - the brief and the course notes: `../shared/references/` beside the project
   (`INDEX.md` names them).
 
@@ -55,12 +62,12 @@ line and column, and exit code 1.
 
 | folder | what |
 |---|---|
-| `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker (`spec.tcl`), test harness (`test.tcl`) |
-| `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `check.tcl` writes the report and prints the not-met list |
+| `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker and not-met list (`spec.tcl`), the brief's checklist and its evidence (`brief.tcl`), test harness (`test.tcl`) |
+| `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `brief_items.tcl`, the brief's checklist; `check.tcl` writes the report and prints the not-met list |
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
 | `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
 | `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction, datasheet |
-| `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` (`brief.txt`, a verbatim copy of the brief for a clone with no `shared/` beside it; a test holds the two equal where both are there) |
 
 ## Flow of the OTA
 
@@ -98,7 +105,9 @@ phases, cap_cmim and hv switches).
    (the clocked CMFB from a start 0.3 V off: output common-mode error and the cycles it
    takes), `cmloop` (the CMFB loop broken between the cells by a probe: loop gain and
    phase margin), `mc` (Monte Carlo: offset and each sample's least gain over the
-   swing). The switched-capacitor CMFB's node has no DC value in an operating point: the
+   swing; each sample's offset is held against the offset its own drawn deviations
+   predict through each device's measured sensitivity, `ota/ota_offset.tcl`, so a 10 %
+   error in the bench or in the hand figure fails on 30 samples). The switched-capacitor CMFB's node has no DC value in an operating point: the
    benches other than `cmloop` add, inside the cell and only in the run folder, a
    0.1 uS pull of that node to the steady state the clocked CMFB keeps
    (`ota::cmfb_hold`); the `cmfb` bench releases it after time 0 and checks that state
@@ -136,7 +145,14 @@ phases, cap_cmim and hv switches).
 4. The OTA benches `swing` (incremental gain over the loop's swing: the `ota_gain` row)
    and `slew` (the first integrator's largest step) join the others;
    `loop/beh_params.tcl` collects the behavioural view's parameters from the typical
-   corner's bench records into `loop/beh_params.csv`, each row naming its record.
+   corner's bench records into `loop/beh_params.csv`, each row naming its record; a
+   parameter with no bench yet (the comparator's offset) claims a budget figure of
+   `loop_sizes.csv` by name, is refused if it differs from it, and stands in the not-met
+   list. `make beh-ota` runs the behavioural OTA through the OTA's own benches (`swing`,
+   `ac`, `slew` at view `beh` of `ota/ota_bench.tcl`), and tests/test_beh.tcl holds its
+   least gain over the swing, output limit, unity-gain frequency and slew rate against
+   the parameters and their records, and the behavioural comparator's trip point
+   against `cmp_vos` in a static decision bench.
 5. The behavioural view, `loop/dsm_beh.sch` with Verilog-A OTAs, comparator, switches and
    clock generator (`loop/va/`, compiled by OpenVAF with `--target_cpu generic`), runs
    in ngspice (`loop/beh_run.tcl`); CI holds it against the reference loop bit for bit;
@@ -153,13 +169,40 @@ phases, cap_cmim and hv switches).
 | CMFB net opened | the top layout (the wire from ota_cmfb to ota_core cut); the core layout (the sinks' gates off the cmfb trunk) | KLayout LVS | caught |
 | two nets shorted (vcn to cmfb) | OTA core layout | KLayout LVS | caught |
 | behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
-| integrating capacitor halved in layout | the modulator's layout (a later issue) | LVS and SNDR | not yet built; at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
+| behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of `beh_params.csv` (`ILMA_BEH_PARAMS`), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
+| behavioural comparator's offset 1 mV up or down; 0.2 V | a copy of `beh_params.csv` | the static decision bench; the budget figure it claims | caught |
+| integrating capacitor halved in layout | the modulator's layout (not drawn yet) | LVS and SNDR | not yet built (item `fault_cint` of the not-met list); at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
 
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
 independent check, and each planted fault (cascode L cut to the minimum, a spacing cut,
-a device mis-sized, the CMFB net opened, two nets shorted) must be caught. A binding
-row of `spec/spec.tcl` that is missed or not yet measured enters the not-met list that
-`make test` prints; from the first release on, such a row fails CI.
+a device mis-sized, the CMFB net opened, two nets shorted) must be caught. Each gate has
+cases just past its limit on each side that must fail and just inside that pass, and
+every check over several corners, views, cells, rings, table points, phase ends or
+states has a planted case in which one item alone is just past (tests/test_spec.tcl:
+one row at one corner and view; test_layout.tcl: one cell's DRC, LVS, ring; test_devices:
+one table point; test_ota: one corner of a fault, one device's saturation, one phase end).
+
+## The specification, the not-met list and a release
+
+- No limit is eased. `spec/spec.tcl` keeps the brief's figure beside the limit in force,
+  and the checker refuses a limit looser than the brief's (a min row below it, a max row
+  above it: 60 dB as 59.99, 0.2 mm2 as 0.2001), whatever the revision fields say, although
+  the brief lets its first milestone ease a limit by 2x; a stricter limit is accepted with
+  `rev 1`, `decision tightened` and its reason. tests/test_spec.tcl holds the table
+  against the brief itself (`../shared/references/brief.txt`, or its verbatim copy
+  `tests/fixtures/brief.txt`), never a typed copy.
+- A row that analysis and three recorded attempts show out of reach names their committed
+  short reports (`attempts {...}`, each with a line `figure: VALUE UNIT` on the failing
+  side); it stays in the not-met list, printed with its best figure, and it is the only
+  kind of entry a release may carry. Nothing else marks a row so.
+- The not-met list (printed by `make test` and `make report`) holds the binding rows not
+  met, the behavioural parameters without a bench, every brief item whose evidence does
+  not hold (`spec/brief_items.tcl`: a committed file plus a result a flow step wrote, a
+  figure the checker holds, or test cases of the run that passed; never a flag), and
+  every instance of a behavioural symbol standing in for a brief cell in a committed
+  schematic outside the behavioural view. `spec/check.tcl -release` refuses a release
+  while it holds anything but rows out of reach; from the first release the same fails CI.
+  The items name the folders of the blocks still to be drawn (`dsm/`, `cmp/`, `clkgen/`).
 
 ## Where a named feature is not served here
 

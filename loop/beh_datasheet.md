@@ -36,7 +36,7 @@ The modulator's loop in Verilog-A (OpenVAF, loaded in ngspice) behind the pins t
 | `ota_cout` | 3.4051e-13 | F | bench:ota_slew@tt/sch:cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cc |
 | `ota_sr` | 2.231e+07 | V/s | bench:ota_slew@tt/sch:sr,cs1,ci1,cs2,cjd_m6,cgdol_m6,cjd_m8,cgdol_m8,cc,cgg_m2,cgsol_m2,cgdol_m2,lp_cgbov_m2 |
 | `ota_swing` | 1.9 | V | bench:ota_swing@tt/sch:vod_lim |
-| `cmp_vos` | 0 | V | none: the comparator's offset bench (issue 8) **(no bench yet: in the not-met list)** |
+| `cmp_vos` | 0 | V | budget:loop/loop_sizes.csv:cmp_vos_sys **(no bench yet: in the not-met list)** |
 | `ota_vn_white` | 3.7169e-07 | V/rtHz | bench:ota_noise@tt/sch:vn_white |
 | `ota_vn_1k` | 5.4695e-07 | V/rtHz | bench:ota_noise@tt/sch:vn_1k,vn_white |
 

@@ -101,7 +101,7 @@ switches close.
 | name | value | why |
 |---|---|---|
 | `cp_in` | 92.73 fF | OTA input capacitance per side (the present input pair, from the tables) |
-| `c_cmp` | 20 fF | comparator input capacitance per side (estimate, held in the comparator's issue) |
+| `c_cmp` | 20 fF | comparator input capacitance per side (estimate, until the comparator's bench measures it) |
 | `beta1` | 0.8579 | OTA1 feedback factor in phi2 |
 | `cl1_phi2` | 245.1 fF | OTA1 load per side in phi2 (integrating) |
 | `cl1_phi1` | 211.2 fF | OTA1 load per side in phi1 (holding, sampled by the next branch) |

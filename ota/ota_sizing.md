@@ -47,7 +47,7 @@ The loop's loads per output with this input pair (Cgg 92.7 fF a side): cl1_phi2 
 - unity-gain frequency into the smallest load gm1 / (2 pi Ctot) = 15.4 MHz (Ctot 517 fF), phase margin about 71 deg
 - slew rate Itail / Ctot into the largest load = 15.5 V/us (the loop asks 4.1)
 - input-referred thermal noise 66 nV/rtHz (the sinks' gm3/gm1 = 8.1 dominates)
-- input offset from mismatch, sigma: 4.2 mV (Pelgrom, the kit's coefficients)
+- input offset from mismatch, sigma: 4.29 mV (the kit's mismatch law: threshold 4.20 mV, mobility 0.22 mV, length 0.81 mV, width 0.073 mV; the length's 3 nm is not scaled by area)
 - bias: vicm 1.20 V, vmn 0.55 V, vmp 0.70 V
 
 At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4.5 kT/q (PSP's weak-inversion vdss sits a few per cent above 4 kT/q); `low` below 50 mV):
