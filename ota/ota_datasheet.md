@@ -100,7 +100,7 @@ The loop's loads per output with this input pair (Cgg 92.7 fF a side): cl1_phi2 
 - unity-gain frequency into the smallest load gm1 / (2 pi Ctot) = 15.4 MHz (Ctot 517 fF), phase margin about 71 deg
 - slew rate Itail / Ctot into the largest load = 15.5 V/us (the loop asks 4.1)
 - input-referred thermal noise 66 nV/rtHz (the sinks' gm3/gm1 = 8.1 dominates)
-- input offset from mismatch, sigma: 4.2 mV (Pelgrom, the kit's coefficients)
+- input offset from mismatch, sigma: 4.29 mV (the kit's mismatch law: threshold 4.20 mV, mobility 0.22 mV, length 0.81 mV, width 0.073 mV; the length's 3 nm is not scaled by area)
 - bias: vicm 1.20 V, vmn 0.55 V, vmp 0.70 V
 
 At the extreme corners, before any simulation: each device's gm/ID from the tables at that corner and temperature (same W, L and current), and its Vds margin over Vdsat (Vds from the bias plan; the input pair's source at vicm + Vgs with the body effect linearized by the tables' gmb/gm; Vdsat estimated as 2/(gm/ID), at least 4.5 kT/q (PSP's weak-inversion vdss sits a few per cent above 4 kT/q); `low` below 50 mV):
@@ -138,8 +138,8 @@ Parameters (`ota/ota_params.csv`, written by `ota/ota_size.tcl`):
 - `cm_cycles` = 40: CMFB bench: clock cycles simulated
 - `cm_settle_max` = 20: CMFB bench: cycles within which the error must enter cm_err_max
 - `t_period` = 7.8125e-07: clock period (loop_sizes.csv)
-- `vos_sigma_max` = 6e-3: design target: input offset sigma at tt (issue 7)
-- `vn_band_max` = 60e-6: design target: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows 42 uVrms of 1/f)
+- `vos_sigma_max` = 6e-3: design target: input offset sigma at tt
+- `vn_band_max` = 60e-6: design target: input-referred noise 20 Hz..10 kHz at tt (the loop's budget allows 42 uVrms of 1/f)
 - `pm_cm_min` = 45: design target: the CMFB loop's phase margin (it settles the common mode, not the signal)
 - `cc` = 3.221e-13: CMFB hold capacitor per output (CC1, CC2), part of the OTA's own load
 - `cs_cmfb` = 5.051e-14: CMFB switched capacitor per side (CS1, CS2), across CC in phi2
@@ -260,7 +260,7 @@ Extracted layout (Magic, R and C):
 | *large signal* | | | | | | | | |
 | slew rate, first integrator's largest step (V/us) | behavioural view's slew | 11.26 | 10.87 | 11.60 | 10.68 | 11.81 | 11.25 | 11.27 | 
 | settling to 0.1 % of that step (ns) | the loop gives t_settle | 188.8 | 207.7 | 170.6 | 186.3 | 188.5 | 186.8 | 190.8 | 
-| error left at t_settle (relative) |  | 2.5e-06 | 2.7e-06 | 2.4e-06 | 2.0e-06 | 3.3e-06 | 2.5e-06 | 2.5e-06 | 
+| error left at t_settle (relative) |  | 2.5e-06 | 2.7e-06 | 2.4e-06 | 2.0e-06 | 3.3e-06 | 2.5e-06 | 2.4e-06 | 
 | *noise (input-referred, differential)* | | | | | | | | |
 | total in 20 Hz..10 kHz (uVrms) | target vn_band_max at tt | 32.95 | 36.70 | 28.84 | 31.52 | 33.52 | 32.94 | 32.98 | 
 | total in 20 Hz..10 kHz, trapezoid (uVrms) | check of the total | 32.98 | 36.70 | 28.91 | 31.58 | 33.54 | 32.97 | 33.01 | 
@@ -270,9 +270,9 @@ Extracted layout (Magic, R and C):
 | 1/f corner (kHz) | density^2 twice the floor's | 31.6 | 28.2 | 35.5 | 39.8 | 25.1 | 31.6 | 31.6 | 
 | *common-mode feedback* | | | | | | | | |
 | output common mode, DC hold (V) | small-signal benches | 1.6513 | 1.6512 | 1.6513 | 1.6512 | 1.6514 | 1.6512 | 1.6514 | 
-| output common mode, clocked steady state (V) | check of the hold | 1.6720 | 1.6703 | 1.6739 | 1.6703 | 1.6737 | 1.6718 | 1.6722 | 
-| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 23.9 | 22.0 | 26.2 | 21.9 | 26.0 | 23.7 | 24.2 | 
-| CM error at the last phase end (mV) |  | 20.0 | 18.6 | 21.6 | 18.6 | 21.4 | 20.0 | 20.1 | 
+| output common mode, clocked steady state (V) | check of the hold | 1.6719 | 1.6704 | 1.6739 | 1.6703 | 1.6738 | 1.6719 | 1.6722 | 
+| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 23.8 | 22.1 | 26.2 | 22.0 | 26.2 | 23.8 | 24.3 | 
+| CM error at the last phase end (mV) |  | 19.9 | 18.7 | 21.6 | 18.6 | 21.5 | 20.0 | 20.1 | 
 | cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 
 
 The CMFB loop probe breaks the net between two cells and runs on the schematic only; the clocked CMFB bench runs on both views.
@@ -307,8 +307,8 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 
 | target | limit | corner/view | value | verdict |
 |---|---|---|---|---|
-| `vos_sigma_max`: input offset sigma at tt (issue 7) | <= 6 mV | tt/sch | 4.122 mV | met |
-| `vn_band_max`: input-referred noise 20 Hz..10 kHz at tt (issue 7; the loop's budget allows 42 uVrms of 1/f) | <= 60 uVrms | tt/sch | 32.96 uVrms | met |
+| `vos_sigma_max`: input offset sigma at tt | <= 6 mV | tt/sch | 4.122 mV | met |
+| `vn_band_max`: input-referred noise 20 Hz..10 kHz at tt (the loop's budget allows 42 uVrms of 1/f) | <= 60 uVrms | tt/sch | 32.96 uVrms | met |
 |  | <= 60 uVrms | tt/pex | 32.95 uVrms | met |
 | `pm_cm_min`: the CMFB loop's phase margin (it settles the common mode, not the signal) | >= 45 deg | tt/sch | 62.81 deg | met |
 |  | >= 45 deg | ss_hot/sch | 62.6 deg | met |
@@ -324,13 +324,13 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 |  | <= 50 mV | ff_hot/sch | 9.733 mV | met |
 |  | <= 50 mV | sf/sch | 7.74 mV | met |
 |  | <= 50 mV | fs/sch | 9.756 mV | met |
-|  | <= 50 mV | tt/pex | 23.9 mV | met |
-|  | <= 50 mV | ss_hot/pex | 22 mV | met |
+|  | <= 50 mV | tt/pex | 23.82 mV | met |
+|  | <= 50 mV | ss_hot/pex | 22.07 mV | met |
 |  | <= 50 mV | ff_cold/pex | 26.16 mV | met |
-|  | <= 50 mV | ss_cold/pex | 21.94 mV | met |
-|  | <= 50 mV | ff_hot/pex | 26.02 mV | met |
-|  | <= 50 mV | sf/pex | 23.74 mV | met |
-|  | <= 50 mV | fs/pex | 24.24 mV | met |
+|  | <= 50 mV | ss_cold/pex | 21.99 mV | met |
+|  | <= 50 mV | ff_hot/pex | 26.21 mV | met |
+|  | <= 50 mV | sf/pex | 23.8 mV | met |
+|  | <= 50 mV | fs/pex | 24.26 mV | met |
 | `cm_settle_max`: cycles within which the error must enter cm_err_max | <= 20 cycles | tt/sch | 14 cycles | met |
 |  | <= 20 cycles | ss_hot/sch | 14 cycles | met |
 |  | <= 20 cycles | ff_cold/sch | 14 cycles | met |
@@ -393,7 +393,7 @@ Each figure against a second simulation that measures the same thing another way
 | pm (ac) | pm_lg (loop) | 5 | 4.13 (ff_cold/pex) | yes (14) | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input pair's gate capacitance, about a fifth of the ac bench's load, to the output: a few degrees more; a margin read from the wrong side is 35 degrees off) |
 | ugf (ac) | ugf_lg (loop) | 25.0 % | 18.03 % (ff_cold/sch) | yes (14) | unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %) |
 | ivdd (ac) | itran (tran) | 1.0 % | 0.00 % (ff_cold/pex) | yes (14) | supply current at the operating point against a transient average |
-| vn_band (noise) | vn_band_trap (noise) | 6.0 % | 0.35 % (ff_cold/sch) | yes (14) | noise in 20 Hz..10 kHz: ngspice's integral (40 points a decade) against the trapezoid over the printed spectrum (20 a decade); 6 % is half a dB |
+| vn_band (noise) | vn_band_cl (loop) | 3.0 % | 0.65 % (ss_hot/pex) | yes (14) | noise in 20 Hz..10 kHz: the open-loop bench's input-referred total against the output noise in unity feedback, the loop bench's own .noise run of another circuit (in band its gain A/(1+A) is 1 within 1/A; 0.6 % apart measured); a factor of 2, or a density taken for its square, is far past 3 % |
 | vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.0226 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
 
 ## Monte Carlo (mismatch sections, tt, schematic, fixed seed)
@@ -404,7 +404,9 @@ Each figure against a second simulation that measures the same thing another way
 
 ![Input offset histogram of the Monte Carlo samples with the Gaussian of the same mean and sigma and the target](plots/ota_mc_vos.svg)
 
-The sizing's hand estimate of the offset sigma (Pelgrom, the kit's coefficients, `ota/ota_hand.csv`) is 4.21 mV; a sigma estimated from 300 samples is known to about +-4 %.
+The sizing's hand estimate of the offset sigma (Pelgrom, the kit's coefficients, `ota/ota_hand.csv`) is 4.29 mV; a sigma estimated from 300 samples is known to about +-4 %.
+
+Each sample's offset against the offset its own draws predict (every device's drawn threshold, mobility, length and width deviation, read back from ngspice, times its measured sensitivity; `ota/ota_offset.tcl`, 5 % gates): sigma ratio 1.0002, rms difference 29.3 uV. The linear sigma from the sensitivities is 4.242 mV (threshold 4.196, mobility 0.220, length 0.578, width 0.073 mV; the bias network and the CMFB move both sides alike), the population's sigma that the samples estimate.
 
 Supply rejection at 1 kHz (`ota_tb_psrr`, unity feedback, the same mismatch sections; a symmetric cell rejects the supply perfectly, so the figure is the worst sample):
 
