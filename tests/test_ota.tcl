@@ -807,9 +807,9 @@ ilma::test "ota fault: the CMFB's output opened fails the CMFB bench at every co
 # The PSRR bench's samples again, from the same seed, by a .dc step of the supply
 # (+-10 mV) in place of the 1 kHz .ac: at 1 kHz, far under every pole of the cell's
 # differential path, the supply reaches the differential output as at DC. The worst
-# sample (the one the psrr_1k record must be) and the best one, each drawn again by
+# sample (the one the psrr_1k record must be) drawn again by
 # setseed and as many resets; the record against the worst's .dc figure within 1 dB (a
-# factor of 2 is 6 dB; the best sample, tens of dB away, catches a max for the min).
+# factor of 2 is 6 dB), and away from the best sample's (a max for the min).
 # (The common mode is not held to this: its path runs through the bench's DC hold of the
 # CMFB node, which acts at DC and fades by 1 kHz; the two differ by tens of dB there,
 # which is why no common-mode PSRR is reported.)
@@ -848,13 +848,13 @@ ilma::test "ota psrr: the psrr_1k record is the worst sample's, against a .dc st
     set worst [lindex [lsort -real -index 1 $samples] 0]
     set best [lindex [lsort -real -index 1 $samples] end]
     set rec [record psrr_1k tt sch]
-    foreach {what s} [list worst $worst best $best] {
-        lassign $s k dm
-        set r [psrr_dc $k]
-        ilma::expect {[ilma::agree [dict get $r ac_dm] $dm 0.01]} "$what sample $k drawn again gave [dict get $r ac_dm] dB, the bench's $dm dB"
-        ilma::expect {[ilma::agree [dict get $r dc_dm] $dm 1.0]} "$what sample $k: .dc [dict get $r dc_dm] dB, .ac at 1 kHz $dm dB"
-        dict set dc $what [dict get $r dc_dm]
-    }
-    ilma::expect {[ilma::agree $rec [dict get $dc worst] 1.0]} "psrr_1k record $rec dB, the worst sample's .dc step [dict get $dc worst] dB"
-    ilma::expect {![ilma::agree $rec [dict get $dc best] 1.0] || [dict get $dc best] - [dict get $dc worst] < 1.0} "the record sits at the best sample ([dict get $dc best] dB)"
+    lassign $worst k dm
+    set r [psrr_dc $k]
+    ilma::expect {[ilma::agree [dict get $r ac_dm] $dm 0.01]} "worst sample $k drawn again gave [dict get $r ac_dm] dB, the bench's $dm dB"
+    ilma::expect {[ilma::agree [dict get $r dc_dm] $dm 1.0]} "worst sample $k: .dc [dict get $r dc_dm] dB, .ac at 1 kHz $dm dB"
+    ilma::expect {[ilma::agree $rec [dict get $r dc_dm] 1.0]} "psrr_1k record $rec dB, the worst sample's .dc step [dict get $r dc_dm] dB"
+    # the samples spread by tens of dB (a nearly symmetric one rejects past 100 dB, where
+    # the .dc step reads numerical residue): the best one's .ac figure shows that the record is
+    # not it, the largest in place of the least
+    ilma::expect {[lindex $best 1] - [lindex $worst 1] > 2.0 && ![ilma::agree $rec [lindex $best 1] 1.0]} "the record $rec dB sits at the best sample ([lindex $best 1] dB)"
 }
