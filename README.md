@@ -17,8 +17,8 @@ both commands first run `make setup`, which installs the Debian packages the flo
     make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
                   # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
 
-Times: `make test` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`) took 14 min 51 s, most of it the OTA's benches on the extraction (the
+Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
+`taskset -c 0,1`, 473 tests) took 12 min 5 s, most of it the OTA's benches on the extraction (the
 clocked CMFB and the integrator's step, each about 100 s of one core per corner) and the
 layout's sign-off. `make` from a clean build took 49 min with make -j7 on 8 cores: the
 behavioural view's full sweep (11 records of 65536 cycles and the benchmark's, about
