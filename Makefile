@@ -18,6 +18,13 @@ endif
 # the corners of the specification table (spec/spec.tcl) that this form runs
 CORNERS := $(shell tclsh spec/check.tcl -corners $(FORM))
 
+# make and make test use the machine's cores unless a -j is given: the flow's steps are
+# independent ngspice runs of one thread each
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(NPROC)
+endif
+
 .DEFAULT_GOAL := all
 .PHONY: all help setup regen flow test report clean
 
@@ -27,6 +34,7 @@ include ota/layout.mk
 include loop/loop.mk
 include loop/beh.mk
 include loop/noise.mk
+include dsm/dsm.mk
 
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
@@ -49,6 +57,12 @@ help:
 	@echo "make loop-sweep      peak SNDR, THD, DR of both views and loop/beh_datasheet.md"
 	@echo "make beh-bench  benchmark: behavioural view and Tcl loop, 4096 and 65536 cycles"
 	@echo "make beh-ota    the behavioural OTA on the OTA's swing, ac and slew benches (view beh)"
+	@echo "make dsm-size / dsm-sch   the modulator's switches and drawings (committed sources)"
+	@echo "make dsm-records     transistor records at the form's corners: SNDR, SNR, THD, current, spec rows"
+	@echo "make dsm-agree  the transistor view against the behavioural view (SNDR 2 dB, states 5 mV)"
+	@echo "make dsm-fault  Ci1 halved: its record must fail the SNDR row"
+	@echo "make loop-bench the transient's cost by view, setting and device group (a benchmark)"
+	@echo "make dsm-datasheet   dsm/dsm_datasheet.md from the records present"
 	@echo "make clean      remove build/"
 	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 
@@ -58,7 +72,7 @@ all: setup regen
 	$(MAKE) flow
 	$(MAKE) loop-params
 	$(MAKE) beh-short beh-bench loop-sweep
-	$(MAKE) ota-png ota-datasheet report
+	$(MAKE) ota-png ota-datasheet dsm-datasheet report
 
 # Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
 # pictures, tcllib reads and writes CSV (tcl/ilma/csv.tcl), numpy takes the spectra
@@ -86,6 +100,8 @@ regen: tables
 	tclsh ota/ota_svg.tcl
 	tclsh loop/loop_size.tcl
 	tclsh loop/dsm_beh_sch.tcl
+	tclsh dsm/dsm_size.tcl
+	tclsh dsm/dsm_sch.tcl
 
 flow: ota-sim ota-signoff ota-pexsim ota-faults-sim ota-faults
 

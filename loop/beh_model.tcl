@@ -11,6 +11,18 @@ namespace eval loop {
     # The deck's time step limit, as a count per clock period: ngspice never steps past
     # T/16, whatever its truncation estimate says between edges.
     variable beh_steps 16
+    # The transistor view's transient (loop/beh_run.tcl -view sch): gear with no step
+    # limit but the truncation error's (set nostepsizelimit in the control script).
+    # records: the long records' settings, absolute tolerances of currents and charges
+    # at 1 nA and 1 fC (a tenth of a per cent of what an integrator moves a cycle), which
+    # halve the Newton iterations; states: the agreement records' (64 cycles), ngspice's
+    # defaults. Against reltol 1e-6 over 64 cycles at -5 dBFS (make loop-bench), the
+    # states keep the same bits and stay within 0.2 mV (x1) and 1.0 mV (x2) with the
+    # records' settings, 0.03 and 0.5 mV with the defaults: far inside the agreement's
+    # 5 mV
+    variable sch_settings [dict create \
+        records ".options method=gear interp abstol=1e-9 chgtol=1e-12" \
+        states ".options method=gear interp"]
     # The bench clock's edge time as a fraction of t_early: well inside the shortest gap
     # between two phase edges, so the phases' timing is the ramps', not the clock's.
     variable beh_clk_edge 0.2

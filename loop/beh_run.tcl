@@ -3,7 +3,7 @@
 # for a number of clock cycles in ngspice and writes what loop::run returns:
 #   tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless)
 #                          -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR?
-#                          ?-noisescale F?
+#                          ?-noisescale F? ?-view beh|sch? ?-corner C? ?-fault cint?
 #   DIR/bits.txt    one +1/-1 a cycle: the bit the DAC uses in phi2 of that cycle
 #   DIR/states.txt  "x1 x2" a cycle (differential V) at the phi1e-falling instant, the
 #                   instant loop::run's x1 x2 stand for
@@ -14,6 +14,12 @@
 # -gain1 FACTOR scales the first integrator's cs1 in this view only (the planted fault:
 # 1.1 is the integrator gain 10 % high). -params/-sizes take other beh_params.csv /
 # loop_sizes.csv files.
+# -view sch runs the transistor view instead (dsm/dsm_tb_tran.sch around dsm/dsm.sch)
+# at the spec table's corner C (default tt), with the same stimulus, noise samples and
+# sampling instants; -fault cint draws its Ci1 at half its units (dsm/dsm_sch.tcl). Its
+# run.txt adds the supply's and the references' average currents over the record.
+# -package keeps the bond wire's inductance on the references (dsm/dsm_sizes.csv ref_l);
+# without it the records see the package's resistance only.
 #
 # Other uses (make's loop/beh.mk):
 #   tclsh loop/beh_run.tcl -compare DIR   runs loop::run on DIR's stimulus, files and
@@ -23,7 +29,7 @@
 #   tclsh loop/beh_run.tcl -bench DIR     the behavioural view's and the Tcl loop's time
 #       for 4096 and 65536 cycles
 #
-# The bench is netlisted by xschem into its own run folder build/run/beh_<DIR's name>;
+# The bench is netlisted by xschem into its own run folder build/run/<view>_<DIR's parent>_<DIR's name>;
 # this script adds the .param lines (every row of both files, then the view's derived
 # values), the analysis and the control script. The transient's step is limited to T/16
 # (a count per cycle, never a time limit), gear integration (trapezoidal rings on the
@@ -42,12 +48,13 @@ namespace eval behrun {
 
 proc behrun::args {argv} {
     variable usage
-    set o [dict create gain1 1.0 noisescale 1.0 params "" sizes ""]
-    set known {-cycles -amp -bin -n -seed -noiseless -out -params -sizes -gain1 -noisescale}
+    set o [dict create gain1 1.0 noisescale 1.0 params "" sizes "" view beh corner tt fault "" package 0 settings records]
+    set known {-cycles -amp -bin -n -seed -noiseless -out -params -sizes -gain1 -noisescale -view -corner -fault -package -settings}
     while {[llength $argv]} {
         set argv [lassign $argv k]
         if {$k ni $known} { error "unknown option \"$k\"; the options are [join $known {, }]. $usage" }
         if {$k eq "-noiseless"} { dict set o noiseless 1; continue }
+        if {$k eq "-package"} { dict set o package 1; continue }
         if {![llength $argv]} { error "$k needs a value. $usage" }
         set argv [lassign $argv v]
         dict set o [string range $k 1 end] $v
@@ -71,6 +78,14 @@ proc behrun::args {argv} {
         if {[dict get $o $k] < 0 || ($k eq "gain1" && [dict get $o $k] == 0)} { error "-$k [dict get $o $k] is not a positive factor" }
     }
     if {[dict exists $o seed]} { Seedcheck [dict get $o seed] }
+    if {[dict get $o view] ni {beh sch}} { error "-view \"[dict get $o view]\": the views are beh, sch" }
+    if {[dict get $o settings] ni [dict keys $loop::sch_settings]} { error "-settings \"[dict get $o settings]\": the settings are [join [dict keys $loop::sch_settings] {, }]" }
+    if {[dict get $o fault] ni {{} cint}} { error "-fault \"[dict get $o fault]\": the faults are cint" }
+    if {[dict get $o view] eq "beh" && ([dict get $o fault] ne "" || [dict get $o corner] ne "tt")} {
+        error "-fault and -corner belong to -view sch (the behavioural view has -gain1)"
+    }
+    if {[dict get $o view] eq "sch" && [dict get $o gain1] != 1.0} { error "-gain1 belongs to -view beh (the transistor view has -fault cint)" }
+    ilma::spec::corner [dict get $o corner]
     foreach k {params sizes} {
         set f [dict get $o $k]
         if {$f ne "" && ![file readable $f]} { error "-$k $f: no such file" }
@@ -98,9 +113,22 @@ proc behrun::main {argv} {
     set out [file normalize [dict get $o out]]
     file mkdir $out
     set osdi [loop::beh_osdi]
-    set dir [ilma::rundir beh_[regsub -all {[^A-Za-z0-9_.-]} [file tail $out] _]]
+    set view [dict get $o view]
+    # named by the output folder and its parent, so that two records of one flow never
+    # share one (build/dsm/agree/sch and build/dsm/head/sch)
+    set dir [ilma::rundir ${view}_[regsub -all {[^A-Za-z0-9_.-]} [file tail [file dirname $out]]_[file tail $out] _]]
     ilma::spiceinit $dir $osdi
-    set net [ilma::xschem [ilma::root loop loop_tb_beh.sch] $dir bench]
+    if {$view eq "beh"} {
+        set net [ilma::xschem [ilma::root loop loop_tb_beh.sch] $dir bench]
+    } else {
+        # the transistor view's drawing, or its planted-fault variant, in the run folder
+        set sch [ilma::root dsm dsm_tb_tran.sch]
+        if {[dict get $o fault] ne ""} {
+            exec tclsh [ilma::root dsm dsm_sch.tcl] -out [file join $dir sch] -fault [dict get $o fault] -nosvg
+            set sch [file join $dir sch dsm_tb_tran.sch]
+        }
+        set net [ilma::xschem $sch $dir bench]
+    }
 
     # noise: the same samples go to the deck's files and to DIR/noise.txt
     if {[dict exists $o seed]} {
@@ -125,7 +153,8 @@ proc behrun::main {argv} {
     set step [expr {$T / 4.0}]
     set tstart [expr {$ts - $step}]
     set tstop [expr {$tstart + (4 * $N - 2) * $step + $step / 2.0}]
-    set deck "* ILMA behavioural loop: [join $argv { }]
+    if {$view eq "beh"} {
+        set deck "* ILMA behavioural loop: [join $argv { }]
 $par
 $body
 .options method=gear interp
@@ -140,9 +169,14 @@ rusage all
 .endc
 .end
 "
+    } else {
+        set deck [Schdeck $o $par $body $step $tstart $tstop]
+    }
     ilma::write [file join $dir beh.cir] $deck
     set t0 [clock milliseconds]
-    set log [ilma::spice $dir beh.cir]
+    # the comparator stand-in's regeneration is singular at one point of the operating
+    # point's gmin stepping (its latch gain crosses one), which then completes
+    set log [ilma::spice $dir beh.cir [expr {$view eq "sch" ? {singular matrix:\s+check nodes n\.xdut\.ncmp#[ms] and n\.xdut\.ncmp#[ms]} : {}}]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 
     # rows k = 1, 2, ... at tstart + k T/4: cycle i's states at k = 4 i + 1 (phi1e
@@ -162,6 +196,24 @@ rusage all
     }
     ilma::write [file join $out bits.txt] $bits
     ilma::write [file join $out states.txt] $states
+    # the transistor view's currents: the charge meters' change over the record
+    set cur {}
+    if {$view eq "sch"} {
+        set r0 [lindex $rows 0]; set r1 [lindex $rows [expr {4 * ($N - 1)}]]
+        set dt [expr {[lindex $r1 0] - [lindex $r0 0]}]
+        foreach k {i_vdd i_vrefp i_vrefn} c {4 5 6} {
+            lappend cur $k [format %.6g [expr {([lindex $r1 $c] - [lindex $r0 $c]) / $dt}]]
+        }
+        # the references on the pins at the end of each integrating phase (the instant
+        # phi2e falls, half a period after the states' instant), against the sources'
+        set vref [dict get $sizes vref]
+        set ev 0.0
+        for {set i 0} {$i < $N - 1} {incr i} {
+            set e [expr {abs([lindex [lindex $rows [expr {4 * $i + 2}]] 7] - $vref)}]
+            if {$e > $ev} { set ev $e }
+        }
+        lappend cur vref_err_max [format %.6g $ev]
+    }
     set lt [ilma::slurp $log]
     set pts [expr {[regexp {Accepted timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
     set rej [expr {[regexp {Rejected timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
@@ -170,11 +222,59 @@ rusage all
         params [expr {[dict get $o params] eq "" ? "default" : [file normalize [dict get $o params]]}] \
         s_per_kcycle [format %.2f [expr {1e3 * $secs / $N}]] amp_dbfs [dict get $o amp] bin [dict get $o bin] \
         n [dict get $o n] seed [expr {[dict exists $o seed] ? [dict get $o seed] : "none"}] \
-        noisescale [dict get $o noisescale] gain1 [dict get $o gain1] rundir $dir]
+        noisescale [dict get $o noisescale] gain1 [dict get $o gain1] rundir $dir \
+        view $view settings [dict get $o settings] corner [dict get $o corner] fault [expr {[dict get $o fault] eq "" ? "none" : [dict get $o fault]}] {*}$cur]
     set t ""
     dict for {k v} $info { append t "$k $v\n" }
     ilma::write [file join $out run.txt] $t
     return $info
+}
+
+# The transistor view's deck: the corner's models and temperature, the package's R and L
+# on the references (dsm/dsm_sizes.csv), holds that give the operating point what the
+# clocked circuit keeps (each summing node at vicm, each OTA output at vcm, each CMFB
+# node at Castello's steady state, as ota::cmfb_hold) and let go after time 0, and the
+# transient settings of loop::sch_options (a count of points, never a time limit).
+proc behrun::Schdeck {o par body step tstart tstop} {
+    set c [ilma::spec::corner [dict get $o corner]]
+    set f [ilma::root dsm dsm_sizes.csv]
+    ilma::csv_columns $f {name value}
+    foreach r [ilma::csv_read $f ilma::csv_named_value] {
+        set k [dict get $r name]; set v [dict get $r value]
+        # the records' references: the package's R only (its L with the on-chip
+        # decoupling rings near 1 GHz for tens of ns at every DAC edge, which would cost
+        # the records most of their time points); -package keeps the bond wire's L
+        if {$k eq "ref_l" && ![dict get $o package]} { set v 1e-12 }
+        append par ".param $k=$v\n"
+    }
+    set lines [split $body \n]
+    set i [lsearch -regexp $lines {^\.subckt\s+dsm\s}]
+    if {$i < 0} { error "the bench's netlist has no .subckt dsm to hold" }
+    while {[string match "+*" [lindex $lines [expr {$i + 1}]]]} { incr i }
+    set h [list "* bench only (loop/beh_run.tcl): the operating point's holds, let go after time 0"]
+    foreach n {g1p g1n g2p g2n} { lappend h "Bhold_$n $n 0 I=(time > 0 ? 0 : 1)*1e-3*(v($n)-v(vicm))" }
+    foreach n {o1p o1n o2p o2n} { lappend h "Bhold_$n $n 0 I=(time > 0 ? 0 : 1)*1e-3*(v($n)-v(vcm))" }
+    foreach k {1 2} { lappend h "Bhold_cmfb$k cmfb$k 0 I=(time > 0 ? 0 : 1)*1e-7*(v(cmfb$k)-v(vbn)-(v(o${k}p)+v(o${k}n))/2+v(vcm))" }
+    set body [join [linsert $lines [expr {$i + 1}] {*}$h] \n]
+    return "* ILMA transistor loop: corner [dict get $o corner], [dict get $o cycles] cycles
+[ilma::lib_lines $c].temp [dict get $c temp]
+$par
+$body
+[dict get $loop::sch_settings [dict get $o settings]]
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(dout) v(qdd) v(qrefp) v(qrefn) v(vrefp) v(vrefn)
+.tran $step $tstop $tstart
+.control
+set nostepsizelimit
+set wr_singlescale
+run
+let x1 = v(xdut.o1p) - v(xdut.o1n)
+let x2 = v(xdut.o2p) - v(xdut.o2n)
+let vr = v(vrefp) - v(vrefn)
+wrdata samples.txt x1 x2 v(dout) v(qdd) v(qrefp) v(qrefn) vr
+rusage all
+.endc
+.end
+"
 }
 
 # -compare DIR: the reference loop on the run's own stimulus, files and noise samples.

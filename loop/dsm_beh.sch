@@ -49,7 +49,7 @@ m=1
 C {dsm_sw.sym} -400 -110 1 0 {name=St1p
 }
 C {lab_pin.sym} -380 -110 0 1 {name=l14 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -400 -80 3 0 {name=l15 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -400 -80 3 0 {name=l15 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} -330 -140 0 0 {name=Su1p
 }
 C {lab_pin.sym} -330 -160 1 0 {name=l16 sig_type=std_logic lab=phi2e}
@@ -86,7 +86,7 @@ m=1
 C {dsm_sw.sym} -350 -370 1 0 {name=Stbp
 }
 C {lab_pin.sym} -330 -370 0 1 {name=l25 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -350 -340 3 0 {name=l26 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -350 -340 3 0 {name=l26 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} -300 -400 0 0 {name=Subp
 }
 C {lab_pin.sym} -300 -420 1 0 {name=l27 sig_type=std_logic lab=phi2e}
@@ -104,7 +104,7 @@ m=1
 C {dsm_sw.sym} 310 -110 1 0 {name=St2p
 }
 C {lab_pin.sym} 330 -110 0 1 {name=l31 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 310 -80 3 0 {name=l32 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 310 -80 3 0 {name=l32 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} 410 -140 0 0 {name=Su2p
 }
 C {lab_pin.sym} 410 -160 1 0 {name=l33 sig_type=std_logic lab=phi2e}
@@ -147,7 +147,7 @@ m=1
 C {dsm_sw.sym} -400 110 1 1 {name=St1n
 }
 C {lab_pin.sym} -380 110 0 1 {name=l46 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -400 80 1 0 {name=l47 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -400 80 1 0 {name=l47 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} -330 140 2 1 {name=Su1n
 }
 C {lab_pin.sym} -330 160 3 0 {name=l48 sig_type=std_logic lab=phi2e}
@@ -184,7 +184,7 @@ m=1
 C {dsm_sw.sym} -350 370 1 1 {name=Stbn
 }
 C {lab_pin.sym} -330 370 0 1 {name=l57 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -350 340 1 0 {name=l58 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -350 340 1 0 {name=l58 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} -300 400 2 1 {name=Subn
 }
 C {lab_pin.sym} -300 420 3 0 {name=l59 sig_type=std_logic lab=phi2e}
@@ -202,7 +202,7 @@ m=1
 C {dsm_sw.sym} 310 110 1 1 {name=St2n
 }
 C {lab_pin.sym} 330 110 0 1 {name=l63 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} 310 80 1 0 {name=l64 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 310 80 1 0 {name=l64 sig_type=std_logic lab=vicm}
 C {dsm_sw.sym} 410 140 2 1 {name=Su2n
 }
 C {lab_pin.sym} 410 160 3 0 {name=l65 sig_type=std_logic lab=phi2e}
@@ -261,6 +261,7 @@ C {iopin.sym} -880 600 0 0 {name=p93 lab=vss}
 C {ipin.sym} -880 640 0 0 {name=p94 lab=vrefp}
 C {ipin.sym} -880 680 0 0 {name=p95 lab=vrefn}
 C {ipin.sym} -880 720 0 0 {name=p96 lab=vcm}
+C {ipin.sym} -880 760 0 0 {name=p97 lab=vicm}
 C {code_shown.sym} 450 540 0 0 {name=models only_toplevel=false value=".model dsm_swm dsm_sw vhi=\{vdd\}
 .model dsm_otam dsm_ota a0=\{ota_a0\} gm=\{beh_gm\} imax=\{beh_imax\} vsw=\{beh_vsw\} cout=\{beh_cout\}
 .model dsm_cmpm dsm_cmp vos=\{cmp_vos\} tie=\{beh_tie\}

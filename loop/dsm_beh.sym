@@ -13,6 +13,7 @@ L 4 120 80 -120 80 {}
 L 4 -120 80 -120 -80 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
+L 4 -60 80 -60 100 {}
 L 4 -140 -60 -120 -60 {}
 L 4 -140 -20 -120 -20 {}
 L 4 -140 20 -120 20 {}
@@ -31,6 +32,7 @@ B 5 -142.5 17.5 -137.5 22.5 {name=vcm dir=in}
 B 5 137.5 57.5 142.5 62.5 {name=iref dir=inout}
 B 5 -142.5 57.5 -137.5 62.5 {name=clk dir=in}
 B 5 137.5 17.5 142.5 22.5 {name=dout dir=out}
+B 5 -62.5 97.5 -57.5 102.5 {name=vicm dir=in}
 T {@symname} -50 -10 0 0 0.3 0.3 {}
 T {@name} 70 -105 0 0 0.25 0.25 {}
 T {vdd} 5 -78 0 0 0.18 0.18 {}
@@ -43,3 +45,4 @@ T {vrefp} 75 -68 0 0 0.18 0.18 {}
 T {vrefn} 75 -28 0 0 0.18 0.18 {}
 T {dout} 80 12 0 0 0.18 0.18 {}
 T {iref} 85 52 0 0 0.18 0.18 {}
+T {vicm} -55 65 0 0 0.18 0.18 {}

@@ -281,16 +281,17 @@ proc dsmsch::symbols {} {
     # the modulator: the transistor view's pins
     dict set s dsm_beh.sym [symbol "@name @pinlist @symname" "name=x1" \
         [list [L4 -120 -80 120 -80] [L4 120 -80 120 80] [L4 120 80 -120 80] [L4 -120 80 -120 -80] \
-             [L4 0 -100 0 -80] [L4 0 80 0 100] \
+             [L4 0 -100 0 -80] [L4 0 80 0 100] [L4 -60 80 -60 100] \
              [L4 -140 -60 -120 -60] [L4 -140 -20 -120 -20] [L4 -140 20 -120 20] [L4 -140 60 -120 60] \
              [L4 120 -60 140 -60] [L4 120 -20 140 -20] [L4 120 20 140 20] [L4 120 60 140 60]] \
         {{vdd 0 -100 inout} {vss 0 100 inout} {inp -140 -60 in} {inn -140 -20 in} {vrefp 140 -60 in}
-         {vrefn 140 -20 in} {vcm -140 20 in} {iref 140 60 inout} {clk -140 60 in} {dout 140 20 out}} \
+         {vrefn 140 -20 in} {vcm -140 20 in} {iref 140 60 inout} {clk -140 60 in} {dout 140 20 out}
+         {vicm -60 100 in}} \
         {{@symname -50 -10 0 0 0.3 0.3} {@name 70 -105 0 0 0.25 0.25}
          {vdd 5 -78 0 0 0.18 0.18} {vss 5 65 0 0 0.18 0.18} {inp -115 -68 0 0 0.18 0.18}
          {inn -115 -28 0 0 0.18 0.18} {vcm -115 12 0 0 0.18 0.18} {clk -115 52 0 0 0.18 0.18}
          {vrefp 75 -68 0 0 0.18 0.18} {vrefn 75 -28 0 0 0.18 0.18} {dout 80 12 0 0 0.18 0.18}
-         {iref 85 52 0 0 0.18 0.18}} subcircuit]
+         {iref 85 52 0 0 0.18 0.18} {vicm -55 65 0 0 0.18 0.18}} subcircuit]
     return $s
 }
 
@@ -342,8 +343,8 @@ proc dsmsch::half {s} {
     sw Sdn$u -550 $r1 u phi2db b1% vref~ u
     cap Cs1$u -460 $r1 cs1 b1% t1%
     W [P Sin$u b] [P Cs1$u m]
-    # top plate: vcm in phi1e, the summing node in phi2e
-    sw St1$u -400 $r1 v phi1e t1% vcm d
+    # top plate: vicm (the summing nodes' common mode) in phi1e, the summing node in phi2e
+    sw St1$u -400 $r1 v phi1e t1% vicm d
     sw Su1$u -330 $r1 h phi2e t1% g1%
     W [P Cs1$u p] [P Su1$u a]
     # summing node g1 (column x = -240): Ci1 to o1 above, the T network's b, the OTA
@@ -364,7 +365,7 @@ proc dsmsch::half {s} {
     cap Cc$u -480 [expr {$r3 + 30}] cc vcm m% v
     L [P Cc$u m] vcm d
     cap Cb$u -410 $r3 cb m% b%
-    sw Stb$u -350 $r3 v phi1e b% vcm d
+    sw Stb$u -350 $r3 v phi1e b% vicm d
     W [P Sta$u b] [P Sva$u a] [P Ca$u m]
     W [P Ca$u p] [P Stm$u a] [P Cc$u p] [P Cb$u m]
     W [P Cb$u p] [P Stb$u a]
@@ -378,7 +379,7 @@ proc dsmsch::half {s} {
     sw Sv2$u 170 $r1 v phi2 s2% vcm d
     cap Cs2$u 250 $r1 cs2 s2% t2%
     W [P Ss2$u b] [P Cs2$u m]
-    sw St2$u 310 $r1 v phi1e t2% vcm d
+    sw St2$u 310 $r1 v phi1e t2% vicm d
     sw Su2$u 410 $r1 h phi2e t2% g2%
     W [P Cs2$u p] [P Su2$u a]
     sw Sd2v$u 110 $r2 u phi1 d2% vcm u
@@ -463,6 +464,7 @@ proc dsmsch::cell {} {
     port ipin {-880 640} vrefp
     port ipin {-880 680} vrefn
     port ipin {-880 720} vcm
+    port ipin {-880 760} vicm
 
     code {450 540} models [models]
     text {-900 920} "Sign convention: x1 = v(o1p) - v(o1n), x2 = v(o2p) - v(o2n); the p summing node g1p feeds the OTA's - input, Ci1 closes to outp, so" 0.3
@@ -498,11 +500,11 @@ proc dsmsch::bench {} {
     set mir 0; set side p
     text {-540 -320} "loop_tb_beh: the behavioural modulator with its supplies, references, clock and a differential sine around vcm" 0.45
     text {-540 -290} "values are parameters written by loop/beh_run.tcl (beh_amp: differential peak, beh_fin: tone, beh_clk_*: clock edges)" 0.3
-    inst dsm_beh.sym xdut 200 0 0 0 {} {vdd vdd vss vss inp inp inn inn vrefp vrefp vrefn vrefn vcm vcm iref iref clk clk dout dout}
+    inst dsm_beh.sym xdut 200 0 0 0 {} {vdd vdd vss vss inp inp inn inn vrefp vrefp vrefn vrefn vcm vcm iref iref clk clk dout dout vicm vicm}
     # supplies, common mode, clock and references: each a source to ground at the bottom
     set gy 260
     foreach {nm x val net} {Vdd -540 {dc {vdd}} vdd Vcm -340 {dc {vcm}} vcm Vss 300 {dc 0} vss
-                            Vrefn 560 {dc {vcm-vref/2}} vrefn Vrefp 660 {dc {vcm+vref/2}} vrefp
+                            Vrefn 560 {dc {vcm-vref/2}} vrefn Vrefp 660 {dc {vcm+vref/2}} vrefp Vicm 60 {dc {vicm}} vicm
                             Vclk -120 {pulse({vdd} 0 {beh_clk_td} {beh_clk_tr} {beh_clk_tr} {beh_clk_pw} {t_period})} clk} {
         vsrc $nm $x 200 $val $net 0
         L [P $nm p] $net u
@@ -528,6 +530,7 @@ proc dsmsch::bench {} {
     W [P Vinn m] {-200 20}
     W [P Vcm p] {-340 20}
     W [P Vclk p] {-120 60} [P xdut clk]
+    W [P Vicm p] {60 130} {140 130} [P xdut vicm]
     W [P xdut vrefp] {660 -60} [P Vrefp p]
     W [P xdut vrefn] {560 -20} [P Vrefn p]
     W [P xdut iref] {420 60} [P Iref m]
@@ -547,22 +550,8 @@ proc dsmsch::write_all {dir {svg 1}} {
     ilma::update [file join $dir dsm_beh.sch] [cell]
     ilma::update [file join $dir loop_tb_beh.sch] [bench]
     if {$svg} {
-        foreach f {dsm_beh loop_tb_beh} { svg [file join $dir $f.sch] [file join $dir $f.svg] }
+        ilma::sch::pictures $dir $dir {dsm_beh loop_tb_beh} [list $dir [ilma::root loop]] loop_svg
     }
-}
-
-# A picture of a schematic, headless (kit-facts: the netlist command with --svg).
-proc dsmsch::svg {sch out} {
-    set rc [ilma::kit libs.tech xschem xschemrc]
-    set home [file join [ilma::root build loop] xschem_home]
-    file mkdir $home
-    set ::env(XSCHEM_USER_LIBRARY_PATH) [file dirname [file normalize $sch]]
-    file delete $out
-    # no netlist here (-n would write one into ./simulations)
-    if {[catch {exec env HOME=$home xschem -q -x -r --rcfile $rc --svg --plotfile [file normalize $out] [file normalize $sch] 2>@1} msg]} {
-        error "xschem could not draw $sch: $msg"
-    }
-    if {![file exists $out]} { error "xschem wrote no picture of $sch: $msg" }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -120,6 +120,12 @@ ilma::main loop_size.tcl {
     # a differential input of +-VDD.
     set vref [put vref $vdd V "differential reference VREFP - VREFN = VDD - VSS"]
     set vcm [put vcm [expr {$vdd / 2.0}] V "common mode of inputs, outputs and references"]
+    # The summing nodes' common mode, where every top plate is reset: the OTA's input
+    # design point (ota/ota_params.csv), below the tail's saturation limit. The bottom
+    # plates swing around vcm in both phases, so they bring no common-mode charge to it.
+    source [ilma::root ota ota_files.tcl]
+    set vicm [put vicm [loop::get [dict create {*}[concat {*}[lmap r [ota::params] {list [dict get $r name] [dict get $r value]}]]] vicm ota_params.csv] V \
+        "common mode of the OTAs' inputs (summing nodes): the top plates reset to it (ota/ota_params.csv, the OTA's design point)"]
     set T [put t_period [expr {1.0 / $fs}] s "clock period"]
 
     # --- the noise transfer function ----------------------------------------------------

@@ -43,11 +43,18 @@ savecurrent=false
 C {lab_pin.sym} 660 170 1 0 {name=l4 sig_type=std_logic lab=vrefp}
 C {gnd.sym} 660 260 0 0 {name=gVrefp
 }
+C {vsource.sym} 60 200 0 0 {name=Vicm
+value="dc \{vicm\}"
+savecurrent=false
+}
+C {lab_pin.sym} 60 170 1 0 {name=l5 sig_type=std_logic lab=vicm}
+C {gnd.sym} 60 260 0 0 {name=gVicm
+}
 C {vsource.sym} -120 200 0 0 {name=Vclk
 value="pulse(\{vdd\} 0 \{beh_clk_td\} \{beh_clk_tr\} \{beh_clk_tr\} \{beh_clk_pw\} \{t_period\})"
 savecurrent=false
 }
-C {lab_pin.sym} -120 170 1 0 {name=l5 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -120 170 1 0 {name=l6 sig_type=std_logic lab=clk}
 C {gnd.sym} -120 260 0 0 {name=gVclk
 }
 C {vsource.sym} -420 -110 0 0 {name=Vinp
@@ -58,14 +65,14 @@ C {vsource.sym} -200 -110 0 0 {name=Vinn
 value="sin(0 \{-beh_amp/2\} \{beh_fin\} 0 0 0)"
 savecurrent=false
 }
-C {lab_pin.sym} -420 -140 1 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -200 -140 1 0 {name=l7 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -420 -140 1 0 {name=l7 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -200 -140 1 0 {name=l8 sig_type=std_logic lab=inn}
 C {isource.sym} 420 150 2 0 {name=Iref
 value=\{beh_iref\}
 }
-C {lab_pin.sym} 420 180 3 0 {name=l8 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 120 1 0 {name=l9 sig_type=std_logic lab=iref}
-C {opin.sym} 500 20 0 0 {name=p10 lab=dout}
+C {lab_pin.sym} 420 180 3 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 120 1 0 {name=l10 sig_type=std_logic lab=iref}
+C {opin.sym} 500 20 0 0 {name=p11 lab=dout}
 N -120 60 60 60 {}
 N -120 230 -120 260 {}
 N -120 60 -120 170 {}
@@ -87,6 +94,7 @@ N -540 -200 -540 170 {}
 N -540 230 -540 260 {}
 N -80 -150 -80 -20 {}
 N -80 -20 60 -20 {}
+N 140 100 140 130 {}
 N 200 -200 200 -100 {}
 N 200 140 300 140 {}
 N 200 100 200 140 {}
@@ -99,5 +107,8 @@ N 340 60 420 60 {}
 N 420 60 420 120 {}
 N 560 -20 560 170 {}
 N 560 230 560 260 {}
+N 60 130 140 130 {}
+N 60 130 60 170 {}
+N 60 230 60 260 {}
 N 660 -60 660 170 {}
 N 660 230 660 260 {}

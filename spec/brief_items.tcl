@@ -124,7 +124,7 @@ item cmp_cell {kind cell
 item clkgen_cell {kind cell
     brief "a non-overlapping clock generator."
     what "the non-overlapping clock generator: schematic, benches, layout, DRC, LVS"
-    standins {dsm_clkgen.sym dsm_and2.sym}
+    standins {dsm_clkgen.sym dsm_and2.sym clk_ideal.sym}
     evidence {
         file clkgen/clkgen.sch
         result build/clkgen/lvs.txt {^lvs match$}
@@ -347,10 +347,11 @@ item handover_va {kind handover
     }}
 item handover_datasheet {kind handover
     brief "Hand-over views: symbol, LEF, Verilog-A, datasheet."
-    what "the modulator's datasheet"
+    what "the modulator's datasheet, with its figures after extraction"
     evidence {
         file dsm/dsm_datasheet.md
         test "dsm datasheet: *"
+        record sndr_peak tt pex
     }}
 
 # ------------------------------------------------------------------ acceptance

@@ -36,8 +36,40 @@ proc count {line {name ""}} {
     }
     puts $line
 }
+# The test files run side by side, one process each, as many at once as the machine's
+# cores (TEST_JOBS overrides): each writes only its own run folders. Their cases are
+# counted and printed in the files' order.
+set jobs [expr {[info exists ::env(TEST_JOBS)] ? $::env(TEST_JOBS) : [exec nproc]}]
+if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "run.tcl: TEST_JOBS \"$jobs\" is not a count of 1 or more"; exit 1 }
+set queue $files
+set running 0
+proc start_tests {} {
+    global queue running jobs
+    while {$running < $jobs && [llength $queue]} {
+        set queue [lassign $queue f]
+        set ch [open |[list tclsh $f 2>@1] r]
+        fconfigure $ch -blocking 0
+        set ::buf($ch) ""
+        set ::of($ch) $f
+        fileevent $ch readable [list read_test $ch]
+        incr running
+    }
+    if {!$running} { set ::tests_done 1 }
+}
+proc read_test {ch} {
+    append ::buf($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    set ::result($::of($ch)) [list $rc [string trimright $::buf($ch) \n]]
+    unset ::buf($ch) ::of($ch)
+    incr ::running -1
+    start_tests
+}
+start_tests
+if {![info exists tests_done]} { vwait tests_done }
 foreach f $files {
-    set rc [catch {exec tclsh $f 2>@1} out]
+    lassign $result($f) rc out
     set name ""
     foreach line [split $out \n] {
         switch -glob -- $line {

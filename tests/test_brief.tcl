@@ -180,9 +180,10 @@ ilma::test "brief stand-ins: the repository's own schematics (the behavioural vi
     ilma::brief::use ""
     ilma::spec::load
     set s [ilma::brief::standins]
-    # the OTA's benches drive its own pins; no transistor bench of the loop exists yet
+    # the OTA's benches drive its own pins; the transistor view of the loop holds the
+    # comparator's and the clock generator's stand-ins until their cells exist
     foreach x $s { ilma::expect {![string match loop/dsm_beh.sch [lindex $x 0]] && ![string match loop/loop_tb_beh.sch [lindex $x 0]]} "the behavioural view listed: $x" }
-    ilma::expect {![llength $s]} "stand-ins: $s"
+    ilma::expect {[lsort $s] eq [lsort {{dsm/dsm.sch dsm_cmp.sym cmp_cell} {dsm/dsm.sch clk_ideal.sym clkgen_cell}}]} "stand-ins: $s"
 }
 
 # ------------------------------------------------------------------ the gate, term by term

@@ -220,6 +220,15 @@ ilma::test spec_decks_load_their_corner_pairs {
             }
         }
     }
+    # the modulator's records and its switches' bench, one deck a corner of the form
+    foreach c [ilma::spec::corners $form] {
+        foreach d [list [ilma::root build run sch_rec_$c beh.cir] [ilma::root build run dsm_ron_$c ron.cir]] {
+            ilma::expect {[file exists $d]} "no $d (make dsm-records dsm-ron)"
+            set p [deck_pair [ilma::slurp $d] $c]
+            if {$p ne ""} { lappend bad "$d: $p" }
+            incr n
+        }
+    }
     set op [ilma::root build run layout_pex_op op.cir]
     ilma::expect {[file exists $op]} "no $op (make ota-pex)"
     set p [deck_pair [ilma::slurp $op] tt]

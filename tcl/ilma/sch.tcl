@@ -47,10 +47,11 @@ proc ilma::sch::pins {sym {first {}}} {
     return $p
 }
 
-# xschem property values: braces and backslashes escaped, quoted when they hold spaces
+# xschem property values: braces and backslashes escaped, quoted when they hold spaces;
+# a quote inside a quoted value is \\" (xschem reads it back as one quote)
 proc ilma::sch::quote {v} {
     set v [string map {\\ \\\\ \{ \\\{ \} \\\}} $v]
-    if {[regexp {[\s=]} $v]} { set v "\"[string map {\" \\\"} $v]\"" }
+    if {[regexp {[\s=]} $v]} { set v "\"[string map [list \" \\\\\"] $v]\"" }
     return $v
 }
 
@@ -378,4 +379,62 @@ proc ilma::sch::cellsym {box pins} {
     append t "T {@name} [expr {$x2 + 5}] [expr {$y1 - 15}] 0 0 0.25 0.25 {}\n"
     append t [join $txt \n]\n
     return $t
+}
+
+# --- pictures ---------------------------------------------------------------------------
+
+# The drawing's extent {x1 y1 x2 y2} with a margin: wires, instances (a symbol's usual
+# size around its origin) and texts.
+proc ilma::sch::area {file} {
+    set xs {}; set ys {}
+    foreach line [split [ilma::slurp $file] \n] {
+        if {[regexp {^N (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend xs $a $c; lappend ys $b $d
+        } elseif {[regexp {^C \{[^\}]*\} (\S+) (\S+)} $line -> x y]} {
+            lappend xs [expr {$x - 60}] [expr {$x + 110}]; lappend ys [expr {$y - 70}] [expr {$y + 70}]
+        } elseif {[regexp {^T \{([^\}]*)\} (\S+) (\S+) \S+ \S+ (\S+)} $line -> t x y s]} {
+            lappend xs $x [expr {$x + 20.0 * $s * [string length $t]}]
+            lappend ys $y [expr {$y + 30 * $s}]
+        }
+    }
+    set m 40
+    list [expr {[tcl::mathfunc::min {*}$xs] - $m}] [expr {[tcl::mathfunc::min {*}$ys] - $m}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $m}] [expr {[tcl::mathfunc::max {*}$ys] + $m}]
+}
+
+# SVG pictures of the schematics NAME.sch in folder in, written as out/NAME.svg (only
+# those that change), by one headless xschem: load, print the computed area at 1.5 px a
+# unit. libs: the folders xschem finds the symbols in. Returns the files written.
+proc ilma::sch::pictures {in out names libs {tag sch_svg}} {
+    file mkdir $out
+    set rc [ilma::kit libs.tech xschem xschemrc]
+    set run [ilma::root build run $tag]
+    file delete -force $run
+    file mkdir [file join $run home]
+    set sc ""
+    foreach n $names {
+        set sch [file join $in $n.sch]
+        if {![file exists $sch]} { error "no $sch to draw" }
+        lassign [area $sch] x1 y1 x2 y2
+        set w [expr {int(round(($x2 - $x1) * 1.5))}]
+        set h [expr {int(round(($y2 - $y1) * 1.5))}]
+        set tmp [file join $run $n.svg]
+        append sc "xschem load [list [file normalize $sch]]\n"
+        append sc "xschem print svg [list $tmp] $w $h $x1 $y1 $x2 $y2\n"
+    }
+    append sc "xschem exit closewindow\n"
+    ilma::write [file join $run pictures.tcl] $sc
+    set ::env(XSCHEM_USER_LIBRARY_PATH) [join [lmap d $libs {file normalize $d}] :]
+    if {[catch {exec env HOME=[file join $run home] xschem -q -x -r --rcfile $rc \
+                    --script [file join $run pictures.tcl] 2>@1} msg]} {
+        error "xschem could not draw the pictures: $msg"
+    }
+    set done {}
+    foreach n $names {
+        set tmp [file join $run $n.svg]
+        if {![file exists $tmp]} { error "xschem wrote no picture of $n.sch: $msg" }
+        ilma::update [file join $out $n.svg] [ilma::slurp $tmp]
+        lappend done $n.svg
+    }
+    return $done
 }

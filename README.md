@@ -13,9 +13,14 @@ both commands first run `make setup`, which installs the Debian packages the flo
 
     make          # the main job: tables, sizing, schematics, every bench at every corner,
                   # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, the loop's
-                  # behavioural view over its full amplitude sweep, report, datasheets
-    make test     # the tests: the short flow (30 Monte Carlo runs) from the committed
-                  # sources, then tests/run.tcl, the not-met list and "N passed, N failed"
+                  # behavioural view over its full amplitude sweep, the modulator's
+                  # transistor records at every corner, report, datasheets
+    make test     # the tests: the short flow (30 Monte Carlo runs, 4096-cycle transistor
+                  # records at tt, ss_hot, ff_cold) from the committed sources, then
+                  # tests/run.tcl, the not-met list and "N passed, N failed"
+
+Both use every core of the machine unless a `-j` is given (`make -j2 test` is what CI
+runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overrides).
 
 Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
 `taskset -c 0,1`, 473 tests) took 12 min 5 s, most of it the OTA's benches on the extraction (the
@@ -47,6 +52,10 @@ line on stderr, naming the valid names or the file, line and column, and exit co
   benches, and its agreement with the reference loop over the amplitude sweep.
 - `ota/ota_datasheet.md`: the OTA core, its figures at every corner before and after
   extraction, their independent checks, Monte Carlo, layout and planted faults.
+- `dsm/dsm_datasheet.md`: the modulator at transistor level: schematic, switches, its
+  records' SNDR and current at the corners beside the behavioural view, the agreement of
+  the two views, the Ci1 fault, what it asks of its supply, what a record costs;
+  `dsm/dsm_sizing.md`: the switches' sizing and the common modes.
 - `devices/README.md`: the device tables' release page, with its plots in `devices/plots/`.
 - `build/report/spec.md` after a run: every row of `spec/spec.tcl` at each corner and view.
 - the not-met list that `make test` prints before "N passed, N failed": the binding rows
@@ -67,6 +76,7 @@ line on stderr, naming the valid names or the file, line and column, and exit co
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
 | `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
 | `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction, datasheet |
+| `dsm/` | the modulator at transistor level: switch sizing and common modes (`dsm_size.tcl` -> `dsm_switches.csv`, `dsm_sizes.csv`, `dsm_sizing.md`), the drawing (`dsm_sch.tcl` -> `dsm.sch`, `dsm.sym`, one switch cell a size `sw_*.sch`, the clock generator's stand-in `clk_ideal.sch`, the benches `dsm_tb_tran.sch` and `dsm_tb_ron.sch`, pictures `svg/`), the switches' bench (`dsm_ron.tcl`), the records' figures, agreement and fault gates (`dsm_agree.tcl`), the cost benchmark (`dsm_bench.tcl`), the datasheet (`dsm_datasheet.tcl`); the records themselves run through `loop/beh_run.tcl -view sch` |
 | `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` (`brief.txt`, a verbatim copy of the brief for a clone with no `shared/` beside it; a test holds the two equal where both are there) |
 
 ## Flow of the OTA
@@ -158,6 +168,33 @@ phases, cap_cmim and hv switches).
    in ngspice (`loop/beh_run.tcl`); CI holds it against the reference loop bit for bit;
    `make` runs the full amplitude sweep and writes `loop/beh_datasheet.md`.
 
+## Flow of the modulator
+
+1. `dsm/dsm_size.tcl` sizes every switch from the tables for the settling its capacitor
+   needs in its phase (the input switch also for the change of its tracking lag over the
+   input range): one NMOS, else one PMOS, else a transmission gate, the first that settles
+   at every table corner; every device at the kit's minimum length. It settles the
+   common modes: the summing nodes at vicm = 1.2 V (the OTA's design point, where its
+   tail keeps at least 277 mV over saturation at every corner; at vcm it would leave
+   saturation at ss 85 C), a pin of both views.
+2. `dsm/dsm_sch.tcl` draws `dsm` as the behavioural view is drawn (the p half, the n half
+   its mirror): two `ota_core` with their `ota_cmfb`, one shared `ota_bias`, the switch
+   cells, the cap_cmim arrays in units, the reference decoupling, the seeded noise
+   sources at the behavioural view's points; the comparator (Verilog-A) and the clock
+   generator (`clk_ideal`: sources on the clock plan) are stand-ins the not-met list
+   names. `dsm/dsm_ron.tcl` simulates every switch's on-resistance over its range at the
+   corners against its limit and the tables' estimate.
+3. `loop/beh_run.tcl -view sch -corner C` runs the records on the same stimulus, noise
+   samples and sampling instants as the behavioural view: gear, no step limit, absolute
+   tolerances of 1 nA and 1 fC (`loop::sch_settings`); an operating point held as the
+   clocked circuit keeps it (summing nodes, outputs, CMFB nodes) and let go after time 0;
+   charge meters integrate the supply's and the references' current.
+4. `dsm/dsm_agree.tcl` takes each record's SNDR, SNR, THD and analog current into the
+   spec report (view `sch`), holds the transistor view against the behavioural view at tt
+   (SNDR within 2 dB, states within 5 mV over the first 64 cycles) and the Ci1-halved
+   record against the SNDR row; `make loop-bench` prints what a record costs by view,
+   setting and device group.
+
 ## Planted faults
 
 | fault (brief) | planted where | caught by | state |
@@ -171,6 +208,7 @@ phases, cap_cmim and hv switches).
 | behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
 | behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of `beh_params.csv` (`ILMA_BEH_PARAMS`), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
 | behavioural comparator's offset 1 mV up or down; 0.2 V | a copy of `beh_params.csv` | the static decision bench; the budget figure it claims | caught |
+| integrating capacitor halved | the modulator's schematic (`dsm/dsm_sch.tcl -fault cint`: Ci1 at 35 units) | the SNDR row on its 4096-cycle transistor record at tt | caught |
 | integrating capacitor halved in layout | the modulator's layout (not drawn yet) | LVS and SNDR | not yet built (item `fault_cint` of the not-met list); at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
 
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
