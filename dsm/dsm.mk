@@ -49,7 +49,7 @@ DSM_REC := -amp $(DSM_AMP) -bin $(DSM_BIN) -n $(DSM_N) -cycles $(shell echo $$((
 DSM_AGR := $(DSM_REC) -noisescale 30
 DSM_HEAD := -amp $(DSM_AMP) -bin $(DSM_BIN) -n $(DSM_N) -cycles 64 -seed 1
 
-DSM_RECORDS := $(foreach c,$(CORNERS),$(DSM_DIR)/rec/$(c)/figures.txt)
+DSM_RECORDS := $(foreach c,$(CORNERS),$(DSM_DIR)/rec/$(c)/figures.txt) $(DSM_DIR)/beh/rec/figures.txt
 DSM_AGREEMENT := $(DSM_DIR)/agree/sndr_tt.txt $(DSM_DIR)/agree/states_tt.txt
 DSM_FAULTS := build/faults/cint_sch.txt
 

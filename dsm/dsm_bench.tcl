@@ -110,6 +110,17 @@ proc dsmbench::main {dir} {
     }
     {*}$add rows "transistor view, switches ideal (records' settings)" [variant $s ideal_sw dsmbench::ideal_switches]
     {*}$add rows "transistor view, OTAs behavioural (records' settings)" [variant $s ideal_ota dsmbench::ideal_otas]
+    # what each device group costs: the record's time less that of the record with the
+    # group ideal
+    set rec [lindex $rows 1]
+    foreach {i what} {6 "cost of the switches (the record less the record with them ideal)" 7 "cost of the OTAs, bias and CMFBs (the record less the record with them behavioural)"} {
+        set r [lindex $rows $i]
+        set ds [expr {[dict get $rec seconds] - [dict get $r seconds]}]
+        lappend rows [dict create what $what points_per_cycle - rejected_per_cycle - \
+            iterations_per_cycle [expr {[dict get $rec iterations_per_cycle] - [dict get $r iterations_per_cycle]}] \
+            seconds [format %.2f $ds] min_per_kcycle [format %.2f [expr {1000.0 * $ds / $cycles / 60.0}]] \
+            min_per_4096 [format %.1f [expr {4096.0 * $ds / $cycles / 60.0}]]]
+    }
     ilma::csv_write [file join $dir bench.csv] {what points_per_cycle rejected_per_cycle iterations_per_cycle seconds min_per_kcycle min_per_4096} $rows
     foreach r $rows {
         puts [format "%-78s %5s pts %4s rej %6s it /cycle  %7.2f s  %6.2f min/1000  %6.1f min/4096" [dict get $r what] \

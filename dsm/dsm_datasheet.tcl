@@ -30,14 +30,24 @@ proc dsmds::spectra {corners out} {
     set fs [dict get [loop::sizes] fs]
     set plots {}
     set i 0
-    foreach {name dir} [concat [lmap c $corners {list "transistor view, $c" $b/rec/$c}] [list "behavioural view" $b/beh/rec]] {
+    foreach {name dir} [concat {*}[lmap c $corners {list "transistor view, $c" $b/rec/$c}] [list "behavioural view" $b/beh/rec]] {
         if {![have $dir/figures.txt]} continue
         psd $dir $run/p$i.txt
+        # every bin up to four times the band; above it the largest of each twentieth of
+        # a decade (the picture stays small, its envelope the spectrum's)
         set d ""
+        set fb4 [expr {4.0 * [dict get [loop::sizes] fb]}]
+        set cell ""; set top -inf; set at 0
         foreach l [split [string trim [ilma::slurp $run/p$i.txt]] \n] {
             lassign $l k x db
-            append d [format "%.6g %.3f\n" [expr {$x * $fs}] $db]
+            set f [expr {$x * $fs}]
+            if {$f <= $fb4} { append d [format "%.6g %.3f\n" $f $db]; continue }
+            set c [expr {int(floor(20.0 * log10($f)))}]
+            if {$c ne $cell && $cell ne ""} { append d [format "%.6g %.3f\n" $at $top]; set top -inf }
+            set cell $c
+            if {$db > $top} { set top $db; set at $f }
         }
+        if {$cell ne ""} { append d [format "%.6g %.3f\n" $at $top] }
         ilma::write $run/p$i.dat $d
         lappend plots "'p$i.dat' with lines lw [expr {$i == 0 ? 1.5 : 1}] title '$name ([format %.1f [dict get [res $dir/figures.txt] sndr]] dB)'"
         incr i
@@ -46,8 +56,7 @@ proc dsmds::spectra {corners out} {
     set gp [loop::plot::Head spectra "Output spectra at [dict get [loop::sizes] amp_peak] dBFS (Hann, [dict get [res $b/rec/[lindex $corners 0]/run.txt] n] points)"]
     append gp "set logscale x\nset xlabel 'frequency (Hz)'\nset ylabel 'dBFS'\nset xrange \[[expr {$fs / 4096.0}]:[expr {$fs / 2}]\]\nset yrange \[-160:0\]\nset key left top\n"
     append gp "set arrow from [dict get [loop::sizes] fb], graph 0 to [dict get [loop::sizes] fb], graph 1 nohead dt 2 lc rgb '#888888'\n"
-    append gp "plot [join $plots {, \\
-  }]\n"
+    append gp "plot [join $plots ", \\\n  "]\n"
     ilma::write $run/spectra.gp $gp
     loop::plot::Run $run spectra $out
     return 1
@@ -88,14 +97,14 @@ proc dsmds::main {out} {
     append md "Its loop, coefficients and capacitors are the system note's (`loop/loop_note.md`); its switches and common modes `dsm/dsm_sizing.md`; its OTA `ota/ota_datasheet.md`; its behavioural twin `loop/beh_datasheet.md`.\n\n"
     append md "**Not built yet** (the not-met list names them): the comparator and the non-overlapping clock generator are stand-ins in this view (`loop/dsm_cmp.sym`, Verilog-A; `dsm/clk_ideal.sym`, ideal sources on the clock plan, synchronous with `clk` by construction); the layout, its extraction and the records on it; DR from an amplitude sweep on this view; LEF.\n\n"
     append md "## Pins\n\n| pin | dir | what |\n|---|---|---|\n"
-    foreach {p what} {vdd "3.3 V supply" vss "ground" inp "input, p side (common mode vcm)" inn "input, n side" vrefp "DAC reference high: VDD (decoupled on chip to vrefn)"
-                      vrefn "DAC reference low: VSS" vcm "common mode of inputs, outputs and references, VDD/2" vicm "summing nodes' common mode, [dict get $S vicm] V: the top plates reset to it"
-                      iref "1 uA into the pin: the OTAs' shared bias" clk "the [expr {[dict get $S fs] / 1e6}] MHz clock" dout "the bitstream (high: +1)"} {
+    foreach {p what} [list vdd "3.3 V supply" vss "ground" inp "input, p side (common mode vcm)" inn "input, n side" vrefp "DAC reference high: VDD (decoupled on chip to vrefn)" \
+                      vrefn "DAC reference low: VSS" vcm "common mode of inputs, outputs and references, VDD/2" vicm "summing nodes' common mode, [dict get $S vicm] V: the top plates reset to it" \
+                      iref "1 uA into the pin: the OTAs' shared bias" clk "the [expr {[dict get $S fs] / 1e6}] MHz clock" dout "the bitstream (high: +1)"] {
         append md "| $p | [Pindir $p] | $what |\n"
     }
-    append md "\n## Schematic\n\n![dsm](svg/dsm.svg)\n\n"
+    append md "\n## Schematic\n\n!\[dsm\](svg/dsm.svg)\n\n"
     append md "The p half above the axis, the n half its mirror. Cs1 (7 units) samples the input in phi1 and takes the DAC level in phi2 (bottom-plate sampling: its top plate opens first, on phi1e); the resonator's T network (Ca, Cc, Cb: 1, 4, 1 units) feeds -x2 back onto Cs1's top plate; Cs2 and Cd2 share the second integrator's top plate. The two OTA cores (`ota_core`) share one bias cell (`ota_bias`, one reference current); each has its switched-capacitor CMFB (`ota_cmfb`). Every capacitor is a count of one 4 um cap_cmim square, its MIM top plate on the summing-node side.\n\n"
-    append md "Switch cells: ![sw](svg/sw_tg095_420.svg)\n\n"
+    append md "Switch cells: !\[sw\](svg/sw_tg095_420.svg)\n\n"
 
     # --- switches
     append md "## Switches\n\nSized from the tables for the settling each capacitor needs (`dsm/dsm_sizing.md`): every device at the kit's minimum length, widths the fewest that settle; one device where the node's level lets one conduct (references, vicm, vcm), a transmission gate where the level swings (the input, the OTA outputs).\n\n"
@@ -130,7 +139,7 @@ proc dsmds::main {out} {
             append md [format "| behavioural | %.2f | %.2f | %.2f | %.2f | | | | | |\n" [dict get $f sndr] [dict get $f snr] [dict get $f thd] [dict get $f sig_dbfs]]
         }
         append md "\nThe spec rows: sndr_peak and i_analog on this view at each corner (`build/report/spec.md`); the binding SNDR row is judged on the extraction, which is not built yet. The analog current is the supply's (both OTA cores, the bias and the reference current) and what the DAC draws from vrefp; the stand-ins draw nothing.\n\n"
-        if {[spectra $corners [ilma::root dsm plots spectra.svg]]} { append md "![spectra](plots/spectra.svg)\n\n" }
+        if {[spectra $corners [ilma::root dsm plots spectra.svg]]} { append md "!\[spectra\](plots/spectra.svg)\n\n" }
     } else {
         append md "No record under build/dsm/rec: make dsm-records.\n\n"
     }
@@ -147,11 +156,11 @@ proc dsmds::main {out} {
             append md [format "- states over the first %d cycles: %s (gate %g mV): %s\n" [dict get $a cycles] [dict get $a report] [expr {1e3 * [dict get $a limit_v]}] [dict get $a verdict]]
         }
     }
-    if {[have $b/head/sch/states.txt] && [have $b/beh/rec/states.txt]} {
-        states $b/head/sch $b/beh/rec [ilma::root dsm plots states.svg]
-        append md "\n![states](plots/states.svg)\n\n"
+    if {[have $b/head/sch/states.txt] && [have $b/head/beh/states.txt]} {
+        states $b/head/sch $b/head/beh [ilma::root dsm plots states.svg]
+        append md "\n!\[states\](plots/states.svg)\n\n"
     }
-    append md "The states' record of the first cycles runs at ngspice's default tolerances; against reltol 1e-6 its states keep the same bits within 0.03 mV (x1) and 0.5 mV (x2) over 64 cycles, the long records' settings within 0.2 and 1.0 mV.\n\n"
+    append md "\nThe SNDR's records have the noise 30 times its level (a 4096-point record's SNDR at true noise is quantization noise, whose realizations spread 5 dB between seeds of one view: 71.7 to 77.1 dB, seeds 1 to 7 of the behavioural view; louder noise makes the SNDR measure the signal and noise paths both views share); the states' records, the first 64 cycles of the records' own stimulus at true noise. The states' record of the first cycles runs at ngspice's default tolerances; against reltol 1e-6 its states keep the same bits within 0.03 mV (x1) and 0.5 mV (x2) over 64 cycles, the long records' settings within 0.2 and 1.0 mV.\n\n"
     append md "## Planted fault: Ci1 halved\n\n"
     set ff [ilma::root build faults cint_sch.txt]
     if {[have $ff]} {
@@ -178,6 +187,16 @@ proc dsmds::main {out} {
             append md "| [dict get $r what] | [dict get $r points_per_cycle] | [dict get $r rejected_per_cycle] | [dict get $r iterations_per_cycle] | [dict get $r seconds] | [dict get $r min_per_kcycle] | [dict get $r min_per_4096] |\n"
         }
         append md "\n"
+        set mins {}; set ppc {}
+        foreach c $corners {
+            set r [res $b/rec/$c/run.txt]
+            lappend mins [expr {[dict get $r seconds] / 60.0}]
+            lappend ppc [expr {double([dict get $r points]) / [dict get $r cycles]}]
+        }
+        if {[llength $mins]} {
+            append md [format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs five such records (three corners, the agreement's, the fault's) beside the rest of the flow on two cores.\n\n" \
+                [tcl::mathfunc::min {*}$mins] [tcl::mathfunc::max {*}$mins] [tcl::mathfunc::min {*}$ppc] [tcl::mathfunc::max {*}$ppc]]
+        }
     } else { append md "No benchmark (make loop-bench).\n\n" }
     ilma::write $out $md
     return $out

@@ -18,10 +18,10 @@ namespace eval dsmron {
 }
 
 # {v R} of one cell from a corner's sweep (columns: vx then one current a cell)
-proc dsmron::sweep {corner} {
+proc dsmron::sweep {corner {tag dsm_ron}} {
     variable vdelta; variable vstep
     set c [ilma::spec::corner $corner]
-    set dir [ilma::rundir dsm_ron_$corner]
+    set dir [ilma::rundir ${tag}_$corner]
     ilma::spiceinit $dir
     set net [ilma::xschem [ilma::root dsm dsm_tb_ron.sch] $dir bench]
     set body [ilma::slurp $net]
@@ -70,13 +70,14 @@ proc dsmron::worst {curve lo hi} {
     return $w
 }
 
-proc dsmron::run {out corners} {
+# tag: the run folders' prefix (the flow's dsm_ron_CORNER; a test's its own)
+proc dsmron::run {out corners {tag dsm_ron}} {
     set sw [dsmx::switches]
     set rows {}
     set S [loop::sizes]
     foreach corner $corners {
         set c [ilma::spec::corner $corner]
-        set sim [sweep $corner]
+        set sim [sweep $corner $tag]
         dict for {role r} $sw {
             set cell [dsmx::cellname $r]
             if {![dict exists $sim $cell]} { error "the bench has no cell $cell for switch $role" }

@@ -249,6 +249,7 @@ item bench_dr_transistor {kind bench
     brief "DR from an amplitude sweep;"
     what "DR of the transistor view from an amplitude sweep (make)"
     evidence {
+        file dsm/dsm_dr.tcl
         file dsm/dsm_datasheet.md
         test "dsm dr: *"
     }}
@@ -384,6 +385,8 @@ item acc_agree_pex {kind acceptance
     what "the extracted transistor view against the behavioural view: 2 dB SNDR, 5 mV states"
     evidence {
         file dsm/dsm_agree.tcl
+        file dsm/dsm_layout.tcl
+        record sndr_peak tt pex
         test "dsm agreement pex: *"
     }}
 item acc_records {kind acceptance

@@ -179,7 +179,7 @@ ilma::test "dsm switches: the committed sizes and note are the sizing script's" 
 # the simulated on-resistance at the flow's corners, once
 proc ron_rows {} {
     global work corners ron_cache
-    if {![info exists ron_cache]} { set ron_cache [dsmron::run $work/ron.csv $corners] }
+    if {![info exists ron_cache]} { set ron_cache [dsmron::run $work/ron.csv $corners test_dsm_ron] }
     return $ron_cache
 }
 
@@ -203,7 +203,7 @@ ilma::test "dsm switches: the tables' estimate is conservative against the simul
 # same cell at one bias (the sweep's is a DC difference quotient).
 ilma::test "dsm switches: the input switch's resistance by .ac within 2 % of the .dc sweep at tt" {
     set c [ilma::spec::corner tt]
-    set dir [ilma::rundir dsm_ron_ac]
+    set dir [ilma::rundir test_dsm_ron_ac]
     ilma::spiceinit $dir
     set net [ilma::xschem [ilma::root dsm dsm_tb_ron.sch] $dir bench]
     set body [ilma::slurp $net]
@@ -215,7 +215,7 @@ ilma::test "dsm switches: the input switch's resistance by .ac within 2 % of the
     ilma::write $dir/ac.cir "* on-resistance by .ac\n[ilma::lib_lines $c].temp [dict get $c temp]\n.param vdd=[dict get $c vdd] vdelta=0\n$body\n.ac lin 1 1k 1k\n.control\nrun\nlet r = 1/mag(i(vd_$cell))\necho \"r \$&r\" > res.txt\n.endc\n.end\n"
     ilma::spice $dir ac.cir
     set rac [dict get [ilma::results $dir/res.txt] r]
-    set rdc [dsmron::worst [dict get [dsmron::sweep tt] $cell] $v $v]
+    set rdc [dsmron::worst [dict get [dsmron::sweep tt test_dsm_ron] $cell] $v $v]
     ilma::near $rac $rdc 0.02 "input switch at $v V"
 }
 
@@ -384,4 +384,22 @@ ilma::test "dsm runner: a wrong view, fault or corner is one line naming the val
         regsub {\nchild process exited abnormally$} $msg "" msg
         ilma::expect {$rc && [llength [split [string trim $msg] \n]] == 1 && [string match $want $msg]} "$args: $msg"
     }
+}
+
+# --- the datasheet ----------------------------------------------------------------------
+
+# The committed sheet against this run's records: every corner of the flow's form in its
+# table, each one's analog current within 2 % (the bias sets it, cycle by cycle), its
+# SNDR within 3 dB (a record's realization: the states diverge between machines and
+# versions long before 4096 cycles); a sheet left behind by a design change misses both.
+ilma::test "dsm datasheet: its records table is this run's, every corner of the form" {
+    set t [ilma::slurp [ilma::root dsm dsm_datasheet.md]]
+    foreach c $::corners {
+        ilma::expect {[regexp -line "^\\| $c \\| (\\S+) \\| \[^\\n\]*" $t row sndr]} "no row of $c in dsm/dsm_datasheet.md"
+        set cols [lmap x [split [string trim $row |] |] {string trim $x}]
+        set f [ilma::results [rec $c]/figures.txt]
+        ilma::expect {abs([lindex $cols 1] - [dict get $f sndr]) <= 3.0} "$c: SNDR [lindex $cols 1] dB in the sheet, [dict get $f sndr] dB in this run"
+        ilma::near [lindex $cols 7] [expr {1e6 * [dict get $f i_analog]}] 0.02 "$c: analog current (uA), sheet against this run"
+    }
+    ilma::expect {[string match "*svg/dsm.svg*" $t] && [file exists [ilma::root dsm svg dsm.svg]]} "the schematic's picture"
 }

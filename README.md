@@ -23,9 +23,13 @@ Both use every core of the machine unless a `-j` is given (`make -j2 test` is wh
 runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overrides).
 
 Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`, 473 tests) took 12 min 5 s, most of it the OTA's benches on the extraction (the
-clocked CMFB and the integrator's step, each about 100 s of one core per corner) and the
-layout's sign-off. `make` from a clean build took 49 min with make -j7 on 8 cores: the
+`taskset -c 0,1`, 497 tests) took 42 min 5 s: the modulator's five 4096-cycle transistor
+records (three corners, the agreement's, the Ci1 fault's) take about 15 min of one core
+each and run two at a time, the rest of the flow (the OTA's benches on both views, the
+layout's sign-off, the behavioural records) fills the other core beside the last one,
+and the test files then run two at a time (before the modulator's records the whole run
+took 12 min 5 s). `make loop-bench` prints what a record costs by setting and device
+group (`dsm/dsm_datasheet.md`). `make` from a clean build took 49 min with make -j7 on 8 cores: the
 behavioural view's full sweep (11 records of 65536 cycles and the benchmark's, about
 16 min of one core each) takes 35 min of it; the OTA's flow at all seven corners with
 300 Monte Carlo runs, the layout and the faults about 14 min.
