@@ -61,6 +61,8 @@ help:
 	@echo "make dsm-records     transistor records at the form's corners: SNDR, SNR, THD, current, spec rows"
 	@echo "make dsm-agree  the transistor view against the behavioural view (SNDR 2 dB, states 5 mV)"
 	@echo "make dsm-fault  Ci1 halved: its record must fail the SNDR row"
+	@echo "make dsm-ron    the switches' on-resistance over their ranges at the corners, simulated and from the tables"
+	@echo "make dsm-supply 64 cycles with the bond wire's inductance on the references: the reference at each phase end"
 	@echo "make loop-bench the transient's cost by view, setting and device group (a benchmark)"
 	@echo "make dsm-datasheet   dsm/dsm_datasheet.md from the records present"
 	@echo "make clean      remove build/"

@@ -32,21 +32,36 @@ DSM_SRC := dsm/dsm.sch dsm/dsm_tb_tran.sch dsm/clk_ideal.sch $(wildcard dsm/*.sy
 DSM_AGREE := tclsh dsm/dsm_agree.tcl
 # the peak-SNDR amplitude of the loop's sizing
 DSM_AMP := $(shell awk -F, '$$1=="amp_peak"{print $$2}' loop/loop_sizes.csv)
+# The records of the figures are 4096 points in CI (16384 by make); the two records that
+# only feed a gate are shorter in CI, where two cores run everything: the agreement's
+# (its SNDR, at 30 times the noise, is the shared noise's, whose two views' figures
+# differ by hundredths of a dB at any length) and the planted fault's (the loop overloads
+# within a hundred cycles, 30 dB under the row) 2048 points, the shortest whose band
+# holds a tone clear of DC and its harmonics (loop/spectrum.py)
 ifeq ($(FORM),short)
 DSM_N := 4096
 DSM_BIN := 13
+DSM_AGR_N := 2048
+DSM_AGR_BIN := 7
+DSM_FAULT_N := 2048
+DSM_FAULT_BIN := 7
 else
 DSM_N := 16384
 DSM_BIN := 53
+DSM_AGR_N := $(DSM_N)
+DSM_AGR_BIN := $(DSM_BIN)
+DSM_FAULT_N := $(DSM_N)
+DSM_FAULT_BIN := $(DSM_BIN)
 endif
-# 64 cycles of start-up before the FFT's record
-DSM_REC := -amp $(DSM_AMP) -bin $(DSM_BIN) -n $(DSM_N) -cycles $(shell echo $$(($(DSM_N) + 64))) -seed 1
+# a record: 64 cycles of start-up before the FFT's N
+dsm_rec = -amp $(DSM_AMP) -bin $(2) -n $(1) -cycles $(shell echo $$(($(1) + 64))) -seed 1
+DSM_REC := $(call dsm_rec,$(DSM_N),$(DSM_BIN))
 # the SNDR agreement's stimulus: the records', the noise 30 times louder; the states'
 # agreement: the first 64 cycles of the records' stimulus at the noise's true level (a
 # noise source in series with a transistor OTA's input moves its gate's charge when it
 # steps, 5 % of the step onto Ci1 at 30 times the noise, where the behavioural OTA has
 # no input capacitance to move; at the true level that is 30 times smaller)
-DSM_AGR := $(DSM_REC) -noisescale 30
+DSM_AGR := $(call dsm_rec,$(DSM_AGR_N),$(DSM_AGR_BIN)) -noisescale 30
 DSM_HEAD := -amp $(DSM_AMP) -bin $(DSM_BIN) -n $(DSM_N) -cycles 64 -seed 1
 
 DSM_RECORDS := $(foreach c,$(CORNERS),$(DSM_DIR)/rec/$(c)/figures.txt) $(DSM_DIR)/beh/rec/figures.txt
@@ -87,7 +102,7 @@ $(DSM_DIR)/head/sch/run.txt: $(DSM_SRC)
 
 dsm-fault: $(DSM_FAULTS)
 build/faults/cint_sch.txt: $(DSM_SRC) dsm/dsm_agree.tcl
-	tclsh loop/beh_run.tcl -view sch -fault cint $(DSM_REC) -out $(DSM_DIR)/fault/cint
+	tclsh loop/beh_run.tcl -view sch -fault cint $(call dsm_rec,$(DSM_FAULT_N),$(DSM_FAULT_BIN)) -out $(DSM_DIR)/fault/cint
 	$(DSM_AGREE) fault $(DSM_DIR)/fault/cint $@
 
 dsm-ron: $(DSM_DIR)/ron.csv

@@ -131,8 +131,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     ilma::main dsm_agree.tcl {
         set usage "usage: tclsh dsm/dsm_agree.tcl figures DIR | sndr SCH BEH OUT | states SCH BEH OUT | fault DIR OUT"
         set args [lassign $argv mode]
-        set n [dict get {figures 1 sndr 3 states 3 fault 2} [expr {$mode in {figures sndr states fault} ? $mode : "figures"}]]
-        if {$mode ni {figures sndr states fault} || [llength $args] != $n} { error $usage }
+        set arity {figures 1 sndr 3 states 3 fault 2}
+        if {![dict exists $arity $mode] || [llength $args] != [dict get $arity $mode]} { error $usage }
         ilma::spec::load
         set out [dsmagree::$mode {*}[lmap a $args {file normalize $a}]]
         if {$mode eq "figures"} {

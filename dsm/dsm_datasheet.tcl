@@ -165,8 +165,9 @@ proc dsmds::main {out} {
     set ff [ilma::root build faults cint_sch.txt]
     if {[have $ff]} {
         set a [res $ff]
-        append md [format "Ci1 at %d units in the schematic (`dsm/dsm_sch.tcl -fault cint`): SNDR %.2f dB at %s, against the row's %s dB: caught %s. Its layout half (LVS) comes with the layout.\n\n" \
-            [expr {[dict get $S n_ci1] / 2}] [dict get $a sndr] [dict get $a corner] [dict get [ilma::spec::row sndr_peak] limit] [dict get $a caught]]
+        set fr [res $b/fault/cint/run.txt]
+        append md [format "Ci1 at %d units in the schematic (`dsm/dsm_sch.tcl -fault cint`): SNDR %.2f dB at %s (a %d-point record), against the row's %s dB: caught %s. Its layout half (LVS) comes with the layout.\n\n" \
+            [expr {[dict get $S n_ci1] / 2}] [dict get $a sndr] [dict get $a corner] [dict get $fr n] [dict get [ilma::spec::row sndr_peak] limit] [dict get $a caught]]
     } else { append md "No record (make dsm-fault).\n\n" }
 
     # --- supply
@@ -194,7 +195,7 @@ proc dsmds::main {out} {
             lappend ppc [expr {double([dict get $r points]) / [dict get $r cycles]}]
         }
         if {[llength $mins]} {
-            append md [format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs five such records (three corners, the agreement's, the fault's) beside the rest of the flow on two cores.\n\n" \
+            append md [format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs three such records (the corners) and two of half their length (the agreement's and the fault's) beside the rest of the flow on two cores.\n\n" \
                 [tcl::mathfunc::min {*}$mins] [tcl::mathfunc::max {*}$mins] [tcl::mathfunc::min {*}$ppc] [tcl::mathfunc::max {*}$ppc]]
         }
     } else { append md "No benchmark (make loop-bench).\n\n" }

@@ -332,7 +332,7 @@ ilma::test "dsm agreement: at tt the transistor view agrees with the behavioural
     set b [dict get [dsmagree::spectrum $dsmdir/agree/beh] sndr]
     # the agreement's records: one stimulus, the noise scaled, the transistor view at tt
     set r [ilma::results $dsmdir/agree/sch/run.txt]
-    ilma::expect {[dict get $r view] eq "sch" && [dict get $r corner] eq "tt" && [dict get $r noisescale] == 30 && [dict get $r n] >= 4096} "agree/sch: [dict get $r view] [dict get $r corner] noisescale [dict get $r noisescale]"
+    ilma::expect {[dict get $r view] eq "sch" && [dict get $r corner] eq "tt" && [dict get $r noisescale] == 30 && [dict get $r n] >= 2048} "agree/sch: [dict get $r view] [dict get $r corner] noisescale [dict get $r noisescale] n [dict get $r n]"
     # the spec's tt figure is the true-noise record's, not the agreement's
     set f [ilma::results [rec tt]/figures.txt]
     foreach x [ilma::spec::evaluate] {

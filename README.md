@@ -23,12 +23,15 @@ Both use every core of the machine unless a `-j` is given (`make -j2 test` is wh
 runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overrides).
 
 Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`, 497 tests) took 42 min 5 s: the modulator's five 4096-cycle transistor
-records (three corners, the agreement's, the Ci1 fault's) take about 15 min of one core
-each and run two at a time, the rest of the flow (the OTA's benches on both views, the
-layout's sign-off, the behavioural records) fills the other core beside the last one,
-and the test files then run two at a time (before the modulator's records the whole run
-took 12 min 5 s). `make loop-bench` prints what a record costs by setting and device
+`taskset -c 0,1`, 498 tests) took between 42 and 60 min with five 4096-point transistor
+records (two clean clones of one commit, 42 min 5 s and 60 min 9 s: this machine's speed
+varies that much); the agreement's and the Ci1 fault's records are now 2048 points in
+CI, which takes about 16 min of one core off the run. A 4096-point record takes about
+15 min of one core with
+two records running at once; the rest of the flow (the OTA's benches on both views, the
+extracted ones' transients foremost, the layout's sign-off, the behavioural records)
+fills the cores beside them, and the test files then run two at a time (before the
+modulator's records the whole run took 12 min 5 s). `make loop-bench` prints what a record costs by setting and device
 group (`dsm/dsm_datasheet.md`). `make` from a clean build took 49 min with make -j7 on 8 cores: the
 behavioural view's full sweep (11 records of 65536 cycles and the benchmark's, about
 16 min of one core each) takes 35 min of it; the OTA's flow at all seven corners with
@@ -212,7 +215,7 @@ phases, cap_cmim and hv switches).
 | behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
 | behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of `beh_params.csv` (`ILMA_BEH_PARAMS`), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
 | behavioural comparator's offset 1 mV up or down; 0.2 V | a copy of `beh_params.csv` | the static decision bench; the budget figure it claims | caught |
-| integrating capacitor halved | the modulator's schematic (`dsm/dsm_sch.tcl -fault cint`: Ci1 at 35 units) | the SNDR row on its 4096-cycle transistor record at tt | caught |
+| integrating capacitor halved | the modulator's schematic (`dsm/dsm_sch.tcl -fault cint`: Ci1 at 35 units) | the SNDR row on its transistor record at tt (2048 points in CI, 16384 by make) | caught |
 | integrating capacitor halved in layout | the modulator's layout (not drawn yet) | LVS and SNDR | not yet built (item `fault_cint` of the not-met list); at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
 
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its

@@ -69,7 +69,7 @@ The spec rows: sndr_peak and i_analog on this view at each corner (`build/report
 
 ## Agreement with the behavioural view (tt)
 
-- SNDR: transistor 55.60 dB, behavioural 55.66 dB, difference -0.06 dB (gate 2 dB): pass
+- SNDR: transistor 59.03 dB, behavioural 58.84 dB, difference +0.19 dB (gate 2 dB): pass
 - states over the first 64 cycles: 64 cycles: same bits, largest state difference 0.858 mV (x2, cycle 41) (gate 5 mV): pass
 
 ![states](plots/states.svg)
@@ -79,7 +79,7 @@ The SNDR's records have the noise 30 times its level (a 4096-point record's SNDR
 
 ## Planted fault: Ci1 halved
 
-Ci1 at 35 units in the schematic (`dsm/dsm_sch.tcl -fault cint`): SNDR 40.39 dB at tt, against the row's 70 dB: caught yes. Its layout half (LVS) comes with the layout.
+Ci1 at 35 units in the schematic (`dsm/dsm_sch.tcl -fault cint`): SNDR 44.92 dB at tt (a 2048-point record), against the row's 70 dB: caught yes. Its layout half (LVS) comes with the layout.
 
 ## What the modulator asks of its supply
 
@@ -102,5 +102,5 @@ With the references through 1 Ohm and 5.0 nH (bond wire and package, `dsm/dsm_si
 | cost of the switches (the record less the record with them ideal) | - | - | 42 | 6.38 | 0.83 | 3.4 |
 | cost of the OTAs, bias and CMFBs (the record less the record with them behavioural) | - | - | 15 | 10.63 | 1.38 | 5.7 |
 
-The records themselves (the table above) took 14.4 to 15.3 min each with 107 to 108 time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs five such records (three corners, the agreement's, the fault's) beside the rest of the flow on two cores.
+The records themselves (the table above) took 14.4 to 15.3 min each with 107 to 108 time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs three such records (the corners) and two of half their length (the agreement's and the fault's) beside the rest of the flow on two cores.
 
