@@ -64,7 +64,7 @@ DSM_REC := $(call dsm_rec,$(DSM_N),$(DSM_BIN))
 DSM_AGR := $(call dsm_rec,$(DSM_AGR_N),$(DSM_AGR_BIN)) -noisescale 30
 DSM_HEAD := -amp $(DSM_AMP) -bin $(DSM_BIN) -n $(DSM_N) -cycles 64 -seed 1
 
-DSM_RECORDS := $(foreach c,$(CORNERS),$(DSM_DIR)/rec/$(c)/figures.txt) $(DSM_DIR)/beh/rec/figures.txt
+DSM_RECORDS := $(foreach c,$(CORNERS),$(DSM_DIR)/rec/$(c)/figures.txt)
 DSM_AGREEMENT := $(DSM_DIR)/agree/sndr_tt.txt $(DSM_DIR)/agree/states_tt.txt
 DSM_FAULTS := build/faults/cint_sch.txt
 
@@ -121,5 +121,6 @@ flow: $(DSM_DIR)/rec/tt/figures.txt $(DSM_DIR)/agree/sch/figures.txt build/fault
 loop-bench: $(DSM_SRC) dsm/dsm_bench.tcl
 	tclsh dsm/dsm_bench.tcl $(DSM_DIR)/bench
 
-dsm-datasheet: dsm-supply loop-bench
+# the behavioural view's record on the records' stimulus, for the sheet's comparison
+dsm-datasheet: dsm-supply loop-bench $(DSM_DIR)/beh/rec/figures.txt
 	tclsh dsm/dsm_datasheet.tcl
