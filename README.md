@@ -23,12 +23,11 @@ Both use every core of the machine unless a `-j` is given (`make -j2 test` is wh
 runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overrides).
 
 Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`, 498 tests) took between 42 and 60 min with five 4096-point transistor
-records (two clean clones of one commit, 42 min 5 s and 60 min 9 s: this machine's speed
-varies that much); the agreement's and the Ci1 fault's records are now 2048 points in
-CI, which takes about 16 min of one core off the run. A 4096-point record takes about
-15 min of one core with
-two records running at once; the rest of the flow (the OTA's benches on both views, the
+`taskset -c 0,1`, 498 tests) took 42 min 5 s and 60 min 9 s with five 4096-point
+transistor records on two clean clones of one commit (this machine's speed varies that
+much), and 67 min 22 s with the agreement's and the Ci1 fault's records at 2048 points,
+in a slower hour still: the 60-minute limit is not held yet. A 4096-point record takes
+15 to 27 min of one core with two records running at once; the rest of the flow (the OTA's benches on both views, the
 extracted ones' transients foremost, the layout's sign-off, the behavioural records)
 fills the cores beside them, and the test files then run two at a time (before the
 modulator's records the whole run took 12 min 5 s). `make loop-bench` prints what a record costs by setting and device
