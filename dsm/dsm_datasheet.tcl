@@ -16,7 +16,6 @@ namespace eval dsmds {
 
 proc dsmds::have {f} { file exists $f }
 proc dsmds::res {f} { ilma::results $f }
-proc dsmds::f {fmt v} { expr {[string is double -strict $v] ? [format $fmt $v] : $v} }
 
 # PSD lines "bin f/fs dBFS" of a record's last NFFT cycles
 proc dsmds::psd {dir out} {

@@ -71,6 +71,16 @@ proc dsmron::worst {curve lo hi} {
 }
 
 # tag: the run folders' prefix (the flow's dsm_ron_CORNER; a test's its own)
+# The gate over every role and corner: {pass|fail {role@corner ...}}, the second the
+# rows whose simulated worst resistance exceeds their limit.
+proc dsmron::verdict {rows} {
+    set bad {}
+    foreach r $rows {
+        if {!([dict get $r r_sim] <= [dict get $r r_limit])} { lappend bad [dict get $r role]@[dict get $r corner] }
+    }
+    list [expr {[llength $bad] ? "fail" : "pass"}] $bad
+}
+
 proc dsmron::run {out corners {tag dsm_ron}} {
     set sw [dsmx::switches]
     set rows {}
@@ -87,7 +97,7 @@ proc dsmron::run {out corners {tag dsm_ron}} {
             set lim [dict get $r r_limit]
             lappend rows [dict create role $role corner $corner cell $cell vlo $lo vhi $hi \
                 r_sim [format %.5g $rs] r_table [format %.5g $tab] ratio [format %.3f [expr {$tab / $rs}]] \
-                r_limit $lim verdict [expr {$rs <= $lim ? "pass" : "fail"}]]
+                r_limit $lim verdict [lindex [verdict [list [dict create role $role corner $corner r_sim $rs r_limit $lim]]] 0]]
         }
     }
     ilma::csv_write $out {role corner cell vlo vhi r_sim r_table ratio r_limit verdict} $rows

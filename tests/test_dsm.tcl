@@ -221,12 +221,15 @@ ilma::test "dsm switches: the input switch's resistance by .ac within 2 % of the
 
 ilma::test "dsm switches: one role just past its limit at one corner fails alone, just inside passes" {
     set rows [ron_rows]
-    foreach f {1.001 0.999} want {fail pass} {
-        set i 7
+    ilma::expect {[dsmron::verdict $rows] eq {pass {}}} "the run itself: [dsmron::verdict $rows]"
+    foreach i [list 0 7 [expr {[llength $rows] - 1}]] {
         set r [lindex $rows $i]
-        dict set r r_sim [expr {[dict get $r r_limit] * $f}]
-        set v [expr {[dict get $r r_sim] <= [dict get $r r_limit] ? "pass" : "fail"}]
-        ilma::expect {$v eq $want} "[dict get $r role]@[dict get $r corner] at $f of its limit: $v"
+        foreach f {1.001 0.999} want {fail pass} {
+            set planted [lreplace $rows $i $i [dict replace $r r_sim [expr {[dict get $r r_limit] * $f}]]]
+            lassign [dsmron::verdict $planted] v bad
+            set who [expr {$want eq "fail" ? [list [dict get $r role]@[dict get $r corner]] : {}}]
+            ilma::expect {$v eq $want && $bad eq $who} "[dict get $r role]@[dict get $r corner] at $f of its limit, the rest as simulated: $v $bad"
+        }
     }
 }
 
