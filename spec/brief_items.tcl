@@ -9,7 +9,9 @@
 # (tests/test_brief.tcl holds every requirement, acceptance and fault line of the brief
 # against these quotes). Evidence lines: `file PATH` (committed), `result PATH REGEX...`
 # (written by a flow step under build/), `record ROW CORNER VIEW` (a figure the spec
-# checker holds), `test GLOB` (test cases of the run, every one passed). A cell's
+# checker holds), `test GLOB` (test cases of the run, every one passed), `records DIR
+# MIN` (every transistor record the run made under DIR, read from the record: at least
+# MIN points). A cell's
 # `standins` are the behavioural symbols that may stand in for it in a bench: each
 # instance of one in a committed schematic outside the behavioural view is listed.
 # Items not built yet name the folder their block will live in (dsm/, cmp/, clkgen/).
@@ -394,6 +396,7 @@ item acc_records {kind acceptance
     what "4096-cycle transistor records of the modulator in CI, longer ones by make"
     evidence {
         file dsm/dsm.sch
+        records build 4096
         test "dsm records: *"
     }}
 

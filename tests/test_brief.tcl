@@ -144,6 +144,44 @@ ilma::test "brief evidence: a file, a test and a result each hold when they shou
     ilma::expect {![llength $u]} $u
 }
 
+# records: transistor records planted under a folder of the test's, each read from its
+# own run.txt and bits.txt as the flow's are
+proc plant_record {dir view n cycles {bits ""}} {
+    file mkdir $dir
+    if {$bits eq ""} { set bits $cycles }
+    ilma::write $dir/run.txt "cycles $cycles\nn $n\nbin 7\nview $view\ncorner tt\nfault none\n"
+    ilma::write $dir/bits.txt [string repeat "1\n" $bits]
+}
+proc records_setup {name recs} {
+    set d [file join $::work rec_$name]
+    file delete -force $d
+    foreach r $recs { plant_record [file join $d {*}[lindex $r 0]] {*}[lrange $r 1 end] }
+    setup rec_$name [list requirement "file README.md\nrecords [string range $d [string length [ilma::root]]+1 end] 4096"]
+    set u [ilma::brief::unbuilt [passed]]
+    lindex [lsearch -inline -index 0 $u it_requirement] 1
+}
+set full {{{rec tt} sch 4096 4160} {{rec ss_hot} sch 4096 4160} {{agree sch} sch 4096 4160}}
+ilma::test "brief evidence records: every record at 4096 points holds; runs shorter than their FFT and behavioural records are no records" {
+    set why [records_setup ok [concat $full {{{head sch} sch 4096 64} {{agree beh} beh 2048 2112}}]]
+    ilma::expect {$why eq ""} "listed: $why"
+}
+foreach i {0 1 2} {
+    ilma::test "brief evidence records: record [expr {$i + 1}] of 3 alone at 4095 points is listed by name, the rest at 4096" {
+        set recs [lreplace $::full $i $i [lreplace [lindex $::full $i] 2 3 4095 4159]]
+        set why [records_setup short$i $recs]
+        set who [join [lindex $::full $i 0] /]
+        ilma::expect {[string match "1 of 3 transistor records * shorter than 4096 points: *rec_short$i/$who 4095 points (4159 cycles)" $why]} "why: $why"
+    }
+}
+ilma::test "brief evidence records: a record whose bits stop short of its cycles is listed" {
+    set why [records_setup cut [lreplace $::full 1 1 {{rec ss_hot} sch 4096 4160 4159}]]
+    ilma::expect {[string match "1 of 3 *rec_cut/rec/ss_hot ran 4159 of its 4160 cycles" $why]} "why: $why"
+}
+ilma::test "brief evidence records: no record at all is listed" {
+    set why [records_setup none {{{head sch} sch 4096 64}}]
+    ilma::expect {[string match "no transistor record under *rec_none" $why]} "why: $why"
+}
+
 # ------------------------------------------------------------------ refused checklists
 foreach {name text pat} {
     no_proof      "item a {kind cell brief b what w evidence {file README.md}}"                       "*needs a committed file and a result, record or test*"
@@ -153,6 +191,8 @@ foreach {name text pat} {
     bad_evidence  "item a {kind cell brief b what w evidence {file README.md\nflag built}}"            "*evidence kind \"flag\"*"
     twice         "item a {kind cell brief b what w evidence {file README.md\ntest x}}\nitem a {kind cell brief b what w evidence {file README.md\ntest x}}" "*given twice*"
     no_brief      "item a {kind cell what w evidence {file README.md\ntest x}}"                         "*no brief*"
+    records_out   "item a {kind cell brief b what w evidence {file README.md\nrecords dsm 4096}}"      "*under build/*"
+    records_min   "item a {kind cell brief b what w evidence {file README.md\nrecords build x}}"        "*usage: records DIR MIN*"
     code          "exec touch [file join $work ran]"                                                   "*"
 } {
     ilma::test "brief checklist refused: $name" {

@@ -13,14 +13,21 @@
 #                          whether it meets its row is the binding rows' part of the list
 #   test GLOB              test cases of the run whose names match GLOB: at least one,
 #                          every one passed
+#   records DIR MIN        every transistor record found under DIR (build/...), read
+#                          from the record itself: its spectrum at least MIN points and
+#                          its bits at least the spectrum's; at least one record. A
+#                          record is a run of the transistor view (loop/beh_run.tcl -view
+#                          sch: run.txt, bits.txt) long enough for its spectrum; a run
+#                          shorter than its FFT (the states' 64 cycles, a benchmark's)
+#                          takes no spectrum and is no record
 # A stand-in: an instance, in any committed schematic but the behavioural view's own, of
 # a symbol the checklist names as standing in for a brief cell (an ideal comparator or
 # clock generator in a transistor-level bench, say).
 namespace eval ilma::brief {
     variable list {}        ;# dict: file items order behavioural
     variable kinds {requirement cell bench view acceptance fault handover ci}
-    variable evkinds {file result record test}
-    variable proofs {result record test}
+    variable evkinds {file result record test records}
+    variable proofs {result record test records}
 }
 
 # Reads and validates a checklist (data, evaluated in a safe child like the spec table).
@@ -82,6 +89,10 @@ proc ilma::brief::Decl_item {id body} {
             }
             record { if {[llength $e] != 4} { error "item $id: usage: record ROW CORNER VIEW" } }
             test   { if {[llength $e] != 2} { error "item $id: usage: test GLOB" } }
+            records {
+                if {[llength $e] != 3 || ![string is integer -strict [lindex $e 2]] || [lindex $e 2] < 1} { error "item $id: usage: records DIR MIN (MIN a count of 1 or more)" }
+                if {[lindex $e 1] ne "build" && ![string match build/* [lindex $e 1]]} { error "item $id: records are what the flow ran under build/, not [lindex $e 1]" }
+            }
         }
         if {$k in $proofs} { set hasproof 1 }
     }
@@ -171,8 +182,45 @@ proc ilma::brief::Missing {e tests} {
             }
             if {!$seen} { return "no test \"$g\" ran" }
         }
+        records {
+            lassign $e - dir min
+            set recs [Records [ilma::root $dir]]
+            if {![llength $recs]} { return "no transistor record under $dir" }
+            set short {}
+            foreach r $recs {
+                lassign $r f n cycles bits
+                set rel [string range $f [string length [ilma::root]]+1 end]
+                if {$bits < $cycles} {
+                    lappend short "$rel ran $bits of its $cycles cycles"
+                } elseif {$n < $min} {
+                    lappend short "$rel $n points ($cycles cycles)"
+                }
+            }
+            if {[llength $short]} {
+                return "[llength $short] of [llength $recs] transistor records under $dir shorter than $min points: [join $short {; }]"
+            }
+        }
     }
     return ""
+}
+
+# The transistor records under a folder: {folder points cycles bits} each, in folder
+# order. points and cycles are what the run asked for (run.txt), bits what it wrote.
+proc ilma::brief::Records {root} {
+    if {![file isdirectory $root]} { return {} }
+    set out {}
+    foreach f [lsort [split [string trim [exec find $root -name run.txt -type f]] \n]] {
+        if {$f eq ""} continue
+        set d [file dirname $f]
+        if {[catch {ilma::results $f} r] || ![dict exists $r view] || [dict get $r view] ne "sch"} continue
+        if {![dict exists $r n] || ![dict exists $r cycles]} continue
+        set n [dict get $r n]; set cycles [dict get $r cycles]
+        if {![string is integer -strict $n] || ![string is integer -strict $cycles] || $cycles < $n} continue
+        set bits 0
+        if {[file exists $d/bits.txt]} { set bits [llength [split [string trim [ilma::slurp $d/bits.txt]] \n]] }
+        lappend out [list $d $n $cycles $bits]
+    }
+    return $out
 }
 
 # Items whose evidence does not hold, in checklist order: {id why} (the first reason).

@@ -242,7 +242,10 @@ one table point; test_ota: one corner of a fault, one device's saturation, one p
 - The not-met list (printed by `make test` and `make report`) holds the binding rows not
   met, the behavioural parameters without a bench, every brief item whose evidence does
   not hold (`spec/brief_items.tcl`: a committed file plus a result a flow step wrote, a
-  figure the checker holds, or test cases of the run that passed; never a flag), and
+  figure the checker holds, test cases of the run that passed, or the transistor records
+  the run made, each one's length read from its own `run.txt` and `bits.txt`; never a
+  flag: `acc_records` stands in the list while any record of the run is shorter than
+  4096 points, which in CI are the agreement's and the Ci1 fault's 2048), and
   every instance of a behavioural symbol standing in for a brief cell in a committed
   schematic outside the behavioural view. `spec/check.tcl -release` refuses a release
   while it holds anything but rows out of reach; from the first release the same fails CI.
