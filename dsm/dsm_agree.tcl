@@ -21,6 +21,16 @@ namespace eval dsmagree {
     variable agree_sndr_db 2.0
     variable agree_states_v 5e-3
     variable agree_cycles 64
+    # the brief's "CI transistor records are 4096 cycles": a record's spectrum at least
+    # this many points, run to its end
+    variable record_points 4096
+    # a record's SNDR against its independent check, a sine fitted in the time domain to
+    # the same bits: the fit leaves the tone's window leakage in its residue, which the
+    # spectrum's window does not (loop/spectrum.py --time), hence more than hundredths
+    variable fit_db 1.5
+    # a record's average supply current against the operating point's, relative to the
+    # operating point: the clocked switches' and the CMFB's charge moves it by a percent
+    variable current_rel 0.03
 }
 
 proc dsmagree::run_info {dir} {
@@ -76,6 +86,40 @@ proc dsmagree::sndr_verdict {a b} {
 proc dsmagree::states_verdict {a b} {
     variable agree_states_v
     expr {[loop::agree_states $a $b $agree_states_v] ? "pass" : "fail"}
+}
+
+# The records' checks over the corners, one verdict each over rows (dicts, one a corner)
+# that the tests plant edges in: {pass|fail {corner ...}}, the corners that fail.
+#   records_verdict: corner n cycles bits; each spectrum at least record_points points,
+#                    run for at least its points, one bit a cycle
+#   fit_verdict:     corner sndr sndr_time; the two within fit_db, either side
+#   current_verdict: corner i_rec i_op; within current_rel of the operating point's,
+#                    either side
+proc dsmagree::Verdict {rows test} {
+    set bad {}
+    foreach r $rows { if {![apply [list r $test ::dsmagree] $r]} { lappend bad [dict get $r corner] } }
+    list [expr {[llength $bad] ? "fail" : "pass"}] $bad
+}
+proc dsmagree::records_verdict {rows} {
+    Verdict $rows {
+        variable record_points
+        dict with r {}
+        expr {[string is integer -strict $n] && $n >= $record_points && $cycles >= $n && $bits == $cycles}
+    }
+}
+proc dsmagree::fit_verdict {rows} {
+    Verdict $rows {
+        variable fit_db
+        ilma::agree [dict get $r sndr] [dict get $r sndr_time] $fit_db
+    }
+}
+proc dsmagree::current_verdict {rows} {
+    Verdict $rows {
+        variable current_rel
+        dict with r {}
+        expr {[string is double -strict $i_rec] && [string is double -strict $i_op] && $i_op != 0
+              && abs($i_rec - $i_op) <= $current_rel * abs($i_op)}
+    }
 }
 
 # the first agree_cycles cycles of a record's bits and states

@@ -242,31 +242,88 @@ proc rec {corner} {
     return $d
 }
 
-ilma::test "dsm records: one 4096-point record a corner, run to its end on the transistor view" {
+# Each check over the corners is one verdict (dsm/dsm_agree.tcl) over a row a corner,
+# taken from the records; its cases plant one corner just past the limit, on each side,
+# while the other corners keep their own rows, and the same corner just inside.
+proc planted {verdict rows i key value} {
+    set r [lindex $rows $i]
+    dsmagree::$verdict [lreplace $rows $i $i [dict replace $r $key $value]]
+}
+proc expect_alone {verdict rows i key value want} {
+    lassign [planted $verdict $rows $i $key $value] v bad
+    set c [dict get [lindex $rows $i] corner]
+    set who [expr {$want eq "fail" ? [list $c] : {}}]
+    ilma::expect {$v eq $want && $bad eq $who} "$verdict: $c with $key $value, the rest as recorded: $v $bad (want $want)"
+}
+
+# the records' lengths, each read from the record itself
+proc record_rows {} {
+    set rows {}
     foreach c $::corners {
         set d [rec $c]
         set r [ilma::results $d/run.txt]
-        ilma::expect {[dict get $r view] eq "sch" && [dict get $r corner] eq $c && [dict get $r fault] eq "none"} "$d: [dict get $r view] [dict get $r corner]"
-        ilma::expect {[dict get $r n] >= 4096 && [dict get $r cycles] >= [dict get $r n]} "$d: [dict get $r cycles] cycles, FFT [dict get $r n]"
+        ilma::expect {[dict get $r view] eq "sch" && [dict get $r corner] eq $c} "$d: [dict get $r view] [dict get $r corner]"
+        ilma::expect {[dict get $r amp_dbfs] == [dict get [loop::sizes] amp_peak]} "$d: the peak-SNDR amplitude"
         set bits [llength [split [string trim [ilma::slurp $d/bits.txt]] \n]]
-        ilma::expect {$bits == [dict get $r cycles]} "$d: $bits bits for [dict get $r cycles] cycles"
-        ilma::expect {[dict get $r amp_dbfs] == [dict get [loop::sizes] amp_peak]} "the peak-SNDR amplitude"
+        lappend rows [dict create corner $c n [dict get $r n] cycles [dict get $r cycles] bits $bits]
+    }
+    return $rows
+}
+ilma::test "dsm records: one 4096-point record a corner, run to its end on the transistor view" {
+    set rows [record_rows]
+    ilma::expect {[llength $rows] == [llength $::corners] && [dsmagree::records_verdict $rows] eq {pass {}}} "records: $rows"
+}
+ilma::test "dsm records: the length check, one corner alone just past fails (points, cycles, bits), just inside passes" {
+    set rows [record_rows]
+    set min $dsmagree::record_points
+    foreach i [list 0 [expr {[llength $rows] - 1}]] {
+        set r [lindex $rows $i]
+        # just inside: exactly the brief's points, run for exactly as many cycles
+        set at [lreplace $rows $i $i [dict replace $r n $min cycles $min bits $min]]
+        lassign [dsmagree::records_verdict $at] v bad
+        ilma::expect {$v eq "pass" && $bad eq {}} "[dict get $r corner] at $min points: $v $bad"
+        expect_alone records_verdict $at $i n [expr {$min - 1}] fail
+        expect_alone records_verdict $at $i cycles [expr {$min - 1}] fail
+        expect_alone records_verdict $at $i bits [expr {$min - 1}] fail
+        expect_alone records_verdict $at $i bits [expr {$min + 1}] fail
     }
 }
 
-ilma::test "dsm records: SNDR from the spectrum within 1.5 dB of a time-domain sine fit, every corner" {
+# the spectrum's SNDR against a sine fitted to the same bits in the time domain
+proc fit_rows {} {
+    global fit_cache
+    if {[info exists fit_cache]} { return $fit_cache }
+    set rows {}
     foreach c $::corners {
         set d [rec $c]
         set r [ilma::results $d/run.txt]
         set s [loop::sndr $d/bits.txt [dict get $r n] [dict get $r bin] [expr {[dict get $r cycles] - [dict get $r n]}] 64 --time]
         set f [ilma::results $d/figures.txt]
         ilma::expect {abs([dict get $f sndr] - [dict get $s sndr]) < 1e-6} "$c: figures.txt SNDR [dict get $f sndr] is not the spectrum's [dict get $s sndr]"
-        ilma::expect {[ilma::agree [dict get $f sndr] [dict get $s sndr_time] 1.5]} "$c: spectrum [dict get $f sndr] dB, time fit [dict get $s sndr_time] dB"
+        lappend rows [dict create corner $c sndr [dict get $f sndr] sndr_time [dict get $s sndr_time]]
+    }
+    set fit_cache $rows
+}
+ilma::test "dsm records: SNDR from the spectrum within 1.5 dB of a time-domain sine fit, every corner" {
+    set rows [fit_rows]
+    ilma::expect {$dsmagree::fit_db == 1.5} "the gate is $dsmagree::fit_db dB"
+    ilma::expect {[dsmagree::fit_verdict $rows] eq {pass {}}} "spectrum against time fit: $rows"
+}
+ilma::test "dsm records: the SNDR fit check, one corner alone 1.51 dB above or below fails, 1.49 dB passes" {
+    set rows [fit_rows]
+    foreach i [list 0 [expr {[llength $rows] - 1}]] {
+        set t [dict get [lindex $rows $i] sndr_time]
+        foreach d {1.51 -1.51 1.49 -1.49} want {fail fail pass pass} {
+            expect_alone fit_verdict $rows $i sndr [expr {$t + $d}] $want
+        }
     }
 }
 
 # the analog current against an independent simulation: the bench's operating point
-ilma::test "dsm records: the analog current within 3 % of the operating point's supply current, every corner" {
+proc current_rows {} {
+    global cur_cache
+    if {[info exists cur_cache]} { return $cur_cache }
+    set rows {}
     foreach c $::corners {
         set f [ilma::results [rec $c]/figures.txt]
         set r [ilma::results [rec $c]/run.txt]
@@ -279,8 +336,23 @@ ilma::test "dsm records: the analog current within 3 % of the operating point's 
         ilma::write $dir/op.cir $deck
         ilma::spice $dir op.cir {singular matrix:\s+check nodes n\.xdut\.ncmp#[ms] and n\.xdut\.ncmp#[ms]}
         set iop [dict get [ilma::results $dir/op.txt] iop]
-        ilma::near [dict get $f i_vdd] $iop 0.03 "$c: supply current, record's average against the operating point"
         ilma::expect {[dict get $f i_analog] >= [dict get $f i_vdd]} "$c: the analog current includes the supply's"
+        lappend rows [dict create corner $c i_rec [dict get $f i_vdd] i_op $iop]
+    }
+    set cur_cache $rows
+}
+ilma::test "dsm records: the analog current within 3 % of the operating point's supply current, every corner" {
+    set rows [current_rows]
+    ilma::expect {$dsmagree::current_rel == 0.03} "the gate is $dsmagree::current_rel"
+    ilma::expect {[dsmagree::current_verdict $rows] eq {pass {}}} "record against operating point: $rows"
+}
+ilma::test "dsm records: the current check, one corner alone 3.01 % above or below its operating point fails, 2.99 % passes" {
+    set rows [current_rows]
+    foreach i [list 0 [expr {[llength $rows] - 1}]] {
+        set op [dict get [lindex $rows $i] i_op]
+        foreach k {1.0301 0.9699 1.0299 0.9701} want {fail fail pass pass} {
+            expect_alone current_verdict $rows $i i_rec [expr {$op * $k}] $want
+        }
     }
 }
 
@@ -299,6 +371,7 @@ ilma::test "dsm records: the spec rows sndr_peak and i_analog recorded on the tr
 
 ilma::test "dsm agreement: the gates' figures are the brief's" {
     set b [ilma::slurp [ilma::brief_file]]
+    ilma::expect {[regexp {CI transistor records are (\d+) cycles} $b -> pts] && $pts == $dsmagree::record_points} "the records' length gate $dsmagree::record_points against the brief's"
     ilma::expect {[regexp {agree within (\d+) dB in SNDR and within (\d+) mV in integrator output over the first (\d+) cycles} $b -> db mv cyc]} "the brief's acceptance line"
     ilma::expect {$db == $dsmagree::agree_sndr_db && $mv * 1e-3 == $dsmagree::agree_states_v && $cyc == $dsmagree::agree_cycles} \
         "gates $dsmagree::agree_sndr_db dB, $dsmagree::agree_states_v V, $dsmagree::agree_cycles cycles against the brief's $db dB, $mv mV, $cyc cycles"
