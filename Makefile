@@ -39,7 +39,7 @@ include dsm/dsm.mk
 help:
 	@echo "make            full job: regenerate tables, sizes and schematics, then flow, report, datasheet"
 	@echo "make test       the tests (CI): the short flow from the committed sources, then tests/run.tcl"
-	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox, tcllib, python3-numpy); name missing EDA tools"
+	@echo "make setup      install the Debian packages the flow uses (gnuplot-nox, patch, tcllib, python3-numpy); name missing EDA tools"
 	@echo "make regen      device tables, their plots and page, OTA and loop sizing, schematics and benches from their scripts"
 	@echo "make flow       benches at every corner, Monte Carlo, layout, DRC, LVS, extraction, faults"
 	@echo "make report     spec report (build/report/spec.md) and the not-met list"
@@ -60,7 +60,7 @@ help:
 	@echo "make dsm-size / dsm-sch   the modulator's switches and drawings (committed sources)"
 	@echo "make dsm-records     transistor records at the form's corners: SNDR, SNR, THD, current, spec rows"
 	@echo "make dsm-agree  the transistor view against the behavioural view (SNDR 2 dB, states 5 mV)"
-	@echo "make dsm-fault  Ci1 halved: its record must fail the SNDR row"
+	@echo "make dsm-fault  Ci1 halved (a patch on a copy of the sources): its record must fail the SNDR row"
 	@echo "make dsm-ron    the switches' on-resistance over their ranges at the corners, simulated and from the tables"
 	@echo "make dsm-supply 64 cycles with the bond wire's inductance on the references: the reference at each phase end"
 	@echo "make loop-bench the transient's cost by view, setting and device group (a benchmark)"
@@ -69,16 +69,18 @@ help:
 	@echo "FORM=short      the three corners of the rows and 30 Monte Carlo runs (full: every corner, 300 runs)"
 
 # The behavioural view's parameters come from the flow's bench records, and its full
-# sweep runs on those parameters: flow, then loop-params, then the sweep.
-all: setup regen
+# sweep runs on those parameters: flow, then loop-params, then the sweep. setup runs
+# before the rest, not beside it: on a fresh machine regen's plots need its gnuplot.
+all: setup
+	$(MAKE) regen
 	$(MAKE) flow
 	$(MAKE) loop-params
 	$(MAKE) beh-short beh-bench loop-sweep
 	$(MAKE) ota-png ota-datasheet dsm-datasheet report
 
 # Debian packages the flow uses beyond the machine's EDA tools: gnuplot draws the
-# pictures, tcllib reads and writes CSV (tcl/ilma/csv.tcl), numpy takes the spectra
-# (loop/spectrum.py). The EDA tools themselves
+# pictures, patch plants the faults on copies of the sources (tcl/ilma/plant.tcl), tcllib
+# reads and writes CSV (tcl/ilma/csv.tcl), numpy takes the spectra (loop/spectrum.py). The EDA tools themselves
 # (ngspice, xschem, Magic, KLayout) come with the machine; setup says which is missing.
 # tclsh reading a script on stdin exits 0 after an error, hence the explicit exit.
 setup:
@@ -86,6 +88,7 @@ setup:
 	@[ -x "$(PYTHON_EXE)" ] || echo "missing: PYTHON_EXE=$(PYTHON_EXE) (the kit's run_drc.py and run_lvs.py need its klayout module)"
 	@debs=""; \
 	  command -v gnuplot >/dev/null || debs="$$debs gnuplot-nox"; \
+	  command -v patch >/dev/null || debs="$$debs patch"; \
 	  echo 'exit [catch {package require csv}]' | tclsh >/dev/null 2>&1 || debs="$$debs tcllib"; \
 	  python3 -c 'import numpy' >/dev/null 2>&1 || debs="$$debs python3-numpy"; \
 	  [ -z "$$debs" ] || { echo "installing$$debs"; \

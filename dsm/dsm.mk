@@ -15,7 +15,8 @@
 #                     77.1 dB, seeds 1 to 7), so two views' records could not be told
 #                     apart by a 2 dB gate; with the noise 30 times louder the SNDR
 #                     measures the signal and noise paths both views share
-#   make dsm-fault    Ci1 at half its units: its record must fail the SNDR row
+#   make dsm-fault    Ci1 at half its units (tests/cases/faults/cint_sch.patch on a copy of
+#                     the sources): its record must fail the SNDR row
 #   make dsm-ron      the switches' on-resistance over their ranges at the form's corners,
 #                     simulated and from the tables (dsm/dsm_ron.tcl)
 #   make dsm-supply   64 cycles at tt with the bond wire's inductance on the references:
@@ -101,9 +102,8 @@ $(DSM_DIR)/head/sch/run.txt: $(DSM_SRC)
 	tclsh loop/beh_run.tcl -view sch -settings states $(DSM_HEAD) -out $(@D)
 
 dsm-fault: $(DSM_FAULTS)
-build/faults/cint_sch.txt: $(DSM_SRC) dsm/dsm_agree.tcl
-	tclsh loop/beh_run.tcl -view sch -fault cint $(call dsm_rec,$(DSM_FAULT_N),$(DSM_FAULT_BIN)) -out $(DSM_DIR)/fault/cint
-	$(DSM_AGREE) fault $(DSM_DIR)/fault/cint $@
+build/faults/cint_sch.txt: $(DSM_SRC) dsm/dsm_agree.tcl tests/cases/faults/cint_sch.patch tests/faults.tcl tcl/ilma/plant.tcl
+	tclsh tests/faults.tcl cint_sch $(call dsm_rec,$(DSM_FAULT_N),$(DSM_FAULT_BIN))
 
 dsm-ron: $(DSM_DIR)/ron.csv
 $(DSM_DIR)/ron.csv: $(DSM_SRC) dsm/dsm_tb_ron.sch dsm/dsm_ron.tcl dsm/dsm_size.tcl

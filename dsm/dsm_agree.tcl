@@ -1,15 +1,14 @@
 #!/usr/bin/env tclsh
 # The transistor view's records (loop/beh_run.tcl -view sch): their figures, their
-# agreement with the behavioural view on the same stimulus, the planted Ci1 fault.
+# agreement with the behavioural view on the same stimulus (the planted Ci1 fault is
+# judged by tests/faults.tcl on a patched copy's record).
 #   tclsh dsm/dsm_agree.tcl figures DIR        SNDR, SNR, THD (loop/spectrum.py) over the
 #       record's last NFFT cycles and the analog current; DIR/figures.txt; the spec rows
-#       sndr_peak and i_analog at the record's corner on view sch (a fault's record, or
-#       one with the noise scaled, writes no row)
+#       sndr_peak and i_analog at the record's corner on view sch (a record with the
+#       noise scaled writes no row)
 #   tclsh dsm/dsm_agree.tcl sndr SCH BEH OUT   both SNDRs within agree_sndr_db (OUT)
 #   tclsh dsm/dsm_agree.tcl states SCH BEH OUT every state within agree_states_v and the
 #       same bits over the first agree_cycles cycles (OUT)
-#   tclsh dsm/dsm_agree.tcl fault DIR OUT      the planted fault's record caught by the
-#       SNDR row (OUT: caught yes|no)
 # Every OUT holds "key value" lines ending in "verdict pass|fail".
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ilma
@@ -50,7 +49,7 @@ proc dsmagree::spectrum {dir} {
 proc dsmagree::figures {dir} {
     set r [run_info $dir]
     set s [spectrum $dir]
-    set f [dict create view [dict get $r view] corner [dict get $r corner] fault [dict get $r fault] \
+    set f [dict create view [dict get $r view] corner [dict get $r corner] \
         amp_dbfs [dict get $r amp_dbfs] sndr [dict get $s sndr] snr [dict get $s snr] thd [dict get $s thd] \
         sig_dbfs [dict get $s sig_dbfs]]
     if {[dict get $r view] eq "sch"} {
@@ -61,7 +60,7 @@ proc dsmagree::figures {dir} {
         dict set f i_vrefp [dict get $r i_vrefp]
         dict set f i_analog $ia
         # the spec's figures come only from records at the noise's true level
-        if {[dict get $r fault] eq "none" && [dict get $r noisescale] == 1} {
+        if {[dict get $r noisescale] == 1} {
             set src "dsm record [file tail $dir]: [dict get $r cycles] cycles at [dict get $r amp_dbfs] dBFS"
             ilma::spec::record sndr_peak [dict get $r corner] sch [format %.2f [dict get $s sndr]] $src
             ilma::spec::record sndr_stretch [dict get $r corner] sch [format %.2f [dict get $s sndr]] $src
@@ -161,21 +160,11 @@ proc dsmagree::states {sch beh out} {
         which [dict get $d which] limit_v $agree_states_v report [list [loop::states_report $a $b]] verdict [states_verdict $a $b]]
 }
 
-# A planted fault is caught when its record fails the SNDR row.
-proc dsmagree::fault {dir out} {
-    set r [run_info $dir]
-    if {[dict get $r fault] eq "none"} { error "$dir holds no planted fault's record" }
-    set s [dict get [spectrum $dir] sndr]
-    set v [ilma::spec::check sndr_peak $s]
-    Write $out [dict create fault [dict get $r fault] corner [dict get $r corner] sndr $s row sndr_peak \
-        row_verdict $v caught [expr {$v eq "fail" ? "yes" : "no"}] verdict [expr {$v eq "fail" ? "pass" : "fail"}]]
-}
-
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     ilma::main dsm_agree.tcl {
-        set usage "usage: tclsh dsm/dsm_agree.tcl figures DIR | sndr SCH BEH OUT | states SCH BEH OUT | fault DIR OUT"
+        set usage "usage: tclsh dsm/dsm_agree.tcl figures DIR | sndr SCH BEH OUT | states SCH BEH OUT"
         set args [lassign $argv mode]
-        set arity {figures 1 sndr 3 states 3 fault 2}
+        set arity {figures 1 sndr 3 states 3}
         if {![dict exists $arity $mode] || [llength $args] != [dict get $arity $mode]} { error $usage }
         ilma::spec::load
         set out [dsmagree::$mode {*}[lmap a $args {file normalize $a}]]

@@ -164,8 +164,8 @@ proc dsmds::main {out} {
     set ff [ilma::root build faults cint_sch.txt]
     if {[have $ff]} {
         set a [res $ff]
-        set fr [res $b/fault/cint/run.txt]
-        append md [format "Ci1 at %d units in the schematic (`dsm/dsm_sch.tcl -fault cint`): SNDR %.2f dB at %s (a %d-point record), against the row's %s dB: caught %s. Its layout half (LVS) comes with the layout.\n\n" \
+        set fr [res [dict get $a record]/run.txt]
+        append md [format "Ci1 at %d units in the schematic (`tests/cases/faults/cint_sch.patch` on a copy of the sources, `tests/faults.tcl cint_sch`): SNDR %.2f dB at %s (a %d-point record), against the row's %s dB: caught %s. Its layout half (LVS) comes with the layout.\n\n" \
             [expr {[dict get $S n_ci1] / 2}] [dict get $a sndr] [dict get $a corner] [dict get $fr n] [dict get [ilma::spec::row sndr_peak] limit] [dict get $a caught]]
     } else { append md "No record (make dsm-fault).\n\n" }
 

@@ -10,9 +10,7 @@
 #   dsm/dsm_tb_ron.sch         the switches' on-resistance bench (dsm/dsm_ron.tcl)
 #   dsm/clk_ideal.sch, .sym    the clock generator's stand-in (ideal sources)
 #   dsm/svg/*.svg              their pictures
-#   tclsh dsm/dsm_sch.tcl ?-out DIR? ?-fault cint? ?-nosvg?
-# -fault cint: the modulator with Ci1 at half its units (the planted "integrating
-# capacitor halved"), for the records that must catch it.
+#   tclsh dsm/dsm_sch.tcl ?-out DIR? ?-nosvg?
 #
 # Drawn as the behavioural view is (loop/dsm_beh.sch): the p half above the axis, the n
 # half its mirror; switches, capacitors, the two OTA cores on the axis with their noise
@@ -33,7 +31,6 @@ namespace eval dsmx {
     variable sw [dict create]
     variable side p
     variable sg -1
-    variable fault {}
     variable outdir ""
     # complement of each phase a PMOS gate or a transmission gate's PMOS needs
     variable comp {phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb phi2d phi2d_b phi2db phi2db_b}
@@ -311,10 +308,7 @@ proc dsmx::cap {name x y units top bot side} {
 }
 
 proc dsmx::units {k} {
-    variable fault
-    set n [dict get [loop::sizes] n_$k]
-    if {$k eq "ci1" && $fault eq "cint"} { set n [expr {$n / 2}] }
-    return $n
+    dict get [loop::sizes] n_$k
 }
 
 # One half: the p half above the axis (y < 0), the n half its mirror. Rows: the input and
@@ -399,12 +393,11 @@ proc dsmx::half {s} {
 }
 
 proc dsmx::cell {} {
-    variable side; variable sg; variable fault
+    variable side; variable sg
     ilma::sch::begin
     ilma::sch::text -900 -620 "dsm: second-order single-bit switched-capacitor delta-sigma modulator, transistor view" 0.5
     ilma::sch::text -900 -585 "drawn by dsm/dsm_sch.tcl from dsm/dsm_switches.csv and loop/loop_sizes.csv (capacitors in units of [dict get [loop::sizes] cu_side] um cap_cmim squares): do not edit" 0.3
     ilma::sch::text -900 -560 "stand-ins until their cells exist: the comparator (CMP, Verilog-A), the clock generator with the DAC's gating (XCLK, sources on the clock plan)" 0.3
-    if {$fault eq "cint"} { ilma::sch::text -900 -535 "PLANTED FAULT cint: Ci1 at [units ci1] units" 0.3 }
     # the cores on the axis: inputs at x -180 / 540, outputs at 20 / 740
     set pins [dict create vdd vdd vss vss vbp vbp vcp vcp vcn vcn]
     ilma::sch::device ota_core.sym -80 0 0 0 [dict create name xc1] [dict merge $pins {inp g1n_o inn g1p_o outp o1p outn o1n cmfb cmfb1}]
@@ -655,7 +648,7 @@ proc dsmx::write_all {dir svg} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     ilma::main dsm_sch.tcl {
-        set usage "usage: tclsh dsm/dsm_sch.tcl ?-out DIR? ?-fault cint? ?-nosvg?"
+        set usage "usage: tclsh dsm/dsm_sch.tcl ?-out DIR? ?-nosvg?"
         set dir [ilma::root dsm]
         set svg 1
         set args $argv
@@ -663,11 +656,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             set args [lassign $args o]
             switch -- $o {
                 -out { set args [lassign $args v]; if {$v eq ""} { error "-out needs a folder. $usage" }; set dir [file normalize $v] }
-                -fault {
-                    set args [lassign $args v]
-                    if {$v ne "cint"} { error "unknown fault \"$v\"; the faults are cint" }
-                    set dsmx::fault $v
-                }
                 -nosvg { set svg 0 }
                 default { error "unknown option \"$o\". $usage" }
             }

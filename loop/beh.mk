@@ -43,7 +43,7 @@ flow: beh-ota
 beh-sch:
 	tclsh loop/dsm_beh_sch.tcl
 
-beh-short: $(foreach r,nominal noisy gain1 sndr,$(BEH_DIR)/short/$(r)/compare.txt)
+beh-short: $(foreach r,nominal noisy sndr,$(BEH_DIR)/short/$(r)/compare.txt) build/faults/beh_gain1.txt
 	$(BEH_RUN) -summary $(BEH_DIR)/short
 
 $(BEH_DIR)/short/nominal/compare.txt: $(BEH_SRC)
@@ -52,9 +52,9 @@ $(BEH_DIR)/short/nominal/compare.txt: $(BEH_SRC)
 $(BEH_DIR)/short/noisy/compare.txt: $(BEH_SRC)
 	$(BEH_RUN) -cycles 256 $(BEH_SHORT) -seed 3 -noisescale 30 -out $(@D)
 	$(BEH_RUN) -compare $(@D)
-$(BEH_DIR)/short/gain1/compare.txt: $(BEH_SRC)
-	$(BEH_RUN) -cycles 256 $(BEH_SHORT) -noiseless -gain1 1.1 -out $(@D)
-	$(BEH_RUN) -compare $(@D)
+# the planted integrator gain, 10 % high, on a copy of the sources (tests/faults.tcl)
+build/faults/beh_gain1.txt: $(BEH_SRC) tests/cases/faults/beh_gain1.patch tests/faults.tcl tcl/ilma/plant.tcl
+	tclsh tests/faults.tcl beh_gain1 -cycles 256 $(BEH_SHORT) -noiseless
 $(BEH_DIR)/short/sndr/compare.txt: $(BEH_SRC)
 	$(BEH_RUN) -cycles 4160 $(BEH_SHORT) -seed 1 -noisescale 30 -out $(@D)
 	$(BEH_RUN) -compare $(@D)

@@ -239,7 +239,7 @@ proc loop::beh_compare {dir} {
     set nz [expr {[file exists [file join $dir noise.txt]] ? [noise_read [file join $dir noise.txt]] : ""}]
     set t [run $p $N [beh_stimulus $S [dict get $r amp_dbfs] $bin $n] $nz]
     write_bits [file join $dir tcl_bits.txt] $t
-    set c [dict create cycles $N amp_dbfs [dict get $r amp_dbfs] bin $bin n $n gain1 [dict get $r gain1]]
+    set c [dict create cycles $N amp_dbfs [dict get $r amp_dbfs] bin $bin n $n]
     if {$N >= $n} {
         set sb [dict get [sndr [file join $dir bits.txt] $n $bin [expr {$N - $n}]] sndr]
         set st [dict get [sndr [file join $dir tcl_bits.txt] $n $bin [expr {$N - $n}]] sndr]

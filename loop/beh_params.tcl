@@ -184,8 +184,11 @@ proc loop::beh::ota_items {resdir {tag ""} {params ""}} {
     variable ota_tol
     set B [loop::beh_params $params]
     foreach b {swing ac slew} {
+        # a bench's tag, or {DIR TAG}: its record in another folder (a planted copy's)
         set tg [expr {[llength $tag] > 1 ? [dict get $tag $b] : $tag}]
-        set f [file join $resdir ota_${b}_tt_beh$tg.txt]
+        set rd $resdir
+        if {[llength $tg] == 2} { lassign $tg rd tg }
+        set f [file join $rd ota_${b}_tt_beh$tg.txt]
         if {![file exists $f]} { error "no record $f (run: make beh-ota)" }
         set m($b) [ilma::results $f]
         set t($b) [record $resdir $b]

@@ -2,8 +2,8 @@
 # Runs the behavioural view of the loop (loop/loop_tb_beh.sch around loop/dsm_beh.sch)
 # for a number of clock cycles in ngspice and writes what loop::run returns:
 #   tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless)
-#                          -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR?
-#                          ?-noisescale F? ?-view beh|sch? ?-corner C? ?-fault cint?
+#                          -out DIR ?-params FILE? ?-sizes FILE?
+#                          ?-noisescale F? ?-view beh|sch? ?-corner C?
 #   DIR/bits.txt    one +1/-1 a cycle: the bit the DAC uses in phi2 of that cycle
 #   DIR/states.txt  "x1 x2" a cycle (differential V) at the phi1e-falling instant, the
 #                   instant loop::run's x1 x2 stand for
@@ -11,13 +11,12 @@
 #   DIR/run.txt     key value: cycles, seconds, points, ...
 # The input is u(t) = A vref sin(2 pi K t / (NFFT T)), A from dBFS (loop::beh_stimulus).
 # -seed S draws kT/C and OTA noise (loop/beh_noise.tcl) times -noisescale (default 1);
-# -gain1 FACTOR scales the first integrator's cs1 in this view only (the planted fault:
-# 1.1 is the integrator gain 10 % high). -params/-sizes take other beh_params.csv /
-# loop_sizes.csv files.
+# -params/-sizes take other beh_params.csv / loop_sizes.csv files. The drawings are the
+# committed ones: a planted fault is a copy of the sources (tcl/ilma/plant.tcl) whose
+# own runner draws it.
 # -view sch runs the transistor view instead (dsm/dsm_tb_tran.sch around dsm/dsm.sch)
 # at the spec table's corner C (default tt), with the same stimulus, noise samples and
-# sampling instants; -fault cint draws its Ci1 at half its units (dsm/dsm_sch.tcl). Its
-# run.txt adds the supply's and the references' average currents over the record.
+# sampling instants. Its run.txt adds the supply's and the references' average currents over the record.
 # -package keeps the bond wire's inductance on the references (dsm/dsm_sizes.csv ref_l);
 # without it the records see the package's resistance only.
 #
@@ -39,7 +38,7 @@
 source [file join [file dirname [file normalize [info script]]] beh_model.tcl]
 
 namespace eval behrun {
-    variable usage "usage: tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless) -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR? ?-noisescale F?, or -compare DIR, -summary DIR, -bench DIR"
+    variable usage "usage: tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless) -out DIR ?-params FILE? ?-sizes FILE? ?-noisescale F? ?-view beh|sch? ?-corner C?, or -compare DIR, -summary DIR, -bench DIR"
     # parameter names ngspice reads as its own functions or constants: such a row of the
     # files cannot become a .param line (none is used by the schematics)
     variable reserved {ln log log10 exp sqrt sin cos tan asin acos atan sinh cosh tanh abs
@@ -48,8 +47,8 @@ namespace eval behrun {
 
 proc behrun::args {argv} {
     variable usage
-    set o [dict create gain1 1.0 noisescale 1.0 params "" sizes "" view beh corner tt fault "" package 0 settings records]
-    set known {-cycles -amp -bin -n -seed -noiseless -out -params -sizes -gain1 -noisescale -view -corner -fault -package -settings}
+    set o [dict create noisescale 1.0 params "" sizes "" view beh corner tt package 0 settings records]
+    set known {-cycles -amp -bin -n -seed -noiseless -out -params -sizes -noisescale -view -corner -package -settings}
     while {[llength $argv]} {
         set argv [lassign $argv k]
         if {$k ni $known} { error "unknown option \"$k\"; the options are [join $known {, }]. $usage" }
@@ -69,22 +68,18 @@ proc behrun::args {argv} {
     }
     set b [dict get $o bin]
     if {![string is integer -strict $b] || $b < 0 || $b >= [dict get $o n] / 2} { error "-bin \"$b\" is not a whole bin from 0 to NFFT/2 - 1 ([dict get $o n] / 2 - 1)" }
-    foreach k {amp gain1 noisescale} {
+    foreach k {amp noisescale} {
         set v [dict get $o $k]
         if {![string is double -strict $v] || abs($v) == inf} { error "-$k \"$v\" is not a number" }
     }
     if {[dict get $o amp] > 6} { error "-amp [dict get $o amp] dBFS: the input would be twice the reference" }
-    foreach k {gain1 noisescale} {
-        if {[dict get $o $k] < 0 || ($k eq "gain1" && [dict get $o $k] == 0)} { error "-$k [dict get $o $k] is not a positive factor" }
-    }
+    if {[dict get $o noisescale] < 0} { error "-noisescale [dict get $o noisescale] is not a positive factor" }
     if {[dict exists $o seed]} { Seedcheck [dict get $o seed] }
     if {[dict get $o view] ni {beh sch}} { error "-view \"[dict get $o view]\": the views are beh, sch" }
     if {[dict get $o settings] ni [dict keys $loop::sch_settings]} { error "-settings \"[dict get $o settings]\": the settings are [join [dict keys $loop::sch_settings] {, }]" }
-    if {[dict get $o fault] ni {{} cint}} { error "-fault \"[dict get $o fault]\": the faults are cint" }
-    if {[dict get $o view] eq "beh" && ([dict get $o fault] ne "" || [dict get $o corner] ne "tt")} {
-        error "-fault and -corner belong to -view sch (the behavioural view has -gain1)"
+    if {[dict get $o view] eq "beh" && [dict get $o corner] ne "tt"} {
+        error "-corner belongs to -view sch (the behavioural view is the typical loop's)"
     }
-    if {[dict get $o view] eq "sch" && [dict get $o gain1] != 1.0} { error "-gain1 belongs to -view beh (the transistor view has -fault cint)" }
     ilma::spec::corner [dict get $o corner]
     foreach k {params sizes} {
         set f [dict get $o $k]
@@ -121,13 +116,7 @@ proc behrun::main {argv} {
     if {$view eq "beh"} {
         set net [ilma::xschem [ilma::root loop loop_tb_beh.sch] $dir bench]
     } else {
-        # the transistor view's drawing, or its planted-fault variant, in the run folder
-        set sch [ilma::root dsm dsm_tb_tran.sch]
-        if {[dict get $o fault] ne ""} {
-            exec tclsh [ilma::root dsm dsm_sch.tcl] -out [file join $dir sch] -fault [dict get $o fault] -nosvg
-            set sch [file join $dir sch dsm_tb_tran.sch]
-        }
-        set net [ilma::xschem $sch $dir bench]
+        set net [ilma::xschem [ilma::root dsm dsm_tb_tran.sch] $dir bench]
     }
 
     # noise: the same samples go to the deck's files and to DIR/noise.txt
@@ -144,7 +133,6 @@ proc behrun::main {argv} {
     set par "* parameters: [file tail [expr {[dict get $o sizes] eq {} ? {loop_sizes.csv} : [dict get $o sizes]}]], [file tail [expr {[dict get $o params] eq {} ? {beh_params.csv} : [dict get $o params]}]], the view's own values\n"
     dict for {k v} [dict merge $sizes $beh] {
         if {[string tolower $k] in $reserved} continue
-        if {$k eq "cs1"} { set v [expr {$v * [dict get $o gain1]}] }
         append par ".param $k=$v\n"
     }
     dict for {k v} $vals { append par ".param $k=$v\n" }
@@ -222,8 +210,8 @@ rusage all
         params [expr {[dict get $o params] eq "" ? "default" : [file normalize [dict get $o params]]}] \
         s_per_kcycle [format %.2f [expr {1e3 * $secs / $N}]] amp_dbfs [dict get $o amp] bin [dict get $o bin] \
         n [dict get $o n] seed [expr {[dict exists $o seed] ? [dict get $o seed] : "none"}] \
-        noisescale [dict get $o noisescale] gain1 [dict get $o gain1] rundir $dir \
-        view $view settings [dict get $o settings] corner [dict get $o corner] fault [expr {[dict get $o fault] eq "" ? "none" : [dict get $o fault]}] {*}$cur]
+        noisescale [dict get $o noisescale] rundir $dir \
+        view $view settings [dict get $o settings] corner [dict get $o corner] {*}$cur]
     set t ""
     dict for {k v} $info { append t "$k $v\n" }
     ilma::write [file join $out run.txt] $t

@@ -12,7 +12,6 @@
 # the geometry stays correct whatever sizes the table holds.
 
 namespace eval lay {
-    variable fault none
     variable units {}      ;# unit key -> cell name
     variable report {}
     # port order of each cell = the schematic subcircuit's pin order
@@ -24,18 +23,12 @@ namespace eval lay {
     }
     # nets that run between the cells inside the top
     variable topnets {vbp vcp vcn vbn cmfb}
-    variable faults {spacing missize open short cmfb_open}
     # drawing pitches (um)
     variable gap_unit 0.60   ;# diffusion to diffusion between units: pSD/TGO merge, m1 0.18
     variable gap_row  0.40   ;# between the routing extents of adjacent rows
     variable pitch_tr 0.60   ;# metal3 tracks 0.3 wide, 0.3 apart
     variable pitch_tk 0.60   ;# metal2 trunks 0.3 wide (a via pad), 0.3 apart (M2.b 0.21)
     variable tw 0.30
-}
-
-proc lay::env {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    return $default
 }
 
 # every coordinate goes through the 5 nm grid
@@ -367,22 +360,17 @@ proc lay::flank {slots d n} {
 #   trunks_left, trunks_right   trunk nets, inner to outer (vdd vss outermost)
 #   pin_top, pin_bot            nets that leave at the top / bottom edge
 #   track_order   nets nearest the devices first
-#   missize       device drawn 20 % narrow (planted fault), or ""
-#   open          net whose trunk vias are left out (planted fault), or ""
-#   short         {a b}: metal2 bridge between two neighbouring trunks, or {}
-#   spacing       1: metal2 bump to 0.10 um of a neighbouring trunk (DRC fault)
 # Returns a dict: pins {net {{x y side} ...}} (every place a pin leaves the block) and
 # insts (the unit instances, which lay::finish flattens for the GDS).
 # A metal3 track at height ty from the strips at xs to every trunk of its net, with a
-# via2 on each trunk (none on the planted open's net); the trunks' heights go to conn.
-proc lay::track_to_trunks {net xs ty TK fopen connvar} {
+# via2 on each trunk; the trunks' heights go to conn.
+proc lay::track_to_trunks {net xs ty TK connvar} {
     upvar $connvar conn
     if {![dict exists $TK $net]} { error "net $net has no trunk" }
     set ends [concat $xs [dict get $TK $net]]
     fill m3 [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$ty-0.15}] \
         [expr {[tcl::mathfunc::max {*}$ends]+0.15}] [expr {$ty+0.15}]
     foreach tx [dict get $TK $net] {
-        if {$net eq $fopen} continue
         via 2 $tx $ty
         dict lappend conn $net $ty
     }
@@ -393,11 +381,7 @@ proc lay::block {spec} {
     set th [expr {$tw/2.0}]
     set cell [dict get $spec cell]
     set devs [dict get $spec devs]
-    foreach k {caps missize open short spacing} {
-        if {![dict exists $spec $k]} { dict set spec $k {} }
-    }
-    set missize [dict get $spec missize]
-    set fopen [dict get $spec open]
+    if {![dict exists $spec caps]} { dict set spec caps {} }
     set track_order [dict get $spec track_order]
 
     # -------- per row: units, widths, bands
@@ -427,10 +411,6 @@ proc lay::block {spec} {
             lassign [units_of $dev] nfu nu
             set wf [dict get $dev wf]; set l [dict get $dev l]
             if {$dummy} { set nfu 1 }
-            if {$dn eq $missize && !$dummy} {
-                # the planted fault: this device drawn 20 % narrow in the layout only
-                set wf [expr {round($wf * 0.8 / 0.01) * 0.01}]
-            }
             # the drawn (generator) width sets the geometry; a trimmed unit is 5 nm less
             set wgen [wgen $wf]
             set wmax [expr {max($wmax, $wgen)}]
@@ -721,7 +701,7 @@ proc lay::block {spec} {
     # -------- metal3 tracks (source/drain bands) to their trunks
     dict for {key xs} $tracks {
         lassign $key name band net
-        track_to_trunks $net $xs [dict get $trackY $key] $TK $fopen conn
+        track_to_trunks $net $xs [dict get $trackY $key] $TK conn
     }
     # -------- metal1 gate tracks to their trunks; nets sharing one side of a row must
     # not overlap on the way to their trunks
@@ -742,8 +722,6 @@ proc lay::block {spec} {
         dict lappend spans [list $name $side] $net $x1 $x2
         fill m1 $x1 [expr {$gy-0.15}] $x2 [expr {$gy+0.15}]
         foreach tx [dict get $TK $net] {
-            # the planted open: these gates lose their way to the pin
-            if {$net eq $fopen} continue
             via 1 $tx $gy
             dict lappend conn $net $gy
         }
@@ -790,7 +768,7 @@ proc lay::block {spec} {
             dict lappend captracks [list $ci $bnet] $xb
         }
         dict for {key xs} $captracks {
-            track_to_trunks [lindex $key 1] $xs [dict get $capY $key] $TK $fopen conn
+            track_to_trunks [lindex $key 1] $xs [dict get $capY $key] $TK conn
         }
     }
 
@@ -828,11 +806,8 @@ proc lay::block {spec} {
     set ybot [expr {$pb - 1.0}]
     set span {}
     dict for {net xs} $TK {
-        if {![dict exists $conn $net]} {
-            if {$net eq $fopen} {
-                set ys {}
-            } else { error "trunk $net connects to nothing" }
-        } else { set ys [dict get $conn $net] }
+        if {![dict exists $conn $net]} { error "trunk $net connects to nothing" }
+        set ys [dict get $conn $net]
         if {$net in $pin_top} { lappend ys $ytop }
         if {$net in $pin_bot} { lappend ys $ybot }
         if {![llength $ys]} continue
@@ -845,37 +820,6 @@ proc lay::block {spec} {
     }
     foreach x [dict get $TK vdd] { via 1 $x $ring_n_top }
     foreach x [dict get $TK vss] { via 1 $x $pb }
-    if {[dict get $spec spacing] ne "" && [dict get $spec spacing]} {
-        # a metal2 bump on one trunk reaching 0.10 um from its neighbour (M2.b asks
-        # 0.21 um): the first pair of neighbouring left trunks that run side by side
-        set tl [dict get $spec trunks_left]
-        set done 0
-        foreach a [lrange $tl 0 end-1] b [lrange $tl 1 end] {
-            lassign [dict get $span $a] a1 a2
-            lassign [dict get $span $b] b1 b2
-            set o1 [expr {max($a1,$b1)}]; set o2 [expr {min($a2,$b2)}]
-            if {$o2 - $o1 < 1.5} continue
-            set xa [lindex [dict get $TK $a] 0]; set xb [lindex [dict get $TK $b] 0]
-            set ym [expr {($o1 + $o2)/2.0}]
-            # trunks on the left run outwards to smaller x
-            fill m2 [expr {$xa-$th}] [expr {$ym-0.5}] [expr {$xb+$th+0.10}] [expr {$ym+0.5}]
-            note "fault spacing: metal2 bump from $a to 0.10 um of $b at y=[fmt $ym] in $cell"
-            set done 1
-            break
-        }
-        if {!$done} { error "spacing fault: no two neighbouring trunks run side by side" }
-    }
-    if {[llength [dict get $spec short]]} {
-        # metal2 bridge between two neighbouring trunks where both run
-        lassign [dict get $spec short] na nb
-        set a [lindex [dict get $TK $na] 0]; set b [lindex [dict get $TK $nb] 0]
-        lassign [dict get $span $na] a1 a2
-        lassign [dict get $span $nb] b1 b2
-        if {min($a2,$b2) - max($a1,$b1) < 0.5} { error "short fault: trunks $na and $nb do not run side by side" }
-        set yb [expr {(max($a1,$b1) + min($a2,$b2))/2.0}]
-        fill m2 $a [expr {$yb-0.2}] $b [expr {$yb+0.2}]
-        note "fault short: metal2 bridge $na-$nb at y=[fmt $yb] in $cell"
-    }
     variable cellpins
     set pins [dict get $cellpins $cell]
     set where {}
@@ -910,8 +854,6 @@ proc lay::block {spec} {
         label $net c m2
     }
     select clear
-    if {$fopen ne ""} { note "fault open: $fopen tracks left without their vias to the $fopen trunk in $cell" }
-    if {$missize ne ""} { note "fault missize: $missize drawn with W per finger x0.8 in $cell" }
 
     foreach name $names {
         set s {}
@@ -939,23 +881,13 @@ proc lay::track_cmp {order a b} {
 }
 
 # ---------------------------------------------------------------- run wrapper
-# Output folder, fault and table from the environment:
-#   ILMA_OUT    output folder (default build/ota; a fault run: build/run/layout_fault_KIND)
-#   ILMA_SIZES  device table (default ota/ota_sizes.csv)
-#   ILMA_FAULT  none|spacing|missize|open|short|cmfb_open
-# A fault run refuses to write into build/ota so the clean layout stays clean.
+# The output folder (build/ota) and the size table (ota/ota_sizes.csv) of the sources
+# the script belongs to: the layout is always the design's (a planted fault is a copy of
+# the sources, tcl/ilma/plant.tcl, drawn into the copy's own build/).
 proc lay::setup {} {
-    variable fault
-    variable faults
     set root [ilma::root]
-    set fault [env ILMA_FAULT none]
-    if {$fault ne "none" && $fault ni $faults} { error "unknown ILMA_FAULT $fault; the layout faults are [join $faults {, }]" }
-    set def [expr {$fault eq "none" ? [file join $root build ota] : [file join $root build run layout_fault_$fault]}]
-    set out [file normalize [env ILMA_OUT $def]]
-    if {$fault ne "none" && $out eq [file normalize [file join $root build ota]]} {
-        error "a fault run must not write into build/ota"
-    }
-    set sizes [file normalize [env ILMA_SIZES [file join $root ota ota_sizes.csv]]]
+    set out [file join $root build ota]
+    set sizes [file join $root ota ota_sizes.csv]
     file mkdir $out
     cd $out
     # fixed seed for anything Magic randomises on output
@@ -997,7 +929,6 @@ proc lay::bbox {cell} {
 # (never saved again): implants, thick oxide and wells of neighbouring units then merge
 # as on the chip, and sign-off sees one cell per block, no black box.
 proc lay::finish {cell info sizes} {
-    variable fault
     variable report
     variable units
     lassign [bbox $cell] x1 y1 x2 y2
@@ -1018,7 +949,6 @@ proc lay::finish {cell info sizes} {
     gds nodatestamp yes
     gds write $cell.gds
     set fh [open layout_$cell.txt w]
-    puts $fh "fault $fault"
     puts $fh "sizes $sizes"
     puts $fh [join $report \n]
     close $fh

@@ -11,7 +11,8 @@
 #   make ota-ring            guard-ring check of every cell + its self test -> build/ota/ring.txt
 #   make ota-pex             Magic RC extraction + ngspice .op      -> build/ota/ota_pex.spice
 #   make ota-png             picture for the datasheet (gnuplot)    -> ota/ota_layout.png
-#   make ota-faults          planted layout faults, each must be caught -> build/faults/*.txt
+#   make ota-faults          planted layout faults, each a patch on a copy of the sources
+#                            (tests/faults.tcl), each must be caught -> build/faults/*.txt
 #   make ota-layout-all      all of the above
 
 export PDK := ihp-sg13g2
@@ -56,9 +57,11 @@ build/ota/ota_pex.spice: build/ota/pex.txt
 ota/ota_layout.png: build/ota/ota.gds tcl/layout_plot.tcl
 	$(OTA_SIGNOFF) png
 
-# one fault per layout run, each in its own build/run/layout_fault_<kind>/ folder
-$(OTA_FAULT_TXT): build/faults/%.txt: $(OTA_LAYSRC) ota/signoff.tcl $(OTA_LVSREF)
-	$(OTA_SIGNOFF) fault $*
+# one fault per copy of the sources (build/plant/<kind>), whose own flow draws, checks
+# and compares it
+$(OTA_FAULT_TXT): build/faults/%.txt: $(OTA_LAYSRC) ota/signoff.tcl ota/ota.sch tests/cases/faults/%.patch \
+                  tests/faults.tcl tcl/ilma/plant.tcl
+	tclsh tests/faults.tcl $*
 
 .PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-layout-all
 ota-layout: build/ota/ota.gds

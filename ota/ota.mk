@@ -40,15 +40,15 @@ OTA_LOOP_SRC := loop/loop_sizes.csv loop/loop_files.tcl
 $(filter build/ota/res/ota_swing_% build/ota/res/ota_slew_% build/ota/res/ota_cmfb_%,$(OTA_SCH_RES) $(OTA_PEX_RES)) \
   build/ota/res/ota_mc_tt_sch.txt build/faults/lcas.txt build/faults/cmfb_open_sch.txt: $(OTA_LOOP_SRC)
 
-# planted faults on the schematic side: the cascodes' L cut to the kit minimum (the gain
-# row must fail at every corner), the CMFB's output net opened (the CMFB bench must fail)
-# (the layout's faults write build/faults/<kind>.txt too: these names stay apart)
+# planted faults on the schematic side, each a patch on a copy of the sources
+# (tests/faults.tcl): the cascodes' L cut to the kit minimum (the gain row must fail at
+# every corner), the CMFB's output net opened (the CMFB bench must fail) (the layout's
+# faults write build/faults/<kind>.txt too: these names stay apart)
 OTA_FAULT_SIM := build/faults/lcas.txt build/faults/cmfb_open_sch.txt
+FAULT_SRC := tests/faults.tcl tcl/ilma/plant.tcl
 ota-faults-sim: $(OTA_FAULT_SIM)
-build/faults/lcas.txt: $(OTA_SRC) ota/ota_fault.tcl ota/ota_sch.tcl
-	tclsh ota/ota_fault.tcl lcas
-build/faults/cmfb_open_sch.txt: $(OTA_SRC) ota/ota_fault.tcl ota/ota_sch.tcl
-	tclsh ota/ota_fault.tcl cmfb_open
+$(OTA_FAULT_SIM): build/faults/%.txt: $(OTA_SRC) ota/ota_sch.tcl tests/cases/faults/%.patch $(FAULT_SRC)
+	tclsh tests/faults.tcl $*
 
 ota-signoff: ota-drc ota-lvs ota-ring ota-pex
 

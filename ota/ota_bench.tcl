@@ -15,10 +15,9 @@
 #          or beh: the loop's behavioural OTA (loop/va/dsm_ota.va with its card and
 #          beh_params.csv, loop::beh_ota_netlist) in the cell's place, on the benches its
 #          parameters come from (swing, ac, slew) at tt, measured by the same code
-# Environment: ILMA_SIZES overrides ota/ota_sizes.csv (planted faults use it),
-# ILMA_FAULT=cmfb_open draws the top with the CMFB's output net opened (the brief's
-# fault), ILMA_TAG names the run folder and result file apart from the clean runs,
-# ILMA_BEH_PARAMS gives view beh another beh_params.csv (a planted model; ILMA_TAG with it).
+# Environment: ILMA_TAG names the run folder and result file apart from the flow's (a
+# test's repeat of a bench); the circuit is always the committed one (a planted fault is
+# a copy of the sources, tcl/ilma/plant.tcl, whose own bench writes into the copy).
 # The bench schematic is netlisted by xschem into the run folder; this script only adds
 # the model sections, parameters, the CMFB's DC path and the ngspice control script.
 #
@@ -69,17 +68,12 @@ ilma::main ota_bench.tcl {
     if {$runs eq ""} { set runs 30 }
     if {![string is integer -strict $runs] || $runs < 2} { error "RUNS \"$runs\" is not a Monte Carlo run count of 2 or more" }
     set tag [expr {[info exists ::env(ILMA_TAG)] ? "_$::env(ILMA_TAG)" : ""}]
-    set behparams [expr {[info exists ::env(ILMA_BEH_PARAMS)] ? $::env(ILMA_BEH_PARAMS) : ""}]
-    if {$behparams ne "" && ($view ne "beh" || $tag eq "")} { error "ILMA_BEH_PARAMS is for view beh, with ILMA_TAG naming the run apart from the clean one" }
     if {$view eq "beh"} { source [ilma::root loop beh_model.tcl] }
     set name ota_${bench}_${corner}_${view}$tag
 
-    # the sizes in force and the design's own (see below), read before anything runs so
-    # that a damaged row stops the bench at once, naming the file, the line and the column
-    set sizesfile [ilma::root ota ota_sizes.csv]
-    if {[info exists ::env(ILMA_SIZES)] && $::env(ILMA_SIZES) ne ""} { set sizesfile [file normalize $::env(ILMA_SIZES)] }
-    set sizes [ota::sizes $sizesfile]
-    set design [ota::sizes]
+    # the sizes, read before anything runs so that a damaged row stops the bench at once,
+    # naming the file, the line and the column
+    set sizes [ota::sizes]
     set params [ota::params]
     set pv [dict create]
     foreach r $params { dict set pv [dict get $r name] [dict get $r value] }
@@ -87,26 +81,12 @@ ilma::main ota_bench.tcl {
     source [ilma::root loop loop_files.tcl]
     set lsz [loop::sizes]
     foreach k [ota::bench_loop $bench] { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
-    set fault [expr {[info exists ::env(ILMA_FAULT)] ? $::env(ILMA_FAULT) : ""}]
-    if {$fault ni {"" cmfb_open}} { error "unknown ILMA_FAULT \"$fault\"; the schematic fault drawn here is cmfb_open" }
     set tbdir [ilma::root ota]
     set dir [ilma::rundir $name]
 
-    # --- the netlist: xschem, with the cell's sizes from the sizes file in force --------
+    # --- the netlist: xschem, of the committed drawings --------------------------------
     set sch [ota::bench_sch $bench]
-    if {$sizesfile ne [ilma::root ota ota_sizes.csv] || $fault ne ""} {
-        # a variant cell: redraw the cells from the other sizes (or with the fault) inside
-        # the run folder, beside a copy of the bench
-        file mkdir $dir/sch
-        foreach f [glob [file join $tbdir *.sym]] { file copy -force $f $dir/sch }
-        file copy -force [file join $tbdir $sch.sch] $dir/sch
-        set gen [list tclsh [ilma::root ota ota_sch.tcl] -out $dir/sch -sizes $sizesfile]
-        if {$fault ne ""} { lappend gen -fault $fault }
-        exec {*}$gen
-        set net [ilma::xschem $dir/sch/$sch.sch $dir bench]
-    } else {
-        set net [ilma::xschem [file join $tbdir $sch.sch] $dir bench]
-    }
+    set net [ilma::xschem [file join $tbdir $sch.sch] $dir bench]
     set body [ilma::slurp $net]
     regsub -all {\n\.end\s*$} $body "\n" body
     # where the OTA's own nets are: inside xota, or inside the extraction's core when a
@@ -124,7 +104,7 @@ ilma::main ota_bench.tcl {
         if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
         append body "\n$ptxt\n"
     } elseif {$view eq "beh"} {
-        set body [loop::beh_ota_netlist $body $behparams]
+        set body [loop::beh_ota_netlist $body]
     } elseif {$bench ne "cmloop"} {
         set body [ota::cmfb_hold $body [expr {$bench eq "cmfb"}]]
     }
@@ -382,9 +362,7 @@ end
     set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
     file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt $dir/draws.txt $dir/nodes.txt $dir/sens.txt
-    # the planted open leaves the sinks' gates floating: ngspice warns of the singular
-    # matrix it then solves with gmin, which is the fault, not a broken deck
-    ilma::spice $dir deck.cir [expr {$fault eq "cmfb_open" ? {warning: singular matrix} : {}}]
+    ilma::spice $dir deck.cir
 
     # --- results ------------------------------------------------------------------------
     set res [expr {[file exists $dir/res.txt] ? [ilma::results $dir/res.txt] : [dict create]}]
@@ -669,7 +647,7 @@ end
     dict for {k v} $res { append t "$k $v\n" }
     ilma::write $out $t
 
-    # figures held against the specification (faulted and tagged runs record nothing, nor
+    # figures held against the specification (tagged runs record nothing, nor
     # does the behavioural OTA: its figures are held against its parameters, loop::beh)
     if {$tag eq "" && $view ne "beh"} {
         switch $bench {

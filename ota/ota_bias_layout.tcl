@@ -3,8 +3,7 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_bias_layout.tcl </dev/null
-# Environment as ota/ota_layout.tcl (ILMA_OUT, ILMA_SIZES, ILMA_FAULT; no fault is
-# planted in this cell). Writes ota_bias.mag, its unit cells, ota_bias.gds,
+# Into build/ota, as ota/ota_layout.tcl: writes ota_bias.mag, its unit cells, ota_bias.gds,
 # ota_bias.pins, layout_ota_bias.txt.
 #
 # Floorplan (same block as the core, see ota/lay_lib.tcl):

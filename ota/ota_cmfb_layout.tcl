@@ -3,8 +3,7 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_cmfb_layout.tcl </dev/null
-# Environment as ota/ota_layout.tcl (ILMA_OUT, ILMA_SIZES, ILMA_FAULT; no fault is
-# planted in this cell). Writes ota_cmfb.mag, its unit cells, ota_cmfb.gds,
+# Into build/ota, as ota/ota_layout.tcl: writes ota_cmfb.mag, its unit cells, ota_cmfb.gds,
 # ota_cmfb.pins, layout_ota_cmfb.txt.
 #
 # Floorplan (the block of ota/lay_lib.tcl): the outp half of the circuit on the left,

@@ -4,12 +4,8 @@
 # Run in batch from any folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_layout.tcl </dev/null
-# Environment (all optional, see lay::setup in ota/lay_lib.tcl):
-#   ILMA_OUT    output folder (default build/ota): ota_core.mag, its unit cells,
-#               ota_core.gds, ota_core.pins, layout_ota_core.txt
-#   ILMA_SIZES  device table (default ota/ota_sizes.csv; rows of cell ota_core)
-#   ILMA_FAULT  none|spacing|missize|open|short plant one fault here for the gate tests;
-#               the other kinds leave this cell clean.
+# From ota/ota_sizes.csv (rows of cell ota_core) into build/ota: ota_core.mag, its unit
+# cells, ota_core.gds, ota_core.pins, layout_ota_core.txt (lay::setup in ota/lay_lib.tcl).
 #
 # Floorplan: rows of unit transistors, PMOS rows in one n-well under an n+ ring, NMOS
 # rows below, everything inside a p+ ring. Each row holds one matched pair, interleaved
@@ -42,7 +38,7 @@ namespace eval core {
     variable track_order {outn outp f1 f2 p1 p2 tail vdd vss}
 }
 
-proc core::spec {devs fault} {
+proc core::spec {devs} {
     variable trunks_left; variable trunks_right; variable pin_top; variable pin_bot
     variable track_order
     lay::need $devs M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10
@@ -92,12 +88,6 @@ proc core::spec {devs fault} {
     set spec [dict create cell ota_core devs $devs rows $rows caps {} \
         trunks_left $trunks_left trunks_right $trunks_right \
         pin_top $pin_top pin_bot $pin_bot track_order $track_order]
-    switch $fault {
-        spacing { dict set spec spacing 1 }
-        missize { dict set spec missize M1 }
-        open    { dict set spec open cmfb }
-        short   { dict set spec short {vcn cmfb} }
-    }
     return $spec
 }
 
@@ -107,6 +97,6 @@ lay::run ota_layout {
     lay::clean ota_core
     set devs [lay::read_sizes ota_core $sizes]
     load ota_core
-    set info [lay::block [core::spec $devs $lay::fault]]
+    set info [lay::block [core::spec $devs]]
     lay::finish ota_core $info $sizes
 }

@@ -2,16 +2,16 @@
 # Writes the OTA's xschem views from ota/ota_sizes.csv, the one source of sizes: the
 # cells ota_core, ota_bias and ota_cmfb, the top ota (the three wired together) and
 # the four symbols. Never edited by hand, so they cannot drift from the sizing script.
-#   tclsh ota/ota_sch.tcl ?-out DIR? ?-sizes FILE? ?-fault cmfb_open?
+#   tclsh ota/ota_sch.tcl ?-out DIR? ?-sizes FILE?
 #   (old form, still read: tclsh ota/ota_sch.tcl OUT.sch ?SIZES.csv?: the views go
 #   beside OUT.sch)
+# Another size table draws into a folder of its own, never over the committed drawings
+# in ota/ (which every bench netlists).
 # The drawings are drawn as a designer draws them (tcl/ilma/sch.tcl): devices in the
 # textbook arrangement joined by wires; labels on ports, on bulks that go to a supply
 # far from the device, and on nets that run far (clock phases). Each device is placed
 # with the nets the size table gives its pins, and the generator stops when the wires
 # do not make those nets (ilma::sch::check), so a changed table asks for a new drawing.
-# -fault cmfb_open: the top with the core's cmfb pin on a net of its own (cmfb_open),
-# the planted "CMFB net opened" fault.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ilma
 source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
@@ -19,8 +19,9 @@ source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
 namespace eval otasch {
     variable rows {}
     # symbol pins {name dir x y}, in the subcircuit's port order
-    # the core's cmfb is inout: with the CMFB's output opened (the planted fault) an input
-    # pin would leave its net undriven, and xschem refuses that netlist (exit 10)
+    # the core's cmfb is inout: with the CMFB's output opened (the planted fault of
+    # tests/cases/faults/cmfb_open_sch.patch) an input pin would leave its net undriven,
+    # and xschem refuses that netlist (exit 10)
     variable sympins [dict create \
         ota_core {{vdd inout 0 -100} {vss inout 0 100} {inp in -100 -40} {inn in -100 -20}
                   {outp out 100 -20} {outn out 100 20} {vbp in -100 -60} {vcp in -100 20}
@@ -313,17 +314,18 @@ proc otasch::cmfb {} {
 
 # --- ota: the three cells --------------------------------------------------------------
 # The bias at the left feeds the core's gate rows straight across; the CMFB below the
-# core takes both outputs and returns cmfb to the core. fault cmfb_open cuts that return.
+# core takes both outputs and returns cmfb to the core.
 # probe: the bench ota_tb_cmloop's Middlebrook probe in the return (cmfba -> cmfbb).
-proc otasch::top_cells {{fault {}} {yc 340}} {
+proc otasch::top_cells {{variant {}} {yc 340}} {
     ilma::sch::device ota_bias.sym -460 0 0 0 [dict create name xbias] \
         [dict create vdd vdd vss vss iref iref vbp vbp vcp vcp vcn vcn vbn vbn]
-    set cmfbpin [dict get {cmfb_open cmfb_open probe cmfbb {} cmfb} $fault]
+    if {$variant ni {{} probe}} { error "top_cells: \"$variant\" is neither the top's drawing nor the probe's" }
+    set cmfbpin [dict get {probe cmfbb {} cmfb} $variant]
     ilma::sch::device ota_core.sym 0 0 0 0 [dict create name xcore] \
         [dict create vdd vdd vss vss inp inp inn inn outp outp outn outn vbp vbp vcp vcp \
              vcn vcn cmfb $cmfbpin]
     ilma::sch::device ota_cmfb.sym 0 $yc 0 0 [dict create name xcmfb] \
-        [dict create vdd vdd vss vss outp outp outn outn cmfb [expr {$fault eq "probe" ? "cmfba" : "cmfb"}] \
+        [dict create vdd vdd vss vss outp outp outn outn cmfb [expr {$variant eq "probe" ? "cmfba" : "cmfb"}] \
              vbn vbn vocm vocm phi1 phi1 phi1b phi1b phi2 phi2 phi2b phi2b]
     foreach net {vbp vcp vcn} {
         W $net [P xbias $net] [P xcore $net]
@@ -344,13 +346,7 @@ proc otasch::top_cells {{fault {}} {yc 340}} {
     W outn [P xcore outn] {140 20} [list 140 [Y [P xcmfb outn]]] [P xcmfb outn]
     # the CMFB's output back to the core's cmfb row
     set yr [Y [P xcmfb cmfb]]
-    switch -- $fault {
-        cmfb_open {
-            W cmfb [P xcmfb cmfb] [list -200 $yr] {-200 160}
-            ilma::sch::name {-200 220} cmfb v
-            W cmfb_open [P xcore cmfb] {-160 60}
-            ilma::sch::label {-160 60} cmfb_open l
-        }
+    switch -- $variant {
         probe {
             # the probe's series source sits between (-200, 80) and (-200, 140)
             W cmfba [P xcmfb cmfb] [list -200 $yr] {-200 140}
@@ -365,11 +361,10 @@ proc otasch::top_cells {{fault {}} {yc 340}} {
     }
 }
 
-proc otasch::top {fault} {
+proc otasch::top {} {
     ilma::sch::begin
     note -640 -300 ota "the OTA: core, bias and switched-capacitor CMFB"
-    if {$fault ne ""} { ilma::sch::text -640 -230 "PLANTED FAULT $fault: the core's cmfb input is cut from the CMFB" 0.4 }
-    top_cells $fault
+    top_cells
     # ports
     ilma::sch::port iopin -560 -160 vdd 0 1
     W vdd {-560 -160} {-460 -160}
@@ -404,7 +399,7 @@ proc otasch::symbols {} {
 
 # Writes every view into dir (only the files whose text changes, so make keeps what
 # depends on them). Returns the files' names.
-proc otasch::write_all {dir sizes fault} {
+proc otasch::write_all {dir sizes} {
     variable rows
     set rows [ota::sizes $sizes]
     file mkdir $dir
@@ -415,17 +410,16 @@ proc otasch::write_all {dir sizes fault} {
         ilma::update [file join $dir ota_$c.sch] [$c]
         lappend out ota_$c.sch
     }
-    ilma::update [file join $dir ota.sch] [top $fault]
+    ilma::update [file join $dir ota.sch] [top]
     lappend out ota.sch
     return $out
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     ilma::main ota_sch.tcl {
-        set usage "usage: tclsh ota/ota_sch.tcl ?-out DIR? ?-sizes FILE? ?-fault cmfb_open?"
+        set usage "usage: tclsh ota/ota_sch.tcl ?-out DIR? ?-sizes FILE?"
         set dir [ilma::root ota]
         set sizes {}
-        set fault {}
         set args $argv
         if {[llength $args] && [string index [lindex $args 0] 0] ne "-"} {
             # the old form: OUT.sch ?SIZES.csv?
@@ -440,14 +434,13 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             switch -- $o {
                 -out { set dir [file normalize $v] }
                 -sizes { set sizes [file normalize $v] }
-                -fault {
-                    if {$v ne "cmfb_open"} { error "unknown fault \"$v\"; the faults are cmfb_open" }
-                    set fault $v
-                }
                 default { error "$usage (got: $argv)" }
             }
         }
-        set files [otasch::write_all $dir $sizes $fault]
+        if {$sizes ne "" && $sizes ne [ilma::root ota ota_sizes.csv] && [file normalize $dir] eq [ilma::root ota]} {
+            error "-sizes [file tail $sizes]: another table draws into a folder of its own (-out DIR), never over ota/"
+        }
+        set files [otasch::write_all $dir $sizes]
         puts "wrote [join $files { }] in $dir"
     }
 }

@@ -4,9 +4,7 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_top_layout.tcl </dev/null
-# Environment as ota/ota_layout.tcl (ILMA_OUT, ILMA_SIZES, ILMA_FAULT; cmfb_open is
-# planted here: the cmfb wire cut between ota_cmfb and ota_core, by leaving out the
-# stub from the core's cmfb pin to the channel). Writes ota.mag,
+# Into build/ota, as ota/ota_layout.tcl: ota.mag,
 # ota.gds (the top with the three cells, each flattened inside: one cell per block, no
 # black box), layout.txt.
 #
@@ -114,7 +112,7 @@ proc top::track_order {nets above} {
     return $result
 }
 
-proc top::draw {fault} {
+proc top::draw {} {
     variable gap_cells; variable pitch; variable wire; variable to_left; variable to_right
     # --- the cells, as saved by their scripts
     foreach c {ota_core ota_bias ota_cmfb} {
@@ -180,12 +178,6 @@ proc top::draw {fault} {
     foreach p [concat $tops $bots] {
         lassign $p net x y side
         set ty [dict get $TY $net]
-        if {$fault eq "cmfb_open" && $net eq "cmfb" && $side eq "bot"} {
-            # the planted open: the core's cmfb pin loses its way down to the channel,
-            # so the wire between ota_cmfb and ota_core is cut whatever their x
-            lay::note "fault cmfb_open: cmfb track cut between ota_cmfb and ota_core (the stub from the core's pin at x=[lay::fmt $x] left out)"
-            continue
-        }
         lay::fill m2 [expr {$x-$hw}] $y [expr {$x+$hw}] $ty
         lay::via 2 $x $ty
         dict lappend xs $net $x
@@ -252,7 +244,7 @@ lay::run ota_top_layout {
     lay::clean ota
     file delete -force layout.txt
     load ota
-    top::draw $lay::fault
+    top::draw
     lassign [lay::bbox ota] x1 y1 x2 y2
     set cellrep {}
     foreach c {ota_core ota_bias ota_cmfb} {
@@ -279,7 +271,6 @@ lay::run ota_top_layout {
     gds nodatestamp yes
     gds write ota.gds
     set fh [open layout.txt w]
-    puts $fh "fault $lay::fault"
     puts $fh "sizes $sizes"
     puts $fh [join $lay::report \n]
     close $fh

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Sign-off of the OTA layout (top cell ota = ota_core + ota_bias + ota_cmfb): layout,
 # DRC and LVS with the kit's KLayout decks, the guard-ring check, RC extraction with a
-# simulation check, the picture, and the planted faults. Each step writes a short
-# result file; the gates read those files.
+# simulation check, the picture. Each step writes a short result file; the gates read
+# those files. The planted layout faults run these same steps on a patched copy of the
+# sources (tests/faults.tcl), never through an option here.
 #
 #   tclsh ota/signoff.tcl layout            build/ota/*.mag, ota.gds and a GDS per cell
 #   tclsh ota/signoff.tcl drc ?CELL?        build/ota/drc.txt (CELL ota) or drc_CELL.txt
@@ -10,7 +11,6 @@
 #   tclsh ota/signoff.tcl ring              build/ota/ring.txt    ring pass|fail (every cell)
 #   tclsh ota/signoff.tcl pex               build/ota/ota_pex.spice, build/ota/pex.txt
 #   tclsh ota/signoff.tcl png               ota/ota_layout.png
-#   tclsh ota/signoff.tcl fault KIND        build/faults/KIND.txt caught yes|no
 #   tclsh ota/signoff.tcl check FILE...     exit 1 unless every result file passes
 #
 # The result-writing steps exit 0 whatever they find (so make keeps going and the files
@@ -24,9 +24,6 @@ source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
 source [file join [file dirname [file normalize [info script]]] lay_lib.tcl]
 
 namespace eval sign {
-    variable faults {spacing missize open short cmfb_open}
-    # the gate that must catch each planted fault
-    variable fault_gate {spacing drc missize lvs open lvs short lvs cmfb_open lvs}
     # the cells below the top, in the order their scripts run; the top last
     variable cells {ota_core ota_bias ota_cmfb}
     # (the core after the two lower cells: it takes the width of the row they form)
@@ -75,24 +72,21 @@ proc sign::result {file lines} {
 
 # ---------------------------------------------------------------- layout
 # The three cells, then the top that places them, each a Magic run with its own log.
-# A fault run draws everything in its own folder (build/run/layout_fault_KIND).
-proc sign::layout {{fault none}} {
+proc sign::layout {} {
     variable scripts
-    set out [expr {$fault eq "none" ? [ilma::root build ota] : [ilma::root build run layout_fault_$fault]}]
-    set logs [expr {$fault eq "none" ? [ilma::root build run layout_main] : $out}]
+    set out [ilma::root build ota]
+    set logs [ilma::root build run layout_main]
     file mkdir $out
     # stale cells would be reloaded by 'load': every run starts from an empty folder
     foreach f [glob -nocomplain -directory $out *.mag *.gds *.pins layout*.txt] { file delete $f }
-    set envs [list ILMA_FAULT $fault]
-    if {$fault ne "none"} { lappend envs ILMA_OUT $out }
     set times {}
     foreach {cell script} $scripts {
         set log [file join $logs magic_$cell.log]
         set t0 [clock milliseconds]
-        set rc [magic [ilma::root ota $script] $log $envs]
+        set rc [magic [ilma::root ota $script] $log]
         set gds [file join $out $cell.gds]
         if {$rc != 0 || ![file exists $gds]} {
-            error "layout of $cell ($fault) failed, see $log:\n[join [lrange [split [ilma::slurp $log] \n] end-15 end] \n]"
+            error "layout of $cell failed, see $log:\n[join [lrange [split [ilma::slurp $log] \n] end-15 end] \n]"
         }
         lappend times "$cell [expr {([clock milliseconds] - $t0) / 1000.0}]"
     }
@@ -167,20 +161,16 @@ proc sign::drc {gds top rundir resfile} {
 
 # ---------------------------------------------------------------- LVS
 # The reference: xschem's hierarchical LVS netlist (make ota-sch) when it exists; until
-# then, and for a trial table (ILMA_SIZES, as the layout scripts take it, for trying
-# other sizes by hand), a CDL written from the size table with the same four subckts.
+# then a CDL written from the size table with the same four subckts.
 proc sign::lvs_netlist {rundir} {
     set xs [ilma::root build ota ota_lvs.spice]
     set csv [ilma::root ota ota_sizes.csv]
-    set trial [expr {[info exists ::env(ILMA_SIZES)] && $::env(ILMA_SIZES) ne ""}]
-    if {$trial} { set csv $::env(ILMA_SIZES) }
-    if {!$trial && [file exists $xs]} {
+    if {[file exists $xs]} {
         return [list $xs "xschem netlist, [netlist_vs_csv $xs $csv]"]
     }
     set cdl [file join $rundir ota.cdl]
     ilma::write $cdl [cdl $csv]
-    set why [expr {$trial ? "trial table" : "no xschem netlist yet"}]
-    return [list $cdl "CDL from [file normalize $csv] ($why)"]
+    return [list $cdl "CDL from [file normalize $csv] (no xschem netlist yet)"]
 }
 
 # A hierarchical CDL of the table: one subckt per cell with its M and C cards, pins in
@@ -527,33 +517,6 @@ proc sign::png {gds png} {
     puts "png [file normalize $png] [file size $png] bytes"
 }
 
-# ---------------------------------------------------------------- faults
-proc sign::fault {kind} {
-    variable fault_gate
-    if {![dict exists $fault_gate $kind]} { error "unknown fault \"$kind\"; the layout faults are [join [dict keys $fault_gate] {, }]" }
-    set gds [layout $kind]
-    set dir [file dirname $gds]
-    drc $gds ota [ilma::root build run layout_fault_${kind}_drc] [file join $dir drc.txt]
-    lvs $gds ota [ilma::root build run layout_fault_${kind}_lvs] [file join $dir lvs.txt]
-    set d [ilma::slurp [file join $dir drc.txt]]
-    set l [ilma::slurp [file join $dir lvs.txt]]
-    regexp -line {^drc_count (-?\d+)} $d -> ndrc
-    regexp -line {^lvs (\S+)} $l -> lvs
-    set gate [dict get $fault_gate $kind]
-    set caught [expr {$gate eq "drc" ? $ndrc > 0 : $lvs ne "match"}]
-    set what {}
-    regexp -line {^fault \S+: (.*)$} [ilma::slurp [file join $dir layout.txt]] -> what
-    set lines [list "fault $kind" "planted $what" "gate $gate" "caught [expr {$caught ? "yes" : "no"}]" \
-        "drc_count $ndrc" "lvs $lvs"]
-    foreach x [split [string trim $l] \n] {
-        if {[string match "reason:*" $x]} { lappend lines "lvs_$x" }
-    }
-    foreach x [split [string trim $d] \n] {
-        if {[string match "rule *" $x]} { lappend lines "drc_$x" }
-    }
-    sign::result [ilma::root build faults $kind.txt] $lines
-}
-
 # ---------------------------------------------------------------- gate
 # Why one result file fails its gate, "" when it passes. Every term is read on its own:
 # DRC a count of 0 and the word pass; LVS match with no reason line; the ring check
@@ -632,9 +595,8 @@ proc sign::main {argv} {
         ring   { ring $gds [ilma::root build ota ring.txt] }
         pex    { pex }
         png    { png $gds [ilma::root ota ota_layout.png] }
-        fault  { fault [lindex $argv 1] }
         check  { check [lrange $argv 1 end] }
-        default { error "unknown step \"$cmd\"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|fault KIND|check FILE..." }
+        default { error "unknown step \"$cmd\"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|check FILE..." }
     }
 }
 

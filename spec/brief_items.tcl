@@ -405,8 +405,8 @@ item fault_lcas {kind fault
     brief "cascode L cut to minimum, which must fail the gain row;"
     what "the cascodes at the kit minimum L fail ota_gain at every corner"
     evidence {
-        file ota/ota_fault.tcl
-        result build/faults/lcas.txt {^caught 1$}
+        file tests/cases/faults/lcas.patch
+        result build/faults/lcas.txt {^caught yes$}
         test "ota fault: cascode L cut to the minimum fails the gain row at every corner"
     }}
 item fault_cint {kind fault
@@ -421,8 +421,9 @@ item fault_cmfb_open {kind fault
     brief "CMFB net opened;"
     what "the CMFB's output net opened, in the schematic and in the layout"
     evidence {
-        file ota/ota_fault.tcl
-        result build/faults/cmfb_open_sch.txt {^caught 1$}
+        file tests/cases/faults/cmfb_open_sch.patch
+        file tests/cases/faults/cmfb_open.patch
+        result build/faults/cmfb_open_sch.txt {^caught yes$}
         result build/faults/cmfb_open.txt {^caught yes$}
         test "ota fault: the CMFB's output opened fails the CMFB bench at every corner"
         test "layout fault cmfb_open: caught by lvs"
@@ -431,7 +432,7 @@ item fault_spacing {kind fault
     brief "a spacing cut, which DRC must catch;"
     what "a spacing cut in the OTA core's layout, caught by DRC"
     evidence {
-        file ota/ota_layout.tcl
+        file tests/cases/faults/spacing.patch
         result build/faults/spacing.txt {^caught yes$}
         test "layout fault spacing: caught by drc"
     }}
@@ -439,14 +440,14 @@ item fault_beh_gain {kind fault
     brief "behavioural integrator gain off by 10%, which the agreement test must catch."
     what "the behavioural view's first integrator 10 % high, caught by the agreement gate"
     evidence {
-        file loop/beh_run.tcl
+        file tests/cases/faults/beh_gain1.patch
         test "gate (2): the planted fault*"
     }}
 item fault_missize {kind fault
     brief "a key device mis-sized"
     what "an OTA input device narrow in the layout, caught by LVS"
     evidence {
-        file ota/ota_layout.tcl
+        file tests/cases/faults/missize.patch
         result build/faults/missize.txt {^caught yes$}
         test "layout fault missize: caught by lvs"
     }}
@@ -454,7 +455,8 @@ item fault_short_open {kind fault
     brief "a net shorted or opened in the layout"
     what "two nets shorted and a net opened in the OTA's layout, caught by LVS"
     evidence {
-        file ota/ota_layout.tcl
+        file tests/cases/faults/short.patch
+        file tests/cases/faults/open.patch
         result build/faults/short.txt {^caught yes$}
         result build/faults/open.txt {^caught yes$}
         test "layout fault short: caught by lvs"

@@ -453,9 +453,11 @@ ilma::test "runner: a user's mistake is one line on stderr and exit code 1" {
         {-cycles 8 -amp -6 -bin 13 -n 4096 -noiseless} "-out is missing" \
         [concat $ok -seed 1 -out x] "one of -seed S and -noiseless" \
         {-cycles eight -amp -6 -bin 13 -n 4096 -noiseless -out x} "not a count" \
-        [concat $ok -out x -gain1 abc] "not a number" \
+        [concat $ok -out x -noisescale abc] "not a number" \
         [concat $ok -out x -sizes /nonexistent/loop_sizes.csv] "no such file" \
-        [concat $ok -out x -gain1] "needs a value" \
+        [concat $ok -out x -noisescale] "needs a value" \
+        [concat $ok -out x -gain1 1.1] "unknown option" \
+        [concat $ok -out x -view sch -fault cint] "unknown option" \
         {-compare /nonexistent/run} "no run.txt"] {
         set rc [catch {exec tclsh $runner {*}$args} out opts]
         set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
@@ -491,9 +493,14 @@ ilma::test "gate (1) with noise: the same kT/C and OTA samples in both give the 
     ilma::expect {[loop::agree_states $r $b 1e-3]} "[loop::states_report $r $b]"
 }
 
-ilma::test "gate (2): the planted fault, first-integrator gain 10 % high (-gain1 1.1), fails gate (1)" {
+ilma::test "gate (2): the planted fault, first-integrator gain 10 % high (tests/cases/faults/beh_gain1.patch), fails gate (1)" {
     ilma::kit
-    set d [beh tb_gain1 {*}$G1 -noiseless -gain1 1.1]
+    # the patch on a copy of the sources, whose own runner makes the record
+    set tree [ilma::plant::patched beh_gain1 test_beh_gain1]
+    set d [file join $outroot tb_gain1]
+    exec tclsh [file join $tree loop beh_run.tcl] {*}$G1 -noiseless -out $d 2>@1
+    set net [ilma::slurp [dict get [ilma::results $d/run.txt] rundir]/loop_tb_beh.spice]
+    ilma::expect {[regexp -all {cs1\*1\.1} $net] == 2} "the record's netlist has not both Cs1 at cs1*1.1"
     set b [loop::beh_read $d]
     set r [tcl_ref $d -6 13 4096]
     puts "  fault: [loop::states_report $r $b]"
@@ -525,34 +532,37 @@ ilma::test "gate (3): noisy 4096-cycle records (the same samples in both): SNDRs
 # the model does not honour: these benches measure the model itself. The OTA runs the
 # transistor OTA's own benches (ota/ota_bench.tcl, view beh), each figure held against its
 # parameter and its source record (loop::beh::ota_items); planted models run the same
-# benches from a copy of beh_params.csv with one value changed (ILMA_BEH_PARAMS), and are
-# held against the committed file and records, as a model that ignores its parameter
-# would be.
+# benches in a copy of the sources whose beh_params.csv has one value changed
+# (ilma::plant::edited), and are held against the committed file and records, as a model
+# that ignores its parameter would be.
 source [ilma::root loop beh_params.tcl]
 set resdir [ilma::root build ota res]
 
-# Runs the behavioural OTA on one bench under a tag (bchar: this test's runs), with a
-# parameter file when given. Each run once.
-proc beh_bench {bench tag {params ""}} {
+# Runs the behavioural OTA on one bench under a tag (bchar: this test's runs), in the
+# repository or, for a planted model, in its copy of the sources (tree). Each run once.
+# Returns the folder of its record.
+proc beh_bench {bench tag {tree ""}} {
     global beh_bench_done
+    set root [expr {$tree eq "" ? [ilma::root] : $tree}]
     if {![info exists beh_bench_done($bench,$tag)]} {
-        set ev [list ILMA_TAG=$tag]
-        if {$params ne ""} { lappend ev ILMA_BEH_PARAMS=$params }
-        exec env {*}$ev tclsh [ilma::root ota ota_bench.tcl] $bench tt beh 2>@1
+        exec env ILMA_TAG=$tag tclsh [file join $root ota ota_bench.tcl] $bench tt beh 2>@1
         set beh_bench_done($bench,$tag) 1
     }
+    file join $root build ota res
 }
 
-# A copy of beh_params.csv with row name's value through how (a lambda of the value).
+# A planted model: a copy of the sources whose loop/beh_params.csv has row name's value
+# through how (a lambda of the value). Returns the copy's root.
 proc beh_params_copy {tag name how} {
-    set rows {}
-    foreach r [ilma::csv_read [ilma::root loop beh_params.csv]] {
-        if {[dict get $r name] eq $name} { dict set r value [apply [list v $how] [dict get $r value]] }
-        lappend rows $r
-    }
-    set f [file join $::outroot params_$tag.csv]
-    ilma::csv_write $f {name value unit source why} $rows
-    return $f
+    ilma::plant::edited test_beh_$tag "loop/beh_params.csv: $name through $how" [list apply {{name how root} {
+        set f [file join $root loop beh_params.csv]
+        set rows {}
+        foreach r [ilma::csv_read $f] {
+            if {[dict get $r name] eq $name} { dict set r value [apply [list v $how] [dict get $r value]] }
+            lappend rows $r
+        }
+        ilma::csv_write $f {name value unit source why} $rows
+    }} $name $how]
 }
 
 # A value just past (k 1.001) or just inside (0.999) a tolerance on side s (+1 or -1)
@@ -611,9 +621,10 @@ ilma::test "behavioural OTA: planted output limit halved and slew rate 1.5 x and
         bchar_sr_up ota_sr {expr {$v * 1.5}} slew sr
         bchar_sr_down ota_sr {expr {$v / 1.5}} slew sr
     } {
-        set f [beh_params_copy $tag $name $how]
-        beh_bench $bench $tag $f
-        set tags [dict create swing _bchar ac _bchar slew _bchar $bench _$tag]
+        set tree [beh_params_copy $tag $name $how]
+        set f [file join $tree loop beh_params.csv]
+        set rd [beh_bench $bench $tag $tree]
+        set tags [dict create swing _bchar ac _bchar slew _bchar $bench [list $rd _$tag]]
         set items [loop::beh::ota_items $::resdir $tags]
         set p [loop::beh::judge $items]
         puts "  $tag: [join $p {; }]"
@@ -628,12 +639,10 @@ ilma::test "behavioural OTA: planted output limit halved and slew rate 1.5 x and
     }
 }
 
-ilma::test "behavioural OTA bench: a bench, corner or parameter file it does not take is one line, exit code 1" {
+ilma::test "behavioural OTA bench: a bench or corner it does not take is one line, exit code 1" {
     ilma::kit
-    set f [beh_params_copy notag ota_sr {set v}]
     foreach {ev args what} [list {} {noise tt beh} "view beh runs the benches swing, ac, slew only" \
-                                  {} {swing ss_hot beh} "corner tt only" \
-                                  [list ILMA_BEH_PARAMS=$f] {swing tt beh} "ILMA_BEH_PARAMS is for view beh, with ILMA_TAG"] {
+                                  {} {swing ss_hot beh} "corner tt only"] {
         set rc [catch {exec env {*}$ev tclsh [ilma::root ota ota_bench.tcl] {*}$args} out opts]
         set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
         ilma::expect {$code == 1 && [llength [split [string trim $out] \n]] == 1 && [string match "ota_bench.tcl: *$what*" $out]} "$args: exit $code: $out"
@@ -653,7 +662,7 @@ ilma::test "behavioural comparator: the static decision bench reads cmp_vos with
     set p [loop::beh::judge [loop::beh::cmp_items [dict get $r vos]]]
     ilma::expect {![llength $p]} [join $p "; "]
     foreach {tag d} {up 1e-3 down -1e-3} {
-        set f [beh_params_copy cmp_$tag cmp_vos "expr {\$v + $d}"]
+        set f [file join [beh_params_copy cmp_$tag cmp_vos "expr {\$v + $d}"] loop beh_params.csv]
         set q [loop::beh_cmp_trip bchar_cmp_$tag $f]
         set p [loop::beh::judge [loop::beh::cmp_items [dict get $q vos]]]
         ilma::expect {[llength $p] == 1} "cmp_vos $d V off passed: vos [dict get $q vos]"
@@ -665,7 +674,7 @@ ilma::test "behavioural comparator: the static decision bench reads cmp_vos with
 ilma::test "behavioural comparator bench: an offset beyond its +-0.5 V search is one line naming the side" {
     ilma::kit
     foreach {tag v what} {far_up 0.6 "above 0.5 V" far_down -0.6 "below -0.5 V"} {
-        set f [beh_params_copy cmp_$tag cmp_vos "expr {$v}"]
+        set f [file join [beh_params_copy cmp_$tag cmp_vos "expr {$v}"] loop beh_params.csv]
         set rc [catch {loop::beh_cmp_trip bchar_cmp_$tag $f} msg]
         ilma::expect {$rc && [llength [split $msg \n]] == 1 && [string match "*offset (cmp_vos) is $what" $msg]} "cmp_vos $v: $msg"
     }

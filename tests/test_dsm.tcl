@@ -149,20 +149,19 @@ ilma::test "dsm sch: the only ideal elements are the named stand-ins and the noi
     ilma::expect {[string match *clk_ideal.sym* $st] && [string match *dsm_cmp.sym* $st]} "stand-ins listed: $st"
 }
 
-ilma::test "dsm sch: the planted fault draws Ci1 at half its units and nothing else" {
-    set out $work/cint
-    file delete -force $out
-    exec tclsh [ilma::root dsm dsm_sch.tcl] -out $out -fault cint -nosvg 2>@1
-    set a [split [ilma::slurp $out/dsm.sch] \n]; set b [split [ilma::slurp [ilma::root dsm dsm.sch]] \n]
+ilma::test "dsm sch: the planted fault's patch draws Ci1 at half its units and nothing else" {
+    set tree [ilma::plant::patched cint_sch test_dsm_cint]
+    set a [split [ilma::slurp $tree/dsm/dsm.sch] \n]; set b [split [ilma::slurp [ilma::root dsm dsm.sch]] \n]
     # the lines only the fault's drawing has: Ci1's two counts and the note that says so
     set m [lmap x $a {expr {$x in $b ? [continue] : $x}}]
     set gone [lmap x $b {expr {$x in $a ? [continue] : $x}}]
     set half [expr {[dict get [loop::sizes] n_ci1] / 2}]
     set full [dict get [loop::sizes] n_ci1]
     ilma::expect {$gone eq [list m=$full m=$full] && [llength [lsearch -all $m "m=$half"]] == 2 && [llength $m] == 3 && [string match "*PLANTED FAULT*" [lsearch -inline -not $m "m=*"]]} "the fault's changes: only in the fault's [list $m], only in the committed [list $gone]"
-    set rc [catch {exec tclsh [ilma::root dsm dsm_sch.tcl] -fault bogus 2>@1} msg]
+    # the product draws the design only: no option of its draws a fault
+    set rc [catch {exec tclsh [ilma::root dsm dsm_sch.tcl] -fault cint 2>@1} msg]
     regsub {\nchild process exited abnormally$} $msg "" msg
-    ilma::expect {$rc && [llength [split $msg \n]] == 1 && [string match "*the faults are cint*" $msg]} $msg
+    ilma::expect {$rc && [llength [split $msg \n]] == 1 && [string match "*unknown option \"-fault\"*" $msg]} $msg
 }
 
 # --- the switches -----------------------------------------------------------------------
@@ -431,12 +430,15 @@ ilma::test "dsm fault: integrating capacitor halved fails the SNDR row on the tr
     ilma::expect {[file exists $f]} "no $f: make FORM=short dsm-fault"
     set r [ilma::results $f]
     ilma::expect {[dict get $r caught] eq "yes" && [dict get $r fault] eq "cint"} [string trim [ilma::slurp $f]]
+    # planted by its patch on a copy of the sources, whose own runner made the record
+    set rec [dict get $r record]
+    ilma::expect {[string match "*/build/plant/cint_sch/build/*" $rec] && [file exists [dict get $r tree]/PLANTED.txt]} "not a planted copy's record: $rec"
     # the record itself: its netlist holds Ci1 at half, its SNDR fails the row
-    set run [ilma::results $dsmdir/fault/cint/run.txt]
+    set run [ilma::results $rec/run.txt]
     set net [ilma::slurp [dict get $run rundir]/dsm_tb_tran.spice]
     set half [expr {[dict get [loop::sizes] n_ci1] / 2}]
     ilma::expect {[regexp -line "^XCi1p g1p o1p cap_cmim .* m=$half$" $net]} "the fault's netlist has no Ci1 of $half units"
-    set s [dict get [dsmagree::spectrum $dsmdir/fault/cint] sndr]
+    set s [dict get [dsmagree::spectrum $rec] sndr]
     ilma::expect {[ilma::spec::check sndr_peak $s] eq "fail"} "SNDR $s dB passes the row"
 }
 
@@ -451,10 +453,10 @@ ilma::test "dsm fault: the fault gate's edges, SNDR just under the row caught, j
 ilma::test "dsm runner: a wrong view, fault or corner is one line naming the valid ones" {
     foreach {args want} {
         {-view bogus} "*the views are beh, sch*"
-        {-view sch -fault bogus} "*the faults are cint*"
+        {-view sch -fault cint} "*unknown option \"-fault\"*"
         {-view sch -corner bogus} "*corners are*"
         {-view sch -settings bogus} "*the settings are records, states*"
-        {-fault cint} "*belong to -view sch*"
+        {-corner ss_hot} "*belongs to -view sch*"
     } {
         set rc [catch {exec tclsh $runner -cycles 4 -amp -5 -bin 13 -n 4096 -noiseless -out $work/bad {*}$args 2>@1} msg]
         regsub {\nchild process exited abnormally$} $msg "" msg

@@ -88,11 +88,19 @@ ilma::test "first hour: an unknown view gives one line naming the views a bench 
 }
 
 # --- damaged size tables -------------------------------------------------------------
-ilma::test "first hour: a size table with a non-number names the file, the line and the column (ota_bench, ILMA_SIZES)" {
+ilma::test "first hour: a size table with a non-number names the file, the line and the column (ota_bench)" {
     set n [sizes_line M5]
     set row [sizes_row M5]
-    set bad [damaged [ilma::root ota ota_sizes.csv] sizes_bad_l.csv $n [join [lreplace $row 4 4 1.8x] ,]]
-    set l [one_line [user [list ILMA_SIZES $bad ILMA_TAG first_hour] {ota ota_bench.tcl} ac tt sch]]
+    # the damaged table in a copy of the sources, whose own bench reads it
+    set tree [ilma::plant::edited first_hour_sizes "ota/ota_sizes.csv with a non-number in M5's l" [list apply {{n row root} {
+        set src [ilma::root ota ota_sizes.csv]
+        set lines [linsert [split [string trimright [ilma::slurp $src] \n] \n] 0 "# a damaged copy for tests/test_firsthour.tcl"]
+        lset lines [expr {$n - 1}] [join [lreplace $row 4 4 1.8x] ,]
+        ilma::write [file join $root ota ota_sizes.csv] "[join $lines \n]\n"
+    }} $n $row]]
+    set bad [file join $tree ota ota_sizes.csv]
+    set r [catch {exec tclsh [file join $tree ota ota_bench.tcl] ac tt sch 2> [file join $::run stderr.txt]} out opts]
+    set l [one_line [dict create code [expr {$r ? [lindex [dict get $opts -errorcode] end] : 0}] out $out err [ilma::slurp [file join $::run stderr.txt]]]]
     ilma::expect {$l eq "ota_bench.tcl: $bad:$n: column l: \"1.8x\" is not a number"} $l
     ilma::expect {$n == 8} "M5 is on line $n of the damaged copy, not 8"
     ilma::expect {[lindex $row 0] eq "ota_core"} "M5's row: $row"
@@ -134,9 +142,9 @@ ilma::test "first hour: every other script's usage mistake is one line that star
     foreach {script args want} {
         {ota ota_size.tcl}     {-x}         {ota_size.tcl: usage: tclsh ota/ota_size.tcl ?-out DIR? (got: -x)}
         {ota ota_tb.tcl}       {-x}         {ota_tb.tcl: usage: tclsh ota/ota_tb.tcl ?-out DIR? (got: -x)}
-        {ota ota_fault.tcl}    {nosuch}     {ota_fault.tcl: unknown fault "nosuch"; the schematic-side faults are lcas, cmfb_open}
-        {ota signoff.tcl}      {nosuch}     {signoff.tcl: unknown step "nosuch"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|fault KIND|check FILE...}
-        {ota signoff.tcl}      {fault x}    {signoff.tcl: unknown fault "x"; the layout faults are spacing, missize, open, short, cmfb_open}
+        {tests faults.tcl}     {nosuch}     {faults.tcl: unknown fault "nosuch"; the planted faults are lcas, cmfb_open_sch, spacing, missize, open, short, cmfb_open, cint_sch, beh_gain1}
+        {ota signoff.tcl}      {nosuch}     {signoff.tcl: unknown step "nosuch"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|check FILE...}
+        {ota signoff.tcl}      {fault x}    {signoff.tcl: unknown step "fault"; usage: signoff.tcl layout|drc ?CELL?|lvs ?CELL?|ring|pex|png|check FILE...}
         {ota ota_datasheet.tcl} {a b}       {ota_datasheet.tcl: usage: tclsh ota/ota_datasheet.tcl ?OUT? (got: a b)}
         {tcl xschem_netlist.tcl} {}         {xschem_netlist.tcl: usage: tclsh tcl/xschem_netlist.tcl SCH OUTDIR ?spice|lvs|bench? (got: )}
         {tcl layout_plot.tcl}  {}           {layout_plot.tcl: usage: tclsh tcl/layout_plot.tcl MAGDIR CELL OUT.png ?WIDTH_PX? (got: )}

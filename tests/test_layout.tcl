@@ -128,14 +128,17 @@ foreach {kind gate} {spacing drc missize lvs open lvs short lvs cmfb_open lvs} {
             }
             cmfb_open {
                 ilma::expect {[line $t lvs] eq "mismatch"} $t
-                ilma::expect {[regexp -line {^planted cmfb track cut between ota_cmfb and ota_core} $t]} $t
+                ilma::expect {[string match "cmfb track cut between ota_cmfb and ota_core*" [dict get [ilma::results $f] drawn]]} $t
                 ilma::expect {[regexp -line {^lvs_reason: .*cmfb} $t]} "no reason names cmfb:\n$t"
             }
             default { ilma::expect {[line $t lvs] eq "mismatch"} $t }
         }
-        # the fault went to its own folder: the clean layout stayed clean
+        # planted by its patch on a copy of the sources, whose own flow drew and checked
+        # it: the clean layout stayed clean
+        ilma::expect {[string match "*/build/plant/$kind" [line $t tree]] && [file exists [line $t tree]/PLANTED.txt]} "not a planted copy: $t"
         set clean [product {build ota drc.txt}]
         ilma::expect {[line $clean drc_count] == 0} "clean layout touched"
+        ilma::expect {![regexp -line {^fault } [product {build ota layout.txt}]]} "the product's layout report names a fault"
     }
 }
 

@@ -569,7 +569,7 @@ ilma::test "ota tt: supply current against the sizing's branch currents" {
 # CMFB's against cm_err_max) rather than its recorded verdict word. Problems, "" if none.
 proc fault_problems {r judge} {
     set p {}
-    if {![dict exists $r caught] || [dict get $r caught] != 1} { lappend p "not caught" }
+    if {![dict exists $r caught] || [dict get $r caught] ne "yes"} { lappend p "not caught" }
     foreach c [dict get [ilma::spec::row ota_gain] corners] {
         if {![dict exists $r verdict_$c] || [dict get $r verdict_$c] ne "fail"} { lappend p "not failed at $c" }
         if {![dict exists $r value_$c] || ![{*}$judge [dict get $r value_$c]]} { lappend p "value at $c [expr {[dict exists $r value_$c] ? [dict get $r value_$c] : "none"}] passes its gate" }
@@ -582,6 +582,8 @@ proc sch_fault {name judge} {
     set f [ilma::root build faults $name.txt]
     ilma::expect {[file exists $f]} "missing $f (make ota-faults-sim)"
     set r [ilma::results $f]
+    # planted by its patch on a copy of the sources, whose own benches ran
+    ilma::expect {[dict get $r fault] eq $name && [string match "*/build/plant/$name" [dict get $r tree]] && [file exists [dict get $r tree]/PLANTED.txt]} "not a planted copy: [ilma::slurp $f]"
     set p [fault_problems $r $judge]
     ilma::expect {![llength $p]} "[join $p {; }]: [ilma::slurp $f]"
     return $r
@@ -590,7 +592,7 @@ proc sch_fault {name judge} {
 # make the fault count as missed, while the other corners fail
 ilma::test "ota fault gate: one corner alone just inside the row, or passed, and the fault is not caught" {
     set lim [dict get [ilma::spec::row ota_gain] limit]
-    set r [dict create caught 1]
+    set r [dict create caught yes]
     foreach c [dict get [ilma::spec::row ota_gain] corners] { dict set r value_$c [expr {$lim - 2.5}]; dict set r verdict_$c fail }
     ilma::expect {![llength [fault_problems $r gain_fails]]} "all corners failing: [fault_problems $r gain_fails]"
     foreach c [dict get [ilma::spec::row ota_gain] corners] {
@@ -601,7 +603,7 @@ ilma::test "ota fault gate: one corner alone just inside the row, or passed, and
         set x [dict replace $r verdict_$c pass]
         ilma::expect {[llength [fault_problems $x gain_fails]] == 1} "$c verdict pass: [fault_problems $x gain_fails]"
     }
-    ilma::expect {[llength [fault_problems [dict replace $r caught 0] gain_fails]] == 1} "caught 0"
+    ilma::expect {[llength [fault_problems [dict replace $r caught no] gain_fails]] == 1} "caught no"
 }
 ilma::test "ota fault: cascode L cut to the minimum fails the gain row at every corner" {
     sch_fault lcas gain_fails

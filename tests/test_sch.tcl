@@ -363,12 +363,11 @@ ilma::test "sch files: a changed size reaches the drawing; a table that the draw
 }
 
 # --- (d) the planted fault --------------------------------------------------------------
-ilma::test "sch fault cmfb_open: the core's cmfb input on a net of its own" {
+ilma::test "sch fault cmfb_open: the patch puts the core's cmfb input on a net of its own" {
     ilma::kit
-    set d [file join [run] fault]
-    exec tclsh [ilma::root ota ota_sch.tcl] -out $d -fault cmfb_open
+    set d [ilma::plant::patched cmfb_open_sch test_sch_cmfb_open]
     # netlisted as any drawing is (xschem exits 0: the core's cmfb pin is inout)
-    set net [lvsnet $d/ota.sch fault_lvs]
+    set net [lvsnet $d/ota/ota.sch fault_lvs]
     set top [subckt $net ota]
     lassign [dict get $top cards Xxcore] n
     ilma::expect {[lindex $n 9] eq "cmfb_open"} "xcore's cmfb on [lindex $n 9]"
@@ -380,7 +379,7 @@ ilma::test "sch fault cmfb_open: the core's cmfb input on a net of its own" {
     ilma::expect {"cmfb" ni $n} "the core still reaches cmfb: $n"
     # the cells themselves are the good ones
     foreach c $::cells {
-        ilma::expect {[ilma::slurp $d/$c.sch] eq [ilma::slurp [ilma::root ota $c.sch]]} "$c.sch changed by the fault"
+        ilma::expect {[ilma::slurp $d/ota/$c.sch] eq [ilma::slurp [ilma::root ota $c.sch]]} "$c.sch changed by the fault"
     }
 }
 

@@ -9,7 +9,7 @@ OSR 64, 10 kHz band, for a bridge-sensor readout. The brief is
 
 On a fresh machine of this project's kind (the EDA tools and the kit come with it;
 both commands first run `make setup`, which installs the Debian packages the flow uses,
-`gnuplot-nox`, `tcllib` and `python3-numpy`, and names any missing tool):
+`gnuplot-nox`, `patch`, `tcllib` and `python3-numpy`, and names any missing tool):
 
     make          # the main job: tables, sizing, schematics, every bench at every corner,
                   # 300-run Monte Carlo, layout, DRC, LVS, extraction, faults, the loop's
@@ -77,13 +77,13 @@ line on stderr, naming the valid names or the file, line and column, and exit co
 
 | folder | what |
 |---|---|
-| `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker and not-met list (`spec.tcl`), the brief's checklist and its evidence (`brief.tcl`), test harness (`test.tcl`) |
+| `tcl/ilma/` | the shared Tcl package: kit set-up and the `nokit` guard (`kit.tcl`), run folders with the kit's `.spiceinit` plus `set num_threads=1`, ngspice and xschem runs and their results (`run.tcl`), CSV (`csv.tcl`), xschem schematic writer (`sch.tcl`), gm/ID lookup (`table.tcl`), spec checker and not-met list (`spec.tcl`), the brief's checklist and its evidence (`brief.tcl`), test harness (`test.tcl`), copies of the sources with a planted fault (`plant.tcl`) |
 | `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `brief_items.tcl`, the brief's checklist; `check.tcl` writes the report and prints the not-met list |
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
 | `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
 | `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction, datasheet |
-| `dsm/` | the modulator at transistor level: switch sizing and common modes (`dsm_size.tcl` -> `dsm_switches.csv`, `dsm_sizes.csv`, `dsm_sizing.md`), the drawing (`dsm_sch.tcl` -> `dsm.sch`, `dsm.sym`, one switch cell a size `sw_*.sch`, the clock generator's stand-in `clk_ideal.sch`, the benches `dsm_tb_tran.sch` and `dsm_tb_ron.sch`, pictures `svg/`), the switches' bench (`dsm_ron.tcl`), the records' figures, agreement and fault gates (`dsm_agree.tcl`), the cost benchmark (`dsm_bench.tcl`), the datasheet (`dsm_datasheet.tcl`); the records themselves run through `loop/beh_run.tcl -view sch` |
-| `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` (`brief.txt`, a verbatim copy of the brief for a clone with no `shared/` beside it; a test holds the two equal where both are there) |
+| `dsm/` | the modulator at transistor level: switch sizing and common modes (`dsm_size.tcl` -> `dsm_switches.csv`, `dsm_sizes.csv`, `dsm_sizing.md`), the drawing (`dsm_sch.tcl` -> `dsm.sch`, `dsm.sym`, one switch cell a size `sw_*.sch`, the clock generator's stand-in `clk_ideal.sch`, the benches `dsm_tb_tran.sch` and `dsm_tb_ron.sch`, pictures `svg/`), the switches' bench (`dsm_ron.tcl`), the records' figures and agreement gates (`dsm_agree.tcl`), the cost benchmark (`dsm_bench.tcl`), the datasheet (`dsm_datasheet.tcl`); the records themselves run through `loop/beh_run.tcl -view sch` |
+| `tests/` | `run.tcl` and `test_*.tcl`; `faults.tcl`, the planted faults' driver, and their patches in `tests/cases/faults/`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` (`brief.txt`, a verbatim copy of the brief for a clone with no `shared/` beside it; a test holds the two equal where both are there) |
 
 ## Flow of the OTA
 
@@ -134,7 +134,8 @@ phases, cap_cmim and hv switches).
    p+ ring, common procedures in `ota/lay_lib.tcl`); `ota/signoff.tcl` runs the kit's
    KLayout DRC (main and extra rules, density off) and LVS against xschem's netlist for
    the top and each cell, the ring check (`ota/ring_check.py`), Magic's RC extraction of
-   the top, and the planted layout faults; the benches run again on the extraction.
+   the top; the benches run again on the extraction. The planted layout faults run the
+   same steps on patched copies of the sources (see Planted faults).
 6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` with its plots (`ota/plots/`)
    from the results: the figures before and after extraction at each corner, their
    independent checks, the targets, Monte Carlo, the layout and the planted faults. It
@@ -203,18 +204,28 @@ phases, cap_cmim and hv switches).
 
 ## Planted faults
 
-| fault (brief) | planted where | caught by | state |
+A planted fault is a patch, `tests/cases/faults/KIND.patch`, whose first line says it is
+a deliberate test bug; `tests/faults.tcl KIND` (run by make and CI) applies it to a copy
+of the sources in `build/plant/KIND` (`tcl/ilma/plant.tcl`: `patch --fuzz=0`, so a patch
+that no longer fits today's sources stops the run), runs the copy's own flow there and
+writes the repository's gate's verdict to `build/faults/KIND.txt`. The product's scripts
+draw and simulate the design only: none takes a fault option, and the environment
+settings they read are a listed few that cannot change a circuit (tests/test_faults.tcl
+holds both, and runs the case `c-fault-env`: the OTA's dc bench with `ILMA_FAULT` and the
+other former fault settings in the environment gives the plain run's figures).
+
+| fault (brief) | patch (what it plants) | caught by | state |
 |---|---|---|---|
-| cascode L cut to the kit minimum | OTA sizes (`ota/ota_fault.tcl lcas`) | ota_gain row, least gain over the swing, every corner | caught |
-| a spacing cut | OTA core layout | KLayout DRC | caught |
-| a key device mis-sized | OTA core layout (an input device narrow) | KLayout LVS (property W) | caught |
-| CMFB net opened | the top schematic (`ota/ota_fault.tcl cmfb_open`: the sinks' gates apart from the CMFB's output) | the clocked CMFB bench: output common mode out of its limit, every corner | caught |
-| CMFB net opened | the top layout (the wire from ota_cmfb to ota_core cut); the core layout (the sinks' gates off the cmfb trunk) | KLayout LVS | caught |
-| two nets shorted (vcn to cmfb) | OTA core layout | KLayout LVS | caught |
-| behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
-| behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of `beh_params.csv` (`ILMA_BEH_PARAMS`), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
-| behavioural comparator's offset 1 mV up or down; 0.2 V | a copy of `beh_params.csv` | the static decision bench; the budget figure it claims | caught |
-| integrating capacitor halved | the modulator's schematic (`dsm/dsm_sch.tcl -fault cint`: Ci1 at 35 units) | the SNDR row on its transistor record at tt (2048 points in CI, 16384 by make) | caught |
+| cascode L cut to the kit minimum | `lcas` (M5..M8 at the kit minimum L in `ota_sizes.csv` and `ota_core.sch`) | ota_gain row, least gain over the swing, every corner | caught |
+| a spacing cut | `spacing` (OTA core layout: a metal2 bump 0.10 um from a trunk) | KLayout DRC | caught |
+| a key device mis-sized | `missize` (OTA core layout: M1 20 % narrow) | KLayout LVS (property W) | caught |
+| CMFB net opened | `cmfb_open_sch` (the top schematic: the sinks' gates apart from the CMFB's output) | the clocked CMFB bench: output common mode out of its limit, every corner | caught |
+| CMFB net opened | `cmfb_open` (the top layout: the wire from ota_cmfb to ota_core cut); `open` (the core layout: the sinks' gates off the cmfb trunk) | KLayout LVS | caught |
+| two nets shorted (vcn to cmfb) | `short` (OTA core layout) | KLayout LVS | caught |
+| behavioural integrator gain off by 10 % | `beh_gain1` (the behavioural view's Cs1 at 1.1 cs1) | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
+| behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of the sources with one value of `beh_params.csv` changed by the test (tests/test_beh.tcl), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
+| behavioural comparator's offset 1 mV up or down; 0.2 V | the same, `cmp_vos` | the static decision bench; the budget figure it claims | caught |
+| integrating capacitor halved | `cint_sch` (the modulator's schematic: Ci1 at 35 units) | the SNDR row on its transistor record at tt (2048 points in CI, 16384 by make) | caught |
 | integrating capacitor halved in layout | the modulator's layout (not drawn yet) | LVS and SNDR | not yet built (item `fault_cint` of the not-met list); at system level the reference loop with Ci1 halved reads about 27 dB SNDR at the peak amplitude (tests/test_loop.tcl) |
 
 Each gate fails CI on a miss: DRC count, LVS result, ring check, each figure against its
