@@ -47,7 +47,7 @@ help:
 	@echo "make plots      devices/plots/*.svg                  make devices-readme devices/README.md"
 	@echo "make ota-size   OTA sizing from the tables           make ota-sch       xschem LVS netlist of the four cells"
 	@echo "make ota-sim    OTA benches (schematic view)         make ota-pexsim    benches on the extraction"
-	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults"
+	@echo "make ota-layout / ota-drc / ota-lvs / ota-ring / ota-pex / ota-png / ota-faults / ota-cases"
 	@echo "make ota-datasheet   ota/ota_datasheet.md and its plots from the latest results"
 	@echo "make noise-check     the OTA's noise as trrandom sources, a static transient against .noise (1 dB)"
 	@echo "make loop-size  the loop's sizing, system note and plots (loop/loop_note.md)"
@@ -105,7 +105,7 @@ regen: tables
 	tclsh dsm/dsm_size.tcl
 	tclsh dsm/dsm_sch.tcl
 
-flow: ota-sim ota-signoff ota-pexsim ota-faults-sim ota-faults
+flow: ota-sim ota-signoff ota-pexsim ota-faults-sim ota-faults ota-cases
 
 report:
 	tclsh spec/check.tcl

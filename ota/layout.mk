@@ -6,12 +6,19 @@
 #
 #   make build/ota/ota.gds   Magic layout of the three cells and the top from
 #                            ota/ota_sizes.csv (+ *.mag, a GDS per cell, layout.txt)
-#   make ota-drc             kit KLayout DRC, main+extra rules, no density -> build/ota/drc*.txt
-#   make ota-lvs             kit KLayout LVS vs xschem's netlist (or a CDL from the table)
+#   make ota-drc             kit KLayout DRC: main, extra and antenna rules, no density
+#                            (a lone block) -> build/ota/drc*.txt, each naming the decks run
+#   make ota-lvs             kit KLayout LVS vs xschem's netlist (or a CDL from the table),
+#                            each subckt line's port order against the cell's symbol
 #   make ota-ring            guard-ring check of every cell + its self test -> build/ota/ring.txt
 #   make ota-pex             Magic RC extraction + ngspice .op      -> build/ota/ota_pex.spice
 #   make ota-png             picture for the datasheet (gnuplot)    -> ota/ota_layout.png
 #   make ota-faults          planted layout faults, each must be caught -> build/faults/*.txt
+#   make ota-cases           the sign-off's cases past its limits, planted on copies of the
+#                            layout and the reference (tests/signoff_cases.tcl): an antenna
+#                            plate, one 5 nm step under and at/over the Ant.b ratio, a W and
+#                            an L one 5 nm step off, two ports exchanged below and at the top
+#                            -> build/cases/*.txt
 #   make ota-layout-all      all of the above
 
 export PDK := ihp-sg13g2
@@ -30,6 +37,9 @@ OTA_DRC_TXT   := build/ota/drc.txt $(OTA_CELLS:%=build/ota/drc_%.txt)
 OTA_LVS_TXT   := build/ota/lvs.txt $(OTA_CELLS:%=build/ota/lvs_%.txt)
 OTA_FAULTS    := spacing missize open short cmfb_open
 OTA_FAULT_TXT := $(OTA_FAULTS:%=build/faults/%.txt)
+OTA_CASES     := antenna_plate antenna_under antenna_over lvs_w_past lvs_l_past lvs_swap_sub lvs_swap_top
+OTA_CASE_TXT  := $(OTA_CASES:%=build/cases/%.txt)
+OTA_CASE_SRC  := tests/signoff_cases.tcl ota/signoff.tcl ota/lay_lib.tcl ota/ota_files.tcl $(wildcard tcl/ilma/*.tcl)
 
 # one run draws the three cells (each with its own GDS) and then the top
 build/ota/ota.gds: $(OTA_LAYSRC)
@@ -60,7 +70,13 @@ ota/ota_layout.png: build/ota/ota.gds tcl/layout_plot.tcl
 $(OTA_FAULT_TXT): build/faults/%.txt: $(OTA_LAYSRC) ota/signoff.tcl $(OTA_LVSREF)
 	$(OTA_SIGNOFF) fault $*
 
-.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-layout-all
+# one sign-off step (DRC or LVS) on one damaged copy per case
+build/cases/antenna_%.txt: build/ota/ota.gds tests/antenna_plate.py $(OTA_CASE_SRC)
+	tclsh tests/signoff_cases.tcl antenna_$*
+build/cases/lvs_%.txt: build/ota/ota.gds $(OTA_LVSREF) ota/ota_sizes.csv $(wildcard ota/ota*.sym) $(OTA_CASE_SRC)
+	tclsh tests/signoff_cases.tcl lvs_$*
+
+.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases ota-layout-all
 ota-layout: build/ota/ota.gds
 ota-drc: $(OTA_DRC_TXT)
 	$(OTA_SIGNOFF) check $^
@@ -73,4 +89,6 @@ ota-pex: build/ota/pex.txt
 ota-png: ota/ota_layout.png
 ota-faults: $(OTA_FAULT_TXT)
 	$(OTA_SIGNOFF) check $^
-ota-layout-all: ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults
+ota-cases: $(OTA_CASE_TXT)
+	tclsh tests/signoff_cases.tcl check
+ota-layout-all: ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases

@@ -541,7 +541,7 @@ ilma::main ota_datasheet.tcl {
     set lt [expr {[file exists [ilma::root build ota layout.txt]] ? [ilma::slurp [ilma::root build ota layout.txt]] : ""}]
     set ring [kv build ota ring.txt]
     set pex [kv build ota pex.txt]
-    append md "| cell | size (um) | DRC violations (KLayout, main and extra rules, density off) | LVS against the xschem netlist | guard rings around every gate | extraction (Magic, R and C) |\n|---|---|---|---|---|---|\n"
+    append md "| cell | size (um) | DRC violations (KLayout: main, extra and antenna rules; density off) | LVS against the xschem netlist | guard rings around every gate | extraction (Magic, R and C) |\n|---|---|---|---|---|---|\n"
     foreach cell {ota ota_core ota_bias ota_cmfb} {
         set size "not run"
         if {$cell eq "ota"} {

@@ -5,8 +5,10 @@
 # result file; the gates read those files.
 #
 #   tclsh ota/signoff.tcl layout            build/ota/*.mag, ota.gds and a GDS per cell
-#   tclsh ota/signoff.tcl drc ?CELL?        build/ota/drc.txt (CELL ota) or drc_CELL.txt
-#   tclsh ota/signoff.tcl lvs ?CELL?        build/ota/lvs.txt (CELL ota) or lvs_CELL.txt
+#   tclsh ota/signoff.tcl drc ?CELL?        build/ota/drc.txt (CELL ota) or drc_CELL.txt:
+#                                           main, extra and antenna rules, no density
+#   tclsh ota/signoff.tcl lvs ?CELL?        build/ota/lvs.txt (CELL ota) or lvs_CELL.txt:
+#                                           kit LVS, and the port order of the symbols
 #   tclsh ota/signoff.tcl ring              build/ota/ring.txt    ring pass|fail (every cell)
 #   tclsh ota/signoff.tcl pex               build/ota/ota_pex.spice, build/ota/pex.txt
 #   tclsh ota/signoff.tcl png               ota/ota_layout.png
@@ -130,38 +132,73 @@ proc sign::drc_verdict {lyrdb} {
     return [expr {[dict get [drc_read $lyrdb] count] == 0 ? "pass" : "fail"}]
 }
 
+# The kit's decks the DRC step runs, each a part of run_drc.py: main (the rule tables),
+# antenna (--antenna: Ant.a .. Ant.i) and sg13g2_maximal (the extra rules, on unless
+# --disable_extra_rules). density is left out (--no_density): the brief allows it on a
+# lone block only, density and fill being a finished tile's. The gate refuses a result
+# that does not name every deck of drc_decks as run.
+namespace eval sign {
+    variable drc_decks {main antenna sg13g2_maximal}
+    variable drc_off {density}
+}
+
+# The decks run_drc.py ran in a run folder: it starts each deck's KLayout run with a log
+# named after the deck (<layout>_<topcell>_<deck>.log) that names the deck's report.
+proc sign::drc_ran {rundir gds top} {
+    variable drc_decks
+    set ran {}
+    set stem [file rootname [file tail $gds]]
+    foreach f [lsort [glob -nocomplain -directory $rundir ${stem}_${top}_*.log]] {
+        set deck [string range [file rootname [file tail $f]] [string length ${stem}_${top}_] end]
+        if {[regexp "output at: \\S*${stem}_${top}_[string map {. \\.} $deck]\\.lyrdb" [ilma::slurp $f]]} {
+            lappend ran $deck
+        }
+    }
+    # in the order of drc_decks, any other after them
+    set order {}
+    foreach d [concat $drc_decks $ran] { if {$d in $ran && $d ni $order} { lappend order $d } }
+    return $order
+}
+
 proc sign::drc {gds top rundir resfile} {
+    variable drc_decks
+    variable drc_off
     set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
     set t0 [clock milliseconds]
-    # main and extra rules, density off (a lone block always fails density), flat mode
-    # so that each fault is reported once, one worker (the machine is shared)
+    # the main, extra and antenna rules, density off (a lone block always fails density),
+    # flat mode so that each fault is reported once, one worker (the machine is shared)
     set rc [run [file join $rundir run_drc.log] [python] \
         [file join $kit libs.tech klayout tech drc run_drc.py] \
-        --path=$gds --topcell=$top --run_dir=$rundir --no_density --mp=1 --run_mode=flat]
+        --path=$gds --topcell=$top --run_dir=$rundir --antenna --no_density --mp=1 --run_mode=flat]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    # the deck merges its parts into one *_full.lyrdb; never count a rule twice
-    set dbs [glob -nocomplain -directory $rundir *_full.lyrdb]
-    if {![llength $dbs]} { set dbs [glob -nocomplain -directory $rundir *.lyrdb] }
-    if {![llength $dbs]} {
-        sign::result $resfile [list "drc_count -1" "drc fail" "reason: no report database (run_drc.py exit $rc, see $rundir/run_drc.log)"]
+    set ran [drc_ran $rundir $gds $top]
+    # run_drc.py merges the reports of its decks into one *_full.lyrdb once every deck
+    # has ended, and deletes the parts: that one report holds each item once. A lone
+    # part is left only when one deck ran, or when a deck stopped before the merge.
+    set full [glob -nocomplain -directory $rundir *_full.lyrdb]
+    set dbs [expr {[llength $full] ? $full : [glob -nocomplain -directory $rundir *.lyrdb]}]
+    set head [list "cell $top" "gds [file normalize $gds]" \
+        "deck run_drc.py --antenna --no_density --run_mode=flat" \
+        "decks [join $ran]" "decks_off [join $drc_off]" "run_drc_exit $rc" "seconds $dt"]
+    if {[llength $dbs] != 1} {
+        sign::result $resfile [concat [list "drc_count -1" "drc fail"] $head \
+            [list "reason: [llength $dbs] report databases, not one (run_drc.py exit $rc, see $rundir/run_drc.log)"]]
         return
     }
-    set n 0; set rules [dict create]
-    foreach db $dbs {
-        set r [drc_read $db]
-        incr n [dict get $r count]
-        dict for {k v} [dict get $r rules] { dict incr rules $k $v }
+    set r [drc_read [lindex $dbs 0]]
+    set n [dict get $r count]
+    set why {}
+    foreach d $drc_decks {
+        if {$d ni $ran} { lappend why "deck $d did not run" }
     }
-    set lines [list "drc_count $n" "drc [expr {$n == 0 ? "pass" : "fail"}]" \
-        "cell $top" "gds [file normalize $gds]" "deck run_drc.py main+extra rules, --no_density, flat" \
-        "run_drc_exit $rc" "seconds $dt"]
-    dict for {k v} $rules { lappend lines "rule $k $v" }
-    if {$n == 0 && $rc != 0} {
-        lset lines 1 "drc fail"
-        lappend lines "reason: run_drc.py exit $rc with an empty report"
-    }
+    if {[llength $ran] > 1 && ![llength $full]} { lappend why "no merged report: a deck stopped before run_drc.py merged them" }
+    if {$n == 0 && $rc != 0} { lappend why "run_drc.py exit $rc with an empty report" }
+    set ok [expr {$n == 0 && ![llength $why]}]
+    set lines [concat [list "drc_count $n" "drc [expr {$ok ? "pass" : "fail"}]"] $head]
+    dict for {k v} [dict get $r rules] { lappend lines "rule $k $v" }
+    foreach w $why { lappend lines "reason: $w" }
     sign::result $resfile $lines
 }
 
@@ -330,11 +367,41 @@ proc sign::lvs_read {log lvsdb} {
     return [dict create status $status reasons $reasons]
 }
 
-proc sign::lvs {gds top rundir resfile} {
+# The port order of each subckt line of the reference against the interface its users
+# instantiate the cell by: the cell's xschem symbol (ota/CELL.sym), whose pin order
+# xschem's @pinlist follows. The kit's LVS matches the top cell's ports by name, so two
+# ports exchanged on the top's .subckt line pass there; a lower cell's order it sees only
+# through the reference's own call of it. Returns the reasons, one per cell whose order
+# differs or whose subckt or symbol is missing; none when all agree.
+proc sign::port_order {text cells} {
+    set reasons {}
+    foreach c $cells {
+        if {![file exists [ilma::root ota $c.sym]]} { lappend reasons "no symbol ota/$c.sym for .subckt $c"; continue }
+        set want [dict keys [ilma::sch::pins $c.sym [list [ilma::root ota]]]]
+        set got [subckt_pins $text $c]
+        if {$got eq ""} {
+            lappend reasons "no .subckt $c line in the reference"
+        } elseif {$got ne [join $want]} {
+            lappend reasons "port order of .subckt $c ($got) is not that of ota/$c.sym ([join $want])"
+        }
+    }
+    return $reasons
+}
+
+# ref: the reference netlist in place of the flow's (lvs_netlist), "" for the flow's.
+proc sign::lvs {gds top rundir resfile {ref ""}} {
+    variable cells
     set kit [ilma::kit]
     file delete -force $rundir
     file mkdir $rundir
-    lassign [lvs_netlist $rundir] net note
+    if {$ref eq ""} {
+        lassign [lvs_netlist $rundir] net note
+    } else {
+        if {![file exists $ref]} { error "no reference netlist $ref" }
+        lassign [list $ref "given reference"] net note
+    }
+    # the top's reference holds every cell's subckt; a cell alone, its own
+    set ports [port_order [ilma::slurp $net] [expr {$top eq "ota" ? [concat ota $cells] : [list $top]}]]
     if {$top ne "ota"} {
         # a cell alone is compared with its own subckt
         set sub [file join $rundir $top.cdl]
@@ -352,9 +419,12 @@ proc sign::lvs {gds top rundir resfile} {
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set dbs [glob -nocomplain -directory $rundir *.lvsdb]
     set r [lvs_read [file join $rundir run_lvs.log] [expr {[llength $dbs] ? [lindex $dbs 0] : [file join $rundir none.lvsdb]}]]
-    set lines [list "lvs [dict get $r status]" "cell $top" "gds [file normalize $gds]" \
-        "netlist [file normalize $net] ($note)" "run_lvs_exit $rc" "seconds $dt"]
-    foreach x [dict get $r reasons] { lappend lines "reason: $x" }
+    set reasons [concat [dict get $r reasons] $ports]
+    set lines [list "lvs [expr {[llength $reasons] ? "mismatch" : "match"}]" "cell $top" "gds [file normalize $gds]" \
+        "netlist [file normalize $net] ($note)" \
+        "ports [expr {[llength $ports] ? "differ from" : "agree with"}] the symbols' pin order" \
+        "kit_lvs [dict get $r status]" "run_lvs_exit $rc" "seconds $dt"]
+    foreach x $reasons { lappend lines "reason: $x" }
     sign::result $resfile $lines
 }
 
@@ -556,9 +626,10 @@ proc sign::fault {kind} {
 
 # ---------------------------------------------------------------- gate
 # Why one result file fails its gate, "" when it passes. Every term is read on its own:
-# DRC a count of 0 and the word pass; LVS match with no reason line; the ring check
-# pass overall, for each cell it names, with no ring open, and its self test; the
-# extraction pass with an operating point; a fault caught.
+# DRC a count of 0, the word pass, every deck of drc_decks run and no reason line; LVS
+# match with no reason line; the ring check pass overall, for each cell it names, with
+# no ring open, and its self test; the extraction pass with an operating point; a fault
+# caught.
 proc sign::why_fails {f} {
     if {![file exists $f]} { return "missing" }
     set t [ilma::slurp $f]
@@ -566,6 +637,11 @@ proc sign::why_fails {f} {
         drc.txt - drc_*.txt {
             if {![regexp -line {^drc_count 0$} $t]} { return "drc_count [expr {[regexp -line {^drc_count (\S+)} $t -> n] ? $n : "none"}]" }
             if {![regexp -line {^drc pass$} $t]} { return "not drc pass" }
+            if {![regexp -line {^decks (.*)$} $t -> ran]} { return "no decks line: which of the kit's decks ran is unknown" }
+            foreach d $::sign::drc_decks {
+                if {$d ni $ran} { return "deck $d did not run" }
+            }
+            if {[regexp -line {^reason: (.*)$} $t -> r]} { return "reason: $r" }
         }
         lvs.txt - lvs_*.txt {
             if {![regexp -line {^lvs match$} $t]} { return "not lvs match" }

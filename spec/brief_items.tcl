@@ -288,8 +288,8 @@ item layout_ota {kind requirement
         file ota/ota_bias_layout.tcl
         file ota/ota_cmfb_layout.tcl
         file ota/ota_top_layout.tcl
-        test "layout ota*: kit DRC (main + extra rules, no density) counts 0"
-        test "layout ota*: kit LVS matches with pins and device sizes"
+        test "layout ota*: kit DRC (main + extra + antenna rules, no density) counts 0"
+        test "layout ota*: kit LVS matches with pins and device sizes*"
     }}
 item layout_caps {kind requirement
     brief "capacitors in common centroid with dummies;"

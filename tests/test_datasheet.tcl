@@ -125,7 +125,7 @@ ilma::test "datasheet: the figures it shows are the result files' (schematic, ex
         ilma::expect {[cell $l $cell "size (um)"] eq $size} "$cell: [cell $l $cell {size (um)}], layout.txt $size"
     }
     set drc [ilma::results [ilma::root build ota drc.txt]]
-    ilma::expect {[cell $l ota "DRC violations (KLayout, main and extra rules, density off)"] eq [dict get $drc drc_count]} "top DRC"
+    ilma::expect {[cell $l ota "DRC violations (KLayout: main, extra and antenna rules; density off)"] eq [dict get $drc drc_count]} "top DRC"
     # every planted fault's file has its row
     set f [table $md "## Planted faults"]
     foreach ff [glob -nocomplain [ilma::root build faults *.txt]] {

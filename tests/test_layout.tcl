@@ -41,16 +41,20 @@ ilma::test "layout: top ota and its three cells drawn from the size table, Magic
 }
 foreach c [concat ota $cells] {
     set sfx [expr {$c eq "ota" ? "" : "_$c"}]
-    ilma::test "layout $c: kit DRC (main + extra rules, no density) counts 0" {
+    ilma::test "layout $c: kit DRC (main + extra + antenna rules, no density) counts 0" {
         ilma::kit
         set t [product [list build ota drc$sfx.txt]]
         ilma::expect {[line $t drc_count] == 0} "drc_count [line $t drc_count]:\n$t"
         ilma::expect {[line $t drc] eq "pass" && [line $t cell] eq $c} $t
+        # every deck of the kit but density ran: the brief leaves out density alone
+        ilma::expect {[line $t decks] eq "main antenna sg13g2_maximal" && [line $t decks_off] eq "density"} $t
+        ilma::expect {[sign::why_fails [ilma::root build ota drc$sfx.txt]] eq ""} $t
     }
-    ilma::test "layout $c: kit LVS matches with pins and device sizes" {
+    ilma::test "layout $c: kit LVS matches with pins and device sizes, ports in the symbols' order" {
         ilma::kit
         set t [product [list build ota lvs$sfx.txt]]
         ilma::expect {[line $t lvs] eq "match" && [line $t cell] eq $c} $t
+        ilma::expect {[line $t ports] eq "agree with the symbols' pin order"} $t
         ilma::expect {![regexp -line {^reason:} $t]} $t
     }
 }
@@ -228,6 +232,9 @@ ilma::test "sign-off gate: the real results copied pass (DRC, LVS, rings, extrac
 foreach {name step spoilfile spoil} {
     "one DRC item in ota_cmfb only"            drc drc_ota_cmfb.txt {regsub -line {^drc_count 0$} [regsub -line {^drc pass$} $t "drc fail"] "drc_count 1\nrule M2.b 1"}
     "a DRC count of 0 whose deck failed"       drc drc_ota_core.txt {regsub -line {^drc pass$} $t "drc fail\nreason: run_drc.py exit 1 with an empty report"}
+    "the antenna deck not run in ota_core's DRC only" drc drc_ota_core.txt {regsub -line {^decks main antenna } $t "decks main "}
+    "the extra rules not run in the top's DRC only"   drc drc.txt {regsub -line {^(decks .*) sg13g2_maximal$} $t {\1}}
+    "a DRC result naming no decks (ota_bias only)"    drc drc_ota_bias.txt {regsub -line {^decks .*\n} $t ""}
     "a port mismatch in ota_bias's LVS only"   lvs lvs_ota_bias.txt {
         set r [sign::lvs_read [ilma::root tests cases layout_lvs_fail.log.txt] [ilma::root tests cases layout_lvs_port.lvsdb.txt]]
         set x "lvs [dict get $r status]\ncell ota_bias\n"
@@ -245,6 +252,145 @@ foreach {name step spoilfile spoil} {
         set bad [sign::verdicts [planted $step $files [list $spoilfile $spoil]]]
         ilma::expect {[llength $bad] == 1 && [string match "*/$spoilfile: *" [lindex $bad 0]]} "gate said: $bad"
     }
+}
+
+# ---------------------------------------------------------------- cases past the limits
+# Planted on copies by tests/signoff_cases.tcl (make ota-cases) and run through the
+# sign-off's own DRC and LVS steps; read here. A case older than what it copied is stale.
+proc case_result {name} {
+    set t [product [list build cases $name.txt]]
+    set ref [ilma::root build ota ota_lvs.spice]
+    if {[string match lvs_* $name] && [file mtime [ilma::root build cases $name.txt]] < [file mtime $ref]} {
+        error "stale build/cases/$name.txt: older than build/ota/ota_lvs.spice"
+    }
+    return $t
+}
+# the sign-off gate on a case's file (its step's lines under the case's own)
+proc case_gate {name} {
+    set step [expr {[string match lvs_* $name] ? "lvs" : "drc"}]
+    set f [ilma::write [ilma::root build run layout_case_test $name $step.txt] [ilma::slurp [ilma::root build cases $name.txt]]]
+    return [sign::why_fails $f]
+}
+# the Ant.b ratio the case took from the kit's rule values (the case's first word)
+proc limit {t} { lindex [line $t "limit Ant.b"] 0 }
+# the case's net as antenna_plate.py measured it (its own flood fill of the conductors)
+proc net {t key} { line $t "net $key" }
+# phi1's gates in the size table: count and area (W total x L, um2), a figure apart from
+# both the layout and the deck
+proc table_gates {cell pin} {
+    set n 0; set a 0.0
+    foreach r [ota::cell_rows $cell] {
+        if {[dict get $r model] ne "cap_cmim" && [dict get $r g] eq $pin} {
+            incr n [expr {[dict get $r nf] * [dict get $r m]}]
+            set a [expr {$a + [dict get $r w] * [dict get $r l] * [dict get $r m]}]
+        }
+    }
+    return [list $n $a]
+}
+set metals {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2}
+# Each metal's Ant.b rule must report the net's gates exactly when the measured
+# cumulative ratio after that metal is at or past the limit, and no other rule may fire.
+proc antenna_agrees {t} {
+    lassign [table_gates $::case::plate_cell $::case::plate_pin] ng ga
+    ilma::expect {$ng > 0 && [net $t gates] == $ng} "gates on the net [net $t gates], size table $ng"
+    ilma::expect {abs([net $t gate_area_um2] - $ga) < 1e-6} "gate area [net $t gate_area_um2] um2, size table $ga"
+    ilma::expect {[net $t diode_area_um2] == 0} "a diffusion joins the net: Ant.e, not Ant.b, would apply"
+    set lim [limit $t]
+    ilma::expect {[line $t "report_limit Ant.b"] == $lim} "the deck's report says [line $t {report_limit Ant.b}], the rule files $lim"
+    set want 0
+    foreach m $::metals {
+        set over [expr {[net $t ratio_$m] >= $lim}]
+        set got [expr {[regexp -line "^rule Ant.b_$m (\\d+)\$" $t -> k] ? $k : 0}]
+        ilma::expect {$got == ($over ? $ng : 0)} "Ant.b_$m: $got items, ratio [net $t ratio_$m] against $lim, $ng gates"
+        incr want $got
+    }
+    ilma::expect {[line $t drc_count] == $want} "items [line $t drc_count], Ant.b items $want: another rule fired:\n$t"
+    return $want
+}
+source [file join $here signoff_cases.tcl]
+ilma::test "c-antenna: a 3.85 x 100 um metal2 plate on ota_cmfb's phi1 fails the top's DRC on Ant.b, every item counted once" {
+    ilma::kit
+    set t [case_result antenna_plate]
+    ilma::expect {[line $t drc] eq "fail" && [line $t cell] eq "ota" && [line $t dut] eq "ota"} $t
+    ilma::expect {[line $t decks] eq "main antenna sg13g2_maximal"} $t
+    ilma::expect {[net $t plate_area_um2] == 385.0} "plate [net $t plate_um]"
+    set n [antenna_agrees $t]
+    # Metal1 alone is under the limit, Metal2 and every metal above it past: 6 rules
+    ilma::expect {$n == 6 * [lindex [table_gates ota_cmfb phi1] 0]} "$n items"
+    ilma::expect {[case_gate antenna_plate] ne ""} "the gate passed it"
+}
+ilma::test "antenna gate: the plate one 5 nm step under the deck's Ant.b ratio passes ota_cmfb's DRC, one step longer fails" {
+    ilma::kit
+    set u [case_result antenna_under]
+    set o [case_result antenna_over]
+    set lim [limit $u]
+    ilma::expect {$lim == [limit $o] && $lim > 0} "limits $lim, [limit $o]"
+    ilma::expect {[net $u ratio_TopMetal2] < $lim && [net $o ratio_TopMetal2] >= $lim} "ratios [net $u ratio_TopMetal2], [net $o ratio_TopMetal2], limit $lim"
+    # the two plates differ by one 5 nm step of their length, nothing else
+    ilma::expect {[regexp {^\((\S+),(\S+);(\S+),(\S+)\)$} [net $u plate_um] -> ux1 uy1 ux2 uy2]} [net $u plate_um]
+    ilma::expect {[regexp {^\((\S+),(\S+);(\S+),(\S+)\)$} [net $o plate_um] -> ox1 oy1 ox2 oy2]} [net $o plate_um]
+    ilma::expect {$ux1 == $ox1 && $ux2 == $ox2 && $uy2 == $oy2 && abs(($uy1 - $oy1) - 0.005) < 1e-9} "plates [net $u plate_um], [net $o plate_um]"
+    ilma::expect {[line $u drc] eq "pass" && [line $u drc_count] == 0 && [line $u dut] eq "ota_cmfb"} $u
+    ilma::expect {[case_gate antenna_under] eq ""} $u
+    ilma::expect {[antenna_agrees $u] == 0} $u
+    ilma::expect {[line $o drc] eq "fail" && [line $o dut] eq "ota_cmfb"} $o
+    ilma::expect {[antenna_agrees $o] > 0} $o
+}
+
+# LVS: the four damages of ../shared/cases/c-lvs-damage, each alone on a copy of the
+# reference; each a mismatch, and the port check names the damaged subckt alone
+foreach {name sub what} {
+    lvs_w_past   ota_core "device M1 (input pair): w one 5 nm step up"
+    lvs_l_past   ota_core "device M5 (n cascode): l one 5 nm step up"
+    lvs_swap_sub ota_core "the .subckt ota_core line: its outputs * exchanged"
+    lvs_swap_top ota      "the .subckt ota line (the top): its inputs * exchanged"
+} {
+    ilma::test "c-lvs-damage $name: one damage in subckt $sub of a copy of the reference is an LVS mismatch" {
+        ilma::kit
+        set t [case_result $name]
+        ilma::expect {[line $t lvs] eq "mismatch" && [line $t cell] eq "ota"} $t
+        ilma::expect {[string match "*$what*" [line $t planted]]} $t
+        ilma::expect {[case_gate $name] ne ""} "the gate passed it"
+        set old [line $t old]; set new [line $t new]
+        set ports [regexp -all -inline -line {^reason: port order of \.subckt (\S+) .*$} $t]
+        switch $name {
+            lvs_w_past - lvs_l_past {
+                set k [expr {$name eq "lvs_w_past" ? "w" : "l"}]
+                ilma::expect {[regexp "(?:^|\\s)$k=(\\S+)u" $old -> a] && [regexp "(?:^|\\s)$k=(\\S+)u" $new -> b]} "$old / $new"
+                ilma::expect {abs($b - $a - 0.005) < 1e-9} "$k $a -> $b"
+                set K [string toupper $k]
+                ilma::expect {[regexp -line "^reason: device \\S+: property mismatch, .*$K layout (\[0-9.eE+-\]+) schematic (\[0-9.eE+-\]+)" $t -> la sb] && abs($la - $a) < 1e-9 && abs($sb - $b) < 1e-9} $t
+                ilma::expect {![llength $ports] && [line $t ports] eq "agree with the symbols' pin order"} $t
+            }
+            default {
+                ilma::expect {[regexp {^\.subckt (\S+) } $old -> c] && $c eq $sub} $old
+                ilma::expect {[lsort [split $old]] eq [lsort [split $new]] && $old ne $new} "$old / $new"
+                ilma::expect {[llength $ports] == 2 && [lindex $ports 1] eq $sub} "port reasons: $ports"
+            }
+        }
+    }
+}
+
+# The port check alone, on the flow's reference: unchanged it agrees; each subckt in turn
+# with two ports exchanged is named, alone; a missing subckt and a missing symbol too.
+ilma::test "LVS port order: each subckt alone with two ports exchanged is named, the others pass" {
+    ilma::kit
+    set ref [ilma::slurp [ilma::root build ota ota_lvs.spice]]
+    set all [concat ota $::sign::cells]
+    ilma::expect {[sign::port_order $ref $all] eq ""} [sign::port_order $ref $all]
+    foreach c $all {
+        set pins [sign::subckt_pins $ref $c]
+        foreach {i j} {0 1 end-1 end} {
+            set sw [lreplace [lreplace $pins $i $i [lindex $pins $j]] $j $j [lindex $pins $i]]
+            set t [regsub -line "^\\.subckt $c .*\$" $ref ".subckt $c [join $sw]"]
+            set r [sign::port_order $t $all]
+            ilma::expect {[llength $r] == 1 && [string match "port order of .subckt $c (*" [lindex $r 0]]} "$c $i/$j: $r"
+        }
+    }
+    set r [sign::port_order [regsub -line {^\.subckt ota_bias .*$} $ref "* gone"] $all]
+    ilma::expect {$r eq "{no .subckt ota_bias line in the reference}"} $r
+    set r [sign::port_order $ref {nosuchcell}]
+    ilma::expect {$r eq "{no symbol ota/nosuchcell.sym for .subckt nosuchcell}"} $r
 }
 
 # ---------------------------------------------------------------- unknown kit

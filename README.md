@@ -132,9 +132,19 @@ phases, cap_cmim and hv switches).
    `ota/ota_top_layout.tcl` draw the cells in Magic from `ota_sizes.csv` (matched
    devices interleaved with dummies, PMOS in n-wells inside n+ rings, each cell inside a
    p+ ring, common procedures in `ota/lay_lib.tcl`); `ota/signoff.tcl` runs the kit's
-   KLayout DRC (main and extra rules, density off) and LVS against xschem's netlist for
-   the top and each cell, the ring check (`ota/ring_check.py`), Magic's RC extraction of
-   the top, and the planted layout faults; the benches run again on the extraction.
+   KLayout DRC and LVS against xschem's netlist for the top and each cell, the ring
+   check (`ota/ring_check.py`), Magic's RC extraction of the top, and the planted layout
+   faults; the benches run again on the extraction. DRC runs every deck of the kit's
+   `run_drc.py` but density: main, the extra rules (`sg13g2_maximal`) and the antenna
+   rules (`--antenna`: Ant.a .. Ant.i); density and fill belong to a finished tile, the
+   brief's one exception for a lone block. Each result file names the decks that ran
+   (`decks`), and the gate refuses one that misses any of the three. The items are
+   counted in the one report `run_drc.py` merges from its decks. LVS also holds each
+   `.subckt` line of the reference against the cell's xschem symbol (`ota/CELL.sym`), the
+   pin order every user instantiates the cell by: the kit matches the top's ports by name,
+   so two ports exchanged in the top's line would pass it. `make ota-cases`
+   (`tests/signoff_cases.tcl`) plants the sign-off's cases past its limits on copies of
+   the layout and the reference and runs them through the same DRC and LVS steps.
 6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` with its plots (`ota/plots/`)
    from the results: the figures before and after extraction at each corner, their
    independent checks, the targets, Monte Carlo, the layout and the planted faults. It
@@ -211,6 +221,10 @@ phases, cap_cmim and hv switches).
 | CMFB net opened | the top schematic (`ota/ota_fault.tcl cmfb_open`: the sinks' gates apart from the CMFB's output) | the clocked CMFB bench: output common mode out of its limit, every corner | caught |
 | CMFB net opened | the top layout (the wire from ota_cmfb to ota_core cut); the core layout (the sinks' gates off the cmfb trunk) | KLayout LVS | caught |
 | two nets shorted (vcn to cmfb) | OTA core layout | KLayout LVS | caught |
+| an antenna plate (`../shared/cases/c-antenna`: 3.85 x 100 um of metal2 on ota_cmfb's phi1, which drives gates only) | a copy of the top's GDS (`tests/antenna_plate.py`, KLayout) | KLayout DRC, antenna deck: Ant.b on Metal2 .. TopMetal2, 4 gates each, 24 items | caught |
+| the antenna ratio's edge: the same plate one 5 nm step under the deck's Ant.b ratio (200, from the kit's rule values), and one step longer | a copy of the GDS; DRC of ota_cmfb | KLayout DRC: the first passes (ratio 199.99 by the case's own flood fill of the net), the second fails (200.03) | caught |
+| a device's W, then another's L, one 5 nm step off (`../shared/cases/c-lvs-damage`: the first input-pair and n-cascode devices by their role) | a copy of the LVS reference | KLayout LVS (property W, L) | caught |
+| two ports exchanged on a `.subckt` line: the core's outputs, the top's inputs | a copy of the LVS reference | KLayout LVS (the core's); the port order against the cell's symbol (both) | caught |
 | behavioural integrator gain off by 10 % | `beh_run.tcl -gain1 1.1` | agreement with the reference loop (same bits for 256 cycles, states within 1 mV) | caught |
 | behavioural OTA's output limit halved; its slew rate 1.5 x and 1/1.5 x | a copy of `beh_params.csv` (`ILMA_BEH_PARAMS`), and the model's own derivation | the behavioural OTA on the OTA's benches against its parameters and records | caught |
 | behavioural comparator's offset 1 mV up or down; 0.2 V | a copy of `beh_params.csv` | the static decision bench; the budget figure it claims | caught |
@@ -223,7 +237,8 @@ a device mis-sized, the CMFB net opened, two nets shorted) must be caught. Each 
 cases just past its limit on each side that must fail and just inside that pass, and
 every check over several corners, views, cells, rings, table points, phase ends or
 states has a planted case in which one item alone is just past (tests/test_spec.tcl:
-one row at one corner and view; test_layout.tcl: one cell's DRC, LVS, ring; test_devices:
+one row at one corner and view; test_layout.tcl: one cell's DRC, LVS, ring, one deck not
+run, one subckt's port order; test_devices:
 one table point; test_ota: one corner of a fault, one device's saturation, one phase end).
 
 ## The specification, the not-met list and a release
