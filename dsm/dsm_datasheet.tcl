@@ -15,6 +15,13 @@ namespace eval dsmds {
 }
 
 proc dsmds::have {f} { file exists $f }
+# The row of a switch's greatest simulated resistance over the corners (its rows of the
+# on-resistance table), "" for none; and the least and greatest of a list of numbers.
+# Both held on unequal inputs in both orders by tests/test_extremes.tcl.
+proc dsmds::worst_row {rows} {
+    lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a r_sim] < [dict get $b r_sim] ? -1 : 1}}}} $rows] 0
+}
+proc dsmds::span {l} { list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 proc dsmds::res {f} { ilma::results $f }
 
 # PSD lines "bin f/fs dBFS" of a record's last NFFT cycles
@@ -113,7 +120,7 @@ proc dsmds::main {out} {
     dict for {role r} [dsmx::switches] {
         set w {}
         foreach x $rr { if {[dict get $x role] eq $role} { lappend w $x } }
-        set w [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a r_sim] < [dict get $b r_sim] ? -1 : 1}}}} $w] 0]
+        set w [worst_row $w]
         append md [format "| %s | %s | %s / %s | %s..%s | %s | %s | %s | %.0f |\n" $role [dict get $r kind] [dict get $r wn] [dict get $r wp] \
             [dict get $r vlo] [dict get $r vhi] [dict get $r cap] \
             [expr {$w eq "" ? "-" : "[format %.1f [expr {[dict get $w r_sim] / 1e3}]] ([dict get $w corner])"}] \
@@ -195,7 +202,7 @@ proc dsmds::main {out} {
         }
         if {[llength $mins]} {
             append md [format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs three such records (the corners) and two of half their length (the agreement's and the fault's) beside the rest of the flow on two cores.\n\n" \
-                [tcl::mathfunc::min {*}$mins] [tcl::mathfunc::max {*}$mins] [tcl::mathfunc::min {*}$ppc] [tcl::mathfunc::max {*}$ppc]]
+                {*}[span $mins] {*}[span $ppc]]
         }
     } else { append md "No benchmark (make loop-bench).\n\n" }
     ilma::write $out $md

@@ -120,6 +120,20 @@ proc dsmsize::ron_curve {sw vlo vhi vdd corner temp {n 23}} {
 
 proc dsmsize::rmax {curve} { tcl::mathfunc::max {*}[lmap p $curve {lindex $p 1}] }
 proc dsmsize::rmin {curve} { tcl::mathfunc::min {*}[lmap p $curve {lindex $p 1}] }
+# A switch's resistance over the corners, curves {corner curve ...}: {R corner dtau}, R
+# the greatest resistance of any curve over its range and corner that curve's, dtau the
+# greatest change of R C over one curve's range (the tracking lag's).
+proc dsmsize::worst_of {curves C} {
+    set worst 0.0; set worst_c {}; set dtau 0.0
+    foreach {ct cv} $curves {
+        set r [rmax $cv]
+        if {$r > $worst} { set worst $r; set worst_c $ct }
+        set dtau [expr {max($dtau, ($r - [rmin $cv]) * $C)}]
+    }
+    list $worst $worst_c $dtau
+}
+# The least of the tail's margins over the corners, items {corner margin}: {corner margin}.
+proc dsmsize::least_margin {l} { lindex [lsort -real -index 1 $l] 0 }
 proc dsmsize::wround {w} {
     variable wgrid; variable wmin
     expr {max($wmin, ceil($w / $wgrid - 1e-9) * $wgrid)}
@@ -153,14 +167,12 @@ proc dsmsize::fit {kind vlo vhi vdd C rlim duty fb corners} {
     set first 1
     while {$w <= 50} {
         set sw [dict create wn [expr {$kind eq "p" ? 0 : $w}] wp [expr {$kind eq "n" ? 0 : ($kind eq "p" ? $w : [wround [expr {$w * $ratio}]])}]]
-        set worst 0.0; set worst_c {}; set dtau 0.0
+        set curves {}
         foreach ct $corners {
             lassign $ct c t
-            set cv [ron_curve $sw $vlo $vhi $vdd $c $t [expr {$vlo == $vhi ? 1 : 23}]]
-            set r [rmax $cv]
-            if {$r > $worst} { set worst $r; set worst_c $ct }
-            set dtau [expr {max($dtau, ($r - [rmin $cv]) * $C)}]
+            lappend curves $ct [ron_curve $sw $vlo $vhi $vdd $c $t [expr {$vlo == $vhi ? 1 : 23}]]
         }
+        lassign [worst_of $curves $C] worst worst_c dtau
         set lag [expr {2.0 * $pi * $fb * $dtau}]
         set ok [expr {$worst <= $rlim}]
         if {$duty eq "track"} { set ok [expr {$ok && 20.0 * log10(max($lag, 1e-30)) <= $track_db}] }
@@ -311,15 +323,14 @@ ilma::main dsm_size.tcl {
         set p1 [ilma::table::at_density sg13_hv_pmos [expr {[dict get $dv(M1) l] * 1e-6}] [expr {$i1 / ([dict get $dv(M1) w] * 1e-6)}] -corner $c -temp $t]
         set p0 [ilma::table::at_density sg13_hv_pmos [expr {[dict get $dv(M0) l] * 1e-6}] [expr {2.0 * $i1 / ([dict get $dv(M0) w] * 1e-6)}] -corner $c -temp $t]
         set k [dict get $p1 gmb_gm]
-        set vdsat [expr {max(2.0 / [dict get $p0 gmid], 4.5 * $kT)}]
+        set vdsat [ota::vdsat_est [dict get $p0 gmid] $kT]
         foreach v [list $vicm $vcm] {
             set vs [expr {($v + [dict get $p1 Vgs] + $k * $vdd) / (1.0 + $k)}]
             dict lappend tails $v [list "$c@${t}C" [expr {$vdd - $vs - $vdsat}]]
         }
     }
-    proc worstm {l} { lindex [lsort -real -index 1 $l] 0 }
-    lassign [worstm [dict get $tails $vicm]] tail_c tail_m
-    lassign [worstm [dict get $tails $vcm]] tail_cv tail_mv
+    lassign [dsmsize::least_margin [dict get $tails $vicm]] tail_c tail_m
+    lassign [dsmsize::least_margin [dict get $tails $vcm]] tail_cv tail_mv
     # the NMOS switches' gate drive at vicm, the worst corner
     set pts [dsmsize::points sg13_hv_nmos [expr {[ilma::lmin sg13_hv_nmos] * 1e-6}] mos_ss 85]
     lassign [dsmsize::body $pts] gamma vth0

@@ -206,13 +206,7 @@ rusage all
         }
         # the references on the pins at the end of each integrating phase (the instant
         # phi2e falls, half a period after the states' instant), against the sources'
-        set vref [dict get $sizes vref]
-        set ev 0.0
-        for {set i 0} {$i < $N - 1} {incr i} {
-            set e [expr {abs([lindex [lindex $rows [expr {4 * $i + 2}]] 7] - $vref)}]
-            if {$e > $ev} { set ev $e }
-        }
-        lappend cur vref_err_max [format %.6g $ev]
+        lappend cur vref_err_max [format %.6g [vref_err_max $rows $N [dict get $sizes vref]]]
     }
     set lt [ilma::slurp $log]
     set pts [expr {[regexp {Accepted timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
@@ -228,6 +222,19 @@ rusage all
     dict for {k v} $info { append t "$k $v\n" }
     ilma::write [file join $out run.txt] $t
     return $info
+}
+
+# The references' largest error on the pins over a record's first N - 1 cycles: rows
+# (samples.txt's lines, four a cycle), column 7 of cycle i's row 4 i + 2 (the instant
+# phi2e falls) against vref. Held on unequal errors in both orders by
+# tests/test_extremes.tcl.
+proc behrun::vref_err_max {rows N vref} {
+    set ev 0.0
+    for {set i 0} {$i < $N - 1} {incr i} {
+        set e [expr {abs([lindex [lindex $rows [expr {4 * $i + 2}]] 7] - $vref)}]
+        if {$e > $ev} { set ev $e }
+    }
+    return $ev
 }
 
 # The transistor view's deck: the corner's models and temperature, the package's R and L

@@ -225,6 +225,16 @@ proc nchk::band_grid {f} {
 
 proc nchk::mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
 proc nchk::db {a b} { expr {10.0 * log10($a / $b)} }
+# The deviation of the largest magnitude, with its sign: items {deviation where ...}.
+# {deviation where}, the first of equals; {0.0 ""} for none. The check's verdict takes
+# the model's over the band, its record every such largest (tests/test_extremes.tcl).
+proc nchk::largest {items} {
+    set worst 0.0; set at ""
+    foreach {d f} $items {
+        if {$at eq "" || abs($d) > abs($worst)} { set worst $d; set at $f }
+    }
+    list $worst $at
+}
 
 # The deck of one record: sources in microvolts (unit), the output d in volts.
 proc nchk::deck {name ts nsteps seed w2 bank} {
@@ -428,12 +438,7 @@ proc nchk::main {argv} {
     lappend pts $fmax [at $sp $fmax]
     set band_dev {}
     foreach m [list $m1 $ma] {
-        set worst 0.0; set at ""
-        foreach {f s} $pts {
-            set d [db [model $m $f] $s]
-            if {$at eq "" || abs($d) > abs($worst)} { set worst $d; set at $f }
-        }
-        lappend band_dev [list $worst $at]
+        lappend band_dev [largest [concat {*}[lmap {f s} $pts {list [db [model $m $f] $s] $f}]]]
     }
     set mband [lindex $band_dev [expr {[dict get $o model] eq "alpha" ? 1 : 0}] 0]
     set verdict [expr {[loop::noise_gate [concat $devs_tran [list $mband]] $tol_db] ? "pass" : "fail"}]
@@ -458,7 +463,7 @@ proc nchk::main {argv} {
             nseg_$name [dict get $r nseg] segments_$name [expr {[dict get $r n] / [dict get $r nseg]}] \
             points_$name [dict get $r points] spice_seconds_$name [dict get $r seconds]
     }
-    set wt 0.0; set wat ""; set wm 0.0; set wmat ""; set wa 0.0; set waat ""; set sc 0.0
+    foreach q {dev_tran dev_model dev_alpha scatter} { set dev($q) {} }
     foreach f $freqs {
         set e [dict get $res $f]
         set k [format %.0f $f]
@@ -469,11 +474,12 @@ proc nchk::main {argv} {
             lassign [dict get $e alt] an ad as
             lappend L alt_record_$k $an alt_dev_tran_$k [format %.3f $ad] alt_scatter_$k [format %.3f $as]
         }
-        if {$wat eq "" || abs([dict get $e dev_tran]) > abs($wt)} { set wt [dict get $e dev_tran]; set wat $k }
-        if {$wmat eq "" || abs([dict get $e dev_model]) > abs($wm)} { set wm [dict get $e dev_model]; set wmat $k }
-        if {$waat eq "" || abs([dict get $e dev_alpha]) > abs($wa)} { set wa [dict get $e dev_alpha]; set waat $k }
-        set sc [expr {max($sc, [dict get $e scatter])}]
+        foreach q {dev_tran dev_model dev_alpha scatter} { lappend dev($q) [dict get $e $q] $k }
     }
+    lassign [largest $dev(dev_tran)] wt wat
+    lassign [largest $dev(dev_model)] wm wmat
+    lassign [largest $dev(dev_alpha)] wa waat
+    lassign [largest $dev(scatter)] sc
     lassign [lindex $band_dev 0] bm bmat
     lassign [lindex $band_dev 1] ba baat
     lappend L dev_tran_max [format %.3f $wt] dev_tran_max_at $wat \

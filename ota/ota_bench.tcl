@@ -366,7 +366,7 @@ repeat $runs
   reset
   $sweep
   $gainvecs
-  let amin = vecmin(adb)
+  [ota::least_ctl adb amin]
   let a0 = adb\[$mid\]
   let vos = vid\[$mid\]
   let ivdd = -vdd#branch\[$mid\]
@@ -404,13 +404,6 @@ end
             if {round($np) != $nsw + 1} { error "$dir/mc.txt: sample $k swept [expr {round($np)}] points, not [expr {$nsw + 1}]" }
             lappend vs $v; lappend gs $g; lappend is $i; lappend ms $m
         }
-        proc stats {l} {
-            set n [llength $l]; set s 0.0
-            foreach x $l { set s [expr {$s + $x}] }
-            set mu [expr {$s / $n}]; set q 0.0
-            foreach x $l { set q [expr {$q + ($x-$mu)**2}] }
-            return [list $mu [expr {sqrt($q / ($n - 1))}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
-        }
         # the offset's own check: the same bench on the nominal models, each device's
         # parameters moved by their sigma one at a time (started from the nominal solution
         # at vod = 0), and each sample's offset as those sensitivities predict it from the
@@ -430,7 +423,7 @@ end
             lassign [ota::offset::linear_sigma $sens] slin shares
             dict set res vos_nom [dict get $sens nom]
             dict set res vos_lin_sigma $slin
-            lassign [stats $preds] m s
+            lassign [ota::stats $preds] m s
             dict set res vos_pred_sigma $s
             set q 0.0
             foreach a $vs b $preds { set q [expr {$q + ($a - $b)**2}] }
@@ -454,26 +447,25 @@ end
                 lassign $line k v g i m
                 set k [expr {int($k)}]
                 dict create run $k vos $v vos_pred [expr {[llength $preds] ? [lindex $preds $k] : ""}] a0_db $g ivdd $i amin_db $m}]
-        lassign [stats $vs] m s lo hi
+        lassign [ota::stats $vs] m s lo hi
         dict set res mc_runs [llength $vs]
         dict set res vos_mean $m; dict set res vos_sigma $s
-        dict set res vos_absmax [expr {max(abs($lo), abs($hi))}]
-        lassign [stats $gs] m s lo hi
+        dict set res vos_absmax [ota::absmax $vs]
+        lassign [ota::stats $gs] m s lo hi
         dict set res a0_mean $m; dict set res a0_sigma $s; dict set res a0_min $lo; dict set res a0_max $hi
-        lassign [stats $is] m s lo hi
+        lassign [ota::stats $is] m s lo hi
         dict set res ivdd_mean $m; dict set res ivdd_sigma $s
-        lassign [stats $ms] m s lo hi
+        lassign [ota::stats $ms] m s lo hi
         dict set res gain_swing $swing
         dict set res amin_mean $m; dict set res amin_sigma $s; dict set res amin_min $lo; dict set res amin_max $hi
     }
     if {$bench eq "swing"} {
         set rows [columns $dir/curve.txt]
         if {[llength $rows] != $nsw + 1} { error "$dir/curve.txt: [llength $rows] points where the sweep has [expr {$nsw + 1}]" }
-        set imin 0
+        set imin [ota::least_gain_row $rows]
         set csv {}
         foreach r $rows {
             lassign $r tg vod vid adb
-            if {$adb < [lindex $rows $imin 3]} { set imin [llength $csv] }
             lappend csv [dict create vod_target $tg vod $vod vid $vid gain_db $adb]
         }
         dict set res gain_swing $swing
@@ -485,19 +477,8 @@ end
             dict set res a_${k}_db $adb; dict set res vod_$k $vod; dict set res vid_$k $vid
         }
         ilma::csv_write [ilma::root build ota res $name.csv] {vod_target vod vid gain_db} $csv
-        # the output's limit on each side: the first point out from the centre whose gain
-        # is 20 dB below the centre's; the sweep's end if none is
-        set wrows [columns $dir/wide.txt]
-        set a0 [lindex $rows [expr {$nsw / 2}] 3]
-        set mid [expr {[llength $wrows] / 2}]
-        foreach {k dir_} {lim_pos 1 lim_neg -1} {
-            set lim [expr {abs([lindex $wrows [expr {$dir_ > 0 ? "end" : 0}] 1])}]
-            for {set i $mid} {$i >= 0 && $i < [llength $wrows]} {incr i $dir_} {
-                if {[lindex $wrows $i 3] < $a0 - 20.0} { set lim [expr {abs([lindex $wrows $i 1])}]; break }
-            }
-            dict set res vod_$k $lim
-        }
-        dict set res vod_lim [expr {min([dict get $res vod_lim_pos], [dict get $res vod_lim_neg])}]
+        # the output's limit on each side, 20 dB under the centre's gain, and the smaller
+        set res [dict merge $res [ota::out_limits [columns $dir/wide.txt] [lindex $rows [expr {$nsw / 2}] 3]]]
     }
     if {$bench eq "slew"} {
         set w [columns $dir/wave.txt]
@@ -514,10 +495,7 @@ end
         # The charge reaches the output through ci1 at once, before the OTA answers: the
         # output first kicks against the step. The OTA slews from that extreme, so the
         # slew rate is read on the way from the kick to the final value.
-        set k 0
-        for {set i 1} {$i < $n} {incr i} {
-            if {$sg * [lindex $w $i 1] < $sg * [lindex $w $k 1]} { set k $i }
-        }
+        set k [ota::kick_row $w $sg]
         set vk [lindex $w $k 1]
         # time of the first crossing of level after sample k, interpolated
         proc cross {w k level sg} {
@@ -570,8 +548,7 @@ end
         }
         # the white floor: the lowest density between 10 kHz and 10 MHz (above, the
         # open-loop gain's roll-off lifts the input-referred output noise)
-        set white inf
-        foreach r $sp { lassign $r f v; if {$f >= 1e4 && $f <= 1e7} { set white [expr {min($white, $v)}] } }
+        set white [ota::white_floor $sp 1e4 1e7]
         # the 1/f corner: where the density's square falls to twice the white floor's
         set fc [lindex $sp end 0]
         foreach r $sp { lassign $r f v; if {$v * $v <= 2.0 * $white * $white} { set fc $f; break } }
@@ -606,8 +583,9 @@ end
             lappend dms $dm
         }
         dict set res psrr_runs [llength $dms]
-        dict set res psrr_dm_min [tcl::mathfunc::min {*}$dms]
-        dict set res psrr_dm_max [tcl::mathfunc::max {*}$dms]
+        lassign [ota::stats $dms] - - worst best
+        dict set res psrr_dm_min $worst
+        dict set res psrr_dm_max $best
     }
     if {$bench eq "cmloop"} {
         ilma::csv_write [ilma::root build ota res $name.csv] {f t_db t_deg} \

@@ -125,6 +125,44 @@ proc ds::rel {from to} {
     return [join [concat $up [lrange $b $i end]] /]
 }
 
+# The least, greatest and worst values the datasheet reports, each a procedure that
+# tests/test_extremes.tcl holds on unequal inputs in both orders.
+# The independent checks' largest difference: pairs {figure check where}, the difference
+# abs, or rel (over the larger magnitude of the two). {difference where}; {} for no pair.
+proc ds::largest_diff {pairs mode} {
+    set worst ""; set at ""
+    foreach p $pairs {
+        lassign $p a b where
+        set d [expr {$mode eq "rel" ? abs($a - $b) / max(abs($a), abs($b)) : abs($a - $b)}]
+        if {$worst eq "" || $d > $worst} { set worst $d; set at $where }
+    }
+    if {$worst eq ""} { return {} }
+    list $worst $at
+}
+# The value of the largest magnitude, with its sign: items {value where}. {value where};
+# {} for none.
+proc ds::largest_abs {items} {
+    set worst ""; set at ""
+    foreach it $items {
+        lassign $it v where
+        if {$worst eq "" || abs($v) > abs($worst)} { set worst $v; set at $where }
+    }
+    if {$worst eq ""} { return {} }
+    list $worst $at
+}
+# The least value: items {value where}. {value where}; {} for none.
+proc ds::least {items} {
+    set low ""; set at ""
+    foreach it $items {
+        lassign $it v where
+        if {$low eq "" || $v < $low} { set low $v; set at $where }
+    }
+    if {$low eq ""} { return {} }
+    list $low $at
+}
+# The least and the greatest of a list of numbers: {least greatest}.
+proc ds::span {l} { list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
+
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} return
 
 ilma::main ota_datasheet.tcl {
@@ -480,18 +518,18 @@ ilma::main ota_datasheet.tcl {
     append md "| figure | check | tolerance | largest difference (corner/view) | within | why |\n|---|---|---|---|---|---|\n"
     foreach chk $::ota_checks {
         lassign $chk fig fb cfig cb tol mode why
-        set worst ""; set at ""; set ok 1; set n 0
+        set pairs {}; set ok 1
         foreach v {sch pex} {
             foreach c $corners {
                 set a [get [res ota_${fb}_${c}_$v] $fig]
                 set b [get [res ota_${cb}_${c}_$v] $cfig]
                 if {![num $a] || ![num $b]} continue
-                incr n
-                set d [expr {$mode eq "rel" ? abs($a - $b) / max(abs($a), abs($b)) : abs($a - $b)}]
-                if {$worst eq "" || $d > $worst} { set worst $d; set at $c/$v }
+                lappend pairs [list $a $b $c/$v]
                 if {![ilma::agree $a $b $tol $mode]} { set ok 0 }
             }
         }
+        set n [llength $pairs]
+        lassign [ds::largest_diff $pairs $mode] worst at
         if {!$n} {
             set shown "not run"; set within "not run"
         } else {
@@ -621,22 +659,23 @@ ilma::main ota_datasheet.tcl {
         [format %.1f [expr {$fc * 1e-3}]] kHz, lies inside the 10 kHz band."}]"
     }
     # the clocked CMFB's own offset: its steady state against vocm, both views
-    set worst ""; set at ""; set offs {}
+    set offs {}; set items {}
     foreach v {sch pex} {
         foreach c $corners {
             set h [get [res ota_cmfb_${c}_$v] cm_hold_state]
             if {![num $h]} continue
             set o [expr {$h - [dict get $pv vocm]}]
             dict lappend offs $v $o
-            if {$worst eq "" || abs($o) > abs($worst)} { set worst $o; set at $c/$v }
+            lappend items [list $o $c/$v]
         }
     }
+    lassign [ds::largest_abs $items] worst at
     if {$worst ne ""} {
         set rng {}
         foreach v {sch pex} {
             if {![dict exists $offs $v]} continue
-            set l [dict get $offs $v]
-            lappend rng "[format %+.1f [expr {[tcl::mathfunc::min {*}$l] * 1e3}]]..[format %+.1f [expr {[tcl::mathfunc::max {*}$l] * 1e3}]] mV ($v)"
+            lassign [ds::span [dict get $offs $v]] lo hi
+            lappend rng "[format %+.1f [expr {$lo * 1e3}]]..[format %+.1f [expr {$hi * 1e3}]] mV ($v)"
         }
         lappend lim "**Charge injection of the CMFB's switches.** The clocked CMFB holds the output\
         common mode off vocm by [join $rng {, }], the largest [format %+.1f [expr {$worst * 1e3}]] mV\
@@ -645,13 +684,14 @@ ilma::main ota_datasheet.tcl {
         cm_err_max ([format %.0f [expr {[dict get $pv cm_err_max] * 1e3}]] mV) and is taken from\
         the outputs' headroom."
     }
-    set pmin ""; set pat ""
+    set pms {}
     foreach v {sch pex} {
         foreach c $corners {
             set p [get [res ota_ac_${c}_$v] pm]
-            if {[num $p] && ($pmin eq "" || $p < $pmin)} { set pmin $p; set pat $c/$v }
+            if {[num $p]} { lappend pms [list $p $c/$v] }
         }
     }
+    lassign [ds::least $pms] pmin pat
     if {$pmin ne ""} {
         set row [ilma::spec::row ota_pm]
         lappend lim "**Phase margin after extraction.** The least phase margin,\

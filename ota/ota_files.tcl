@@ -128,3 +128,87 @@ proc ota::cm_reading {errs lim} {
 proc ota::cm_verdict {err_last settle err_max settle_max} {
     expr {$err_last <= $err_max && $settle <= $settle_max ? "pass" : "fail"}
 }
+
+# --- the benches' readings: the least, greatest and worst values they report ---------
+# Each selection is a procedure of its own, which ota_bench.tcl calls and
+# tests/test_extremes.tcl holds on unequal inputs in both orders, so that a min in place
+# of a max (or the first side for the other) fails there even where this symmetric cell
+# gives both sides alike.
+
+# The mean, the sample standard deviation, the least and the greatest of a list of two or
+# more samples: {mean sigma least greatest}.
+proc ota::stats {l} {
+    set n [llength $l]; set s 0.0
+    foreach x $l { set s [expr {$s + $x}] }
+    set mu [expr {$s / $n}]; set q 0.0
+    foreach x $l { set q [expr {$q + ($x-$mu)**2}] }
+    return [list $mu [expr {sqrt($q / ($n - 1))}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l]]
+}
+
+# The largest magnitude among samples of either sign (the Monte Carlo's max abs offset).
+proc ota::absmax {l} {
+    lassign [stats $l] - - lo hi
+    expr {max(abs($lo), abs($hi))}
+}
+
+# The swing bench's servo sweep, rows {vod_target vod vid gain_db} in target order: the
+# row of the least incremental gain (the first of equals), the ota_gain row's figure.
+proc ota::least_gain_row {rows} {
+    set imin 0
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 3] < [lindex $rows $imin 3]} { set imin $i }
+    }
+    return $imin
+}
+
+# The ngspice lines that set out to the least value of vec (the Monte Carlo's least gain
+# of one sample over the swing).
+proc ota::least_ctl {vec out} { return "let $out = vecmin($vec)" }
+
+# The output's limit on each side of the swing bench's wide sweep (rows {vod_target vod
+# vid gain_db} in target order, vod = 0 at the middle row): |vod| at the first point out
+# from the middle whose gain is drop dB under a0, the centre's gain; the sweep's end if
+# none is. The output limit is the smaller side's: the output clips there first (the
+# datasheet's output limit, the behavioural view's ota_swing). A dict vod_lim_pos
+# vod_lim_neg vod_lim.
+proc ota::out_limits {wrows a0 {drop 20.0}} {
+    set mid [expr {[llength $wrows] / 2}]
+    set out [dict create]
+    foreach {k dir_} {lim_pos 1 lim_neg -1} {
+        set lim [expr {abs([lindex $wrows [expr {$dir_ > 0 ? "end" : 0}] 1])}]
+        for {set i $mid} {$i >= 0 && $i < [llength $wrows]} {incr i $dir_} {
+            if {[lindex $wrows $i 3] < $a0 - $drop} { set lim [expr {abs([lindex $wrows $i 1])}]; break }
+        }
+        dict set out vod_$k $lim
+    }
+    dict set out vod_lim [expr {min([dict get $out vod_lim_pos], [dict get $out vod_lim_neg])}]
+    return $out
+}
+
+# The noise bench's white floor: the least density of a spectrum ({f density} rows)
+# between f1 and f2 (inf if no point lies there).
+proc ota::white_floor {sp {f1 1e4} {f2 1e7}} {
+    set white inf
+    foreach r $sp { lassign $r f v; if {$f >= $f1 && $f <= $f2} { set white [expr {min($white, $v)}] } }
+    return $white
+}
+
+# The slew bench's kick: the index of the sample ({t v} rows) furthest against the step's
+# sign sg (1 up, -1 down), the extreme the output kicks to before it slews.
+proc ota::kick_row {w sg} {
+    set k 0
+    for {set i 1} {$i < [llength $w]} {incr i} {
+        if {$sg * [lindex $w $i 1] < $sg * [lindex $w $k 1]} { set k $i }
+    }
+    return $k
+}
+
+# The sizing's reading of the loop's loads per output (a dict name -> F): {least
+# greatest}, the bench load cl (the phase margin's worst case) and cl_max (the slew's).
+proc ota::load_span {loads} {
+    list [tcl::mathfunc::min {*}[dict values $loads]] [tcl::mathfunc::max {*}[dict values $loads]]
+}
+
+# A device's Vdsat as the sizing estimates it from the tables: 2/(gm/ID), and at least
+# 4.5 kT/q, where weak inversion leaves saturation (PSP's floor).
+proc ota::vdsat_est {gmid kT_q} { expr {max(2.0 / $gmid, 4.5 * $kT_q)} }

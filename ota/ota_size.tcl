@@ -116,7 +116,7 @@ ilma::main ota_size.tcl {
             gm [expr {$gmid * $I($id)}] gds [expr {$gmid * $I($id) / [dict get $p gm_gds]}] \
             cgg [expr {[dict get $p Cgg_W] * $wact}] cgd [expr {[dict get $p Cgd_W] * $wact}] \
             cjd [expr {[dict get $p Cjd_W] * $wact}] cjs [expr {[dict get $p Cjs_W] * $wact}] \
-            vdsat [expr {max(2.0/$gmid, 4.5*$::kT_q)}]]]
+            vdsat [ota::vdsat_est $gmid $::kT_q]]]
         foreach dev $devs {
             lassign [dict get $conn $dev] d g s b
             lappend rows [row ota_core $dev $model [um $wum] [um [expr {$L*1e6}]] $nf $d $g $s $b $role]
@@ -216,8 +216,7 @@ ilma::main ota_size.tcl {
         cl1_phi1 [expr {$LP(cs2) + $LP(ci1) * $cp / ($LP(ci1) + $cp)}] \
         cl2_phi2 [expr {$LP(ci2) * ($S2 + $cp) / ($LP(ci2) + $S2 + $cp) + $LP(c_cmp)}] \
         cl2_phi1 [expr {$cu + $LP(c_cmp) + $LP(ci2) * $cp / ($LP(ci2) + $cp)}]]
-    set cl_min [tcl::mathfunc::min {*}[dict values $loads]]
-    set cl_max [tcl::mathfunc::max {*}[dict values $loads]]
+    lassign [ota::load_span $loads] cl_min cl_max
     # phase margin, hand: the folding node's pole gm5 / Cfold against the unity-gain
     # frequency gm1 / Ctot; aim 70 degrees at tt so that the corners and the extraction
     # keep the row's 60
@@ -367,7 +366,7 @@ ilma::main ota_size.tcl {
             set d [expr {[q $r id] / ([q $r wum] * 1e-6)}]
             set p [ilma::table::at_density [dict get $spec model] [q $r L] $d -corner $corner -temp $temp]
             set gmid [dict get $p gmid]
-            set vdsat [expr {max(2.0 / $gmid, 4.5 * $kTc)}]
+            set vdsat [ota::vdsat_est $gmid $kTc]
             dict set margins $r $sc [dict create gmid $gmid vdsat $vdsat vds [dict get $vds $r] \
                 margin [expr {[dict get $vds $r] - $vdsat}]]
         }
