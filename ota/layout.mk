@@ -48,7 +48,7 @@ build/ota/lvs_%.txt: build/ota/ota.gds ota/signoff.tcl ota/ota_sizes.csv $(OTA_L
 build/ota/ring.txt: build/ota/ota.gds ota/ring_check.py ota/signoff.tcl
 	$(OTA_SIGNOFF) ring
 
-build/ota/pex.txt: build/ota/ota.gds ota/ota_pex.tcl ota/signoff.tcl $(OTA_LVSREF)
+build/ota/pex.txt: build/ota/ota.gds ota/ota_pex.tcl ota/pex_cap.py ota/signoff.tcl $(OTA_LVSREF)
 	$(OTA_SIGNOFF) pex
 
 build/ota/ota_pex.spice: build/ota/pex.txt

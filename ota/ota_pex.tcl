@@ -22,6 +22,22 @@ proc pex_env {name default} {
     return $default
 }
 
+# extresist counts every coupling capacitance of a net it splits as the net's load to the
+# substrate as well (its delay estimate wants a node's whole load), and writes that load
+# onto the net's resistor nodes (`rnode NAME R C x y type` in .res.ext). ext2spice then
+# writes those beside the extraction's own capacitors: each coupling twice, once between
+# its nets and once from each net to the substrate. On the OTA that was 2.27 pF of C
+# cards where the extraction (.ext) holds 1.07 pF (outp 145.7 fF for 80.1 fF). The
+# resistor nodes' capacitance set to 0 leaves each of the .ext's capacitances once: the
+# net's own to the substrate and its couplings, on the net's node. The sign-off holds the
+# result against an estimate from the layout (ota/pex_cap.py), which catches the double.
+proc pex_rnode_caps_off {file} {
+    set t [ilma::slurp $file]
+    set n [regsub -all -line {^(rnode\s+"[^"]*"\s+\S+\s+)\S+} $t {\10} t]
+    if {$n == 0} { error "no rnode line in $file: extresist wrote no resistor network" }
+    ilma::write $file $t
+}
+
 proc pex_main {} {
     set lay [file normalize [pex_env ILMA_LAYOUT [ilma::root build ota]]]
     set run [file normalize [pex_env ILMA_RUN [ilma::root build run layout_pex]]]
@@ -56,6 +72,7 @@ proc pex_main {} {
     ext2sim
     extresist tolerance 10
     extresist all
+    pex_rnode_caps_off ota_flat.res.ext
     ext2spice lvs
     ext2spice format ngspice
     ext2spice cthresh 0

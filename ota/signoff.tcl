@@ -419,17 +419,166 @@ proc sign::subckt_pins {txt name} {
     return [string trim [regsub -all {\s+} $pins " "]]
 }
 
-proc sign::pex {} {
+# ---------------------------------------------------------------- extraction's capacitance
+# The extraction's parasitic capacitance is held net by net against an estimate made from
+# the GDS alone (ota/pex_cap.py: KLayout's LayoutToNetlist and Region operations, the
+# kit's coefficients from its Magic extraction rules), so that an extraction that loses
+# or doubles capacitance cannot pass as a post-layout view. The gate is the ratio
+# extracted / estimate.
+# Measured on the flow's own extraction of the OTA (28 nets, layout of commit 63d2a96):
+# per net 0.71 (phi2b) to 1.18 (ota_bias.pb), the total 0.85; the estimate runs high
+# where the fringe strips of dense device wiring fall on the gates and wires beside them,
+# which Magic shares out more finely. Per net 0.6 .. 1.4: 0.11 under the lowest and 0.22
+# over the highest measured, and still narrow enough that any one net doubled
+# (0.71 x 2 = 1.42) or halved (1.18 / 2 = 0.59) fails. The total 0.7 .. 1.0: 0.15 either
+# side of 0.85. Measured against it: Magic's netlist before extresist's double count was
+# mended held 1.02 .. 3.0 per net and 1.79 in total; `ext2spice cthresh 5` (the case
+# c-pex-caps) keeps 41 of 208 capacitors and puts 13 nets under 0.6 (vocm 0.30).
+namespace eval sign {
+    variable cap_limits {net {0.6 1.4} total {0.7 1.0}}
+}
+
+# A SPICE capacitance in fF: 3.1f, 0.17p, 2e-15, 0. Error on anything else.
+proc sign::cap_fF {v} {
+    set s {f 1 p 1e3 n 1e6 u 1e9 m 1e12 a 1e-3 meg 1e21 k 1e18 g 1e24 t 1e27}
+    if {[string is double -strict $v]} { return [expr {$v * 1e15}] }
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumakgt])[a-z]*$} $v -> x u]
+        && [string is double -strict $x]} {
+        return [expr {$x * [dict get $s [string tolower $u]]}]
+    }
+    error "not a capacitance: \"$v\""
+}
+
+# The C cards of subckt ota summed per net (a card counts on both of its nets), names as
+# the layout's: an extresist node (outp.t3, outp.n12) is its net's, a cell's net loses
+# Magic's instance number (ota_core_0.f1 -> ota_core.f1), an alias of the estimate's
+# takes that net's name. Returns {cards N total fF nets {name fF ...}}.
+proc sign::cap_sums {netlist {aliases {}}} {
+    set body ""
+    if {![regexp {(?w)^\.subckt\s+ota\s.*?^\.ends} $netlist body]} { error "no .subckt ota" }
+    set nets [dict create]
+    set n 0
+    set total 0.0
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        set c [cap_fF $v]
+        incr n
+        set total [expr {$total + $c}]
+        foreach x [list $a $b] {
+            regsub {\.[tn][0-9]+$} $x {} x
+            regsub {^([A-Za-z0-9_]+)_[0-9]+\.} $x {\1.} x
+            if {[dict exists $aliases $x]} { set x [dict get $aliases $x] }
+            dict set nets $x [expr {([dict exists $nets $x] ? [dict get $nets $x] : 0.0) + $c}]
+        }
+    }
+    return [dict create cards $n total $total nets $nets]
+}
+
+# pex_cap.py's file: {total fF substrate NAME nets {name fF ...} aliases {alias name ...}}
+proc sign::cap_estimate_read {file} {
+    if {![file exists $file]} { error "no capacitance estimate $file" }
+    set e [dict create nets {} aliases {}]
+    set i 0
+    foreach line [split [ilma::slurp $file] \n] {
+        incr i
+        if {[regexp {^net (\S+) (\S+) aliases (\S+)} $line -> nm c al]} {
+            if {![string is double -strict $c]} { error "$file:$i: capacitance \"$c\" of net $nm is no number" }
+            dict set e nets $nm $c
+            foreach a [split $al ,] { dict set e aliases $a $nm }
+        } elseif {[regexp {^(total|substrate) (\S+)$} $line -> k v]} {
+            dict set e $k $v
+        }
+    }
+    if {![dict exists $e total] || ![dict size [dict get $e nets]]} { error "$file holds no estimate (no net or total line)" }
+    return $e
+}
+
+# Why a ratio is outside its limits ("" when inside).
+# kind: net or total; what: the name it is reported by.
+proc sign::cap_outside {kind what ext est} {
+    variable cap_limits
+    lassign [dict get $cap_limits $kind] lo hi
+    if {![string is double -strict $ext] || ![string is double -strict $est] || $est <= 0} {
+        return "$what: extracted $ext fF against an estimate of $est fF"
+    }
+    set r [expr {$ext / $est}]
+    if {$r >= $lo && $r <= $hi} { return "" }
+    return [format "%s: ratio %.3f %s %s (extracted %.2f fF, estimate %.2f fF)" $what $r \
+        [expr {$r < $lo ? "under" : "over"}] [expr {$r < $lo ? $lo : $hi}] $ext $est]
+}
+
+# The extracted netlist against the estimate: result lines, the verdict first.
+proc sign::cap_compare {netlist est} {
+    variable cap_limits
+    set s [cap_sums $netlist [dict get $est aliases]]
+    set ext [dict get $s nets]
+    set lines [list "caps_limits net [dict get $cap_limits net] total [dict get $cap_limits total]" \
+        "caps_cards [dict get $s cards]"]
+    set why {}
+    if {[dict get $s cards] == 0} { lappend why "no C card in subckt ota" }
+    lappend lines [format "caps_total extracted %.4f estimate %.4f ratio %.4f" [dict get $s total] \
+        [dict get $est total] [expr {[dict get $s total] / [dict get $est total]}]]
+    set w [cap_outside total total [dict get $s total] [dict get $est total]]
+    if {$w ne ""} { lappend why $w }
+    set enets [dict get $est nets]
+    foreach nm [lsort -command [list apply {{d a b} {
+            expr {[dict get $d $b] < [dict get $d $a] ? -1 : [dict get $d $b] > [dict get $d $a]}}} $enets] \
+            [dict keys $enets]] {
+        # a net the layout has no label for cannot be found by name: it counts in the total
+        if {[string match unnamed_* $nm]} continue
+        set e [dict get $enets $nm]
+        set x [expr {[dict exists $ext $nm] ? [dict get $ext $nm] : 0.0}]
+        lappend lines [format "caps_net %s extracted %.4f estimate %.4f ratio %.4f" $nm $x $e [expr {$x / $e}]]
+        set w [cap_outside net $nm $x $e]
+        if {$w ne ""} { lappend why $w }
+    }
+    dict for {nm x} $ext {
+        # Magic's own names for unlabelled nets carry a '#'
+        if {![dict exists $enets $nm] && [string first # $nm] < 0} {
+            lappend why [format "%s: a net of the extraction (%.2f fF) the layout's estimate has not" $nm $x]
+        }
+    }
+    set lines [linsert $lines 0 "caps [expr {[llength $why] ? "fail" : "pass"}]"]
+    foreach w $why { lappend lines "reason: caps $w" }
+    return $lines
+}
+
+# The estimate for a layout: pex_cap.py on its GDS (about 3 s of one core for the OTA).
+proc sign::cap_estimate {gds file} {
     set kit [ilma::kit]
-    set log [ilma::root build run layout_main pex_magic.log]
-    set out [ilma::root build ota ota_pex.spice]
+    set log [file rootname $file].log
+    set rc [run $log [python] [ilma::root ota pex_cap.py] $gds --top ota \
+        --tech [file join $kit libs.tech magic ihp-sg13g2-extract.tech] --out $file]
+    if {$rc != 0 || ![file exists $file]} {
+        error "pex_cap.py exit $rc: [lindex [split [string trim [ilma::slurp $log]] \n] end]"
+    }
+    return $file
+}
+
+# The extraction step: Magic's RC extraction of the top (ota/ota_pex.tcl), the pins in the
+# schematic's order, its capacitance against the layout's estimate, an operating point.
+# Options (the flow's by default; the case tests give a copy of the script and folders of
+# their own): -script, -out (netlist), -result, -log, -env (Magic's environment),
+# -estimate (pex_cap.py's file), -gds (the layout it is made from; "" reads an existing
+# estimate of the same layout instead), -oprun (the run folder's name for the operating
+# point).
+proc sign::pex {args} {
+    set o [dict merge [dict create -script [ilma::root ota ota_pex.tcl] \
+        -out [ilma::root build ota ota_pex.spice] -result [ilma::root build ota pex.txt] \
+        -log [ilma::root build run layout_main pex_magic.log] -env {} \
+        -estimate [ilma::root build ota pex_cap.txt] -gds [ilma::root build ota ota.gds] \
+        -oprun layout_pex_op] $args]
+    dict with o {}
+    set kit [ilma::kit]
+    set res ${-result}
+    set out ${-out}
     file delete -force $out
     set t0 [clock milliseconds]
-    magic [ilma::root ota ota_pex.tcl] $log
+    magic ${-script} ${-log} [concat [list ILMA_PEX $out] ${-env}]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     set lines {}
     if {![file exists $out]} {
-        sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: no netlist, see $log"]
+        sign::result $res [list "pex fail" "reason: no netlist, see ${-log}"]
         return
     }
     # pin order: the schematic's when xschem's netlist exists, else the agreed order
@@ -442,12 +591,12 @@ proc sign::pex {} {
     set txt [ilma::slurp $out]
     set got [subckt_pins $txt ota]
     if {$got eq ""} {
-        sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: no .subckt ota in $out"]
+        sign::result $res [list "pex fail" "reason: no .subckt ota in $out"]
         return
     }
     if {$got ne $want} {
         if {[catch {pex_wrap $txt $got $want} t2]} {
-            sign::result [ilma::root build ota pex.txt] [list "pex fail" "reason: $t2"]
+            sign::result $res [list "pex fail" "reason: $t2"]
             return
         }
         set txt $t2
@@ -466,11 +615,22 @@ proc sign::pex {} {
     set hascmfb [regexp {[ \n]cmfb[ \n]} $body]
     # dummies have source and drain on one node, which Magic reports as a missing terminal
     set nwarn 0
-    regexp {extract_warnings (\d+)} [ilma::slurp $log] -> nwarn
+    regexp {extract_warnings (\d+)} [ilma::slurp ${-log}] -> nwarn
     lappend lines "devices $ndev cap_cmim $nmim resistors $nres capacitors $ncap extract_warnings $nwarn" \
         "net_cmfb [expr {$hascmfb ? "yes" : "no"}]" "seconds $dt"
+    # the capacitance against the layout's own estimate
+    set t1 [clock milliseconds]
+    if {[catch {
+        if {${-gds} ne ""} { cap_estimate ${-gds} ${-estimate} }
+        set capl [cap_compare $txt [cap_estimate_read ${-estimate}]]
+    } e]} {
+        set capl [list "caps fail" "reason: caps [lindex [split $e \n] 0]"]
+    }
+    set capok [expr {[lindex $capl 0] eq "caps pass"}]
+    lappend lines {*}$capl "caps_estimate ${-estimate}" \
+        "caps_seconds [expr {([clock milliseconds] - $t1) / 1000.0}]"
     # proof that it simulates: an operating point with the kit's models
-    set run [ilma::rundir layout_pex_op]
+    set run [ilma::rundir ${-oprun}]
     set m [ilma::models]
     ilma::write [file join $run op.cir] [string map [list @M@ $m @N@ $out @P@ $want] {* extracted OTA: operating point with the kit models
 .lib @M@/cornerMOShv.lib mos_tt
@@ -500,21 +660,21 @@ echo "op_cmfb $&v(xdut.cmfb)" >> op.txt
     set t1 [clock milliseconds]
     if {[catch {ilma::spice $run op.cir} e]} {
         lappend lines "pex_op fail" "reason: [lindex [split $e \n] 0]"
-        sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex fail"]
+        sign::result $res [linsert $lines 0 "pex fail"]
         return
     }
-    set res [ilma::results [file join $run op.txt]]
+    set r [ilma::results [file join $run op.txt]]
     set ok 1
-    dict for {k v} $res {
+    dict for {k v} $r {
         if {![string is double -strict $v]} { set ok 0 }
         lappend lines "$k $v"
     }
-    if {[dict size $res] < 5} { set ok 0 }
+    if {[dict size $r] < 5} { set ok 0 }
     lappend lines "op_seconds [expr {([clock milliseconds] - $t1) / 1000.0}]"
     lappend lines "pex_op [expr {$ok ? "ok" : "fail"}]"
     if {!$hascmfb} { lappend lines "reason: no net cmfb in subckt ota" }
-    set pass [expr {$ok && $hascmfb}]
-    sign::result [ilma::root build ota pex.txt] [linsert $lines 0 "pex [expr {$pass ? "pass" : "fail"}]" "netlist $out"]
+    set pass [expr {$ok && $hascmfb && $capok}]
+    sign::result $res [linsert $lines 0 "pex [expr {$pass ? "pass" : "fail"}]" "netlist $out"]
 }
 
 # ---------------------------------------------------------------- picture
@@ -558,7 +718,8 @@ proc sign::fault {kind} {
 # Why one result file fails its gate, "" when it passes. Every term is read on its own:
 # DRC a count of 0 and the word pass; LVS match with no reason line; the ring check
 # pass overall, for each cell it names, with no ring open, and its self test; the
-# extraction pass with an operating point; a fault caught.
+# extraction pass with an operating point and its capacitance within sign::cap_limits of
+# the layout's estimate, total and every net; a fault caught.
 proc sign::why_fails {f} {
     if {![file exists $f]} { return "missing" }
     set t [ilma::slurp $f]
@@ -583,6 +744,19 @@ proc sign::why_fails {f} {
         pex.txt {
             if {![regexp -line {^pex pass$} $t]} { return "not pex pass" }
             if {![regexp -line {^pex_op ok$} $t]} { return "no operating point" }
+            # the capacitance held again from its figures, against the limits of this file
+            # (not those the result file says)
+            if {![regexp -line {^caps_cards ([0-9]+)$} $t -> nc] || $nc == 0} { return "no C card" }
+            set ntot 0
+            set nnet 0
+            foreach {- kind what ext est} [regexp -all -line -inline \
+                    {^caps_(total|net) ?(\S*) extracted (\S+) estimate (\S+) ratio \S+$} $t] {
+                if {$kind eq "total"} { incr ntot; set what total } else { incr nnet }
+                set w [cap_outside $kind $what $ext $est]
+                if {$w ne ""} { return "caps $w" }
+            }
+            if {$ntot != 1 || $nnet == 0} { return "caps: $ntot total and $nnet net comparisons" }
+            if {![regexp -line {^caps pass$} $t]} { return "not caps pass" }
         }
         default {
             if {![regexp -line {^caught yes$} $t]} { return "not caught" }
