@@ -27,6 +27,27 @@ namespace eval ds {
     variable curves {ac noise swing cmfb cmloop}
 }
 
+# The extraction's capacitance against the layout's own estimate (the sign-off's
+# caps lines of build/ota/pex.txt): what the check holds, the total, the ten largest nets.
+proc ds::pex_caps {t} {
+    if {![regexp -line {^caps (\S+)$} $t -> v]} { return "\nThe extraction's capacitance: not checked.\n" }
+    regexp -line {^caps_limits net (\S+) (\S+) total (\S+) (\S+)$} $t -> nlo nhi tlo thi
+    set md "\nThe extraction's parasitic capacitance (its C cards, a coupling counted on both of\
+    its nets) is held against an estimate made from the GDS alone (`ota/pex_cap.py`: each\
+    net's conductor areas, fringes and sidewalls in KLayout times the kit's nominal\
+    coefficients from its Magic extraction rules), every net within $nlo..$nhi of its\
+    estimate and the total within $tlo..$thi: **$v**."
+    if {[regexp -line {^caps_total extracted (\S+) estimate (\S+) ratio (\S+)$} $t -> x e r]} {
+        append md [format " In all %.0f fF extracted against %.0f fF estimated (ratio %.2f)." $x $e $r]
+    }
+    append md " The ten largest nets:\n\n| net | extracted (fF) | estimate (fF) | ratio |\n|---|---|---|---|\n"
+    foreach {- nm x e r} [lrange [regexp -all -line -inline {^caps_net (\S+) extracted (\S+) estimate (\S+) ratio (\S+)$} $t] 0 49] {
+        append md [format "| %s | %.1f | %.1f | %.2f |\n" $nm $x $e $r]
+    }
+    foreach {- w} [regexp -all -line -inline {^reason: (caps .*)$} $t] { append md "\n- $w" }
+    return "$md\n"
+}
+
 # The folder of the bench results: ILMA_RES or build/ota/res.
 proc ds::resdir {} {
     if {[info exists ::env(ILMA_RES)] && $::env(ILMA_RES) ne ""} { return [file normalize $::env(ILMA_RES)] }
@@ -284,7 +305,8 @@ ilma::main ota_datasheet.tcl {
     }
     append md "\nEvery bench holds the top cell `ota` (its bias from iref, its CMFB clocked or\
     held as below) and runs at each corner on the schematic (xschem netlist) and on the\
-    extracted layout (Magic, R and C), unless said otherwise.\n\n"
+    extracted layout (Magic, R and C; its capacitance held against the layout's own\
+    estimate, see Layout), unless said otherwise.\n\n"
     foreach {tb benches text} {
         ac {ac} "Open loop, differential AC into `cl` per output (the loop's smallest load, the phase margin's worst case); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs: DC gain, unity-gain frequency, phase margin, supply current."
         dc {dc} "Open-loop DC transfer: the gain by a central difference of +-10 uV, the check of the AC gain."
@@ -566,6 +588,7 @@ ilma::main ota_datasheet.tcl {
         append md "\nThe extraction: $counts; the net cmfb kept by name: [fmt $pex net_cmfb];\
         an operating point with the kit's models: [fmt $pex pex_op] (the benches then run on it as\
         the pex view).\n"
+        append md [ds::pex_caps [ilma::slurp [ilma::root build ota pex.txt]]]
     }
     regexp -line {^place (.*)$} $lt -> place
     if {[info exists place]} { append md "\nPlacement in the top (cell origins, um): $place.\n" }

@@ -7,8 +7,8 @@
 # EXTRACT.tech is the kit's Magic extraction rules,
 # $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech: its nominal section
 # (`variants ()`) gives every coefficient used here (aF/um2 for areas, aF/um for edges;
-# the file says they come from the kit's PEX cap_models), and its `sidehalo` the reach of
-# a sidewall. Nothing of Magic's extraction run is read: the nets, their areas, edges and
+# the file says they come from the kit's PEX cap_models). Nothing of Magic's extraction
+# run is read: the nets, their areas, edges and
 # what lies under them come from the GDS through KLayout's LayoutToNetlist and Region
 # operations. GDS layer numbers are those of the kit's KLayout map
 # (libs.tech/klayout/tech/sg13g2.map).
@@ -23,7 +23,7 @@
 #            neighbour takes the field there: that is its sidewall), looked down the same
 #            way: sideoverlap(L,K) or perimeter(L) per um of edge, pro rata of the strip's
 #            area (an isolated edge gets exactly its perimeter coefficient);
-#   sidewall the nearest facing edge of another net on L within sidehalo:
+#   sidewall the nearest facing edge of another net on L within SIDE_REACH_UM:
 #            sidewall(L) * length / (separation + offset).
 # A net's figure is the sum of its capacitances to everything else (a coupling counts on
 # both of its nets); the substrate net's is every other net's capacitance to the
@@ -44,6 +44,9 @@ import klayout.db as db
 # the fringe strip's width; the figures move by under 5 % for 0.5 to 2 um (measured on
 # the OTA): the strip only shares an edge's fringe among what lies beyond it
 STRIP_UM = 1.0
+# how far a sidewall reaches: the rules' sidehalo is 8 um, but from 4 to 8 um the OTA's
+# figures move by 1.6 % in total and 4.6 % on its most moved net (measured) for three
+# times the run time (9 s against 3 s of one core)
 SIDE_REACH_UM = 4.0
 
 # GDS layers (sg13g2.map): drawing and text (datatype 25) of each conductor
@@ -75,13 +78,11 @@ def read_coefficients(path):
     except OSError as e:
         raise UsageError("no extraction rules %s (%s)" % (path, e.strerror))
     on = False
-    c = {"area": {}, "perim": {}, "side": {}, "ov": {}, "sov": {}, "sidehalo": None}
+    c = {"area": {}, "perim": {}, "side": {}, "ov": {}, "sov": {}}
     for num, raw in enumerate(lines, 1):
         f = raw.split("#")[0].split()
         if not f:
             continue
-        if f[0] == "sidehalo" and len(f) > 1:
-            c["sidehalo"] = float(f[1])
         if f[0] == "variants":
             names = "".join(f[1:]).split(",")
             on = "()" in names or "*" in names
@@ -118,8 +119,6 @@ def read_coefficients(path):
             for k in ("ov", "sov"):
                 if (L, K) not in c[k]:
                     missing.append("%s %s over %s" % (k, L, K))
-    if c["sidehalo"] is None:
-        missing.append("sidehalo")
     if missing:
         raise UsageError("%s: no nominal coefficient for %s" % (path, ", ".join(missing[:6])))
     return c
@@ -423,8 +422,8 @@ def main(argv):
     e, aliases = from_gds(gds, opts["--top"], coef)
     tot = e.totals()
     lines = ["pex_cap estimate", "gds %s" % gds, "top %s" % opts["--top"],
-             "coefficients %s (variants (), sidehalo %g um)" % (opts["--tech"], coef["sidehalo"]),
-             "strip_um %g" % STRIP_UM, "substrate %s" % e.sub]
+             "coefficients %s (variants ())" % opts["--tech"],
+             "strip_um %g side_reach_um %g" % (STRIP_UM, SIDE_REACH_UM), "substrate %s" % e.sub]
     for n in sorted(tot, key=lambda k: (-tot[k], k)):
         p = e.parts.get(n, {})
         lines.append("net %s %.4f aliases %s parts %s" % (

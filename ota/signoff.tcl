@@ -426,9 +426,9 @@ proc sign::subckt_pins {txt name} {
 # or doubles capacitance cannot pass as a post-layout view. The gate is the ratio
 # extracted / estimate.
 # Measured on the flow's own extraction of the OTA (28 nets, layout of commit 63d2a96):
-# per net 0.71 (phi2b) to 1.18 (ota_bias.pb), the total 0.85; the estimate runs high
-# where the fringe strips of dense device wiring fall on the gates and wires beside them,
-# which Magic shares out more finely. Per net 0.6 .. 1.4: 0.11 under the lowest and 0.22
+# per net 0.71 (phi2b) to 1.18 (ota_bias.pb), the total 0.85; the estimate runs highest
+# on the nets wired densely over devices (ota_core.f1 0.75, outn 0.73), where its fringe
+# strips and Magic's fringe model part most. Per net 0.6 .. 1.4: 0.11 under the lowest and 0.22
 # over the highest measured, and still narrow enough that any one net doubled
 # (0.71 x 2 = 1.42) or halved (1.18 / 2 = 0.59) fails. The total 0.7 .. 1.0: 0.15 either
 # side of 0.85. Measured against it: Magic's netlist before extresist's double count was
@@ -465,10 +465,15 @@ proc sign::cap_sums {netlist {aliases {}}} {
         incr n
         set total [expr {$total + $c}]
         foreach x [list $a $b] {
-            regsub {\.[tn][0-9]+$} $x {} x
-            regsub {^([A-Za-z0-9_]+)_[0-9]+\.} $x {\1.} x
-            if {[dict exists $aliases $x]} { set x [dict get $aliases $x] }
-            dict set nets $x [expr {([dict exists $nets $x] ? [dict get $nets $x] : 0.0) + $c}]
+            # a name the estimate knows as it stands (a cell's label n1 is no extresist node)
+            regsub {\.[tn][0-9]+$} $x {} base
+            set name ""
+            foreach y [list $x $base] {
+                regsub {^([A-Za-z0-9_]+)_[0-9]+\.} $y {\1.} y
+                if {$name eq "" && [dict exists $aliases $y]} { set name [dict get $aliases $y] }
+            }
+            if {$name eq ""} { set name $y }
+            dict set nets $name [expr {([dict exists $nets $name] ? [dict get $nets $name] : 0.0) + $c}]
         }
     }
     return [dict create cards $n total $total nets $nets]
@@ -742,7 +747,9 @@ proc sign::why_fails {f} {
             if {[regexp -line {^check (\S+): .*(open|outside|no contacts)} $t l]} { return $l }
         }
         pex.txt {
-            if {![regexp -line {^pex pass$} $t]} { return "not pex pass" }
+            if {![regexp -line {^pex pass$} $t]} {
+                return "not pex pass[expr {[regexp -line {^reason: (.*)$} $t -> r] ? " ($r)" : ""}]"
+            }
             if {![regexp -line {^pex_op ok$} $t]} { return "no operating point" }
             # the capacitance held again from its figures, against the limits of this file
             # (not those the result file says)

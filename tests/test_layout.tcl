@@ -104,6 +104,191 @@ ilma::test "layout: RC extraction of the top gives subckt ota in the schematic's
     ilma::expect {$ncap > 0 && $got == $ncap} "$got cap_cmim calls in subckt ota, the table has $ncap"
     ilma::expect {[regexp {[ \n]cmfb[ \n]} $body]} "no net cmfb in subckt ota"
 }
+# ---------------------------------------------------------------- the extraction's capacitance
+# The estimate's own check: hand figures from the kit's coefficients on small layouts.
+ilma::test "extraction: the capacitance estimate (ota/pex_cap.py) gives the hand figures on small layouts" {
+    set kit [ilma::kit]
+    set log [ilma::root build run pex_cap_selftest selftest.log]
+    file mkdir [file dirname $log]
+    set rc [sign::run $log [sign::python] [ilma::root ota pex_cap.py] --selftest \
+        --tech [file join $kit libs.tech magic ihp-sg13g2-extract.tech]]
+    set t [ilma::slurp $log]
+    ilma::expect {$rc == 0 && [regexp -line {^selftest pass$} $t]} $t
+    ilma::expect {[regexp -all -line {^PASS selftest } $t] >= 9 && ![regexp -line {^FAIL} $t]} $t
+}
+ilma::test "extraction: each capacitance of Magic's extraction once in the netlist, the total held against the layout's estimate" {
+    ilma::kit
+    set t [product {build ota pex.txt}]
+    ilma::expect {[line $t caps] eq "pass"} $t
+    set net [ilma::slurp [ilma::root build ota ota_pex.spice]]
+    regexp {(?w)^\.subckt ota .*?^\.ends} $net body
+    # no copy of a coupling on extresist's resistor nodes
+    ilma::expect {![regexp -line {^C\S*\s+(\S+\.[tn][0-9]+\s|\S+\s+\S+\.[tn][0-9]+\s)} $body]} "a C card on an extresist node"
+    # the netlist's C cards sum to the capacitance of Magic's own extraction file: each
+    # node's capacitance to the substrate and each coupling, once
+    set ext [ilma::root build run layout_pex ota_flat.ext]
+    ilma::expect {[file exists $ext] && [file mtime $ext] >= [file mtime $::gds]} "no current $ext"
+    set aF 0.0
+    foreach line [split [ilma::slurp $ext] \n] {
+        if {[regexp {^node "[^"]*" \S+ (\S+) } $line -> c] || [regexp {^cap "[^"]*" "[^"]*" (\S+)} $line -> c]} {
+            set aF [expr {$aF + $c}]
+        }
+    }
+    set s [sign::cap_sums $net]
+    ilma::near [dict get $s total] [expr {$aF / 1000.0}] 0.001 "C cards (fF) against the .ext's capacitance"
+    ilma::expect {[regexp -line {^caps_total extracted (\S+) estimate (\S+) ratio} $t -> x e] && abs($x - [dict get $s total]) < 0.01} $t
+}
+
+# The gate's arithmetic on a small estimate and netlists made here: nets a (20 fF), b (10),
+# ota_core.f1 (10, a cell's net) and the substrate vss (26.25), 33.75 fF in all. The
+# netlist as drawn: a 16, b 9, ota_core.f1 8, vss 21, 27 fF in all (0.8 .. 0.9 each).
+proc capcase {{abvss 5} {avss 10} {extra {}}} {
+    set est [dict create total 33.75 substrate vss \
+        nets {vss 26.25 a 20 b 10 ota_core.f1 10} \
+        aliases {vss vss ota_core.vss vss a a b b ota_core.f1 ota_core.f1}]
+    set n ".subckt ota a b vss\nC1 a vss ${avss}f\nC2 b.t3 vss ${abvss}f\nC3 a b.n1 4f\nC4 ota_core_0.f1.t2 vss 6e-15\nC5 ota_core_0.f1 a 0.002p\n"
+    foreach c $extra { append n "$c\n" }
+    append n "Xm a b vss vss sg13_hv_nmos w=1u l=1u\n.ends ota\n"
+    return [sign::cap_compare $n $est]
+}
+proc capwhy {lines} { lmap l $lines { if {![string match "reason: *" $l]} continue; set l } }
+ilma::test "extraction gate: sums per net, a coupling on both nets, extresist nodes and cell nets by name" {
+    set l [capcase]
+    ilma::expect {[lindex $l 0] eq "caps pass"} [join $l \n]
+    foreach {nm x} {a 16 b 9 ota_core.f1 8 vss 21} {
+        ilma::expect {[regexp -line "^caps_net $nm extracted (\\S+) " [join $l \n] -> v] && abs($v - $x) < 1e-9} "$nm: [join $l \n]"
+    }
+    ilma::expect {[regexp -line {^caps_total extracted (\S+) } [join $l \n] -> v] && abs($v - 27) < 1e-9} [join $l \n]
+    # a cell's own net named like an extresist node stays itself
+    set s [sign::cap_sums ".subckt ota a\nC1 ota_bias_0.n1 vss 1f\nC2 ota_bias_0.n1.t4 a 2f\n.ends\n" {ota_bias.n1 ota_bias.n1 vss vss a a}]
+    ilma::expect {[dict get $s nets] eq {ota_bias.n1 3.0 vss 1.0 a 2.0}} [dict get $s nets]
+    ilma::expect {[sign::cap_fF 0.17p] == 170 && [sign::cap_fF 2e-15] == 2 && [sign::cap_fF 0] == 0 && [sign::cap_fF 3.1F] == 3.1} "SPICE values"
+    ilma::expect {[catch {sign::cap_fF 3x}]} "a value that is no capacitance must be refused"
+}
+# b alone moved by its substrate card (vss moves with it but stays inside): 6 fF is 0.6,
+# 14 fF is 1.4 of b's estimate; the total stays inside at both
+foreach {name abvss want} {
+    "b just inside its lower limit (ratio 0.601) passes"  2.01  pass
+    "b just past its lower limit (ratio 0.599) fails"     1.99  fail
+    "b just inside its upper limit (ratio 1.399) passes"  9.99  pass
+    "b just past its upper limit (ratio 1.401) fails"     10.01 fail
+} {
+    ilma::test "extraction gate: one net alone, $name" {
+        set l [capcase $abvss]
+        ilma::expect {[lindex $l 0] eq "caps $want"} [join $l \n]
+        set why [capwhy $l]
+        if {$want eq "fail"} {
+            ilma::expect {[llength $why] == 1 && [string match "reason: caps b: ratio *" [lindex $why 0]]} [join $l \n]
+        } else {
+            ilma::expect {![llength $why]} [join $l \n]
+        }
+    }
+}
+# the total alone: down by a's substrate card (a and vss stay over 0.6), up by a card
+# between two nets Magic left unnamed (they count in the total only)
+foreach {name avss extra want} {
+    "just inside its lower limit (0.701) passes"  6.66 {}                              pass
+    "just past its lower limit (0.699) fails"     6.59 {}                              fail
+    "just inside its upper limit (0.999) passes"  10   {{C9 a_1_1# a_2_2# 6.71f}}      pass
+    "just past its upper limit (1.001) fails"     10   {{C9 a_1_1# a_2_2# 6.79f}}      fail
+} {
+    ilma::test "extraction gate: the total alone, $name" {
+        set l [capcase 5 $avss $extra]
+        ilma::expect {[lindex $l 0] eq "caps $want"} [join $l \n]
+        set why [capwhy $l]
+        if {$want eq "fail"} {
+            ilma::expect {[llength $why] == 1 && [string match "reason: caps total: ratio *" [lindex $why 0]]} [join $l \n]
+        } else {
+            ilma::expect {![llength $why]} [join $l \n]
+        }
+    }
+}
+ilma::test "extraction gate: a netlist with no C card fails, every net and the total named" {
+    set est [dict create total 33.75 substrate vss nets {vss 26.25 a 20 b 10} aliases {vss vss a a b b}]
+    set l [sign::cap_compare ".subckt ota a b vss\nR1 a a.n1 10\nXm a b vss vss sg13_hv_nmos w=1u l=1u\n.ends ota\n" $est]
+    set why [capwhy $l]
+    ilma::expect {[lindex $l 0] eq "caps fail" && [lsearch $why "reason: caps no C card in subckt ota"] >= 0} [join $l \n]
+    foreach w {total vss a b} { ilma::expect {[lsearch -glob $why "reason: caps $w: ratio 0.000 under *"] >= 0} "$w: [join $l \n]" }
+}
+ilma::test "extraction gate: a net the layout has and the extraction lacks fails; so does one the layout lacks" {
+    set l [capcase 5 10 {{C8 a zz 0.5f}}]
+    ilma::expect {[lindex $l 0] eq "caps fail" && [lsearch -glob [capwhy $l] "reason: caps zz: a net of the extraction*"] >= 0} [join $l \n]
+    set est [dict create total 33.75 substrate vss nets {vss 26.25 a 20 b 10 c 3} aliases {vss vss a a b b c c}]
+    set l [sign::cap_compare ".subckt ota a b vss\nC1 a vss 16f\nC2 b vss 9f\n.ends ota\n" $est]
+    ilma::expect {[lsearch -glob [capwhy $l] "reason: caps c: ratio 0.000 under 0.6*"] >= 0} [join $l \n]
+}
+
+# The gate on the sign-off's result file reads the figures again against its own limits:
+# one net's or the total's extracted figure set just inside or just past a limit in a
+# copy of the real pex.txt, the file's own verdict lines left as they were.
+foreach {kind side} {net lo net hi total lo total hi} {
+    foreach {off want} {0.001 pass -0.001 fail} {
+        set at [expr {$side eq "lo" ? "lower" : "upper"}]
+        ilma::test "extraction gate on pex.txt: the [expr {$kind eq "net" ? "smallest net's" : "total"}] ratio 0.001 [expr {$want eq "pass" ? "inside" : "past"}] its $at limit [expr {$want eq "pass" ? "passes" : "fails"}]" {
+            ilma::kit
+            set t [product {build ota pex.txt}]
+            lassign [dict get $::sign::cap_limits $kind] lo hi
+            set r [expr {$side eq "lo" ? $lo + $off : $hi - $off}]
+            # the last caps_net line is the smallest net's
+            set pat [expr {$kind eq "net" ? {^caps_net (\S+) extracted \S+ estimate (\S+) ratio \S+$} : {^caps_total() extracted \S+ estimate (\S+) ratio \S+$}}]
+            set hits [regexp -all -line -inline $pat $t]
+            lassign [lrange $hits end-2 end] whole nm e
+            set new [regsub {extracted \S+} $whole [format "extracted %.6f" [expr {$r * $e}]]]
+            set i [string last $whole $t]
+            set t2 [string replace $t $i [expr {$i + [string length $whole] - 1}] $new]
+            set d [ilma::root build run layout_gate_test caps_$kind$side$want]
+            file delete -force $d
+            set f [ilma::write [file join $d pex.txt] $t2]
+            set w [sign::why_fails $f]
+            if {$want eq "pass"} {
+                ilma::expect {$w eq ""} "$new: $w"
+            } else {
+                ilma::expect {[string match "caps [expr {$kind eq "net" ? $nm : "total"}]: ratio *" $w]} "$new: $w"
+            }
+        }
+    }
+}
+
+# The case c-pex-caps (../shared/cases/c-pex-caps): the flow's extraction with one
+# change, `ext2spice cthresh 5` for `ext2spice cthresh 0` (every capacitor under 5 fF
+# left out), on a copy of ota/ota_pex.tcl in a run folder of its own, through the
+# sign-off's own pex step. And the flow's extraction as it stood before extresist's double
+# count was mended (the copy without pex_rnode_caps_off). About 3 s of one core each.
+proc pex_case {name from to} {
+    set run [ilma::root build run pex_case_$name]
+    file delete -force $run
+    file mkdir $run
+    set src [ilma::slurp [ilma::root ota ota_pex.tcl]]
+    set n [regsub -all -line $from $src $to copy]
+    if {$n != 1} { error "ota/ota_pex.tcl: $n lines match '$from', not one" }
+    set script [ilma::write [file join $run ota_pex.tcl] $copy]
+    sign::pex -script $script -out [file join $run ota_pex.spice] -result [file join $run pex.txt] \
+        -log [file join $run magic.log] -env [list ILMA_RUN [file join $run work] TCLLIBPATH [ilma::root tcl]] \
+        -estimate [ilma::root build ota pex_cap.txt] -gds "" -oprun pex_case_${name}_op
+    return [file join $run pex.txt]
+}
+ilma::test "extraction case c-pex-caps: cthresh 5 on a copy of ota_pex.tcl fails the sign-off's pex gate, the flow's own extraction passes it" {
+    ilma::kit
+    product {build ota pex_cap.txt}
+    ilma::expect {[sign::why_fails [ilma::root build ota pex.txt]] eq ""} "the flow's own: [sign::why_fails [ilma::root build ota pex.txt]]"
+    set f [pex_case cthresh5 {^(\s*ext2spice cthresh) 0$} {\1 5}]
+    set t [ilma::slurp $f]
+    set own [sign::cap_sums [ilma::slurp [ilma::root build ota ota_pex.spice]]]
+    regexp -line {^caps_cards (\S+)$} $t -> nc
+    ilma::expect {[info exists nc] && $nc > 0 && $nc < [dict get $own cards] / 2} "capacitors kept: [expr {[info exists nc] ? $nc : "?"}] of [dict get $own cards]"
+    set w [sign::why_fails $f]
+    ilma::expect {[string match "*caps *: ratio * under *" $w]} "the gate said: '$w'"
+    ilma::expect {[line $t pex] eq "fail" && [line $t caps] eq "fail" && [line $t pex_op] eq "ok"} $t
+}
+ilma::test "extraction case: the extraction with extresist's copies of every coupling (before the mend) fails the sign-off's pex gate" {
+    ilma::kit
+    product {build ota pex_cap.txt}
+    set f [pex_case rnodecaps {^\s*pex_rnode_caps_off ota_flat.res.ext$} {}]
+    set t [ilma::slurp $f]
+    set w [sign::why_fails $f]
+    ilma::expect {[string match "*caps *: ratio * over *" $w]} "the gate said: '$w'"
+    ilma::expect {[regexp -line {^caps_total extracted \S+ estimate \S+ ratio (\S+)$} $t -> r] && $r > 1.5} $t
+}
 ilma::test "layout: picture under 300 kB" {
     ilma::kit
     set png [ilma::root ota ota_layout.png]

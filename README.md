@@ -81,7 +81,7 @@ line on stderr, naming the valid names or the file, line and column, and exit co
 | `spec/` | `spec.tcl`, the specification table (every row of the brief, binding and stretch, corners and their MOS/CAP pairs); `brief_items.tcl`, the brief's checklist; `check.tcl` writes the report and prints the not-met list |
 | `devices/` | gm/ID characterization (`char.tcl`) and its 30 tables: 2 devices x the 5 MOS corners of the kit's `cornerMOShv.lib` x -40, 27 and 85 C, tt at 27 C in `devices/<dev>.csv`, the rest in `devices/corners/`; plots in `devices/plots/` drawn by `plot.tcl` (gnuplot from Tcl); `README.md`, the release page |
 | `loop/` | the loop: reference loop (`loop_model.tcl`), sizing by code (`loop_size.tcl` -> `loop_sizes.csv`, `loop_note.md`, `plots/`), spectra (`spectrum.py`, numpy's FFT only) and the DR fit (`dr.tcl`), the behavioural view (`va/*.va`, `dsm_beh.sch`, symbols, `beh_run.tcl`), its parameters (`beh_params.tcl` -> `beh_params.csv`), its sweep and datasheet (`loop_sweep.tcl`) |
-| `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction, datasheet |
+| `ota/` | the OTA (cells ota_core, ota_bias, ota_cmfb, top ota): sizing (`ota_size.tcl` -> `ota_sizes.csv`, the one source of sizes, read by every tclsh script through `ota::sizes` in `ota_files.tcl`, so a damaged row is refused alike everywhere), drawn schematics and symbols, benches `ota_tb_*.sch`, their pictures `svg/`, bench runner, layouts, sign-off, extraction and the layout's own capacitance estimate (`pex_cap.py`), datasheet |
 | `dsm/` | the modulator at transistor level: switch sizing and common modes (`dsm_size.tcl` -> `dsm_switches.csv`, `dsm_sizes.csv`, `dsm_sizing.md`), the drawing (`dsm_sch.tcl` -> `dsm.sch`, `dsm.sym`, one switch cell a size `sw_*.sch`, the clock generator's stand-in `clk_ideal.sch`, the benches `dsm_tb_tran.sch` and `dsm_tb_ron.sch`, pictures `svg/`), the switches' bench (`dsm_ron.tcl`), the records' figures, agreement and fault gates (`dsm_agree.tcl`), the cost benchmark (`dsm_bench.tcl`), the datasheet (`dsm_datasheet.tcl`); the records themselves run through `loop/beh_run.tcl -view sch` |
 | `tests/` | `run.tcl` and `test_*.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` (`brief.txt`, a verbatim copy of the brief for a clone with no `shared/` beside it; a test holds the two equal where both are there) |
 
@@ -134,7 +134,21 @@ phases, cap_cmim and hv switches).
    p+ ring, common procedures in `ota/lay_lib.tcl`); `ota/signoff.tcl` runs the kit's
    KLayout DRC (main and extra rules, density off) and LVS against xschem's netlist for
    the top and each cell, the ring check (`ota/ring_check.py`), Magic's RC extraction of
-   the top, and the planted layout faults; the benches run again on the extraction.
+   the top (`ota/ota_pex.tcl`), and the planted layout faults; the benches run again on
+   the extraction. The extraction's netlist holds each capacitance of Magic's extraction
+   once: extresist also writes every coupling of a net it splits onto the net's resistor
+   nodes as capacitance to the substrate, which ext2spice put beside the coupling itself
+   (2.27 pF of C cards for the 1.07 pF extracted); the script sets those copies to 0.
+   The sign-off then holds the extraction's capacitance against an estimate made from
+   the GDS alone (`ota/pex_cap.py`: KLayout's LayoutToNetlist and Region operations;
+   each conductor's area, fringe and sidewall per net times the nominal coefficients of
+   the kit's Magic extraction rules, `ihp-sg13g2-extract.tech`, checked against hand
+   figures by its `--selftest`): every named net's C cards (a coupling counting on both
+   of its nets) within 0.6..1.4 of its estimate and the total within 0.7..1.0
+   (`sign::cap_limits`, measured 0.71..1.18 and 0.85 on the flow's own extraction), or
+   `build/ota/pex.txt` fails. tests/test_layout.tcl runs the case c-pex-caps (the script
+   copied with `ext2spice cthresh 5`, 41 of 208 capacitors kept) and the extraction
+   before the mend through the same step; both must fail, the flow's own pass.
 6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` with its plots (`ota/plots/`)
    from the results: the figures before and after extraction at each corner, their
    independent checks, the targets, Monte Carlo, the layout and the planted faults. It
