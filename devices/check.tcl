@@ -7,25 +7,37 @@
 # table claims, so a table of another corner, temperature or device fails.
 #
 #   ilma::devcheck::table FILE DEV CORNER TEMP  -> dict check -> list of problems
-#       checks: structure fd reach ac; an empty list is a pass
+#       checks: structure fd reach ac; an empty list is a pass; the key `points` holds
+#       what each check point measured ({check {li k} row sim}), for span
 #   ilma::devcheck::judge_fd ROW SIM / judge_ac ROW SIM  -> problems of one point
+#   ilma::devcheck::span {LABEL RESULT ...}  -> the worst agreement of each figure and
+#       the range of gm/(2 pi Cgg) over the crossover, over every point measured; the
+#       device page (devices/readme.tcl) states these, never a typed figure
 namespace eval ilma::devcheck {
     # relative tolerances of each figure against its independent simulation. The solver
     # agrees to better than 1e-4 (measured); these leave room for the finite difference
     # and still catch a factor of 2, a swapped sign or another corner.
     variable tol {Id 2e-3 gm 0.01 gds 0.02 gmb 0.02 Cgg 0.01 fTd 0.02}
-    # gm/(2 pi Cgg) ignores the drain feed-through through Cdg, so it sits a few percent
-    # under the crossover (5..9 % measured at every corner); with Cdg taken in
-    # (gm / 2 pi sqrt(Cgg^2 - Cdg^2), fTd) it agrees within 0.5 %.
+    # gm/(2 pi Cgg) ignores the drain feed-through through Cdg, so it sits under the
+    # crossover, the more so the larger Cdg is against Cgg (high density, short L); with
+    # Cdg taken in (gm / 2 pi sqrt(Cgg^2 - Cdg^2), fTd) it meets the crossover. The
+    # figures measured are on the device page (span).
     variable ftwin {0.85 1.005}
-    # check points {length index, density index k}: weak, moderate and strong inversion
-    # at L min, moderate at 2 L min, and the longest length; all saturated everywhere
+    # finite-difference check points {length index, density index k}: weak, moderate
+    # and strong inversion at L min, moderate at 2 L min, and the longest length; all
+    # saturated everywhere
     variable fdpts {{0 10} {0 20} {0 30} {1 20} {3 10} {3 20}}
-    variable acpts {{0 28} {2 20}}
+    # AC check points: at every length, each decade of the sweep (15 nA/um .. 150 uA/um)
+    # that the length reaches (acpts), so that the fT window holds over the whole span of
+    # density and length, not at a chosen point
+    variable acgrid {0 10 20 30 40}
     variable npts 41
     variable lmult {1 2 4 10}
-    variable memo [dict create]
-    variable n 0
+    # kept when this file is sourced again (devices/readme.tcl inside a test), so that
+    # the page and the tests share one run of each deck
+    variable memo
+    variable n
+    if {![info exists memo]} { set memo [dict create]; set n 0 }
 }
 
 # density of sweep step k, A/m (= uA/um)
@@ -33,6 +45,20 @@ proc ilma::devcheck::dens {k} { expr {0.015 * pow(10.0, $k / 10.0)} }
 proc ilma::devcheck::num {r c} { expr {double([dict get $r $c])} }
 proc ilma::devcheck::row {rows li k} { variable npts; lindex $rows [expr {$li * $npts + $k}] }
 proc ilma::devcheck::sign {dev} { expr {$dev eq "sg13_hv_nmos" ? 1 : -1} }
+
+# The AC check points of a table: every length at each density of acgrid that is not
+# `unreach` (the reach check holds that marking against a device at |Vgs| = 3.3 V), lin
+# points included.
+proc ilma::devcheck::acpts {rows} {
+    variable acgrid
+    set out {}
+    foreach li {0 1 2 3} {
+        foreach k $acgrid {
+            if {[dict get [row $rows $li $k] region] ne "unreach"} { lappend out [list $li $k] }
+        }
+    }
+    return $out
+}
 
 # Simulations are memoized on their deck: a planted fault that leaves Vgs alone (gm
 # doubled) reuses the clean table's run.
@@ -108,8 +134,7 @@ proc ilma::devcheck::fd_sim {dev corner temp rows} {
 # Cgg from the gate's current at 1 MHz (drain, source and bulk held); fT where the
 # drain's AC current equals the AC current driven into the gate (the gate biased through
 # a huge inductor, the drain shorted for AC).
-proc ilma::devcheck::ac_sim {dev corner temp rows} {
-    variable acpts
+proc ilma::devcheck::ac_sim {dev corner temp rows acpts} {
     set s [sign $dev]
     set t [head "AC check" $dev $corner $temp]
     set i 0; set cg {}; set ft {}
@@ -171,30 +196,39 @@ proc ilma::devcheck::judge_fd {r s} {
     return $out
 }
 
+# What one AC point measures: Cgg's relative difference from the gate current, the
+# table's gm/(2 pi Cgg) over the crossover (q), and the relative difference of
+# gm/(2 pi sqrt(Cgg^2 - Cdg^2)) from the crossover (fTd).
+proc ilma::devcheck::ac_fig {r s} {
+    set pi2 [expr {2 * acos(-1)}]
+    set ac [dict get $s fT]
+    set ft [expr {[num $r gm] / ($pi2 * [num $r Cgg])}]
+    set c2 [expr {[num $r Cgg]**2 - [num $r Cdg]**2}]
+    set ftd [expr {$c2 > 0 ? [num $r gm] / ($pi2 * sqrt($c2)) : NaN}]
+    dict create Cgg [rel [num $r Cgg] [dict get $s Cgg]] ft $ft ac $ac \
+        q [expr {$ac == $ac && $ac > 0 ? $ft / $ac : NaN}] ftd $ftd fTd [rel $ftd $ac]
+}
+
 # The problems of one AC point: Cgg against the gate current, the table's fT inside its
 # window under the crossover, and the fT with Cdg taken in against the crossover.
 proc ilma::devcheck::judge_ac {r s} {
     variable tol; variable ftwin
     set out {}
-    set e [rel [num $r Cgg] [dict get $s Cgg]]
+    set f [ac_fig $r $s]
+    set e [dict get $f Cgg]
     if {!($e <= [dict get $tol Cgg])} {
         lappend out [format "Cgg: table %.5g F, gate current %.5g F (%.3g %% apart, tolerance %g %%)" \
             [num $r Cgg] [dict get $s Cgg] [expr {$e * 100}] [expr {[dict get $tol Cgg] * 100}]]
     }
-    set pi2 [expr {2 * acos(-1)}]
-    set ac [dict get $s fT]
-    set ft [expr {[num $r gm] / ($pi2 * [num $r Cgg])}]
-    set q [expr {$ac == $ac && $ac > 0 ? $ft / $ac : NaN}]
+    set q [dict get $f q]
     lassign $ftwin lo hi
     if {!($q >= $lo && $q <= $hi)} {
-        lappend out [format "fT: gm/(2 pi Cgg) %.4g Hz is %.4g x the .ac crossover %.4g Hz (window %g..%g)" $ft $q $ac $lo $hi]
+        lappend out [format "fT: gm/(2 pi Cgg) %.4g Hz is %.4g x the .ac crossover %.4g Hz (window %g..%g)" [dict get $f ft] $q [dict get $f ac] $lo $hi]
     }
-    set c2 [expr {[num $r Cgg]**2 - [num $r Cdg]**2}]
-    set ftd [expr {$c2 > 0 ? [num $r gm] / ($pi2 * sqrt($c2)) : NaN}]
-    set e [rel $ftd $ac]
+    set e [dict get $f fTd]
     if {!($e <= [dict get $tol fTd])} {
         lappend out [format "fT with Cdg: %.4g Hz against the crossover %.4g Hz (%.3g %% apart, tolerance %g %%)" \
-            $ftd $ac [expr {$e * 100}] [expr {[dict get $tol fTd] * 100}]]
+            [dict get $f ftd] [dict get $f ac] [expr {$e * 100}] [expr {[dict get $tol fTd] * 100}]]
     }
     return $out
 }
@@ -221,12 +255,12 @@ proc ilma::devcheck::structure {rows dev} {
 }
 
 proc ilma::devcheck::table {file dev corner temp} {
-    variable fdpts; variable acpts; variable npts
+    variable fdpts; variable npts
     set rows [ilma::table::rows $file]
-    set res [dict create structure [structure $rows $dev] fd {} reach {} ac {}]
+    set res [dict create structure [structure $rows $dev] fd {} reach {} ac {} points {}]
     if {[llength $rows] != 4 * $npts} { return $res }
     set at "$dev $corner $temp C"
-    foreach p [concat $fdpts $acpts] {
+    foreach p $fdpts {
         set r [row $rows {*}$p]
         if {![string match sat-* [dict get $r region]]} {
             dict lappend res structure "check point $p is [dict get $r region], not saturated"
@@ -235,7 +269,9 @@ proc ilma::devcheck::table {file dev corner temp} {
     }
     set fd [fd_sim $dev $corner $temp $rows]
     foreach p $fdpts s [lrange $fd 0 [llength $fdpts]-1] {
-        foreach m [judge_fd [row $rows {*}$p] $s] { dict lappend res fd "$at point $p: $m" }
+        set r [row $rows {*}$p]
+        dict lappend res points [list fd $p $r $s]
+        foreach m [judge_fd $r $s] { dict lappend res fd "$at point $p: $m" }
     }
     # a point is marked unreachable exactly when its density exceeds what the length
     # carries at |Vgs| = 3.3 V
@@ -249,8 +285,11 @@ proc ilma::devcheck::table {file dev corner temp} {
             }
         }
     }
-    foreach p $acpts s [ac_sim $dev $corner $temp $rows] {
-        foreach m [judge_ac [row $rows {*}$p] $s] { dict lappend res ac "$at point $p: $m" }
+    set acpts [acpts $rows]
+    foreach p $acpts s [ac_sim $dev $corner $temp $rows $acpts] {
+        set r [row $rows {*}$p]
+        dict lappend res points [list ac $p $r $s]
+        foreach m [judge_ac $r $s] { dict lappend res ac "$at point $p: $m" }
     }
     return $res
 }
@@ -258,6 +297,44 @@ proc ilma::devcheck::table {file dev corner temp} {
 # All problems of a check result, flattened; empty when every check passed.
 proc ilma::devcheck::problems {res} {
     set out {}
-    dict for {k v} $res { foreach m $v { lappend out "$k: $m" } }
+    foreach k {structure fd reach ac} {
+        if {[dict exists $res $k]} { foreach m [dict get $res $k] { lappend out "$k: $m" } }
+    }
+    return $out
+}
+
+# Over the results of several tables (a list LABEL RESULT ...): how many points each
+# check measured, the largest relative difference of each figure from its simulation
+# (and where), and the least and largest gm/(2 pi Cgg) over the crossover (and where).
+# "Where" is {label {li k} row}. A result with problems is refused: a range over a
+# table that fails says nothing.
+proc ilma::devcheck::span {results} {
+    set out [dict create fd_n 0 ac_n 0]
+    foreach q {Id gm gds gmb Cgg fTd} { dict set out $q [list -1 {}] }
+    dict set out qmin [list Inf {}]; dict set out qmax [list -Inf {}]
+    foreach {label res} $results {
+        set p [problems $res]
+        if {[llength $p]} { error "$label fails its checks: [lindex $p 0]" }
+        foreach pt [dict get $res points] {
+            lassign $pt check at r s
+            set where [list $label $at $r]
+            if {$check eq "fd"} {
+                dict incr out fd_n
+                foreach q {Id gm gds gmb} {
+                    set e [rel [dict get $r $q] [dict get $s $q]]
+                    if {$e > [lindex [dict get $out $q] 0]} { dict set out $q [list $e $where] }
+                }
+                continue
+            }
+            dict incr out ac_n
+            set f [ac_fig $r $s]
+            foreach q {Cgg fTd} {
+                if {[dict get $f $q] > [lindex [dict get $out $q] 0]} { dict set out $q [list [dict get $f $q] $where] }
+            }
+            set v [dict get $f q]
+            if {$v < [lindex [dict get $out qmin] 0]} { dict set out qmin [list $v $where] }
+            if {$v > [lindex [dict get $out qmax] 0]} { dict set out qmax [list $v $where] }
+        }
+    }
     return $out
 }

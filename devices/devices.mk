@@ -2,8 +2,9 @@
 # The 30 CSVs (2 devices x 5 MOS corners x 3 temperatures) are committed: `make tables`
 # rewrites them, one ngspice process per table, side by side under make -j, and prints
 # the time they took; `make plots` redraws devices/plots/ from them; `make devices-readme`
-# rewrites devices/README.md (its figures come from the tables); `make tables-check` runs
-# the device tests (independent simulations at tt and the extreme corners).
+# rewrites devices/README.md (its figures come from the tables and from their checks,
+# which it runs); `make tables-check` runs the device tests (independent simulations of
+# every table at its own corner and temperature).
 
 # The machine exports PDK=sky130A; the kit's .spiceinit would then load sky130A paths.
 export PDK = ihp-sg13g2

@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
-# Writes devices/README.md, the device tables' release page, from devices/readme.in and
-# the tables themselves, so that its figures cannot drift from the CSVs.
+# Writes devices/README.md, the device tables' release page, from devices/readme.in, the
+# tables themselves and what the tables' checks (devices/check.tcl) measure on every
+# table, so that no figure on it can drift from the CSVs or the checks. It runs the
+# checks (about 12 s of one core) and refuses to write a page over a table that fails.
 #   tclsh devices/readme.tcl ?OUT?   (default devices/README.md, the committed copy)
+# Sourced (tests/test_devices.tcl), it defines readme::page and writes nothing.
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ilma
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
 namespace eval readme {
     # the corners a circuit must survive, beside the typical one
@@ -85,11 +89,107 @@ proc readme::wigmid {} {
     return [join $out {, }]
 }
 
-ilma::main readme.tcl {
-    set out [expr {[llength $argv] ? [lindex $argv 0] : [ilma::root devices README.md]}]
+# gm/ID at 15 nA/um, tt 27 C, of each device at one length index
+proc readme::gmid15 {dev li} {
+    set r [lindex [ilma::table::rows [ilma::table::path $dev mos_tt 27]] [expr {$li * 41}]]
+    expr {[dict get $r gm] / [dict get $r Id]}
+}
+proc readme::longgmid {} {
+    set out {}
+    foreach dev [ilma::table::devices] {
+        set L [lindex [ilma::table::lengths $dev] end]
+        lappend out [format "%s %s um: gm/ID %.1f /V" [string range $dev end-3 end] [um $L] [gmid15 $dev 3]]
+    }
+    return "at tt 27 C, [join $out {; }]"
+}
+proc readme::plateau {} {
+    join [lmap dev [ilma::table::devices] {
+        format "%.0f /V (%s)" [gmid15 $dev 0] [string range $dev end-3 end]
+    }] " and "
+}
+
+# The checks over every table: a list LABEL RESULT ... for ilma::devcheck::span.
+proc readme::checked {} {
+    set out {}
+    foreach dev [ilma::table::devices] {
+        foreach c [ilma::table::corners] {
+            foreach t [ilma::table::temps] {
+                lappend out "$dev $c $t C" [ilma::devcheck::table [ilma::table::path $dev $c $t] $dev $c $t]
+            }
+        }
+    }
+    return $out
+}
+
+proc readme::um {x} { string trimright [string trimright [format %.2f [expr {$x * 1e6}]] 0] . }
+proc readme::dens {k} { format %.3g [ilma::devcheck::dens $k] }
+# a relative difference in percent, two figures
+proc readme::pct {e} {
+    if {$e < 1e-6} { return "less than 0.0001 %" }
+    return "[format %.2g [expr {$e * 100}]] %"
+}
+# where a figure was measured: "nmos 0.45 um at 150 uA/um, mos_ss -40 C"
+proc readme::where {w} {
+    lassign $w label at r
+    lassign $label dev c t
+    format "%s %s um at %s uA/um, %s %s C" [string range $dev end-3 end] [um [dict get $r L]] \
+        [dens [lindex $at 1]] $c $t
+}
+proc readme::ands {l} {
+    if {[llength $l] < 2} { return [join $l] }
+    return "[join [lrange $l 0 end-1] {, }] and [lindex $l end]"
+}
+
+# The fillers of the "Checks" section, from the checks' own points, tolerances and what
+# they measured over every table.
+proc readme::checks {} {
+    set sp [ilma::devcheck::span [checked]]
+    set tol $ilma::devcheck::tol
+    set f [dict create]
+    # the finite-difference points by length
+    set by [dict create]
+    foreach p $ilma::devcheck::fdpts { dict lappend by [lindex $p 0] [lindex $p 1] }
+    set parts {}
+    dict for {li ks} $by {
+        set m [lindex $ilma::devcheck::lmult $li]
+        lappend parts "[expr {$m == 1 ? "L min" : "$m x L min"}] at [ands [lmap k $ks {dens $k}]] uA/um"
+    }
+    dict set f FDPTS [string toupper [join $parts {; }] 0 0]
+    dict set f FDN [dict get $sp fd_n]
+    dict set f FDAGREE [join [lmap q {Id gm gds gmb} {
+        set e [dict get $sp $q]
+        format "%s %s" $q [pct [lindex $e 0]]
+    }] {, }]
+    dict set f FDTOL [join [lmap q {Id gm gds gmb} { format "%g %%" [expr {[dict get $tol $q] * 100}] }] {, }]
+    dict set f ACGRID "[ands [lmap k $ilma::devcheck::acgrid {dens $k}]] uA/um"
+    dict set f ACN [dict get $sp ac_n]
+    dict set f CGGAGREE [pct [lindex [dict get $sp Cgg] 0]]
+    dict set f CGGTOL [format "%g %%" [expr {[dict get $tol Cgg] * 100}]]
+    lassign [dict get $sp qmax] qhi whi
+    lassign [dict get $sp qmin] qlo wlo
+    dict set f FTRANGE [format "%.1f..%.1f %% under the crossover over these %d points (least under at %s; most at %s)" \
+        [expr {(1 - $qhi) * 100}] [expr {(1 - $qlo) * 100}] [dict get $sp ac_n] [where $whi] [where $wlo]]
+    dict set f FTWIN [join $ilma::devcheck::ftwin ..]
+    lassign [dict get $sp fTd] e w
+    dict set f FTDAGREE "[pct $e] at worst, at [where $w]"
+    dict set f FTDTOL [format "%g %%" [expr {[dict get $tol fTd] * 100}]]
+    return $f
+}
+
+proc readme::page {} {
     set t [ilma::slurp [ilma::root devices readme.in]]
-    set t [string map [list @@KEYFIG@@ [readme::keyfig] @@REACH@@ [readme::reach] @@WIGMID@@ [readme::wigmid]] $t]
+    set map [list @@KEYFIG@@ [keyfig] @@REACH@@ [reach] @@WIGMID@@ [wigmid] \
+        @@LONGGMID@@ [longgmid] @@PLATEAU@@ [plateau]]
+    dict for {k v} [checks] { lappend map @@$k@@ $v }
+    set t [string map $map $t]
     if {[regexp {@@[A-Z]+@@} $t m]} { error "readme.in: $m has no filler" }
-    ilma::write $out $t
-    puts "wrote $out"
+    return $t
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    ilma::main readme.tcl {
+        set out [expr {[llength $argv] ? [lindex $argv 0] : [ilma::root devices README.md]}]
+        ilma::write $out [readme::page]
+        puts "wrote $out"
+    }
 }

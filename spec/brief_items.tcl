@@ -71,7 +71,8 @@ item tables_release {kind requirement
     what "the tables' release page"
     evidence {
         file devices/README.md
-        test "devices: README.md is what readme.tcl writes now from the tables"
+        test "devices: README.md is what readme.tcl writes now from the tables*"
+        test "devices: the page's check figures (points, the fT range*"
     }}
 
 # ------------------------------------------------------------------ 2. sizing and cells

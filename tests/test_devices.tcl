@@ -159,14 +159,123 @@ ilma::test "devices: corners and temperatures in their physical order" {
 }
 
 # --------------------------------------------------------------- independent checks
+# each table's result is kept (checked) for the page's figures below
+set checked [dict create]
 foreach dev $devs {
     foreach c [ilma::table::corners] {
         foreach t [ilma::table::temps] {
             ilma::test "devices: $dev $c $t C against independent simulations (Id, gm, gds, gmb, reach, Cgg, fT)" {
-                clean [ilma::devcheck::table [file_of $dev $c $t] $dev $c $t]
+                set res [ilma::devcheck::table [file_of $dev $c $t] $dev $c $t]
+                dict set checked "$dev $c $t" $res
+                clean $res
             }
         }
     }
+}
+
+# The page's "Checks" figures against what the checks above measured, computed here
+# from each point's table row and simulation (not through devcheck::span): the number
+# of points, the range of gm/(2 pi Cgg) over the .ac crossover, and the worst agreement
+# of Id, gm, gds, gmb, Cgg and fT with Cdg. The AC points must be every reachable row
+# of every length at each decade of the sweep. Returns the page's problems.
+proc measured {checked} {
+    set m [dict create fdn 0 acn 0 qlo Inf qhi -Inf Id 0 gm 0 gds 0 gmb 0 Cgg 0 fTd 0]
+    set want 0
+    dict for {key res} $checked {
+        set rows [tab {*}$key]
+        foreach li {0 1 2 3} {
+            foreach k {0 10 20 30 40} {
+                if {[dict get [lindex $rows [expr {$li * $::npts + $k}]] region] ne "unreach"} { incr want }
+            }
+        }
+        foreach pt [dict get $res points] {
+            lassign $pt check at r s
+            if {$check eq "fd"} {
+                dict incr m fdn
+                foreach q {Id gm gds gmb} {
+                    set e [expr {abs([num $r $q] / [dict get $s $q] - 1)}]
+                    dict set m $q [expr {max([dict get $m $q], $e)}]
+                }
+                continue
+            }
+            dict incr m acn
+            set q [expr {[num $r gm] / (2 * $::pi * [num $r Cgg]) / [dict get $s fT]}]
+            dict set m qlo [expr {min([dict get $m qlo], $q)}]
+            dict set m qhi [expr {max([dict get $m qhi], $q)}]
+            dict set m Cgg [expr {max([dict get $m Cgg], abs([num $r Cgg] / [dict get $s Cgg] - 1))}]
+            set ftd [expr {[num $r gm] / (2 * $::pi * sqrt([num $r Cgg]**2 - [num $r Cdg]**2))}]
+            dict set m fTd [expr {max([dict get $m fTd], abs($ftd / [dict get $s fT] - 1))}]
+        }
+    }
+    dict set m acwant $want
+    return $m
+}
+proc page_problems {text m} {
+    set t [regsub -all {\s+} $text { }]
+    set out {}
+    if {[dict get $m acn] != [dict get $m acwant]} { lappend out "the AC check measured [dict get $m acn] points, the reachable decade rows are [dict get $m acwant]" }
+    if {![regexp {sits ([0-9.]+)\.\.([0-9.]+) % under the crossover over these ([0-9]+) points} $t -> lo hi n]} {
+        return [list "no fT range on the page"]
+    }
+    set wlo [format %.1f [expr {(1 - [dict get $m qhi]) * 100}]]
+    set whi [format %.1f [expr {(1 - [dict get $m qlo]) * 100}]]
+    if {$lo ne $wlo || $hi ne $whi} { lappend out "the page says $lo..$hi % under the crossover, the checks measured $wlo..$whi %" }
+    if {$n != [dict get $m acn]} { lappend out "the page says $n AC points, the checks measured [dict get $m acn]" }
+    if {![regexp {six points per table, ([0-9]+) over} $t -> nf]} {
+        lappend out "no count of finite-difference points on the page"
+    } elseif {$nf != [dict get $m fdn]} {
+        lappend out "the page says $nf finite-difference points, the checks measured [dict get $m fdn]"
+    }
+    # the worst agreements, given to two figures: within 5 % of what was measured
+    set v {}
+    set num {([0-9.e-]+) %}
+    if {[regexp "The largest difference: Id $num, gm $num, gds $num, gmb $num;" $t -> a b c d]} {
+        lappend v Id $a gm $b gds $c gmb $d
+    }
+    if {[regexp "Cgg agrees to $num at worst" $t -> a]} { lappend v Cgg $a }
+    if {[regexp "agrees with the crossover to $num at worst" $t -> a]} { lappend v fTd $a }
+    foreach q {Id gm gds gmb Cgg fTd} {
+        set w [expr {[dict get $m $q] * 100}]
+        if {![dict exists $v $q]} { lappend out "$q: no figure on the page"; continue }
+        set p [dict get $v $q]
+        if {!(abs($p - $w) <= 0.05 * $w)} { lappend out "$q: the page says $p %, the checks measured [format %.3g $w] %" }
+    }
+    return $out
+}
+ilma::test "devices: the page's check figures (points, the fT range under the crossover, worst agreements) are what the checks measured over every table" {
+    ilma::expect {[dict size $checked] == 30} "[dict size $checked] tables checked"
+    set p [page_problems [ilma::slurp [ilma::root devices README.md]] [measured $checked]]
+    ilma::expect {![llength $p]} [join $p { | }]
+}
+# the gate above, each side: the range's low or high end 0.1 % off, the old 5..9 %, one
+# AC point more or less, one finite-difference figure a factor 2 off; and a check that
+# skipped one reachable row
+ilma::test "devices: the page's check figures: a range, a count or an agreement one step off fails, the true page passes" {
+    set t [ilma::slurp [ilma::root devices README.md]]
+    set m [measured $checked]
+    ilma::expect {![llength [page_problems $t $m]]} "the true page fails"
+    ilma::expect {[regexp {sits ([0-9.]+)\.\.([0-9.]+) % under the crossover over these ([0-9]+) points} [regsub -all {\s+} $t { }] all lo hi n]} "no range"
+    foreach {what lo2 hi2 n2} [list "low end +0.1" [format %.1f [expr {$lo + 0.1}]] $hi $n "low end -0.1" [format %.1f [expr {$lo - 0.1}]] $hi $n \
+            "high end +0.1" $lo [format %.1f [expr {$hi + 0.1}]] $n "high end -0.1" $lo [format %.1f [expr {$hi - 0.1}]] $n \
+            "the old 5..9 %" 5.0 9.0 $n "one point more" $lo $hi [expr {$n + 1}] "one point less" $lo $hi [expr {$n - 1}]] {
+        set bad [regsub {sits\s+[0-9.]+\.\.[0-9.]+ % under the crossover\s+over these [0-9]+ points} $t "sits $lo2..$hi2 % under the crossover over these $n2 points"]
+        ilma::expect {$bad ne $t} "$what: not planted"
+        ilma::expect {[llength [page_problems $bad $m]] == 1} "$what: [page_problems $bad $m]"
+    }
+    foreach q {gm Cgg} re {{gm [0-9.e-]+ %, gds} {Cgg agrees to [0-9.e-]+ %}} {
+        ilma::expect {[regexp $re $t was]} "$q: no figure"
+        regexp {[0-9][0-9.e-]*} $was v
+        set bad [string map [list $was [string map [list $v [format %.2g [expr {2 * $v}]]] $was]] $t]
+        ilma::expect {[llength [page_problems $bad $m]] == 1} "$q x 2: [page_problems $bad $m]"
+    }
+    # a check that left one reachable row out: the last AC point of one table dropped
+    set c2 $checked
+    set key [lindex [dict keys $c2] 7]
+    set res [dict get $c2 $key]
+    dict set res points [lrange [dict get $res points] 0 end-1]
+    dict set c2 $key $res
+    set m2 [measured $c2]
+    ilma::expect {[llength [page_problems $t $m2]] >= 1} "a check one row short passed"
 }
 
 # each gate of a check, both sides, just past and just inside its tolerance
@@ -213,7 +322,6 @@ ilma::test "devcheck gates: each tolerance just past fails and just inside passe
 
 # Planted faults, through the whole check (files, simulations, judges).
 set fdp $ilma::devcheck::fdpts
-set acp $ilma::devcheck::acpts
 ilma::test "devcheck fault: gm doubled is caught; gm just past the tolerance is caught, just inside passes" {
     set rows [tab sg13_hv_nmos]
     caught [ilma::devcheck::table [variant gm2 $rows {scaled gm 2} $fdp] sg13_hv_nmos mos_tt 27] fd "gm doubled"
@@ -239,7 +347,9 @@ foreach pt $fdp {
         }
     }
 }
-foreach pt $acp {
+# the AC points of that table: the first, a middle and the last
+set acp [ilma::devcheck::acpts [tab sg13_hv_pmos mos_ss 85]]
+foreach pt [list [lindex $acp 0] [lindex $acp [expr {[llength $acp] / 2}]] [lindex $acp end]] {
     ilma::test "devcheck one point alone: Cgg at point $pt off by 1.25 x the tolerance is caught, 0.5 x passes" {
         set rows [tab sg13_hv_pmos mos_ss 85]
         set tol [dict get $ilma::devcheck::tol Cgg]
@@ -529,10 +639,10 @@ ilma::test "devices: an unknown kit is reported nokit and writes nothing" {
 }
 
 # --------------------------------------------------------------- the release page
-ilma::test "devices: README.md is what readme.tcl writes now from the tables" {
-    set f [file join $::work README.md]
-    exec tclsh [ilma::root devices readme.tcl] $f
-    ilma::expect {[ilma::slurp $f] eq [ilma::slurp [ilma::root devices README.md]]} "devices/README.md differs from a fresh readme.tcl (make devices-readme)"
+# sourced, so that its checks reuse the runs of the tests above (the same decks)
+source [ilma::root devices readme.tcl]
+ilma::test "devices: README.md is what readme.tcl writes now from the tables and their checks" {
+    ilma::expect {[readme::page] eq [ilma::slurp [ilma::root devices README.md]]} "devices/README.md differs from a fresh readme.tcl (make devices-readme)"
 }
 # The page's key figures are interpolations between table points: a device biased at the
 # Vgs a lookup gives must carry the density asked for, with the gm/ID it gives.

@@ -1,7 +1,7 @@
 # Device tables of the SG13G2 3.3 V devices (gm/ID characterization)
 
-<!-- devices/README.md is written by devices/readme.tcl from this template and the
-     tables (make devices-readme); edit devices/readme.in, not README.md. -->
+<!-- devices/README.md is written by devices/readme.tcl from this template, the tables
+     and their checks (make devices-readme); edit devices/readme.in, not README.md. -->
 
 The operating point of `sg13_hv_nmos` and `sg13_hv_pmos` over drain-current density,
 at four lengths, at every MOS corner of the kit's `cornerMOShv.lib` and at -40, 27 and
@@ -223,8 +223,8 @@ fT = gm/(2 pi Cgg), Cgg/(W L), Cjd/W, Cjs/W; Vth against L.
 | `unreach` | the density needs \|Vgs\| > 3.3 V |
 
 The inversion bands are a label, fixed in gm/ID and the same for both devices and every
-corner and temperature: the weak-inversion plateau at 27 C is about 28 /V (nmos) and
-25 /V (pmos), i.e. 1/(n UT), and 20 /V and 7 /V are roughly 75 % and 25 % of it (an
+corner and temperature: the weak-inversion plateau at 27 C is about 28 /V (nmos) and 25 /V (pmos)
+(gm/ID at 15 nA/um and L min, tt), i.e. 1/(n UT), and 20 /V and 7 /V are roughly 75 % and 25 % of it (an
 inversion coefficient of about 0.5 and 10). The plateau rises as the temperature falls
 (UT = kT/q), so at -40 C more low-density points are `sat-wi`. The PSP model has no
 region output; `vsat` decides `sat`/`lin`.
@@ -249,9 +249,8 @@ against an independent device at |Vgs| = 3.3 V):
 The skewed corners and the other temperatures are marked in their own files.
 
 At the longer lengths the densities just below these limits are `lin`. At 15 nA/um the
-long devices are not yet in weak inversion (nmos 4.5 um at tt 27 C: gm/ID 22.9 /V;
-pmos 4.0 um: 18.1 /V): a higher gm/ID at those lengths is outside the table and the
-lookup refuses it.
+long devices are not yet in weak inversion (at tt 27 C, nmos 4.5 um: gm/ID 22.9 /V; pmos 4 um: gm/ID 18.1 /V): a higher gm/ID at those
+lengths is outside the table and the lookup refuses it.
 
 The nmos threshold is about flat from 0.45 to 0.9 um and falls from there on (reverse
 short-channel effect of the halo implant); the pmos threshold rises with L. At a fixed
@@ -268,18 +267,27 @@ Every one of the 30 tables, at the corner and temperature it claims:
   |Vgs| <= 3.3 V;
 - Id, gm, gds and gmb against finite differences of Id from an independent `.dc` with
   the gate driven by a voltage at the table's Vgs (+-1 mV gate and bulk, +-10 mV drain),
-  six points per table: agreement is better than 0.02 % everywhere; the tolerances
-  (0.2 %, 1 %, 2 %, 2 %) catch a factor of 2, a swapped sign, another corner or another
-  temperature;
+  at six points per table, 180 over the 30 tables:
+  L min at 0.15, 1.5 and 15 uA/um; 2 x L min at 1.5 uA/um; 10 x L min at 0.15 and 1.5 uA/um.
+  The largest difference: Id 0.0027 %, gm 0.01 %, gds 0.012 %, gmb 0.0016 %;
+  the tolerances (0.2 %, 1 %, 2 %, 2 %) catch a factor of 2, a swapped sign, another corner or
+  another temperature;
 - a point is `unreach` exactly when its density exceeds what an independent device at
   |Vgs| = 3.3 V carries;
-- Cgg against the gate's AC current at 1 MHz (agrees to 0.001 %, which confirms the
-  overlap sum, tolerance 1 %); fT against the unity current-gain crossover of an `.ac`
-  run (gate biased through a 1 MH inductor, AC current into the gate, drain shorted for
-  AC). The table's gm/(2 pi Cgg) sits 5..9 % under the crossover at every corner: the
-  drain current also carries the feed-through through Cdg, so it must lie within
+- Cgg against the gate's AC current at 1 MHz, and fT against the unity current-gain
+  crossover of an `.ac` run (gate biased through a 1 MH inductor, AC current into the
+  gate, drain shorted for AC), at every length at each density of
+  0.015, 0.15, 1.5, 15 and 150 uA/um
+  that the length reaches (`lin` points included, `unreach` ones left out), 524
+  points over the 30 tables. Cgg agrees to 0.00044 % at worst, which confirms the
+  overlap sum (tolerance 1 %). The table's gm/(2 pi Cgg) sits
+  1.0..11.8 % under the crossover over these 524 points (least under at pmos 1.6 um at 0.015 uA/um, mos_ss 85 C; most at nmos 1.8 um at 150 uA/um, mos_fs 27 C):
+  the drain current also carries the feed-through through Cdg, so it must lie within
   0.85..1.005 of the crossover; gm/(2 pi sqrt(Cgg^2 - Cdg^2)) from the same table agrees
-  with the crossover to 0.3 % (tolerance 2 %).
+  with the crossover to 0.43 % at worst, at nmos 0.45 um at 150 uA/um, mos_ff -40 C (tolerance 2 %).
+
+These figures are what the checks measure when the page is written (`make
+devices-readme` runs them); a test holds them against the checks' own run.
 
 Each check is shown to fail on a table just past its tolerance (gm, gds, gmb, Cgg scaled
 by 1.25 x the tolerance, each side) and to pass just inside (0.5 x), and to catch the
@@ -299,7 +307,8 @@ reported `nokit`, and nothing is written.
     make tables          # the 30 tables, one ngspice process each, side by side (make -j);
                          # prints the time they took: about 3 s of one core in all
     make plots           # devices/plots/*.svg (gnuplot, driven by devices/plot.tcl)
-    make devices-readme  # this page, from devices/readme.in and the tables
+    make devices-readme  # this page, from devices/readme.in, the tables and their checks
+                         # (it runs the checks: about 12 s of one core)
     make tables-check    # tclsh tests/run.tcl tests/test_devices.tcl
 
 They need `PDK=ihp-sg13g2` (`devices/devices.mk` exports it; any other kit, such as the
