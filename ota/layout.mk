@@ -13,6 +13,9 @@
 #   make ota-png             picture for the datasheet (gnuplot)    -> ota/ota_layout.png
 #   make ota-faults          planted layout faults, each must be caught -> build/faults/*.txt
 #   make ota-layout-all      all of the above
+#   make lvs-cases           the LVS reader's test cases (tests/cases/layout_lvs_*.lvsdb.txt)
+#                            cut from the top's LVS database and the open fault's
+#                            (tests/lvsdb_cut.tcl)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -60,7 +63,14 @@ ota/ota_layout.png: build/ota/ota.gds tcl/layout_plot.tcl
 $(OTA_FAULT_TXT): build/faults/%.txt: $(OTA_LAYSRC) ota/signoff.tcl $(OTA_LVSREF)
 	$(OTA_SIGNOFF) fault $*
 
-.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-layout-all
+# committed test inputs: rewritten here only, never by make test
+LVS_CUT := tclsh tests/lvsdb_cut.tcl
+lvs-cases: build/ota/lvs.txt build/faults/open.txt
+	$(LVS_CUT) build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_match.lvsdb.txt
+	$(LVS_CUT) -errors-from build/run/layout_fault_open_lvs/ota.lvsdb build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_port.lvsdb.txt
+	$(LVS_CUT) -narrow 0.01 build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_property.lvsdb.txt
+
+.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-layout-all lvs-cases
 ota-layout: build/ota/ota.gds
 ota-drc: $(OTA_DRC_TXT)
 	$(OTA_SIGNOFF) check $^

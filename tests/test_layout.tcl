@@ -153,8 +153,8 @@ ilma::test "DRC gate: a report with 1 item (Metal2 gap 5 nm under M2.b) fails" {
 foreach {name log db want why} {
     "all pairs matched and log PASS is a match" pass match match ""
     "one device 10 nm narrow is a property mismatch" fail property mismatch
-        "device M1: property mismatch, W layout 17.59 schematic 17.6*"
-    "a port error under a matched circuit pair is a mismatch" fail port mismatch "error: Port mismatch*"
+        "device XCMFB.MN1: property mismatch, W layout 0.29 schematic 0.3*"
+    "an error the comparer logged under matched pairs is a mismatch" fail port mismatch "error: Net * is not matching any net from reference netlist"
     "a FAIL outcome wins over a clean-looking database (run_lvs.py exits 0)" fail match mismatch ""
     "a property mismatch fails even with a PASS log" pass property mismatch ""
 } {
@@ -162,6 +162,26 @@ foreach {name log db want why} {
         set r [sign::lvs_read [file join $cases layout_lvs_$log.log.txt] [file join $cases layout_lvs_$db.lvsdb.txt]]
         ilma::expect {[dict get $r status] eq $want} $r
         if {$why ne ""} { ilma::expect {[lsearch -glob [dict get $r reasons] $why] >= 0} $r }
+    }
+}
+# each database case says on its own lines which command wrote it from which kit LVS
+# database (tests/lvsdb_cut.tcl, make lvs-cases); that command, run again on this
+# build's databases, writes the same file
+ilma::test "LVS reader cases: each is what the command it names writes from this build's LVS databases" {
+    foreach c {match port property} {
+        set f [file join $cases layout_lvs_$c.lvsdb.txt]
+        set t [ilma::slurp $f]
+        ilma::expect {[regexp -line {^#   tclsh tests/lvsdb_cut.tcl (.*) (\S+)$} $t -> args dest]} "$f names no command"
+        ilma::expect {$dest eq "tests/cases/layout_lvs_$c.lvsdb.txt"} "$f names $dest as its output"
+        foreach w $args {
+            if {[string match build/* $w]} { ilma::expect {[file exists [ilma::root $w]]} "missing [ilma::root $w] (make build/ota/lvs.txt build/faults/open.txt)" }
+        }
+        set out [file join [ilma::root build run] lvsdb_cut_test $c.txt]
+        file mkdir [file dirname $out]
+        exec tclsh [ilma::root tests lvsdb_cut.tcl] {*}[lmap w $args {expr {[string match build/* $w] ? [ilma::root $w] : $w}}] $out
+        # the same but for the output's name in the command line
+        set a [string map [list " build/run/lvsdb_cut_test/$c.txt\n" " $dest\n"] [ilma::slurp $out]]
+        ilma::expect {$a eq $t} "$f differs from what its command writes now (make lvs-cases)"
     }
 }
 ilma::test "LVS reader: no database is a mismatch" {
