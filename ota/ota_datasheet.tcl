@@ -125,6 +125,31 @@ proc ds::rel {from to} {
     return [join [concat $up [lrange $b $i end]] /]
 }
 
+# The rows of the planted faults' table: the OTA's own faults (ota::faults), in their
+# order, each from dir/NAME.txt, "not run" where it is missing; any other file in dir
+# (another block's fault) is not the OTA's and has no row.
+proc ds::fault_rows {dir} {
+    set md ""
+    foreach {name side} [ota::faults] {
+        set f [file join $dir $name.txt]
+        if {![file exists $f]} { append md "| $name | $side | not run | | | not run |\n"; continue }
+        set t [ilma::slurp $f]
+        set planted ""; set gate ""; set caught ""
+        regexp -line {^planted (.*)$} $t -> planted
+        regexp -line {^gate (.*)$} $t -> gate
+        regexp -line {^caught (\S+)} $t -> caught
+        set saw {}
+        foreach {- m} [regexp -all -line -inline {^(drc_count \d+|lvs \S+|drc_rule .*)$} $t] { lappend saw $m }
+        if {[regexp -line {^lvs_reason: (device .*)$} $t -> first]} { lappend saw $first }
+        foreach {- c v} [regexp -all -line -inline {^value_(\S+) (\S+)$} $t] {
+            lappend saw "$c [expr {[string is double -strict $v] && $v == $v ? [format %.4g $v] : $v}]"
+        }
+        set ok [expr {[string is boolean -strict $caught] && $caught ? "yes" : "**NO**"}]
+        append md "| $name | $side | $planted | $gate | [join $saw {; }] | $ok |\n"
+    }
+    return $md
+}
+
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} return
 
 ilma::main ota_datasheet.tcl {
@@ -575,25 +600,7 @@ ilma::main ota_datasheet.tcl {
     gate catches it. Schematic faults (`ota/ota_fault.tcl`) are held by the bench that must\
     fail at every corner of its row; layout faults (`ota/signoff.tcl`) by DRC or LVS.\n\n"
     append md "| fault | side | planted | gate | what the gate saw | caught |\n|---|---|---|---|---|---|\n"
-    set nf 0
-    foreach f [lsort [glob -nocomplain [ilma::root build faults *.txt]]] {
-        incr nf
-        set t [ilma::slurp $f]
-        set planted ""; set gate ""; set caught ""
-        regexp -line {^planted (.*)$} $t -> planted
-        regexp -line {^gate (.*)$} $t -> gate
-        regexp -line {^caught (\S+)} $t -> caught
-        set layout [regexp -line {^(drc_count|lvs) } $t]
-        set saw {}
-        foreach {- m} [regexp -all -line -inline {^(drc_count \d+|lvs \S+|drc_rule .*)$} $t] { lappend saw $m }
-        if {[regexp -line {^lvs_reason: (device .*)$} $t -> first]} { lappend saw $first }
-        foreach {- c v} [regexp -all -line -inline {^value_(\S+) (\S+)$} $t] {
-            lappend saw "$c [expr {[num $v] ? [format %.4g $v] : $v}]"
-        }
-        set ok [expr {[string is boolean -strict $caught] && $caught ? "yes" : "**NO**"}]
-        append md "| [file rootname [file tail $f]] | [expr {$layout ? "layout" : "schematic"}] | $planted | $gate | [join $saw {; }] | $ok |\n"
-    }
-    if {!$nf} { append md "| not run | | | | | |\n" }
+    append md [ds::fault_rows [ilma::root build faults]]
     append md "\nThe schematic faults' values: lcas the least gain over the swing (dB) against\
     the ota_gain row; cmfb_open_sch the CMFB bench's error after settling (V) against\
     cm_err_max.\n\n"

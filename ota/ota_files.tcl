@@ -10,7 +10,15 @@ namespace eval ota {
     variable models {sg13_hv_nmos sg13_hv_pmos cap_cmim}
     # the OTA's cells: each has its schematic, symbol and layout; ota is the top
     variable cells {ota_core ota_bias ota_cmfb}
+    # the OTA's planted faults, their one list: each writes build/faults/NAME.txt, and its
+    # side. The schematic's come from ota/ota_fault.tcl (OTA_FAULT_SIM in ota/ota.mk),
+    # the layout's from ota/signoff.tcl (OTA_FAULTS in ota/layout.mk, sign::fault_gate).
+    # build/faults also holds other blocks' faults (the modulator's cint_sch): the OTA's
+    # datasheet shows these and no other.
+    variable faults {lcas schematic cmfb_open_sch schematic
+                     spacing layout missize layout open layout short layout cmfb_open layout}
 }
+proc ota::faults {} { variable faults; return [list {*}$faults] }
 
 # A row of ota_sizes.csv, as csv_read's check, column by column in the file's order.
 proc ota::Sizerow {r} {

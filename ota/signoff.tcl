@@ -24,8 +24,7 @@ source [file join [file dirname [file normalize [info script]]] ota_files.tcl]
 source [file join [file dirname [file normalize [info script]]] lay_lib.tcl]
 
 namespace eval sign {
-    variable faults {spacing missize open short cmfb_open}
-    # the gate that must catch each planted fault
+    # the gate that must catch each planted layout fault (ota::faults lists them)
     variable fault_gate {spacing drc missize lvs open lvs short lvs cmfb_open lvs}
     # the cells below the top, in the order their scripts run; the top last
     variable cells {ota_core ota_bias ota_cmfb}

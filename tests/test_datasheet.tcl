@@ -126,12 +126,51 @@ ilma::test "datasheet: the figures it shows are the result files' (schematic, ex
     }
     set drc [ilma::results [ilma::root build ota drc.txt]]
     ilma::expect {[cell $l ota "DRC violations (KLayout, main and extra rules, density off)"] eq [dict get $drc drc_count]} "top DRC"
-    # every planted fault's file has its row
+    # the OTA's planted faults, each its row, in the list's order, and no other block's
     set f [table $md "## Planted faults"]
-    foreach ff [glob -nocomplain [ilma::root build faults *.txt]] {
-        set n [file rootname [file tail $ff]]
-        ilma::expect {[lsearch -exact -index 0 $f $n] > 0} "no row for the fault $n"
+    ilma::expect {[lmap r [lrange $f 1 end] {lindex $r 0}] eq [dict keys [ota::faults]]} "fault rows [lmap r [lrange $f 1 end] {lindex $r 0}], the OTA's faults [dict keys [ota::faults]]"
+    foreach {n side} [ota::faults] {
+        ilma::expect {[cell $f $n side] eq $side} "$n: side [cell $f $n side], the list says $side"
+        set want [expr {[file exists [ilma::root build faults $n.txt]] ? "yes" : "not run"}]
+        ilma::expect {[cell $f $n caught] eq $want} "$n: caught [cell $f $n caught]"
     }
+}
+
+# The faults' table is the OTA's list, whatever else build/faults holds: a folder with
+# the OTA's files and the modulator's Ci1 fault (cint_sch.txt) gives the OTA's rows
+# alone; one OTA fault's file removed reads "not run" in its own row, the rest as before.
+ilma::test "datasheet faults: the OTA's own list, not a glob of build/faults (the modulator's Ci1 fault has no row)" {
+    set d [file join $::work faults]
+    file delete -force $d; file mkdir $d
+    foreach {n side} [ota::faults] {
+        ilma::write [file join $d $n.txt] "fault $n\nplanted planted $n\ngate gate_$n\ncaught yes\nvalue_tt 1.5\n"
+    }
+    ilma::write [file join $d cint_sch.txt] "fault cint\nplanted Ci1 at half its units\ngate sndr_peak\ncaught yes\n"
+    ilma::write [file join $d other.txt] "fault other\ncaught no\n"
+    set rows [lmap l [split [string trim [ds::fault_rows $d]] \n] {lmap c [split [string range $l 1 end-1] |] {string trim $c}}]
+    ilma::expect {[lmap r $rows {lindex $r 0}] eq [dict keys [ota::faults]]} "rows [lmap r $rows {lindex $r 0}]"
+    foreach r $rows {
+        set n [lindex $r 0]
+        ilma::expect {[lindex $r 1] eq [dict get [ota::faults] $n] && [lindex $r 2] eq "planted $n" && [lindex $r 3] eq "gate_$n" && [lindex $r 4] eq "tt 1.5" && [lindex $r 5] eq "yes"} "row $r"
+    }
+    file delete [file join $d missize.txt]
+    set rows [lmap l [split [string trim [ds::fault_rows $d]] \n] {lmap c [split [string range $l 1 end-1] |] {string trim $c}}]
+    ilma::expect {[llength $rows] == [llength [dict keys [ota::faults]]]} "[llength $rows] rows"
+    foreach r $rows {
+        set want [expr {[lindex $r 0] eq "missize" ? "not run" : "yes"}]
+        ilma::expect {[lindex $r 5] eq $want} "row $r"
+    }
+}
+# the list is the one the Makefile runs and the sign-off's gates know
+ilma::test "datasheet faults: ota::faults is OTA_FAULT_SIM (ota/ota.mk) and OTA_FAULTS (ota/layout.mk), the layout ones sign::fault_gate's" {
+    ilma::expect {[regexp -line {^OTA_FAULT_SIM\s*:=\s*(.*)$} [ilma::slurp [ilma::root ota ota.mk]] -> sim]} "no OTA_FAULT_SIM"
+    ilma::expect {[regexp -line {^OTA_FAULTS\s*:=\s*(.*)$} [ilma::slurp [ilma::root ota layout.mk]] -> lay]} "no OTA_FAULTS"
+    set sim [lmap f $sim {file rootname [file tail $f]}]
+    set want [concat [lmap n $sim {list $n schematic}] [lmap n $lay {list $n layout}]]
+    ilma::expect {[concat {*}$want] eq [ota::faults]} "Makefile: [concat {*}$want]; ota::faults: [ota::faults]"
+    set t [ilma::slurp [ilma::root ota signoff.tcl]]
+    ilma::expect {[regexp -line {^\s*variable fault_gate \{(.*)\}$} $t -> g]} "no sign::fault_gate"
+    ilma::expect {[dict keys $g] eq $lay} "sign::fault_gate [dict keys $g], OTA_FAULTS $lay"
 }
 
 ilma::test "datasheet: every picture it links is there; the plots are whole SVGs under 60 kB, titled with the run" {
@@ -259,4 +298,3 @@ ilma::test "datasheet guard: the full form's missing corners and short Monte Car
     file delete $d/ota_psrr_tt_sch.txt
     ilma::expect {"no PSRR run" in [ds::missing $d]} [ds::missing $d]
 }
-
