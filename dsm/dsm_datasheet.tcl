@@ -9,12 +9,42 @@ package require ilma
 source [file join [file dirname [file normalize [info script]]] dsm_agree.tcl]
 source [file join [file dirname [file normalize [info script]]] dsm_sch.tcl]
 source [ilma::root loop loop_plot.tcl]
+source [ilma::root loop beh_run.tcl]
 
 namespace eval dsmds {
     variable b [ilma::root build dsm]
+    # the make targets whose loop/beh_run.tcl records the sheet shows (dsm/dsm.mk)
+    variable targets {dsm-records dsm-agree dsm-fault dsm-supply build/dsm/beh/rec/figures.txt}
 }
 
 proc dsmds::have {f} { file exists $f }
+
+# The records as `make` runs them now, each {name args fingerprint} (the fingerprint of
+# what the record in build/ simulated, or "not run"); tests/test_dsm.tcl rebuilds each
+# fingerprint from the committed sources (loop/beh_run.tcl -deck).
+proc dsmds::record_rows {} {
+    variable targets
+    lmap r [ilma::records::make_runs $targets loop/beh_run.tcl] {
+        lassign $r name args
+        list $name $args [behrun::record_print [ilma::root $name]]
+    }
+}
+
+# The switches' table rows for the on-resistance rows of dsm/dsm_ron.tcl (its CSV): per
+# role the corner whose simulated resistance is the largest.
+proc dsmds::switch_rows {rr} {
+    set md ""
+    dict for {role r} [dsmx::switches] {
+        set w {}
+        foreach x $rr { if {[dict get $x role] eq $role} { lappend w $x } }
+        set w [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a r_sim] < [dict get $b r_sim] ? -1 : 1}}}} $w] 0]
+        append md [format "| %s | %s | %s / %s | %s..%s | %s | %s | %s | %.0f |\n" $role [dict get $r kind] [dict get $r wn] [dict get $r wp] \
+            [dict get $r vlo] [dict get $r vhi] [dict get $r cap] \
+            [expr {$w eq "" ? "-" : "[format %.1f [expr {[dict get $w r_sim] / 1e3}]] ([dict get $w corner])"}] \
+            [expr {$w eq "" ? "-" : [format %.1f [expr {[dict get $w r_table] / 1e3}]]}] [expr {[dict get $r r_limit] / 1e3}]]
+    }
+    return $md
+}
 proc dsmds::res {f} { ilma::results $f }
 
 # PSD lines "bin f/fs dBFS" of a record's last NFFT cycles
@@ -110,15 +140,7 @@ proc dsmds::main {out} {
     set ron $b/ron.csv
     set rr [expr {[have $ron] ? [ilma::csv_read $ron] : {}}]
     append md "| switch | kind | W n / p (um) | range (V) | capacitor | R simulated, worst corner (kOhm) | R tables, same corner (kOhm) | limit (kOhm) |\n|---|---|---|---|---|---|---|---|\n"
-    dict for {role r} [dsmx::switches] {
-        set w {}
-        foreach x $rr { if {[dict get $x role] eq $role} { lappend w $x } }
-        set w [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a r_sim] < [dict get $b r_sim] ? -1 : 1}}}} $w] 0]
-        append md [format "| %s | %s | %s / %s | %s..%s | %s | %s | %s | %.0f |\n" $role [dict get $r kind] [dict get $r wn] [dict get $r wp] \
-            [dict get $r vlo] [dict get $r vhi] [dict get $r cap] \
-            [expr {$w eq "" ? "-" : "[format %.1f [expr {[dict get $w r_sim] / 1e3}]] ([dict get $w corner])"}] \
-            [expr {$w eq "" ? "-" : [format %.1f [expr {[dict get $w r_table] / 1e3}]]}] [expr {[dict get $r r_limit] / 1e3}]]
-    }
+    append md [switch_rows $rr]
     append md "\nThe tables' estimate (a saturated device's gm at the same overdrive) is conservative by design: 1.3 to 1.9 times the simulated resistance, up to 4.6 times for a PMOS at full drive, where velocity saturation lowers the saturated gm far below the triode conductance. The simulated figure is held against an .ac measurement of the same cell (`tests/test_dsm.tcl`).\n\n"
 
     # --- records
@@ -198,6 +220,13 @@ proc dsmds::main {out} {
                 [tcl::mathfunc::min {*}$mins] [tcl::mathfunc::max {*}$mins] [tcl::mathfunc::min {*}$ppc] [tcl::mathfunc::max {*}$ppc]]
         }
     } else { append md "No benchmark (make loop-bench).\n\n" }
+    append md [ilma::records::section [record_rows] "The records' figures above (the\
+    corners, the behavioural view's record, the agreement, the Ci1 fault, the supply) come\
+    from these records, which `make` runs with `loop/beh_run.tcl` (`dsm/dsm.mk`, the full\
+    form: 16384 points at every corner, each such record about an hour of one core) and\
+    `make dsm-datasheet` reads; CI runs shorter ones. The switches' table is held\
+    against `dsm/dsm_ron.tcl` at every corner by the same test; the cost table is a\
+    benchmark of this machine."]
     ilma::write $out $md
     return $out
 }

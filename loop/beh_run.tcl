@@ -8,7 +8,9 @@
 #   DIR/states.txt  "x1 x2" a cycle (differential V) at the phi1e-falling instant, the
 #                   instant loop::run's x1 x2 stand for
 #   DIR/noise.txt   "s1 o1 o2" a cycle: the samples the run used (with -seed)
-#   DIR/run.txt     key value: cycles, seconds, points, ...
+#   DIR/run.txt     key value: cycles, seconds, points, ..., deck (the fingerprint of
+#                   what the record simulated: its deck, .spiceinit and noise files,
+#                   ilma::deck_print)
 # The input is u(t) = A vref sin(2 pi K t / (NFFT T)), A from dBFS (loop::beh_stimulus).
 # -seed S draws kT/C and OTA noise (loop/beh_noise.tcl) times -noisescale (default 1);
 # -gain1 FACTOR scales the first integrator's cs1 in this view only (the planted fault:
@@ -28,6 +30,10 @@
 #   tclsh loop/beh_run.tcl -summary DIR   the table of every DIR/*/compare.txt
 #   tclsh loop/beh_run.tcl -bench DIR     the behavioural view's and the Tcl loop's time
 #       for 4096 and 65536 cycles
+#   tclsh loop/beh_run.tcl -deck ARGS...  the fingerprint the record ARGS would write
+#       into its run.txt, without simulating: its deck and noise files go to a folder
+#       of their own (build/run/deck_*), nothing to the record's (the committed
+#       datasheets' records tables are held against it, ilma::records)
 #
 # The bench is netlisted by xschem into its own run folder build/run/<view>_<DIR's parent>_<DIR's name>;
 # this script adds the .param lines (every row of both files, then the view's derived
@@ -39,7 +45,7 @@
 source [file join [file dirname [file normalize [info script]]] beh_model.tcl]
 
 namespace eval behrun {
-    variable usage "usage: tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless) -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR? ?-noisescale F?, or -compare DIR, -summary DIR, -bench DIR"
+    variable usage "usage: tclsh loop/beh_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless) -out DIR ?-params FILE? ?-sizes FILE? ?-gain1 FACTOR? ?-noisescale F?, or -compare DIR, -summary DIR, -bench DIR, or -deck followed by a record's options"
     # parameter names ngspice reads as its own functions or constants: such a row of the
     # files cannot become a .param line (none is used by the schematics)
     variable reserved {ln log log10 exp sqrt sin cos tan asin acos atan sinh cosh tanh abs
@@ -96,10 +102,45 @@ proc behrun::Seedcheck {s} {
     if {![string is integer -strict $s] || $s < 0} { error "-seed \"$s\" is not a whole number of 0 or more" }
 }
 
-proc behrun::main {argv} {
+# The run folder of a record: named by the output folder and its parent, so that two
+# records of one flow never share one (build/dsm/agree/sch and build/dsm/head/sch).
+proc behrun::Runname {o} {
+    set out [file normalize [dict get $o out]]
+    return [dict get $o view]_[regsub -all {[^A-Za-z0-9_.-]} [file tail [file dirname $out]]_[file tail $out] _]
+}
+
+# The files the simulator reads in a record's run folder: the deck (with the netlist), the
+# .spiceinit (the kit's models and the view's OSDI files, named by their sources' hash)
+# and the noise samples. A record's fingerprint is theirs (ilma::deck_print).
+proc behrun::Print {dir {top {}}} {
+    ilma::deck_print $dir {beh.cir .spiceinit nz_s1.txt nz_o1.txt nz_o2.txt} $top
+}
+
+# The fingerprint of what the record in folder out simulated: its run.txt's deck, or,
+# for a record run before run.txt held one, that of the files in its run folder (named
+# in run.txt; the clone it ran in is its <root>); "not run" when neither is there.
+proc behrun::record_print {out} {
+    set f [file join $out run.txt]
+    if {![file exists $f]} { return "not run" }
+    set r [ilma::results $f]
+    if {[dict exists $r deck]} { return [dict get $r deck] }
+    if {![dict exists $r rundir] || ![file exists [file join [dict get $r rundir] beh.cir]]} { return "not run" }
+    set d [dict get $r rundir]
+    Print $d [file dirname [file dirname [file dirname $d]]]
+}
+
+# One set of noise samples a process: the records of a page share their seed and length.
+proc behrun::Noise {seed n params} {
+    variable noisememo
+    set k [list $seed $n $params]
+    if {![info exists noisememo] || ![dict exists $noisememo $k]} { dict set noisememo $k [loop::noise_samples $seed $n $params] }
+    return [dict get $noisememo $k]
+}
+
+# Writes a record's deck, its .spiceinit and its noise files into dir (nothing into the
+# record's own folder); returns what the run's reading needs: sizes N T ts step noise.
+proc behrun::Prepare {o argv dir} {
     variable reserved
-    set o [args $argv]
-    ilma::kit
     set sizes [loop::sizes [dict get $o sizes]]
     set beh [loop::beh_params [dict get $o params]]
     set vals [loop::beh_values $sizes $beh]
@@ -110,13 +151,8 @@ proc behrun::main {argv} {
     dict set vals beh_amp [dict get $stim amp]
     dict set vals beh_fin [expr {[dict get $o bin] / ([dict get $o n] * $T)}]
 
-    set out [file normalize [dict get $o out]]
-    file mkdir $out
     set osdi [loop::beh_osdi]
     set view [dict get $o view]
-    # named by the output folder and its parent, so that two records of one flow never
-    # share one (build/dsm/agree/sch and build/dsm/head/sch)
-    set dir [ilma::rundir ${view}_[regsub -all {[^A-Za-z0-9_.-]} [file tail [file dirname $out]]_[file tail $out] _]]
     ilma::spiceinit $dir $osdi
     if {$view eq "beh"} {
         set net [ilma::xschem [ilma::root loop loop_tb_beh.sch] $dir bench]
@@ -130,13 +166,10 @@ proc behrun::main {argv} {
         set net [ilma::xschem $sch $dir bench]
     }
 
-    # noise: the same samples go to the deck's files and to DIR/noise.txt
+    # noise: the same samples go to the deck's files and to the record's noise.txt
+    set noise ""
     if {[dict exists $o seed]} {
-        set noise [loop::noise_samples [dict get $o seed] $N [loop::noise_params $sizes $beh [dict get $o noisescale]]]
-        loop::noise_save [file join $out noise.txt] $noise
-    } else {
-        set noise ""
-        file delete [file join $out noise.txt]
+        set noise [Noise [dict get $o seed] $N [loop::noise_params $sizes $beh [dict get $o noisescale]]]
     }
     loop::noise_write $dir $noise $T $N
 
@@ -173,6 +206,37 @@ rusage all
         set deck [Schdeck $o $par $body $step $tstart $tstop]
     }
     ilma::write [file join $dir beh.cir] $deck
+    return [dict create sizes $sizes N $N T $T ts $ts step $step noise $noise]
+}
+
+# -deck ARGS...: the fingerprint of what the record ARGS would simulate, without
+# simulating (a folder of its own, deck_<run folder>, never the record's).
+proc behrun::deck_print {argv} {
+    set o [args $argv]
+    ilma::kit
+    set dir [ilma::rundir deck_[Runname $o]]
+    Prepare $o $argv $dir
+    set p [Print $dir]
+    # the deck stays for a look; the samples (megabytes a long record) do not
+    file delete {*}[glob -nocomplain -directory $dir nz_*.txt]
+    return $p
+}
+
+proc behrun::main {argv} {
+    set o [args $argv]
+    ilma::kit
+    set out [file normalize [dict get $o out]]
+    file mkdir $out
+    set view [dict get $o view]
+    set dir [ilma::rundir [Runname $o]]
+    set p [Prepare $o $argv $dir]
+    dict with p {}
+    if {$noise ne ""} {
+        loop::noise_save [file join $out noise.txt] $noise
+    } else {
+        file delete [file join $out noise.txt]
+    }
+    set print [Print $dir]
     set t0 [clock milliseconds]
     # the comparator stand-in's regeneration is singular at one point of the operating
     # point's gmin stepping (its latch gain crosses one), which then completes
@@ -223,7 +287,8 @@ rusage all
         s_per_kcycle [format %.2f [expr {1e3 * $secs / $N}]] amp_dbfs [dict get $o amp] bin [dict get $o bin] \
         n [dict get $o n] seed [expr {[dict exists $o seed] ? [dict get $o seed] : "none"}] \
         noisescale [dict get $o noisescale] gain1 [dict get $o gain1] rundir $dir \
-        view $view settings [dict get $o settings] corner [dict get $o corner] fault [expr {[dict get $o fault] eq "" ? "none" : [dict get $o fault]}] {*}$cur]
+        view $view settings [dict get $o settings] corner [dict get $o corner] fault [expr {[dict get $o fault] eq "" ? "none" : [dict get $o fault]}] {*}$cur \
+        deck $print]
     set t ""
     dict for {k v} $info { append t "$k $v\n" }
     ilma::write [file join $out run.txt] $t
@@ -323,7 +388,9 @@ proc behrun::bench {dir} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     ilma::main beh_run.tcl {
         set mode [lindex $argv 0]
-        if {$mode in {-compare -summary -bench}} {
+        if {$mode eq "-deck"} {
+            puts [behrun::deck_print [lrange $argv 1 end]]
+        } elseif {$mode in {-compare -summary -bench}} {
             if {[llength $argv] != 2} { error "$mode takes one folder. $behrun::usage" }
             ilma::kit
             behrun::[string range $mode 1 end] [lindex $argv 1]

@@ -20,6 +20,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here beh_model.tcl]
 source [file join $here dr.tcl]
 source [file join $here loop_plot.tcl]
+source [file join $here beh_run.tcl]
 
 namespace eval sweep {}
 
@@ -59,6 +60,23 @@ proc sweep::incomplete {recs} {
     set short [lsearch -all -inline -not -exact [lmap r $recs {dict get $r n}] $fn]
     if {![llength $missing] && ![llength $short]} { return "" }
     return "the sweep lacks [join $missing {, }] dBFS or holds records shorter than $fn points"
+}
+
+# The full sweep's records as `make beh-full` runs them now (loop/beh.mk), each
+# {name args fingerprint}: the fingerprint of what the record in build/ simulated, or
+# "not run". The committed datasheet carries them (ilma::records); tests/test_loop.tcl
+# rebuilds each fingerprint from the committed sources (loop/beh_run.tcl -deck).
+proc sweep::record_rows {} {
+    lmap r [ilma::records::make_runs beh-full loop/beh_run.tcl] {
+        lassign $r name args
+        list $name $args [behrun::record_print [ilma::root $name]]
+    }
+}
+proc sweep::records_section {rows} {
+    ilma::records::section $rows "The sweep's figures above come from these records, which\
+    `make` runs in its step `make beh-full` (BEH_FULL_AMPS of `loop/beh.mk`, with\
+    `loop/beh_run.tcl`; about 16 min of one core each) and `make loop-sweep` reads; CI\
+    does not run them."
 }
 
 # The datasheet's parameter table (its rows, one a line) for beh_params.csv (or FILE).
@@ -240,6 +258,7 @@ ilma::main loop_sweep.tcl {
     append md "\nThe binding rows are judged on the extracted transistor view; these are the\
     behavioural view's own figures, recorded as view `beh`.\n\n"
     append md "!\[SNDR against amplitude, both views\](plots/beh_sndr.svg)\n\n"
+    append md "[sweep::records_section [sweep::record_rows]]\n"
     set bench [ilma::root build loop beh bench bench.txt]
     append md "## Run time (one ngspice thread; `make beh-bench`)\n\n"
     if {[file exists $bench]} {

@@ -90,7 +90,11 @@ ilma::main ota_bench.tcl {
     set fault [expr {[info exists ::env(ILMA_FAULT)] ? $::env(ILMA_FAULT) : ""}]
     if {$fault ni {"" cmfb_open}} { error "unknown ILMA_FAULT \"$fault\"; the schematic fault drawn here is cmfb_open" }
     set tbdir [ilma::root ota]
-    set dir [ilma::rundir $name]
+    # ILMA_DECK_ONLY=1: write the deck in a folder of its own (deck_<name>), print the
+    # fingerprint of what it would simulate (ilma::deck_print) and stop: the committed
+    # datasheet's records table is held against it without simulating (ilma::records)
+    set deckonly [expr {[info exists ::env(ILMA_DECK_ONLY)] && $::env(ILMA_DECK_ONLY) eq "1"}]
+    set dir [ilma::rundir [expr {$deckonly ? "deck_" : ""}]$name]
 
     # --- the netlist: xschem, with the cell's sizes from the sizes file in force --------
     set sch [ota::bench_sch $bench]
@@ -381,6 +385,10 @@ end
 
     set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
+    # what the run simulates: the deck (with the netlist) and the .spiceinit (the kit's
+    # models; the behavioural OTA's OSDI files, named by their sources' hash)
+    set print [ilma::deck_print $dir {deck.cir .spiceinit}]
+    if {$deckonly} { puts $print; exit 0 }
     file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt $dir/draws.txt $dir/nodes.txt $dir/sens.txt
     # the planted open leaves the sinks' gates floating: ngspice warns of the singular
     # matrix it then solves with gmin, which is the fault, not a broken deck
@@ -664,6 +672,7 @@ end
         # parameter (the behavioural view)
         foreach r $params { if {[dict get $r name] in {cl cc}} { dict set res [dict get $r name] [dict get $r value] } }
     }
+    dict set res deck $print
     set out [ilma::root build ota res $name.txt]
     set t ""
     dict for {k v} $res { append t "$k $v\n" }

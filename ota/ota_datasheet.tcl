@@ -150,6 +150,43 @@ proc ds::fault_rows {dir} {
     return $md
 }
 
+# The fingerprint of what one bench run simulated (args as ota/ota.mk gives them to
+# ota/ota_bench.tcl: BENCH_CORNER_VIEW, or BENCH CORNER VIEW RUNS): its result file's
+# deck, or, for a run made before result files held one, that of the deck in its run
+# folder; "not run" when neither is there.
+proc ds::record_print {words resdir} {
+    if {[llength $words] == 1} {
+        set w [split $words _]
+        set words [list [lindex $w 0] [join [lrange $w 1 end-1] _] [lindex $w end]]
+    }
+    lassign $words b c v
+    set name ota_${b}_${c}_$v
+    set f [file join $resdir $name.txt]
+    if {[file exists $f]} {
+        set r [ilma::results $f]
+        if {[dict exists $r deck]} { return [dict get $r deck] }
+    }
+    set d [ilma::root build run $name]
+    if {[file exists $f] && [file exists [file join $d deck.cir]]} { return [ilma::deck_print $d {deck.cir .spiceinit}] }
+    return "not run"
+}
+
+# The bench runs of FORM as `make` runs them now (ota/ota.mk), each {name args
+# fingerprint}; tests/test_datasheet.tcl rebuilds each fingerprint from the committed
+# sources (ota/ota_bench.tcl with ILMA_DECK_ONLY=1).
+proc ds::record_rows {resdir form} {
+    lmap r [ilma::records::make_runs {ota-sim ota-pexsim} ota/ota_bench.tcl $form] {
+        lassign $r name args
+        list $name $args [record_print $args $resdir]
+    }
+}
+proc ds::records_section {rows form} {
+    ilma::records::section $rows "The benches' figures above come from these runs of\
+    `ota/ota_bench.tcl`, which `make` runs (`ota-sim` and `ota-pexsim` of `ota/ota.mk`, the\
+    [expr {$form eq "full" ? "full form: every corner, Monte Carlo and PSRR at [full_runs] runs" : "$form form"}])\
+    and `make ota-datasheet` reads[expr {$form eq "full" ? "; CI runs the short form only" : ""}]." 1
+}
+
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} return
 
 ilma::main ota_datasheet.tcl {
@@ -676,6 +713,11 @@ ilma::main ota_datasheet.tcl {
     }
     if {![llength $lim]} { lappend lim "not run" }
     append md "[join $lim "\n\n"]\n"
+
+    # ------------------------------------------------------------------ the run
+    set form [expr {[llength $miss] ? "short" : "full"}]
+    set rows [ds::record_rows $resdir $form]
+    append md "\n[ds::records_section $rows $form]"
 
     ilma::write $out $md
     puts $said

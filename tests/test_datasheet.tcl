@@ -298,3 +298,42 @@ ilma::test "datasheet guard: the full form's missing corners and short Monte Car
     file delete $d/ota_psrr_tt_sch.txt
     ilma::expect {"no PSRR run" in [ds::missing $d]} [ds::missing $d]
 }
+
+
+# The committed datasheet says which run its figures come from: every bench run of the
+# full form as make runs it (ota-sim, ota-pexsim of ota/ota.mk), each with the
+# fingerprint of what it simulated. CI runs the short form; here every fingerprint is
+# rebuilt from the committed sources and this run's extraction without simulating
+# (ota/ota_bench.tcl with ILMA_DECK_ONLY=1: 121 decks, about 25 s of one core), and the
+# page's table must be what make would run now, fingerprint for fingerprint (the gate's
+# own edges: tests/test_loop.tcl beh_datasheet_records_gate_edges).
+ilma::test "datasheet: the committed one's records are what make would run now, each fingerprint rebuilt from the committed sources" {
+    ilma::expect {[file exists [ilma::root build ota ota_pex.spice]]} "no extraction build/ota/ota_pex.spice (make ota-pex)"
+    set runs [ilma::records::make_runs {ota-sim ota-pexsim} ota/ota_bench.tcl]
+    set nc [llength [ilma::spec::corners full]]
+    ilma::expect {[llength $runs] == 17 * $nc + 2} "make lists [llength $runs] bench runs for $nc corners"
+    set want {}
+    foreach r $runs {
+        lassign $r name args
+        set rc [catch {exec env ILMA_DECK_ONLY=1 tclsh [ilma::root ota ota_bench.tcl] {*}$args 2>@1} p]
+        ilma::expect {!$rc && [regexp {^[0-9a-f]{16}$} $p]} "ota_bench.tcl $args, deck only: $p"
+        lappend want [list $name $args $p]
+    }
+    set p [ilma::records::check [ilma::slurp [ilma::root ota ota_datasheet.md]] $want]
+    ilma::expect {![llength $p]} "ota/ota_datasheet.md is stale (make): [join [lrange $p 0 4] {; }][expr {[llength $p] > 5 ? " and [expr {[llength $p] - 5}] more" : ""}]"
+}
+# A bench run for real writes into its result the fingerprint its deck-only run gives
+# (the short form's runs of this flow, each corner and view that ran)
+ilma::test "datasheet: each bench result's deck fingerprint is its deck-only one" {
+    set n 0
+    foreach f [glob -nocomplain -directory $::res ota_*_sch.txt ota_*_pex.txt] {
+        if {![regexp {^ota_([a-z]+)_(.+)_(sch|pex)\.txt$} [file tail $f] -> b c v]} continue
+        if {$b in {mc psrr}} continue
+        set r [ilma::results $f]
+        ilma::expect {[dict exists $r deck]} "[file tail $f] holds no deck fingerprint"
+        set p [exec env ILMA_DECK_ONLY=1 tclsh [ilma::root ota ota_bench.tcl] $b $c $v]
+        ilma::expect {[dict get $r deck] eq $p} "[file tail $f]: deck [dict get $r deck], deck-only $p"
+        if {[incr n] == 6} break
+    }
+    ilma::expect {$n == 6} "$n bench results with a fingerprint"
+}

@@ -406,3 +406,43 @@ ilma::test "dsm datasheet: its records table is this run's, every corner of the 
     }
     ilma::expect {[string match "*svg/dsm.svg*" $t] && [file exists [ilma::root dsm svg dsm.svg]]} "the schematic's picture"
 }
+
+# The sheet says which run its figures come from: the records make runs for it (the full
+# form, dsm/dsm.mk), each with the fingerprint of what it simulated. CI runs the short
+# form; here every fingerprint is rebuilt from the committed sources without simulating
+# (loop/beh_run.tcl -deck: about 8 s of one core for the twelve), and the sheet's table
+# must be what make would run now, fingerprint for fingerprint (the gate's own edges:
+# tests/test_loop.tcl beh_datasheet_records_gate_edges).
+source [file join $here .. dsm dsm_datasheet.tcl]
+ilma::test "dsm datasheet: its records are what make would run now, each fingerprint rebuilt from the committed sources" {
+    set want [lmap r [ilma::records::make_runs $dsmds::targets loop/beh_run.tcl] {
+        lassign $r name args
+        list $name $args [behrun::deck_print [concat $args [list -out $name]]]
+    }]
+    ilma::expect {[llength $want] >= [llength [ilma::spec::corners full]] + 6} "make lists [llength $want] records"
+    set p [ilma::records::check [ilma::slurp [ilma::root dsm dsm_datasheet.md]] $want]
+    ilma::expect {![llength $p]} "dsm/dsm_datasheet.md is stale (make, then make dsm-datasheet): [join $p {; }]"
+}
+# The switches' table is what dsm/dsm_ron.tcl gives at every corner of the full form now
+# (about 3 s of one core): one row's simulated resistance one digit off fails.
+proc switch_table {t} {
+    set out {}; set in 0
+    foreach l [split $t \n] {
+        if {[string match "| switch | kind |*" $l]} { set in 1; continue }
+        if {$in && [string match "|---*" $l]} continue
+        if {$in && [string match "|*" $l]} { lappend out $l; continue }
+        if {$in} break
+    }
+    return $out
+}
+ilma::test "dsm datasheet: the switches' table is dsm_ron.tcl's at every corner of the full form" {
+    set rows [dsmron::run [file join $::work ron_full.csv] [ilma::spec::corners full] dsm_ron_fulltest]
+    set want [split [string trimright [dsmds::switch_rows $rows] \n] \n]
+    set have [switch_table [ilma::slurp [ilma::root dsm dsm_datasheet.md]]]
+    ilma::expect {$have eq $want} "dsm/dsm_datasheet.md's switches' table is not dsm_ron.tcl's now (make dsm-ron dsm-datasheet): [lindex $have 0] against [lindex $want 0]"
+    # planted: the first row's simulated resistance one unit of its last digit up
+    set r0 [lindex $want 0]
+    regexp {\| ([0-9.]+) \(} $r0 -> v
+    set bad [lreplace $want 0 0 [string map [list "| $v (" "| [format %.1f [expr {$v + 0.1}]] ("] $r0]]
+    ilma::expect {$bad ne $want && [switch_table "| switch | kind |\n|---|\n[join $bad \n]\n"] ne $want} "the planted row passed"
+}

@@ -438,6 +438,79 @@ ilma::test beh_datasheet_check_edges {
     ilma::expect {[llength $p] == 1 && [string match "params table*" [lindex $p 0]]} "ota_swing's source: $p"
 }
 
+# The committed datasheet says which run its figures come from: the full sweep's records
+# as make runs them (loop/beh.mk), each with the fingerprint of what it simulated (deck,
+# netlist, model files, noise samples). CI never runs the sweep; here every fingerprint
+# is rebuilt from the committed sources without simulating (loop/beh_run.tcl -deck, one
+# noise set for the eleven records: about 8 s of one core), and the page's table must be
+# what `make beh-full` would run now, fingerprint for fingerprint. A model, parameter,
+# netlist, stimulus or noise sample that moved since the page was written makes it stale.
+proc beh_want {} {
+    if {![info exists ::beh_want]} {
+        set ::beh_want [lmap r [ilma::records::make_runs beh-full loop/beh_run.tcl] {
+            lassign $r name args
+            list $name $args [behrun::deck_print [concat $args [list -out $name]]]
+        }]
+    }
+    return $::beh_want
+}
+ilma::test beh_datasheet_records_are_what_make_would_simulate_now {
+    lassign [sweep::full_form] amps
+    ilma::expect {[llength [beh_want]] == [llength $amps]} "make beh-full lists [llength [beh_want]] records, BEH_FULL_AMPS $amps"
+    set p [ilma::records::check [ilma::slurp [ilma::root loop beh_datasheet.md]] [beh_want]]
+    ilma::expect {![llength $p]} "loop/beh_datasheet.md is stale (make loop-sweep after make beh-full): [join $p {; }]"
+}
+# The records gate, each side: a page made from the rebuilt rows passes; one record's
+# fingerprint one digit off (the first, a middle and the last, each alone), its
+# arguments changed, one record left out or one extra, the combined fingerprint not the
+# table's, no table at all: each fails with one problem, naming that record.
+ilma::test beh_datasheet_records_gate_edges {
+    set want [beh_want]
+    set n [llength $want]
+    ilma::expect {![llength [ilma::records::check [ilma::records::section $want x] $want]]} "the page as made: [ilma::records::check [ilma::records::section $want x] $want]"
+    foreach i [list 0 [expr {$n / 2}] [expr {$n - 1}]] {
+        set r [lindex $want $i]
+        set p [lindex $r 2]
+        set p2 [string replace $p end end [expr {[string index $p end] eq "0" ? "1" : "0"}]]
+        set bad [lreplace $want $i $i [lreplace $r 2 2 $p2]]
+        set m [ilma::records::check [ilma::records::section $bad x] $want]
+        ilma::expect {[llength $m] == 1 && [string match "record [lindex $r 0]: fingerprint $p2 *" [lindex $m 0]]} "record $i one digit off: $m"
+        set bad [lreplace $want $i $i [lreplace $r 1 1 "[lindex $r 1] -noisescale 2"]]
+        set m [ilma::records::check [ilma::records::section $bad x] $want]
+        ilma::expect {[llength $m] == 1 && [string match "record [lindex $r 0]: the page ran *" [lindex $m 0]]} "record $i arguments: $m"
+        set m [ilma::records::check [ilma::records::section [lreplace $want $i $i] x] $want]
+        ilma::expect {[llength $m] == 1 && [string match "record [lindex $r 0]: not on the page*" [lindex $m 0]]} "record $i left out: $m"
+    }
+    set extra [concat $want [list {build/loop/beh/full/a-90 {-cycles 65792 -amp -90 -bin 113 -n 65536 -seed 1} 0123456789abcdef}]]
+    set m [ilma::records::check [ilma::records::section $extra x] $want]
+    ilma::expect {[llength $m] == 1 && [string match "record build/loop/beh/full/a-90: on the page, but make runs no such record*" [lindex $m 0]]} "an extra record: $m"
+    set good [ilma::records::section $want x]
+    set c [ilma::records::combined $want]
+    set c2 [string replace $c 0 0 [expr {[string index $c 0] eq "0" ? "1" : "0"}]]
+    set m [ilma::records::check [string map [list "`$c`" "`$c2`"] $good] $want]
+    ilma::expect {[llength $m] == 1 && [string match "the combined fingerprint $c2 *" [lindex $m 0]]} "combined off: $m"
+    set m [ilma::records::check "# a page\n\nno table\n" $want]
+    ilma::expect {[llength $m] == 1 && [string match "no records table*" [lindex $m 0]]} "no table: $m"
+}
+# What the fingerprint sees: the same record's deck-only fingerprint again is the same;
+# a record one amplitude step, one seed or one noise scale away, a parameter of
+# beh_params.csv moved by 1e-6 of itself, each gives another; a record run for real
+# writes into its run.txt the fingerprint its deck-only run gives.
+ilma::test beh_record_fingerprint_sees_the_deck_not_the_script {
+    set a {-cycles 64 -amp -6 -bin 13 -n 4096 -seed 1 -out build/test/loop/fp}
+    set p0 [behrun::deck_print $a]
+    ilma::expect {[behrun::deck_print $a] eq $p0} "not repeatable"
+    foreach {what b} [list amplitude [string map {{-amp -6} {-amp -5}} $a] seed [string map {{-seed 1} {-seed 2}} $a] \
+                          noise [concat $a -noisescale 1.5] gain1 [concat $a -gain1 1.000001]] {
+        ilma::expect {[behrun::deck_print $b] ne $p0} "$what: the same fingerprint"
+    }
+    set f [beh_variant fp_sr {dict set r value [expr {[dict get $r value] * (1 + 1e-6)}]} ota_sr]
+    ilma::expect {[behrun::deck_print [concat $a -params $f]] ne $p0} "ota_sr x (1 + 1e-6): the same fingerprint"
+    set d [file join $::work fp_run]
+    exec tclsh [ilma::root loop beh_run.tcl] -cycles 16 -amp -6 -bin 13 -n 4096 -seed 1 -out $d
+    ilma::expect {[dict get [ilma::results [file join $d run.txt]] deck] eq [behrun::deck_print [list -cycles 16 -amp -6 -bin 13 -n 4096 -seed 1 -out $d]]} "run.txt's deck is not the deck-only one"
+}
+
 ilma::test loop_sweep_without_records_one_line {
     set d [file join $work no_records]
     file mkdir $d

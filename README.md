@@ -62,6 +62,14 @@ line on stderr, naming the valid names or the file, line and column, and exit co
   records' SNDR and current at the corners beside the behavioural view, the agreement of
   the two views, the Ci1 fault, what it asks of its supply, what a record costs;
   `dsm/dsm_sizing.md`: the switches' sizing and the common modes.
+- These three datasheets come from runs CI does not repeat (the full form's corners and
+  Monte Carlo count, the 65536-cycle sweep, the 16384-point records). Each ends with "The
+  run these figures come from": every record `make` runs for it, with the fingerprint of
+  what that record simulated (its deck and netlist, the model files it loaded, its noise
+  samples; `tcl/ilma/records.tcl`). `make test` rebuilds each fingerprint from the
+  committed sources without simulating (the runners' deck-only modes) and fails on a
+  page that a moved model, parameter, netlist, stimulus or noise sample has left stale;
+  then `make` must write it again.
 - `devices/README.md`: the device tables' release page, with its plots in `devices/plots/`.
 - `build/report/spec.md` after a run: every row of `spec/spec.tcl` at each corner and view.
 - the not-met list that `make test` prints before "N passed, N failed": the binding rows
