@@ -123,8 +123,9 @@ ilma::main ota_bench.tcl {
         foreach c {ota ota_core ota_bias ota_cmfb} {
             regsub "\n\\.subckt $c .*?\n\\.ends\[^\n\]*\n" $body "\n" body
         }
-        set ptxt [ilma::slurp $pex]
-        if {[regexp -line {^\.subckt\s+ota_pexcore\s} $ptxt]} { set inner xxota.xcore }
+        set praw [ilma::slurp $pex]
+        if {[regexp -line {^\.subckt\s+ota_pexcore\s} $praw]} { set inner xxota.xcore }
+        set ptxt $praw
         if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
         append body "\n$ptxt\n"
     } elseif {$view eq "beh"} {
@@ -386,8 +387,17 @@ end
     set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
     # what the run simulates: the deck (with the netlist) and the .spiceinit (the kit's
-    # models; the behavioural OTA's OSDI files, named by their sources' hash)
-    set print [ilma::deck_print $dir {deck.cir .spiceinit}]
+    # models; the behavioural OTA's OSDI files, named by their sources' hash). On the
+    # extraction, what it was made from in the extraction's place: Magic's RC extraction
+    # names its subnodes and sums its capacitances in an order of its own (two
+    # extractions of one layout differ in node suffixes and in a last printed digit), so
+    # the fingerprint takes the extraction's subcircuit headers (pins, the CMFB hold), the
+    # layout it read (the cells' .mag files less their timestamps) and ota/ota_pex.tcl.
+    if {$view eq "pex"} {
+        set print [ilma::deck_print $dir [ota::pex_print_files $dir $deck $praw [ota::hold_of $bench]]]
+    } else {
+        set print [ilma::deck_print $dir {deck.cir .spiceinit}]
+    }
     if {$deckonly} { puts $print; exit 0 }
     file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt $dir/draws.txt $dir/nodes.txt $dir/sens.txt
     # the planted open leaves the sinks' gates floating: ngspice warns of the singular

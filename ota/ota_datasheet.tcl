@@ -167,8 +167,12 @@ proc ds::record_print {words resdir} {
         if {[dict exists $r deck]} { return [dict get $r deck] }
     }
     set d [ilma::root build run $name]
-    if {[file exists $f] && [file exists [file join $d deck.cir]]} { return [ilma::deck_print $d {deck.cir .spiceinit}] }
-    return "not run"
+    if {![file exists $f] || ![file exists [file join $d deck.cir]]} { return "not run" }
+    if {$v ne "pex"} { return [ilma::deck_print $d {deck.cir .spiceinit}] }
+    # on the extraction, the one in build/ must be the one the deck holds
+    set pex [ilma::root build ota ota_pex.spice]
+    if {![file exists $pex] || [catch {ota::pex_print_files $d [ilma::slurp [file join $d deck.cir]] [ilma::slurp $pex] [ota::hold_of $b]} files]} { return "not run" }
+    ilma::deck_print $d $files
 }
 
 # The bench runs of FORM as `make` runs them now (ota/ota.mk), each {name args

@@ -118,6 +118,35 @@ proc ota::cmfb_hold {netlist {release 0}} {
     return [join [linsert $lines [expr {$i + 1}] {*}$hold] \n]
 }
 
+# The CMFB hold a bench puts into the OTA (ota::cmfb_hold's release flag), "" for none
+# (cmloop holds its own).
+proc ota::hold_of {bench} {
+    expr {$bench eq "cmloop" ? "" : ($bench eq "cmfb" ? 1 : 0)}
+}
+
+# The files a bench run on the extraction is fingerprinted by (ilma::deck_print), written
+# into dir: print.cir, the deck with the extraction `raw` (pasted with `hold`,
+# ota::hold_of) cut down to its subcircuit headers and the hold, and layout.txt, the
+# hashes of what the extraction read (the cells' .mag files less their timestamps) and
+# of ota/ota_pex.tcl. Magic's RC extraction names its subnodes and sums its capacitances
+# in an order of its own: two extractions of one layout differ in node suffixes and in a
+# last printed digit, so its text cannot be the fingerprint.
+proc ota::pex_print_files {dir deck raw hold} {
+    set held [expr {$hold eq "" ? $raw : [cmfb_hold $raw $hold]}]
+    if {[string first "\n$held\n" $deck] < 0} { error "$dir: the deck does not hold this extraction" }
+    set stub [join [lmap l [split $raw \n] {
+        expr {[regexp -nocase {^(\.subckt\s|\.ends|\+)} $l] ? $l : [continue]}
+    }] \n]
+    if {$hold ne ""} { set stub [cmfb_hold $stub $hold] }
+    ilma::write $dir/print.cir [string map [list "\n$held\n" "\n$stub\n"] $deck]
+    set mag ""
+    foreach f [lsort [glob -directory [ilma::root build ota] *.mag]] {
+        append mag "== [file tail $f]\n" [regsub -all -line {^timestamp .*$} [ilma::slurp $f] ""]
+    }
+    ilma::write $dir/layout.txt "mag [ilma::Sha $mag]\npex [ilma::Sha [ilma::slurp [ilma::root ota ota_pex.tcl]]]\n"
+    return {print.cir .spiceinit layout.txt}
+}
+
 # The CMFB bench's reading of its phase-end samples ({cycle error} in time order): the
 # largest error over the last four, and the cycle from which every sample stays within
 # lim (inf if the last one does not). Returns {last_max settle}.

@@ -11,7 +11,9 @@
 #
 # The fingerprint is that of the files the simulator reads, never of the scripts that
 # wrote them: a refactor that leaves every deck as it was leaves the page current; a
-# model, parameter, netlist, stimulus or noise sample that moves makes it stale.
+# model, parameter, netlist, stimulus or noise sample that moves makes it stale. The one
+# input taken in place of what is simulated is Magic's RC extraction, whose text is not
+# the same twice from one layout (ota/ota_bench.tcl prints the layout it read instead).
 #   ilma::deck_print DIR FILES ?TOP?  -> 16 hex digits of SHA-256 over the files' canonical
 #       text: comment lines (*) and blank lines left out, the repository's and the
 #       kit's folders as <root> and <pdk>, every number to 12 significant digits (a
@@ -118,8 +120,9 @@ proc ilma::records::parse {text} {
 proc ilma::records::section {rows what {fold 0}} {
     variable heading
     set t "$heading\n\n$what Each record's fingerprint is that of what it simulated: its\
-    deck with the netlist, the model files it loaded and its noise samples\
-    (`ilma::deck_print`: comments and folder prefixes left out, numbers to 12 digits).\
+    deck with the netlist (on the extraction, the layout the extraction was made from),\
+    the model files it loaded and its noise samples (`ilma::deck_print`: comments and\
+    folder prefixes left out, numbers to 12 digits).\
     A test rebuilds every fingerprint from the committed sources without simulating\
     (the runner's deck-only mode) and fails when one differs or when `make` would run\
     other records: then this page is stale and its command must run again.\n\n"
