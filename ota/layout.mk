@@ -21,6 +21,9 @@
 #                            an L one 5 nm step off, two ports exchanged below and at the top
 #                            -> build/cases/*.txt
 #   make ota-layout-all      all of the above
+#   make lvs-cases           the LVS reader's test cases (tests/cases/layout_lvs_*.lvsdb.txt)
+#                            cut from the top's LVS database and the open fault's
+#                            (tests/lvsdb_cut.tcl)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -79,7 +82,14 @@ build/cases/antenna_%.txt: build/ota/ota.gds tests/antenna_plate.py $(OTA_CASE_S
 build/cases/lvs_%.txt: build/ota/ota.gds $(OTA_LVSREF) ota/ota_sizes.csv $(wildcard ota/ota*.sym) $(OTA_CASE_SRC)
 	tclsh tests/signoff_cases.tcl lvs_$*
 
-.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases ota-layout-all
+# committed test inputs: rewritten here only, never by make test
+LVS_CUT := tclsh tests/lvsdb_cut.tcl
+lvs-cases: build/ota/lvs.txt build/faults/open.txt
+	$(LVS_CUT) build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_match.lvsdb.txt
+	$(LVS_CUT) -errors-from build/run/layout_fault_open_lvs/ota.lvsdb build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_port.lvsdb.txt
+	$(LVS_CUT) -narrow 0.01 build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_property.lvsdb.txt
+
+.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases ota-layout-all lvs-cases
 ota-layout: build/ota/ota.gds
 ota-drc: $(OTA_DRC_TXT)
 	$(OTA_SIGNOFF) check $^

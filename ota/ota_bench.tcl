@@ -82,7 +82,11 @@ ilma::main ota_bench.tcl {
     set lsz [loop::sizes]
     foreach k [ota::bench_loop $bench] { set L($k) [loop::get $lsz $k [ilma::root loop loop_sizes.csv]] }
     set tbdir [ilma::root ota]
-    set dir [ilma::rundir $name]
+    # ILMA_DECK_ONLY=1: write the deck in a folder of its own (deck_<name>), print the
+    # fingerprint of what it would simulate (ilma::deck_print) and stop: the committed
+    # datasheet's records table is held against it without simulating (ilma::records)
+    set deckonly [expr {[info exists ::env(ILMA_DECK_ONLY)] && $::env(ILMA_DECK_ONLY) eq "1"}]
+    set dir [ilma::rundir [expr {$deckonly ? "deck_" : ""}]$name]
 
     # --- the netlist: xschem, of the committed drawings --------------------------------
     set sch [ota::bench_sch $bench]
@@ -99,8 +103,9 @@ ilma::main ota_bench.tcl {
         foreach c {ota ota_core ota_bias ota_cmfb} {
             regsub "\n\\.subckt $c .*?\n\\.ends\[^\n\]*\n" $body "\n" body
         }
-        set ptxt [ilma::slurp $pex]
-        if {[regexp -line {^\.subckt\s+ota_pexcore\s} $ptxt]} { set inner xxota.xcore }
+        set praw [ilma::slurp $pex]
+        if {[regexp -line {^\.subckt\s+ota_pexcore\s} $praw]} { set inner xxota.xcore }
+        set ptxt $praw
         if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
         append body "\n$ptxt\n"
     } elseif {$view eq "beh"} {
@@ -361,6 +366,19 @@ end
 
     set deck "* ILMA OTA bench $bench, corner $corner, view $view\n$par$libs$temp$body\n.control\nset wr_singlescale\n$ctl\nquit\n.endc\n.end\n"
     ilma::write $dir/deck.cir $deck
+    # what the run simulates: the deck (with the netlist) and the .spiceinit (the kit's
+    # models; the behavioural OTA's OSDI files, named by their sources' hash). On the
+    # extraction, what it was made from in the extraction's place: Magic's RC extraction
+    # names its subnodes and sums its capacitances in an order of its own (two
+    # extractions of one layout differ in node suffixes and in a last printed digit), so
+    # the fingerprint takes the extraction's subcircuit headers (pins, the CMFB hold), the
+    # layout it read (the cells' .mag files less their timestamps) and ota/ota_pex.tcl.
+    if {$view eq "pex"} {
+        set print [ilma::deck_print $dir [ota::pex_print_files $dir $deck $praw [ota::hold_of $bench]]]
+    } else {
+        set print [ilma::deck_print $dir {deck.cir .spiceinit}]
+    }
+    if {$deckonly} { puts $print; exit 0 }
     file delete $dir/res.txt $dir/mc.txt $dir/curve.txt $dir/wave.txt $dir/spectrum.txt $dir/cm.txt $dir/draws.txt $dir/nodes.txt $dir/sens.txt
     ilma::spice $dir deck.cir
 
@@ -620,6 +638,7 @@ end
         # parameter (the behavioural view)
         foreach r $params { if {[dict get $r name] in {cl cc}} { dict set res [dict get $r name] [dict get $r value] } }
     }
+    dict set res deck $print
     set out [ilma::root build ota res $name.txt]
     set t ""
     dict for {k v} $res { append t "$k $v\n" }

@@ -183,6 +183,73 @@ proc ds::least {items} {
 }
 # The least and the greatest of a list of numbers: {least greatest}.
 proc ds::span {l} { list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
+# The rows of the planted faults' table: the OTA's own faults (ota::faults), in their
+# order, each from dir/NAME.txt, "not run" where it is missing; any other file in dir
+# (another block's fault) is not the OTA's and has no row.
+proc ds::fault_rows {dir} {
+    set md ""
+    foreach {name side} [ota::faults] {
+        set f [file join $dir $name.txt]
+        if {![file exists $f]} { append md "| $name | $side | not run | | | not run |\n"; continue }
+        set t [ilma::slurp $f]
+        set planted ""; set gate ""; set caught ""
+        # what the copy drew (a layout fault), else what its patch plants
+        set r [ilma::results $f]
+        set planted [expr {[dict exists $r drawn] ? [dict get $r drawn] : [expr {[dict exists $r planted] ? [dict get $r planted] : ""}]}]
+        regexp -line {^gate (.*)$} $t -> gate
+        regexp -line {^caught (\S+)} $t -> caught
+        set saw {}
+        foreach {- m} [regexp -all -line -inline {^(drc_count \d+|lvs \S+|drc_rule .*)$} $t] { lappend saw $m }
+        if {[regexp -line {^lvs_reason: (device .*)$} $t -> first]} { lappend saw $first }
+        foreach {- c v} [regexp -all -line -inline {^value_(\S+) (\S+)$} $t] {
+            lappend saw "$c [expr {[string is double -strict $v] && $v == $v ? [format %.4g $v] : $v}]"
+        }
+        set ok [expr {[string is boolean -strict $caught] && $caught ? "yes" : "**NO**"}]
+        append md "| $name | $side | $planted | $gate | [join $saw {; }] | $ok |\n"
+    }
+    return $md
+}
+
+# The fingerprint of what one bench run simulated (args as ota/ota.mk gives them to
+# ota/ota_bench.tcl: BENCH_CORNER_VIEW, or BENCH CORNER VIEW RUNS): its result file's
+# deck, or, for a run made before result files held one, that of the deck in its run
+# folder; "not run" when neither is there.
+proc ds::record_print {words resdir} {
+    if {[llength $words] == 1} {
+        set w [split $words _]
+        set words [list [lindex $w 0] [join [lrange $w 1 end-1] _] [lindex $w end]]
+    }
+    lassign $words b c v
+    set name ota_${b}_${c}_$v
+    set f [file join $resdir $name.txt]
+    if {[file exists $f]} {
+        set r [ilma::results $f]
+        if {[dict exists $r deck]} { return [dict get $r deck] }
+    }
+    set d [ilma::root build run $name]
+    if {![file exists $f] || ![file exists [file join $d deck.cir]]} { return "not run" }
+    if {$v ne "pex"} { return [ilma::deck_print $d {deck.cir .spiceinit}] }
+    # on the extraction, the one in build/ must be the one the deck holds
+    set pex [ilma::root build ota ota_pex.spice]
+    if {![file exists $pex] || [catch {ota::pex_print_files $d [ilma::slurp [file join $d deck.cir]] [ilma::slurp $pex] [ota::hold_of $b]} files]} { return "not run" }
+    ilma::deck_print $d $files
+}
+
+# The bench runs of FORM as `make` runs them now (ota/ota.mk), each {name args
+# fingerprint}; tests/test_datasheet.tcl rebuilds each fingerprint from the committed
+# sources (ota/ota_bench.tcl with ILMA_DECK_ONLY=1).
+proc ds::record_rows {resdir form} {
+    lmap r [ilma::records::make_runs {ota-sim ota-pexsim} ota/ota_bench.tcl $form] {
+        lassign $r name args
+        list $name $args [record_print $args $resdir]
+    }
+}
+proc ds::records_section {rows form} {
+    ilma::records::section $rows "The benches' figures above come from these runs of\
+    `ota/ota_bench.tcl`, which `make` runs (`ota-sim` and `ota-pexsim` of `ota/ota.mk`, the\
+    [expr {$form eq "full" ? "full form: every corner, Monte Carlo and PSRR at [full_runs] runs" : "$form form"}])\
+    and `make ota-datasheet` reads[expr {$form eq "full" ? "; CI runs the short form only" : ""}]." 1
+}
 
 if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} return
 
@@ -632,29 +699,13 @@ ilma::main ota_datasheet.tcl {
     if {[info exists place]} { append md "\nPlacement in the top (cell origins, um): $place.\n" }
 
     # ------------------------------------------------------------------ faults
-    append md "\n## Planted faults\n\nEach on a copy in its own run folder; CI fails unless its\
-    gate catches it. Schematic faults (`ota/ota_fault.tcl`) are held by the bench that must\
-    fail at every corner of its row; layout faults (`ota/signoff.tcl`) by DRC or LVS.\n\n"
+    append md "\n## Planted faults\n\nEach a patch (`tests/cases/faults/NAME.patch`, marked a\
+    deliberate test bug) applied to a copy of the sources by `tests/faults.tcl`, whose own\
+    flow runs the step that must catch it; CI fails unless its gate does. Schematic faults\
+    are held by the bench that must fail at every corner of its row; layout faults by DRC\
+    or LVS of the top.\n\n"
     append md "| fault | side | planted | gate | what the gate saw | caught |\n|---|---|---|---|---|---|\n"
-    set nf 0
-    foreach f [lsort [glob -nocomplain [ilma::root build faults *.txt]]] {
-        incr nf
-        set t [ilma::slurp $f]
-        set planted ""; set gate ""; set caught ""
-        regexp -line {^planted (.*)$} $t -> planted
-        regexp -line {^gate (.*)$} $t -> gate
-        regexp -line {^caught (\S+)} $t -> caught
-        set layout [regexp -line {^(drc_count|lvs) } $t]
-        set saw {}
-        foreach {- m} [regexp -all -line -inline {^(drc_count \d+|lvs \S+|drc_rule .*)$} $t] { lappend saw $m }
-        if {[regexp -line {^lvs_reason: (device .*)$} $t -> first]} { lappend saw $first }
-        foreach {- c v} [regexp -all -line -inline {^value_(\S+) (\S+)$} $t] {
-            lappend saw "$c [expr {[num $v] ? [format %.4g $v] : $v}]"
-        }
-        set ok [expr {[string is boolean -strict $caught] && $caught ? "yes" : "**NO**"}]
-        append md "| [file rootname [file tail $f]] | [expr {$layout ? "layout" : "schematic"}] | $planted | $gate | [join $saw {; }] | $ok |\n"
-    }
-    if {!$nf} { append md "| not run | | | | | |\n" }
+    append md [ds::fault_rows [ilma::root build faults]]
     append md "\nThe schematic faults' values: lcas the least gain over the swing (dB) against\
     the ota_gain row; cmfb_open_sch the CMFB bench's error after settling (V) against\
     cm_err_max.\n\n"
@@ -732,6 +783,11 @@ ilma::main ota_datasheet.tcl {
     }
     if {![llength $lim]} { lappend lim "not run" }
     append md "[join $lim "\n\n"]\n"
+
+    # ------------------------------------------------------------------ the run
+    set form [expr {[llength $miss] ? "short" : "full"}]
+    set rows [ds::record_rows $resdir $form]
+    append md "\n[ds::records_section $rows $form]"
 
     ilma::write $out $md
     puts $said

@@ -126,12 +126,51 @@ ilma::test "datasheet: the figures it shows are the result files' (schematic, ex
     }
     set drc [ilma::results [ilma::root build ota drc.txt]]
     ilma::expect {[cell $l ota "DRC violations (KLayout: main, extra and antenna rules; density off)"] eq [dict get $drc drc_count]} "top DRC"
-    # every planted fault's file has its row
+    # the OTA's planted faults, each its row, in the list's order, and no other block's
     set f [table $md "## Planted faults"]
-    foreach ff [glob -nocomplain [ilma::root build faults *.txt]] {
-        set n [file rootname [file tail $ff]]
-        ilma::expect {[lsearch -exact -index 0 $f $n] > 0} "no row for the fault $n"
+    ilma::expect {[lmap r [lrange $f 1 end] {lindex $r 0}] eq [dict keys [ota::faults]]} "fault rows [lmap r [lrange $f 1 end] {lindex $r 0}], the OTA's faults [dict keys [ota::faults]]"
+    foreach {n side} [ota::faults] {
+        ilma::expect {[cell $f $n side] eq $side} "$n: side [cell $f $n side], the list says $side"
+        set want [expr {[file exists [ilma::root build faults $n.txt]] ? "yes" : "not run"}]
+        ilma::expect {[cell $f $n caught] eq $want} "$n: caught [cell $f $n caught]"
     }
+}
+
+# The faults' table is the OTA's list, whatever else build/faults holds: a folder with
+# the OTA's files and the modulator's Ci1 fault (cint_sch.txt) gives the OTA's rows
+# alone; one OTA fault's file removed reads "not run" in its own row, the rest as before.
+ilma::test "datasheet faults: the OTA's own list, not a glob of build/faults (the modulator's Ci1 fault has no row)" {
+    set d [file join $::work faults]
+    file delete -force $d; file mkdir $d
+    foreach {n side} [ota::faults] {
+        ilma::write [file join $d $n.txt] "fault $n\nplanted {planted $n}\ngate gate_$n\ncaught yes\nvalue_tt 1.5\n"
+    }
+    ilma::write [file join $d cint_sch.txt] "fault cint\nplanted Ci1 at half its units\ngate sndr_peak\ncaught yes\n"
+    ilma::write [file join $d other.txt] "fault other\ncaught no\n"
+    set rows [lmap l [split [string trim [ds::fault_rows $d]] \n] {lmap c [split [string range $l 1 end-1] |] {string trim $c}}]
+    ilma::expect {[lmap r $rows {lindex $r 0}] eq [dict keys [ota::faults]]} "rows [lmap r $rows {lindex $r 0}]"
+    foreach r $rows {
+        set n [lindex $r 0]
+        ilma::expect {[lindex $r 1] eq [dict get [ota::faults] $n] && [lindex $r 2] eq "planted $n" && [lindex $r 3] eq "gate_$n" && [lindex $r 4] eq "tt 1.5" && [lindex $r 5] eq "yes"} "row $r"
+    }
+    file delete [file join $d missize.txt]
+    set rows [lmap l [split [string trim [ds::fault_rows $d]] \n] {lmap c [split [string range $l 1 end-1] |] {string trim $c}}]
+    ilma::expect {[llength $rows] == [llength [dict keys [ota::faults]]]} "[llength $rows] rows"
+    foreach r $rows {
+        set want [expr {[lindex $r 0] eq "missize" ? "not run" : "yes"}]
+        ilma::expect {[lindex $r 5] eq $want} "row $r"
+    }
+}
+# the list is the one the Makefile runs and the sign-off's gates know
+ilma::test "datasheet faults: ota::faults is OTA_FAULT_SIM (ota/ota.mk) and OTA_FAULTS (ota/layout.mk), the layout ones tests/faults.tcl's" {
+    ilma::expect {[regexp -line {^OTA_FAULT_SIM\s*:=\s*(.*)$} [ilma::slurp [ilma::root ota ota.mk]] -> sim]} "no OTA_FAULT_SIM"
+    ilma::expect {[regexp -line {^OTA_FAULTS\s*:=\s*(.*)$} [ilma::slurp [ilma::root ota layout.mk]] -> lay]} "no OTA_FAULTS"
+    set sim [lmap f $sim {file rootname [file tail $f]}]
+    set want [concat [lmap n $sim {list $n schematic}] [lmap n $lay {list $n layout}]]
+    ilma::expect {[concat {*}$want] eq [ota::faults]} "Makefile: [concat {*}$want]; ota::faults: [ota::faults]"
+    set t [ilma::slurp [ilma::root tests faults.tcl]]
+    ilma::expect {[regexp -line {^\s*variable layout_gate \{(.*)\}$} $t -> g]} "no faults::layout_gate in tests/faults.tcl"
+    ilma::expect {[dict keys $g] eq $lay} "faults::layout_gate [dict keys $g], OTA_FAULTS $lay"
 }
 
 ilma::test "datasheet: every picture it links is there; the plots are whole SVGs under 60 kB, titled with the run" {
@@ -260,3 +299,41 @@ ilma::test "datasheet guard: the full form's missing corners and short Monte Car
     ilma::expect {"no PSRR run" in [ds::missing $d]} [ds::missing $d]
 }
 
+
+# The committed datasheet says which run its figures come from: every bench run of the
+# full form as make runs it (ota-sim, ota-pexsim of ota/ota.mk), each with the
+# fingerprint of what it simulated. CI runs the short form; here every fingerprint is
+# rebuilt from the committed sources and this run's extraction without simulating
+# (ota/ota_bench.tcl with ILMA_DECK_ONLY=1: 121 decks, about 25 s of one core), and the
+# page's table must be what make would run now, fingerprint for fingerprint (the gate's
+# own edges: tests/test_loop.tcl beh_datasheet_records_gate_edges).
+ilma::test "datasheet: the committed one's records are what make would run now, each fingerprint rebuilt from the committed sources" {
+    ilma::expect {[file exists [ilma::root build ota ota_pex.spice]]} "no extraction build/ota/ota_pex.spice (make ota-pex)"
+    set runs [ilma::records::make_runs {ota-sim ota-pexsim} ota/ota_bench.tcl]
+    set nc [llength [ilma::spec::corners full]]
+    ilma::expect {[llength $runs] == 17 * $nc + 2} "make lists [llength $runs] bench runs for $nc corners"
+    set want {}
+    foreach r $runs {
+        lassign $r name args
+        set rc [catch {exec env ILMA_DECK_ONLY=1 tclsh [ilma::root ota ota_bench.tcl] {*}$args 2>@1} p]
+        ilma::expect {!$rc && [regexp {^[0-9a-f]{16}$} $p]} "ota_bench.tcl $args, deck only: $p"
+        lappend want [list $name $args $p]
+    }
+    set p [ilma::records::check [ilma::slurp [ilma::root ota ota_datasheet.md]] $want]
+    ilma::expect {![llength $p]} "ota/ota_datasheet.md is stale (make): [join [lrange $p 0 4] {; }][expr {[llength $p] > 5 ? " and [expr {[llength $p] - 5}] more" : ""}]"
+}
+# A bench run for real writes into its result the fingerprint its deck-only run gives
+# (the short form's runs of this flow, each corner and view that ran)
+ilma::test "datasheet: each bench result's deck fingerprint is its deck-only one" {
+    set n 0
+    foreach f [glob -nocomplain -directory $::res ota_*_sch.txt ota_*_pex.txt] {
+        if {![regexp {^ota_([a-z]+)_(.+)_(sch|pex)\.txt$} [file tail $f] -> b c v]} continue
+        if {$b in {mc psrr}} continue
+        set r [ilma::results $f]
+        ilma::expect {[dict exists $r deck]} "[file tail $f] holds no deck fingerprint"
+        set p [exec env ILMA_DECK_ONLY=1 tclsh [ilma::root ota ota_bench.tcl] $b $c $v]
+        ilma::expect {[dict get $r deck] eq $p} "[file tail $f]: deck [dict get $r deck], deck-only $p"
+        if {[incr n] == 6} break
+    }
+    ilma::expect {$n == 6} "$n bench results with a fingerprint"
+}
