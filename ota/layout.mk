@@ -24,6 +24,9 @@
 #   make lvs-cases           the LVS reader's test cases (tests/cases/layout_lvs_*.lvsdb.txt)
 #                            cut from the top's LVS database and the open fault's
 #                            (tests/lvsdb_cut.tcl)
+#   make drc-cases           the DRC reader's test cases (tests/cases/layout_drc_*.lyrdb.xml)
+#                            cut from the top's DRC report and the spacing fault's
+#                            (tests/lyrdb_cut.py)
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -86,10 +89,16 @@ build/cases/lvs_%.txt: build/ota/ota.gds $(OTA_LVSREF) ota/ota_sizes.csv $(wildc
 LVS_CUT := tclsh tests/lvsdb_cut.tcl
 lvs-cases: build/ota/lvs.txt build/faults/open.txt
 	$(LVS_CUT) build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_match.lvsdb.txt
-	$(LVS_CUT) -errors-from build/run/layout_fault_open_lvs/ota.lvsdb build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_port.lvsdb.txt
+	$(LVS_CUT) -errors-from build/plant/open/build/run/layout_lvs/ota.lvsdb build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_port.lvsdb.txt
 	$(LVS_CUT) -narrow 0.01 build/run/layout_lvs/ota.lvsdb tests/cases/layout_lvs_property.lvsdb.txt
+DRC_CUT := $(PYTHON_EXE) tests/lyrdb_cut.py --categories M2.b,TGO.f
+drc-cases: build/ota/drc.txt build/faults/spacing.txt
+	$(DRC_CUT) --about 'the layout the flow draws, no violation: the DRC gate must pass it.' \
+	  build/run/layout_drc/ota_ota_full.lyrdb tests/cases/layout_drc_0.lyrdb.xml
+	$(DRC_CUT) --about 'the spacing fault (tests/cases/faults/spacing.patch), one Metal2 gap under M2.b: the DRC gate must fail it.' \
+	  build/plant/spacing/build/run/layout_drc/ota_ota_full.lyrdb tests/cases/layout_drc_1.lyrdb.xml
 
-.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases ota-layout-all lvs-cases
+.PHONY: ota-layout ota-drc ota-lvs ota-ring ota-pex ota-png ota-faults ota-cases ota-layout-all lvs-cases drc-cases
 ota-layout: build/ota/ota.gds
 ota-drc: $(OTA_DRC_TXT)
 	$(OTA_SIGNOFF) check $^

@@ -15,7 +15,8 @@
 #                       status W and the circuit pair's X, as KLayout marks a property
 #                       mismatch
 # `make lvs-cases` writes the three cases from the sign-off's top LVS
-# (build/run/layout_lvs/ota.lvsdb) and the open fault's (build/run/layout_fault_open_lvs).
+# (build/run/layout_lvs/ota.lvsdb) and the open fault's, the top LVS of its planted copy
+# (build/plant/open/build/run/layout_lvs/ota.lvsdb, tests/faults.tcl open).
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require ilma
 
@@ -147,7 +148,7 @@ proc cut::main {argv} {
         set el [lsearch -inline -regexp [split [ilma::slurp $errfrom] \n] {^   M\(E }]
         if {$el eq ""} { error "$errfrom: the comparer logged no error" }
         lappend log $el
-        set what "the circuit pair and every pair kept matched, and the first error the comparer logged for the open fault ([file tail [file dirname $errfrom]]) in its log: the reader must say mismatch"
+        set what "the circuit pair and every pair kept matched, and the first error the comparer logged for the open fault (its planted copy's top LVS) in its log: the reader must say mismatch"
     }
 
     set rel [lmap f [list $in $errfrom] { expr {$f eq "" ? "" : [Rel $f]} }]

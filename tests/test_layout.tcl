@@ -29,7 +29,8 @@ set cells {ota_core ota_bias ota_cmfb}
 ilma::test "layout: top ota and its three cells drawn from the size table, Magic DRC clean" {
     ilma::kit
     set t [product {build ota layout.txt}]
-    ilma::expect {[line $t fault] eq "none"} "layout.txt is not the clean layout"
+    # the design's layout: no planted fault drawn (those live in their copies, build/plant)
+    ilma::expect {![regexp -line {^fault } $t]} "layout.txt names a planted fault:\n$t"
     ilma::expect {[line $t magic_drc_count] == 0} "Magic DRC of the top: [line $t magic_drc_count]"
     foreach c [concat ota $::cells] {
         ilma::expect {[file exists [ilma::root build ota $c.mag]]} "no build/ota/$c.mag"
@@ -335,7 +336,7 @@ foreach {kind gate} {spacing drc missize lvs open lvs short lvs cmfb_open lvs} {
 ilma::test "DRC gate: a report with 0 items passes" {
     ilma::expect {[sign::drc_verdict [file join $cases layout_drc_0.lyrdb.xml]] eq "pass"} "0 items"
 }
-ilma::test "DRC gate: a report with 1 item (Metal2 gap 5 nm under M2.b) fails" {
+ilma::test "DRC gate: a report with 1 item (the spacing fault's Metal2 gap under M2.b) fails" {
     set r [sign::drc_read [file join $cases layout_drc_1.lyrdb.xml]]
     ilma::expect {[dict get $r count] == 1 && [dict get $r rules] eq {M2.b 1}} $r
     ilma::expect {[sign::drc_verdict [file join $cases layout_drc_1.lyrdb.xml]] eq "fail"} "1 item"
@@ -374,6 +375,20 @@ ilma::test "LVS reader cases: each is what the command it names writes from this
         # the same but for the output's name in the command line
         set a [string map [list " build/run/lvsdb_cut_test/$c.txt\n" " $dest\n"] [ilma::slurp $out]]
         ilma::expect {$a eq $t} "$f differs from what its command writes now (make lvs-cases)"
+    }
+}
+ilma::test "DRC reader cases: each is what the command it names writes from this build's DRC reports" {
+    foreach c {0 1} {
+        set f [file join $cases layout_drc_$c.lyrdb.xml]
+        set t [ilma::slurp $f]
+        ilma::expect {[regexp -line {^       \$PYTHON_EXE tests/lyrdb_cut.py --categories (\S+) --about '([^']*)' (\S+) (\S+) -->$} $t -> cats about src dest]} "$f names no command"
+        ilma::expect {$dest eq "tests/cases/layout_drc_$c.lyrdb.xml"} "$f names $dest as its output"
+        ilma::expect {[file exists [ilma::root $src]]} "missing [ilma::root $src] (make build/ota/drc.txt build/faults/spacing.txt)"
+        set out [file join [ilma::root build run] lyrdb_cut_test $c.xml]
+        file mkdir [file dirname $out]
+        exec [sign::python] [ilma::root tests lyrdb_cut.py] --categories $cats --about $about \
+            --src-name $src --out-name $dest [ilma::root $src] $out
+        ilma::expect {[ilma::slurp $out] eq $t} "$f differs from what its command writes now (make drc-cases)"
     }
 }
 ilma::test "LVS reader: no database is a mismatch" {
