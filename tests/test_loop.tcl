@@ -494,16 +494,21 @@ ilma::test beh_datasheet_records_gate_edges {
 }
 # What the fingerprint sees: the same record's deck-only fingerprint again is the same;
 # a record one amplitude step, one seed or one noise scale away, a parameter of
-# beh_params.csv moved by 1e-6 of itself, each gives another; a record run for real
+# beh_params.csv moved by 1e-6 of itself, the model's Cs1 at 1.1 cs1, each gives another; a record run for real
 # writes into its run.txt the fingerprint its deck-only run gives.
 ilma::test beh_record_fingerprint_sees_the_deck_not_the_script {
     set a {-cycles 64 -amp -6 -bin 13 -n 4096 -seed 1 -out build/test/loop/fp}
     set p0 [behrun::deck_print $a]
     ilma::expect {[behrun::deck_print $a] eq $p0} "not repeatable"
     foreach {what b} [list amplitude [string map {{-amp -6} {-amp -5}} $a] seed [string map {{-seed 1} {-seed 2}} $a] \
-                          noise [concat $a -noisescale 1.5] gain1 [concat $a -gain1 1.000001]] {
+                          noise [concat $a -noisescale 1.5]] {
         ilma::expect {[behrun::deck_print $b] ne $p0} "$what: the same fingerprint"
     }
+    # the model changed (the planted integrator gain's patch, on a copy of the sources)
+    set tree [ilma::plant::patched beh_gain1 test_loop_fp_gain1]
+    set g [exec tclsh [file join $tree loop beh_run.tcl] -deck {*}$a]
+    ilma::expect {$g ne $p0 && [string length $g] == [string length $p0]} "Cs1 at 1.1 cs1: the same fingerprint ($g)"
+
     set f [beh_variant fp_sr {dict set r value [expr {[dict get $r value] * (1 + 1e-6)}]} ota_sr]
     ilma::expect {[behrun::deck_print [concat $a -params $f]] ne $p0} "ota_sr x (1 + 1e-6): the same fingerprint"
     set d [file join $::work fp_run]
