@@ -131,7 +131,8 @@ proc sweep::figure_table {figs} {
 # The table rows of a datasheet's text that start like a table's rows ("| `" for the
 # parameters, "| -" or "| digit" for the sweep), in order.
 proc sweep::Rows {text what} {
-    set re [dict get {params {^\| `} sweep {^\| -?[\d.]+ \|} figures {^\| (peak SNDR|DR|THD at) }} $what]
+    # a parameter's row names it (no folder: the records table's rows name record folders)
+    set re [dict get {params {^\| `[^`/]+` \|} sweep {^\| -?[\d.]+ \|} figures {^\| (peak SNDR|DR|THD at) }} $what]
     set out {}
     foreach l [split $text \n] { if {[regexp $re $l]} { lappend out $l } }
     return $out

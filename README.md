@@ -22,19 +22,25 @@ both commands first run `make setup`, which installs the Debian packages the flo
 Both use every core of the machine unless a `-j` is given (`make -j2 test` is what CI
 runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overrides).
 
-Times: `.ci/run` on two cores (a fresh clone, `HOME` an empty folder,
-`taskset -c 0,1`, 498 tests) took 42 min 5 s and 60 min 9 s with five 4096-point
-transistor records on two clean clones of one commit (this machine's speed varies that
-much), and 67 min 22 s with the agreement's and the Ci1 fault's records at 2048 points,
-in a slower hour still: the 60-minute limit is not held yet. A 4096-point record takes
-15 to 27 min of one core with two records running at once; the rest of the flow (the OTA's benches on both views, the
-extracted ones' transients foremost, the layout's sign-off, the behavioural records)
-fills the cores beside them, and the test files then run two at a time (before the
-modulator's records the whole run took 12 min 5 s). `make loop-bench` prints what a record costs by setting and device
-group (`dsm/dsm_datasheet.md`). `make` from a clean build took 49 min with make -j7 on 8 cores: the
-behavioural view's full sweep (11 records of 65536 cycles and the benchmark's, about
-16 min of one core each) takes 35 min of it; the OTA's flow at all seven corners with
-300 Monte Carlo runs, the layout and the faults about 14 min.
+Times, measured on this machine: `.ci/run` on two cores (a fresh clone, `HOME` an empty
+folder, `taskset -c 0,1`, 592 tests) took 40 min 16 s, while a full `make` ran on the
+machine's other six cores (38 min 47 s for an earlier commit of the same change); earlier
+commits took 42 to 67 min here, this machine's speed varies that much. In that run CI's
+three 4096-point transistor records took 12 to 12.5 min of one core each and its two
+2048-point ones (the agreement's, the Ci1 fault's) 5 to 6.5 min (15 to 27 min a 4096-point
+record when the machine is loaded); the rest of the flow (the OTA's benches on both
+views, the sign-off, its cases and the planted faults' copies, the behavioural records)
+fills the cores beside them, and the test files then run two at a time. `make loop-bench`
+prints what a record costs by setting and device group (`dsm/dsm_datasheet.md`).
+`make` from a clean clone took 2 h 21 min 45 s on six cores (`taskset -c 2-7`, so make
+-j6; 11 h 37 min of CPU), exit 0: the flow first, about 92 min, of which the nine
+16384-cycle transistor records (the seven corners, the agreement's and the Ci1 fault's)
+take 39 to 49 min of one core each beside the OTA's flow at all seven corners with 300
+Monte Carlo runs, the layout, its sign-off and the faults; then the behavioural view's
+sweep, about 45 min (11 records of 65536 cycles and the benchmark's, 20 to 22 min of one
+core each); then the datasheets and the report, about 5 min. The phases run one after
+another because the sweep takes the parameters `make loop-params` collects from the
+flow's bench records.
 
 `make help` lists the other targets. Everything generated goes to `build/` (ignored).
 `make test` rewrites no committed file: it lists their checksums before the short flow

@@ -50,29 +50,49 @@ Below about -20 dBFS the harmonics sit under the noise, so THD there reads the n
 
 | amplitude (dBFS) | SNDR, behavioural (dB) | SNDR, reference loop (dB) | difference (dB) | THD, behavioural (dBc) |
 |---|---|---|---|---|
-| -80 | 5.09 | 1.58 | +3.51 | -20.1 |
-| -70 | 8.38 | 8.06 | +0.32 | -26.9 |
-| -60 | 23.33 | 21.40 | +1.93 | -43.6 |
-| -50 | 32.90 | 33.40 | -0.50 | -52.3 |
-| -40 | 40.16 | 38.62 | +1.54 | -45.7 |
-| -30 | 51.44 | 50.30 | +1.14 | -63.0 |
-| -20 | 60.85 | 61.84 | -1.00 | -76.6 |
-| -10 | 71.45 | 70.68 | +0.77 | -86.5 |
-| -6 | 73.93 | 73.00 | +0.93 | -93.3 |
-| -4 | 73.48 | 73.49 | -0.01 | -88.1 |
-| -3 | 73.23 | 74.19 | -0.96 | -87.2 |
+| -80 | 5.04 | 1.58 | +3.46 | -21.9 |
+| -70 | 8.96 | 8.06 | +0.90 | -29.5 |
+| -60 | 22.57 | 21.40 | +1.17 | -40.5 |
+| -50 | 33.31 | 33.40 | -0.09 | -51.2 |
+| -40 | 39.82 | 38.62 | +1.21 | -45.2 |
+| -30 | 51.71 | 50.30 | +1.42 | -65.4 |
+| -20 | 61.19 | 61.84 | -0.65 | -77.8 |
+| -10 | 70.74 | 70.68 | +0.06 | -86.6 |
+| -6 | 72.73 | 73.00 | -0.27 | -90.2 |
+| -4 | 74.15 | 73.49 | +0.66 | -92.4 |
+| -3 | 73.55 | 74.19 | -0.64 | -87.0 |
 
 | figure | behavioural | reference loop | spec row (limit, brief) |
 |---|---|---|---|
-| peak SNDR (dB) | 73.55 | 73.56 | sndr_peak: >= 70 (70), binding |
-| DR (dB) | 81.24 | 80.36 | dr: >= 74 (74), binding |
-| THD at -6 dBFS (dBc) | -93.29 | -88.92 | thd: <= -80 (-80), stretch |
+| peak SNDR (dB) | 73.48 | 73.56 | sndr_peak: >= 70 (70), binding |
+| DR (dB) | 81.27 | 80.36 | dr: >= 74 (74), binding |
+| THD at -6 dBFS (dBc) | -90.17 | -88.92 | thd: <= -80 (-80), stretch |
 
 The binding rows are judged on the extracted transistor view; these are the behavioural view's own figures, recorded as view `beh`.
 
 ![SNDR against amplitude, both views](plots/beh_sndr.svg)
 
+## The run these figures come from
+
+The sweep's figures above come from these records, which `make` runs in its step `make beh-full` (BEH_FULL_AMPS of `loop/beh.mk`, with `loop/beh_run.tcl`; about 16 min of one core each) and `make loop-sweep` reads; CI does not run them. Each record's fingerprint is that of what it simulated: its deck with the netlist (on the extraction, the layout the extraction was made from), the model files it loaded and its noise samples (`ilma::deck_print`: comments and folder prefixes left out, numbers to 12 digits). A test rebuilds every fingerprint from the committed sources without simulating (the runner's deck-only mode) and fails when one differs or when `make` would run other records: then this page is stale and its command must run again.
+
+All records together: `efaf683be2fa3e67`.
+
+| record | arguments | fingerprint |
+|---|---|---|
+| `build/loop/beh/full/a-80` | `-cycles 65792 -amp -80 -bin 113 -n 65536 -seed 1` | `a9c7be03f685242f` |
+| `build/loop/beh/full/a-70` | `-cycles 65792 -amp -70 -bin 113 -n 65536 -seed 1` | `b244e464e0cde30c` |
+| `build/loop/beh/full/a-60` | `-cycles 65792 -amp -60 -bin 113 -n 65536 -seed 1` | `71f21d420177a38d` |
+| `build/loop/beh/full/a-50` | `-cycles 65792 -amp -50 -bin 113 -n 65536 -seed 1` | `59fc7c733060849d` |
+| `build/loop/beh/full/a-40` | `-cycles 65792 -amp -40 -bin 113 -n 65536 -seed 1` | `6405d9cf681c7b08` |
+| `build/loop/beh/full/a-30` | `-cycles 65792 -amp -30 -bin 113 -n 65536 -seed 1` | `567d5ac3015e40b9` |
+| `build/loop/beh/full/a-20` | `-cycles 65792 -amp -20 -bin 113 -n 65536 -seed 1` | `a2aa09f9e7303e5c` |
+| `build/loop/beh/full/a-10` | `-cycles 65792 -amp -10 -bin 113 -n 65536 -seed 1` | `a53eda25a0552c4a` |
+| `build/loop/beh/full/a-6` | `-cycles 65792 -amp -6 -bin 113 -n 65536 -seed 1` | `e37390d242bce9bc` |
+| `build/loop/beh/full/a-4` | `-cycles 65792 -amp -4 -bin 113 -n 65536 -seed 1` | `004b598dac941704` |
+| `build/loop/beh/full/a-3` | `-cycles 65792 -amp -3 -bin 113 -n 65536 -seed 1` | `cd9c85c7a59fa688` |
+
 ## Run time (one ngspice thread; `make beh-bench`)
 
-      4096 cycles: behavioural view     61.6 s (15.05 s per 1000 cycles, 986341 points), Tcl loop   0.03 s (0.008 s per 1000)
-     65536 cycles: behavioural view   1160.0 s (17.70 s per 1000 cycles, 15818339 points), Tcl loop   0.90 s (0.014 s per 1000)
+      4096 cycles: behavioural view     80.5 s (19.66 s per 1000 cycles, 989366 points), Tcl loop   0.03 s (0.008 s per 1000)
+     65536 cycles: behavioural view   1310.9 s (20.00 s per 1000 cycles, 15861011 points), Tcl loop   0.48 s (0.007 s per 1000)

@@ -144,7 +144,7 @@ Parameters (`ota/ota_params.csv`, written by `ota/ota_size.tcl`):
 - `cc` = 3.221e-13: CMFB hold capacitor per output (CC1, CC2), part of the OTA's own load
 - `cs_cmfb` = 5.051e-14: CMFB switched capacitor per side (CS1, CS2), across CC in phi2
 
-Every bench holds the top cell `ota` (its bias from iref, its CMFB clocked or held as below) and runs at each corner on the schematic (xschem netlist) and on the extracted layout (Magic, R and C), unless said otherwise.
+Every bench holds the top cell `ota` (its bias from iref, its CMFB clocked or held as below) and runs at each corner on the schematic (xschem netlist) and on the extracted layout (Magic, R and C; its capacitance held against the layout's own estimate, see Layout), unless said otherwise.
 
 **`ota_tb_ac.sch`** (bench ac): Open loop, differential AC into `cl` per output (the loop's smallest load, the phase margin's worst case); a 1 GH unity loop holds the DC operating point, so offset from mismatch cannot rail the outputs: DC gain, unity-gain frequency, phase margin, supply current.
 
@@ -250,30 +250,30 @@ Extracted layout (Magic, R and C):
 | DC gain, .ac at 1 Hz (dB) | check of the servo at vod = 0 | 71.10 | 71.81 | 69.80 | 69.20 | 72.24 | 71.12 | 71.08 | 
 | DC gain, .dc difference (dB) | check of the .ac gain | 71.10 | 71.80 | 69.80 | 69.20 | 72.23 | 71.12 | 71.07 | 
 | loop gain at DC, beta = 1 (dB) | check of the .ac gain | 71.11 | 71.81 | 69.80 | 69.20 | 72.24 | 71.12 | 71.08 | 
-| unity-gain frequency into cl (MHz) |  | 11.93 | 10.01 | 14.54 | 12.64 | 11.53 | 12.01 | 11.84 | 
-| loop-gain crossover (MHz) | check of the UGF | 10.02 | 8.50 | 12.04 | 10.70 | 9.58 | 10.07 | 9.95 | 
-| phase margin (deg) | spec row ota_pm | 67.0 | 68.3 | 65.1 | 67.3 | 66.1 | 66.6 | 67.4 | 
-| phase margin, loop-gain probe (deg) | check of the phase margin | 70.6 | 71.5 | 69.2 | 70.7 | 70.0 | 70.3 | 70.9 | 
+| unity-gain frequency into cl (MHz) |  | 13.28 | 11.08 | 16.29 | 14.00 | 12.91 | 13.38 | 13.19 | 
+| loop-gain crossover (MHz) | check of the UGF | 11.22 | 9.48 | 13.56 | 11.94 | 10.79 | 11.29 | 11.15 | 
+| phase margin (deg) | spec row ota_pm | 67.2 | 68.6 | 65.2 | 67.7 | 66.3 | 66.8 | 67.6 | 
+| phase margin, loop-gain probe (deg) | check of the phase margin | 70.7 | 71.7 | 69.2 | 70.9 | 70.1 | 70.4 | 71.0 | 
 | *supply* | | | | | | | | |
 | supply current, op, core and bias (uA) |  | 34.80 | 34.96 | 34.56 | 34.38 | 35.11 | 34.77 | 34.84 | 
 | supply current, transient average (uA) | check of the current | 34.80 | 34.96 | 34.56 | 34.38 | 35.11 | 34.77 | 34.84 | 
 | *large signal* | | | | | | | | |
-| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 11.26 | 10.87 | 11.60 | 10.68 | 11.81 | 11.25 | 11.27 | 
-| settling to 0.1 % of that step (ns) | the loop gives t_settle | 188.8 | 207.7 | 170.6 | 186.3 | 188.5 | 186.8 | 190.8 | 
-| error left at t_settle (relative) |  | 2.5e-06 | 2.7e-06 | 2.4e-06 | 2.0e-06 | 3.3e-06 | 2.5e-06 | 2.4e-06 | 
+| slew rate, first integrator's largest step (V/us) | behavioural view's slew | 12.53 | 12.05 | 12.95 | 11.83 | 13.20 | 12.52 | 12.54 | 
+| settling to 0.1 % of that step (ns) | the loop gives t_settle | 181.8 | 199.6 | 164.8 | 180.0 | 181.3 | 180.2 | 183.5 | 
+| error left at t_settle (relative) |  | 4.1e-07 | 1.8e-07 | 9.8e-07 | 6.3e-07 | 1.6e-07 | 5.0e-07 | 3.5e-07 | 
 | *noise (input-referred, differential)* | | | | | | | | |
-| total in 20 Hz..10 kHz (uVrms) | target vn_band_max at tt | 32.95 | 36.70 | 28.84 | 31.52 | 33.52 | 32.94 | 32.98 | 
+| total in 20 Hz..10 kHz (uVrms) | target vn_band_max at tt | 32.93 | 36.69 | 28.83 | 31.51 | 33.51 | 32.92 | 32.97 | 
 | total in 20 Hz..10 kHz, trapezoid (uVrms) | check of the total | 32.98 | 36.70 | 28.91 | 31.58 | 33.54 | 32.97 | 33.01 | 
-| white floor (nV/rtHz) |  | 70.3 | 81.3 | 58.6 | 60.8 | 78.3 | 69.7 | 71.0 | 
+| white floor (nV/rtHz) |  | 70.3 | 81.2 | 58.6 | 60.7 | 78.3 | 69.7 | 71.0 | 
 | density at 1 kHz (nV/rtHz) |  | 407.0 | 451.8 | 357.9 | 391.5 | 412.1 | 407.2 | 407.1 | 
 | density at 10 Hz (nV/rtHz) |  | 4431 | 4957 | 3858 | 4210 | 4537 | 4420 | 4444 | 
 | 1/f corner (kHz) | density^2 twice the floor's | 31.6 | 28.2 | 35.5 | 39.8 | 25.1 | 31.6 | 31.6 | 
 | *common-mode feedback* | | | | | | | | |
 | output common mode, DC hold (V) | small-signal benches | 1.6513 | 1.6512 | 1.6513 | 1.6512 | 1.6514 | 1.6512 | 1.6514 | 
-| output common mode, clocked steady state (V) | check of the hold | 1.6719 | 1.6704 | 1.6739 | 1.6703 | 1.6738 | 1.6719 | 1.6722 | 
-| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 23.8 | 22.1 | 26.2 | 22.0 | 26.2 | 23.8 | 24.3 | 
-| CM error at the last phase end (mV) |  | 19.9 | 18.7 | 21.6 | 18.6 | 21.5 | 20.0 | 20.1 | 
-| cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 15.0 | 
+| output common mode, clocked steady state (V) | check of the hold | 1.6698 | 1.6685 | 1.6715 | 1.6683 | 1.6711 | 1.6695 | 1.6700 | 
+| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 21.9 | 20.3 | 24.1 | 20.1 | 23.6 | 21.4 | 22.2 | 
+| CM error at the last phase end (mV) |  | 17.6 | 16.6 | 19.1 | 16.5 | 18.6 | 17.5 | 17.8 | 
+| cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 15.0 | 14.0 | 15.0 | 14.0 | 15.0 | 14.0 | 15.0 | 
 
 The CMFB loop probe breaks the net between two cells and runs on the schematic only; the clocked CMFB bench runs on both views.
 
@@ -309,7 +309,7 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 |---|---|---|---|---|
 | `vos_sigma_max`: input offset sigma at tt | <= 6 mV | tt/sch | 4.122 mV | met |
 | `vn_band_max`: input-referred noise 20 Hz..10 kHz at tt (the loop's budget allows 42 uVrms of 1/f) | <= 60 uVrms | tt/sch | 32.96 uVrms | met |
-|  | <= 60 uVrms | tt/pex | 32.95 uVrms | met |
+|  | <= 60 uVrms | tt/pex | 32.93 uVrms | met |
 | `pm_cm_min`: the CMFB loop's phase margin (it settles the common mode, not the signal) | >= 45 deg | tt/sch | 62.81 deg | met |
 |  | >= 45 deg | ss_hot/sch | 62.6 deg | met |
 |  | >= 45 deg | ff_cold/sch | 62.57 deg | met |
@@ -324,13 +324,13 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 |  | <= 50 mV | ff_hot/sch | 9.733 mV | met |
 |  | <= 50 mV | sf/sch | 7.74 mV | met |
 |  | <= 50 mV | fs/sch | 9.756 mV | met |
-|  | <= 50 mV | tt/pex | 23.82 mV | met |
-|  | <= 50 mV | ss_hot/pex | 22.07 mV | met |
-|  | <= 50 mV | ff_cold/pex | 26.16 mV | met |
-|  | <= 50 mV | ss_cold/pex | 21.99 mV | met |
-|  | <= 50 mV | ff_hot/pex | 26.21 mV | met |
-|  | <= 50 mV | sf/pex | 23.8 mV | met |
-|  | <= 50 mV | fs/pex | 24.26 mV | met |
+|  | <= 50 mV | tt/pex | 21.87 mV | met |
+|  | <= 50 mV | ss_hot/pex | 20.3 mV | met |
+|  | <= 50 mV | ff_cold/pex | 24.06 mV | met |
+|  | <= 50 mV | ss_cold/pex | 20.11 mV | met |
+|  | <= 50 mV | ff_hot/pex | 23.62 mV | met |
+|  | <= 50 mV | sf/pex | 21.41 mV | met |
+|  | <= 50 mV | fs/pex | 22.22 mV | met |
 | `cm_settle_max`: cycles within which the error must enter cm_err_max | <= 20 cycles | tt/sch | 14 cycles | met |
 |  | <= 20 cycles | ss_hot/sch | 14 cycles | met |
 |  | <= 20 cycles | ff_cold/sch | 14 cycles | met |
@@ -339,11 +339,11 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 |  | <= 20 cycles | sf/sch | 14 cycles | met |
 |  | <= 20 cycles | fs/sch | 14 cycles | met |
 |  | <= 20 cycles | tt/pex | 15 cycles | met |
-|  | <= 20 cycles | ss_hot/pex | 15 cycles | met |
+|  | <= 20 cycles | ss_hot/pex | 14 cycles | met |
 |  | <= 20 cycles | ff_cold/pex | 15 cycles | met |
-|  | <= 20 cycles | ss_cold/pex | 15 cycles | met |
+|  | <= 20 cycles | ss_cold/pex | 14 cycles | met |
 |  | <= 20 cycles | ff_hot/pex | 15 cycles | met |
-|  | <= 20 cycles | sf/pex | 15 cycles | met |
+|  | <= 20 cycles | sf/pex | 14 cycles | met |
 |  | <= 20 cycles | fs/pex | 15 cycles | met |
 
 ### Against the specification
@@ -366,19 +366,19 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 | ota_gain | >= 60 dB (60) | fs/sch | 69.42 dB | pass |
 | ota_gain | >= 60 dB (60) | fs/pex | 69.43 dB | pass |
 | ota_pm | >= 60 deg (60) | tt/sch | 74.50 deg | pass |
-| ota_pm | >= 60 deg (60) | tt/pex | 66.98 deg | pass |
+| ota_pm | >= 60 deg (60) | tt/pex | 67.23 deg | pass |
 | ota_pm | >= 60 deg (60) | ss_hot/sch | 75.90 deg | pass |
-| ota_pm | >= 60 deg (60) | ss_hot/pex | 68.28 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_hot/pex | 68.64 deg | pass |
 | ota_pm | >= 60 deg (60) | ff_cold/sch | 72.44 deg | pass |
-| ota_pm | >= 60 deg (60) | ff_cold/pex | 65.09 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_cold/pex | 65.19 deg | pass |
 | ota_pm | >= 60 deg (60) | ss_cold/sch | 75.03 deg | pass |
-| ota_pm | >= 60 deg (60) | ss_cold/pex | 67.34 deg | pass |
+| ota_pm | >= 60 deg (60) | ss_cold/pex | 67.70 deg | pass |
 | ota_pm | >= 60 deg (60) | ff_hot/sch | 73.50 deg | pass |
-| ota_pm | >= 60 deg (60) | ff_hot/pex | 66.13 deg | pass |
+| ota_pm | >= 60 deg (60) | ff_hot/pex | 66.25 deg | pass |
 | ota_pm | >= 60 deg (60) | sf/sch | 74.25 deg | pass |
-| ota_pm | >= 60 deg (60) | sf/pex | 66.58 deg | pass |
+| ota_pm | >= 60 deg (60) | sf/pex | 66.83 deg | pass |
 | ota_pm | >= 60 deg (60) | fs/sch | 74.75 deg | pass |
-| ota_pm | >= 60 deg (60) | fs/pex | 67.38 deg | pass |
+| ota_pm | >= 60 deg (60) | fs/pex | 67.64 deg | pass |
 | psrr_1k | none: measured and printed | tt/sch | 73.27 dB | info |
 
 ### Independent checks
@@ -389,12 +389,12 @@ Each figure against a second simulation that measures the same thing another way
 |---|---|---|---|---|---|
 | a0_db (ac) | a0_fd_db (dc) | 0.5 | 0.0057 (ss_hot/pex) | yes (14) | DC gain: .ac at 1 Hz against a .dc central difference (a factor of 2 is 6 dB) |
 | a0_db (ac) | t0_db (loop) | 0.5 | 0.0009 (ss_hot/sch) | yes (14) | DC gain against the loop gain at DC in unity feedback (beta = 1) |
-| a_0_db (swing) | a0_db (ac) | 0.1 | 0.000701 (ff_hot/pex) | yes (14) | the servo's incremental gain at vod = 0 against .ac at 1 Hz |
-| pm (ac) | pm_lg (loop) | 5 | 4.13 (ff_cold/pex) | yes (14) | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input pair's gate capacitance, about a fifth of the ac bench's load, to the output: a few degrees more; a margin read from the wrong side is 35 degrees off) |
+| a_0_db (swing) | a0_db (ac) | 0.1 | 0.000724 (ff_hot/pex) | yes (14) | the servo's incremental gain at vod = 0 against .ac at 1 Hz |
+| pm (ac) | pm_lg (loop) | 5 | 4.06 (ff_cold/pex) | yes (14) | phase margin: open-loop .ac against the Middlebrook loop-gain probe (the loop adds the input pair's gate capacitance, about a fifth of the ac bench's load, to the output: a few degrees more; a margin read from the wrong side is 35 degrees off) |
 | ugf (ac) | ugf_lg (loop) | 25.0 % | 18.03 % (ff_cold/sch) | yes (14) | unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %) |
 | ivdd (ac) | itran (tran) | 1.0 % | 0.00 % (ff_cold/pex) | yes (14) | supply current at the operating point against a transient average |
-| vn_band (noise) | vn_band_cl (loop) | 3.0 % | 0.65 % (ss_hot/pex) | yes (14) | noise in 20 Hz..10 kHz: the open-loop bench's input-referred total against the output noise in unity feedback, the loop bench's own .noise run of another circuit (in band its gain A/(1+A) is 1 within 1/A; 0.6 % apart measured); a factor of 2, or a density taken for its square, is far past 3 % |
-| vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.0226 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
+| vn_band (noise) | vn_band_cl (loop) | 3.0 % | 0.61 % (ss_hot/pex) | yes (14) | noise in 20 Hz..10 kHz: the open-loop bench's input-referred total against the output noise in unity feedback, the loop bench's own .noise run of another circuit (in band its gain A/(1+A) is 1 within 1/A; 0.6 % apart measured); a factor of 2, or a density taken for its square, is far past 3 % |
+| vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.0203 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
 
 ## Monte Carlo (mismatch sections, tt, schematic, fixed seed)
 
@@ -420,30 +420,46 @@ The supply's common-mode path is not reported: at 1 kHz it runs through the benc
 
 ![OTA layout: ota_core above, ota_bias and ota_cmfb below](ota_layout.png)
 
-| cell | size (um) | DRC violations (KLayout, main and extra rules, density off) | LVS against the xschem netlist | guard rings around every gate | extraction (Magic, R and C) |
+| cell | size (um) | DRC violations (KLayout: main, extra and antenna rules; density off) | LVS against the xschem netlist | guard rings around every gate | extraction (Magic, R and C) |
 |---|---|---|---|---|---|
 | ota | 106.92 x 118.66 = 12687 um2 | 0 | match | pass | pass |
 | ota_core | 103.14 x 62.61 = 6458 um2 | 0 | match | pass | in the top's |
 | ota_bias | 55.68 x 38.68 = 2154 um2 | 0 | match | pass | in the top's |
 | ota_cmfb | 48.94 x 49.65 = 2430 um2 | 0 | match | pass | in the top's |
 
-The extraction: devices 210, cap_cmim 4, resistors 2027, capacitors 1534, extract_warnings 26; the net cmfb kept by name: yes; an operating point with the kit's models: ok (the benches then run on it as the pex view).
+The extraction: devices 210, cap_cmim 4, resistors 2027, capacitors 208, extract_warnings 26; the net cmfb kept by name: yes; an operating point with the kit's models: ok (the benches then run on it as the pex view).
+
+The extraction's parasitic capacitance (its C cards, a coupling counted on both of its nets) is held against an estimate made from the GDS alone (`ota/pex_cap.py`: each net's conductor areas, fringes and sidewalls in KLayout times the kit's nominal coefficients from its Magic extraction rules), every net within 0.6..1.4 of its estimate and the total within 0.7..1.0: **pass**. In all 1069 fF extracted against 1265 fF estimated (ratio 0.85). The ten largest nets:
+
+| net | extracted (fF) | estimate (fF) | ratio |
+|---|---|---|---|
+| vss | 470.2 | 557.0 | 0.84 |
+| vdd | 299.9 | 341.8 | 0.88 |
+| cmfb | 252.7 | 279.3 | 0.90 |
+| ota_core.f2 | 146.1 | 197.6 | 0.74 |
+| ota_core.f1 | 147.7 | 197.4 | 0.75 |
+| vcp | 88.8 | 100.5 | 0.88 |
+| outp | 80.1 | 99.1 | 0.81 |
+| vbp | 94.4 | 96.5 | 0.98 |
+| vcn | 77.6 | 90.9 | 0.85 |
+| outn | 64.5 | 88.5 | 0.73 |
+
 
 Placement in the top (cell origins, um): ota_core 0 0 ota_bias -24.870 -68.095 ota_cmfb 28.840 -68.385.
 
 ## Planted faults
 
-Each on a copy in its own run folder; CI fails unless its gate catches it. Schematic faults (`ota/ota_fault.tcl`) are held by the bench that must fail at every corner of its row; layout faults (`ota/signoff.tcl`) by DRC or LVS.
+Each a patch (`tests/cases/faults/NAME.patch`, marked a deliberate test bug) applied to a copy of the sources by `tests/faults.tcl`, whose own flow runs the step that must catch it; CI fails unless its gate does. Schematic faults are held by the bench that must fail at every corner of its row; layout faults by DRC or LVS of the top.
 
 | fault | side | planted | gate | what the gate saw | caught |
 |---|---|---|---|---|---|
-| cmfb_open | layout | cmfb track cut between ota_cmfb and ota_core (the stub from the core's pin at x=48.000 left out) | lvs | drc_count 0; lvs mismatch; device XCORE.M4: unmatched (status 0), W layout 453.1 schematic 453.1, L layout 0.9 schematic 0.9 | yes |
-| cmfb_open_sch | schematic | the core's sink gates on a net of their own (the CMFB's output opened) in the top schematic | cmfb bench (output common mode within cm_err_max) | tt 1.65; ss_hot 1.65; ff_cold 1.65 | yes |
-| lcas | schematic | M5..M8 (the cascodes) at the kit minimum L in the schematic | ota_gain | tt 57.52; ss_hot 58.05; ff_cold 56.55 | yes |
+| lcas | schematic | lcas, the brief's "cascode L cut to minimum". | ota_gain (least incremental gain over the loop's swing), every corner of the row | tt 57.52; ss_hot 58.05; ff_cold 56.55 | yes |
+| cmfb_open_sch | schematic | cmfb_open_sch, the brief's "CMFB net opened", in the schematic. | cmfb bench (output common mode within cm_err_max), every corner of ota_gain | tt 1.65; ss_hot 1.65; ff_cold 1.65 | yes |
+| spacing | layout | metal2 bump from outn to 0.10 um of inp at y=-11.350 in ota_core | drc | drc_count 1; lvs match; drc_rule M2.b 1 | yes |
 | missize | layout | M1 drawn with W per finger x0.8 in ota_core | lvs | drc_count 0; lvs mismatch; device XCORE.M1: property mismatch, W layout 14.88 schematic 18.6, L layout 1.6 schematic 1.6 | yes |
 | open | layout | cmfb tracks left without their vias to the cmfb trunk in ota_core | lvs | drc_count 0; lvs mismatch; device XCORE.M3: unmatched (status 0), W layout - schematic 453.1, L layout - schematic 0.9 | yes |
 | short | layout | metal2 bridge vcn-cmfb at y=-43.365 in ota_core | lvs | drc_count 0; lvs mismatch; device XCMFB.CC1: unmatched (status 0) | yes |
-| spacing | layout | metal2 bump from outn to 0.10 um of inp at y=-11.350 in ota_core | drc | drc_count 1; lvs match; drc_rule M2.b 1 | yes |
+| cmfb_open | layout | cmfb track cut between ota_cmfb and ota_core (the stub from the core's pin at x=48.000 left out) | lvs | drc_count 0; lvs mismatch; device XCORE.M4: unmatched (status 0), W layout 453.1 schematic 453.1, L layout 0.9 schematic 0.9 | yes |
 
 The schematic faults' values: lcas the least gain over the swing (dB) against the ota_gain row; cmfb_open_sch the CMFB bench's error after settling (V) against cm_err_max.
 
@@ -451,8 +467,142 @@ The schematic faults' values: lcas the least gain over the swing (dB) against th
 
 **Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID 26.7 at tt in the operating point), as wide as their current allows at twice the kit's minimum length: the length keeps their output resistance low enough that a cascode cut to the minimum fails the gain row, the width lowers their 1/f noise and offset; their noise current reaches the input multiplied by gm3/gm1 = 8.0 against the input pair's own, so they carry 75 % of the band's noise power at tt. The white floor is 71.2 nV/rtHz against the sizing's hand figure of 65.5 nV/rtHz, in which the sinks' thermal noise comes first. The 1/f corner, 31.6 kHz, lies above the 10 kHz band: the band's 33.0 uVrms is mostly 1/f noise, which only chopping or larger devices would lower.
 
-**Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +20.3..+23.9 mV (pex), the largest +23.9 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
+**Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +18.3..+21.5 mV (pex), the largest +21.5 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
 
-**Phase margin after extraction.** The least phase margin, 65.1 deg at ff_cold/pex into the loop's smallest load, is 5.1 deg above the ota_pm row: the extraction's wiring adds capacitance at the folding nodes and lowers the non-dominant pole; a larger load only raises the margin.
+**Phase margin after extraction.** The least phase margin, 65.2 deg at ff_cold/pex into the loop's smallest load, is 5.2 deg above the ota_pm row: the extraction's wiring adds capacitance at the folding nodes and lowers the non-dominant pole; a larger load only raises the margin.
 
 **Monte Carlo size.** Offset and gain spread come from 300 samples at tt on the schematic (sigma known to about +-4 %); the extraction's mismatch is not simulated.
+
+## The run these figures come from
+
+The benches' figures above come from these runs of `ota/ota_bench.tcl`, which `make` runs (`ota-sim` and `ota-pexsim` of `ota/ota.mk`, the full form: every corner, Monte Carlo and PSRR at 300 runs) and `make ota-datasheet` reads; CI runs the short form only. Each record's fingerprint is that of what it simulated: its deck with the netlist (on the extraction, the layout the extraction was made from), the model files it loaded and its noise samples (`ilma::deck_print`: comments and folder prefixes left out, numbers to 12 digits). A test rebuilds every fingerprint from the committed sources without simulating (the runner's deck-only mode) and fails when one differs or when `make` would run other records: then this page is stale and its command must run again.
+
+All records together: `b81fcba1eb2fa7ff`.
+
+<details><summary>the 121 records</summary>
+
+| record | arguments | fingerprint |
+|---|---|---|
+| `ac_tt_sch` | `ac_tt_sch` | `ef3e8c7e1715bd64` |
+| `dc_tt_sch` | `dc_tt_sch` | `35114d9a23b168a8` |
+| `loop_tt_sch` | `loop_tt_sch` | `44923a5f78d2b698` |
+| `tran_tt_sch` | `tran_tt_sch` | `501f991c1bb5b2cf` |
+| `swing_tt_sch` | `swing_tt_sch` | `aeaeecd63855710b` |
+| `slew_tt_sch` | `slew_tt_sch` | `bdaffffd95fa960f` |
+| `noise_tt_sch` | `noise_tt_sch` | `86ae230da1b096cb` |
+| `cmfb_tt_sch` | `cmfb_tt_sch` | `1b583127a7a8732d` |
+| `cmloop_tt_sch` | `cmloop_tt_sch` | `cb247fab92a89c27` |
+| `ac_ss_hot_sch` | `ac_ss_hot_sch` | `ec53917c35d26c37` |
+| `dc_ss_hot_sch` | `dc_ss_hot_sch` | `b0bccf642dc5eb39` |
+| `loop_ss_hot_sch` | `loop_ss_hot_sch` | `c165cf1b10a6bdfd` |
+| `tran_ss_hot_sch` | `tran_ss_hot_sch` | `eae6acdaaf8ac6c9` |
+| `swing_ss_hot_sch` | `swing_ss_hot_sch` | `c80ec9139933fc2a` |
+| `slew_ss_hot_sch` | `slew_ss_hot_sch` | `b02990499c3bdbcf` |
+| `noise_ss_hot_sch` | `noise_ss_hot_sch` | `2513a74b4119da2a` |
+| `cmfb_ss_hot_sch` | `cmfb_ss_hot_sch` | `8e1dda0a7cde409b` |
+| `cmloop_ss_hot_sch` | `cmloop_ss_hot_sch` | `55f52a659c1d0d9c` |
+| `ac_ff_cold_sch` | `ac_ff_cold_sch` | `b9ded3a0e6649f90` |
+| `dc_ff_cold_sch` | `dc_ff_cold_sch` | `a41de7c1882f64ca` |
+| `loop_ff_cold_sch` | `loop_ff_cold_sch` | `15584fddc322011f` |
+| `tran_ff_cold_sch` | `tran_ff_cold_sch` | `b376f7957acca01a` |
+| `swing_ff_cold_sch` | `swing_ff_cold_sch` | `aa26832b7ba5e409` |
+| `slew_ff_cold_sch` | `slew_ff_cold_sch` | `f9da4970b0a0218c` |
+| `noise_ff_cold_sch` | `noise_ff_cold_sch` | `a0cf5d29ed2876a5` |
+| `cmfb_ff_cold_sch` | `cmfb_ff_cold_sch` | `b59867c314952602` |
+| `cmloop_ff_cold_sch` | `cmloop_ff_cold_sch` | `f877fd1f32219197` |
+| `ac_ss_cold_sch` | `ac_ss_cold_sch` | `5eb4fae0b8973bde` |
+| `dc_ss_cold_sch` | `dc_ss_cold_sch` | `32aec278d8e75cff` |
+| `loop_ss_cold_sch` | `loop_ss_cold_sch` | `377e107ba62595e3` |
+| `tran_ss_cold_sch` | `tran_ss_cold_sch` | `07b609e4164e254b` |
+| `swing_ss_cold_sch` | `swing_ss_cold_sch` | `6632ccf302586a32` |
+| `slew_ss_cold_sch` | `slew_ss_cold_sch` | `e1337434f9c8d9d9` |
+| `noise_ss_cold_sch` | `noise_ss_cold_sch` | `09bb7b8bb6255b30` |
+| `cmfb_ss_cold_sch` | `cmfb_ss_cold_sch` | `55fc57496e3cb214` |
+| `cmloop_ss_cold_sch` | `cmloop_ss_cold_sch` | `4db3da9316205b80` |
+| `ac_ff_hot_sch` | `ac_ff_hot_sch` | `4e152abbf97c95c3` |
+| `dc_ff_hot_sch` | `dc_ff_hot_sch` | `3b8744d70bb4504b` |
+| `loop_ff_hot_sch` | `loop_ff_hot_sch` | `d167168745c70828` |
+| `tran_ff_hot_sch` | `tran_ff_hot_sch` | `285a8c17a40d0347` |
+| `swing_ff_hot_sch` | `swing_ff_hot_sch` | `8964e46ab272e01f` |
+| `slew_ff_hot_sch` | `slew_ff_hot_sch` | `418a0874ad1cd6b8` |
+| `noise_ff_hot_sch` | `noise_ff_hot_sch` | `a9bd2e5cb06f138b` |
+| `cmfb_ff_hot_sch` | `cmfb_ff_hot_sch` | `1b85faa6947dddc8` |
+| `cmloop_ff_hot_sch` | `cmloop_ff_hot_sch` | `6cbcd580f56d509f` |
+| `ac_sf_sch` | `ac_sf_sch` | `37e992b8333c9980` |
+| `dc_sf_sch` | `dc_sf_sch` | `bfcdfcee4eb23094` |
+| `loop_sf_sch` | `loop_sf_sch` | `0f2fca3d9b3ca8ae` |
+| `tran_sf_sch` | `tran_sf_sch` | `6e7255c31767be75` |
+| `swing_sf_sch` | `swing_sf_sch` | `76aa59b481f93a4f` |
+| `slew_sf_sch` | `slew_sf_sch` | `bded3a71741a654c` |
+| `noise_sf_sch` | `noise_sf_sch` | `7cc2821340b823f5` |
+| `cmfb_sf_sch` | `cmfb_sf_sch` | `f6d3b9251da24668` |
+| `cmloop_sf_sch` | `cmloop_sf_sch` | `1c4bf755869f86fc` |
+| `ac_fs_sch` | `ac_fs_sch` | `f9e0fa680d4d3a65` |
+| `dc_fs_sch` | `dc_fs_sch` | `003325e7cd0cc4b8` |
+| `loop_fs_sch` | `loop_fs_sch` | `cf341266b2eccd5c` |
+| `tran_fs_sch` | `tran_fs_sch` | `2e4dab4fafeca87a` |
+| `swing_fs_sch` | `swing_fs_sch` | `bf6cec47d6d8cd0d` |
+| `slew_fs_sch` | `slew_fs_sch` | `70811a60b50bb23b` |
+| `noise_fs_sch` | `noise_fs_sch` | `900459a6909f0ba6` |
+| `cmfb_fs_sch` | `cmfb_fs_sch` | `379d28c8ee03c452` |
+| `cmloop_fs_sch` | `cmloop_fs_sch` | `4e2544ce80174575` |
+| `mc tt sch 300` | `mc tt sch 300` | `16875dcda2e8c8cb` |
+| `psrr tt sch 300` | `psrr tt sch 300` | `484cbf0987ac72af` |
+| `ac_tt_pex` | `ac_tt_pex` | `f82a4a61dcea5d9f` |
+| `dc_tt_pex` | `dc_tt_pex` | `67edf1f576db621d` |
+| `loop_tt_pex` | `loop_tt_pex` | `1e675e8dba7a0ff3` |
+| `tran_tt_pex` | `tran_tt_pex` | `6e0482e787af1fd9` |
+| `swing_tt_pex` | `swing_tt_pex` | `1d4518eb96926e84` |
+| `slew_tt_pex` | `slew_tt_pex` | `69e9fd2ba5b155c7` |
+| `noise_tt_pex` | `noise_tt_pex` | `cfccd3df4328aeed` |
+| `cmfb_tt_pex` | `cmfb_tt_pex` | `760b188e7fcc484f` |
+| `ac_ss_hot_pex` | `ac_ss_hot_pex` | `ecc9adf3980cd5ae` |
+| `dc_ss_hot_pex` | `dc_ss_hot_pex` | `c909c7504fc6730c` |
+| `loop_ss_hot_pex` | `loop_ss_hot_pex` | `5274c4f89ede52be` |
+| `tran_ss_hot_pex` | `tran_ss_hot_pex` | `06ca155c27f20a25` |
+| `swing_ss_hot_pex` | `swing_ss_hot_pex` | `2618ebbc15a8f15c` |
+| `slew_ss_hot_pex` | `slew_ss_hot_pex` | `759baf7c14666157` |
+| `noise_ss_hot_pex` | `noise_ss_hot_pex` | `03909b243b44034d` |
+| `cmfb_ss_hot_pex` | `cmfb_ss_hot_pex` | `952840dced3ab3b9` |
+| `ac_ff_cold_pex` | `ac_ff_cold_pex` | `ea5e17fb7c5bfe8c` |
+| `dc_ff_cold_pex` | `dc_ff_cold_pex` | `6958e5b58f33c783` |
+| `loop_ff_cold_pex` | `loop_ff_cold_pex` | `0886bb9c7c6cd269` |
+| `tran_ff_cold_pex` | `tran_ff_cold_pex` | `6d986520b2d7b4a8` |
+| `swing_ff_cold_pex` | `swing_ff_cold_pex` | `685f7c4da899a9cc` |
+| `slew_ff_cold_pex` | `slew_ff_cold_pex` | `5859f1c214729484` |
+| `noise_ff_cold_pex` | `noise_ff_cold_pex` | `fbb5cd3adcc5eb1c` |
+| `cmfb_ff_cold_pex` | `cmfb_ff_cold_pex` | `a80e89b0b8677cd3` |
+| `ac_ss_cold_pex` | `ac_ss_cold_pex` | `44db8dd896cfda03` |
+| `dc_ss_cold_pex` | `dc_ss_cold_pex` | `116815cf296d654d` |
+| `loop_ss_cold_pex` | `loop_ss_cold_pex` | `b760694d11add540` |
+| `tran_ss_cold_pex` | `tran_ss_cold_pex` | `acfba92f9dcf1370` |
+| `swing_ss_cold_pex` | `swing_ss_cold_pex` | `65fd5f502753922c` |
+| `slew_ss_cold_pex` | `slew_ss_cold_pex` | `4591b1bb2c442847` |
+| `noise_ss_cold_pex` | `noise_ss_cold_pex` | `9ec0bc75a7b8316c` |
+| `cmfb_ss_cold_pex` | `cmfb_ss_cold_pex` | `5f3a28498409089a` |
+| `ac_ff_hot_pex` | `ac_ff_hot_pex` | `b0be7f846f5b6c9f` |
+| `dc_ff_hot_pex` | `dc_ff_hot_pex` | `ed409548c8af8397` |
+| `loop_ff_hot_pex` | `loop_ff_hot_pex` | `d80e8128bb66c312` |
+| `tran_ff_hot_pex` | `tran_ff_hot_pex` | `d06d7f99080acc8e` |
+| `swing_ff_hot_pex` | `swing_ff_hot_pex` | `78b85c8c42ca7c6a` |
+| `slew_ff_hot_pex` | `slew_ff_hot_pex` | `7e324c745fc7d932` |
+| `noise_ff_hot_pex` | `noise_ff_hot_pex` | `79b9cdad2fdd34e4` |
+| `cmfb_ff_hot_pex` | `cmfb_ff_hot_pex` | `acad7568c9240923` |
+| `ac_sf_pex` | `ac_sf_pex` | `2a254882213274be` |
+| `dc_sf_pex` | `dc_sf_pex` | `9a7fb3c64420fcb8` |
+| `loop_sf_pex` | `loop_sf_pex` | `db9b7ee1c7d7efe6` |
+| `tran_sf_pex` | `tran_sf_pex` | `485c4b5a9fd62910` |
+| `swing_sf_pex` | `swing_sf_pex` | `5cde153d2df404d1` |
+| `slew_sf_pex` | `slew_sf_pex` | `efe6c2e211c4ff91` |
+| `noise_sf_pex` | `noise_sf_pex` | `f07bce60e8d882ab` |
+| `cmfb_sf_pex` | `cmfb_sf_pex` | `fc685921ad59b12d` |
+| `ac_fs_pex` | `ac_fs_pex` | `0e5269d9f5067224` |
+| `dc_fs_pex` | `dc_fs_pex` | `3343dff7eac379f3` |
+| `loop_fs_pex` | `loop_fs_pex` | `672160dcfbf3bd8b` |
+| `tran_fs_pex` | `tran_fs_pex` | `2b4c1aad80907148` |
+| `swing_fs_pex` | `swing_fs_pex` | `09d1f2905404110d` |
+| `slew_fs_pex` | `slew_fs_pex` | `4352eb2b6d0f5377` |
+| `noise_fs_pex` | `noise_fs_pex` | `62fc887f7dfb6c0c` |
+| `cmfb_fs_pex` | `cmfb_fs_pex` | `682ff586ebacd401` |
+
+</details>
