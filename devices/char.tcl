@@ -142,9 +142,10 @@ proc ilma::char::caps {opl} {
 
 # Characterizes one device at one corner and temperature; returns {rows
 # maxdensity-per-length}.
-proc ilma::char::device {dev corner temp} {
+# tag: a run folder apart from the tables' (another Vds for the page, say).
+proc ilma::char::device {dev corner temp {tag ""}} {
     variable vds; variable w; variable npts; variable vgsmax; variable opq
-    set dir [ilma::rundir devtab_[regsub {^sg13_hv_} $dev {}]_${corner}_$temp]
+    set dir [ilma::rundir devtab${tag}_[regsub {^sg13_hv_} $dev {}]_${corner}_$temp]
     deck $dev $corner $temp [file join $dir char.cir]
     ilma::spice $dir char.cir
     set rows {}

@@ -176,10 +176,59 @@ proc readme::checks {} {
     return $f
 }
 
+# gm/gds against Vds at a few points: the tables' own bench (devices/char.tcl) run again
+# at mos_tt, 27 C with the other Vds (two ngspice runs a device, about 1 s of one core),
+# beside the committed table's 1.1 V. Points: {device L_um}, all at 0.95 uA/um (k = 18).
+namespace eval readme {
+    variable vdspoints {{sg13_hv_nmos 0.45} {sg13_hv_nmos 1.8} {sg13_hv_nmos 4.5} {sg13_hv_pmos 0.8} {sg13_hv_pmos 1.6}}
+    variable vdsk 18
+    variable vdsvals {0.8 1.65}
+}
+proc readme::vdsgain {} {
+    variable vdspoints; variable vdsk; variable vdsvals
+    source [ilma::root devices char.tcl]
+    set keep $ilma::char::vds
+    set g [dict create]
+    foreach dev [lsort -unique [lmap p $vdspoints {lindex $p 0}]] {
+        foreach v $vdsvals {
+            set ilma::char::vds $v
+            set rc [catch {ilma::char::device $dev mos_tt 27 _vds$v} r]
+            set ilma::char::vds $keep
+            if {$rc} { error $r }
+            # the rows of each length in density order: row k of length i is i*41 + k
+            set rows [lindex $r 0]
+            set i 0
+            foreach L [ilma::table::lengths $dev] {
+                set row [lindex $rows [expr {$i * $ilma::char::npts + $vdsk}]]
+                if {abs([dict get $row L] - $L) > 1e-12} { error "char.tcl's rows are not in length order" }
+                dict set g $dev $v $L [expr {[dict get $row gds] > 0 ? [dict get $row gm] / [dict get $row gds] : "-"}]
+                incr i
+            }
+        }
+    }
+    set d [ilma::char::density $vdsk]
+    set t "| point | gm/gds at [lindex $vdsvals 0] V | at $ilma::char::vds V (table) | at [lindex $vdsvals 1] V |\n|---|---|---|---|\n"
+    foreach p $vdspoints {
+        lassign $p dev lum
+        set L [expr {$lum * 1e-6}]
+        set Lk ""
+        foreach x [ilma::table::lengths $dev] { if {abs($x - $L) < 1e-9} { set Lk $x } }
+        if {$Lk eq ""} { error "readme: $dev has no length $lum um" }
+        set q [ilma::table::at_density $dev $Lk $d]
+        set cols {}
+        foreach v [list [lindex $vdsvals 0] table [lindex $vdsvals 1]] {
+            set x [expr {$v eq "table" ? [dict get $q gm_gds] : [dict get $g $dev $v $Lk]}]
+            lappend cols [expr {$x >= 100 ? [format %.0f $x] : [format %.1f $x]}]
+        }
+        append t [format "| %s %s um, %.2f uA/um (gm/ID %.1f) | %s |\n" [regsub {^sg13_hv_} $dev {}] $lum $d [dict get $q gmid] [join $cols { | }]]
+    }
+    return [string trimright $t]
+}
+
 proc readme::page {} {
     set t [ilma::slurp [ilma::root devices readme.in]]
     set map [list @@KEYFIG@@ [keyfig] @@REACH@@ [reach] @@WIGMID@@ [wigmid] \
-        @@LONGGMID@@ [longgmid] @@PLATEAU@@ [plateau]]
+        @@LONGGMID@@ [longgmid] @@PLATEAU@@ [plateau] @@VDSGAIN@@ [vdsgain]]
     dict for {k v} [checks] { lappend map @@$k@@ $v }
     set t [string map $map $t]
     if {[regexp {@@[A-Z]+@@} $t m]} { error "readme.in: $m has no filler" }

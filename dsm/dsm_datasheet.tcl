@@ -18,12 +18,14 @@ namespace eval dsmds {
 }
 
 proc dsmds::have {f} { file exists $f }
-# The row of a switch's greatest simulated resistance over the corners (its rows of the
-# on-resistance table), "" for none; and the least and greatest of a list of numbers.
-# Both held on unequal inputs in both orders by tests/test_extremes.tcl.
-proc dsmds::worst_row {rows} {
-    lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a r_sim] < [dict get $b r_sim] ? -1 : 1}}}} $rows] 0
+# The row of the greatest key (r_sim: a switch's worst corner; ratio: where the tables'
+# estimate is the most conservative) among rows of the on-resistance table, "" for none;
+# and the least and greatest of a list of numbers. Held on unequal inputs in both orders
+# by tests/test_extremes.tcl.
+proc dsmds::top_row {rows key} {
+    lindex [lsort -real -decreasing -command [list apply {{k a b} {expr {[dict get $a $k] < [dict get $b $k] ? -1 : 1}}} $key] $rows] 0
 }
+proc dsmds::worst_row {rows} { top_row $rows r_sim }
 proc dsmds::span {l} { list [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] }
 
 # The records as `make` runs them now, each {name args fingerprint} (the fingerprint of
@@ -35,6 +37,17 @@ proc dsmds::record_rows {} {
         lassign $r name args
         list $name $args [behrun::record_print [ilma::root $name]]
     }
+}
+
+# What the tables' estimate is against the simulation, from the on-resistance rows: the
+# span of their ratio over every switch and corner, and where it is largest.
+proc dsmds::estimate_text {rr} {
+    if {![llength $rr]} { return "No on-resistance rows (make dsm-ron)." }
+    lassign [span [lmap r $rr {dict get $r ratio}]] lo hi
+    set top [top_row $rr ratio]
+    set kind [dict get {n "one NMOS" p "one PMOS" tg "a transmission gate"} [dict get [dsmx::switches] [dict get $top role] kind]]
+    format "The tables' estimate (a saturated device's gm at the same overdrive) is conservative by design: %.2f to %.2f times the simulated resistance over every switch and corner, the most for %s (%s) at %s, where velocity saturation lowers the saturated gm far below the triode conductance." \
+        $lo $hi [dict get $top role] $kind [dict get $top corner]
 }
 
 # The switches' table rows for the on-resistance rows of dsm/dsm_ron.tcl (its CSV): per
@@ -148,7 +161,7 @@ proc dsmds::main {out} {
     set rr [expr {[have $ron] ? [ilma::csv_read $ron] : {}}]
     append md "| switch | kind | W n / p (um) | range (V) | capacitor | R simulated, worst corner (kOhm) | R tables, same corner (kOhm) | limit (kOhm) |\n|---|---|---|---|---|---|---|---|\n"
     append md [switch_rows $rr]
-    append md "\nThe tables' estimate (a saturated device's gm at the same overdrive) is conservative by design: 1.3 to 1.9 times the simulated resistance, up to 4.6 times for a PMOS at full drive, where velocity saturation lowers the saturated gm far below the triode conductance. The simulated figure is held against an .ac measurement of the same cell (`tests/test_dsm.tcl`).\n\n"
+    append md "\n[estimate_text $rr] The simulated figure is held against an .ac measurement of the same cell (`tests/test_dsm.tcl`).\n\n"
 
     # --- records
     append md "## Records\n\n"

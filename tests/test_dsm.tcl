@@ -515,6 +515,9 @@ ilma::test "dsm datasheet: the switches' table is dsm_ron.tcl's at every corner 
     set want [split [string trimright [dsmds::switch_rows $rows] \n] \n]
     set have [switch_table [ilma::slurp [ilma::root dsm dsm_datasheet.md]]]
     ilma::expect {$have eq $want} "dsm/dsm_datasheet.md's switches' table is not dsm_ron.tcl's now (make dsm-ron dsm-datasheet): [lindex $have 0] against [lindex $want 0]"
+    # the tables' estimate against the simulation, as the page states it: these rows' span
+    set est [dsmds::estimate_text $rows]
+    ilma::expect {[string first $est [ilma::slurp [ilma::root dsm dsm_datasheet.md]]] >= 0} "the page does not say: $est"
     # planted: the first row's simulated resistance one unit of its last digit up
     set r0 [lindex $want 0]
     regexp {\| ([0-9.]+) \(} $r0 -> v

@@ -200,6 +200,9 @@ ilma::test "dsm datasheet: a switch's worst corner and the records' time range, 
     ilma::expect {[dict get [dsmds::worst_row $rows] corner] eq "ss_hot"} "[dsmds::worst_row $rows]"
     ilma::expect {[dict get [dsmds::worst_row [lreverse $rows]] corner] eq "ss_hot"} "reversed: [dsmds::worst_row [lreverse $rows]]"
     ilma::expect {[dsmds::worst_row {}] eq ""} "no row"
+    # the estimate's most conservative row, by its ratio, either order
+    set q {{role in corner tt ratio 1.7} {role dh corner ff_cold ratio 4.6} {role t1 corner ss_hot ratio 1.07}}
+    ilma::expect {[dict get [dsmds::top_row $q ratio] role] eq "dh" && [dict get [dsmds::top_row [lreverse $q] ratio] role] eq "dh"} "top_row ratio: [dsmds::top_row $q ratio]"
     ilma::expect {[dsmds::span {15.2 27.0 18.1}] eq {15.2 27.0} && [dsmds::span {27.0 18.1 15.2}] eq {15.2 27.0}} "span"
 }
 ilma::test "dsm records: the references' largest error on the pins, either sign, first or last" {

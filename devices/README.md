@@ -166,7 +166,7 @@ same bench at tt, 27 C:
 | nmos 0.45 um, 0.95 uA/um (gm/ID 17.7) | 44.5 | 45.8 | 47.1 |
 | nmos 1.8 um, 0.95 uA/um (gm/ID 9.2) | 151 | 184 | 226 |
 | nmos 4.5 um, 0.95 uA/um (gm/ID 6.2) | 287 | 382 | 520 |
-| pmos 0.8 um, 0.95 uA/um (gm/ID 8.2) | 415 | 514 | 617 |
+| pmos 0.8 um, 0.95 uA/um (gm/ID 8.1) | 415 | 514 | 617 |
 | pmos 1.6 um, 0.95 uA/um (gm/ID 5.9) | 661 | 926 | 1322 |
 
 A device that will sit at another Vds should have its gain checked in its bench, not

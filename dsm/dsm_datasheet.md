@@ -50,7 +50,7 @@ Sized from the tables for the settling each capacitor needs (`dsm/dsm_sizing.md`
 | d2h | p | 0.00 / 0.30 | 3.300..3.300 | cd2 | 19.3 (ss_hot) | 88.7 | 318 |
 | d2l | n | 0.30 / 0.00 | 0.000..0.000 | cd2 | 6.0 (ss_hot) | 9.6 | 318 |
 
-The tables' estimate (a saturated device's gm at the same overdrive) is conservative by design: 1.3 to 1.9 times the simulated resistance, up to 4.6 times for a PMOS at full drive, where velocity saturation lowers the saturated gm far below the triode conductance. The simulated figure is held against an .ac measurement of the same cell (`tests/test_dsm.tcl`).
+The tables' estimate (a saturated device's gm at the same overdrive) is conservative by design: 1.07 to 4.60 times the simulated resistance over every switch and corner, the most for d2h (one PMOS) at ss_hot, where velocity saturation lowers the saturated gm far below the triode conductance. The simulated figure is held against an .ac measurement of the same cell (`tests/test_dsm.tcl`).
 
 ## Records
 
