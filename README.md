@@ -25,7 +25,8 @@ runs); tests/run.tcl runs its test files side by side as well (`TEST_JOBS` overr
 Times, measured on this machine: `.ci/run` on two cores (a fresh clone, `HOME` an empty
 folder, `taskset -c 0,1`, 592 tests) took 38 min 2 s with the machine otherwise idle, and
 40 min 16 s on an earlier commit of the same change while a full `make` ran on the
-machine's other six cores; earlier commits took 42 to 67 min here, this machine's speed
+machine's other six cores; on commit e503e24 (the same sources), on a freshly booted idle
+machine, 42 min 30 s (592 passed, 0 failed); earlier commits took 42 to 67 min here, this machine's speed
 varies that much. In that run CI's
 three 4096-point transistor records took 12 to 12.5 min of one core each and its two
 2048-point ones (the agreement's, the Ci1 fault's) 5 to 6.5 min (15 to 27 min a 4096-point
