@@ -184,8 +184,12 @@ namespace eval readme {
     variable vdsk 18
     variable vdsvals {0.8 1.65}
 }
-proc readme::vdsgain {} {
-    variable vdspoints; variable vdsk; variable vdsvals
+# The bench's row of each point at each of vdsvals: a list of dicts dev lum Vds and the
+# row's W L Vgs Id gm gds, in vdspoints order, each point's Vds in vdsvals order. Kept
+# once run, so that the page and its test (tests/test_devices.tcl) share the runs.
+proc readme::vdsrows {} {
+    variable vdspoints; variable vdsk; variable vdsvals; variable vdsmemo
+    if {[info exists vdsmemo]} { return $vdsmemo }
     source [ilma::root devices char.tcl]
     set keep $ilma::char::vds
     set g [dict create]
@@ -195,31 +199,48 @@ proc readme::vdsgain {} {
             set rc [catch {ilma::char::device $dev mos_tt 27 _vds$v} r]
             set ilma::char::vds $keep
             if {$rc} { error $r }
-            # the rows of each length in density order: row k of length i is i*41 + k
-            set rows [lindex $r 0]
-            set i 0
-            foreach L [ilma::table::lengths $dev] {
-                set row [lindex $rows [expr {$i * $ilma::char::npts + $vdsk}]]
-                if {abs([dict get $row L] - $L) > 1e-12} { error "char.tcl's rows are not in length order" }
-                dict set g $dev $v $L [expr {[dict get $row gds] > 0 ? [dict get $row gm] / [dict get $row gds] : "-"}]
-                incr i
-            }
+            dict set g $dev $v [lindex $r 0]
         }
     }
+    set out {}
+    foreach p $vdspoints {
+        lassign $p dev lum
+        set i [length_index $dev $lum]
+        foreach v $vdsvals {
+            # the rows of each length in density order: row k of length i is i*41 + k
+            set row [lindex [dict get $g $dev $v] [expr {$i * $ilma::char::npts + $vdsk}]]
+            if {abs([dict get $row L] - $lum * 1e-6) > 1e-12} { error "char.tcl's rows are not in length order" }
+            lappend out [dict merge [dict filter $row key W L Vgs Id gm gds] [dict create dev $dev lum $lum Vds $v]]
+        }
+    }
+    set vdsmemo $out
+}
+# where a length given in um stands among the table's lengths (to the nanometre)
+proc readme::length_index {dev lum} {
+    set i [lsearch -exact [lmap L [ilma::table::lengths $dev] {expr {round($L * 1e9)}}] [expr {round($lum * 1e3)}]]
+    if {$i < 0} { error "readme: $dev has no length $lum um" }
+    return $i
+}
+proc readme::gain_fmt {x} {
+    if {![string is double -strict $x]} { return $x }
+    expr {$x >= 100 ? [format %.0f $x] : [format %.1f $x]}
+}
+proc readme::vdsgain {} {
+    variable vdspoints; variable vdsk; variable vdsvals
+    set rows [vdsrows]
     set d [ilma::char::density $vdsk]
     set t "| point | gm/gds at [lindex $vdsvals 0] V | at $ilma::char::vds V (table) | at [lindex $vdsvals 1] V |\n|---|---|---|---|\n"
     foreach p $vdspoints {
         lassign $p dev lum
-        set L [expr {$lum * 1e-6}]
-        set Lk ""
-        foreach x [ilma::table::lengths $dev] { if {abs($x - $L) < 1e-9} { set Lk $x } }
-        if {$Lk eq ""} { error "readme: $dev has no length $lum um" }
-        set q [ilma::table::at_density $dev $Lk $d]
-        set cols {}
-        foreach v [list [lindex $vdsvals 0] table [lindex $vdsvals 1]] {
-            set x [expr {$v eq "table" ? [dict get $q gm_gds] : [dict get $g $dev $v $Lk]}]
-            lappend cols [expr {$x >= 100 ? [format %.0f $x] : [format %.1f $x]}]
+        set at {}
+        foreach r $rows {
+            if {[dict get $r dev] eq $dev && [dict get $r lum] == $lum} {
+                dict set at [dict get $r Vds] [expr {[dict get $r gds] > 0 ? [dict get $r gm] / [dict get $r gds] : "-"}]
+            }
         }
+        set L [lindex [ilma::table::lengths $dev] [length_index $dev $lum]]
+        set q [ilma::table::at_density $dev $L $d]
+        set cols [list [gain_fmt [dict get $at [lindex $vdsvals 0]]] [gain_fmt [dict get $q gm_gds]] [gain_fmt [dict get $at [lindex $vdsvals 1]]]]
         append t [format "| %s %s um, %.2f uA/um (gm/ID %.1f) | %s |\n" [regsub {^sg13_hv_} $dev {}] $lum $d [dict get $q gmid] [join $cols { | }]]
     }
     return [string trimright $t]

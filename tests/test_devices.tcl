@@ -666,3 +666,83 @@ ilma::test "devices: looked-up Vgs and gm/ID at the key densities against an ind
         }
     }
 }
+
+# The page's gm/gds against Vds (its three columns, as printed) against the independent
+# finite-difference bench of devices/check.tcl, at each point's W, L and Vds and the Vgs
+# that gives the point's density there (the bench's row at 0.8 and 1.65 V, the table's at
+# 1.1 V; the density itself held too). vdsfigs reads the page's table: {dev lum} ->
+# {Vds figure ...}; vdsgap judges figures against simulated ones at vdstol apart.
+set vdstol 0.01
+proc vdsfigs {text} {
+    set vs [list [lindex $readme::vdsvals 0] $ilma::char::vds [lindex $readme::vdsvals 1]]
+    set out [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^\| (nmos|pmos) ([0-9.]+) um, [0-9.]+ uA/um \(gm/ID [0-9.]+\) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $l -> d lum a b c]} {
+            dict set out [list sg13_hv_$d $lum] [list [lindex $vs 0] $a [lindex $vs 1] $b [lindex $vs 2] $c]
+        }
+    }
+    return $out
+}
+proc vdsgap {figs sims} {
+    set out {}
+    dict for {p want} $sims {
+        if {![dict exists $figs $p]} { lappend out "$p: no row on the page"; continue }
+        dict for {v g} $want {
+            set f [dict get $figs $p $v]
+            if {!(abs($f - $g) <= $::vdstol * $g)} { lappend out [format "%s at %s V: page %s, simulation %.4g" $p $v $f $g] }
+        }
+    }
+    return $out
+}
+ilma::test "devices: the page's gm/gds against Vds agrees with an independent simulation; a figure just past 1 % on either side, a factor of 2, two columns swapped or a row missing fail" {
+    set d [ilma::char::density $readme::vdsk]
+    set pts {}
+    foreach r [readme::vdsrows] {
+        lappend pts [list [dict get $r dev] [dict get $r lum] [dict get $r Vds] [dict get $r Vgs] [dict get $r L]]
+    }
+    foreach p $readme::vdspoints {
+        lassign $p dev lum
+        set L [lindex [ilma::table::lengths $dev] [readme::length_index $dev $lum]]
+        lappend pts [list $dev $lum $ilma::char::vds [dict get [ilma::table::at_density $dev $L $d] Vgs] $L]
+    }
+    set sims [dict create]
+    foreach dev $devs {
+        set mine [lsearch -all -inline -index 0 $pts $dev]
+        set s [ilma::devcheck::fd_run $dev mos_tt 27 [lmap q $mine {
+            lassign $q - - v vgs L
+            dict create W 5e-6 L $L Vgs $vgs Vds $v
+        }]]
+        foreach q $mine r $s {
+            lassign $q - lum v
+            ilma::near [expr {[dict get $r Id] / 5e-6}] $d 0.002 "$dev $lum um at $v V: density at the point's Vgs"
+            dict set sims [list $dev $lum] $v [expr {[dict get $r gm] / [dict get $r gds]}]
+        }
+    }
+    set figs [vdsfigs [ilma::slurp [ilma::root devices README.md]]]
+    ilma::expect {[dict size $figs] == [llength $readme::vdspoints]} "the page's table has [dict size $figs] rows"
+    set gap [vdsgap $figs $sims]
+    ilma::expect {$gap eq ""} "devices/README.md: $gap"
+    # planted: the first, a middle and the last figure alone, just past and just inside
+    # on each side, twice and half
+    set keys [dict keys $sims]
+    set first [list [lindex $keys 0] [lindex $readme::vdsvals 0]]
+    set mid [list [lindex $keys 2] $ilma::char::vds]
+    set last [list [lindex $keys end] [lindex $readme::vdsvals 1]]
+    foreach at [list $first $mid $last] {
+        foreach {k verdict} {1.011 fail 0.989 fail 1.009 pass 0.991 pass 2 fail 0.5 fail} {
+            set f $figs
+            dict set f {*}$at [expr {[dict get $sims {*}$at] * $k}]
+            set g [vdsgap $f $sims]
+            ilma::expect {($verdict eq "fail") == ([llength $g] == 1)} "$at x $k: $g"
+        }
+    }
+    # the two other-Vds columns of one row swapped; one row gone
+    foreach p [list [lindex $keys 0] [lindex $keys end]] {
+        set f $figs
+        set a [dict get $f $p [lindex $readme::vdsvals 0]]
+        dict set f $p [lindex $readme::vdsvals 0] [dict get $f $p [lindex $readme::vdsvals 1]]
+        dict set f $p [lindex $readme::vdsvals 1] $a
+        ilma::expect {[llength [vdsgap $f $sims]] == 2} "$p columns swapped: [vdsgap $f $sims]"
+        ilma::expect {[llength [vdsgap [dict remove $figs $p] $sims]] == 1} "$p's row gone"
+    }
+}
