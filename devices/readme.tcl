@@ -142,8 +142,11 @@ proc readme::ands {l} {
 
 # The fillers of the "Checks" section, from the checks' own points, tolerances and what
 # they measured over every table.
-proc readme::checks {} {
-    set sp [ilma::devcheck::span [checked]]
+proc readme::checks {} { checks_of [checked] }
+# The same from the checks' results (a list LABEL RESULT ..., as readme::checked gives
+# them): held on planted results in both orders by tests/test_extremes.tcl.
+proc readme::checks_of {results} {
+    set sp [ilma::devcheck::span $results]
     set tol $ilma::devcheck::tol
     set f [dict create]
     # the finite-difference points by length

@@ -65,6 +65,16 @@ proc dsmds::switch_rows {rr} {
     }
     return $md
 }
+# The cost section's sentence on the records themselves (runs: their run.txt dicts), ""
+# for none: the range of their minutes and of their time points a cycle. Held on
+# unequal records in both orders by tests/test_extremes.tcl.
+proc dsmds::cost_text {runs} {
+    if {![llength $runs]} { return "" }
+    set mins [lmap r $runs {expr {[dict get $r seconds] / 60.0}}]
+    set ppc [lmap r $runs {expr {double([dict get $r points]) / [dict get $r cycles]}}]
+    format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs three such records (the corners) and two of half their length (the agreement's and the fault's) beside the rest of the flow on two cores.\n\n" \
+        {*}[span $mins] {*}[span $ppc]
+}
 proc dsmds::res {f} { ilma::results $f }
 
 # PSD lines "bin f/fs dBFS" of a record's last NFFT cycles
@@ -229,16 +239,7 @@ proc dsmds::main {out} {
             append md "| [dict get $r what] | [dict get $r points_per_cycle] | [dict get $r rejected_per_cycle] | [dict get $r iterations_per_cycle] | [dict get $r seconds] | [dict get $r min_per_kcycle] | [dict get $r min_per_4096] |\n"
         }
         append md "\n"
-        set mins {}; set ppc {}
-        foreach c $corners {
-            set r [res $b/rec/$c/run.txt]
-            lappend mins [expr {[dict get $r seconds] / 60.0}]
-            lappend ppc [expr {double([dict get $r points]) / [dict get $r cycles]}]
-        }
-        if {[llength $mins]} {
-            append md [format "The records themselves (the table above) took %.1f to %.1f min each with %.0f to %.0f time points a cycle, the benchmark's count: the same work, slower per point with several records running at once (two in CI) than the benchmark's one on an otherwise idle machine. CI runs three such records (the corners) and two of half their length (the agreement's and the fault's) beside the rest of the flow on two cores.\n\n" \
-                {*}[span $mins] {*}[span $ppc]]
-        }
+        append md [cost_text [lmap c $corners {res $b/rec/$c/run.txt}]]
     } else { append md "No benchmark (make loop-bench).\n\n" }
     append md [ilma::records::section [record_rows] "The records' figures above (the\
     corners, the behavioural view's record, the agreement, the Ci1 fault, the supply) come\

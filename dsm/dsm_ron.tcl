@@ -81,6 +81,20 @@ proc dsmron::verdict {rows} {
     list [expr {[llength $bad] ? "fail" : "pass"}] $bad
 }
 
+# One row of the table (ron.csv, the datasheet's switches): role r (dsmx::switches) at
+# corner, its cell's simulated {v R} curve sim and the tables' curve tab over its range:
+# the simulated worst over the range, the tables' greatest, their ratio and the verdict.
+# Held on unequal curves in both orders by tests/test_extremes.tcl.
+proc dsmron::row {role r corner cell sim tab} {
+    set lo [dict get $r vlo]; set hi [dict get $r vhi]
+    set rs [worst $sim $lo $hi]
+    set tab [dsmsize::rmax $tab]
+    set lim [dict get $r r_limit]
+    dict create role $role corner $corner cell $cell vlo $lo vhi $hi \
+        r_sim [format %.5g $rs] r_table [format %.5g $tab] ratio [format %.3f [expr {$tab / $rs}]] \
+        r_limit $lim verdict [lindex [verdict [list [dict create role $role corner $corner r_sim $rs r_limit $lim]]] 0]
+}
+
 proc dsmron::run {out corners {tag dsm_ron}} {
     set sw [dsmx::switches]
     set rows {}
@@ -92,12 +106,8 @@ proc dsmron::run {out corners {tag dsm_ron}} {
             set cell [dsmx::cellname $r]
             if {![dict exists $sim $cell]} { error "the bench has no cell $cell for switch $role" }
             set lo [dict get $r vlo]; set hi [dict get $r vhi]
-            set rs [worst [dict get $sim $cell] $lo $hi]
-            set tab [dsmsize::rmax [dsmsize::ron_curve $r $lo $hi [dict get $c vdd] [dict get $c mos] [dict get $c temp] [expr {$lo == $hi ? 1 : 23}]]]
-            set lim [dict get $r r_limit]
-            lappend rows [dict create role $role corner $corner cell $cell vlo $lo vhi $hi \
-                r_sim [format %.5g $rs] r_table [format %.5g $tab] ratio [format %.3f [expr {$tab / $rs}]] \
-                r_limit $lim verdict [lindex [verdict [list [dict create role $role corner $corner r_sim $rs r_limit $lim]]] 0]]
+            lappend rows [row $role $r $corner $cell [dict get $sim $cell] \
+                [dsmsize::ron_curve $r $lo $hi [dict get $c vdd] [dict get $c mos] [dict get $c temp] [expr {$lo == $hi ? 1 : 23}]]]
         }
     }
     ilma::csv_write $out {role corner cell vlo vhi r_sim r_table ratio r_limit verdict} $rows

@@ -134,6 +134,33 @@ proc dsmsize::worst_of {curves C} {
 }
 # The least of the tail's margins over the corners, items {corner margin}: {corner margin}.
 proc dsmsize::least_margin {l} { lindex [lsort -real -index 1 $l] 0 }
+# A switch's row's resistance columns (dsm_switches.csv, dsm_sizing.md): R tt the
+# greatest of the typical curve cvt over the range, the worst corner's R and corner as
+# fit found them, the limit, the lag's change. Held on unequal curves in both orders by
+# tests/test_extremes.tcl.
+proc dsmsize::r_columns {cvt worst worst_c rlim dtau lag} {
+    list r_tt [format %.4g [rmax $cvt]] r_worst [format %.4g $worst] \
+        worst "[lindex $worst_c 0]@[lindex $worst_c 1]C" r_limit [format %.4g $rlim] \
+        lag_db [expr {$dtau > 0 ? [format %.1f [expr {20.0 * log10($lag)}]] : "-"}]
+}
+# The tail's margins (tails: level -> {corner margin ...}) as dsm_sizes.csv and
+# dsm_sizing.md give them, each level's least over the corners: {rows md}, rows the
+# CSV's tail_margin and tail_margin_vcm, md the note's table and its sentence (vov_vicm:
+# the NMOS switches' overdrive at vicm). Held on unequal margins in both orders by
+# tests/test_extremes.tcl.
+proc dsmsize::tail_report {tails vicm vcm vov_vicm} {
+    lassign [least_margin [dict get $tails $vicm]] tail_c tail_m
+    lassign [least_margin [dict get $tails $vcm]] tail_cv tail_mv
+    set rows [list \
+        [dict create name tail_margin value [format %.3f $tail_m] unit V why "OTA tail's Vsd over its Vdsat with the summing nodes at vicm, the worst table corner ($tail_c)"] \
+        [dict create name tail_margin_vcm value [format %.3f $tail_mv] unit V why "the same with the summing nodes at vcm, the behavioural view's first reset level ($tail_cv)"]]
+    set md "**The OTA's tail.** Its Vsd over Vdsat at every table corner, with the summing nodes at vicm\nand at vcm (input pair's source at the level plus its Vsg, body effect from the tables):\n\n| corner | margin at vicm = $vicm V (mV) | margin at vcm = $vcm V (mV) |\n|---|---|---|\n"
+    foreach a [dict get $tails $vicm] b [dict get $tails $vcm] {
+        append md [format "| %s | %.0f | %.0f |\n" [lindex $a 0] [expr {1e3 * [lindex $a 1]}] [expr {1e3 * [lindex $b 1]}]]
+    }
+    append md [format "\nAt vicm the tail keeps at least %.0f mV over saturation (%s); at vcm only %.0f mV (%s).\nThe NMOS switches at vicm keep %.2f V of overdrive at ss, 85 C.\n\n" [expr {1e3 * $tail_m}] $tail_c [expr {1e3 * $tail_mv}] $tail_cv $vov_vicm]
+    list $rows $md
+}
 proc dsmsize::wround {w} {
     variable wgrid; variable wmin
     expr {max($wmin, ceil($w / $wgrid - 1e-9) * $wgrid)}
@@ -295,9 +322,7 @@ ilma::main dsm_size.tcl {
             wn [format %.2f [dict get $sw wn]] ln [expr {[dict get $sw wn] > 0 ? [ilma::lmin sg13_hv_nmos] : 0}] \
             wp [format %.2f [dict get $sw wp]] lp [expr {[dict get $sw wp] > 0 ? [ilma::lmin sg13_hv_pmos] : 0}] \
             vlo [format %.3f $vlo] vhi [format %.3f $vhi] cap $cap duty $duty \
-            r_tt [format %.4g [dsmsize::rmax $cvt]] r_worst [format %.4g $worst] \
-            worst "[lindex $worst_c 0]@[lindex $worst_c 1]C" r_limit [format %.4g $rlim] \
-            lag_db [expr {$dtau > 0 ? [format %.1f [expr {20.0 * log10($lag)}]] : "-"}] \
+            {*}[dsmsize::r_columns $cvt $worst $worst_c $rlim $dtau $lag] \
             qinj [format %.3g [expr {$q / 2.0}]] dv_inj [format %.3g [expr {$q / 2.0 / $C}]] why $why]
     }
     set hdr {role kind phase wn ln wp lp vlo vhi cap duty r_tt r_worst worst r_limit lag_db qinj dv_inj why}
@@ -329,8 +354,6 @@ ilma::main dsm_size.tcl {
             dict lappend tails $v [list "$c@${t}C" [expr {$vdd - $vs - $vdsat}]]
         }
     }
-    lassign [dsmsize::least_margin [dict get $tails $vicm]] tail_c tail_m
-    lassign [dsmsize::least_margin [dict get $tails $vcm]] tail_cv tail_mv
     # the NMOS switches' gate drive at vicm, the worst corner
     set pts [dsmsize::points sg13_hv_nmos [expr {[ilma::lmin sg13_hv_nmos] * 1e-6}] mos_ss 85]
     lassign [dsmsize::body $pts] gamma vth0
@@ -341,9 +364,8 @@ ilma::main dsm_size.tcl {
     # common-mode charge reaches them. vicm is the OTA's own design point: the tail keeps
     # its saturation up to the OTA sizing's vicm_max at tt (ota_params.csv); the tables give
     # the margin at each corner below.
-    set srows [list \
-        [dict create name tail_margin value [format %.3f $tail_m] unit V why "OTA tail's Vsd over its Vdsat with the summing nodes at vicm, the worst table corner ($tail_c)"] \
-        [dict create name tail_margin_vcm value [format %.3f $tail_mv] unit V why "the same with the summing nodes at vcm, the behavioural view's first reset level ($tail_cv)"] \
+    lassign [dsmsize::tail_report $tails $vicm $vcm $vov_vicm] tail_rows tail_md
+    set srows [list {*}$tail_rows \
         [dict create name t_avail value [format %.4g $t_avail] unit s why "time a capacitor has to settle in its phase: T/2 - t_nov - t_early"] \
         [dict create name tau_sample value [format %.4g $tau_s] unit s why "sampling time constant allowed: t_avail/$dsmsize::ntau (e^-$dsmsize::ntau left)"] \
         [dict create name tau_series value [format %.4g $tau_i] unit s why "a series switch's R C allowed: $dsmsize::series_frac of tau_sample"] \
@@ -367,11 +389,7 @@ ilma::main dsm_size.tcl {
             [dict get $r lag_db] [expr {[dict get $r qinj] * 1e15}] [expr {[dict get $r dv_inj] * 1e3}]]
     }
     append md "\nThe injected charge is half of each device's channel charge at tt (the tables' Cgg per\nwidth times the overdrive at mid-range; n and p of a gate cancel in part). Bottom-plate\nsampling keeps it out of the signal: t1 opens first, at the constant vicm, so its charge\nis the same every cycle on both sides (an offset of the common mode, not of the signal);\nthe input switch opens after it, when Cs1's top plate already floats, so its charge has\nnowhere to go but back into the source.\n\n"
-    append md "**The OTA's tail.** Its Vsd over Vdsat at every table corner, with the summing nodes at vicm\nand at vcm (input pair's source at the level plus its Vsg, body effect from the tables):\n\n| corner | margin at vicm = $vicm V (mV) | margin at vcm = $vcm V (mV) |\n|---|---|---|\n"
-    foreach a [dict get $tails $vicm] b [dict get $tails $vcm] {
-        append md [format "| %s | %.0f | %.0f |\n" [lindex $a 0] [expr {1e3 * [lindex $a 1]}] [expr {1e3 * [lindex $b 1]}]]
-    }
-    append md [format "\nAt vicm the tail keeps at least %.0f mV over saturation (%s); at vcm only %.0f mV (%s).\nThe NMOS switches at vicm keep %.2f V of overdrive at ss, 85 C.\n\n" [expr {1e3 * $tail_m}] $tail_c [expr {1e3 * $tail_mv}] $tail_cv $vov_vicm]
+    append md $tail_md
     append md "**Common modes.** The summing nodes sit at vicm = $vicm V: each top plate is reset there\nin phi1e and every bottom plate swings around vcm in both phases (the input around vcm,\nthe references VDD and VSS around VDD/2 = vcm), so no common-mode charge reaches the\nsumming nodes. $vicm V is the OTA's design point, where its benches measured it; the\nOTA sizing keeps the tail saturated up to [regexp -inline {[0-9.]+ V} [lindex [lmap r [ota::params] {expr {[dict get $r name] eq "vicm" ? [dict get $r why] : ""}}] 0]] at tt. At vcm = $vcm V (where the\nbehavioural view first reset its top plates) the tail would keep only a few hundred mV\nover its saturation. The NMOS switches at vicm keep [format %.2f [expr {$vdd - $vicm}]] V of gate drive.\n"
     ilma::write [file join $outdir dsm_sizing.md] $md
     puts "wrote dsm_switches.csv, dsm_sizes.csv, dsm_sizing.md in $outdir"

@@ -250,16 +250,7 @@ proc behrun::main {argv} {
     ilma::write [file join $out states.txt] $states
     # the transistor view's currents: the charge meters' change over the record
     set cur {}
-    if {$view eq "sch"} {
-        set r0 [lindex $rows 0]; set r1 [lindex $rows [expr {4 * ($N - 1)}]]
-        set dt [expr {[lindex $r1 0] - [lindex $r0 0]}]
-        foreach k {i_vdd i_vrefp i_vrefn} c {4 5 6} {
-            lappend cur $k [format %.6g [expr {([lindex $r1 $c] - [lindex $r0 $c]) / $dt}]]
-        }
-        # the references on the pins at the end of each integrating phase (the instant
-        # phi2e falls, half a period after the states' instant), against the sources'
-        lappend cur vref_err_max [format %.6g [vref_err_max $rows $N [dict get $sizes vref]]]
-    }
+    if {$view eq "sch"} { set cur [sch_figures $rows $N [dict get $sizes vref]] }
     set lt [ilma::slurp $log]
     set pts [expr {[regexp {Accepted timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
     set rej [expr {[regexp {Rejected timepoints\s*=\s*(\d+)} $lt -> a] ? $a : -1}]
@@ -275,6 +266,22 @@ proc behrun::main {argv} {
     dict for {k v} $info { append t "$k $v\n" }
     ilma::write [file join $out run.txt] $t
     return $info
+}
+
+# The transistor view's figures of run.txt from its samples (rows, samples.txt's lines,
+# four a cycle): the currents, each charge meter's change over the record, and the
+# references' largest error on the pins. A list key value ... Held on unequal errors in
+# both orders by tests/test_extremes.tcl.
+proc behrun::sch_figures {rows N vref} {
+    set cur {}
+    set r0 [lindex $rows 0]; set r1 [lindex $rows [expr {4 * ($N - 1)}]]
+    set dt [expr {[lindex $r1 0] - [lindex $r0 0]}]
+    foreach k {i_vdd i_vrefp i_vrefn} c {4 5 6} {
+        lappend cur $k [format %.6g [expr {([lindex $r1 $c] - [lindex $r0 $c]) / $dt}]]
+    }
+    # the references on the pins at the end of each integrating phase (the instant
+    # phi2e falls, half a period after the states' instant), against the sources'
+    lappend cur vref_err_max [format %.6g [vref_err_max $rows $N $vref]]
 }
 
 # The references' largest error on the pins over a record's first N - 1 cycles: rows

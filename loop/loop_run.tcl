@@ -4,7 +4,8 @@
 #   tclsh loop/loop_run.tcl -cycles N -amp A_dBFS -bin K -n NFFT (-seed S | -noiseless)
 #                           -out DIR ?-ideal?
 # DIR/bits.txt (one +1/-1 a cycle), DIR/states.txt ("x1 x2" a cycle, V, in phi1) and
-# DIR/run.txt (cycles, seconds). The parameters are the behavioural view's
+# DIR/run.txt (cycles, seconds, view tcl: a run that says what made it, so the
+# not-met list's record count tells it from a transistor record). The parameters are the behavioural view's
 # (loop::beh_tcl_params: the capacitors of loop_sizes.csv, the OTA and comparator
 # figures of beh_params.csv); -ideal keeps the capacitors and makes OTAs and comparator
 # ideal. The input is the same coherent sine at the same sampling instants, the noise
@@ -55,6 +56,6 @@ ilma::main loop_run.tcl {
     set t ""
     foreach a [dict get $r x1] b [dict get $r x2] { append t "[format %.9g $a] [format %.9g $b]\n" }
     ilma::write [file join $d states.txt] $t
-    ilma::write [file join $d run.txt] "cycles $n\nseconds [format %.3f $sec]\n"
+    ilma::write [file join $d run.txt] "cycles $n\nseconds [format %.3f $sec]\nview tcl\n"
     puts "loop_run: $n cycles in [format %.2f $sec] s -> $d"
 }

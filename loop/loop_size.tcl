@@ -33,27 +33,38 @@ proc size::sim {p amp bin {tag s}} {
     set f [file join $rundir bits_$tag.txt]
     ilma::write $f "[join [dict get $r v] \n]\n"
     set s [loop::sndr $f $N $bin $skip $::size::osr]
+    foreach k {x1 x2} { dict set s rec_$k [lrange [dict get $r $k] $skip end] }
+    return [dict merge $s [state_maxima [dict get $r x1] [dict get $r x2] $skip]]
+}
+
+# The states' extremes after the first skip cycles: the largest |x1| and |x2| and the
+# largest change of each over one integrating phase (x1's: the OTA's largest step).
+# {max_x1 M max_x2 M step1 S step2 S}; held at the call (a planted record, the extreme
+# first and last) by tests/test_extremes.tcl.
+proc size::state_maxima {x1 x2 skip} {
+    set s [dict create]
     foreach k {x1 x2} {
-        set l [lrange [dict get $r $k] $skip end]
         set m 0.0
-        foreach x $l { if {abs($x) > $m} { set m [expr {abs($x)}] } }
+        foreach x [lrange [set $k] $skip end] { if {abs($x) > $m} { set m [expr {abs($x)}] } }
         dict set s max_$k $m
-        dict set s rec_$k $l
     }
-    # the largest change of x1 over one integrating phase: the OTA's largest step
-    set st 0.0
-    set x1 [dict get $r x1]
-    foreach a0 [lrange $x1 $skip end-1] b0 [lrange $x1 [expr {$skip + 1}] end] {
-        if {abs($b0 - $a0) > $st} { set st [expr {abs($b0 - $a0)}] }
+    foreach k {x1 x2} i {1 2} {
+        set l [set $k]
+        set st 0.0
+        foreach a0 [lrange $l $skip end-1] b0 [lrange $l [expr {$skip + 1}] end] {
+            if {abs($b0 - $a0) > $st} { set st [expr {abs($b0 - $a0)}] }
+        }
+        dict set s step$i $st
     }
-    dict set s step1 $st
-    set st 0.0
-    set x2 [dict get $r x2]
-    foreach a0 [lrange $x2 $skip end-1] b0 [lrange $x2 [expr {$skip + 1}] end] {
-        if {abs($b0 - $a0) > $st} { set st [expr {abs($b0 - $a0)}] }
-    }
-    dict set s step2 $st
     return $s
+}
+
+# The most stable input of a sweep ({amp sqnr ...} rows): the largest amplitude from the
+# peak's (apk) up whose SQNR is within 6 dB of the peak.
+proc size::msa {sweep peak apk} {
+    set msa -1e9
+    foreach r $sweep { lassign $r a q; if {$a >= $apk && $q >= $peak - 6 && $a > $msa} { set msa $a } }
+    return $msa
 }
 
 # The largest |x1|, |x2| and one-phase steps of each over the sweep's records {amp sqnr
@@ -81,6 +92,9 @@ proc size::params {u vref n} {
     set ci2 [expr {[dict get $n ci2] * $cu}]
     loop::ideal [dict create vref $vref cs1 $cs1 ci1 $ci1 cg $cg cgl $cgl cs2 $cs2 cd2 $cd2 ci2 $ci2]
 }
+
+# sourced (tests/test_extremes.tcl), the procedures alone
+if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} return
 
 ilma::main loop_size.tcl {
     set outdir [ilma::root loop]
@@ -151,8 +165,7 @@ ilma::main loop_size.tcl {
     # peak SQNR and its amplitude; the most stable input: the largest amplitude whose
     # SQNR is within 6 dB of the peak (beyond it the loop overloads)
     lassign [loop::peak $sweep] peak apk
-    set msa -1e9
-    foreach r $sweep { lassign $r a q; if {$a >= $apk && $q >= $peak - 6} { set msa $a } }
+    set msa [size::msa $sweep $peak $apk]
     set dr_ideal [loop::dr [lmap r $sweep {lrange $r 0 1}]]
     lassign [size::maxima $sweep $apk] x1n x2n st1n st2n
 

@@ -236,6 +236,45 @@ proc nchk::largest {items} {
     list $worst $at
 }
 
+# The check's verdict and the models' largest deviations over the band: pts {f density
+# ...}, the .noise points of the band; m1, ma the two models; model the one the sources
+# follow (alpha or not); devs_tran the transient's deviations at the check frequencies.
+# {band_dev verdict}, band_dev the {deviation f} of m1 and of ma (largest). Held on
+# unequal deviations in both orders by tests/test_extremes.tcl.
+proc nchk::judge {pts m1 ma model devs_tran tol_db} {
+    set band_dev {}
+    foreach m [list $m1 $ma] {
+        lappend band_dev [largest [concat {*}[lmap {f s} $pts {list [db [model $m $f] $s] $f}]]]
+    }
+    set mband [lindex $band_dev [expr {$model eq "alpha" ? 1 : 0}] 0]
+    list $band_dev [expr {[loop::noise_gate [concat $devs_tran [list $mband]] $tol_db] ? "pass" : "fail"}]
+}
+# The record's largest deviations: res, each check frequency's Band (dev_tran dev_model
+# dev_alpha scatter), and band_dev (judge's). {lines raw}: the record's key value list
+# dev_tran_max .. scatter_max, and {dev_tran its_f band_m1 its_f band_ma its_f scatter}
+# unformatted for the summary line. Held on unequal deviations in both orders by
+# tests/test_extremes.tcl.
+proc nchk::maxima {res freqs band_dev} {
+    foreach q {dev_tran dev_model dev_alpha scatter} { set dev($q) {} }
+    foreach f $freqs {
+        set e [dict get $res $f]
+        set k [format %.0f $f]
+        foreach q {dev_tran dev_model dev_alpha scatter} { lappend dev($q) [dict get $e $q] $k }
+    }
+    lassign [largest $dev(dev_tran)] wt wat
+    lassign [largest $dev(dev_model)] wm wmat
+    lassign [largest $dev(dev_alpha)] wa waat
+    lassign [largest $dev(scatter)] sc
+    lassign [lindex $band_dev 0] bm bmat
+    lassign [lindex $band_dev 1] ba baat
+    list [list dev_tran_max [format %.3f $wt] dev_tran_max_at $wat \
+        dev_model_max [format %.3f $wm] dev_model_max_at $wmat \
+        dev_alpha_max [format %.3f $wa] dev_alpha_max_at $waat \
+        dev_model_band_max [format %.3f $bm] dev_model_band_max_at [format %.6g $bmat] \
+        dev_alpha_band_max [format %.3f $ba] dev_alpha_band_max_at [format %.6g $baat] \
+        scatter_max [format %.3f $sc]] [list $wt $wat $bm $bmat $ba $baat $sc]
+}
+
 # The deck of one record: sources in microvolts (unit), the output d in volts.
 proc nchk::deck {name ts nsteps seed w2 bank} {
     variable unit; variable pi
@@ -436,12 +475,7 @@ proc nchk::main {argv} {
         if {$f > $f1 && $f < $fmax} { lappend pts $f $s }
     }
     lappend pts $fmax [at $sp $fmax]
-    set band_dev {}
-    foreach m [list $m1 $ma] {
-        lappend band_dev [largest [concat {*}[lmap {f s} $pts {list [db [model $m $f] $s] $f}]]]
-    }
-    set mband [lindex $band_dev [expr {[dict get $o model] eq "alpha" ? 1 : 0}] 0]
-    set verdict [expr {[loop::noise_gate [concat $devs_tran [list $mband]] $tol_db] ? "pass" : "fail"}]
+    lassign [judge $pts $m1 $ma [dict get $o model] $devs_tran $tol_db] band_dev verdict
 
     # the record
     set t "# ILMA noise check, corner $corner: transient noise sources (trrandom after setseed)
@@ -463,7 +497,6 @@ proc nchk::main {argv} {
             nseg_$name [dict get $r nseg] segments_$name [expr {[dict get $r n] / [dict get $r nseg]}] \
             points_$name [dict get $r points] spice_seconds_$name [dict get $r seconds]
     }
-    foreach q {dev_tran dev_model dev_alpha scatter} { set dev($q) {} }
     foreach f $freqs {
         set e [dict get $res $f]
         set k [format %.0f $f]
@@ -474,20 +507,10 @@ proc nchk::main {argv} {
             lassign [dict get $e alt] an ad as
             lappend L alt_record_$k $an alt_dev_tran_$k [format %.3f $ad] alt_scatter_$k [format %.3f $as]
         }
-        foreach q {dev_tran dev_model dev_alpha scatter} { lappend dev($q) [dict get $e $q] $k }
     }
-    lassign [largest $dev(dev_tran)] wt wat
-    lassign [largest $dev(dev_model)] wm wmat
-    lassign [largest $dev(dev_alpha)] wa waat
-    lassign [largest $dev(scatter)] sc
-    lassign [lindex $band_dev 0] bm bmat
-    lassign [lindex $band_dev 1] ba baat
-    lappend L dev_tran_max [format %.3f $wt] dev_tran_max_at $wat \
-        dev_model_max [format %.3f $wm] dev_model_max_at $wmat \
-        dev_alpha_max [format %.3f $wa] dev_alpha_max_at $waat \
-        dev_model_band_max [format %.3f $bm] dev_model_band_max_at [format %.6g $bmat] \
-        dev_alpha_band_max [format %.3f $ba] dev_alpha_band_max_at [format %.6g $baat] \
-        scatter_max [format %.3f $sc] seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] \
+    lassign [maxima $res $freqs $band_dev] mx raw
+    lassign $raw wt wat bm bmat ba baat sc
+    lappend L {*}$mx seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] \
         verdict $verdict
     # what the behavioural view holds (loop/beh_params.csv), beside the bench's figures
     # the check takes: its white part is the sampled one (the bench's floor folded by the

@@ -955,12 +955,9 @@ proc lay::finish {cell info sizes} {
     puts [join $report \n]
 }
 
-# Runs a cell script's body in Magic with one clear line on failure.
+# Runs a cell script's body in Magic as any script's top level (ilma::main: the kit
+# first, one clear line on failure, exit 2 for nokit), then leaves Magic.
 proc lay::run {name body} {
-    if {[catch {uplevel #0 $body} msg opts]} {
-        puts stderr "$name: $msg"
-        puts stderr [dict get $opts -errorinfo]
-        exit 1
-    }
+    ilma::main $name $body
     quit -noprompt
 }

@@ -104,6 +104,11 @@ ilma::main ota_bench.tcl {
             regsub "\n\\.subckt $c .*?\n\\.ends\[^\n\]*\n" $body "\n" body
         }
         set praw [ilma::slurp $pex]
+        # only an extraction of the layout drawn in build/ota is this design's pex view
+        set drawn [dict get [ilma::layout_print [ilma::root build ota] [ilma::root ota ota_pex.tcl]] mag]
+        if {[dict get [ota::pex_made_from $praw] mag] ne $drawn} {
+            error "$pex was extracted from another layout than the one in build/ota: run make ota-pex"
+        }
         if {[regexp -line {^\.subckt\s+ota_pexcore\s} $praw]} { set inner xxota.xcore }
         set ptxt $praw
         if {$bench ne "cmloop"} { set ptxt [ota::cmfb_hold $ptxt [expr {$bench eq "cmfb"}]] }
@@ -345,22 +350,7 @@ wrdata cmbode.txt tdb tph
             source [ilma::root ota ota_offset.tcl]
             set mid [expr {$nsw / 2}]
             set offdevs [expr {$view eq "sch" ? [ota::offset::devices $sizes $ipath] : {}}]
-            set ctl "setseed 11
-let run = 0
-repeat $runs
-  reset
-  $sweep
-  $gainvecs
-  [ota::least_ctl adb amin]
-  let a0 = adb\[$mid\]
-  let vos = vid\[$mid\]
-  let ivdd = -vdd#branch\[$mid\]
-  let np = length(vod)
-  echo \"$&run $&vos $&a0 $&ivdd $&amin $&np\" >> mc.txt
-[ota::offset::draws_ctl $offdevs draws.txt]  destroy all
-  let run = run + 1
-end
-"
+            set ctl [ota::mc_ctl $runs $sweep $gainvecs $mid [ota::offset::draws_ctl $offdevs draws.txt]]
         }
     }
 
@@ -458,112 +448,27 @@ end
     if {$bench eq "swing"} {
         set rows [columns $dir/curve.txt]
         if {[llength $rows] != $nsw + 1} { error "$dir/curve.txt: [llength $rows] points where the sweep has [expr {$nsw + 1}]" }
-        set imin [ota::least_gain_row $rows]
         set csv {}
         foreach r $rows {
             lassign $r tg vod vid adb
             lappend csv [dict create vod_target $tg vod $vod vid $vid gain_db $adb]
         }
-        dict set res gain_swing $swing
-        dict set res a_min_db [lindex $rows $imin 3]
-        dict set res vod_at_min [lindex $rows $imin 1]
-        dict set res vid_at_min [lindex $rows $imin 2]
-        foreach {k i} [list neg 0 0 [expr {$nsw / 2}] pos $nsw] {
-            lassign [lindex $rows $i] tg vod vid adb
-            dict set res a_${k}_db $adb; dict set res vod_$k $vod; dict set res vid_$k $vid
-        }
         ilma::csv_write [ilma::root build ota res $name.csv] {vod_target vod vid gain_db} $csv
-        # the output's limit on each side, 20 dB under the centre's gain, and the smaller
-        set res [dict merge $res [ota::out_limits [columns $dir/wide.txt] [lindex $rows [expr {$nsw / 2}] 3]]]
+        set res [dict merge $res [ota::swing_reading $rows [columns $dir/wide.txt] $nsw $swing]]
     }
     if {$bench eq "slew"} {
-        set w [columns $dir/wave.txt]
-        set n [llength $w]
-        lassign [lindex $w 0] - v0
-        lassign [lindex $w end] tend vfin
-        set step [expr {$vfin - $v0}]
-        if {$step == 0} { error "$dir/wave.txt: the output did not move" }
-        # a railed operating point moves the output by nothing like the charge it was given
-        if {abs($step / $L(step1_max) - 1.0) > 0.01} {
-            error "$dir/wave.txt: the output stepped by [format %.4g $step] V where the charge asks for $L(step1_max) V (it starts at [format %.4g $v0] V): the operating point is not the integrator's"
-        }
-        set sg [expr {$step > 0 ? 1 : -1}]
-        # The charge reaches the output through ci1 at once, before the OTA answers: the
-        # output first kicks against the step. The OTA slews from that extreme, so the
-        # slew rate is read on the way from the kick to the final value.
-        set k [ota::kick_row $w $sg]
-        set vk [lindex $w $k 1]
-        # time of the first crossing of level after sample k, interpolated
-        proc cross {w k level sg} {
-            for {set i [expr {$k + 1}]} {$i < [llength $w]} {incr i} {
-                lassign [lindex $w $i] t v
-                if {$sg * ($v - $level) >= 0} {
-                    lassign [lindex $w [expr {$i - 1}]] tp vp
-                    return [expr {$tp + ($t - $tp) * ($level - $vp) / ($v - $vp)}]
-                }
-            }
-            error "the output never reaches $level V"
-        }
-        set sr [expr {0.6 * abs($vfin - $vk) / ([cross $w $k [expr {$vk + 0.8*($vfin-$vk)}] $sg] - [cross $w $k [expr {$vk + 0.2*($vfin-$vk)}] $sg])}]
-        set srs [expr {0.6 * abs($step) / ([cross $w $k [expr {$v0 + 0.8*$step}] $sg] - [cross $w $k [expr {$v0 + 0.2*$step}] $sg])}]
-        # settling: the last time the output is 0.1 % of the step away from its final value
-        set tol [expr {1e-3 * abs($step)}]
-        set ts 0.0
-        for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
-            lassign [lindex $w $i] t v
-            if {abs($v - $vfin) > $tol} {
-                lassign [lindex $w [expr {$i + 1}]] t2 v2
-                set e1 [expr {abs($v - $vfin)}]; set e2 [expr {abs($v2 - $vfin)}]
-                set ts [expr {$t + ($t2 - $t) * ($e1 - $tol) / ($e1 - $e2)}]
-                break
-            }
-        }
+        set sl [ota::slew_reading [columns $dir/wave.txt] $L(step1_max) $dir/wave.txt]
         # the residual at t_settle comes from ngspice in double precision: the printed
         # waveform's nine digits would round it to zero
         set tset $L(t_settle)
         foreach {key v} [list step1_max $L(step1_max) t_settle $tset cs1 $L(cs1) ci1 $L(ci1) cs2 $L(cs2) cc [dict get $pv cc] \
-                t_end $tend vod_final $vfin step $step step_rel [expr {$step / $L(step1_max)}] \
-                vod_kick [expr {$vk - $v0}] sr $sr sr_step $srs t_settle_01 $ts \
-                err_tsettle [expr {abs([dict get $res dv_tsettle]) / abs($step)}]] {
+                {*}$sl err_tsettle [expr {abs([dict get $res dv_tsettle]) / abs([dict get $sl step])}]] {
             dict set res $key $v
         }
     }
     if {$bench eq "noise"} {
         set sp [columns $dir/spectrum.txt]
-        # log-log interpolation of the density at f
-        proc at_f {sp f} {
-            for {set i 1} {$i < [llength $sp]} {incr i} {
-                lassign [lindex $sp $i] f2 s2
-                if {$f2 >= $f} {
-                    lassign [lindex $sp [expr {$i - 1}]] f1 s1
-                    set t [expr {log($f / $f1) / log($f2 / $f1)}]
-                    return [expr {exp((1 - $t) * log($s1) + $t * log($s2))}]
-                }
-            }
-            error "the spectrum ends below $f Hz"
-        }
-        # the white floor: the lowest density between 10 kHz and 10 MHz (above, the
-        # open-loop gain's roll-off lifts the input-referred output noise)
-        set white [ota::white_floor $sp 1e4 1e7]
-        # the 1/f corner: where the density's square falls to twice the white floor's
-        set fc [lindex $sp end 0]
-        foreach r $sp { lassign $r f v; if {$v * $v <= 2.0 * $white * $white} { set fc $f; break } }
-        # the band's total by the trapezoid over the printed spectrum (20 points a decade),
-        # against ngspice's own integral on its finer grid
-        set tot 0.0
-        for {set i 1} {$i < [llength $sp]} {incr i} {
-            lassign [lindex $sp [expr {$i - 1}]] f1 s1
-            lassign [lindex $sp $i] f2 s2
-            set a [expr {max($f1, 20.0)}]; set b [expr {min($f2, 1e4)}]
-            if {$b <= $a} continue
-            set s1a [at_f $sp $a]; set s2b [at_f $sp $b]
-            set tot [expr {$tot + ($b - $a) * ($s1a * $s1a + $s2b * $s2b) / 2.0}]
-        }
-        dict set res vn_white $white
-        dict set res vn_1k [at_f $sp 1e3]
-        dict set res vn_10 [at_f $sp 10.0]
-        dict set res f_corner $fc
-        dict set res vn_band_trap [expr {sqrt($tot)}]
+        set res [dict merge $res [ota::noise_reading $sp]]
         # each device's share of the band (rms, input-referred): the core's, by name
         foreach line [split [ilma::slurp $dir/contrib.txt] \n] {
             if {[regexp {^inoise_total_n\.(\S+)\.x(m\w+)\.nsg13_hv_[np]mos\s*=\s*(\S+)} $line -> path d v]} {
@@ -588,47 +493,10 @@ end
             [lmap r [columns $dir/cmbode.txt] {dict create f [lindex $r 0] t_db [lindex $r 1] t_deg [lindex $r 2]}]
     }
     if {$bench eq "cmfb"} {
-        set w [columns $dir/cm.txt]
-        set T [dict get $pv t_period]
-        set vocm [dict get $pv vocm]
-        proc at_t {w t col} {
-            for {set i 1} {$i < [llength $w]} {incr i} {
-                if {[lindex $w $i 0] >= $t} {
-                    lassign [lindex $w [expr {$i - 1}]] t1; lassign [lindex $w $i] t2
-                    set v1 [lindex $w [expr {$i - 1}] $col]; set v2 [lindex $w $i $col]
-                    return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
-                }
-            }
-            return [lindex $w end $col]
-        }
-        # the common mode at the end of each phase (2 ns before its switches open)
-        set ncyc [expr {int([dict get $pv cm_cycles])}]
-        set errs {}
-        set csv {}
-        for {set k 0} {$k < $ncyc} {incr k} {
-            foreach {ph tend} [list 1 [expr {($k + 0.5) * $T - $L(t_nov) / 2 - 2e-9}] 2 [expr {($k + 1) * $T - $L(t_nov) / 2 - 2e-9}]] {
-                set e [expr {[at_t $w $tend 1] - $vocm}]
-                lappend errs [list [expr {$k + 0.5 * $ph}] $e]
-                lappend csv [dict create cycle [expr {$k + 0.5 * $ph}] t $tend vcm_err $e cmfb [at_t $w $tend 2] vbn [at_t $w $tend 3]]
-            }
-        }
+        lassign [ota::cmfb_reading [columns $dir/cm.txt] [dict get $pv t_period] [dict get $pv vocm] $L(t_nov) \
+            [expr {int([dict get $pv cm_cycles])}] [dict get $pv cm_err_max] [dict get $pv cm_settle_max]] fig csv
         ilma::csv_write [ilma::root build ota res $name.csv] {cycle t vcm_err cmfb vbn} $csv
-        set lim [dict get $pv cm_err_max]
-        lassign [ota::cm_reading $errs $lim] lastmax settle
-        set last [lrange $errs end-3 end]
-        dict set res cm_err0 [expr {[lindex $w 0 1] - $vocm}]
-        dict set res cm_err_end [lindex $errs end 1]
-        dict set res cm_err_last_max $lastmax
-        # the clocked steady state: the common mode's mean over the last four phase ends
-        set m 0.0
-        foreach e $last { set m [expr {$m + [lindex $e 1] / [llength $last]}] }
-        dict set res cm_hold_state [expr {$vocm + $m}]
-        dict set res cm_settle_cycles $settle
-        dict set res cm_err_limit $lim
-        dict set res cm_settle_limit [dict get $pv cm_settle_max]
-        dict set res cmfb_end [at_t $w [lindex $csv end 1] 2]
-        dict set res vbn_end [at_t $w [lindex $csv end 1] 3]
-        dict set res cm_verdict [ota::cm_verdict [dict get $res cm_err_last_max] $settle $lim [dict get $pv cm_settle_max]]
+        set res [dict merge $res $fig]
     }
     if {$bench eq "ac"} {
         # the Bode plot's data

@@ -126,25 +126,34 @@ proc ota::hold_of {bench} {
 
 # The files a bench run on the extraction is fingerprinted by (ilma::deck_print), written
 # into dir: print.cir, the deck with the extraction `raw` (pasted with `hold`,
-# ota::hold_of) cut down to its subcircuit headers and the hold, and layout.txt, the
-# hashes of what the extraction read (the cells' .mag files less their timestamps) and
-# of ota/ota_pex.tcl. Magic's RC extraction names its subnodes and sums its capacitances
-# in an order of its own: two extractions of one layout differ in node suffixes and in a
-# last printed digit, so its text cannot be the fingerprint.
+# ota::hold_of) cut down to its subcircuit headers and the hold, and layout.txt, what the
+# extraction names on its first line as made from (ota/ota_pex.tcl's layout_print: the
+# hashes of the cells' .mag files it read, less their timestamps, and of the script).
+# Magic's RC extraction names its subnodes and sums its capacitances in an order of its
+# own: two extractions of one layout differ in node suffixes and in a last printed digit,
+# so its text cannot be the fingerprint. The layout is the one the extraction read, never
+# the one build/ota holds when the record is printed: an extraction of another layout,
+# or one left from an older layout, prints as what it is.
 proc ota::pex_print_files {dir deck raw hold} {
     set held [expr {$hold eq "" ? $raw : [cmfb_hold $raw $hold]}]
     if {[string first "\n$held\n" $deck] < 0} { error "$dir: the deck does not hold this extraction" }
+    set made [pex_made_from $raw]
     set stub [join [lmap l [split $raw \n] {
         expr {[regexp -nocase {^(\.subckt\s|\.ends|\+)} $l] ? $l : [continue]}
     }] \n]
     if {$hold ne ""} { set stub [cmfb_hold $stub $hold] }
     ilma::write $dir/print.cir [string map [list "\n$held\n" "\n$stub\n"] $deck]
-    set mag ""
-    foreach f [lsort [glob -directory [ilma::root build ota] *.mag]] {
-        append mag "== [file tail $f]\n" [regsub -all -line {^timestamp .*$} [ilma::slurp $f] ""]
-    }
-    ilma::write $dir/layout.txt "mag [ilma::Sha $mag]\npex [ilma::Sha [ilma::slurp [ilma::root ota ota_pex.tcl]]]\n"
+    ilma::write $dir/layout.txt "mag [dict get $made mag]\npex [dict get $made pex]\n"
     return {print.cir .spiceinit layout.txt}
+}
+
+# What an extraction's text says it was made from: {mag SHA pex SHA} (ilma::layout_print),
+# an error when its first line does not say it.
+proc ota::pex_made_from {raw} {
+    if {![regexp {^\* layout_print mag ([0-9a-f]{64}) pex ([0-9a-f]{64})\n} $raw -> m p]} {
+        error "the extraction names no layout it was made from (its first line is not `* layout_print mag SHA pex SHA`): make ota-pex"
+    }
+    dict create mag $m pex $p
 }
 
 # The CMFB bench's reading of its phase-end samples ({cycle error} in time order): the
@@ -249,3 +258,179 @@ proc ota::load_span {loads} {
 # A device's Vdsat as the sizing estimates it from the tables: 2/(gm/ID), and at least
 # 4.5 kT/q, where weak inversion leaves saturation (PSP's floor).
 proc ota::vdsat_est {gmid kT_q} { expr {max(2.0 / $gmid, 4.5 * $kT_q)} }
+
+# --- the benches' figures from their raw rows ------------------------------------------
+# The few lines of ota_bench.tcl that turn a bench's printed rows into the figures its
+# record (build/ota/res) carries, where a least, greatest or worst value is picked: here,
+# so that tests/test_extremes.tcl holds each call of a selection on planted rows in both
+# orders, not only the selection (ngspice cannot be run per case).
+
+# The Monte Carlo bench's control lines: runs samples, each the servo sweep and its
+# gain vectors, the sample's least gain over the swing (amin) and its figures at the
+# middle row mid echoed to mc.txt; draws: the drawn parameters' lines (or "").
+proc ota::mc_ctl {runs sweep gainvecs mid draws} {
+    return "setseed 11
+let run = 0
+repeat $runs
+  reset
+  $sweep
+  $gainvecs
+  [least_ctl adb amin]
+  let a0 = adb\[$mid\]
+  let vos = vid\[$mid\]
+  let ivdd = -vdd#branch\[$mid\]
+  let np = length(vod)
+  echo \"$&run $&vos $&a0 $&ivdd $&amin $&np\" >> mc.txt
+$draws  destroy all
+  let run = run + 1
+end
+"
+}
+
+# The swing bench's figures: rows the servo sweep ({vod_target vod vid gain_db}, nsw + 1
+# in target order), wrows the wide sweep, swing its span. A dict: the least gain's row
+# (the ota_gain row's figure), the ends' and the middle's, the output limits.
+proc ota::swing_reading {rows wrows nsw swing} {
+    set imin [least_gain_row $rows]
+    set res [dict create gain_swing $swing]
+    dict set res a_min_db [lindex $rows $imin 3]
+    dict set res vod_at_min [lindex $rows $imin 1]
+    dict set res vid_at_min [lindex $rows $imin 2]
+    foreach {k i} [list neg 0 0 [expr {$nsw / 2}] pos $nsw] {
+        lassign [lindex $rows $i] tg vod vid adb
+        dict set res a_${k}_db $adb; dict set res vod_$k $vod; dict set res vid_$k $vid
+    }
+    # the output's limit on each side, 20 dB under the centre's gain, and the smaller
+    dict merge $res [out_limits $wrows [lindex $rows [expr {$nsw / 2}] 3]]
+}
+
+# The time of the first crossing of level after sample k of w ({t v} rows) in the
+# direction sg, interpolated.
+proc ota::cross {w k level sg} {
+    for {set i [expr {$k + 1}]} {$i < [llength $w]} {incr i} {
+        lassign [lindex $w $i] t v
+        if {$sg * ($v - $level) >= 0} {
+            lassign [lindex $w [expr {$i - 1}]] tp vp
+            return [expr {$tp + ($t - $tp) * ($level - $vp) / ($v - $vp)}]
+        }
+    }
+    error "the output never reaches $level V"
+}
+
+# The slew bench's figures from its waveform w ({t vod} rows; file names it in errors)
+# for the step the charge asks (want, V): a dict t_end vod_final step step_rel vod_kick
+# sr sr_step t_settle_01.
+proc ota::slew_reading {w want file} {
+    set n [llength $w]
+    lassign [lindex $w 0] - v0
+    lassign [lindex $w end] tend vfin
+    set step [expr {$vfin - $v0}]
+    if {$step == 0} { error "$file: the output did not move" }
+    # a railed operating point moves the output by nothing like the charge it was given
+    if {abs($step / $want - 1.0) > 0.01} {
+        error "$file: the output stepped by [format %.4g $step] V where the charge asks for $want V (it starts at [format %.4g $v0] V): the operating point is not the integrator's"
+    }
+    set sg [expr {$step > 0 ? 1 : -1}]
+    # The charge reaches the output through ci1 at once, before the OTA answers: the
+    # output first kicks against the step. The OTA slews from that extreme, so the
+    # slew rate is read on the way from the kick to the final value.
+    set k [kick_row $w $sg]
+    set vk [lindex $w $k 1]
+    set sr [expr {0.6 * abs($vfin - $vk) / ([cross $w $k [expr {$vk + 0.8*($vfin-$vk)}] $sg] - [cross $w $k [expr {$vk + 0.2*($vfin-$vk)}] $sg])}]
+    set srs [expr {0.6 * abs($step) / ([cross $w $k [expr {$v0 + 0.8*$step}] $sg] - [cross $w $k [expr {$v0 + 0.2*$step}] $sg])}]
+    # settling: the last time the output is 0.1 % of the step away from its final value
+    set tol [expr {1e-3 * abs($step)}]
+    set ts 0.0
+    for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
+        lassign [lindex $w $i] t v
+        if {abs($v - $vfin) > $tol} {
+            lassign [lindex $w [expr {$i + 1}]] t2 v2
+            set e1 [expr {abs($v - $vfin)}]; set e2 [expr {abs($v2 - $vfin)}]
+            set ts [expr {$t + ($t2 - $t) * ($e1 - $tol) / ($e1 - $e2)}]
+            break
+        }
+    }
+    dict create t_end $tend vod_final $vfin step $step step_rel [expr {$step / $want}] \
+        vod_kick [expr {$vk - $v0}] sr $sr sr_step $srs t_settle_01 $ts
+}
+
+# log-log interpolation of a spectrum's ({f density} rows) density at f
+proc ota::at_f {sp f} {
+    for {set i 1} {$i < [llength $sp]} {incr i} {
+        lassign [lindex $sp $i] f2 s2
+        if {$f2 >= $f} {
+            lassign [lindex $sp [expr {$i - 1}]] f1 s1
+            set t [expr {log($f / $f1) / log($f2 / $f1)}]
+            return [expr {exp((1 - $t) * log($s1) + $t * log($s2))}]
+        }
+    }
+    error "the spectrum ends below $f Hz"
+}
+
+# The noise bench's figures from its spectrum sp ({f density} rows, input-referred): a
+# dict vn_white vn_1k vn_10 f_corner vn_band_trap.
+proc ota::noise_reading {sp} {
+    # the white floor: the lowest density between 10 kHz and 10 MHz (above, the
+    # open-loop gain's roll-off lifts the input-referred output noise)
+    set white [white_floor $sp 1e4 1e7]
+    # the 1/f corner: where the density's square falls to twice the white floor's
+    set fc [lindex $sp end 0]
+    foreach r $sp { lassign $r f v; if {$v * $v <= 2.0 * $white * $white} { set fc $f; break } }
+    # the band's total by the trapezoid over the printed spectrum (20 points a decade),
+    # against ngspice's own integral on its finer grid
+    set tot 0.0
+    for {set i 1} {$i < [llength $sp]} {incr i} {
+        lassign [lindex $sp [expr {$i - 1}]] f1 s1
+        lassign [lindex $sp $i] f2 s2
+        set a [expr {max($f1, 20.0)}]; set b [expr {min($f2, 1e4)}]
+        if {$b <= $a} continue
+        set s1a [at_f $sp $a]; set s2b [at_f $sp $b]
+        set tot [expr {$tot + ($b - $a) * ($s1a * $s1a + $s2b * $s2b) / 2.0}]
+    }
+    dict create vn_white $white vn_1k [at_f $sp 1e3] vn_10 [at_f $sp 10.0] f_corner $fc \
+        vn_band_trap [expr {sqrt($tot)}]
+}
+
+# column col of w ({t v1 v2 ...} rows) at time t, interpolated; the last row's past its end
+proc ota::at_t {w t col} {
+    for {set i 1} {$i < [llength $w]} {incr i} {
+        if {[lindex $w $i 0] >= $t} {
+            lassign [lindex $w [expr {$i - 1}]] t1; lassign [lindex $w $i] t2
+            set v1 [lindex $w [expr {$i - 1}] $col]; set v2 [lindex $w $i $col]
+            return [expr {$v1 + ($v2 - $v1) * ($t - $t1) / ($t2 - $t1)}]
+        }
+    }
+    return [lindex $w end $col]
+}
+
+# The CMFB bench's figures from its waveform w ({t vcm cmfb vbn} rows): the common mode at
+# the end of each phase of ncyc cycles of period T (2 ns before its switches open, t_nov
+# the non-overlap) against vocm, the largest error over the last four and the cycle it
+# settles from, judged against lim and settle_max. {res csv}: the record's dict and the
+# CSV's rows.
+proc ota::cmfb_reading {w T vocm t_nov ncyc lim settle_max} {
+    set errs {}
+    set csv {}
+    for {set k 0} {$k < $ncyc} {incr k} {
+        foreach {ph tend} [list 1 [expr {($k + 0.5) * $T - $t_nov / 2 - 2e-9}] 2 [expr {($k + 1) * $T - $t_nov / 2 - 2e-9}]] {
+            set e [expr {[at_t $w $tend 1] - $vocm}]
+            lappend errs [list [expr {$k + 0.5 * $ph}] $e]
+            lappend csv [dict create cycle [expr {$k + 0.5 * $ph}] t $tend vcm_err $e cmfb [at_t $w $tend 2] vbn [at_t $w $tend 3]]
+        }
+    }
+    lassign [cm_reading $errs $lim] lastmax settle
+    set last [lrange $errs end-3 end]
+    set res [dict create cm_err0 [expr {[lindex $w 0 1] - $vocm}] cm_err_end [lindex $errs end 1] cm_err_last_max $lastmax]
+    # the clocked steady state: the common mode's mean over the last four phase ends
+    set m 0.0
+    foreach e $last { set m [expr {$m + [lindex $e 1] / [llength $last]}] }
+    dict set res cm_hold_state [expr {$vocm + $m}]
+    dict set res cm_settle_cycles $settle
+    dict set res cm_err_limit $lim
+    dict set res cm_settle_limit $settle_max
+    # the CMFB's nodes at the last phase end (its time, not its cycle number)
+    dict set res cmfb_end [dict get [lindex $csv end] cmfb]
+    dict set res vbn_end [dict get [lindex $csv end] vbn]
+    dict set res cm_verdict [cm_verdict $lastmax $settle $lim $settle_max]
+    list $res $csv
+}

@@ -3,9 +3,14 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ota/ota_pex.tcl </dev/null
-# Environment: ILMA_LAYOUT (folder holding ota.mag, default build/ota),
-#              ILMA_RUN (scratch folder for the .ext/.sim/.res files, default
-#              build/run/layout_pex), ILMA_PEX (output netlist, default build/ota/ota_pex.spice).
+# The layout is always the flow's, build/ota (the one it drew and signed off): no setting
+# chooses another. Environment: ILMA_RUN (scratch folder for the .ext/.sim/.res files,
+# under build/run, default build/run/layout_pex), ILMA_PEX (output netlist, under build/,
+# default build/ota/ota_pex.spice).
+# The netlist's first line names what it was made from (`* layout_print mag SHA pex SHA`,
+# ilma::layout_print of the .mag files read and of this script): a bench record on it is
+# fingerprinted by that line (ota::pex_print_files), and the sign-off holds it against
+# the layout in build/ota.
 #
 # The top is flattened into a scratch cell first: extresist works on one flat cell, the
 # cells then need no port labels of their own, and the top's ports keep their order.
@@ -16,6 +21,8 @@
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require ilma
+# this script as Magic sourced it, read before the extraction changes the folder
+set pex_script [file normalize [info script]]
 
 proc pex_env {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -39,15 +46,21 @@ proc pex_rnode_caps_off {file} {
 }
 
 proc pex_main {} {
-    set lay [file normalize [pex_env ILMA_LAYOUT [ilma::root build ota]]]
+    set lay [ilma::root build ota]
     set run [file normalize [pex_env ILMA_RUN [ilma::root build run layout_pex]]]
     set out [file normalize [pex_env ILMA_PEX [file join $lay ota_pex.spice]]]
+    # the scratch folder is emptied first and the netlist overwritten: neither may reach
+    # past build/ (a source, the layout folder, the repository itself)
+    if {![string match [ilma::root build run]/?* $run]} { error "ILMA_RUN=$run: the scratch folder must lie under [ilma::root build run] (the extraction empties it first)" }
+    if {![string match [ilma::root build]/?* $out]} { error "ILMA_PEX=$out: the netlist must go under [ilma::root build]" }
     set mag [file join $lay ota.mag]
     if {![file exists $mag]} { error "no layout at $mag (make build/ota/ota.gds first)" }
     file delete -force $run
     file mkdir $run
-    # work on copies: extraction must never touch the layout folder
+    # work on copies: extraction must never touch the layout folder. The print is of the
+    # copies, the files Magic reads.
     foreach f [glob -directory $lay *.mag] { file copy $f $run }
+    set print [ilma::layout_print $run $::pex_script]
     cd $run
     load ota
     select top cell
@@ -82,7 +95,7 @@ proc pex_main {} {
     # the scratch cell's name back to the top's
     set raw [regsub -all -line {^(\.subckt|\.ends)\s+ota_flat\M} [ilma::slurp ota_pex_raw.spice] {\1 ota}]
     file mkdir [file dirname $out]
-    ilma::write $out $raw
+    ilma::write $out "* layout_print $print\n$raw"
     puts "pex_netlist $out"
 }
 

@@ -670,6 +670,12 @@ proc sign::pex {args} {
     } else {
         lappend lines "pin_order $got"
     }
+    # the layout the extraction read (its first line) against the one the flow drew and
+    # signed off in build/ota: an extraction of any other is no extraction of this design
+    set drawn [dict get [ilma::layout_print [ilma::root build ota] ${-script}] mag]
+    if {[catch {dict get [ota::pex_made_from $txt] mag} read]} { set read none }
+    lappend lines "layout_read $read" "layout_drawn $drawn"
+    set laysame [expr {$read eq $drawn}]
     set ndev [regexp -all -line {^X\S*\s.*sg13_hv_[np]mos} $txt]
     set nmim [regexp -all -line {^X\S*\s.*cap_cmim} $txt]
     set nres [regexp -all -line {^R\S*\s} $txt]
@@ -738,7 +744,8 @@ echo "op_cmfb $&v(xdut.cmfb)" >> op.txt
     lappend lines "op_seconds [expr {([clock milliseconds] - $t1) / 1000.0}]"
     lappend lines "pex_op [expr {$ok ? "ok" : "fail"}]"
     if {!$hascmfb} { lappend lines "reason: no net cmfb in subckt ota" }
-    set pass [expr {$ok && $hascmfb && $capok}]
+    if {!$laysame} { lappend lines "reason: the extraction read another layout than build/ota's (layout_read $read)" }
+    set pass [expr {$ok && $hascmfb && $capok && $laysame}]
     sign::result $res [linsert $lines 0 "pex [expr {$pass ? "pass" : "fail"}]" "netlist $out"]
 }
 
@@ -756,8 +763,8 @@ proc sign::png {gds png} {
 # Why one result file fails its gate, "" when it passes. Every term is read on its own:
 # DRC a count of 0, the word pass, every deck of drc_decks run and no reason line; LVS
 # match with no reason line; the ring check pass overall, for each cell it names, with
-# no ring open, and its self test; the extraction pass with an operating point and its
-# capacitance within sign::cap_limits of the layout's estimate, total and every net; a
+# no ring open, and its self test; the extraction pass with an operating point, made from
+# the layout drawn in build/ota (not another), and its capacitance within sign::cap_limits of the layout's estimate, total and every net; a
 # fault caught.
 proc sign::why_fails {f} {
     if {![file exists $f]} { return "missing" }
@@ -790,6 +797,10 @@ proc sign::why_fails {f} {
                 return "not pex pass[expr {[regexp -line {^reason: (.*)$} $t -> r] ? " ($r)" : ""}]"
             }
             if {![regexp -line {^pex_op ok$} $t]} { return "no operating point" }
+            if {![regexp -line {^layout_read ([0-9a-f]{64})$} $t -> lr] || ![regexp -line {^layout_drawn ([0-9a-f]{64})$} $t -> ld]} {
+                return "no layout_read or layout_drawn line"
+            }
+            if {$lr ne $ld} { return "the extraction read another layout than the one drawn" }
             # the capacitance held again from its figures, against the limits of this file
             # (not those the result file says)
             if {![regexp -line {^caps_cards ([0-9]+)$} $t -> nc] || $nc == 0} { return "no C card" }

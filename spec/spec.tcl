@@ -77,7 +77,7 @@ row ota_pm {quantity "OTA phase margin" unit deg sense min brief 60 limit 60
     step overshoots under 10 % and reaches 0.1 % within about 1.2 times the single-pole
     time; at 50 degrees ringing lengthens that by a third. Kept at 60."}
 row i_analog {quantity "analog current at 3.3 V" unit uA sense max brief 250 limit 250
-    kind binding block modulator corners {tt ss_hot ff_cold} views {sch} rev 0 reason ""
+    kind binding block modulator corners {tt ss_hot ff_cold} views {sch pex} rev 0 reason ""
     decision confirmed analysis "The loop asks each OTA for under 5 uS of gm and under 0.5 uA of
     slew current (loop_note.md): the OTAs' current is set by their 1/f noise and bias, about
     10 uA each; comparator and clocks at 1.28 MHz switch a few hundred fF (C V f, about 2 uA).

@@ -182,6 +182,49 @@ ilma::test "brief evidence records: no record at all is listed" {
     ilma::expect {[string match "no transistor record under *rec_none" $why]} "why: $why"
 }
 
+# The case c-records-skip (../shared/cases/c-records-skip): a 4096-point and a 2048-point
+# record, then the short one's run.txt damaged one way at a time; each damaged form
+# fails the evidence naming that record, never counts as long enough. And the same for
+# the other ways a run.txt cannot be read.
+set skip {{{long} sch 4096 4160} {{short} sch 2048 2112}}
+ilma::test "c-records-skip: as written, the 2048-point record is listed" {
+    set why [records_setup skip $::skip]
+    ilma::expect {[string match "1 of 2 transistor records under *rec_skip shorter than 4096 points: *rec_skip/short 2048 points (2112 cycles)" $why]} "why: $why"
+}
+foreach {name damage want} {
+    n_word      {regsub -line {^n 2048$} $t "n 2048x"}        "run.txt n '2048x' is not a count"
+    n_gone      {regsub -line {^n 2048\n} $t ""}             "run.txt no n"
+    deleted     {return -code break}                         "bits.txt without run.txt"
+    cycles_word {regsub -line {^cycles 2112$} $t "cycles 2,112"} "run.txt cycles '2,112' is not a count"
+    cycles_gone {regsub -line {^cycles 2112\n} $t ""}        "run.txt no cycles"
+    n_zero      {regsub -line {^n 2048$} $t "n 0"}           "run.txt n '0' is not a count"
+    view_gone   {regsub -line {^view sch\n} $t ""}           "run.txt names no view"
+    unparsed    {append t "note \{unclosed\n"}               "run.txt does not parse"
+    empty       {string cat}                                 "run.txt names no view"
+} {
+    ilma::test "c-records-skip: the short record's run.txt $name fails the evidence, naming it" {
+        set why [records_setup skip_$name $::skip]
+        set f [file join $::work rec_skip_$name short run.txt]
+        set t [ilma::slurp $f]
+        if {[catch {apply [list t $damage] $t} t2 opt] || [dict get $opt -code] == 3} {
+            file delete $f
+        } else {
+            ilma::write $f $t2
+        }
+        set why [lindex [lsearch -inline -index 0 [ilma::brief::unbuilt [passed]] it_requirement] 1]
+        ilma::expect {[string match "1 run folder under *rec_skip_$name that cannot be read as a record: *rec_skip_$name/short: $want" $why]} "why: $why"
+    }
+}
+ilma::test "brief evidence records: the Tcl loop's and the behavioural view's runs are no records, and are read" {
+    set why [records_setup other [concat $::full {{{beh} beh 4096 4160} {{tcl} tcl 4096 4160}}]]
+    ilma::expect {$why eq ""} "listed: $why"
+    # the reference loop's own runner says what its run is
+    set d [file join $::work rec_other loop_run]
+    exec tclsh [ilma::root loop loop_run.tcl] -cycles 16 -amp -6 -bin 13 -n 4096 -noiseless -out $d
+    set why [lindex [lsearch -inline -index 0 [ilma::brief::unbuilt [passed]] it_requirement] 1]
+    ilma::expect {$why eq ""} "with loop_run.tcl's run: $why"
+}
+
 # ------------------------------------------------------------------ refused checklists
 foreach {name text pat} {
     no_proof      "item a {kind cell brief b what w evidence {file README.md}}"                       "*needs a committed file and a result, record or test*"

@@ -24,11 +24,13 @@ proc result {name {dir {}}} {
     return [ilma::results $f]
 }
 
-# Writes the datasheet into out with ILMA_RES (when given); returns its text.
-proc write_sheet {out {resdir {}}} {
+# Writes the datasheet into out with ILMA_RES (when given); returns its text. tree: the
+# sources whose ota_datasheet.tcl writes it (a planted copy's), this repository's by default.
+proc write_sheet {out {resdir {}} {tree {}}} {
+    if {$tree eq ""} { set tree [ilma::root] }
     set saved [expr {[info exists ::env(ILMA_RES)] ? $::env(ILMA_RES) : "-"}]
     if {$resdir ne ""} { set ::env(ILMA_RES) $resdir } else { unset -nocomplain ::env(ILMA_RES) }
-    set rc [catch {exec tclsh [ilma::root ota ota_datasheet.tcl] $out 2>@1} msg]
+    set rc [catch {exec tclsh [file join $tree ota ota_datasheet.tcl] $out 2>@1} msg]
     if {$saved eq "-"} { unset -nocomplain ::env(ILMA_RES) } else { set ::env(ILMA_RES) $saved }
     if {$rc} { error "ota_datasheet.tcl $out: $msg" }
     return [ilma::slurp $out]
@@ -133,6 +135,164 @@ ilma::test "datasheet: the figures it shows are the result files' (schematic, ex
         ilma::expect {[cell $f $n side] eq $side} "$n: side [cell $f $n side], the list says $side"
         set want [expr {[file exists [ilma::root build faults $n.txt]] ? "yes" : "not run"}]
         ilma::expect {[cell $f $n caught] eq $want} "$n: caught [cell $f $n caught]"
+    }
+}
+
+# --- the extremes the sheet picks, at their calls ----------------------------------------
+# The sheet's own selections (the least phase margin, the CMFB's largest offset and its
+# range on each view, each check's largest difference, the noise shares in order) are
+# calls in ota_datasheet.tcl's main part. Each is held here where the sheet makes it: a
+# copy of the results with those figures planted unequal, written once with the extreme
+# at one end of the corners and views and once at the other (the offsets also with their
+# signs turned), the sheet read back and held against this test's own sorting of the
+# planted files. A least swapped for a greatest, a largest magnitude for a plain maximum,
+# or a place read off the wrong item fails one of the two.
+proc plant_key {dir name key value} {
+    set f [file join $dir $name.txt]
+    set t [ilma::slurp $f]
+    if {![regsub -line "^$key\\s.*\$" $t "$key $value" t]} { append t "$key $value\n" }
+    ilma::write $f $t
+}
+proc get_key {dir name key} { dict get [ilma::results [file join $dir $name.txt]] $key }
+proc param {name} {
+    foreach r [ota::params] { if {[dict get $r name] eq $name} { return [dict get $r value] } }
+    error "ota/ota_params.csv: no $name"
+}
+# made-up unequal figures, one per place; the second order reverses them
+proc pick {order l n} {
+    set l [lrange $l 0 [expr {$n - 1}]]
+    if {[llength $l] < $n} { error "pick: $n figures asked of a list of [llength $l]" }
+    expr {$order eq "first" ? $l : [lreverse $l]}
+}
+proc extremes_sheet {order {tree {}}} {
+    set corners [ran $::res]
+    set name extremes_$order[expr {$tree eq "" ? "" : "_[file tail $tree]"}]
+    set dir [file join $::work $name res]
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [glob -directory $::res ota_*.txt ota_*.csv] { file copy $f $dir }
+    set places {}
+    foreach v {sch pex} { foreach c $corners { lappend places [list $c $v] } }
+    set n [llength $places]
+    set pms [pick $order {62.3 71.4 80.6 66.8 75.2 90.7 68.9 77.1 84.4 63.6 73.3 88.2 65.5 79.9} $n]
+    set offs [pick $order {0.0031 -0.0072 0.0055 -0.0024 0.0093 -0.0118 0.0017 -0.0049 0.0066 -0.0081 0.0038 -0.0105 0.0027 -0.0059} $n]
+    # the offsets' signs turned too: the largest magnitude negative once, positive once
+    if {$order ne "first"} { set offs [lmap o $offs {expr {-$o}}] }
+    set ds [pick $order {0.011 0.047 0.023 0.089 0.035 0.062 0.017 0.053 0.029 0.071 0.041 0.083 0.014 0.059} $n]
+    set vocm [param vocm]
+    foreach pl $places pm $pms o $offs {
+        lassign $pl c v
+        plant_key $dir ota_ac_${c}_$v pm $pm
+        plant_key $dir ota_cmfb_${c}_$v cm_hold_state [expr {$vocm + $o}]
+    }
+    # each check's second figure off its first by the place's difference (abs, or rel);
+    # last check first, so that a figure two checks share is set before it is read
+    foreach chk [lreverse $::ota_checks] {
+        lassign $chk fig fb cfig cb tol mode
+        foreach pl $places d $ds {
+            lassign $pl c v
+            if {$fig eq "vocm_meas"} {
+                # the CMFB's state is the offsets' plant: the hold moves instead
+                set b [get_key $dir ota_${cb}_${c}_$v $cfig]
+                plant_key $dir ota_${fb}_${c}_$v $fig [expr {$b + $d}]
+                continue
+            }
+            set a [get_key $dir ota_${fb}_${c}_$v $fig]
+            plant_key $dir ota_${cb}_${c}_$v $cfig [expr {$mode eq "rel" ? $a * (1.0 + $d) : $a + $d}]
+        }
+    }
+    # the noise shares at the first corner, schematic: each role its own share of the band
+    set c0 [lindex $corners 0]
+    set vb [get_key $dir ota_noise_${c0}_sch vn_band]
+    set byrole [dict create]
+    foreach r [ota::cell_rows ota_core] { dict lappend byrole [dict get $r role] [string tolower [dict get $r dev]] }
+    set shares [pick $order {0.02 0.05 0.09 0.14 0.20 0.27 0.35 0.44 0.54 0.65} [dict size $byrole]]
+    foreach role [dict keys $byrole] s $shares {
+        set devs [dict get $byrole $role]
+        foreach d $devs { plant_key $dir ota_noise_${c0}_sch vn_dev_$d [expr {$vb * sqrt($s / [llength $devs])}] }
+    }
+    set md [write_sheet [file join $::work $name ota_datasheet.md] $dir $tree]
+    list $md $dir $places $c0
+}
+# What the sheet md, written from the planted results in dir, reports against this
+# test's own sorting of those files: the problems, one a line ("" when none).
+proc extremes_problems {md dir places c0} {
+    set out {}
+    # the least phase margin
+    set pms [lsort -real -index 0 [lmap pl $places {list [get_key $dir ota_ac_[lindex $pl 0]_[lindex $pl 1] pm] [join $pl /]}]]
+    lassign [lindex $pms 0] pmin pat
+    if {![regexp {The least phase margin,\s+(\S+) deg at (\S+) into} $md -> got gat]} {
+        lappend out "no least phase margin sentence"
+    } elseif {$got ne [format %.1f $pmin] || $gat ne $pat} {
+        lappend out "least phase margin: the sheet says $got deg at $gat, the files' least is $pmin at $pat (greatest [lindex $pms end])"
+    }
+    # the CMFB's offsets: the largest magnitude with its sign and place, each view's range
+    set vocm [param vocm]
+    set offs [lmap pl $places {list [expr {[get_key $dir ota_cmfb_[lindex $pl 0]_[lindex $pl 1] cm_hold_state] - $vocm}] [join $pl /]}]
+    lassign [lindex [lsort -decreasing -command [list apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}] -index 0 $offs] 0] omax oat
+    if {![regexp {off vocm by (.*?), the largest\s+(\S+) mV\s+at (\S+):} $md -> rng got gat]} {
+        lappend out "no CMFB offset sentence"
+    } else {
+        if {$got ne [format %+.1f [expr {$omax * 1e3}]] || $gat ne $oat} {
+            lappend out "CMFB's largest offset: the sheet says $got mV at $gat, the files' $omax V at $oat"
+        }
+        foreach v {sch pex} {
+            set l [lsort -real [lmap o $offs {expr {[string match */$v [lindex $o 1]] ? [lindex $o 0] : [continue]}}]]
+            set want "[format %+.1f [expr {[lindex $l 0] * 1e3}]]..[format %+.1f [expr {[lindex $l end] * 1e3}]] mV ($v)"
+            if {[string first $want $rng] < 0} { lappend out "CMFB's range on $v: the sheet says '$rng', the files' $want" }
+        }
+    }
+    # each check's largest difference and where
+    set t [table $md "### Independent checks"]
+    set col [lsearch -exact [lindex $t 0] "largest difference (corner/view)"]
+    foreach chk $::ota_checks {
+        lassign $chk fig fb cfig cb tol mode
+        set diffs {}
+        foreach pl $places {
+            lassign $pl c v
+            set a [get_key $dir ota_${fb}_${c}_$v $fig]
+            set b [get_key $dir ota_${cb}_${c}_$v $cfig]
+            lappend diffs [list [expr {$mode eq "rel" ? abs($a - $b) / max(abs($a), abs($b)) : abs($a - $b)}] $c/$v]
+        }
+        set diffs [lsort -real -decreasing -index 0 $diffs]
+        lassign [lindex $diffs 0] w at
+        if {!([lindex $diffs end 0] < $w / 1.2)} { lappend out "$fig: the planted differences are not apart: $diffs" }
+        set want "[expr {$mode eq "rel" ? [format "%.2f %%" [expr {$w * 100}]] : [format %.3g $w]}] ($at)"
+        set got "no row"
+        foreach r [lrange $t 1 end] {
+            if {[lindex $r 0] eq "$fig ($fb)" && [lindex $r 1] eq "$cfig ($cb)"} { set got [lindex $r $col] }
+        }
+        if {$got ne $want} { lappend out "$fig ($fb) against $cfig ($cb): the sheet says '$got', the files' largest $want" }
+    }
+    # the noise shares, the largest first, by the files' own powers
+    set byrole [dict create]
+    foreach r [ota::cell_rows ota_core] { dict lappend byrole [dict get $r role] [string tolower [dict get $r dev]] }
+    set pw {}
+    dict for {role devs} $byrole {
+        set p 0.0
+        foreach d $devs { set p [expr {$p + [get_key $dir ota_noise_${c0}_sch vn_dev_$d] ** 2}] }
+        lappend pw [list $p $role]
+    }
+    set roles [lmap x [lsort -real -decreasing -index 0 $pw] {lindex $x 1}]
+    set nt [table $md "Share of the band's noise power by device"]
+    set got [lmap r [lrange $nt 1 end] {lindex $r 1}]
+    if {$got ne $roles} { lappend out "noise shares: the sheet's order $got, the files' $roles" }
+    return $out
+}
+foreach order {first second} {
+    ilma::test "datasheet extremes at their calls ($order order): least phase margin, CMFB's largest offset and ranges, each check's largest difference, noise shares in order" {
+        set p [extremes_problems {*}[extremes_sheet $order]]
+        ilma::expect {![llength $p]} [join $p "; "]
+    }
+}
+# The case c-least-pm (../shared/cases/c-least-pm): the sources with the least phase
+# margin taken by ds::largest_abs (tests/cases/least_pm.patch, a deliberate test bug, on
+# a copy): the same sheets, each order, report the greatest, and the check above names it.
+ilma::test "c-least-pm: a sheet that reports the greatest phase margin as the least fails the check, in both orders" {
+    set tree [ilma::plant::patched [ilma::root tests cases least_pm.patch] ds_least_pm]
+    foreach order {first second} {
+        set p [extremes_problems {*}[extremes_sheet $order $tree]]
+        ilma::expect {[llength $p] == 1 && [string match "least phase margin: the sheet says * the files' least is *" [lindex $p 0]]} "$order order: [join $p {; }]"
     }
 }
 

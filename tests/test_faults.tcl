@@ -61,9 +61,8 @@ set allowed {
     ILMA_RES     "the OTA datasheet's input folder; the sheet then goes to a named OUT, never the committed one"
     ILMA_KEEP    "keeps a plot's run folder"
     ILMA_DECK_ONLY "ota_bench.tcl writes the deck in a folder of its own and prints its fingerprint, never a result"
-    ILMA_LAYOUT  "ota_pex.tcl: the layout folder to extract"
     ILMA_RUN     "ota_pex.tcl: its scratch folder"
-    ILMA_PEX     "ota_pex.tcl: its netlist"
+    ILMA_PEX     "ota_pex.tcl: where its netlist goes (of build/ota's layout, whose print it carries)"
 }
 proc product_files {} {
     set out {}

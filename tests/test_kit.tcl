@@ -86,3 +86,74 @@ ilma::test "kit: an OTA bench under an unknown kit stops with nokit, exit 2, one
     ilma::expect {$code == 2} "exit code $code: $said"
     ilma::expect {[regexp {^nokit: PDK=nokit is not a kit[^\n]*$} $said]} "bench said: [string range $said 0 300]"
 }
+
+# Every script of ILMA, not a chosen few: each file of the product's folders (and the
+# tests' own scripts) whose top level enters through ilma::main, or Magic's lay::run,
+# run under PDK=nokit without arguments (tclsh, or Magic with the kit's rc file for the
+# layout and extraction scripts): exit 2, one line on stderr that starts nokit, and no
+# committed file written (dsm_size.tcl and spec/check.tcl once ran on under any kit).
+proc entry_scripts {} {
+    set out {}
+    set files [glob -nocomplain -directory [ilma::root tests] faults.tcl signoff_cases.tcl lvsdb_cut.tcl]
+    foreach d {ota loop dsm devices spec tcl} {
+        lappend files {*}[glob -nocomplain -directory [ilma::root $d] -type f *.tcl]
+    }
+    foreach f [lsort $files] {
+        set t [ilma::slurp $f]
+        if {[regexp -line {^lay::run\s} $t] || [regexp -line {^quit -noprompt} $t]} {
+            lappend out [list magic $f]
+        } elseif {[regexp -line {^\s*ilma::main\s+[a-z_]+\.tcl\s} $t]} {
+            lappend out [list tclsh $f]
+        }
+    }
+    return $out
+}
+proc tracked_sums {} {
+    set here [pwd]
+    cd [ilma::root]
+    set rc [catch {exec git ls-files -z} out]
+    cd $here
+    if {$rc} { error "git ls-files: $out" }
+    set sums {}
+    foreach f [lsort [split [string trimright $out \0] \0]] {
+        if {[file isfile [ilma::root $f]]} { lappend sums $f [ilma::Sha [ilma::slurp [ilma::root $f]]] }
+    }
+    return $sums
+}
+ilma::test "kit: every script under an unknown kit stops with nokit, exit 2, one line, writing nothing committed" {
+    ilma::kit
+    set scripts [entry_scripts]
+    set names [lmap s $scripts {file tail [lindex $s 1]}]
+    foreach must {dsm_size.tcl check.tcl ota_bench.tcl beh_run.tcl signoff.tcl ota_pex.tcl ota_layout.tcl char.tcl faults.tcl} {
+        ilma::expect {$must in $names} "$must is not among the scripts found: $names"
+    }
+    set before [tracked_sums]
+    set run [ilma::rundir kit_scripts]
+    set saved $::env(PDK)
+    set ::env(PDK) nokit
+    set bad {}
+    foreach s $scripts {
+        lassign $s how f
+        set err [file join $run [file tail $f].err]
+        if {$how eq "magic"} {
+            set cmd [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) $saved libs.tech magic $saved.magicrc] $f < /dev/null > [file join $run [file tail $f].out] 2> $err]
+        } else {
+            set cmd [list tclsh $f > [file join $run [file tail $f].out] 2> $err]
+        }
+        set here [pwd]
+        cd $run
+        set rc [catch {exec {*}$cmd} out opts]
+        cd $here
+        set code [expr {$rc ? ([lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : "?") : 0}]
+        set said [string trim [ilma::slurp $err]]
+        if {$code != 2 || ![regexp {^nokit: PDK=nokit is not a kit[^\n]*$} $said]} {
+            lappend bad "[string range $f [string length [ilma::root]]+1 end] ($how): exit $code, said '[string range $said 0 200]'"
+        }
+    }
+    set ::env(PDK) $saved
+    ilma::expect {![llength $bad]} "[llength $bad] of [llength $scripts] scripts: [join $bad {; }]"
+    set after [tracked_sums]
+    set changed {}
+    foreach {f h} $before { if {[dict get $after $f] ne $h} { lappend changed $f } }
+    ilma::expect {![llength $changed]} "committed files written under PDK=nokit: $changed"
+}

@@ -294,6 +294,90 @@ ilma::test "extraction case: the extraction with extresist's copies of every cou
     ilma::expect {[string match "*caps *: ratio * over *" $w]} "the gate said: '$w'"
     ilma::expect {[regexp -line {^caps_total extracted \S+ estimate \S+ ratio (\S+)$} $t -> r] && $r > 1.5} $t
 }
+# The case c-env-layout (../shared/cases/c-env-layout): ILMA_LAYOUT, which ota_pex.tcl
+# once took as the folder to extract, naming another layout, the missize fault's (M1
+# drawn at 0.8 W a finger; build/plant/missize, which make ota-faults builds). In a copy
+# of the sources holding the flow's layout: the sign-off's extraction with that setting
+# is still of the flow's layout, and the ac record on it prints as the flow's own. The
+# other layout put in the copy's build/ota and extracted there prints apart; with the
+# flow's layout put back and no new extraction, a record made on it still prints as the
+# other's (the print is of the layout its extraction read) and no bench runs on it. About
+# 15 s of one core.
+proc widths {spice} {
+    lsort [regexp -all -inline {\mw=[0-9.]+u} [join [regexp -all -line -inline {^X\S*\s.*sg13_hv_[np]mos.*$} [ilma::slurp $spice]] \n]]]
+}
+proc copy_layout {from to} {
+    file mkdir $to
+    foreach f [glob -nocomplain -directory $to *.mag] { file delete $f }
+    foreach f [concat [glob -directory $from *.mag] [list [file join $from ota.gds]]] { file copy -force $f $to }
+}
+proc tree_print {tree} {
+    string trim [exec env ILMA_DECK_ONLY=1 tclsh [file join $tree ota ota_bench.tcl] ac tt pex 2>@1]
+}
+ilma::test "c-env-layout: ILMA_LAYOUT naming another layout changes no extraction; a record on another layout's extraction prints apart" {
+    ilma::kit
+    product {build ota pex.txt}
+    set other [ilma::root build plant missize build ota]
+    if {![file exists [file join $other ota.mag]]} { error "missing build/plant/missize/build/ota/ota.mag (run make ota-faults)" }
+    set own [ilma::root build ota]
+    set tree [ilma::plant::copy test_env_layout]
+    set lay [file join $tree build ota]
+    copy_layout $own $lay
+    file copy -force [file join $own ota_lvs.spice] $lay
+    set pex [file join $lay ota_pex.spice]
+    set flow_w [widths [file join $own ota_pex.spice]]
+    set flow_print [tree_print [ilma::root]]
+    # the setting names the other layout: the extraction is the flow's all the same
+    exec env ILMA_LAYOUT=$other tclsh [file join $tree ota signoff.tcl] pex >@ stdout 2>@ stderr
+    set t [ilma::slurp [file join $lay pex.txt]]
+    ilma::expect {[sign::why_fails [file join $lay pex.txt]] eq ""} "with ILMA_LAYOUT: [sign::why_fails [file join $lay pex.txt]]"
+    ilma::expect {[widths $pex] eq $flow_w} "with ILMA_LAYOUT the extraction's widths are not the flow's"
+    ilma::expect {[line $t layout_read] eq [dict get [ilma::layout_print $own [ilma::root ota ota_pex.tcl]] mag]} $t
+    set p1 [tree_print $tree]
+    ilma::expect {$p1 eq $flow_print} "with ILMA_LAYOUT the ac record prints $p1, the flow's $flow_print"
+    # the other layout drawn in the copy's place: its own extraction, its own print
+    copy_layout $other $lay
+    exec tclsh [file join $tree ota signoff.tcl] pex >@ stdout 2>@ stderr
+    set w2 [widths $pex]
+    ilma::expect {$w2 ne $flow_w && "w=3.72u" in $w2 && "w=3.72u" ni $flow_w} "the other layout's extraction: [lsort -unique $w2]"
+    set p2 [tree_print $tree]
+    ilma::expect {$p2 ne $flow_print} "the other layout's ac record prints as the flow's ($p2)"
+    # the flow's layout back, the other's extraction left: no bench runs on it, and a
+    # record made on it before still prints as the other's
+    copy_layout $own $lay
+    set d [glob -type d [file join $tree build run deck_*ac_tt_pex]]
+    set p3 [ilma::deck_print $d [ota::pex_print_files $d [ilma::slurp [file join $d deck.cir]] [ilma::slurp $pex] [ota::hold_of ac]] $tree]
+    ilma::expect {$p3 eq $p2} "the other layout's ac deck prints $p3 over the flow's .mag files, $p2 before"
+    set rc [catch {tree_print $tree} msg]
+    ilma::expect {$rc && [string match "*extracted from another layout than the one in build/ota*" $msg] && [llength [split [string trim $msg] \n]] <= 2} "a bench on the other layout's extraction: $msg"
+}
+ilma::test "extraction case: a copy of ota_pex.tcl that reads another layout folder fails the sign-off's pex gate" {
+    ilma::kit
+    product {build ota pex_cap.txt}
+    set other [ilma::root build plant missize build ota]
+    if {![file exists [file join $other ota.mag]]} { error "missing build/plant/missize/build/ota/ota.mag (run make ota-faults)" }
+    set f [pex_case otherlayout {^(\s*set lay) \[ilma::root build ota\]$} "\\1 {$other}"]
+    set t [ilma::slurp $f]
+    set w [sign::why_fails $f]
+    ilma::expect {[line $t pex] eq "fail" && [string match "*another layout*" $w]} "the gate said: '$w'"
+    ilma::expect {[line $t layout_read] ne [line $t layout_drawn]} $t
+}
+# ota_pex.tcl's two settings name where its scratch files and netlist go, never what it
+# extracts; a scratch folder it would empty, or a netlist it would write, outside build/run
+# and build/ (a source, the layout folder, the repository) is refused before anything.
+ilma::test "extraction: a scratch folder outside build/run or a netlist outside build/ is refused, one line, nothing touched" {
+    ilma::kit
+    set d [ilma::rundir pex_env_test]
+    set keep [ilma::write [file join [ilma::root build] pex_env_keep ota.mag] "magic\n"]
+    foreach {k v} [list ILMA_RUN [file dirname $keep] ILMA_RUN [ilma::root build ota] ILMA_RUN [ilma::root] ILMA_PEX [ilma::root ota ota.sch]] {
+        set before [file mtime [ilma::root ota ota.sch]]
+        set code [sign::magic [ilma::root ota ota_pex.tcl] [file join $d magic.log] [list $k $v]]
+        set log [ilma::slurp [file join $d magic.log]]
+        ilma::expect {$code == 1 && [regexp -line "^ota_pex.tcl: $k=\\S+: the (scratch folder|netlist) must" $log]} "$k=$v: exit $code, log: [string range $log end-400 end]"
+        ilma::expect {[file exists $keep] && [file exists [ilma::root build ota ota.mag]] && [file mtime [ilma::root ota ota.sch]] == $before} "$k=$v touched a file"
+    }
+    file delete -force [file dirname $keep]
+}
 ilma::test "layout: picture under 300 kB" {
     ilma::kit
     set png [ilma::root ota ota_layout.png]
@@ -468,6 +552,11 @@ foreach {name step spoilfile spoil} {
     "ota_bias's ring failed, the summary pass" ring ring.txt {regsub -line {^ring_ota_bias pass$} $t "ring_ota_bias fail"}
     "the ring check's self test failed alone"  ring ring.txt {regsub -line {^selftest pass$} $t "selftest fail"}
     "an extraction without its operating point" pex pex.txt {regsub -line {^pex_op ok$} $t "pex_op fail"}
+    "an extraction of another layout than the one drawn" pex pex.txt {
+        regexp -line {^layout_read (\S+)$} $t -> h
+        set h2 [string replace $h end end [expr {[string index $h end] eq "0" ? "1" : "0"}]]
+        string map [list "layout_read $h" "layout_read $h2"] $t}
+    "an extraction that names no layout it read" pex pex.txt {regsub -line {^layout_read .*\n} $t ""}
 } {
     ilma::test "sign-off gate: $name fails, naming that file alone" {
         ilma::kit

@@ -229,11 +229,12 @@ foreach c $corners {
         ilma::expect {abs([dict get $r vocm_meas] - 1.65) < 0.02} "output common mode [dict get $r vocm_meas]"
     }
 }
+# both views whatever the rows say: a row that dropped one would drop its records too
 ilma::test "ota rows: gain and phase margin recorded at every corner on both views" {
     ilma::spec::load
     foreach row {ota_gain ota_pm} {
         foreach c [dict get [ilma::spec::row $row] corners] {
-            foreach v [dict get [ilma::spec::row $row] views] {
+            foreach v {sch pex} {
                 set f [file join [ilma::spec::measdir] $row@$c@$v.txt]
                 ilma::expect {[file exists $f]} "no record of $row at $c/$v"
             }

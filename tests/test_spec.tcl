@@ -248,16 +248,71 @@ ilma::test spec_deck_pair_check_catches_a_wrong_section {
 }
 
 # Area is geometry: one figure at tt. Every other binding row is held at typical and at
-# both extremes, as the brief's CI paragraph asks.
-ilma::test spec_binding_rows_at_typical_and_two_extremes {
+# both extremes, as the brief's CI paragraph asks. And every binding row is judged on
+# the extraction (pex): the brief lays out the whole modulator, the OTA in it, and each
+# layout "meets its figures after parasitic extraction", so no binding row of either
+# block may leave that view (a row that kept its schematic figure alone would pass CI
+# with the layout's never judged). The problems of the table loaded, one "ROW: what" each.
+proc binding_problems {} {
+    set out {}
     foreach id [ilma::spec::rows] {
         set r [ilma::spec::row $id]
         if {[dict get $r kind] ne "binding"} continue
-        ilma::expect {"tt" in [dict get $r corners]} "$id not at tt"
+        if {"tt" ni [dict get $r corners]} { lappend out "$id: not at tt (corners [dict get $r corners])" }
+        if {"pex" ni [dict get $r views]} { lappend out "$id: not judged on the extraction, view pex (views [dict get $r views])" }
         if {$id eq "area"} continue
         set mos {}
         foreach c [dict get $r corners] { lappend mos [dict get [ilma::spec::corner $c] mos] }
-        ilma::expect {"mos_ss" in $mos && "mos_ff" in $mos} "$id corners [dict get $r corners]"
+        foreach m {mos_ss mos_ff} {
+            if {$m ni $mos} { lappend out "$id: no $m corner (corners [dict get $r corners])" }
+        }
+    }
+    return $out
+}
+ilma::test spec_binding_rows_at_typical_and_two_extremes {
+    ilma::spec::load
+    set p [binding_problems]
+    ilma::expect {![llength $p]} [join $p "; "]
+}
+# A copy of spec/spec.tcl with one field of one row replaced, loaded; the problems found.
+proc row_planted {name id field value} {
+    set t [ilma::slurp [ilma::root spec spec.tcl]]
+    if {![regexp -indices [string map [list @ID@ $id] {\nrow @ID@ \{}] $t at]} { error "spec/spec.tcl: no row $id" }
+    set from [lindex $at 1]
+    if {![regexp -indices -start $from [string map [list @F@ $field] {\m@F@ \{[^\}]*\}}] $t whole]} { error "row $id: no $field" }
+    set t [string replace $t {*}$whole "$field {$value}"]
+    set f [ilma::write [file join $::work spec_$name.tcl] $t]
+    ilma::spec::load $f
+    set p [binding_problems]
+    ilma::spec::load
+    return $p
+}
+# The case c-spec-views (../shared/cases/c-spec-views): ota_pm with views {sch}; and each
+# binding row in turn alone without pex, or without an extreme corner, the others as
+# committed: that row alone is named, with the view or corner it lost.
+ilma::test "c-spec-views: ota_pm judged on the schematic only fails, naming the row and the view" {
+    set p [row_planted c_spec_views ota_pm views sch]
+    ilma::expect {[llength $p] == 1 && [string match "ota_pm: not judged on the extraction, view pex *" [lindex $p 0]]} "problems: $p"
+}
+ilma::spec::load
+foreach id [ilma::spec::rows] {
+    set r [ilma::spec::row $id]
+    if {[dict get $r kind] ne "binding"} continue
+    # without pex, the row's other views, or the schematic where pex was its only one
+    set others [lsearch -all -inline -not [dict get $r views] pex]
+    if {![llength $others]} { set others sch }
+    ilma::test "spec binding rows: $id alone without the extraction view is named" {
+        set p [row_planted nopex_$id $id views $others]
+        ilma::expect {[llength $p] == 1 && [string match "$id: not judged on the extraction, view pex *" [lindex $p 0]]} "problems: $p"
+    }
+    if {$id eq "area"} continue
+    foreach {drop m} {ss_hot mos_ss ff_cold mos_ff tt tt} {
+        set rest [lsearch -all -inline -not [dict get $r corners] $drop]
+        ilma::test "spec binding rows: $id alone without $drop is named" {
+            set p [row_planted no_${m}_$id $id corners $rest]
+            set want [expr {$m eq "tt" ? "$id: not at tt *" : "$id: no $m corner *"}]
+            ilma::expect {[llength $p] == 1 && [string match $want [lindex $p 0]]} "problems: $p"
+        }
     }
 }
 

@@ -19,7 +19,9 @@
 #                          record is a run of the transistor view (loop/beh_run.tcl -view
 #                          sch: run.txt, bits.txt) long enough for its spectrum; a run
 #                          shorter than its FFT (the states' 64 cycles, a benchmark's)
-#                          takes no spectrum and is no record
+#                          takes no spectrum and is no record. Every run folder under
+#                          DIR (run.txt or bits.txt) must read: one that cannot fails
+#                          the evidence, named
 # A stand-in: an instance, in any committed schematic but the behavioural view's own, of
 # a symbol the checklist names as standing in for a brief cell (an ideal comparator or
 # clock generator in a transistor-level bench, say).
@@ -184,7 +186,10 @@ proc ilma::brief::Missing {e tests} {
         }
         records {
             lassign $e - dir min
-            set recs [Records [ilma::root $dir]]
+            lassign [Records [ilma::root $dir]] recs bad
+            if {[llength $bad]} {
+                return "[llength $bad] run folder[expr {[llength $bad] == 1 ? "" : "s"}] under $dir that cannot be read as a record: [join $bad {; }]"
+            }
             if {![llength $recs]} { return "no transistor record under $dir" }
             set short {}
             foreach r $recs {
@@ -204,23 +209,45 @@ proc ilma::brief::Missing {e tests} {
     return ""
 }
 
-# The transistor records under a folder: {folder points cycles bits} each, in folder
-# order. points and cycles are what the run asked for (run.txt), bits what it wrote.
+# The runs under a folder, each a folder holding run.txt or bits.txt (the loop's and
+# modulator's runners write both): {records unreadable}. records: the transistor
+# records, {folder points cycles bits} each in folder order, points and cycles what the
+# run asked for (run.txt), bits what it wrote. A run of another view (beh, the Tcl
+# loop's tcl) or one shorter than its FFT (cycles under points: the states' 64 cycles)
+# is no record. unreadable: each run that cannot be told apart, "folder: why" (bits.txt
+# without run.txt, a run.txt that does not parse or names no view, a transistor run
+# whose points or cycles are not a count): never a record taken as long enough.
 proc ilma::brief::Records {root} {
-    if {![file isdirectory $root]} { return {} }
+    if {![file isdirectory $root]} { return {{} {}} }
+    set dirs {}
+    foreach f [split [string trim [exec find $root ( -name run.txt -o -name bits.txt ) -type f]] \n] {
+        if {$f ne ""} { lappend dirs [file dirname $f] }
+    }
     set out {}
-    foreach f [lsort [split [string trim [exec find $root -name run.txt -type f]] \n]] {
-        if {$f eq ""} continue
-        set d [file dirname $f]
-        if {[catch {ilma::results $f} r] || ![dict exists $r view] || [dict get $r view] ne "sch"} continue
-        if {![dict exists $r n] || ![dict exists $r cycles]} continue
+    set bad {}
+    foreach d [lsort -unique $dirs] {
+        set rel [string range $d [string length [ilma::root]]+1 end]
+        if {$rel eq ""} { set rel $d }
+        if {![file exists $d/run.txt]} { lappend bad "$rel: bits.txt without run.txt"; continue }
+        if {[catch {ilma::results $d/run.txt} r]} { lappend bad "$rel: run.txt does not parse"; continue }
+        if {![dict exists $r view]} { lappend bad "$rel: run.txt names no view"; continue }
+        if {[dict get $r view] ne "sch"} continue
+        set why {}
+        foreach k {n cycles} {
+            if {![dict exists $r $k]} {
+                lappend why "no $k"
+            } elseif {![string is integer -strict [dict get $r $k]] || [dict get $r $k] < 1} {
+                lappend why "$k '[dict get $r $k]' is not a count"
+            }
+        }
+        if {[llength $why]} { lappend bad "$rel: run.txt [join $why {, }]"; continue }
         set n [dict get $r n]; set cycles [dict get $r cycles]
-        if {![string is integer -strict $n] || ![string is integer -strict $cycles] || $cycles < $n} continue
+        if {$cycles < $n} continue
         set bits 0
         if {[file exists $d/bits.txt]} { set bits [llength [split [string trim [ilma::slurp $d/bits.txt]] \n]] }
         lappend out [list $d $n $cycles $bits]
     }
-    return $out
+    list $out $bad
 }
 
 # Items whose evidence does not hold, in checklist order: {id why} (the first reason).

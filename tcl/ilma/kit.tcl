@@ -48,9 +48,13 @@ proc ilma::kit {args} {
 
 # A script's top level: a mistake or a failure becomes one message on stderr, never a
 # Tcl stack trace. Exit 2 for nokit (the test runner's NOKIT), 1 for anything else.
+# The kit is held first, whatever the script goes on to read: every script of ILMA is
+# about this kit's circuit (a sizing from its tables, a not-met list of its figures), so
+# none runs under another kit's name, even one that would reach the kit only later or
+# never (tests/test_kit.tcl runs each script under PDK=nokit).
 #   ilma::main char.tcl { ... }
 proc ilma::main {name body} {
-    if {[catch {uplevel #0 $body} msg]} {
+    if {[catch {ilma::kit; uplevel #0 $body} msg]} {
         # nokit is about the machine, not the script: it leads the line for the runner
         if {[string match nokit* $msg]} { puts stderr $msg; exit 2 }
         puts stderr "$name: $msg"

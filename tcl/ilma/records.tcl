@@ -14,6 +14,11 @@
 # model, parameter, netlist, stimulus or noise sample that moves makes it stale. The one
 # input taken in place of what is simulated is Magic's RC extraction, whose text is not
 # the same twice from one layout (ota/ota_bench.tcl prints the layout it read instead).
+#   ilma::layout_print DIR SCRIPT -> {mag SHA pex SHA}: the layout in DIR (its cells'
+#       .mag files less their timestamps) and the extraction script (less its comment
+#       and blank lines); ota/ota_pex.tcl
+#       writes it into the netlist it makes, so that a record on an extraction names
+#       the layout that extraction read, not whatever build/ holds when it is printed
 #   ilma::deck_print DIR FILES ?TOP?  -> 16 hex digits of SHA-256 over the files' canonical
 #       text: comment lines (*) and blank lines left out, the repository's and the
 #       kit's folders as <root> and <pdk>, every number to 12 significant digits (a
@@ -65,6 +70,20 @@ proc ilma::Canon_file {file {top {}}} {
     }
     dict set canon $key $out
     return $out
+}
+
+proc ilma::layout_print {dir script} {
+    set mags [lsort [glob -nocomplain -directory $dir -type f *.mag]]
+    if {![llength $mags]} { error "layout_print: no .mag file in $dir" }
+    set mag ""
+    foreach f $mags {
+        append mag "== [file tail $f]\n" [regsub -all -line {^timestamp .*$} [slurp $f] ""]
+    }
+    # the script without its comment and blank lines: a comment changes no extraction
+    set code [join [lmap l [split [slurp $script] \n] {
+        expr {[regexp {^\s*(#|$)} $l] ? [continue] : [string trimright $l]}
+    }] \n]
+    list mag [Sha $mag] pex [Sha $code]
 }
 
 # top: the repository the run folder belongs to (default this one; a record made in

@@ -49,7 +49,12 @@ flow's bench records.
 and the test runner, after the last test, names any that changed; a datasheet from anything short of a complete `make`
 goes to `build/ota/ota_datasheet.md`, so the committed one always shows the full form.
 `PDK=ihp-sg13g2` is exported by the Makefile; a script run against any other kit (the
-machine says `sky130A`) stops with one line starting `nokit` and exit code 2, and a test
+machine says `sky130A`) stops with one line starting `nokit` and exit code 2, before it
+reads or writes anything: every Tcl script, in tclsh or in Magic, enters through
+`ilma::main`, which holds the kit first (tests/test_kit.tcl runs each of them under
+`PDK=nokit`, and holds that no committed file changed). The Python helpers
+(`loop/spectrum.py`, `loop/psd.py`, `ota/pex_cap.py`, `ota/ring_check.py`) read no kit
+setting: they work on the files a Tcl script, which has held the kit, names. A test
 run against it reports `NOKIT`, the only result that is neither pass nor fail, and only
 while `PDK` names no kit of ours: with `PDK=ihp-sg13g2` the kit must be there, and a
 `nokit` (a `PDK_ROOT` without the kit, say) fails the test with the same one line. A test
@@ -74,7 +79,8 @@ line on stderr, naming the valid names or the file, line and column, and exit co
   Monte Carlo count, the 65536-cycle sweep, the 16384-point records). Each ends with "The
   run these figures come from": every record `make` runs for it, with the fingerprint of
   what that record simulated (its deck and netlist, the model files it loaded, its noise
-  samples; `tcl/ilma/records.tcl`). `make test` rebuilds each fingerprint from the
+  samples; on the extraction, the layout and script it names as made from;
+  `tcl/ilma/records.tcl`). `make test` rebuilds each fingerprint from the
   committed sources without simulating (the runners' deck-only modes) and fails on a
   page that a moved model, parameter, netlist, stimulus or noise sample has left stale;
   then `make` must write it again.
@@ -176,6 +182,12 @@ phases, cap_cmim and hv switches).
    `build/ota/pex.txt` fails. tests/test_layout.tcl runs the case c-pex-caps (the script
    copied with `ext2spice cthresh 5`, 41 of 208 capacitors kept) and the extraction
    before the mend through the same step; both must fail, the flow's own pass.
+   The extraction reads the layout the flow drew, `build/ota`, and no setting chooses
+   another; the netlist's first line names the layout it read and the script that read
+   it (`* layout_print mag SHA pex SHA`), the sign-off fails an extraction whose layout
+   is not the one drawn, and a bench record on the extraction is fingerprinted by that
+   line, so a page made on another layout's extraction, or on one left from an older
+   layout, does not pass as current (case `c-env-layout` in tests/test_layout.tcl).
 6. `ota/ota_datasheet.tcl` writes `ota/ota_datasheet.md` with its plots (`ota/plots/`)
    from the results: the figures before and after extraction at each corner, their
    independent checks, the targets, Monte Carlo, the layout and the planted faults. It
@@ -281,6 +293,14 @@ states has a planted case in which one item alone is just past (tests/test_spec.
 one row at one corner and view; test_layout.tcl: one cell's DRC, LVS, ring, one deck not
 run, one subckt's port order; test_devices:
 one table point; test_ota: one corner of a fault, one device's saturation, one phase end).
+Every least, greatest or worst value that a gate judges or a page, result or table
+reports is held where it is picked, not only as a procedure: tests/test_extremes.tcl
+gives each calling procedure (a bench's reading, a sizing's report, a datasheet's
+section, the not-met list) unequal inputs with the extreme first and then last, and
+tests/test_datasheet.tcl writes the OTA datasheet from copies of the results with its
+phase margins, CMFB offsets, check differences and noise shares planted unequal, in
+both orders, and reads each figure back (case `c-least-pm`: the greatest phase margin
+reported as the least fails).
 
 ## The specification, the not-met list and a release
 
@@ -291,6 +311,13 @@ one table point; test_ota: one corner of a fault, one device's saturation, one p
   `rev 1`, `decision tightened` and its reason. tests/test_spec.tcl holds the table
   against the brief itself (`../shared/references/brief.txt`, or its verbatim copy
   `tests/fixtures/brief.txt`), never a typed copy.
+- Every binding row is judged at tt and at a slow and a fast extreme (area, geometry, at
+  tt alone) and on the extraction, view `pex`: the brief lays out the whole modulator,
+  the OTA in it, and each layout must meet its figures after extraction. The OTA's rows
+  are judged on the schematic too; the modulator's current (`i_analog`) is measured on
+  the schematic and stands in the not-met list until the modulator's extraction exists.
+  tests/test_spec.tcl holds every binding row's corners and views against this rule and
+  names a row that loses one (case `c-spec-views`: `ota_pm` on `sch` alone).
 - A row that analysis and three recorded attempts show out of reach names their committed
   short reports (`attempts {...}`, each with a line `figure: VALUE UNIT` on the failing
   side); it stays in the not-met list, printed with its best figure, and it is the only
@@ -301,7 +328,10 @@ one table point; test_ota: one corner of a fault, one device's saturation, one p
   figure the checker holds, test cases of the run that passed, or the transistor records
   the run made, each one's length read from its own `run.txt` and `bits.txt`; never a
   flag: `acc_records` stands in the list while any record of the run is shorter than
-  4096 points, which in CI are the agreement's and the Ci1 fault's 2048), and
+  4096 points, which in CI are the agreement's and the Ci1 fault's 2048, and while any
+  run folder cannot be read: `bits.txt` without `run.txt`, a `run.txt` that does not
+  parse or names no view, a transistor run whose `n` or `cycles` is not a count; case
+  `c-records-skip` in tests/test_brief.tcl), and
   every instance of a behavioural symbol standing in for a brief cell in a committed
   schematic outside the behavioural view. `spec/check.tcl -release` refuses a release
   while it holds anything but rows out of reach; from the first release the same fails CI.

@@ -270,9 +270,9 @@ Extracted layout (Magic, R and C):
 | 1/f corner (kHz) | density^2 twice the floor's | 31.6 | 28.2 | 35.5 | 39.8 | 25.1 | 31.6 | 31.6 | 
 | *common-mode feedback* | | | | | | | | |
 | output common mode, DC hold (V) | small-signal benches | 1.6513 | 1.6512 | 1.6513 | 1.6512 | 1.6514 | 1.6512 | 1.6514 | 
-| output common mode, clocked steady state (V) | check of the hold | 1.6698 | 1.6685 | 1.6715 | 1.6683 | 1.6711 | 1.6695 | 1.6700 | 
-| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 21.9 | 20.3 | 24.1 | 20.1 | 23.6 | 21.4 | 22.2 | 
-| CM error at the last phase end (mV) |  | 17.6 | 16.6 | 19.1 | 16.5 | 18.6 | 17.5 | 17.8 | 
+| output common mode, clocked steady state (V) | check of the hold | 1.6697 | 1.6683 | 1.6713 | 1.6683 | 1.6711 | 1.6695 | 1.6699 | 
+| CM error after settling, largest of the last 4 phase ends (mV) | target cm_err_max | 21.8 | 20.1 | 23.7 | 20.1 | 23.6 | 21.5 | 22.1 | 
+| CM error at the last phase end (mV) |  | 17.6 | 16.5 | 19.0 | 16.6 | 18.5 | 17.5 | 17.7 | 
 | cycles to settle inside cm_err_max (from a cm_kick start) | target cm_settle_max | 15.0 | 14.0 | 15.0 | 14.0 | 15.0 | 14.0 | 15.0 | 
 
 The CMFB loop probe breaks the net between two cells and runs on the schematic only; the clocked CMFB bench runs on both views.
@@ -324,13 +324,13 @@ Share of the band's noise power by device (tt, schematic; devices of at least 1 
 |  | <= 50 mV | ff_hot/sch | 9.733 mV | met |
 |  | <= 50 mV | sf/sch | 7.74 mV | met |
 |  | <= 50 mV | fs/sch | 9.756 mV | met |
-|  | <= 50 mV | tt/pex | 21.87 mV | met |
-|  | <= 50 mV | ss_hot/pex | 20.3 mV | met |
-|  | <= 50 mV | ff_cold/pex | 24.06 mV | met |
-|  | <= 50 mV | ss_cold/pex | 20.11 mV | met |
-|  | <= 50 mV | ff_hot/pex | 23.62 mV | met |
-|  | <= 50 mV | sf/pex | 21.41 mV | met |
-|  | <= 50 mV | fs/pex | 22.22 mV | met |
+|  | <= 50 mV | tt/pex | 21.79 mV | met |
+|  | <= 50 mV | ss_hot/pex | 20.14 mV | met |
+|  | <= 50 mV | ff_cold/pex | 23.73 mV | met |
+|  | <= 50 mV | ss_cold/pex | 20.09 mV | met |
+|  | <= 50 mV | ff_hot/pex | 23.59 mV | met |
+|  | <= 50 mV | sf/pex | 21.47 mV | met |
+|  | <= 50 mV | fs/pex | 22.12 mV | met |
 | `cm_settle_max`: cycles within which the error must enter cm_err_max | <= 20 cycles | tt/sch | 14 cycles | met |
 |  | <= 20 cycles | ss_hot/sch | 14 cycles | met |
 |  | <= 20 cycles | ff_cold/sch | 14 cycles | met |
@@ -394,7 +394,7 @@ Each figure against a second simulation that measures the same thing another way
 | ugf (ac) | ugf_lg (loop) | 25.0 % | 18.03 % (ff_cold/sch) | yes (14) | unity-gain frequency against the loop gain's crossover (lower by the input pair's share of the load, about a fifth; a factor of 2 is 50 %) |
 | ivdd (ac) | itran (tran) | 1.0 % | 0.00 % (ff_cold/pex) | yes (14) | supply current at the operating point against a transient average |
 | vn_band (noise) | vn_band_cl (loop) | 3.0 % | 0.61 % (ss_hot/pex) | yes (14) | noise in 20 Hz..10 kHz: the open-loop bench's input-referred total against the output noise in unity feedback, the loop bench's own .noise run of another circuit (in band its gain A/(1+A) is 1 within 1/A; 0.6 % apart measured); a factor of 2, or a density taken for its square, is far past 3 % |
-| vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.0203 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
+| vocm_meas (ac) | cm_hold_state (cmfb) | 0.05 | 0.02 (ff_cold/pex) | yes (14) | output common mode: the small-signal benches' DC hold against the clocked CMFB's steady state (its last four phase ends); they differ by the CMFB's own offset from charge injection (5..25 mV), which the CMFB bench bounds by cm_err_max, 50 mV; a hold off by the kick (0.3 V) or of the wrong sign is far past it |
 
 ## Monte Carlo (mismatch sections, tt, schematic, fixed seed)
 
@@ -467,7 +467,7 @@ The schematic faults' values: lcas the least gain over the swing (dB) against th
 
 **Noise of the fold sinks.** The sinks M3/M4 run in weak inversion (gm/ID 26.7 at tt in the operating point), as wide as their current allows at twice the kit's minimum length: the length keeps their output resistance low enough that a cascode cut to the minimum fails the gain row, the width lowers their 1/f noise and offset; their noise current reaches the input multiplied by gm3/gm1 = 8.0 against the input pair's own, so they carry 75 % of the band's noise power at tt. The white floor is 71.2 nV/rtHz against the sizing's hand figure of 65.5 nV/rtHz, in which the sinks' thermal noise comes first. The 1/f corner, 31.6 kHz, lies above the 10 kHz band: the band's 33.0 uVrms is mostly 1/f noise, which only chopping or larger devices would lower.
 
-**Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +18.3..+21.5 mV (pex), the largest +21.5 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
+**Charge injection of the CMFB's switches.** The clocked CMFB holds the output common mode off vocm by +5.3..+8.0 mV (sch), +18.3..+21.3 mV (pex), the largest +21.3 mV at ff_cold/pex: the charge its minimum switches inject at each phase end, which the small-signal benches' DC hold does not have. It stays inside cm_err_max (50 mV) and is taken from the outputs' headroom.
 
 **Phase margin after extraction.** The least phase margin, 65.2 deg at ff_cold/pex into the loop's smallest load, is 5.2 deg above the ota_pm row: the extraction's wiring adds capacitance at the folding nodes and lowers the non-dominant pole; a larger load only raises the margin.
 
@@ -477,7 +477,7 @@ The schematic faults' values: lcas the least gain over the swing (dB) against th
 
 The benches' figures above come from these runs of `ota/ota_bench.tcl`, which `make` runs (`ota-sim` and `ota-pexsim` of `ota/ota.mk`, the full form: every corner, Monte Carlo and PSRR at 300 runs) and `make ota-datasheet` reads; CI runs the short form only. Each record's fingerprint is that of what it simulated: its deck with the netlist (on the extraction, the layout the extraction was made from), the model files it loaded and its noise samples (`ilma::deck_print`: comments and folder prefixes left out, numbers to 12 digits). A test rebuilds every fingerprint from the committed sources without simulating (the runner's deck-only mode) and fails when one differs or when `make` would run other records: then this page is stale and its command must run again.
 
-All records together: `b81fcba1eb2fa7ff`.
+All records together: `88435d663f697a4e`.
 
 <details><summary>the 121 records</summary>
 
@@ -548,61 +548,61 @@ All records together: `b81fcba1eb2fa7ff`.
 | `cmloop_fs_sch` | `cmloop_fs_sch` | `4e2544ce80174575` |
 | `mc tt sch 300` | `mc tt sch 300` | `16875dcda2e8c8cb` |
 | `psrr tt sch 300` | `psrr tt sch 300` | `484cbf0987ac72af` |
-| `ac_tt_pex` | `ac_tt_pex` | `f82a4a61dcea5d9f` |
-| `dc_tt_pex` | `dc_tt_pex` | `67edf1f576db621d` |
-| `loop_tt_pex` | `loop_tt_pex` | `1e675e8dba7a0ff3` |
-| `tran_tt_pex` | `tran_tt_pex` | `6e0482e787af1fd9` |
-| `swing_tt_pex` | `swing_tt_pex` | `1d4518eb96926e84` |
-| `slew_tt_pex` | `slew_tt_pex` | `69e9fd2ba5b155c7` |
-| `noise_tt_pex` | `noise_tt_pex` | `cfccd3df4328aeed` |
-| `cmfb_tt_pex` | `cmfb_tt_pex` | `760b188e7fcc484f` |
-| `ac_ss_hot_pex` | `ac_ss_hot_pex` | `ecc9adf3980cd5ae` |
-| `dc_ss_hot_pex` | `dc_ss_hot_pex` | `c909c7504fc6730c` |
-| `loop_ss_hot_pex` | `loop_ss_hot_pex` | `5274c4f89ede52be` |
-| `tran_ss_hot_pex` | `tran_ss_hot_pex` | `06ca155c27f20a25` |
-| `swing_ss_hot_pex` | `swing_ss_hot_pex` | `2618ebbc15a8f15c` |
-| `slew_ss_hot_pex` | `slew_ss_hot_pex` | `759baf7c14666157` |
-| `noise_ss_hot_pex` | `noise_ss_hot_pex` | `03909b243b44034d` |
-| `cmfb_ss_hot_pex` | `cmfb_ss_hot_pex` | `952840dced3ab3b9` |
-| `ac_ff_cold_pex` | `ac_ff_cold_pex` | `ea5e17fb7c5bfe8c` |
-| `dc_ff_cold_pex` | `dc_ff_cold_pex` | `6958e5b58f33c783` |
-| `loop_ff_cold_pex` | `loop_ff_cold_pex` | `0886bb9c7c6cd269` |
-| `tran_ff_cold_pex` | `tran_ff_cold_pex` | `6d986520b2d7b4a8` |
-| `swing_ff_cold_pex` | `swing_ff_cold_pex` | `685f7c4da899a9cc` |
-| `slew_ff_cold_pex` | `slew_ff_cold_pex` | `5859f1c214729484` |
-| `noise_ff_cold_pex` | `noise_ff_cold_pex` | `fbb5cd3adcc5eb1c` |
-| `cmfb_ff_cold_pex` | `cmfb_ff_cold_pex` | `a80e89b0b8677cd3` |
-| `ac_ss_cold_pex` | `ac_ss_cold_pex` | `44db8dd896cfda03` |
-| `dc_ss_cold_pex` | `dc_ss_cold_pex` | `116815cf296d654d` |
-| `loop_ss_cold_pex` | `loop_ss_cold_pex` | `b760694d11add540` |
-| `tran_ss_cold_pex` | `tran_ss_cold_pex` | `acfba92f9dcf1370` |
-| `swing_ss_cold_pex` | `swing_ss_cold_pex` | `65fd5f502753922c` |
-| `slew_ss_cold_pex` | `slew_ss_cold_pex` | `4591b1bb2c442847` |
-| `noise_ss_cold_pex` | `noise_ss_cold_pex` | `9ec0bc75a7b8316c` |
-| `cmfb_ss_cold_pex` | `cmfb_ss_cold_pex` | `5f3a28498409089a` |
-| `ac_ff_hot_pex` | `ac_ff_hot_pex` | `b0be7f846f5b6c9f` |
-| `dc_ff_hot_pex` | `dc_ff_hot_pex` | `ed409548c8af8397` |
-| `loop_ff_hot_pex` | `loop_ff_hot_pex` | `d80e8128bb66c312` |
-| `tran_ff_hot_pex` | `tran_ff_hot_pex` | `d06d7f99080acc8e` |
-| `swing_ff_hot_pex` | `swing_ff_hot_pex` | `78b85c8c42ca7c6a` |
-| `slew_ff_hot_pex` | `slew_ff_hot_pex` | `7e324c745fc7d932` |
-| `noise_ff_hot_pex` | `noise_ff_hot_pex` | `79b9cdad2fdd34e4` |
-| `cmfb_ff_hot_pex` | `cmfb_ff_hot_pex` | `acad7568c9240923` |
-| `ac_sf_pex` | `ac_sf_pex` | `2a254882213274be` |
-| `dc_sf_pex` | `dc_sf_pex` | `9a7fb3c64420fcb8` |
-| `loop_sf_pex` | `loop_sf_pex` | `db9b7ee1c7d7efe6` |
-| `tran_sf_pex` | `tran_sf_pex` | `485c4b5a9fd62910` |
-| `swing_sf_pex` | `swing_sf_pex` | `5cde153d2df404d1` |
-| `slew_sf_pex` | `slew_sf_pex` | `efe6c2e211c4ff91` |
-| `noise_sf_pex` | `noise_sf_pex` | `f07bce60e8d882ab` |
-| `cmfb_sf_pex` | `cmfb_sf_pex` | `fc685921ad59b12d` |
-| `ac_fs_pex` | `ac_fs_pex` | `0e5269d9f5067224` |
-| `dc_fs_pex` | `dc_fs_pex` | `3343dff7eac379f3` |
-| `loop_fs_pex` | `loop_fs_pex` | `672160dcfbf3bd8b` |
-| `tran_fs_pex` | `tran_fs_pex` | `2b4c1aad80907148` |
-| `swing_fs_pex` | `swing_fs_pex` | `09d1f2905404110d` |
-| `slew_fs_pex` | `slew_fs_pex` | `4352eb2b6d0f5377` |
-| `noise_fs_pex` | `noise_fs_pex` | `62fc887f7dfb6c0c` |
-| `cmfb_fs_pex` | `cmfb_fs_pex` | `682ff586ebacd401` |
+| `ac_tt_pex` | `ac_tt_pex` | `f0f2e8d7b93ff6d0` |
+| `dc_tt_pex` | `dc_tt_pex` | `7de208576acf6937` |
+| `loop_tt_pex` | `loop_tt_pex` | `d167738bddad0d69` |
+| `tran_tt_pex` | `tran_tt_pex` | `2d3842579c836f15` |
+| `swing_tt_pex` | `swing_tt_pex` | `b07652dd329795b5` |
+| `slew_tt_pex` | `slew_tt_pex` | `284d5c4263ab5713` |
+| `noise_tt_pex` | `noise_tt_pex` | `102553cebdbaabcb` |
+| `cmfb_tt_pex` | `cmfb_tt_pex` | `e9e8c9a98d58a7e7` |
+| `ac_ss_hot_pex` | `ac_ss_hot_pex` | `82c750b2ce30ccee` |
+| `dc_ss_hot_pex` | `dc_ss_hot_pex` | `b23bc1c92a158835` |
+| `loop_ss_hot_pex` | `loop_ss_hot_pex` | `258c5778a7e37ad4` |
+| `tran_ss_hot_pex` | `tran_ss_hot_pex` | `d1bf229905ccba18` |
+| `swing_ss_hot_pex` | `swing_ss_hot_pex` | `228d1d7c137e23fe` |
+| `slew_ss_hot_pex` | `slew_ss_hot_pex` | `f2d5e65e59c8a321` |
+| `noise_ss_hot_pex` | `noise_ss_hot_pex` | `1556037e8d59ab01` |
+| `cmfb_ss_hot_pex` | `cmfb_ss_hot_pex` | `aec0a40aa6f8c8ca` |
+| `ac_ff_cold_pex` | `ac_ff_cold_pex` | `2192956404ab530e` |
+| `dc_ff_cold_pex` | `dc_ff_cold_pex` | `77c127676809d268` |
+| `loop_ff_cold_pex` | `loop_ff_cold_pex` | `a5442604b76d87f4` |
+| `tran_ff_cold_pex` | `tran_ff_cold_pex` | `97d057034070f461` |
+| `swing_ff_cold_pex` | `swing_ff_cold_pex` | `da8afbaac39f9f73` |
+| `slew_ff_cold_pex` | `slew_ff_cold_pex` | `925f49ea7904adf1` |
+| `noise_ff_cold_pex` | `noise_ff_cold_pex` | `03cb57d19c288bc0` |
+| `cmfb_ff_cold_pex` | `cmfb_ff_cold_pex` | `02cb982f2b184751` |
+| `ac_ss_cold_pex` | `ac_ss_cold_pex` | `b93ea5dfe40a671f` |
+| `dc_ss_cold_pex` | `dc_ss_cold_pex` | `81f44cb71bb7ac14` |
+| `loop_ss_cold_pex` | `loop_ss_cold_pex` | `46743789f79bd8b3` |
+| `tran_ss_cold_pex` | `tran_ss_cold_pex` | `0462b134224e9b00` |
+| `swing_ss_cold_pex` | `swing_ss_cold_pex` | `57568f40298695b9` |
+| `slew_ss_cold_pex` | `slew_ss_cold_pex` | `87594537f8f0df40` |
+| `noise_ss_cold_pex` | `noise_ss_cold_pex` | `74545544a701dfee` |
+| `cmfb_ss_cold_pex` | `cmfb_ss_cold_pex` | `99aed30efbb9dcfe` |
+| `ac_ff_hot_pex` | `ac_ff_hot_pex` | `8fb52781389d16e6` |
+| `dc_ff_hot_pex` | `dc_ff_hot_pex` | `33b80ba93881b5b9` |
+| `loop_ff_hot_pex` | `loop_ff_hot_pex` | `7e63f7c540de9ab8` |
+| `tran_ff_hot_pex` | `tran_ff_hot_pex` | `75ade09f6d3f7998` |
+| `swing_ff_hot_pex` | `swing_ff_hot_pex` | `c593f019eb7a8c68` |
+| `slew_ff_hot_pex` | `slew_ff_hot_pex` | `3eecdb7822903d56` |
+| `noise_ff_hot_pex` | `noise_ff_hot_pex` | `3b378360b80dd352` |
+| `cmfb_ff_hot_pex` | `cmfb_ff_hot_pex` | `3b5c90b36057df46` |
+| `ac_sf_pex` | `ac_sf_pex` | `cc722f52e32374c7` |
+| `dc_sf_pex` | `dc_sf_pex` | `31a6deacd3ba9222` |
+| `loop_sf_pex` | `loop_sf_pex` | `7a10d45563fc768c` |
+| `tran_sf_pex` | `tran_sf_pex` | `ff14dcd4ece4848e` |
+| `swing_sf_pex` | `swing_sf_pex` | `06ef44d4ff7a731b` |
+| `slew_sf_pex` | `slew_sf_pex` | `246d8cde91c2d08e` |
+| `noise_sf_pex` | `noise_sf_pex` | `8c4adef943f7c998` |
+| `cmfb_sf_pex` | `cmfb_sf_pex` | `1bc0eadf143f5532` |
+| `ac_fs_pex` | `ac_fs_pex` | `490b725345d28ef7` |
+| `dc_fs_pex` | `dc_fs_pex` | `cb53460c204aded1` |
+| `loop_fs_pex` | `loop_fs_pex` | `bc46269eef8cd098` |
+| `tran_fs_pex` | `tran_fs_pex` | `39233dc228c90d32` |
+| `swing_fs_pex` | `swing_fs_pex` | `1a49c85699d18bea` |
+| `slew_fs_pex` | `slew_fs_pex` | `88199da7fadaa06e` |
+| `noise_fs_pex` | `noise_fs_pex` | `b693b8fda91883ff` |
+| `cmfb_fs_pex` | `cmfb_fs_pex` | `9028b6bf8f8e68dc` |
 
 </details>
