@@ -105,8 +105,7 @@ ilma::main ota_bench.tcl {
         }
         set praw [ilma::slurp $pex]
         # only an extraction of the layout drawn in build/ota is this design's pex view
-        set drawn [dict get [ilma::layout_print [ilma::root build ota] [ilma::root ota ota_pex.tcl]] mag]
-        if {[dict get [ota::pex_made_from $praw] mag] ne $drawn} {
+        if {[dict get [ota::pex_made_from $praw] mag] ne [ota::drawn_mag]} {
             error "$pex was extracted from another layout than the one in build/ota: run make ota-pex"
         }
         if {[regexp -line {^\.subckt\s+ota_pexcore\s} $praw]} { set inner xxota.xcore }

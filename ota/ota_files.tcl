@@ -147,6 +147,12 @@ proc ota::pex_print_files {dir deck raw hold} {
     return {print.cir .spiceinit layout.txt}
 }
 
+# The print of the layout the flow drew (build/ota's cells), which an extraction of this
+# design must name as the one it read.
+proc ota::drawn_mag {} {
+    dict get [ilma::layout_print [ilma::root build ota] [ilma::root ota ota_pex.tcl]] mag
+}
+
 # What an extraction's text says it was made from: {mag SHA pex SHA} (ilma::layout_print),
 # an error when its first line does not say it.
 proc ota::pex_made_from {raw} {

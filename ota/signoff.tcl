@@ -672,7 +672,7 @@ proc sign::pex {args} {
     }
     # the layout the extraction read (its first line) against the one the flow drew and
     # signed off in build/ota: an extraction of any other is no extraction of this design
-    set drawn [dict get [ilma::layout_print [ilma::root build ota] ${-script}] mag]
+    set drawn [ota::drawn_mag]
     if {[catch {dict get [ota::pex_made_from $txt] mag} read]} { set read none }
     lappend lines "layout_read $read" "layout_drawn $drawn"
     set laysame [expr {$read eq $drawn}]
@@ -764,8 +764,8 @@ proc sign::png {gds png} {
 # DRC a count of 0, the word pass, every deck of drc_decks run and no reason line; LVS
 # match with no reason line; the ring check pass overall, for each cell it names, with
 # no ring open, and its self test; the extraction pass with an operating point, made from
-# the layout drawn in build/ota (not another), and its capacitance within sign::cap_limits of the layout's estimate, total and every net; a
-# fault caught.
+# the layout drawn in build/ota (not another), and its capacitance within
+# sign::cap_limits of the layout's estimate, total and every net; a fault caught.
 proc sign::why_fails {f} {
     if {![file exists $f]} { return "missing" }
     set t [ilma::slurp $f]

@@ -158,6 +158,12 @@ proc param {name} {
     foreach r [ota::params] { if {[dict get $r name] eq $name} { return [dict get $r value] } }
     error "ota/ota_params.csv: no $name"
 }
+# the core's devices by role, as the sheet groups its noise shares: role {m1 m2} ...
+proc noise_roles {} {
+    set byrole [dict create]
+    foreach r [ota::cell_rows ota_core] { dict lappend byrole [dict get $r role] [string tolower [dict get $r dev]] }
+    return $byrole
+}
 # made-up unequal figures, one per place; the second order reverses them
 proc pick {order l n} {
     set l [lrange $l 0 [expr {$n - 1}]]
@@ -204,8 +210,7 @@ proc extremes_sheet {order {tree {}}} {
     # the noise shares at the first corner, schematic: each role its own share of the band
     set c0 [lindex $corners 0]
     set vb [get_key $dir ota_noise_${c0}_sch vn_band]
-    set byrole [dict create]
-    foreach r [ota::cell_rows ota_core] { dict lappend byrole [dict get $r role] [string tolower [dict get $r dev]] }
+    set byrole [noise_roles]
     set shares [pick $order {0.02 0.05 0.09 0.14 0.20 0.27 0.35 0.44 0.54 0.65} [dict size $byrole]]
     foreach role [dict keys $byrole] s $shares {
         set devs [dict get $byrole $role]
@@ -265,8 +270,7 @@ proc extremes_problems {md dir places c0} {
         if {$got ne $want} { lappend out "$fig ($fb) against $cfig ($cb): the sheet says '$got', the files' largest $want" }
     }
     # the noise shares, the largest first, by the files' own powers
-    set byrole [dict create]
-    foreach r [ota::cell_rows ota_core] { dict lappend byrole [dict get $r role] [string tolower [dict get $r dev]] }
+    set byrole [noise_roles]
     set pw {}
     dict for {role devs} $byrole {
         set p 0.0

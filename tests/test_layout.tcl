@@ -332,7 +332,7 @@ ilma::test "c-env-layout: ILMA_LAYOUT naming another layout changes no extractio
     set t [ilma::slurp [file join $lay pex.txt]]
     ilma::expect {[sign::why_fails [file join $lay pex.txt]] eq ""} "with ILMA_LAYOUT: [sign::why_fails [file join $lay pex.txt]]"
     ilma::expect {[widths $pex] eq $flow_w} "with ILMA_LAYOUT the extraction's widths are not the flow's"
-    ilma::expect {[line $t layout_read] eq [dict get [ilma::layout_print $own [ilma::root ota ota_pex.tcl]] mag]} $t
+    ilma::expect {[line $t layout_read] eq [ota::drawn_mag]} $t
     set p1 [tree_print $tree]
     ilma::expect {$p1 eq $flow_print} "with ILMA_LAYOUT the ac record prints $p1, the flow's $flow_print"
     # the other layout drawn in the copy's place: its own extraction, its own print

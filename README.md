@@ -27,7 +27,12 @@ folder, `taskset -c 0,1`, 592 tests) took 38 min 2 s with the machine otherwise 
 40 min 16 s on an earlier commit of the same change while a full `make` ran on the
 machine's other six cores; on commit e503e24 (the same sources), on a freshly booted idle
 machine, 42 min 30 s (592 passed, 0 failed); earlier commits took 42 to 67 min here, this machine's speed
-varies that much. In that run CI's
+varies that much: on commit f9c040b (660 tests) it took 80 min 58 s (660 passed, 0 failed)
+on a day when one core ran the records' setting 2.5 times slower than the benchmark below
+(128 cycles at tt in 47.6 s against 18.8 s, the same 107 time points a cycle), its
+4096-point records 24 min each (81 min over 2.5 is about 32 min; the landing CI ran
+the 593 tests of 4de6f43 in 34 min 51 s). In the
+42 min 30 s run CI's
 three 4096-point transistor records took 12 to 12.5 min of one core each and its two
 2048-point ones (the agreement's, the Ci1 fault's) 5 to 6.5 min (15 to 27 min a 4096-point
 record when the machine is loaded); the rest of the flow (the OTA's benches on both
